@@ -1,0 +1,3 @@
+"""Murqo: sized, drawn and signed-off analog blocks on IHP SG13G2."""
+
+__version__ = "0.1.0"

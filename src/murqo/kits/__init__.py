@@ -1,0 +1,1 @@
+"""Process kits that Murqo draws to."""
