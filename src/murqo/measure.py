@@ -1,0 +1,198 @@
+"""Oscillator waveform measurement"""
+
+import argparse
+import dataclasses
+import math
+import numbers
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FLOOR = 0.100
+TOLERANCE = 0.02
+PERIODS = 5
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot be read or measured."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Oscillation:
+    alive: bool
+    f_ghz: float
+    swing_mvpp: float
+    reason: str
+
+
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
+def read_waveform(path):
+    """Times and values from a two-column ngspice wrdata file with a header of vector names."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+
+    lines = text.splitlines()
+    if not any(line.strip() for line in lines):
+        raise MeasureError(f"{path}: line 1: the file is empty")
+
+    # check the header of vector names
+    header = lines[0].split()
+    if len(header) < 2:
+        raise MeasureError(f"{path}: line 1: the header has {len(header)} column(s), a time and a value are needed")
+    if all(_number(field) is not None for field in header):
+        raise MeasureError(f"{path}: line 1: a header of vector names is expected (set wr_vecnames in ngspice)")
+    if len(header) != 2:
+        raise MeasureError(f"{path}: line 1: the header has {len(header)} columns, only a time and one value are taken")
+
+    # parse the data lines
+    times = []
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"{path}: line {number}: {len(fields)} column(s) where a time and a value are expected")
+        time, value = (_number(field) for field in fields)
+        if time is None or value is None:
+            raise MeasureError(f"{path}: line {number}: {line.strip()!r} is not a pair of numbers")
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise MeasureError(f"{path}: line {number}: {line.strip()!r} is not finite")
+        if times and time <= times[-1]:
+            raise MeasureError(f"{path}: line {number}: the time {time:g} s does not increase on {times[-1]:g} s")
+        times.append(time)
+        values.append(value)
+
+    if len(times) < 2:
+        raise MeasureError(f"{path}: line {len(lines) + 1}: {len(times)} data line(s), at least two are needed")
+    return np.array(times), np.array(values)
+
+
+def _checked(times, values):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasureError(f"times and values must be 1-D of one length, not {times.shape} and {values.shape}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("times and values must be finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times must increase")
+    return times, values
+
+
+def crossings(times, values):
+    """Times at which the value rises through zero, interpolated linearly between samples."""
+    times, values = _checked(times, values)
+
+    # skip samples that are exactly zero
+    kept = np.flatnonzero(values != 0)
+    before, after = kept[:-1], kept[1:]
+    rising = (values[before] < 0) & (values[after] > 0)
+    before, after = before[rising], after[rising]
+
+    # interpolate between neighbours, and take the middle of a run of zeros
+    low, high = values[before], values[after]
+    between = times[before] - low * (times[after] - times[before]) / (high - low)
+    run = after - before > 1
+    middle = (times[np.minimum(before + 1, len(times) - 1)] + times[np.maximum(after - 1, 0)]) / 2
+    return np.where(run, middle, between)
+
+
+def _swings(times, values, edges):
+    swings = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = values[(times >= start) & (times <= stop)]
+        swings.append(float(inside.max() - inside.min()))
+    return np.array(swings)
+
+
+def _dead(reason):
+    return Oscillation(alive=False, f_ghz=0.0, swing_mvpp=0.0, reason=reason)
+
+
+def oscillation(times, values, floor=FLOOR, tolerance=TOLERANCE):
+    """Frequency and swing over the last five whole periods, or a dead result with its reason."""
+    times, values = _checked(times, values)
+    for name, limit in (("floor", floor), ("tolerance", tolerance)):
+        if isinstance(limit, bool) or not isinstance(limit, numbers.Real) or not (math.isfinite(limit) and limit >= 0):
+            raise MeasureError(f"the {name} must be a finite number of at least 0, not {limit!r}")
+
+    # take the last ten whole periods
+    edges = crossings(times, values)
+    needed = 2 * PERIODS + 1
+    if len(edges) < needed:
+        return _dead(f"{len(edges)} rising crossings, at least {needed} are needed")
+    edges = edges[-needed:]
+    periods = np.diff(edges)
+    swings = _swings(times, values, edges)
+    last_period = float(periods[PERIODS:].mean())
+    before_period = float(periods[:PERIODS].mean())
+    last_swing = float(swings[PERIODS:].min())
+    before_swing = float(swings[:PERIODS].min())
+
+    # apply every condition
+    failures = []
+    if last_swing < floor:
+        failures.append(f"least swing {last_swing * 1e3:.4g} mVpp in the last five periods is below "
+                        f"the {floor * 1e3:.4g} mV floor")
+    drift = last_period / before_period - 1
+    if abs(drift) > tolerance:
+        failures.append(f"mean period {last_period * 1e9:.6g} ns of the last five periods is {drift * 100:+.3g} % "
+                        f"against {before_period * 1e9:.6g} ns of the five before, beyond {tolerance * 100:.3g} %")
+    shrink = 1 - last_swing / before_swing
+    if shrink > tolerance:
+        failures.append(f"least swing {last_swing * 1e3:.4g} mVpp of the last five periods has shrunk "
+                        f"{shrink * 100:.3g} % from {before_swing * 1e3:.4g} mVpp of the five before, "
+                        f"beyond {tolerance * 100:.3g} %")
+
+    # The record must end within the longest recent period of the last crossing, because an
+    # oscillator that stops after ten good periods would otherwise still read alive.
+    tail = float(times[-1] - edges[-1])
+    longest = float(periods[PERIODS:].max())
+    if tail > longest * (1 + tolerance):
+        failures.append(f"no rising crossing in the last {tail * 1e9:.4g} ns of the record, "
+                        f"longer than the longest recent period of {longest * 1e9:.6g} ns")
+
+    if failures:
+        return _dead(", and ".join(failures))
+    return Oscillation(alive=True, f_ghz=1e-9 / last_period, swing_mvpp=last_swing * 1e3,
+                       reason=f"ten steady periods, the last five of {last_period * 1e9:.6g} ns")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m murqo.measure",
+                                     description="Frequency and swing of an oscillator waveform from ngspice wrdata.")
+    parser.add_argument("file", help="wrdata file of time and v(op)-v(on)")
+    parser.add_argument("--floor", type=float, default=FLOOR, help=f"least swing in V pp (default {FLOOR})")
+    parser.add_argument("--tolerance", type=float, default=TOLERANCE,
+                        help=f"relative period and swing tolerance (default {TOLERANCE})")
+    arguments = parser.parse_args(argv)
+
+    try:
+        times, values = read_waveform(arguments.file)
+        result = oscillation(times, values, floor=arguments.floor, tolerance=arguments.tolerance)
+    except MeasureError as error:
+        print(f"murqo.measure: {error}", file=sys.stderr)
+        return 1
+
+    print(f"f_ghz = {result.f_ghz:.6g}")
+    print(f"swing_mvpp = {result.swing_mvpp:.6g}")
+    if not result.alive:
+        print(f"oscillation: dead ({result.reason})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
