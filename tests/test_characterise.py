@@ -85,14 +85,39 @@ def test_vgs_rises_with_vsb(table, l):
     assert table.vgs("tt", 27, l, 10, 100e-6, 0.6, 0.3) > table.vgs("tt", 27, l, 10, 100e-6, 0.6, 0.0)
 
 
-@pytest.mark.xfail(strict=True, reason="sg13_lv_nmos has so much output conductance that the Vds reaching "
-                   "95 % of the current at 1.0 V falls as the current rises")
 @pytest.mark.parametrize("l", [0.13, 0.5])
 def test_vdsat_smaller_at_smaller_current(table, l):
     small = table.vdsat("tt", 27, l, 10, 20e-6)
     large = table.vdsat("tt", 27, l, 10, 500e-6)
     print(f"L = {l} um: vdsat {small:.3f} V at 20 uA, {large:.3f} V at 500 uA")
     assert small < large
+
+
+def test_vdsat_knee_rises_with_current(table):
+    knee = table.vdsat("tt", 27, 0.5, 40, 1e-3)
+    lower = table.vdsat("tt", 27, 0.5, 40, 0.5e-3)
+    higher = table.vdsat("tt", 27, 0.5, 40, 2e-3)
+    print(f"knee {lower:.4f} V at 0.5 mA, {knee:.4f} V at 1 mA, {higher:.4f} V at 2 mA")
+    assert 0.05 < knee < 0.5
+    assert lower < knee
+    assert higher > knee
+
+
+def test_vdsat_knee_near_square_law_overdrive(table):
+    knee = table.vdsat("tt", 27, 0.5, 40, 1e-3)
+    gm = table.gm("tt", 27, 0.5, 40, 1e-3, Settings().vdsat_vds)
+    overdrive = 2 * 1e-3 / gm
+    print(f"knee {knee:.4f} V, 2 Id / gm {overdrive:.4f} V with gm {gm:.4e} S")
+    assert 0.5 < overdrive / knee < 2
+
+
+def test_vdsat_knee_lies_on_the_curve(table):
+    knee = table.vdsat("tt", 27, 0.5, 40, 1e-3)
+    vgs = table.vgs("tt", 27, 0.5, 40, 1e-3, 1.0)
+    low = table.current("tt", 27, 0.5, 40, vgs, 0.6)
+    high = table.current("tt", 27, 0.5, 40, vgs, 1.0)
+    line = high + (high - low) / 0.4 * (knee - 1.0)
+    assert table.current("tt", 27, 0.5, 40, vgs, knee) == pytest.approx(0.95 * line, rel=1e-6)
 
 
 def test_current_scales_with_width(table):
@@ -206,6 +231,17 @@ def test_other_settings_are_stale_and_rebuilt(tmp_path):
     assert rebuilt.current("ff", 125, 0.5, 10, 0.8, 0.5, 0.45) > 0
 
 
+def test_reader_settings_do_not_make_a_table_stale(table, tmp_path):
+    document = json.loads(TABLE.read_text())
+    document["settings"].update(vdsat_vds=1.0, vdsat_fraction=0.95)
+    path = tmp_path / "older_reader.json"
+    path.write_text(json.dumps(document))
+    assert NmosTable.load(path).vdsat("tt", 27, 0.5, 40, 1e-3) == table.vdsat("tt", 27, 0.5, 40, 1e-3)
+
+    looser = NmosTable.load(TABLE, dataclasses.replace(Settings(), vdsat_fraction=0.9))
+    assert looser.vdsat("tt", 27, 0.5, 40, 1e-3) < table.vdsat("tt", 27, 0.5, 40, 1e-3)
+
+
 def test_ensure_keeps_a_current_table(tmp_path):
     path = tmp_path / "kept.json"
     characterise.build(path, TINY)
@@ -250,6 +286,8 @@ def test_bad_settings_are_rejected(tmp_path):
         characterise.build(tmp_path / "t.json", dataclasses.replace(TINY, vds=(1.0, 0.1)))
     with pytest.raises(ValueError, match="length"):
         characterise.build(tmp_path / "t.json", dataclasses.replace(TINY, lengths=(0.1,)))
+    with pytest.raises(ValueError, match="vdsat_fit_low"):
+        characterise.build(tmp_path / "t.json", dataclasses.replace(TINY, vdsat_fit_low=1.0))
 
 
 def test_command_needs_a_path():

@@ -22,6 +22,9 @@ REFERENCE_WIDTH = 10.0
 REFERENCE_FINGERS = 2
 TOLERANCE = 1e-9
 
+# Reader settings shape the answers, not the sweep, so they stay out of the stored record.
+READER_FIELDS = ("vdsat_vds", "vdsat_fraction", "vdsat_fit_low", "vdsat_fit_high")
+
 
 class TableError(ValueError):
     """A table that is missing, garbled or stale, or a question outside it."""
@@ -37,7 +40,7 @@ class StaleTableError(TableError):
 
 @dataclasses.dataclass(frozen=True)
 class Settings:
-    """Sweep grid and bias points of the table; voltages in V, lengths in um."""
+    """Sweep grid, bias points and knee rule of the table; voltages in V, lengths in um."""
 
     processes: tuple = ("tt", "ss", "ff")
     temperatures: tuple = (-40.0, 27.0, 125.0)
@@ -52,15 +55,18 @@ class Settings:
     capacitance_frequency: float = 1e9
     vdsat_vds: float = 1.0
     vdsat_fraction: float = 0.95
+    vdsat_fit_low: float = 0.6
+    vdsat_fit_high: float = 1.0
 
     def vgs_grid(self):
         count = int(round(self.vgs_stop / self.vgs_step)) + 1
         return np.round(np.arange(count) * self.vgs_step, 9)
 
     def record(self):
-        """The settings as they are stored in the table."""
+        """The sweep settings as they are stored in the table."""
         fields = dataclasses.asdict(self)
-        record = {name: list(value) if isinstance(value, tuple) else value for name, value in fields.items()}
+        record = {name: list(value) if isinstance(value, tuple) else value for name, value in fields.items()
+                  if name not in READER_FIELDS}
         record.update(device=kit.NMOS_MODEL, kit=kit.NAME, width=REFERENCE_WIDTH, fingers=REFERENCE_FINGERS)
         return record
 
@@ -79,8 +85,14 @@ class Settings:
                 raise ValueError(f"settings: process {process!r} is not a MOS corner of cornerMOSlv.lib")
         if self.vgs_step <= 0 or abs(self.vgs_stop / self.vgs_step - round(self.vgs_stop / self.vgs_step)) > 1e-6:
             raise ValueError(f"settings: vgs_stop {self.vgs_stop:g} V is not a whole number of {self.vgs_step:g} V steps")
-        if not self.vds[0] <= self.vdsat_vds <= self.vds[-1]:
-            raise ValueError(f"settings: vdsat_vds {self.vdsat_vds:g} V lies outside the vds grid")
+        for name in ("vdsat_vds", "vdsat_fit_low", "vdsat_fit_high"):
+            if not self.vds[0] <= getattr(self, name) <= self.vds[-1]:
+                raise ValueError(f"settings: {name} {getattr(self, name):g} V lies outside the vds grid")
+        if not self.vdsat_fit_low < self.vdsat_fit_high:
+            raise ValueError(f"settings: vdsat_fit_low {self.vdsat_fit_low:g} V is not below "
+                             f"vdsat_fit_high {self.vdsat_fit_high:g} V")
+        if not 0 < self.vdsat_fraction < 1:
+            raise ValueError(f"settings: vdsat_fraction {self.vdsat_fraction:g} is not between 0 and 1")
 
 
 # ngspice runs
@@ -332,7 +344,11 @@ class NmosTable:
         if table.get("version") != VERSION:
             raise StaleTableError(f"characterisation table {path} is stale: generator version "
                                   f"{table.get('version')!r}, not {VERSION!r}")
-        if table.get("settings") != settings.record():
+        # older tables also carry the reader settings
+        stored = table.get("settings")
+        if isinstance(stored, dict):
+            stored = {name: value for name, value in stored.items() if name not in READER_FIELDS}
+        if stored != settings.record():
             raise StaleTableError(f"characterisation table {path} is stale: it was swept with other settings")
 
         shape = (len(settings.vsb), len(settings.vds), len(settings.vgs_grid()))
@@ -422,28 +438,36 @@ class NmosTable:
         return scale * self._along_vgs(self._plane(corner["gm"], vds, vsb), vgs)
 
     def vdsat(self, process, temp, l, w, current, vsb=0.0):
+        """Knee vds at which the current falls to vdsat_fraction of the saturated line."""
         scale = self._scale(w)
         corner = self._corner(process, temp, l)
-        reference = self.settings.vdsat_vds
-        vgs = self._solve_vgs(corner, current / scale, reference, vsb)
-        target = self.settings.vdsat_fraction * current / scale
+        settings = self.settings
+        vgs = self._solve_vgs(corner, current / scale, settings.vdsat_vds, vsb)
 
-        # interpolate the current along the vds grid at that vgs and vsb
+        # current along the vds grid at that vgs and vsb
         index, fraction = _locate(self.vgs_grid, vgs, "vgs")
         row, row_fraction = _locate(self.vsb_grid, vsb, "vsb")
         array = corner["current"]
         plane = _blend(array[row], array[row + 1], row_fraction)
         curve = _blend(plane[:, index], plane[:, index + 1], fraction)
 
-        if curve[0] >= target:
+        # saturated line through the anchor
+        anchor, low, high = (float(np.interp(vds, self.vds_grid, curve)) for vds in
+                             (settings.vdsat_vds, settings.vdsat_fit_low, settings.vdsat_fit_high))
+        slope = (high - low) / (settings.vdsat_fit_high - settings.vdsat_fit_low)
+        line = anchor + slope * (self.vds_grid - settings.vdsat_vds)
+
+        # The curve and the line are both linear between grid points, so their margin is too.
+        margin = curve - settings.vdsat_fraction * line
+        if margin[0] >= 0:
             raise TableError(f"vdsat for current = {current:.4g} A lies below the table's lowest vds "
                              f"{self.vds_grid[0]:g} V")
-        above = np.nonzero(curve >= target)[0]
+        above = np.nonzero(margin >= 0)[0]
         if not len(above):
             raise TableError(f"vdsat for current = {current:.4g} A: the current never reaches "
-                             f"{self.settings.vdsat_fraction:g} of its value at vds = {reference:g} V")
+                             f"{settings.vdsat_fraction:g} of its saturated line")
         step = int(above[0])
-        share = (target - curve[step - 1]) / (curve[step] - curve[step - 1])
+        share = -margin[step - 1] / (margin[step] - margin[step - 1])
         return float(_blend(self.vds_grid[step - 1], self.vds_grid[step], share))
 
     def gate_capacitance(self, process, temp, l, w):
