@@ -44,10 +44,10 @@ class Settings:
 
     processes: tuple = ("tt", "ss", "ff")
     temperatures: tuple = (-40.0, 27.0, 125.0)
-    lengths: tuple = (0.13, 0.5)
+    lengths: tuple = (0.13, 0.5, 1.0, 2.0)
     vgs_step: float = 0.02
     vgs_stop: float = 1.32
-    vds: tuple = (0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.32)
+    vds: tuple = (0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.35, 0.45, 0.6, 0.8, 1.0, 1.32)
     vsb: tuple = (0.0, 0.15, 0.3, 0.45, 0.6)
     capacitance_vgs: float = 0.6
     capacitance_vds: float = 0.5
