@@ -1,0 +1,320 @@
+"""Hand equations and first sizing of the relaxation core"""
+
+import dataclasses
+import math
+
+from murqo import characterise
+from murqo.blocks import RelaxationCore
+from murqo.devices import CapCmim, DeviceError, Nmos, Rppd
+from murqo.kits import ihp_sg13g2 as kit
+
+TABLE = "build/characterisation/sg13_lv_nmos.json"
+
+
+class SizingError(ValueError):
+    """A specification that the hand equations can't meet with the choices given."""
+
+
+# hand equations, in SI units
+
+def frequency(i0, r, c, dvgs):
+    """Relaxation frequency, with dVgs the drop of the on device's Vgs from 2 I0 to the switching point."""
+    swing = 2 * i0 * r - dvgs
+    if swing <= 0:
+        return 0.0
+    return i0 / (4 * c * swing)
+
+
+def startup_need(cd, c):
+    """The gm R that the pair needs to start, with Cd on each drain and C between the sources."""
+    share = cd / (2 * c)
+    return math.inf if share >= 1 else 1 / (1 - share)
+
+
+def swing(i0, r, coupling_share, edge_loss):
+    """Differential peak-to-peak at the drains."""
+    return 4 * i0 * r * (1 - coupling_share) * (1 - edge_loss)
+
+
+def headroom(vdd, i0, r, vgs_on, knee):
+    """Tail Vds above its knee at the lowest source voltage."""
+    return vdd - 2 * i0 * r - vgs_on - knee
+
+
+def supply_current(i0, reference, tails=4, branch=0.0):
+    return tails * i0 + reference + branch
+
+
+# operating points from the characterisation table
+
+@dataclasses.dataclass(frozen=True)
+class Switching:
+    """The pair at the moment the off device takes over."""
+
+    current_on: float
+    current_off: float
+    source_on: float
+    source_off: float
+    dvgs: float
+
+    @property
+    def cap_voltage(self):
+        return self.source_on - self.source_off
+
+
+class Core:
+    """Hand figures of one sized core at one corner and condition."""
+
+    def __init__(self, table, core, corner, i0, extra_drain=0.0):
+        self.table, self.core, self.corner, self.i0 = table, core, corner, i0
+        self.r = core.load.resistance(corner.res, corner.temp)
+        self.extra_drain = extra_drain
+
+    def _switch(self, method, *arguments):
+        device = self.core.switch
+        return getattr(self.table, method)(self.corner.process, self.corner.temp, device.l, device.w, *arguments)
+
+    @staticmethod
+    def _clip(value, low, high):
+        return min(max(value, low), high)
+
+    def switching(self):
+        """The pair as the off device reaches the on device's share: I0 each, with the drains still at full swing.
+
+        Against ngspice runs of the core with mirror tails over the four corners, this point gave the
+        voltage on the timing capacitor within 30 %, where the point of unity loop gain was four times low.
+        """
+        vdd, r, i0 = self.corner.vdd, self.r, self.i0
+        low_gate = vdd - 2 * i0 * r
+        on, off = vdd - 0.6, low_gate - 0.5
+        for _ in range(30):
+            vds_on = self._clip(low_gate - on, 0.05, 1.32)
+            vds_off = self._clip(vdd - off, 0.05, 1.32)
+            on = vdd - self._switch("vgs", 2 * i0, vds_on, self._clip(on, 0, 0.6))
+            off = low_gate - self._switch("vgs", i0, vds_off, self._clip(off, 0, 0.6))
+        dvgs = (vdd - on) - (low_gate - off)
+        return Switching(2 * i0, i0, on, off, dvgs)
+
+    def source_capacitance(self):
+        """Junction and overlap capacitance on each timing node, taken as the drain figures of the devices there."""
+        process, temp = self.corner.process, self.corner.temp
+        total = 0.0
+        for device in (self.core.switch, self.core.coupling, self.core.tail):
+            total += self.table.drain_capacitance(process, temp, device.l, device.w, on=True)
+        return total
+
+    def drain_capacitance(self):
+        """Everything on one output: the pair's drains, the other switch's gate, and the load outside the core."""
+        process, temp = self.corner.process, self.corner.temp
+        switch, coupling = self.core.switch, self.core.coupling
+        total = self.table.drain_capacitance(process, temp, switch.l, switch.w, on=True)
+        total += self.table.drain_capacitance(process, temp, coupling.l, coupling.w, on=True)
+        total += self.table.gate_capacitance(process, temp, switch.l, switch.w)
+        return total + self.extra_drain
+
+    def effective_capacitance(self, timing):
+        return timing + self.source_capacitance() / 2
+
+    def frequency(self, timing):
+        point = self.switching()
+        return i0_frequency(self.i0, point, self.effective_capacitance(timing))
+
+    def timing_for(self, target):
+        """Timing capacitance between the sources that gives the target frequency."""
+        point = self.switching()
+        return self.i0 / (4 * target * point.cap_voltage) - self.source_capacitance() / 2
+
+    def startup_margin(self, timing):
+        vdd, r, i0 = self.corner.vdd, self.r, self.i0
+        source = vdd - 0.7
+        for _ in range(30):
+            vds = self._clip(vdd - r * i0 - source, 0.05, 1.32)
+            source = vdd - r * i0 - self._switch("vgs", i0, vds, self._clip(source, 0, 0.6))
+        gm = self._switch("gm", i0, vds, self._clip(source, 0, 0.6))
+        need = startup_need(self.drain_capacitance(), self.effective_capacitance(timing))
+        return gm * r / need
+
+    def lowest_source(self):
+        """Source voltage of the off device where the pair's loop gain reaches 1 and the ramp turns.
+
+        The off device regenerates long before it carries I0: with the on device at 2 I0, the
+        loop gain gm_on gm_off R^2 reaches 1 at a small fraction of I0. Taking the off device
+        at I0 put the lowest source several hundred mV too deep against ngspice.
+        """
+        vdd, r, i0 = self.corner.vdd, self.r, self.i0
+        point = self.switching()
+        low_gate = vdd - 2 * i0 * r
+        vds_on = self._clip(low_gate - point.source_on, 0.05, 1.32)
+        gm_on = self._switch("gm", 2 * i0, vds_on, self._clip(point.source_on, 0, 0.6))
+
+        def settled(current):
+            source = low_gate - 0.4
+            for _ in range(30):
+                vds = self._clip(vdd - source, 0.05, 1.32)
+                source = low_gate - self._switch("vgs", current, vds, self._clip(source, 0, 0.6))
+            return source, self._switch("gm", current, vds, self._clip(source, 0, 0.6))
+
+        low, high = i0 * 1e-3, i0
+        for _ in range(40):
+            middle = (low * high) ** 0.5
+            if gm_on * settled(middle)[1] * r * r >= 1:
+                high = middle
+            else:
+                low = middle
+        return settled(high)[0]
+
+    def headroom(self):
+        """Knee of the tail below the lowest source voltage."""
+        tail = self.core.tail
+        knee = self.table.vdsat(self.corner.process, self.corner.temp, tail.l, tail.w, self.i0)
+        return self.lowest_source() - knee
+
+
+def i0_frequency(i0, point, capacitance):
+    """The relaxation frequency from a solved switching point."""
+    if point.cap_voltage <= 0:
+        return 0.0
+    return i0 / (4 * capacitance * point.cap_voltage)
+
+
+# first sizing
+
+@dataclasses.dataclass(frozen=True)
+class Sizing:
+    core: RelaxationCore
+    diode: Nmos
+    reference: float
+    i0: float
+    timing: float
+    figures: dict
+
+
+def _fingers(width, finger):
+    """An even number of fingers of the given width that reaches the width."""
+    return max(2, 2 * math.ceil(width / finger / 2 - 1e-9))
+
+
+def _load(resistance, width):
+    """An rppd of the given width whose resistance at typ and 27 C is the target."""
+    heads = 2 * kit.RPPD_CONTACT / width
+    length = (resistance - heads) * (width + kit.RPPD_WIDTH_GROWTH) / kit.RPPD_SHEET["typ"]
+    length = round(round(length / 0.01) * 0.01, 3)
+    try:
+        return Rppd("load", width, length)
+    except DeviceError as error:
+        raise SizingError(f"a load of {resistance:.1f} ohm at w = {width:g} um: {error}") from None
+
+
+def _timing(capacitance):
+    """Each half of the timing capacitor, square, on a 0.1 um grid."""
+    half = capacitance / 2
+    side = (-4 * kit.CMIM_PERIMETER + math.sqrt(16 * kit.CMIM_PERIMETER ** 2 + 4 * kit.CMIM_AREA["typ"] * half)) \
+        / (2 * kit.CMIM_AREA["typ"])
+    side = round(side, 1)
+    return CapCmim("timing", side, side)
+
+
+def size_core(spec, table):
+    targets, choices = spec.targets, spec.core
+    reference = targets.reference_ua * 1e-6
+    low, high = spec.band[0] * 1e9, spec.band[1] * 1e9
+
+    # tail mirror: one diode finger, the tails an even multiple of it
+    ratio = 2 * round((targets.current_ma * 1e-3 - reference) / 4 / reference / 2)
+    if ratio < 2:
+        raise SizingError(f"the reference of {targets.reference_ua:g} uA leaves no mirror ratio for {targets.current_ma:g} mA")
+    i0 = ratio * reference
+    diode = Nmos("diode", choices.tail_finger_um, choices.tail_l_um, 1)
+    tail = Nmos("tail", ratio * choices.tail_finger_um, choices.tail_l_um, ratio)
+
+    # load from the swing target
+    coupling_share = choices.coupling_ratio / (1 + choices.coupling_ratio)
+    resistance = targets.swing_mvpp * 1e-3 / (4 * i0 * (1 - coupling_share) * (1 - choices.edge_loss))
+    load = _load(resistance, choices.load_w_um)
+
+    slowest, fastest = _extremes(spec, table, tail, load, i0, choices)
+    startup_corner = spec.corner("fast_hot")
+    headroom_corner = spec.corner("slow").at(temp=-40)
+    extra = choices.output_load_ff * 1e-15
+
+    tried = []
+    for fingers in range(2, kit.NMOS_FINGERS[1] + 1, 2):
+        core = _core(choices, fingers, tail, load)
+        extra_drain = extra + table.gate_capacitance(startup_corner.process, startup_corner.temp, core.coupling.l, core.coupling.w)
+
+        # smallest timing capacitance: the slowest condition at the top of the band
+        try:
+            timing = Core(table, core, slowest, i0, extra_drain).timing_for(high) / _cap_factor(slowest)
+            if timing <= 0:
+                continue
+            drawn = _timing(timing)
+            capacitance = 2 * drawn.capacitance("typ")
+            startup = Core(table, core, startup_corner, i0, extra_drain).startup_margin(capacitance * _cap_factor(startup_corner))
+            room = Core(table, core, headroom_corner, i0, extra_drain).headroom()
+        except (characterise.TableError, DeviceError):
+            continue
+        tried.append((fingers, startup, room, dataclasses.replace(core, timing=drawn), capacitance, extra_drain))
+    if not tried:
+        raise SizingError("no switch width gives a positive timing capacitance within the table")
+
+    # Take the first width that meets both targets, else the best start-up, and record what is missed.
+    meeting = [entry for entry in tried if entry[1] >= targets.startup_margin and entry[2] >= targets.headroom_v]
+    fingers, startup, room, core, capacitance, extra_drain = meeting[0] if meeting else max(tried, key=lambda entry: entry[1])
+    misses = []
+    if startup < targets.startup_margin:
+        misses.append(f"start-up margin {startup:.2f} at {startup_corner.name} is under the target of {targets.startup_margin:g}")
+    if room < targets.headroom_v:
+        misses.append(f"headroom {room * 1e3:.0f} mV at {headroom_corner.name} is under the target of {targets.headroom_v * 1e3:g} mV")
+
+    largest = Core(table, core, fastest, i0, extra_drain).timing_for(low) / _cap_factor(fastest)
+    figures = {
+        "i0_ma": i0 * 1e3,
+        "mirror_ratio": ratio,
+        "switch_fingers": fingers,
+        "load_ohm": core.load.resistance(),
+        "swing_mvpp": swing(i0, core.load.resistance(), coupling_share, choices.edge_loss) * 1e3,
+        "current_ma": supply_current(i0, reference) * 1e3,
+        "startup_margin": startup,
+        "startup_corner": startup_corner.name,
+        "headroom_mv": room * 1e3,
+        "headroom_corner": headroom_corner.name,
+        "slowest": slowest.name,
+        "fastest": fastest.name,
+        "timing_min_ff": capacitance * 1e15,
+        "timing_max_ff": largest * 1e15,
+        "timing_range": largest / capacitance,
+        "misses": misses,
+        "searched": [{"switch_fingers": entry[0], "startup_margin": round(entry[1], 3), "headroom_mv": round(entry[2] * 1e3, 1)}
+                     for entry in tried],
+    }
+    return Sizing(core, diode, reference, i0, capacitance, figures)
+
+
+def _core(choices, fingers, tail, load):
+    finger = choices.switch_finger_um
+    switch = Nmos("switch", round(fingers * finger, 3), choices.switch_l_um, fingers)
+    coupling_fingers = _fingers(fingers * finger * choices.coupling_ratio, finger)
+    coupling = Nmos("coupling", round(coupling_fingers * finger, 3), choices.switch_l_um, coupling_fingers)
+    dummy = Nmos("dummy", round(2 * finger, 3), choices.switch_l_um, 2)
+    placeholder = CapCmim("timing", 10.0, 10.0)
+    return RelaxationCore(switch=switch, coupling=coupling, tail=tail, dummy=dummy, load=load, timing=placeholder)
+
+
+def _cap_factor(corner):
+    return kit.CMIM_AREA[corner.cap] / kit.CMIM_AREA["typ"]
+
+
+def _extremes(spec, table, tail, load, i0, choices):
+    """The slowest and fastest conditions of the frequency grid, by hand, at a middle switch width."""
+    core = _core(choices, 32, tail, load)
+    reference = 1e-12
+    ranked = []
+    for point in spec.grid("frequency"):
+        hand = Core(table, core, point, i0)
+        ranked.append((hand.frequency(reference * _cap_factor(point)), point))
+    ranked.sort(key=lambda item: item[0])
+    return ranked[0][1], ranked[-1][1]
+
+
+def load_table(path=TABLE):
+    return characterise.ensure(path)
