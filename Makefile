@@ -5,17 +5,24 @@ BUILD ?= build
 SPEC ?= specs/qrxo.toml
 SIGNOFF ?= signoff/qrxo.toml
 
-.PHONY: all size views update-views signoff study test clean
+.PHONY: all setup size views update-views signoff study test clean
 
 all: views signoff
 
+# install murqo with its test extra, once for each change of pyproject.toml
+setup: $(BUILD)/installed.stamp
+
+$(BUILD)/installed.stamp: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@mkdir -p $(BUILD) && touch $@
+
 # size the core from the specification
-size:
-	murqo --spec $(SPEC) --build $(BUILD) size
+size: setup
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) size
 
 # netlists, GDS and LEF into the build folder
 views: size
-	murqo --spec $(SPEC) --build $(BUILD) views
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) views
 
 # copy the rebuilt netlists and LEF over the committed ones
 update-views: views
@@ -29,9 +36,9 @@ signoff: views
 
 # hand equations against ngspice runs of the schematic core
 study: views
-	murqo --spec $(SPEC) --build $(BUILD) study
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) study
 
-test:
+test: setup
 	$(PYTHON) -m pytest -v
 	$(MAKE) signoff
 

@@ -77,7 +77,7 @@ def to_record(block):
 
 
 def from_record(record):
-    if not isinstance(record, dict) or record.get("cell") not in BLOCKS:
+    if not isinstance(record, dict) or not isinstance(record.get("cell"), str) or record["cell"] not in BLOCKS:
         raise BlockError(f"no block for cell {record.get('cell') if isinstance(record, dict) else record!r}")
     kind = BLOCKS[record["cell"]]
     names = {field.name for field in dataclasses.fields(kind)}
@@ -101,6 +101,6 @@ def read(path):
     with open(path) as stream:
         try:
             record = json.load(stream)
-        except json.JSONDecodeError as error:
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
             raise BlockError(f"{path}: {error}") from None
     return from_record(record)

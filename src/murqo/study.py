@@ -155,6 +155,7 @@ def main(arguments):
                      f"{simulated / by_hand:.3f}"])
 
     with open(out / "hand_equations.csv", "w", newline="") as stream:
+        stream.write("# written by murqo study: hand figures against ngspice runs of the schematic rxo_core\n")
         writer = csv.writer(stream)
         writer.writerow(["condition", "figure", "hand", "ngspice", "ratio"])
         writer.writerows(rows)
@@ -164,6 +165,7 @@ def main(arguments):
     print("murqo study: frequency spread over the frequency row's conditions", flush=True)
     points, results = spread(spec, bench, reference, runs, arguments.jobs)
     with open(out / "frequency_spread.csv", "w", newline="") as stream:
+        stream.write("# written by murqo study: the schematic rxo_core on its fixed timing capacitor\n")
         writer = csv.writer(stream)
         writer.writerow(["condition", "process", "vdd", "temp", "f_ghz", "swing_mvpp", "hand_f_ghz"])
         for point in points:

@@ -1,0 +1,26 @@
+"""Shared test fixtures"""
+
+import os
+from pathlib import Path
+
+import pytest
+
+from murqo import cli
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "build" / "characterisation" / "sg13_lv_nmos.json"
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """The sized core's views, built from the specification into a folder of their own."""
+    folder = tmp_path_factory.mktemp("build")
+    here = Path.cwd()
+    os.chdir(ROOT)
+    try:
+        for command in ("size", "views"):
+            print(f"building: murqo {command} into {folder}", flush=True)
+            assert cli.main(["--build", str(folder), "--table", str(TABLE), command]) == 0
+    finally:
+        os.chdir(here)
+    return folder
