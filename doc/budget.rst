@@ -41,4 +41,4 @@ The benches run on ``lo_mixer``, which holds two cores, two banks, the bias and 
 CI now
 ------
 
-The core bench alone runs 4 times 10 ns per CI run, about 22 CPU seconds.
+The core bench runs 27 times 10 ns in each CI run (tt, slow and fast at three supplies and three temperatures), 270 ns or about 2.4 CPU minutes at the measured rate.

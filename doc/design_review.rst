@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the QRXO was reviewed before design work, and a second set of cases came from reading the plan and the specification. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test or run is not built yet says so, and the issue that builds the part fills it in.
+The findings below come from *Design review of the plan*, which worked cases in schematic ngspice runs against *Murqo architecture* before any design work, and from a second set of cases found by reading the architecture and the specification. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test or run is not built yet says so, and the issue that builds the part fills it in.
 
-Findings of the plan's review
+Findings of *Design review of the plan*
 -----------------------------
 
 .. list-table::
@@ -79,13 +79,13 @@ Cases from the second reading
      - Fix or rule
    * - 1
      - Eight fixed starts can all pass while about one start in 20 locks in the wrong sense, because nothing shows that the wrong mode is unstable.
-     - Holds for the plan, by reasoning. Not built yet.
+     - Holds for the architecture, by reasoning. Not built yet.
      - The lock bench must also start settled in the wrong sense with a small asymmetry at every corner, and that mode must leave for I leading Q. The rule stands in the lock_sense row of ``signoff/pending``.
    * - 2
      - The mean of the two quadrature starts reads the error too small while the phase is still settling.
-     - Holds for the plan, by reasoning. Not built yet.
+     - Holds for the architecture, by reasoning. Not built yet.
      - The bench must report the mean error over (1 - r), where r is the final over the starting phase difference of its two starts, and fail where r exceeds 0.3. The rule stands in the quadrature row of ``signoff/pending``.
    * - 3
-     - Five code bits can't cover the frequency spread that the plan's figures give.
-     - Does not hold for the core as sized now. On the fixed timing capacitor, the schematic core spans 3.09 to 4.53 GHz over the 27 conditions of the frequency row, a ratio of 1.47, so the bank must cover about 1.47 x 2.40 / 2.48 = 1.42 against the 1.75 of five bits.
-     - The sizer must check the range over all 27 conditions before layout, which stands in the cap_bank row of ``signoff/pending``. The spread is in ``doc/results/frequency_spread.csv``.
+     - Five code bits can't cover the frequency spread that the architecture's own figures give.
+     - Does not hold for the core as sized now. On its fixed timing capacitor the extracted core spans 2.41 to 3.45 GHz over the 27 conditions of the frequency row, a ratio of 1.43 (the schematic core 1.47), so the bank must cover about 1.43 x 2.40 / 2.48 = 1.38 against the 1.75 of five bits.
+     - The sizer must check the range over all 27 conditions before layout, which stands in the cap_bank row of ``signoff/pending``. The schematic spread is in ``doc/results/frequency_spread.csv``, and the extracted one is the core_frequency row of ``signoff run``.

@@ -63,15 +63,14 @@ The hand frequency reads 14 to 24 % low, so the fixed capacitor that it sizes is
 After extraction
 ----------------
 
-The core bench (``benches/core.sp``) feeds one core from a 300 uA IBIAS source through a diode of the bench and lets it oscillate on its fixed capacitor. ``signoff run signoff/qrxo.toml`` runs it on the RC-extracted netlist at the four corners of the specification:
+The core bench (``benches/core.sp``) feeds one core from a 300 uA IBIAS source through a diode of the bench and lets it oscillate on its fixed capacitor. ``signoff run signoff/qrxo.toml`` runs it on the RC-extracted netlist at the tt, slow and fast corners, each at 1.08, 1.2 and 1.32 V and at -40, 27 and 125 C. The fast corner's grid holds the conditions of fast_hot. Each cell of the table gives the least and the greatest value over the nine conditions of a corner:
 
-========  ===============  ============  ==========
-Corner    Frequency (GHz)  Swing (mVpp)  IDD (mA)
-========  ===============  ============  ==========
-tt        2.919            994           4.48
-slow      2.440            854           3.88
-fast      3.330            938           4.74
-fast_hot  3.302            421           4.46
-========  ===============  ============  ==========
+======  ===============  ============  ==========
+Corner  Frequency (GHz)  Swing (mVpp)  IDD (mA)
+======  ===============  ============  ==========
+tt      2.81 to 3.01     697 to 1046   4.07 to 4.74
+slow    2.41 to 2.61     854 to 1139   3.80 to 4.58
+fast    3.26 to 3.45     421 to 938    4.32 to 4.88
+======  ===============  ============  ==========
 
-Extraction lowers the frequency by about 22 % at tt (3.73 GHz on the schematic). The fixed capacitor must therefore shrink when the bank is sized, because the bank's smallest code has to reach the top of the band at the slowest condition.
+The least swing, 421 mV, is at the fast corner, 1.08 V and 125 C, where gm R is lowest. Over the 27 conditions the frequency spans 2.41 to 3.45 GHz, a ratio of 1.43. Extraction lowers the frequency by about 22 % at tt, 1.2 V and 27 C (3.73 GHz on the schematic, 2.92 GHz extracted). The fixed capacitor must therefore shrink when the bank is sized, because the bank's smallest code has to reach the top of the band at the slowest condition, where the extracted core alone runs at 2.41 GHz.
