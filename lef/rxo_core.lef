@@ -9,14 +9,14 @@ MACRO rxo_core
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN rxo_core -0 -0 ;
-  SIZE 33.04 BY 56.53 ;
+  SIZE 33.04 BY 55.93 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 8.02 54.13 25.02 54.93 ;
+        RECT 8.02 53.53 25.02 54.33 ;
     END
   END VDD
   PIN VSS
@@ -32,7 +32,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 9.62 51.06 10.42 51.56 ;
+        RECT 9.62 50.26 10.42 50.76 ;
     END
   END OP
   PIN ON
@@ -40,7 +40,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 22.62 51.06 23.42 51.56 ;
+        RECT 22.62 50.26 23.42 50.76 ;
     END
   END ON
   PIN CP
@@ -48,7 +48,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.195 47.81 5.985 48.11 ;
+        RECT 4.195 47.01 5.985 47.31 ;
     END
   END CP
   PIN CN
@@ -56,7 +56,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 27.055 47.81 28.845 48.11 ;
+        RECT 27.055 47.01 28.845 47.31 ;
     END
   END CN
   PIN SP
@@ -64,7 +64,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 4.96 29.5 5.96 30.5 ;
+        RECT 4.96 28.7 5.96 29.7 ;
     END
   END SP
   PIN SN
@@ -72,7 +72,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 27.08 29.5 28.08 30.5 ;
+        RECT 27.08 28.7 28.08 29.7 ;
     END
   END SN
   PIN NB
@@ -80,277 +80,277 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.64 30.49 24.4 30.79 ;
+        RECT 8.64 29.69 24.4 29.99 ;
     END
   END NB
   OBS
     LAYER Metal1 ;
-      RECT 8.25 31 8.41 31.25 ;
-      RECT 8.225 31.25 8.435 35.85 ;
-      RECT 8.25 35.85 8.41 41 ;
-      RECT 9.13 31 9.29 36.15 ;
-      RECT 9.105 36.15 9.315 40.75 ;
-      RECT 9.13 40.75 9.29 41 ;
-      RECT 10.01 31 10.17 31.25 ;
-      RECT 9.985 31.25 10.195 35.85 ;
-      RECT 10.01 35.85 10.17 41 ;
-      RECT 10.89 31 11.05 36.15 ;
-      RECT 10.865 36.15 11.075 40.75 ;
-      RECT 10.89 40.75 11.05 41 ;
-      RECT 11.77 31 11.93 31.25 ;
-      RECT 11.745 31.25 11.955 35.85 ;
-      RECT 11.77 35.85 11.93 41 ;
-      RECT 12.65 31 12.81 36.15 ;
-      RECT 12.625 36.15 12.835 40.75 ;
-      RECT 12.65 40.75 12.81 41 ;
-      RECT 13.53 31 13.69 31.25 ;
-      RECT 13.505 31.25 13.715 35.85 ;
-      RECT 13.53 35.85 13.69 41 ;
-      RECT 14.41 31 14.57 36.15 ;
-      RECT 14.385 36.15 14.595 40.75 ;
-      RECT 14.41 40.75 14.57 41 ;
-      RECT 15.29 31 15.45 31.25 ;
-      RECT 15.265 31.25 15.475 35.85 ;
-      RECT 15.29 35.85 15.45 41 ;
-      RECT 17.59 31 17.75 31.25 ;
-      RECT 17.565 31.25 17.775 35.85 ;
-      RECT 17.59 35.85 17.75 41 ;
-      RECT 18.47 31 18.63 36.15 ;
-      RECT 18.445 36.15 18.655 40.75 ;
-      RECT 18.47 40.75 18.63 41 ;
-      RECT 19.35 31 19.51 31.25 ;
-      RECT 19.325 31.25 19.535 35.85 ;
-      RECT 19.35 35.85 19.51 41 ;
-      RECT 20.23 31 20.39 36.15 ;
-      RECT 20.205 36.15 20.415 40.75 ;
-      RECT 20.23 40.75 20.39 41 ;
-      RECT 21.11 31 21.27 31.25 ;
-      RECT 21.085 31.25 21.295 35.85 ;
-      RECT 21.11 35.85 21.27 41 ;
-      RECT 21.99 31 22.15 36.15 ;
-      RECT 21.965 36.15 22.175 40.75 ;
-      RECT 21.99 40.75 22.15 41 ;
-      RECT 22.87 31 23.03 31.25 ;
-      RECT 22.845 31.25 23.055 35.85 ;
-      RECT 22.87 35.85 23.03 41 ;
-      RECT 23.75 31 23.91 36.15 ;
-      RECT 23.725 36.15 23.935 40.75 ;
-      RECT 23.75 40.75 23.91 41 ;
-      RECT 24.63 31 24.79 31.25 ;
-      RECT 24.605 31.25 24.815 35.85 ;
-      RECT 24.63 35.85 24.79 41 ;
-      RECT 3.99 42.6 4.15 42.85 ;
-      RECT 3.965 42.85 4.175 44.95 ;
-      RECT 3.99 44.95 4.15 47.6 ;
-      RECT 4.5 42.6 4.66 45.25 ;
-      RECT 4.475 45.25 4.685 47.35 ;
-      RECT 4.5 47.35 4.66 47.6 ;
-      RECT 5.01 42.6 5.17 42.85 ;
-      RECT 4.985 42.85 5.195 44.95 ;
-      RECT 5.01 44.95 5.17 47.6 ;
-      RECT 5.52 42.6 5.68 45.25 ;
-      RECT 5.495 45.25 5.705 47.35 ;
-      RECT 5.52 47.35 5.68 47.6 ;
-      RECT 6.03 42.6 6.19 42.85 ;
-      RECT 6.005 42.85 6.215 44.95 ;
-      RECT 6.03 44.95 6.19 47.6 ;
-      RECT 7.13 42.6 7.29 42.85 ;
-      RECT 7.105 42.85 7.315 44.95 ;
-      RECT 7.13 44.95 7.29 47.6 ;
-      RECT 7.64 42.6 7.8 45.25 ;
-      RECT 7.615 45.25 7.825 47.35 ;
-      RECT 7.64 47.35 7.8 47.6 ;
-      RECT 8.15 42.6 8.31 42.85 ;
-      RECT 8.125 42.85 8.335 44.95 ;
-      RECT 8.15 44.95 8.31 47.6 ;
-      RECT 8.66 42.6 8.82 45.25 ;
-      RECT 8.635 45.25 8.845 47.35 ;
-      RECT 8.66 47.35 8.82 47.6 ;
-      RECT 9.17 42.6 9.33 42.85 ;
-      RECT 9.145 42.85 9.355 44.95 ;
-      RECT 9.17 44.95 9.33 47.6 ;
-      RECT 9.68 42.6 9.84 45.25 ;
-      RECT 9.655 45.25 9.865 47.35 ;
-      RECT 9.68 47.35 9.84 47.6 ;
-      RECT 10.19 42.6 10.35 42.85 ;
-      RECT 10.165 42.85 10.375 44.95 ;
-      RECT 10.19 44.95 10.35 47.6 ;
-      RECT 10.7 42.6 10.86 45.25 ;
-      RECT 10.675 45.25 10.885 47.35 ;
-      RECT 10.7 47.35 10.86 47.6 ;
-      RECT 11.21 42.6 11.37 42.85 ;
-      RECT 11.185 42.85 11.395 44.95 ;
-      RECT 11.21 44.95 11.37 47.6 ;
-      RECT 11.72 42.6 11.88 45.25 ;
-      RECT 11.695 45.25 11.905 47.35 ;
-      RECT 11.72 47.35 11.88 47.6 ;
-      RECT 12.23 42.6 12.39 42.85 ;
-      RECT 12.205 42.85 12.415 44.95 ;
-      RECT 12.23 44.95 12.39 47.6 ;
-      RECT 12.74 42.6 12.9 45.25 ;
-      RECT 12.715 45.25 12.925 47.35 ;
-      RECT 12.74 47.35 12.9 47.6 ;
-      RECT 13.25 42.6 13.41 42.85 ;
-      RECT 13.225 42.85 13.435 44.95 ;
-      RECT 13.25 44.95 13.41 47.6 ;
-      RECT 13.76 42.6 13.92 45.25 ;
-      RECT 13.735 45.25 13.945 47.35 ;
-      RECT 13.76 47.35 13.92 47.6 ;
-      RECT 14.27 42.6 14.43 42.85 ;
-      RECT 14.245 42.85 14.455 44.95 ;
-      RECT 14.27 44.95 14.43 47.6 ;
-      RECT 14.78 42.6 14.94 45.25 ;
-      RECT 14.755 45.25 14.965 47.35 ;
-      RECT 14.78 47.35 14.94 47.6 ;
-      RECT 15.29 42.6 15.45 42.85 ;
-      RECT 15.265 42.85 15.475 44.95 ;
-      RECT 15.29 44.95 15.45 47.6 ;
-      RECT 17.59 42.6 17.75 42.85 ;
-      RECT 17.565 42.85 17.775 44.95 ;
-      RECT 17.59 44.95 17.75 47.6 ;
-      RECT 18.1 42.6 18.26 45.25 ;
-      RECT 18.075 45.25 18.285 47.35 ;
-      RECT 18.1 47.35 18.26 47.6 ;
-      RECT 18.61 42.6 18.77 42.85 ;
-      RECT 18.585 42.85 18.795 44.95 ;
-      RECT 18.61 44.95 18.77 47.6 ;
-      RECT 19.12 42.6 19.28 45.25 ;
-      RECT 19.095 45.25 19.305 47.35 ;
-      RECT 19.12 47.35 19.28 47.6 ;
-      RECT 19.63 42.6 19.79 42.85 ;
-      RECT 19.605 42.85 19.815 44.95 ;
-      RECT 19.63 44.95 19.79 47.6 ;
-      RECT 20.14 42.6 20.3 45.25 ;
-      RECT 20.115 45.25 20.325 47.35 ;
-      RECT 20.14 47.35 20.3 47.6 ;
-      RECT 20.65 42.6 20.81 42.85 ;
-      RECT 20.625 42.85 20.835 44.95 ;
-      RECT 20.65 44.95 20.81 47.6 ;
-      RECT 21.16 42.6 21.32 45.25 ;
-      RECT 21.135 45.25 21.345 47.35 ;
-      RECT 21.16 47.35 21.32 47.6 ;
-      RECT 21.67 42.6 21.83 42.85 ;
-      RECT 21.645 42.85 21.855 44.95 ;
-      RECT 21.67 44.95 21.83 47.6 ;
-      RECT 22.18 42.6 22.34 45.25 ;
-      RECT 22.155 45.25 22.365 47.35 ;
-      RECT 22.18 47.35 22.34 47.6 ;
-      RECT 22.69 42.6 22.85 42.85 ;
-      RECT 22.665 42.85 22.875 44.95 ;
-      RECT 22.69 44.95 22.85 47.6 ;
-      RECT 23.2 42.6 23.36 45.25 ;
-      RECT 23.175 45.25 23.385 47.35 ;
-      RECT 23.2 47.35 23.36 47.6 ;
-      RECT 23.71 42.6 23.87 42.85 ;
-      RECT 23.685 42.85 23.895 44.95 ;
-      RECT 23.71 44.95 23.87 47.6 ;
-      RECT 24.22 42.6 24.38 45.25 ;
-      RECT 24.195 45.25 24.405 47.35 ;
-      RECT 24.22 47.35 24.38 47.6 ;
-      RECT 24.73 42.6 24.89 42.85 ;
-      RECT 24.705 42.85 24.915 44.95 ;
-      RECT 24.73 44.95 24.89 47.6 ;
-      RECT 25.24 42.6 25.4 45.25 ;
-      RECT 25.215 45.25 25.425 47.35 ;
-      RECT 25.24 47.35 25.4 47.6 ;
-      RECT 25.75 42.6 25.91 42.85 ;
-      RECT 25.725 42.85 25.935 44.95 ;
-      RECT 25.75 44.95 25.91 47.6 ;
-      RECT 26.85 42.6 27.01 42.85 ;
-      RECT 26.825 42.85 27.035 44.95 ;
-      RECT 26.85 44.95 27.01 47.6 ;
-      RECT 27.36 42.6 27.52 45.25 ;
-      RECT 27.335 45.25 27.545 47.35 ;
-      RECT 27.36 47.35 27.52 47.6 ;
-      RECT 27.87 42.6 28.03 42.85 ;
-      RECT 27.845 42.85 28.055 44.95 ;
-      RECT 27.87 44.95 28.03 47.6 ;
-      RECT 28.38 42.6 28.54 45.25 ;
-      RECT 28.355 45.25 28.565 47.35 ;
-      RECT 28.38 47.35 28.54 47.6 ;
-      RECT 28.89 42.6 29.05 42.85 ;
-      RECT 28.865 42.85 29.075 44.95 ;
-      RECT 28.89 44.95 29.05 47.6 ;
-      RECT 7.335 47.81 15.245 48.11 ;
-      RECT 17.795 47.81 25.705 48.11 ;
-      RECT 8.04 51.73 12 52.03 ;
-      RECT 21.04 51.73 25 52.03 ;
-      RECT 8.04 53.83 12 54.13 ;
-      RECT 21.04 53.83 25 54.13 ;
+      RECT 8.25 30.2 8.41 30.45 ;
+      RECT 8.225 30.45 8.435 35.05 ;
+      RECT 8.25 35.05 8.41 40.2 ;
+      RECT 9.13 30.2 9.29 35.35 ;
+      RECT 9.105 35.35 9.315 39.95 ;
+      RECT 9.13 39.95 9.29 40.2 ;
+      RECT 10.01 30.2 10.17 30.45 ;
+      RECT 9.985 30.45 10.195 35.05 ;
+      RECT 10.01 35.05 10.17 40.2 ;
+      RECT 10.89 30.2 11.05 35.35 ;
+      RECT 10.865 35.35 11.075 39.95 ;
+      RECT 10.89 39.95 11.05 40.2 ;
+      RECT 11.77 30.2 11.93 30.45 ;
+      RECT 11.745 30.45 11.955 35.05 ;
+      RECT 11.77 35.05 11.93 40.2 ;
+      RECT 12.65 30.2 12.81 35.35 ;
+      RECT 12.625 35.35 12.835 39.95 ;
+      RECT 12.65 39.95 12.81 40.2 ;
+      RECT 13.53 30.2 13.69 30.45 ;
+      RECT 13.505 30.45 13.715 35.05 ;
+      RECT 13.53 35.05 13.69 40.2 ;
+      RECT 14.41 30.2 14.57 35.35 ;
+      RECT 14.385 35.35 14.595 39.95 ;
+      RECT 14.41 39.95 14.57 40.2 ;
+      RECT 15.29 30.2 15.45 30.45 ;
+      RECT 15.265 30.45 15.475 35.05 ;
+      RECT 15.29 35.05 15.45 40.2 ;
+      RECT 17.59 30.2 17.75 30.45 ;
+      RECT 17.565 30.45 17.775 35.05 ;
+      RECT 17.59 35.05 17.75 40.2 ;
+      RECT 18.47 30.2 18.63 35.35 ;
+      RECT 18.445 35.35 18.655 39.95 ;
+      RECT 18.47 39.95 18.63 40.2 ;
+      RECT 19.35 30.2 19.51 30.45 ;
+      RECT 19.325 30.45 19.535 35.05 ;
+      RECT 19.35 35.05 19.51 40.2 ;
+      RECT 20.23 30.2 20.39 35.35 ;
+      RECT 20.205 35.35 20.415 39.95 ;
+      RECT 20.23 39.95 20.39 40.2 ;
+      RECT 21.11 30.2 21.27 30.45 ;
+      RECT 21.085 30.45 21.295 35.05 ;
+      RECT 21.11 35.05 21.27 40.2 ;
+      RECT 21.99 30.2 22.15 35.35 ;
+      RECT 21.965 35.35 22.175 39.95 ;
+      RECT 21.99 39.95 22.15 40.2 ;
+      RECT 22.87 30.2 23.03 30.45 ;
+      RECT 22.845 30.45 23.055 35.05 ;
+      RECT 22.87 35.05 23.03 40.2 ;
+      RECT 23.75 30.2 23.91 35.35 ;
+      RECT 23.725 35.35 23.935 39.95 ;
+      RECT 23.75 39.95 23.91 40.2 ;
+      RECT 24.63 30.2 24.79 30.45 ;
+      RECT 24.605 30.45 24.815 35.05 ;
+      RECT 24.63 35.05 24.79 40.2 ;
+      RECT 3.99 41.8 4.15 42.05 ;
+      RECT 3.965 42.05 4.175 44.15 ;
+      RECT 3.99 44.15 4.15 46.8 ;
+      RECT 4.5 41.8 4.66 44.45 ;
+      RECT 4.475 44.45 4.685 46.55 ;
+      RECT 4.5 46.55 4.66 46.8 ;
+      RECT 5.01 41.8 5.17 42.05 ;
+      RECT 4.985 42.05 5.195 44.15 ;
+      RECT 5.01 44.15 5.17 46.8 ;
+      RECT 5.52 41.8 5.68 44.45 ;
+      RECT 5.495 44.45 5.705 46.55 ;
+      RECT 5.52 46.55 5.68 46.8 ;
+      RECT 6.03 41.8 6.19 42.05 ;
+      RECT 6.005 42.05 6.215 44.15 ;
+      RECT 6.03 44.15 6.19 46.8 ;
+      RECT 7.13 41.8 7.29 42.05 ;
+      RECT 7.105 42.05 7.315 44.15 ;
+      RECT 7.13 44.15 7.29 46.8 ;
+      RECT 7.64 41.8 7.8 44.45 ;
+      RECT 7.615 44.45 7.825 46.55 ;
+      RECT 7.64 46.55 7.8 46.8 ;
+      RECT 8.15 41.8 8.31 42.05 ;
+      RECT 8.125 42.05 8.335 44.15 ;
+      RECT 8.15 44.15 8.31 46.8 ;
+      RECT 8.66 41.8 8.82 44.45 ;
+      RECT 8.635 44.45 8.845 46.55 ;
+      RECT 8.66 46.55 8.82 46.8 ;
+      RECT 9.17 41.8 9.33 42.05 ;
+      RECT 9.145 42.05 9.355 44.15 ;
+      RECT 9.17 44.15 9.33 46.8 ;
+      RECT 9.68 41.8 9.84 44.45 ;
+      RECT 9.655 44.45 9.865 46.55 ;
+      RECT 9.68 46.55 9.84 46.8 ;
+      RECT 10.19 41.8 10.35 42.05 ;
+      RECT 10.165 42.05 10.375 44.15 ;
+      RECT 10.19 44.15 10.35 46.8 ;
+      RECT 10.7 41.8 10.86 44.45 ;
+      RECT 10.675 44.45 10.885 46.55 ;
+      RECT 10.7 46.55 10.86 46.8 ;
+      RECT 11.21 41.8 11.37 42.05 ;
+      RECT 11.185 42.05 11.395 44.15 ;
+      RECT 11.21 44.15 11.37 46.8 ;
+      RECT 11.72 41.8 11.88 44.45 ;
+      RECT 11.695 44.45 11.905 46.55 ;
+      RECT 11.72 46.55 11.88 46.8 ;
+      RECT 12.23 41.8 12.39 42.05 ;
+      RECT 12.205 42.05 12.415 44.15 ;
+      RECT 12.23 44.15 12.39 46.8 ;
+      RECT 12.74 41.8 12.9 44.45 ;
+      RECT 12.715 44.45 12.925 46.55 ;
+      RECT 12.74 46.55 12.9 46.8 ;
+      RECT 13.25 41.8 13.41 42.05 ;
+      RECT 13.225 42.05 13.435 44.15 ;
+      RECT 13.25 44.15 13.41 46.8 ;
+      RECT 13.76 41.8 13.92 44.45 ;
+      RECT 13.735 44.45 13.945 46.55 ;
+      RECT 13.76 46.55 13.92 46.8 ;
+      RECT 14.27 41.8 14.43 42.05 ;
+      RECT 14.245 42.05 14.455 44.15 ;
+      RECT 14.27 44.15 14.43 46.8 ;
+      RECT 14.78 41.8 14.94 44.45 ;
+      RECT 14.755 44.45 14.965 46.55 ;
+      RECT 14.78 46.55 14.94 46.8 ;
+      RECT 15.29 41.8 15.45 42.05 ;
+      RECT 15.265 42.05 15.475 44.15 ;
+      RECT 15.29 44.15 15.45 46.8 ;
+      RECT 17.59 41.8 17.75 42.05 ;
+      RECT 17.565 42.05 17.775 44.15 ;
+      RECT 17.59 44.15 17.75 46.8 ;
+      RECT 18.1 41.8 18.26 44.45 ;
+      RECT 18.075 44.45 18.285 46.55 ;
+      RECT 18.1 46.55 18.26 46.8 ;
+      RECT 18.61 41.8 18.77 42.05 ;
+      RECT 18.585 42.05 18.795 44.15 ;
+      RECT 18.61 44.15 18.77 46.8 ;
+      RECT 19.12 41.8 19.28 44.45 ;
+      RECT 19.095 44.45 19.305 46.55 ;
+      RECT 19.12 46.55 19.28 46.8 ;
+      RECT 19.63 41.8 19.79 42.05 ;
+      RECT 19.605 42.05 19.815 44.15 ;
+      RECT 19.63 44.15 19.79 46.8 ;
+      RECT 20.14 41.8 20.3 44.45 ;
+      RECT 20.115 44.45 20.325 46.55 ;
+      RECT 20.14 46.55 20.3 46.8 ;
+      RECT 20.65 41.8 20.81 42.05 ;
+      RECT 20.625 42.05 20.835 44.15 ;
+      RECT 20.65 44.15 20.81 46.8 ;
+      RECT 21.16 41.8 21.32 44.45 ;
+      RECT 21.135 44.45 21.345 46.55 ;
+      RECT 21.16 46.55 21.32 46.8 ;
+      RECT 21.67 41.8 21.83 42.05 ;
+      RECT 21.645 42.05 21.855 44.15 ;
+      RECT 21.67 44.15 21.83 46.8 ;
+      RECT 22.18 41.8 22.34 44.45 ;
+      RECT 22.155 44.45 22.365 46.55 ;
+      RECT 22.18 46.55 22.34 46.8 ;
+      RECT 22.69 41.8 22.85 42.05 ;
+      RECT 22.665 42.05 22.875 44.15 ;
+      RECT 22.69 44.15 22.85 46.8 ;
+      RECT 23.2 41.8 23.36 44.45 ;
+      RECT 23.175 44.45 23.385 46.55 ;
+      RECT 23.2 46.55 23.36 46.8 ;
+      RECT 23.71 41.8 23.87 42.05 ;
+      RECT 23.685 42.05 23.895 44.15 ;
+      RECT 23.71 44.15 23.87 46.8 ;
+      RECT 24.22 41.8 24.38 44.45 ;
+      RECT 24.195 44.45 24.405 46.55 ;
+      RECT 24.22 46.55 24.38 46.8 ;
+      RECT 24.73 41.8 24.89 42.05 ;
+      RECT 24.705 42.05 24.915 44.15 ;
+      RECT 24.73 44.15 24.89 46.8 ;
+      RECT 25.24 41.8 25.4 44.45 ;
+      RECT 25.215 44.45 25.425 46.55 ;
+      RECT 25.24 46.55 25.4 46.8 ;
+      RECT 25.75 41.8 25.91 42.05 ;
+      RECT 25.725 42.05 25.935 44.15 ;
+      RECT 25.75 44.15 25.91 46.8 ;
+      RECT 26.85 41.8 27.01 42.05 ;
+      RECT 26.825 42.05 27.035 44.15 ;
+      RECT 26.85 44.15 27.01 46.8 ;
+      RECT 27.36 41.8 27.52 44.45 ;
+      RECT 27.335 44.45 27.545 46.55 ;
+      RECT 27.36 46.55 27.52 46.8 ;
+      RECT 27.87 41.8 28.03 42.05 ;
+      RECT 27.845 42.05 28.055 44.15 ;
+      RECT 27.87 44.15 28.03 46.8 ;
+      RECT 28.38 41.8 28.54 44.45 ;
+      RECT 28.355 44.45 28.565 46.55 ;
+      RECT 28.38 46.55 28.54 46.8 ;
+      RECT 28.89 41.8 29.05 42.05 ;
+      RECT 28.865 42.05 29.075 44.15 ;
+      RECT 28.89 44.15 29.05 46.8 ;
+      RECT 7.335 47.01 15.245 47.31 ;
+      RECT 17.795 47.01 25.705 47.31 ;
+      RECT 8.04 50.93 12 51.23 ;
+      RECT 21.04 50.93 25 51.23 ;
+      RECT 8.04 53.23 12 53.53 ;
+      RECT 21.04 53.23 25 53.53 ;
       RECT 0 0 15.52 0.6 ;
       RECT 17.52 0 33.04 0.6 ;
-      RECT 0 0.6 0.6 42.09 ;
-      RECT 32.44 0.6 33.04 42.09 ;
-      RECT 0 42.09 3.12 42.39 ;
-      RECT 29.92 42.09 33.04 42.39 ;
-      RECT 1.8 42.39 3.12 42.61 ;
-      RECT 29.92 42.39 31.24 42.61 ;
-      RECT 1.87 42.61 2.03 47.6 ;
-      RECT 2.38 42.61 2.54 47.6 ;
-      RECT 2.89 42.61 3.05 47.6 ;
-      RECT 29.99 42.61 30.15 47.6 ;
-      RECT 30.5 42.61 30.66 47.6 ;
-      RECT 31.01 42.61 31.17 47.6 ;
-      RECT 0 42.39 0.6 55.93 ;
-      RECT 32.44 42.39 33.04 55.93 ;
-      RECT 0 55.93 33.04 56.53 ;
+      RECT 0 0.6 0.6 41.29 ;
+      RECT 32.44 0.6 33.04 41.29 ;
+      RECT 0 41.29 3.12 41.59 ;
+      RECT 29.92 41.29 33.04 41.59 ;
+      RECT 1.8 41.59 3.12 41.81 ;
+      RECT 29.92 41.59 31.24 41.81 ;
+      RECT 1.87 41.81 2.03 46.8 ;
+      RECT 2.38 41.81 2.54 46.8 ;
+      RECT 2.89 41.81 3.05 46.8 ;
+      RECT 29.99 41.81 30.15 46.8 ;
+      RECT 30.5 41.81 30.66 46.8 ;
+      RECT 31.01 41.81 31.17 46.8 ;
+      RECT 0 41.59 0.6 55.33 ;
+      RECT 32.44 41.59 33.04 55.33 ;
+      RECT 0 55.33 33.04 55.93 ;
     LAYER Metal2 ;
-      RECT 0 31.25 15.52 35.85 ;
-      RECT 17.52 31.25 33.04 35.85 ;
-      RECT 4.66 36.15 15.52 40.75 ;
-      RECT 17.52 36.15 28.38 40.75 ;
-      RECT 3.92 42.85 15.52 44.95 ;
-      RECT 17.52 42.85 29.12 44.95 ;
-      RECT 3.92 45.25 15.52 47.35 ;
-      RECT 17.52 45.25 29.12 47.35 ;
-      RECT 13.22 47.81 13.82 48.11 ;
-      RECT 19.22 47.81 19.82 48.11 ;
-      RECT 9.62 51.73 10.42 52.03 ;
-      RECT 22.62 51.73 23.42 52.03 ;
-      RECT 8.04 53.83 12 54.13 ;
-      RECT 21.04 53.83 25 54.13 ;
+      RECT 0 30.45 15.52 35.05 ;
+      RECT 17.52 30.45 33.04 35.05 ;
+      RECT 4.66 35.35 15.52 39.95 ;
+      RECT 17.52 35.35 28.38 39.95 ;
+      RECT 3.92 42.05 15.52 44.15 ;
+      RECT 17.52 42.05 29.12 44.15 ;
+      RECT 3.92 44.45 15.52 46.55 ;
+      RECT 17.52 44.45 29.12 46.55 ;
+      RECT 13.22 47.01 13.82 47.31 ;
+      RECT 19.22 47.01 19.82 47.31 ;
+      RECT 9.62 50.93 10.42 51.23 ;
+      RECT 22.62 50.93 23.42 51.23 ;
+      RECT 8.04 53.23 12 53.53 ;
+      RECT 21.04 53.23 25 53.53 ;
     LAYER Metal3 ;
-      RECT 4.96 6.65 5.96 29.5 ;
-      RECT 27.08 6.65 28.08 29.5 ;
-      RECT 4.96 30.5 5.96 44.95 ;
-      RECT 8.18 36.15 8.78 44.95 ;
-      RECT 10.325 36.15 10.925 44.95 ;
-      RECT 12.475 36.15 13.075 44.95 ;
-      RECT 14.62 36.15 15.22 44.95 ;
-      RECT 17.82 36.15 18.42 44.95 ;
-      RECT 19.965 36.15 20.565 44.95 ;
-      RECT 22.115 36.15 22.715 44.95 ;
-      RECT 24.26 36.15 24.86 44.95 ;
-      RECT 27.08 30.5 28.08 44.95 ;
-      RECT 19.22 47.81 19.82 49.86 ;
-      RECT 9.62 45.25 10.42 51.06 ;
-      RECT 13.22 47.81 13.82 51.06 ;
-      RECT 22.62 45.25 23.42 51.06 ;
-      RECT 9.62 51.56 10.42 52.03 ;
-      RECT 22.62 51.56 23.42 52.03 ;
+      RECT 4.96 6.45 5.96 28.7 ;
+      RECT 27.08 6.45 28.08 28.7 ;
+      RECT 4.96 29.7 5.96 44.15 ;
+      RECT 8.18 35.35 8.78 44.15 ;
+      RECT 10.325 35.35 10.925 44.15 ;
+      RECT 12.475 35.35 13.075 44.15 ;
+      RECT 14.62 35.35 15.22 44.15 ;
+      RECT 17.82 35.35 18.42 44.15 ;
+      RECT 19.965 35.35 20.565 44.15 ;
+      RECT 22.115 35.35 22.715 44.15 ;
+      RECT 24.26 35.35 24.86 44.15 ;
+      RECT 27.08 29.7 28.08 44.15 ;
+      RECT 19.22 47.01 19.82 49.06 ;
+      RECT 9.62 44.45 10.42 50.26 ;
+      RECT 13.22 47.01 13.82 50.26 ;
+      RECT 22.62 44.45 23.42 50.26 ;
+      RECT 9.62 50.76 10.42 51.23 ;
+      RECT 22.62 50.76 23.42 51.23 ;
     LAYER Metal4 ;
-      RECT 4.96 7.65 5.96 8.65 ;
-      RECT 27.08 7.65 28.08 8.65 ;
-      RECT 4.96 21.55 5.96 22.55 ;
-      RECT 27.08 21.55 28.08 22.55 ;
-      RECT 9.62 49.36 19.82 49.86 ;
-      RECT 13.22 50.56 23.42 51.06 ;
+      RECT 4.96 7.45 5.96 8.45 ;
+      RECT 27.08 7.45 28.08 8.45 ;
+      RECT 4.96 20.95 5.96 21.95 ;
+      RECT 27.08 20.95 28.08 21.95 ;
+      RECT 9.62 48.56 19.82 49.06 ;
+      RECT 13.22 49.76 23.42 50.26 ;
     LAYER Metal5 ;
-      RECT 26.48 7.05 28.68 9.25 ;
-      RECT 9.97 1.6 23.07 7.65 ;
-      RECT 4.96 7.65 23.07 8.65 ;
-      RECT 9.97 8.65 23.07 14.7 ;
-      RECT 4.36 20.95 6.56 23.15 ;
-      RECT 9.97 15.5 23.07 21.55 ;
-      RECT 9.97 21.55 28.08 22.55 ;
-      RECT 9.97 22.55 23.07 28.6 ;
+      RECT 26.48 6.85 28.68 9.05 ;
+      RECT 10.17 1.6 22.87 7.45 ;
+      RECT 4.96 7.45 22.87 8.45 ;
+      RECT 10.17 8.45 22.87 14.3 ;
+      RECT 4.36 20.35 6.56 22.55 ;
+      RECT 10.17 15.1 22.87 20.95 ;
+      RECT 10.17 20.95 28.08 21.95 ;
+      RECT 10.17 21.95 22.87 27.8 ;
     LAYER TopMetal1 ;
-      RECT 10.85 2.48 22.19 7.05 ;
-      RECT 10.85 7.05 28.68 9.25 ;
-      RECT 10.85 9.25 22.19 13.82 ;
-      RECT 10.85 16.38 22.19 20.95 ;
-      RECT 4.36 20.95 22.19 23.15 ;
-      RECT 10.85 23.15 22.19 27.72 ;
+      RECT 10.85 2.28 22.19 6.85 ;
+      RECT 10.85 6.85 28.68 9.05 ;
+      RECT 10.85 9.05 22.19 13.62 ;
+      RECT 10.85 15.78 22.19 20.35 ;
+      RECT 4.36 20.35 22.19 22.55 ;
+      RECT 10.85 22.55 22.19 27.12 ;
   END
 END rxo_core
 

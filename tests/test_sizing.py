@@ -26,7 +26,6 @@ def test_mirror_is_whole_fingers(sized):
     assert result.core.tail.finger == result.diode.finger
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: the hand start-up margin peaks near 1.42 at fast_hot, under the target of 1.5")
 def test_startup_margin_meets_target(sized):
     spec, result = sized
     assert result.figures["startup_margin"] >= spec.targets.startup_margin
@@ -41,7 +40,7 @@ def test_headroom_meets_target(sized):
 def test_misses_are_recorded(sized):
     spec, result = sized
     easy = dataclasses.replace(spec, targets=dataclasses.replace(spec.targets, startup_margin=1.0, headroom_v=0.0))
-    assert len(result.figures["misses"]) == 2
+    assert [miss.split()[0] for miss in result.figures["misses"]] == ["headroom"]
     relaxed = sizing.size_core(easy, sizing.load_table(TABLE))
     assert not any("start-up" in miss for miss in relaxed.figures["misses"])
 
@@ -53,6 +52,13 @@ def test_headroom_rule_just_past_its_limit(sized, offset, missed):
     moved = dataclasses.replace(spec, targets=dataclasses.replace(spec.targets, headroom_v=target))
     misses = sizing.size_core(moved, sizing.load_table(TABLE)).figures["misses"]
     assert any("headroom" in miss for miss in misses) == missed
+
+
+def test_core_outside_the_table_fails_as_sizing_error(sized):
+    spec, _ = sized
+    wide = dataclasses.replace(spec, targets=dataclasses.replace(spec.targets, swing_mvpp=1100.0))
+    with pytest.raises(sizing.SizingError, match="exceeds"):
+        sizing.size_core(wide, sizing.load_table(TABLE))
 
 
 def test_reference_without_mirror_ratio_fails(sized):

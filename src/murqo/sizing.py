@@ -266,7 +266,10 @@ def size_core(spec, table):
     if room < targets.headroom_v:
         misses.append(f"headroom {room * 1e3:.0f} mV at {headroom_corner.name} is under the target of {targets.headroom_v * 1e3:g} mV")
 
-    largest = Core(table, core, fastest, i0, extra_drain).timing_for(low) / _cap_factor(fastest)
+    try:
+        largest = Core(table, core, fastest, i0, extra_drain).timing_for(low) / _cap_factor(fastest)
+    except characterise.TableError as error:
+        raise SizingError(f"the chosen core at {fastest.name}: {error}") from None
     figures = {
         "i0_ma": i0 * 1e3,
         "mirror_ratio": ratio,
