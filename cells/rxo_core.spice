@@ -8,8 +8,8 @@ XMT1 SP NB VSS VSS sg13_lv_nmos w=80u l=0.5u ng=8
 XMT2 SN NB VSS VSS sg13_lv_nmos w=80u l=0.5u ng=8
 XMD1 VSS VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMD2 VSS VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XR1 VDD OP VSS rppd w=4u l=1.74u b=0 ps=0.18u
-XR2 VDD ON VSS rppd w=4u l=1.74u b=0 ps=0.18u
-XC1 SP SN cap_cmim w=11.5u l=11.5u
-XC2 SN SP cap_cmim w=11.5u l=11.5u
+XR1 VDD OP VSS rppd w=4u l=1.68u b=0 ps=0.18u
+XR2 VDD ON VSS rppd w=4u l=1.68u b=0 ps=0.18u
+XC1 SP SN cap_cmim w=11.7u l=11.7u
+XC2 SN SP cap_cmim w=11.7u l=11.7u
 .ends rxo_core

@@ -28,8 +28,8 @@ Findings of *Design review of the plan*
    * - 3
      - Start-up was sized at the slow corner, but gm R is lowest at fast_hot, and the drain capacitance raises the need to gm R > 1 / (1 - Cd / 2C).
      - high
-     - ``murqo.sizing`` computes the start-up margin at fast_hot with the Cd term and sizes for the target of 1.5. The sized core reaches 1.54 by hand, and on the schematic it starts at fast_hot down to 199 uA of its 300 uA reference.
-     - ``tests/test_hand.py::test_startup_current_against_ngspice`` at tt and fast_hot; ``tests/test_sizing.py::test_startup_margin_meets_target``.
+     - ``murqo.sizing`` computes the start-up margin at fast_hot with the Cd term, in which the gate-drain capacitance that joins the drains counts twice, and sizes for the target of 1.5. No width reaches it: the best is 1.16 with the mixer load, which is a known miss of the tests. On the schematic without that load the core starts at fast_hot down to 203 uA of its 300 uA reference.
+     - ``tests/test_hand.py::test_startup_current_against_ngspice`` at tt and fast_hot; ``tests/test_sizing.py::test_startup_margin_meets_target`` (known miss).
    * - 4
      - The binary bank's first step is its widest, so two neighbouring codes can both miss the band.
      - medium
@@ -38,7 +38,7 @@ Findings of *Design review of the plan*
    * - 5
      - 2 I0 R left too little headroom, and the real mirror tail moves the frequency.
      - medium
-     - The sizing checks the headroom against the knee of the real tail at ss, 1.08 V and -40 C, from the lowest source voltage where the pair's loop gain reaches 1. The sized core misses the target there, because the tail leaves saturation at the bottom of the ramp.
+     - The sizing checks the headroom against the knee of the real tail at ss, 1.08 V and -40 C, from the lowest source voltage where the pair's loop gain reaches 1, with the real mirror's current in every check. The sized core misses the target there, because the tail leaves saturation at the bottom of the ramp.
      - ``tests/test_hand.py`` compares the lowest source voltage with ngspice at tt; ``tests/test_sizing.py::test_headroom_rule_just_past_its_limit``; the run at ss, wcs, -40 C, 1.08 V in ``murqo study`` (``doc/results/hand_equations.csv``); ``tests/test_sizing.py::test_headroom_meets_target`` (known miss).
    * - 6
      - The swing equation missed the coupling share and the drain capacitance, and the swing was measured at a code out of band.
@@ -64,7 +64,7 @@ Findings of *Design review of the plan*
      - The CI budget was several times too small.
      - high
      - Budget in simulated nanoseconds, with the rate measured on the first extracted core.
-     - ``doc/budget.rst`` with the rate of the extracted ``rxo_core`` (1.72 ns per CPU second) and the CI time of a whole run.
+     - ``doc/budget.rst`` with the rate of the extracted ``rxo_core`` (1.56 ns per CPU second) and the CI time of a whole run.
 
 Cases from the second reading
 -----------------------------
@@ -87,5 +87,5 @@ Cases from the second reading
      - The bench must report the mean error over (1 - r), where r is the final over the starting phase difference of its two starts, and fail where r exceeds 0.3. The rule stands in the quadrature row of ``signoff/pending``.
    * - 3
      - Five code bits can't cover the frequency spread that the architecture's own figures give.
-     - Does not hold for the core as sized now. On its fixed timing capacitor the extracted core spans 2.25 to 3.32 GHz over the 27 conditions of the frequency row, a ratio of 1.47 (the schematic core 1.50), so the bank must cover about 1.47 x 2.40 / 2.48 = 1.43 against the 1.75 of five bits.
+     - Does not hold for the core as sized now. On its fixed timing capacitor the extracted core spans 2.28 to 3.33 GHz over the 27 conditions of the frequency row, a ratio of 1.46 (the schematic core 1.49), so the bank must cover about 1.46 x 2.40 / 2.48 = 1.41 against the 1.75 of five bits.
      - The sizer must check the range over all 27 conditions before layout, which stands in the cap_bank row of ``signoff/pending``. The schematic spread is in ``doc/results/frequency_spread.csv``, and the extracted one is the core_frequency row of ``signoff run``.

@@ -23,56 +23,78 @@ NB    gate of both tails, from the mirror's diode outside the cell
 Sizes
 -----
 
-You get the sizes with ``make views``, which runs ``murqo size`` on ``specs/qrxo.toml`` and writes ``build/rxo_core.sizes.json``. The tails mirror a diode of one 10 um finger at a ratio of 8 from the 300 uA reference, so I0 is 2.4 mA in each tail.
+You get the sizes with ``make views``, which runs ``murqo size`` on ``specs/qrxo.toml`` and writes ``build/rxo_core.sizes.json`` and ``build/rxo_core.figures.json``. The tails mirror a diode of one 10 um finger at a ratio of 8 from the 300 uA reference. The mirror ratio sets 2.4 mA in each tail, and the real mirror carries 2.23 mA at tt because the tails sit at a lower drain voltage than the diode.
 
-========  =============  ==========================  =====
-Device    Model          Size                        Count
-========  =============  ==========================  =====
+========  =============  ===========================  =====
+Device    Model          Size                         Count
+========  =============  ===========================  =====
 M1, M2    sg13_lv_nmos   80 um / 0.13 um, 16 fingers  2
 MC1, MC2  sg13_lv_nmos   20 um / 0.13 um, 4 fingers   2
 MT1, MT2  sg13_lv_nmos   80 um / 0.5 um, 8 fingers    2
 MD1, MD2  sg13_lv_nmos   10 um / 0.13 um, 2 fingers   2
-R1, R2    rppd           4 um x 1.74 um, 130 ohm      2
-C1, C2    cap_cmim       11.5 um x 11.5 um            2
-========  =============  ==========================  =====
+R1, R2    rppd           4 um x 1.68 um, 127 ohm      2
+C1, C2    cap_cmim       11.7 um x 11.7 um            2
+========  =============  ===========================  =====
 
-The swing target of 1000 mV (differential peak to peak, by the hand equation) is set well above the 400 mV limit at the mixer, because gm R grows with I0 R and the start-up margin at fast_hot needs it. The hand margin there is 1.54 against the target of 1.5. A target of 500 mV gave a core that died at the slow and fast_hot corners on the schematic and at every corner after extraction, and 900 mV gave a hand margin of 1.42.
+Every sizing check runs with the real mirror. The hand model takes the tail current as the mean over the ramp of the tail's current at its drain voltage, with the diode carrying the reference.
 
-The price is headroom. At ss, 1.08 V and -40 C the tail leaves saturation at the bottom of the ramp, and the sizing reports a headroom of -298 mV against the target of +50 mV. This is a known miss of the tests. Wider tails were tried in ngspice on the schematic at that condition, and the core's current rose only from 3.96 mA (80 um tails) to 4.07 mA (160 um) and 4.11 mA (240 um) of the 5.1 mA that the mirror sets, so the tail width is not the lever. The drop 2 I0 R of 0.62 V and the switch's Vgs leave too little of 1.08 V at -40 C on the ss models.
+Start-up and headroom
+---------------------
+
+Two design targets of ``specs/qrxo.toml`` are missed, and both are known misses of the tests (``tests/test_sizing.py``).
+
+The hand start-up margin at fast_hot, with 60 fF of mixer load on each drain, is 1.16 against the target of 1.5. Each drain carries about 390 fF against 440 fF between the sources, so the need 1 / (1 - Cd / 2C) reaches 1.8. Of the drain's 390 fF, 230 fF come from the switches: the other switch's gate and the gate-drain capacitance that joins the two drains, which counts twice because the drains move in opposite senses. The narrowest switch that can still carry 2 I0 at the switching point is 16 fingers, and it gives the best margin. The following attempts were made, each sized by ``murqo size``:
+
+=====================================  ====================  ===============
+Change                                 Start-up at fast_hot  Headroom (mV)
+=====================================  ====================  ===============
+swing target 700 mV                    1.08                  -85
+swing target 800 mV                    1.14                  -115
+swing target 900 mV (chosen)           1.16                  -141
+swing target 1000 mV                   1.10                  -167
+swing target 1100 mV                   0.96                  -192
+current target 11.5 mA, 900 mV         1.12                  -167
+=====================================  ====================  ===============
+
+On the schematic without the mixer load, the core at fast_hot starts from near balance down to 203 uA of its 300 uA reference.
+
+The headroom at ss, 1.08 V and -40 C is -141 mV against the target of +50 mV. The tail leaves saturation at the bottom of the ramp there, and the core draws 4.03 mA where the hand model of an ideal tail would give 5.1 mA. Wider tails were tried in ngspice on the schematic at that condition with an earlier sizing (switch of 16 fingers, 4 um x 1.74 um loads): the core's current rose only from 3.96 mA (80 um tails) to 4.07 mA (160 um) and 4.11 mA (240 um), so the tail width is not the lever. The drop 2 I0 R and the switch's Vgs leave too little of 1.08 V at -40 C on the ss models.
 
 Hand equations against ngspice
 ------------------------------
 
-``make study`` compares each hand figure with an ngspice run of the schematic core on its fixed capacitor, with the coupling gates grounded. The critical reference is the least IBIAS at which the core starts from 10 mV off balance, by bisection in ngspice and by the hand start-up margin.
+``make study`` compares each hand figure with an ngspice run of the schematic core on its fixed capacitor, with the coupling gates grounded and no output load. The critical reference is the least IBIAS at which the core starts from 10 mV off balance, by bisection in ngspice and by the hand start-up margin.
 
 =================  =================  ======  =======  =====
 Condition          Figure             Hand    ngspice  Ratio
 =================  =================  ======  =======  =====
-tt                 frequency (GHz)    3.111   3.494    1.12
-tt                 swing (mVpp)       1252    1123     0.90
-tt                 current (mA)       5.10    4.68     0.92
-tt                 lowest source (V)  0.184   0.170    0.93
-ss, 1.08 V, -40 C  frequency (GHz)    2.367   2.869    1.21
-ss, 1.08 V, -40 C  swing (mVpp)       1358    1120     0.82
-ss, 1.08 V, -40 C  current (mA)       5.10    3.98     0.78
-ss, 1.08 V, -40 C  lowest source (V)  -0.060  0.062    n/a
-tt                 critical IBIAS     94 uA   130 uA   1.39
-fast_hot           critical IBIAS     130 uA  199 uA   1.54
+tt                 frequency (GHz)    3.104   3.526    1.14
+tt                 swing (mVpp)       1116    1097     0.98
+tt                 current (mA)       4.71    4.70     1.00
+tt                 lowest source (V)  0.243   0.179    0.74
+ss, 1.08 V, -40 C  frequency (GHz)    2.436   2.906    1.19
+ss, 1.08 V, -40 C  swing (mVpp)       1032    1100     1.07
+ss, 1.08 V, -40 C  current (mA)       4.06    4.03     0.99
+ss, 1.08 V, -40 C  lowest source (V)  0.090   0.067    0.74
+tt                 critical IBIAS     116 uA  131 uA   1.13
+fast_hot           critical IBIAS     174 uA  203 uA   1.17
 =================  =================  ======  =======  =====
 
-The hand frequency reads 12 to 21 % low, so the fixed capacitor that it sizes is too small on the schematic. The hand start-up margin is optimistic by the ratio of the critical currents. On the schematic the core at fast_hot starts down to 199 uA of its 300 uA reference. At ss, 1.08 V and -40 C the tail leaves saturation at the bottom of the ramp: the core then draws 4.0 mA of the 5.1 mA that the mirror sets, and the lowest source voltage is held up by the tail instead of following the hand figure. The tests in ``tests/test_hand.py`` hold every figure at tt, and the critical current at tt and fast_hot, within 0.7 to 1.4 times ngspice.
+The hand frequency reads 14 to 19 % low, so the fixed capacitor that it sizes is too small on the schematic. The hand lowest source voltage is about 60 mV high, because the ramp runs on past the point of unity loop gain while the pair switches. In a study run made before the doubled gate-drain capacitance was added, the hand critical reference read up to 1.7 times low. The tests in ``tests/test_hand.py`` hold every figure at tt, and the critical reference at tt and fast_hot, within 0.7 to 1.4 times ngspice.
+
+Over the 27 conditions of the frequency row the schematic core on its fixed capacitor spans 2.91 to 4.32 GHz, a ratio of 1.49, where the hand equations give 1.73 (``doc/results/frequency_spread.csv``).
 
 After extraction
 ----------------
 
 The core bench (``benches/core.sp``) feeds one core from a 300 uA IBIAS source through a diode of the bench and lets it oscillate on its fixed capacitor. ``signoff run signoff/qrxo.toml`` runs it on the RC-extracted netlist at the tt, slow and fast corners, each at 1.08, 1.2 and 1.32 V and at -40, 27 and 125 C. The fast corner's grid holds the conditions of fast_hot. Each cell of the table gives the least and the greatest value over the nine conditions of a corner:
 
-======  ===============  ============  ==========
+======  ===============  ============  ============
 Corner  Frequency (GHz)  Swing (mVpp)  IDD (mA)
-======  ===============  ============  ==========
-tt      2.65 to 2.87     810 to 1139   3.96 to 4.69
-slow    2.25 to 2.47     944 to 1238   3.67 to 4.51
-fast    3.11 to 3.32     586 to 1029   4.24 to 4.84
-======  ===============  ============  ==========
+======  ===============  ============  ============
+tt      2.67 to 2.89     795 to 1115   4.00 to 4.70
+slow    2.28 to 2.49     929 to 1213   3.72 to 4.54
+fast    3.13 to 3.33     570 to 1008   4.27 to 4.85
+======  ===============  ============  ============
 
-The least swing, 586 mV, is at the fast corner, 1.08 V and 125 C, where gm R is lowest. Over the 27 conditions the frequency spans 2.25 to 3.32 GHz, a ratio of 1.47. Extraction lowers the frequency by about 21 % at tt, 1.2 V and 27 C (3.49 GHz on the schematic, 2.77 GHz extracted). The fixed capacitor must therefore shrink when the bank is sized, because the bank's smallest code has to reach the top of the band at the slowest condition, where the extracted core alone runs at 2.25 GHz.
+The least swing, 570 mV, is at the fast corner, 1.08 V and 125 C, where gm R is lowest. Over the 27 conditions the frequency spans 2.28 to 3.33 GHz, a ratio of 1.46. Extraction lowers the frequency by about 21 % at tt, 1.2 V and 27 C (3.53 GHz on the schematic, 2.79 GHz extracted). The fixed capacitor must therefore shrink when the bank is sized, because the bank's smallest code has to reach the top of the band at the slowest condition, where the extracted core alone runs at 2.28 GHz.

@@ -2,13 +2,15 @@
 
 import dataclasses
 import json
+import math
 import re
 from pathlib import Path
 
 import pytest
 
-from murqo import characterise
+from murqo import characterise, ngspice
 from murqo.characterise import NmosTable, Settings, TableError
+from murqo.spec import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "build" / "characterisation" / "sg13_lv_nmos.json"
@@ -292,3 +294,25 @@ def test_bad_settings_are_rejected(tmp_path):
 
 def test_command_needs_a_path():
     assert characterise.main([]) == 2
+
+
+def test_gate_drain_capacitance_against_a_second_run(table, tmp_path):
+    print("running: one AC point of sg13_lv_nmos at the capacitance bias", flush=True)
+    settings = Settings()
+    omega = 2 * math.pi * settings.capacitance_frequency
+    body = "\n".join([
+        f"vs s 0 dc {settings.capacitance_vsb:g}",
+        f"vg g s dc {settings.capacitance_vgs:g} ac 1",
+        f"vd d s dc {settings.capacitance_vds:g} ac 0",
+        "xm d g s 0 sg13_lv_nmos w=20u l=0.13u ng=4",
+        ".control",
+        f"ac lin 1 {settings.capacitance_frequency:g} {settings.capacitance_frequency:g}",
+        f"let cgd = imag(i(vd)) / {omega!r}",
+        "print cgd",
+        ".endc",
+    ])
+    corner = Corner("tt", "tt", 1.2, 27.0)
+    printed = ngspice.values(ngspice.simulate(corner, body, tmp_path, name="cgd"))
+    assert printed["cgd"] > 0
+    assert table.gate_drain_capacitance("tt", 27.0, 0.13, 20.0) == pytest.approx(printed["cgd"], rel=0.05)
+    assert table.gate_drain_capacitance("tt", 27.0, 0.13, 20.0) < table.gate_capacitance("tt", 27.0, 0.13, 20.0)

@@ -52,7 +52,7 @@ def test_hand_figure_against_ngspice(setting, built, figure, tmp_path_factory):
     corner = spec.corner("tt")
     print(f"running: core at {corner.name} for {figure}", flush=True)
     simulated = bench.run(corner, reference, tmp_path_factory.mktemp(figure))
-    by_hand = study.hand(table, core, corner, bench.ratio * reference, reference)
+    by_hand = study.hand(table, core, bench.diode, corner, reference)
     assert simulated["alive"]
     ratio = simulated[figure] / by_hand[figure]
     assert AGREE[0] <= ratio <= AGREE[1], f"{figure}: ngspice {simulated[figure]:.4g}, hand {by_hand[figure]:.4g}"
@@ -62,9 +62,9 @@ def test_hand_figure_against_ngspice(setting, built, figure, tmp_path_factory):
 def test_startup_current_against_ngspice(setting, corner_name, tmp_path):
     spec, table, core, bench, reference = setting
     corner = spec.corner(corner_name)
-    critical = study.critical_i0(table, core, corner, bench.ratio * reference) / bench.ratio
+    critical = study.critical_reference(table, core, bench.diode, corner, reference)
     print(f"running: start-up at {corner.name}, {critical * 1e6:.0f} uA of reference, times {AGREE[1]:g} and {AGREE[0]:g}", flush=True)
-    above = bench.run(corner, critical / AGREE[0] * 1.12, tmp_path / "above", imbalance=study.BALANCED)
+    above = bench.run(corner, critical * AGREE[1], tmp_path / "above", imbalance=study.BALANCED)
     below = bench.run(corner, critical * AGREE[0], tmp_path / "below", imbalance=study.BALANCED)
-    assert above["alive"], "the core does not start at 1.6 times the hand critical current"
-    assert not below["alive"], "the core starts at 0.7 times the hand critical current"
+    assert above["alive"], f"the core does not start at {AGREE[1]:g} times the hand critical reference"
+    assert not below["alive"], f"the core starts at {AGREE[0]:g} times the hand critical reference"

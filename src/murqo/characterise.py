@@ -17,7 +17,7 @@ import numpy as np
 from murqo.kits import ihp_sg13g2 as kit
 
 GENERATOR = "murqo.characterise"
-VERSION = "1"
+VERSION = "2"
 REFERENCE_WIDTH = 10.0
 REFERENCE_FINGERS = 2
 TOLERANCE = 1e-9
@@ -202,6 +202,13 @@ def corner_deck(process, temperature, settings):
     lines += [f"alter vg{index} acmag = 1" for index in range(1, count + 1)]
     lines.append(f"ac lin 1 {frequency} {frequency}")
     measure("vg")
+
+    # The gate's AC current that leaves through the drain source is the gate-drain capacitance.
+    drains = []
+    for index in range(1, count + 1):
+        lines.append(f"let d{index} = imag(i(vd{index})) / {omega!r}")
+        drains.append(f"d{index}")
+    lines.append(f"wrdata cap.txt {' '.join(drains)}")
     lines += [f"alter vg{index} acmag = 0" for index in range(1, count + 1)]
     lines += [f"alter vd{index} acmag = 1" for index in range(1, count + 1)]
     lines.append(f"ac lin 1 {frequency} {frequency}")
@@ -230,26 +237,26 @@ def run_corner(process, temperature, settings, folder):
             raise RuntimeError(f"{folder / 'dc.txt'}: the {name} column does not follow the sweep")
 
     capacitance = read_columns(folder / "cap.txt", 1 + count)
-    if len(capacitance) != 3:
-        raise RuntimeError(f"{folder / 'cap.txt'}: {len(capacitance)} rows where 3 were expected")
+    if len(capacitance) != 4:
+        raise RuntimeError(f"{folder / 'cap.txt'}: {len(capacitance)} rows where 4 were expected")
 
     records = []
     for index, length in enumerate(settings.lengths):
         current = -sweep[:, 3 + 2 * index].reshape(shape)
         gm = sweep[:, 4 + 2 * index].reshape(shape)
-        cgg, cdd_on, cdd_off = capacitance[:, 1 + index] / REFERENCE_WIDTH
+        cgg, cgd, cdd_on, cdd_off = capacitance[:, 1 + index] / REFERENCE_WIDTH
         where = f"mos_{process}, {temperature:g} C, L = {length:g} um"
 
         # A sign slip on the drain source would show as a negative on-current.
         if current[0, -1, -1] <= 0 or gm[0, -1, -1] <= 0:
             raise RuntimeError(f"{where}: on-current {current[0, -1, -1]:.3g} A or gm {gm[0, -1, -1]:.3g} S "
                                "is not positive")
-        for name, value in (("Cgg", cgg), ("Cdd on", cdd_on), ("Cdd off", cdd_off)):
+        for name, value in (("Cgg", cgg), ("Cgd", cgd), ("Cdd on", cdd_on), ("Cdd off", cdd_off)):
             if not value > 0:
                 raise RuntimeError(f"{where}: {name} = {value:.3g} F/um is not positive")
         records.append({"process": process, "temperature": temperature, "length": length,
                         "current": current.tolist(), "gm": gm.tolist(),
-                        "cgg_per_um": cgg, "cdd_on_per_um": cdd_on, "cdd_off_per_um": cdd_off})
+                        "cgg_per_um": cgg, "cgd_per_um": cgd, "cdd_on_per_um": cdd_on, "cdd_off_per_um": cdd_off})
     return records
 
 
@@ -359,7 +366,7 @@ class NmosTable:
                 if key in corners:
                     raise TableError(f"corner {key} appears twice")
                 entry = {name: np.array(record[name], dtype=float) for name in ("current", "gm")}
-                for name in ("cgg_per_um", "cdd_on_per_um", "cdd_off_per_um"):
+                for name in ("cgg_per_um", "cgd_per_um", "cdd_on_per_um", "cdd_off_per_um"):
                     entry[name] = float(record[name])
                 for name in ("current", "gm"):
                     if entry[name].shape != shape:
@@ -472,6 +479,9 @@ class NmosTable:
 
     def gate_capacitance(self, process, temp, l, w):
         return self._scale(w) * REFERENCE_WIDTH * self._corner(process, temp, l)["cgg_per_um"]
+
+    def gate_drain_capacitance(self, process, temp, l, w):
+        return self._scale(w) * REFERENCE_WIDTH * self._corner(process, temp, l)["cgd_per_um"]
 
     def drain_capacitance(self, process, temp, l, w, on):
         name = "cdd_on_per_um" if on else "cdd_off_per_um"

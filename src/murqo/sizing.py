@@ -104,12 +104,17 @@ class Core:
         return total
 
     def drain_capacitance(self):
-        """Everything on one output: the pair's drains, the other switch's gate, and the load outside the core."""
+        """Everything on one output: the pair's drains, the other switch's gate, and the load outside the core.
+
+        The drains move in opposite senses, so each switch's gate-drain capacitance, which joins
+        them, counts twice. The drain and gate figures of the table hold it once each.
+        """
         process, temp = self.corner.process, self.corner.temp
         switch, coupling = self.core.switch, self.core.coupling
         total = self.table.drain_capacitance(process, temp, switch.l, switch.w, on=True)
         total += self.table.drain_capacitance(process, temp, coupling.l, coupling.w, on=True)
         total += self.table.gate_capacitance(process, temp, switch.l, switch.w)
+        total += 2 * self.table.gate_drain_capacitance(process, temp, switch.l, switch.w)
         return total + self.extra_drain
 
     def effective_capacitance(self, timing):
@@ -149,13 +154,13 @@ class Core:
 
         def settled(current):
             source = low_gate - 0.4
-            for _ in range(30):
+            for _ in range(8):
                 vds = self._clip(vdd - source, 0.05, 1.32)
                 source = low_gate - self._switch("vgs", current, vds, self._clip(source, 0, 0.6))
             return source, self._switch("gm", current, vds, self._clip(source, 0, 0.6))
 
         low, high = i0 * 1e-3, i0
-        for _ in range(40):
+        for _ in range(24):
             middle = (low * high) ** 0.5
             if gm_on * settled(middle)[1] * r * r >= 1:
                 high = middle
@@ -177,6 +182,70 @@ def i0_frequency(i0, point, capacitance):
     return i0 / (4 * capacitance * point.cap_voltage)
 
 
+def diode_voltage(table, corner, diode, reference):
+    """Gate voltage of the mirror's diode carrying the reference."""
+    vgs = 0.6
+    for _ in range(30):
+        vgs = table.vgs(corner.process, corner.temp, diode.l, diode.w, reference, Core._clip(vgs, 0.05, 1.32))
+    return vgs
+
+
+def mirror_current(table, corner, diode, tail, reference, vds):
+    """Current of a mirror tail at its drain voltage, with the diode carrying the reference."""
+    vgs = diode_voltage(table, corner, diode, reference)
+    return table.current(corner.process, corner.temp, tail.l, tail.w, vgs, Core._clip(vds, 0.05, 1.32))
+
+
+def ramp_current(table, core, diode, corner, reference, extra_drain=0.0, points=11):
+    """Mean current of the real mirror tail while its drain ramps from the lowest source voltage to the on side's.
+
+    Against ngspice at tt this gave the core's current within 1 %, where the mirror ratio times the
+    reference read 9 % high, and 22 % high at ss, 1.08 V and -40 C. The current and the source
+    voltages depend on each other, and plain iteration swings between two states where the tail
+    leaves saturation, so the current is solved by false position.
+    """
+    gate = diode_voltage(table, corner, diode, reference)
+    tail = core.tail
+
+    def excess(i0):
+        model = Core(table, core, corner, i0, extra_drain)
+        low, high = model.lowest_source(), model.switching().source_on
+        steps = [Core._clip(low + (high - low) * index / (points - 1), 0.05, 1.32) for index in range(points)]
+        currents = [table.current(corner.process, corner.temp, tail.l, tail.w, gate, vds) for vds in steps]
+        return sum(currents) / points - i0
+
+    ideal = reference * core.tail.w / diode.w
+    # bracket: the highest current that the switch can still be solved for
+    low, low_excess = 0.3 * ideal, excess(0.3 * ideal)
+    for factor in (1.5, 1.25, 1.1, 1.0):
+        high = factor * ideal
+        try:
+            high_excess = excess(high)
+            break
+        except characterise.TableError:
+            if factor == 1.0:
+                raise
+    if low_excess < 0 or high_excess > 0:
+        raise SizingError(f"the mirror current at {corner.name} lies outside {low * 1e3:.3g} to {high * 1e3:.3g} mA")
+    side = 0
+    for _ in range(30):
+        middle = (low * high_excess - high * low_excess) / (high_excess - low_excess)
+        middle_excess = excess(middle)
+        if abs(middle_excess) < 1e-3 * ideal:
+            return middle
+        if middle_excess > 0:
+            low, low_excess = middle, middle_excess
+            if side == +1:
+                high_excess /= 2
+            side = +1
+        else:
+            high, high_excess = middle, middle_excess
+            if side == -1:
+                low_excess /= 2
+            side = -1
+    raise SizingError(f"the mirror current at {corner.name} did not settle")
+
+
 # first sizing
 
 @dataclasses.dataclass(frozen=True)
@@ -187,6 +256,7 @@ class Sizing:
     i0: float
     timing: float
     figures: dict
+    searched: list
 
 
 def _fingers(width, finger):
@@ -227,56 +297,62 @@ def size_core(spec, table):
     diode = Nmos("diode", choices.tail_finger_um, choices.tail_l_um, 1)
     tail = Nmos("tail", ratio * choices.tail_finger_um, choices.tail_l_um, ratio)
 
-    # load from the swing target
-    coupling_share = choices.coupling_ratio / (1 + choices.coupling_ratio)
-    resistance = targets.swing_mvpp * 1e-3 / (4 * i0 * (1 - coupling_share) * (1 - choices.edge_loss))
-    load = _load(resistance, choices.load_w_um)
+    # hand model of a core at a corner, its tails carrying the real mirror's current
+    def real(corner, core, extra_drain=0.0):
+        return Core(table, core, corner, ramp_current(table, core, diode, corner, reference, extra_drain), extra_drain)
 
-    slowest, fastest = _extremes(spec, table, tail, load, i0, choices)
+    # load from the swing target, first with the ideal mirror
+    coupling_share = choices.coupling_ratio / (1 + choices.coupling_ratio)
+    typical = spec.corner("tt")
+
+    def load_for(current):
+        return _load(targets.swing_mvpp * 1e-3 / (4 * current * (1 - coupling_share) * (1 - choices.edge_loss)),
+                     choices.load_w_um)
+
+    first_load = load_for(i0)
+    slowest, fastest = _extremes(spec, real, _core(choices, 32, tail, first_load))
     startup_corner = spec.corner("fast_hot")
     headroom_corner = spec.corner("slow").at(temp=-40)
     extra = choices.output_load_ff * 1e-15
 
     tried = []
     for fingers in range(2, kit.NMOS_FINGERS[1] + 1, 2):
-        core = _core(choices, fingers, tail, load)
-        extra_drain = extra + table.gate_capacitance(startup_corner.process, startup_corner.temp, core.coupling.l, core.coupling.w)
-
-        # smallest timing capacitance: the slowest condition at the top of the band
         try:
-            timing = Core(table, core, slowest, i0, extra_drain).timing_for(high) / _cap_factor(slowest)
+            # load again from the real mirror's typical current
+            current = real(typical, _core(choices, fingers, tail, first_load)).i0
+            core = _core(choices, fingers, tail, load_for(current))
+            extra_drain = extra + table.gate_capacitance(startup_corner.process, startup_corner.temp, core.coupling.l, core.coupling.w)
+
+            # smallest timing capacitance: the slowest condition at the top of the band
+            timing = real(slowest, core, extra_drain).timing_for(high) / _cap_factor(slowest)
             if timing <= 0:
                 continue
             drawn = _timing(timing)
             capacitance = 2 * drawn.capacitance("typ")
-            startup = Core(table, core, startup_corner, i0, extra_drain).startup_margin(capacitance * _cap_factor(startup_corner))
-            room = Core(table, core, headroom_corner, i0, extra_drain).headroom()
-        except (characterise.TableError, DeviceError):
+            startup = real(startup_corner, core, extra_drain).startup_margin(capacitance * _cap_factor(startup_corner))
+            room = real(headroom_corner, core, extra_drain).headroom()
+        except (characterise.TableError, DeviceError, SizingError):
             continue
-        tried.append((fingers, startup, room, dataclasses.replace(core, timing=drawn), capacitance, extra_drain))
+        tried.append((fingers, startup, room, dataclasses.replace(core, timing=drawn), capacitance, extra_drain, current))
     if not tried:
         raise SizingError("no switch width gives a positive timing capacitance within the table")
 
-    # Take the first width that meets both targets, else the best start-up, and record what is missed.
-    meeting = [entry for entry in tried if entry[1] >= targets.startup_margin and entry[2] >= targets.headroom_v]
-    fingers, startup, room, core, capacitance, extra_drain = meeting[0] if meeting else max(tried, key=lambda entry: entry[1])
-    misses = []
-    if startup < targets.startup_margin:
-        misses.append(f"start-up margin {startup:.2f} at {startup_corner.name} is under the target of {targets.startup_margin:g}")
-    if room < targets.headroom_v:
-        misses.append(f"headroom {room * 1e3:.0f} mV at {headroom_corner.name} is under the target of {targets.headroom_v * 1e3:g} mV")
+    searched = [{"switch_fingers": entry[0], "startup_margin": entry[1], "headroom_mv": entry[2] * 1e3} for entry in tried]
+    chosen, misses = choose(targets, searched, startup_corner.name, headroom_corner.name)
+    fingers, startup, room, core, capacitance, extra_drain, current = tried[searched.index(chosen)]
 
     try:
-        largest = Core(table, core, fastest, i0, extra_drain).timing_for(low) / _cap_factor(fastest)
+        largest = real(fastest, core, extra_drain).timing_for(low) / _cap_factor(fastest)
     except characterise.TableError as error:
         raise SizingError(f"the chosen core at {fastest.name}: {error}") from None
     figures = {
         "i0_ma": i0 * 1e3,
+        "i0_typical_ma": current * 1e3,
         "mirror_ratio": ratio,
         "switch_fingers": fingers,
         "load_ohm": core.load.resistance(),
-        "swing_mvpp": swing(i0, core.load.resistance(), coupling_share, choices.edge_loss) * 1e3,
-        "current_ma": supply_current(i0, reference) * 1e3,
+        "swing_mvpp": swing(current, core.load.resistance(), coupling_share, choices.edge_loss) * 1e3,
+        "current_ma": supply_current(current, reference) * 1e3,
         "startup_margin": startup,
         "startup_corner": startup_corner.name,
         "headroom_mv": room * 1e3,
@@ -287,10 +363,25 @@ def size_core(spec, table):
         "timing_max_ff": largest * 1e15,
         "timing_range": largest / capacitance,
         "misses": misses,
-        "searched": [{"switch_fingers": entry[0], "startup_margin": round(entry[1], 3), "headroom_mv": round(entry[2] * 1e3, 1)}
-                     for entry in tried],
+        "searched": [{"switch_fingers": entry["switch_fingers"], "startup_margin": round(entry["startup_margin"], 3),
+                      "headroom_mv": round(entry["headroom_mv"], 1)} for entry in searched],
     }
-    return Sizing(core, diode, reference, i0, capacitance, figures)
+    return Sizing(core, diode, reference, i0, capacitance, figures, searched)
+
+
+def choose(targets, searched, startup_corner="fast_hot", headroom_corner="slow"):
+    """The first width that meets both targets, else the one of best start-up, with the targets it misses."""
+    meeting = [entry for entry in searched
+               if entry["startup_margin"] >= targets.startup_margin and entry["headroom_mv"] >= targets.headroom_v * 1e3]
+    chosen = meeting[0] if meeting else max(searched, key=lambda entry: entry["startup_margin"])
+    misses = []
+    if chosen["startup_margin"] < targets.startup_margin:
+        misses.append(f"start-up margin {chosen['startup_margin']:.2f} at {startup_corner} is under the target of "
+                      f"{targets.startup_margin:g}")
+    if chosen["headroom_mv"] < targets.headroom_v * 1e3:
+        misses.append(f"headroom {chosen['headroom_mv']:.0f} mV at {headroom_corner} is under the target of "
+                      f"{targets.headroom_v * 1e3:g} mV")
+    return chosen, misses
 
 
 def _core(choices, fingers, tail, load):
@@ -307,14 +398,12 @@ def _cap_factor(corner):
     return kit.CMIM_AREA[corner.cap] / kit.CMIM_AREA["typ"]
 
 
-def _extremes(spec, table, tail, load, i0, choices):
+def _extremes(spec, real, core):
     """The slowest and fastest conditions of the frequency grid, by hand, at a middle switch width."""
-    core = _core(choices, 32, tail, load)
     reference = 1e-12
     ranked = []
     for point in spec.grid("frequency"):
-        hand = Core(table, core, point, i0)
-        ranked.append((hand.frequency(reference * _cap_factor(point)), point))
+        ranked.append((real(point, core).frequency(reference * _cap_factor(point)), point))
     ranked.sort(key=lambda item: item[0])
     return ranked[0][1], ranked[-1][1]
 

@@ -7,6 +7,7 @@ import json
 from pathlib import Path
 
 from murqo import blocks, measure, ngspice, sizing, spec as specification
+from murqo.devices import Nmos
 
 # Start-up runs begin 10 mV off balance, so that a core below its gain need decays
 # instead of being kicked into a large-signal cycle.
@@ -19,14 +20,14 @@ class Bench:
     """One schematic core on its fixed timing capacitor, as the core bench has it."""
 
     cells: Path
-    diode: dict
+    diode: Nmos
     ratio: int
 
     @classmethod
     def from_build(cls, build):
         build = Path(build)
         figures = json.loads((build / "rxo_core.figures.json").read_text())
-        return cls(build / "cells", figures["diode"], int(figures["mirror_ratio"]))
+        return cls(build / "cells", Nmos("diode", **figures["diode"]), int(figures["mirror_ratio"]))
 
     def deck(self, ibias, imbalance):
         half = STOP_NS / 2
@@ -62,8 +63,9 @@ class Bench:
                 "idd_ma": printed["idd_ma"], "source_min_v": printed["source_min"]}
 
 
-def hand(table, core, corner, i0, reference):
-    """Hand figures of the bench's core, whose coupling gates are grounded."""
+def hand(table, core, diode, corner, reference):
+    """Hand figures of the bench's core, whose coupling gates are grounded, on the real mirror's current."""
+    i0 = sizing.ramp_current(table, core, diode, corner, reference)
     model = sizing.Core(table, core, corner, i0)
     timing = core.timing_capacitance(corner.cap)
     return {
@@ -75,22 +77,24 @@ def hand(table, core, corner, i0, reference):
     }
 
 
-def critical_i0(table, core, corner, i0):
-    """The tail current at which the hand start-up margin is exactly 1, by bisection on a log scale."""
-    def margin(i0):
-        model = sizing.Core(table, core, corner, i0)
-        return model.startup_margin(core.timing_capacitance(corner.cap))
+def critical_reference(table, core, diode, corner, reference, steps=16):
+    """The reference at which the hand start-up margin is exactly 1, by bisection on a log scale."""
+    def margin(current):
+        i0 = sizing.ramp_current(table, core, diode, corner, current)
+        return sizing.Core(table, core, corner, i0).startup_margin(core.timing_capacitance(corner.cap))
 
-    low, high = i0 / 10, i0 * 1.5
+    low, high = reference / 5, reference
     if margin(high) < 1:
-        raise sizing.SizingError(f"the hand start-up margin stays under 1 up to {high * 1e3:g} mA at {corner.name}")
-    for _ in range(40):
+        raise sizing.SizingError(f"the hand start-up margin stays under 1 up to {high * 1e6:.0f} uA at {corner.name}")
+    if margin(low) >= 1:
+        raise sizing.SizingError(f"the hand start-up margin is still 1 or more at {low * 1e6:.0f} uA at {corner.name}")
+    for _ in range(steps):
         middle = (low * high) ** 0.5
         if margin(middle) >= 1:
             high = middle
         else:
             low = middle
-    return high
+    return (low * high) ** 0.5
 
 
 def critical_ibias(bench, corner, folder, low, high, steps=6):
@@ -129,7 +133,6 @@ def main(arguments):
     bench = Bench.from_build(build)
     figures = json.loads((build / "rxo_core.figures.json").read_text())
     reference = figures["reference_ua"] * 1e-6
-    i0 = bench.ratio * reference
     runs = build / "study"
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -141,7 +144,7 @@ def main(arguments):
     for corner in (typical, headroom_corner):
         print(f"murqo study: {corner.name}, one run", flush=True)
         simulated = bench.run(corner, reference, runs / f"point_{corner.name}")
-        by_hand = hand(table, core, corner, i0, reference)
+        by_hand = hand(table, core, bench.diode, corner, reference)
         for figure in ("f_ghz", "swing_mvpp", "idd_ma", "source_min_v"):
             rows.append([corner.name, figure, f"{by_hand[figure]:.4g}", f"{simulated[figure]:.4g}",
                          f"{simulated[figure] / by_hand[figure]:.3f}" if by_hand[figure] else "n/a"])
@@ -149,7 +152,7 @@ def main(arguments):
     # start-up: the critical tail current by hand and by bisection in ngspice
     for corner in (typical, spec.corner("fast_hot")):
         print(f"murqo study: {corner.name}, start-up bisection", flush=True)
-        by_hand = critical_i0(table, core, corner, i0) / bench.ratio
+        by_hand = critical_reference(table, core, bench.diode, corner, reference)
         simulated = critical_ibias(bench, corner, runs / f"startup_{corner.name}", by_hand / 3, by_hand * 3)
         rows.append([corner.name, "critical_ibias_ua", f"{by_hand * 1e6:.4g}", f"{simulated * 1e6:.4g}",
                      f"{simulated / by_hand:.3f}"])
@@ -170,7 +173,7 @@ def main(arguments):
         writer.writerow(["condition", "process", "vdd", "temp", "f_ghz", "swing_mvpp", "hand_f_ghz"])
         for point in points:
             result = results[point.name]
-            by_hand = hand(table, core, point, i0, reference)["f_ghz"]
+            by_hand = hand(table, core, bench.diode, point, reference)["f_ghz"]
             writer.writerow([point.name, point.process, f"{point.vdd:g}", f"{point.temp:g}", f"{result['f_ghz']:.4g}",
                              f"{result['swing_mvpp']:.4g}", f"{by_hand:.4g}"])
     alive = [result["f_ghz"] for result in results.values() if result["alive"]]
