@@ -6,7 +6,7 @@ Every bench is budgeted in nanoseconds of simulated time, so the CI time follows
 Measured rate
 -------------
 
-The extracted ``rxo_core`` (the RC netlist that ``signoff run`` writes, with 60 transistor fingers, 467 resistors and 103 capacitors) simulates at **1.56 ns per CPU second** on one ngspice thread. The run is the core bench at tt, 1.2 V and 27 C, 10 ns of transient at a 5 ps step. Five runs on an AMD EPYC machine of the chip kind with ngspice 45 took 5.80, 6.10, 6.40, 6.66 and 7.17 s of user and system CPU (in rising order), and the median sets the rate. You can repeat it after ``make`` with:
+The extracted ``rxo_core`` (the RC netlist that ``signoff run`` writes, with 60 transistor fingers, 471 resistors and 103 capacitors) simulates at **1.55 ns per CPU second** on one ngspice thread. The run is the core bench at tt, 1.2 V and 27 C, 10 ns of transient at a 5 ps step. Five runs on an AMD EPYC machine of the chip kind with ngspice 45 took 6.30, 6.31, 6.44, 6.48 and 9.28 s of user and system CPU (in rising order), and the median sets the rate. You can repeat it after ``make`` with:
 
 .. code-block:: sh
 
@@ -24,19 +24,19 @@ The table takes the simulated time of each row from the CI table of *Murqo archi
 ==========================================  ====  ==============  ===========
 Row or step                                 Runs  Simulated time  CPU minutes
 ==========================================  ====  ==============  ===========
-frequency, swing and current (lo)           27    650 ns          6.9
-quadrature                                  120   1,920 ns        20.5
-lock, all starts settled by 30 ns           32    1,220 ns        13.0
-lock, no start settled                      32    2,340 ns        24.9
+frequency, swing and current (lo)           27    650 ns          7.0
+quadrature                                  120   1,920 ns        20.6
+lock, all starts settled by 30 ns           32    1,220 ns        13.1
+lock, no start settled                      32    2,340 ns        25.1
 stretch rows                                5     240 ns          2.6
-tail_half fault, rerunning frequency        27    650 ns          6.9
-coupling_tenth fault, rerunning quadrature  120   1,920 ns        20.5
-total, starts settled                             about 6,600 ns  70.4
+tail_half fault, rerunning frequency        27    650 ns          7.0
+coupling_tenth fault, rerunning quadrature  120   1,920 ns        20.6
+total, starts settled                             about 6,600 ns  70.8
 ==========================================  ====  ==============  ===========
 
-At the core's rate the total is about 70 CPU minutes, or 35 minutes on 2 cores and 9 minutes on 8, plus installation, tests, views, DRC, LVS and extraction.
+At the core's rate the total is about 71 CPU minutes, or 35 minutes on 2 cores and 9 minutes on 8, plus installation, tests, views, DRC, LVS and extraction.
 
-The benches run on ``lo_mixer``, which holds two cores, two banks, the bias and the mixer, by estimate about 2.5 times the core's devices. If the rate falls in proportion, the total grows to about 176 CPU minutes, or 88 minutes on 2 cores, which is over the 60-minute limit. The rate must therefore be measured again on the first extracted ``lo_mixer``, and the levers are those that *Murqo architecture* names: saving only the probed nodes, ngspice options, shorter settled starts and early stops.
+The benches run on ``lo_mixer``, which holds two cores, two banks, the bias and the mixer, by estimate about 2.5 times the core's devices. If the rate falls in proportion, the total grows to about 177 CPU minutes, or 89 minutes on 2 cores, which is over the 60-minute limit. The rate must therefore be measured again on the first extracted ``lo_mixer``, and the levers are those that *Murqo architecture* names: saving only the probed nodes, ngspice options, shorter settled starts and early stops.
 
 CI now
 ------

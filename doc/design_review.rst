@@ -64,7 +64,7 @@ Findings of *Design review of the plan*
      - The CI budget was several times too small.
      - high
      - Budget in simulated nanoseconds, with the rate measured on the first extracted core.
-     - ``doc/budget.rst`` with the rate of the extracted ``rxo_core`` (1.56 ns per CPU second) and the CI time of a whole run.
+     - ``doc/budget.rst`` with the rate of the extracted ``rxo_core`` (1.55 ns per CPU second) and the CI time of a whole run.
 
 Cases from the second reading
 -----------------------------
@@ -87,5 +87,5 @@ Cases from the second reading
      - The bench must report the mean error over (1 - r), where r is the final over the starting phase difference of its two starts, and fail where r exceeds 0.3. The rule stands in the quadrature row of ``signoff/pending``.
    * - 3
      - Five code bits can't cover the frequency spread that the architecture's own figures give.
-     - Does not hold for the core as sized now. On its fixed timing capacitor the extracted core spans 2.28 to 3.33 GHz over the 27 conditions of the frequency row, a ratio of 1.46 (the schematic core 1.49), so the bank must cover about 1.46 x 2.40 / 2.48 = 1.41 against the 1.75 of five bits.
+     - Does not hold for the core as sized now. On its fixed timing capacitor the extracted core spans 2.51 to 3.69 GHz over the 27 conditions of the frequency row, a ratio of 1.47 (the schematic core 1.49), so the bank must cover about 1.47 x 2.40 / 2.48 = 1.42 against the 1.75 of five bits.
      - The sizer must check the range over all 27 conditions before layout, which stands in the cap_bank row of ``signoff/pending``. The schematic spread is in ``doc/results/frequency_spread.csv``, and the extracted one is the core_frequency row of ``signoff run``.

@@ -92,9 +92,16 @@ The core bench (``benches/core.sp``) feeds one core from a 300 uA IBIAS source t
 ======  ===============  ============  ============
 Corner  Frequency (GHz)  Swing (mVpp)  IDD (mA)
 ======  ===============  ============  ============
-tt      2.67 to 2.89     795 to 1115   4.00 to 4.70
-slow    2.28 to 2.49     929 to 1213   3.72 to 4.54
-fast    3.13 to 3.33     570 to 1008   4.27 to 4.85
+tt      2.95 to 3.18     753 to 1064   4.07 to 4.73
+slow    2.51 to 2.72     897 to 1162   3.79 to 4.58
+fast    3.48 to 3.69     503 to 951    4.33 to 4.87
 ======  ===============  ============  ============
 
-The least swing, 570 mV, is at the fast corner, 1.08 V and 125 C, where gm R is lowest. Over the 27 conditions the frequency spans 2.28 to 3.33 GHz, a ratio of 1.46. Extraction lowers the frequency by about 21 % at tt, 1.2 V and 27 C (3.53 GHz on the schematic, 2.79 GHz extracted). The fixed capacitor must therefore shrink when the bank is sized, because the bank's smallest code has to reach the top of the band at the slowest condition, where the extracted core alone runs at 2.28 GHz.
+The least swing, 503 mV, is at the fast corner, 1.08 V and 125 C, where gm R is lowest. Over the 27 conditions the frequency spans 2.51 to 3.69 GHz, a ratio of 1.47. Extraction lowers the frequency by 13 % at tt, 1.2 V and 27 C (3.53 GHz on the schematic, 3.08 GHz extracted). The slowest condition runs at 2.51 GHz on the fixed capacitor alone, 1 % above the top of the band, so the bank's own capacitance at its smallest code must stay within that, or the fixed capacitor must shrink.
+
+Layout
+------
+
+The two halves are mirrored about the vertical axis. The switching row holds M1 and M2 nearest the axis, then the coupling devices and the dummies, and the tail row lies below it. M3 spines carry SP and SN from the sources down to the two capacitor halves, and two M4 lines cross each drain over to the other switch's gate. The ptap ring on Metal1 is closed and tied to VSS.
+
+The route from each drain to the other switch's gate sets much of the extracted frequency, because the delay of that route lets the ramp run on while the pair switches. With one cut of each via in that route, the extracted path from OP to the gates of M2 was 35 ohm and the core ran 21 % below the schematic at tt. Pads of several cuts on each level and wider crossing lines bring that path to 8 ohm, and the loss to 13 %. Shorting every wiring resistance of OP and ON in the extracted netlist gains a further 5 %.

@@ -9,14 +9,14 @@ MACRO rxo_core
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN rxo_core -0 -0 ;
-  SIZE 33.04 BY 56.27 ;
+  SIZE 33.04 BY 57.57 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 8.02 53.87 25.02 54.67 ;
+        RECT 8.02 55.17 25.02 55.97 ;
     END
   END VDD
   PIN VSS
@@ -32,7 +32,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 9.62 50.66 10.42 51.16 ;
+        RECT 9.62 52.06 10.42 52.46 ;
     END
   END OP
   PIN ON
@@ -40,7 +40,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 22.62 50.66 23.42 51.16 ;
+        RECT 22.62 52.06 23.42 52.46 ;
     END
   END ON
   PIN CP
@@ -48,7 +48,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.195 47.41 5.985 47.71 ;
+        RECT 4.195 47.41 5.985 48.01 ;
     END
   END CP
   PIN CN
@@ -56,7 +56,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 27.055 47.41 28.845 47.71 ;
+        RECT 27.055 47.41 28.845 48.01 ;
     END
   END CN
   PIN SP
@@ -80,7 +80,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.64 30.09 24.4 30.39 ;
+        RECT 8.64 29.79 24.4 30.39 ;
     END
   END NB
   OBS
@@ -271,15 +271,19 @@ MACRO rxo_core
       RECT 28.89 42.2 29.05 42.45 ;
       RECT 28.865 42.45 29.075 44.55 ;
       RECT 28.89 44.55 29.05 47.2 ;
-      RECT 7.335 47.41 15.245 47.71 ;
-      RECT 17.795 47.41 25.705 47.71 ;
-      RECT 8.04 51.33 12 51.63 ;
-      RECT 21.04 51.33 25 51.63 ;
-      RECT 8.04 53.57 12 53.87 ;
-      RECT 21.04 53.57 25 53.87 ;
+      RECT 7.335 47.41 15.245 48.01 ;
+      RECT 12.72 48.01 14.32 48.31 ;
+      RECT 17.795 47.41 25.705 48.01 ;
+      RECT 18.72 48.01 20.32 48.31 ;
+      RECT 8.04 52.63 12 52.93 ;
+      RECT 21.04 52.63 25 52.93 ;
+      RECT 8.04 54.87 12 55.17 ;
+      RECT 21.04 54.87 25 55.17 ;
       RECT 0 0 15.52 0.6 ;
       RECT 17.52 0 33.04 0.6 ;
       RECT 0 0.6 0.6 41.69 ;
+      RECT 2.075 41.39 2.845 41.69 ;
+      RECT 30.195 41.39 30.965 41.69 ;
       RECT 32.44 0.6 33.04 41.69 ;
       RECT 0 41.69 3.12 41.99 ;
       RECT 29.92 41.69 33.04 41.99 ;
@@ -291,9 +295,9 @@ MACRO rxo_core
       RECT 29.99 42.21 30.15 47.2 ;
       RECT 30.5 42.21 30.66 47.2 ;
       RECT 31.01 42.21 31.17 47.2 ;
-      RECT 0 41.99 0.6 55.67 ;
-      RECT 32.44 41.99 33.04 55.67 ;
-      RECT 0 55.67 33.04 56.27 ;
+      RECT 0 41.99 0.6 56.97 ;
+      RECT 32.44 41.99 33.04 56.97 ;
+      RECT 0 56.97 33.04 57.57 ;
     LAYER Metal2 ;
       RECT 0 30.85 15.52 35.45 ;
       RECT 17.52 30.85 33.04 35.45 ;
@@ -303,12 +307,12 @@ MACRO rxo_core
       RECT 17.52 42.45 29.12 44.55 ;
       RECT 3.92 44.85 15.52 46.95 ;
       RECT 17.52 44.85 29.12 46.95 ;
-      RECT 13.22 47.41 13.82 47.71 ;
-      RECT 19.22 47.41 19.82 47.71 ;
-      RECT 9.62 51.33 10.42 51.63 ;
-      RECT 22.62 51.33 23.42 51.63 ;
-      RECT 8.04 53.57 12 53.87 ;
-      RECT 21.04 53.57 25 53.87 ;
+      RECT 12.72 47.41 14.32 48.31 ;
+      RECT 18.72 47.41 20.32 48.31 ;
+      RECT 8.12 52.63 11.92 52.93 ;
+      RECT 21.12 52.63 24.92 52.93 ;
+      RECT 8.04 54.87 12 55.17 ;
+      RECT 21.04 54.87 25 55.17 ;
     LAYER Metal3 ;
       RECT 4.96 6.55 5.96 29.1 ;
       RECT 27.08 6.55 28.08 29.1 ;
@@ -322,19 +326,25 @@ MACRO rxo_core
       RECT 22.115 35.75 22.715 44.55 ;
       RECT 24.26 35.75 24.86 44.55 ;
       RECT 27.08 30.1 28.08 44.55 ;
-      RECT 19.22 47.41 19.82 49.46 ;
-      RECT 9.62 44.85 10.42 50.66 ;
-      RECT 13.22 47.41 13.82 50.66 ;
-      RECT 22.62 44.85 23.42 50.66 ;
-      RECT 9.62 51.16 10.42 51.63 ;
-      RECT 22.62 51.16 23.42 51.63 ;
+      RECT 18.72 47.41 20.32 50.36 ;
+      RECT 12.72 47.41 14.32 51.96 ;
+      RECT 9.62 44.85 10.42 49.46 ;
+      RECT 9.22 49.46 10.82 50.36 ;
+      RECT 9.62 50.36 10.42 52.06 ;
+      RECT 22.62 44.85 23.42 51.06 ;
+      RECT 22.22 51.06 23.82 51.96 ;
+      RECT 22.62 51.96 23.42 52.06 ;
+      RECT 9.62 52.46 10.42 52.63 ;
+      RECT 8.12 52.63 11.92 52.93 ;
+      RECT 22.62 52.46 23.42 52.63 ;
+      RECT 21.12 52.63 24.92 52.93 ;
     LAYER Metal4 ;
       RECT 4.96 7.55 5.96 8.55 ;
       RECT 27.08 7.55 28.08 8.55 ;
       RECT 4.96 21.25 5.96 22.25 ;
       RECT 27.08 21.25 28.08 22.25 ;
-      RECT 9.62 48.96 19.82 49.46 ;
-      RECT 13.22 50.16 23.42 50.66 ;
+      RECT 9.22 49.46 20.32 50.36 ;
+      RECT 12.72 51.06 23.82 51.96 ;
     LAYER Metal5 ;
       RECT 26.48 6.95 28.68 9.15 ;
       RECT 10.07 1.6 22.97 7.55 ;

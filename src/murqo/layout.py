@@ -16,6 +16,9 @@ from murqo.kits import ihp_sg13g2 as kit  # noqa: E402
 
 VIA_SPACE = 0.29
 WIDE_SPACE = 0.6
+GATE_PAD = 1.6
+GATE_PAD_HEIGHT = 0.9
+LINE_WIDTH = 0.9
 
 
 def snap(value):
@@ -114,7 +117,9 @@ class Mos:
             drawing.rect("Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
         first = self.x + gates[0] + self.device.l / 2
         last = self.x + gates[-1] + self.device.l / 2
-        return drawing.rect("Metal1", first - 0.13, middle - 0.15, last + 0.13, middle + 0.15)
+        # widen the strip away from the device to lower its resistance along the fingers
+        strip = sorted((middle - side * 0.15, middle + side * 0.45))
+        return drawing.rect("Metal1", first - 0.13, strip[0], last + 0.13, strip[1])
 
     def bar(self, drawing, strips, y1, y2, x1=None, x2=None):
         """M2 across the device from y1 to y2, with Via1 on the given strips."""
@@ -202,9 +207,9 @@ def draw_core(drawing, core):
     tail_y = upper_cap_y + cap + 0.6 + 2.4
     switch_y = tail_y + tail.finger + 1.6
     gate_y = switch_y + switch.finger + 0.36
-    line_a_y = gate_y + 1.4
-    line_b_y = line_a_y + 1.2
-    load_y = line_b_y + 1.6
+    line_a_y = gate_y + GATE_PAD_HEIGHT + 1.0
+    line_b_y = line_a_y + LINE_WIDTH + 0.7
+    load_y = line_b_y + LINE_WIDTH + 1.1
     rail_y = load_y + load.l + 0.43
     top_y = rail_y + 1.8
 
@@ -271,9 +276,11 @@ def draw_core(drawing, core):
         drawing.rect("Metal3", x, upper[0], x + 0.8, load_y - 0.13)
         drawing.via("Metal2", pya.DBox(x, upper[0], x + 0.8, upper[1]))
         drawing.place(load, at(drain_strap_at - load_width / 2, load_width), load_y)
+        # land on the load's lower head across its whole width, for several cuts on each level
         head = (load_y - 0.43, load_y - 0.13)
-        drawing.stack("Metal1", "Metal3", x, head[0], x + 0.8, head[1])
-        ports[net["drain"]] = ("Metal3", pya.DBox(x, line_b_y + 0.5, x + 0.8, line_b_y + 1.0))
+        head_x = at(drain_strap_at - load_width / 2 + 0.1, load_width - 0.2)
+        drawing.stack("Metal1", "Metal3", head_x, head[0], head_x + load_width - 0.2, head[1])
+        ports[net["drain"]] = ("Metal3", pya.DBox(x, line_b_y + LINE_WIDTH + 0.1, x + 0.8, line_b_y + LINE_WIDTH + 0.5))
 
         # supply rail over the upper heads
         top_head = (load_y + load.l + 0.13, load_y + load.l + 0.43)
@@ -281,22 +288,23 @@ def draw_core(drawing, core):
         drawing.rect("Metal2", left + 0.02, top_head[0], left + load_width - 0.02, rail_y + 0.8)
         drawing.via("Metal1", pya.DBox(left + 0.1, top_head[0], left + load_width - 0.1, top_head[1]))
 
-        # gate of the switch up to its crossing line
-        x = at(gate_stack_at - 0.3, 0.6)
-        drawing.stack("Metal1", "Metal3", x, main.gate.bottom, x + 0.6, main.gate.top)
+        # Lead the switch's gate up through a pad of several cuts on each level, because a single
+        # cut of each via in this path put 35 ohm in series with the gates and slowed the core by 14 %.
+        x = at(gate_stack_at - GATE_PAD / 2, GATE_PAD)
+        drawing.stack("Metal1", "Metal3", x, main.gate.bottom, x + GATE_PAD, main.gate.bottom + GATE_PAD_HEIGHT)
         line_y = line_b_y if sign < 0 else line_a_y
-        drawing.rect("Metal3", x, main.gate.bottom, x + 0.6, line_y + 0.5)
+        drawing.rect("Metal3", x, main.gate.bottom, x + GATE_PAD, line_y + LINE_WIDTH)
 
         # coupling gate and tail gate
         ports[net["couple"]] = ("Metal1", couple.gate)
 
     # crossing lines
     for sign, line_y in ((-1, line_a_y), (+1, line_b_y)):
-        start = side(sign, drain_strap_at - 0.4, 0.8)
-        strap = pya.DBox(start, line_y, start + 0.8, line_y + 0.5)
-        end = side(-sign, gate_stack_at - 0.3, 0.6)
-        stack = pya.DBox(end, line_y, end + 0.6, line_y + 0.5)
-        drawing.rect("Metal4", min(strap.left, stack.left), line_y, max(strap.right, stack.right), line_y + 0.5)
+        start = side(sign, drain_strap_at - GATE_PAD / 2, GATE_PAD)
+        strap = drawing.rect("Metal3", start, line_y, start + GATE_PAD, line_y + LINE_WIDTH)
+        end = side(-sign, gate_stack_at - GATE_PAD / 2, GATE_PAD)
+        stack = pya.DBox(end, line_y, end + GATE_PAD, line_y + LINE_WIDTH)
+        drawing.rect("Metal4", min(strap.left, stack.left), line_y, max(strap.right, stack.right), line_y + LINE_WIDTH)
         drawing.via("Metal3", strap)
         drawing.via("Metal3", stack)
 
