@@ -4,7 +4,7 @@ Design review
 The findings below come from *Design review of the plan*, which worked cases in schematic ngspice runs against *Murqo architecture* before any design work, and from a second set of cases found by reading the architecture and the specification. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test or run is not built yet says so, and the issue that builds the part fills it in.
 
 Findings of *Design review of the plan*
------------------------------
+---------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ Findings of *Design review of the plan*
      - The CI budget was several times too small.
      - high
      - Budget in simulated nanoseconds, with the rate measured on the first extracted core.
-     - ``doc/budget.rst`` with the rate of the extracted ``rxo_core`` (1.55 ns per CPU second) and the CI time of a whole run.
+     - ``doc/budget.rst`` with the rate of the extracted ``rxo_core`` (1.55 ns per CPU second) and the CI time of a whole run (235 s on 2 cores).
 
 Cases from the second reading
 -----------------------------
