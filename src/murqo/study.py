@@ -149,7 +149,7 @@ def main(arguments):
             rows.append([corner.name, figure, f"{by_hand[figure]:.4g}", f"{simulated[figure]:.4g}",
                          f"{simulated[figure] / by_hand[figure]:.3f}" if by_hand[figure] else "n/a"])
 
-    # start-up: the critical tail current by hand and by bisection in ngspice
+    # start-up: the critical reference from the hand margin and by bisection in ngspice
     for corner in (typical, spec.corner("fast_hot")):
         print(f"murqo study: {corner.name}, start-up bisection", flush=True)
         by_hand = critical_reference(table, core, bench.diode, corner, reference)
