@@ -43,4 +43,4 @@ CI now
 
 The core bench runs 27 times 10 ns in each CI run (tt, slow and fast at three supplies and three temperatures), 270 ns or about 2.9 CPU minutes at the measured rate.
 
-A whole run of ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores of this machine with ``taskset -c 0,1``, took 235 s. Of that, pytest took 92 s and the core bench in ``signoff run`` took 100 s.
+A whole run of ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores of this machine with ``taskset -c 0,1``, took 212 s. Of that, pytest took 74 s and the core bench in ``signoff run`` took 96 s.

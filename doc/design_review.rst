@@ -64,7 +64,7 @@ Findings of *Design review of the plan*
      - The CI budget was several times too small.
      - high
      - Budget in simulated nanoseconds, with the rate measured on the first extracted core.
-     - ``doc/budget.rst`` with the rate of the extracted ``rxo_core`` (1.55 ns per CPU second) and the CI time of a whole run (235 s on 2 cores).
+     - ``doc/budget.rst`` with the rate of the extracted ``rxo_core`` (1.55 ns per CPU second) and the CI time of a whole run (212 s on 2 cores).
 
 Cases from the second reading
 -----------------------------
