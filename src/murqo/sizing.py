@@ -36,9 +36,9 @@ def swing(i0, r, coupling_share, edge_loss):
     return 4 * i0 * r * (1 - coupling_share) * (1 - edge_loss)
 
 
-def headroom(vdd, i0, r, vgs_on, knee):
-    """Tail Vds above its knee at the lowest source voltage."""
-    return vdd - 2 * i0 * r - vgs_on - knee
+def headroom(vdd, i0, r, vgs_off, knee):
+    """Tail Vds above its knee at the lowest source voltage, with vgs_off the off device's Vgs as the ramp turns."""
+    return vdd - 2 * i0 * r - vgs_off - knee
 
 
 def supply_current(i0, reference, tails=4, branch=0.0):
@@ -122,7 +122,7 @@ class Core:
 
     def frequency(self, timing):
         point = self.switching()
-        return i0_frequency(self.i0, point, self.effective_capacitance(timing))
+        return frequency(self.i0, self.r, self.effective_capacitance(timing), point.dvgs)
 
     def timing_for(self, target):
         """Timing capacitance between the sources that gives the target frequency."""
@@ -170,16 +170,9 @@ class Core:
 
     def headroom(self):
         """Knee of the tail below the lowest source voltage."""
-        tail = self.core.tail
-        knee = self.table.vdsat(self.corner.process, self.corner.temp, tail.l, tail.w, self.i0)
-        return self.lowest_source() - knee
-
-
-def i0_frequency(i0, point, capacitance):
-    """The relaxation frequency from a solved switching point."""
-    if point.cap_voltage <= 0:
-        return 0.0
-    return i0 / (4 * capacitance * point.cap_voltage)
+        vdd, r, i0, tail = self.corner.vdd, self.r, self.i0, self.core.tail
+        knee = self.table.vdsat(self.corner.process, self.corner.temp, tail.l, tail.w, i0)
+        return headroom(vdd, i0, r, vdd - 2 * i0 * r - self.lowest_source(), knee)
 
 
 def diode_voltage(table, corner, diode, reference):
@@ -188,12 +181,6 @@ def diode_voltage(table, corner, diode, reference):
     for _ in range(30):
         vgs = table.vgs(corner.process, corner.temp, diode.l, diode.w, reference, Core._clip(vgs, 0.05, 1.32))
     return vgs
-
-
-def mirror_current(table, corner, diode, tail, reference, vds):
-    """Current of a mirror tail at its drain voltage, with the diode carrying the reference."""
-    vgs = diode_voltage(table, corner, diode, reference)
-    return table.current(corner.process, corner.temp, tail.l, tail.w, vgs, Core._clip(vds, 0.05, 1.32))
 
 
 def ramp_current(table, core, diode, corner, reference, extra_drain=0.0, points=11):
