@@ -5,6 +5,7 @@ import json
 
 from murqo import devices
 from murqo.devices import CapCmim, Nmos, Rppd
+from murqo.kits import ihp_sg13g2 as kit
 
 
 class BlockError(ValueError):
@@ -19,6 +20,18 @@ class Instance:
 
     def spice(self):
         return self.device.spice(self.name, *self.nets)
+
+
+@dataclasses.dataclass(frozen=True)
+class Subcell:
+    """An instance of another block's cell, its nets in the order of that cell's ports."""
+
+    name: str
+    block: object
+    nets: tuple
+
+    def spice(self):
+        return f"X{self.name} {' '.join(self.nets)} {self.block.cell}"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -68,12 +81,161 @@ class RelaxationCore:
         return 2 * self.timing.capacitance(corner)
 
 
-BLOCKS = {RelaxationCore.cell: RelaxationCore}
+FINE_BITS = ("B0", "B1", "B2")
+BAND_BITS = ("K0", "K1")
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    """One switched unit of the bank: a cap_cmim from each timing node to an inner plate, and a switch between them."""
+
+    name: str
+    bit: str
+    cap: CapCmim
+    switch: Nmos
+
+    @property
+    def plates(self):
+        return f"{self.name}_p", f"{self.name}_n"
+
+    def capacitance(self, corner="typ", on=True):
+        """Between SP and SN: the two cap_cmim in series, each behind the switch's junction when it is off."""
+        plate = self.cap.capacitance(corner)
+        if on:
+            return plate / 2
+        junction = kit.NMOS_JUNCTION_F_PER_UM * self.switch.w
+        return plate * junction / (plate + junction) / 2
+
+
+@dataclasses.dataclass(frozen=True)
+class CapBank:
+    """3-bit binary bank (B0 to B2) and 2-bit band select (K0, K1) of switched cap_cmim pairs.
+
+    Bit B<i> switches 2**i fine units and K<i> switches 2**i band units, each a repeated
+    unit cell. The inner plates are held at VSS through rppd, so an open switch leaves no
+    floating node.
+    """
+
+    fine: CapCmim
+    fine_switch: Nmos
+    band: CapCmim
+    band_switch: Nmos
+    bias: Rppd
+    cell = "cap_bank"
+    ports = ("SP", "SN") + FINE_BITS + BAND_BITS + ("VSS",)
+
+    def __post_init__(self):
+        expected = {"fine": CapCmim, "fine_switch": Nmos, "band": CapCmim, "band_switch": Nmos, "bias": Rppd}
+        for field, kind in expected.items():
+            if not isinstance(getattr(self, field), kind):
+                raise BlockError(f"{self.cell}: {field} must be a {kind.__name__}")
+
+    def units(self):
+        found = []
+        for bits, prefix, cap, switch in ((FINE_BITS, "f", self.fine, self.fine_switch),
+                                          (BAND_BITS, "k", self.band, self.band_switch)):
+            for index, bit in enumerate(bits):
+                for copy in range(2 ** index):
+                    found.append(Unit(f"{prefix}{index}{'abcd'[copy]}", bit, cap, switch))
+        return found
+
+    def instances(self):
+        found = []
+        for unit in self.units():
+            plus, minus = unit.plates
+            found += [
+                Instance(f"C{plus}", unit.cap, ("SP", plus)),
+                Instance(f"C{minus}", unit.cap, ("SN", minus)),
+                Instance(f"M{unit.name}", unit.switch, (plus, unit.bit, minus, "VSS")),
+                Instance(f"R{plus}", self.bias, (plus, "VSS", "VSS")),
+                Instance(f"R{minus}", self.bias, (minus, "VSS", "VSS")),
+            ]
+        return found
+
+    def capacitance(self, code, corner="typ"):
+        """Capacitance between SP and SN at a code (band, fine), by the hand model of each unit."""
+        bits = code_bits(code)
+        return sum(unit.capacitance(corner, on=bool(bits[unit.bit])) for unit in self.units())
+
+    def codes(self):
+        """The 32 codes (band, fine), ordered by rising capacitance at typ; a tie goes to the lower band."""
+        every = [(band, fine) for band in range(2 ** len(BAND_BITS)) for fine in range(2 ** len(FINE_BITS))]
+        return sorted(every, key=lambda code: (round(self.capacitance(code), 21), code))
+
+    def code_at(self, place):
+        """The code (band, fine) at a place in the order of rising capacitance."""
+        if isinstance(place, bool) or not isinstance(place, int) or not 0 <= place < 32:
+            raise BlockError(f"{self.cell}: place {place!r} is not a whole number from 0 to 31")
+        return self.codes()[place]
+
+    def bits_at(self, place):
+        """{bit: 0 or 1} of the code at a place in that order."""
+        return code_bits(self.code_at(place))
+
+
+def code_bits(code):
+    """{bit: 0 or 1} of a code (band, fine)."""
+    try:
+        band, fine = code
+    except (TypeError, ValueError):
+        raise BlockError(f"code {code!r} is not a pair (band, fine)") from None
+    for name, value, count in (("band", band, len(BAND_BITS)), ("fine", fine, len(FINE_BITS))):
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 2 ** count:
+            raise BlockError(f"code {code!r}: {name} {value!r} is not a whole number from 0 to {2 ** count - 1}")
+    bits = {bit: (fine >> index) & 1 for index, bit in enumerate(FINE_BITS)}
+    bits.update({bit: (band >> index) & 1 for index, bit in enumerate(BAND_BITS)})
+    return bits
+
+
+@dataclasses.dataclass(frozen=True)
+class Qrxo:
+    """Shunt-coupled QRXO: two relaxation cores, a bank on each core's timing nodes, and the bias mirror's diode.
+
+    The I core's coupling gates take the Q outputs, and the Q core's take the I outputs crossed.
+    The inner timing nodes ISP, ISN, QSP and QSN are named so that benches can set and probe them.
+    """
+
+    core: RelaxationCore
+    bank: CapBank
+    diode: Nmos
+    cell = "qrxo"
+    ports = ("VDD", "VSS", "IBIAS", "IP", "IN", "QP", "QN") + FINE_BITS + BAND_BITS
+    timing_nodes = ("ISP", "ISN", "QSP", "QSN")
+
+    def __post_init__(self):
+        expected = {"core": RelaxationCore, "bank": CapBank, "diode": Nmos}
+        for field, kind in expected.items():
+            if not isinstance(getattr(self, field), kind):
+                raise BlockError(f"{self.cell}: {field} must be a {kind.__name__}")
+
+    def instances(self):
+        codes = FINE_BITS + BAND_BITS
+        return [
+            Subcell("I", self.core, ("VDD", "VSS", "IP", "IN", "QP", "QN", "ISP", "ISN", "IBIAS")),
+            Subcell("Q", self.core, ("VDD", "VSS", "QP", "QN", "IN", "IP", "QSP", "QSN", "IBIAS")),
+            Subcell("BI", self.bank, ("ISP", "ISN") + codes + ("VSS",)),
+            Subcell("BQ", self.bank, ("QSP", "QSN") + codes + ("VSS",)),
+            Instance("MB", self.diode, ("IBIAS", "IBIAS", "VSS", "VSS")),
+        ]
+
+    def subcells(self):
+        """Each block that the cell instantiates, once."""
+        return [self.core, self.bank]
+
+
+BLOCKS = {kind.cell: kind for kind in (RelaxationCore, CapBank, Qrxo)}
+
+
+def _is_block(value):
+    return any(isinstance(value, kind) for kind in BLOCKS.values())
 
 
 def to_record(block):
-    return {"cell": block.cell, **{field.name: devices.to_dict(getattr(block, field.name))
-                                   for field in dataclasses.fields(block)}}
+    record = {"cell": block.cell}
+    for field in dataclasses.fields(block):
+        value = getattr(block, field.name)
+        record[field.name] = to_record(value) if _is_block(value) else devices.to_dict(value)
+    return record
 
 
 def from_record(record):
@@ -85,8 +247,17 @@ def from_record(record):
     if given != names:
         missing, unknown = sorted(names - given), sorted(given - names)
         raise BlockError(f"{record['cell']}: record lacks {missing} or has unknown {unknown}")
+    values = {}
     try:
-        return kind(**{name: devices.from_dict({"name": name, **record[name]}) for name in names})
+        for name in names:
+            entry = record[name]
+            if isinstance(entry, dict) and "cell" in entry:
+                values[name] = from_record(entry)
+            elif isinstance(entry, dict):
+                values[name] = devices.from_dict({"name": name, **entry})
+            else:
+                raise BlockError(f"{record['cell']}: {name} is not a table")
+        return kind(**values)
     except TypeError as error:
         raise BlockError(f"{record['cell']}: {error}") from None
 

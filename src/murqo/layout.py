@@ -3,7 +3,6 @@
 Run inside KLayout: klayout -zz -r src/murqo/layout.py -rd sizes=build/rxo_core.sizes.json -rd gds_out=build/gds/rxo_core.gds -rd lef_out=build/lef/rxo_core.lef
 """
 
-import math
 import sys
 from pathlib import Path
 
@@ -12,350 +11,41 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from murqo import blocks, lef  # noqa: E402
+from murqo.drawing import Drawing, snap  # noqa: E402
 from murqo.kits import ihp_sg13g2 as kit  # noqa: E402
 
-VIA_SPACE = 0.29
-WIDE_SPACE = 0.6
-GATE_PAD = 1.6
-GATE_PAD_HEIGHT = 0.9
-LINE_WIDTH = 0.9
+
+def drawer(cell):
+    """The drawing function of a cell, imported when it is first needed."""
+    if cell == "rxo_core":
+        from murqo import core_layout as module
+    elif cell == "cap_bank":
+        from murqo import bank_layout as module
+    elif cell == "qrxo":
+        from murqo import qrxo_layout as module
+    else:
+        raise ValueError(f"no layout for {cell}")
+    return module.draw
 
 
-def snap(value):
-    return round(round(value / kit.GRID) * kit.GRID, 4)
+class Cells:
+    """Drawn cells of one layout, each drawn once, with its outline's lower left corner at the origin."""
 
-
-class Drawing:
-    """Rectangles, vias, PCells and pins in one cell, in um."""
-
-    def __init__(self, layout, cell):
+    def __init__(self, layout):
         self.layout = layout
-        self.cell = cell
-        self.layers = {name: layout.layer(*number) for name, number in kit.LAYERS.items()}
-        self.variants = {}
+        self.drawn = {}
 
-    def rect(self, layer, x1, y1, x2, y2):
-        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.cell.shapes(self.layers[layer]).insert(box)
-        return box
-
-    def cuts(self, layer, box, size, space, margin, margin_y=None):
-        """Fill a box with square cuts, each at least margin inside it (margin_y above and below, if given)."""
-        margin_y = margin if margin_y is None else margin_y
-        inner = (box.left + margin, box.bottom + margin_y, box.right - margin, box.top - margin_y)
-        width, height = inner[2] - inner[0], inner[3] - inner[1]
-        if width < size - 1e-6 or height < size - 1e-6:
-            raise ValueError(f"no room for {layer} in {box}")
-        columns = max(1, int((width + space + 1e-6) // (size + space)))
-        rows = max(1, int((height + space + 1e-6) // (size + space)))
-        x0 = snap((box.left + box.right) / 2 - (columns * size + (columns - 1) * space) / 2)
-        y0 = snap((box.bottom + box.top) / 2 - (rows * size + (rows - 1) * space) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x = x0 + column * (size + space)
-                y = y0 + row * (size + space)
-                self.rect(layer, x, y, x + size, y + size)
-
-    def via(self, lower, box):
-        """Cuts between a metal and the one above it, over a box that both metals cover."""
-        cut = kit.VIAS[lower]
-        if cut == "TopVia1":
-            self.cuts(cut, box, kit.RULES["TopVia1.size"], kit.RULES["TopVia1.space"], kit.RULES["TopVia1.in_topmetal1"])
-        else:
-            self.cuts(cut, box, kit.RULES["Via.size"], VIA_SPACE, kit.RULES["Via.in_metal_end"])
-
-    def stack(self, bottom, top, x1, y1, x2, y2):
-        """Metal on every layer from bottom to top over a box, with vias between."""
-        metals = kit.METALS[kit.METALS.index(bottom):kit.METALS.index(top) + 1]
-        for metal in metals:
-            box = self.rect(metal, x1, y1, x2, y2)
-        for metal in metals[:-1]:
-            self.via(metal, box)
-        return box
-
-    def pin(self, net, metal, box):
-        box = pya.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
-        self.cell.shapes(self.layers[f"{metal}.pin"]).insert(box)
-        centre = box.center()
-        self.cell.shapes(self.layers[f"{metal}.label"]).insert(pya.DText(net, pya.DTrans(centre.x, centre.y)))
-
-    def place(self, device, x, y):
-        name, parameters = device.pcell()
-        key = (name, tuple(sorted(parameters.items())))
-        if key not in self.variants:
-            variant = self.layout.create_cell(name, kit.PCELL_LIBRARY, parameters)
-            if variant is None:
-                raise RuntimeError(f"the kit's library has no PCell {name}")
-            self.variants[key] = variant
-        self.cell.insert(pya.DCellInstArray(self.variants[key].cell_index(), pya.DTrans(snap(x), snap(y))))
-
-
-class Mos:
-    """An nmos PCell with its gate fingers joined and contacted, and M2 bars over its source and drain strips.
-
-    Even strips are sources and odd strips drains, so an even finger count puts sources at both ends.
-    """
-
-    def __init__(self, drawing, device, x, y, gate_side):
-        self.device, self.x, self.y = device, x, y
-        self.width, _ = device.drawn_size()
-        self.height = device.finger
-        drawing.place(device, x, y)
-        self.gate = self._gate(drawing, gate_side)
-        self.source_strips = [x + strip for strip in device.strips()[0::2]]
-        self.drain_strips = [x + strip for strip in device.strips()[1::2]]
-
-    def _gate(self, drawing, side):
-        gates = self.device.gates()
-        left, right = self.x + gates[0] - 0.1, self.x + gates[-1] + self.device.l + 0.1
-        edge = self.y + self.height + 0.18 if side > 0 else self.y - 0.18
-        poly = sorted((edge, edge + side * 0.36))
-        drawing.rect("GatPoly", left, poly[0], right, poly[1])
-        middle = (poly[0] + poly[1]) / 2
-        for gate in gates:
-            centre = self.x + gate + self.device.l / 2
-            drawing.rect("Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
-        first = self.x + gates[0] + self.device.l / 2
-        last = self.x + gates[-1] + self.device.l / 2
-        # widen the strip away from the device to lower its resistance along the fingers
-        strip = sorted((middle - side * 0.15, middle + side * 0.45))
-        return drawing.rect("Metal1", first - 0.13, strip[0], last + 0.13, strip[1])
-
-    def bar(self, drawing, strips, y1, y2, x1=None, x2=None):
-        """M2 across the device from y1 to y2, with Via1 on the given strips."""
-        for strip in strips:
-            centre = strip + 0.08
-            patch = drawing.rect("Metal1", centre - 0.105, y1, centre + 0.105, y2)
-            drawing.cuts("Via1", patch, kit.RULES["Via.size"], VIA_SPACE, kit.RULES["Via.in_metal"], kit.RULES["Via.in_metal_end"])
-        return drawing.rect("Metal2", self.x if x1 is None else x1, y1, self.x + self.width if x2 is None else x2, y2)
-
-    def halves(self):
-        """y ranges of the lower and upper bar."""
-        middle = self.y + self.height / 2
-        return (self.y + 0.25, middle - 0.15), (middle + 0.15, self.y + self.height - 0.25)
-
-
-class Ring:
-    """A closed ptap ring tied to VSS on Metal1."""
-
-    width = 0.6
-
-    def __init__(self, drawing, x1, y1, x2, y2):
-        self.inner = pya.DBox(x1, y1, x2, y2)
-        width = self.width
-        sides = [(x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
-                 (x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)]
-        for side in sides:
-            drawing.rect("Activ", *side)
-            drawing.rect("Metal1", *side)
-        for side in (sides[0], sides[1]):
-            self._contacts(drawing, side, horizontal=True)
-        for side in (sides[2], sides[3]):
-            self._contacts(drawing, side, horizontal=False)
-        drawing.rect("pSD", x1 - width - 0.03, y1 - width - 0.03, x2 + width + 0.03, y1 + 0.03)
-        drawing.rect("pSD", x1 - width - 0.03, y2 - 0.03, x2 + width + 0.03, y2 + width + 0.03)
-        drawing.rect("pSD", x1 - width - 0.03, y1 - width - 0.03, x1 + 0.03, y2 + width + 0.03)
-        drawing.rect("pSD", x2 - 0.03, y1 - width - 0.03, x2 + width + 0.03, y2 + width + 0.03)
-        self.outer = pya.DBox(x1 - width, y1 - width, x2 + width, y2 + width)
-
-    @staticmethod
-    def _contacts(drawing, side, horizontal):
-        x1, y1, x2, y2 = side
-        length = (x2 - x1) if horizontal else (y2 - y1)
-        count = int((length - 0.4) // 0.36)
-        start = (length - (count * 0.36 - 0.2)) / 2
-        for index in range(count):
-            along = start + index * 0.36
-            if horizontal:
-                cx, cy = x1 + along + 0.08, (y1 + y2) / 2
-            else:
-                cx, cy = (x1 + x2) / 2, y1 + along + 0.08
-            drawing.rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-
-
-def side(sign, distance, width=0.0):
-    """x of the left edge of a shape that starts at a distance from the axis, on the side of the sign."""
-    return distance if sign > 0 else -distance - width
-
-
-def draw_core(drawing, core):
-    """The relaxation core, its left half mirrored about x = 0 into the right half."""
-    switch, coupling, tail, dummy, load, timing = (core.switch, core.coupling, core.tail, core.dummy, core.load, core.timing)
-    centre_gap, gap = 1.0, 0.8
-    switch_width, _ = switch.drawn_size()
-    coupling_width, _ = coupling.drawn_size()
-    tail_width, _ = tail.drawn_size()
-    dummy_width, _ = dummy.drawn_size()
-    load_width = load.w
-    cap = timing.w
-
-    # columns, as distances from the axis
-    switch_at = centre_gap
-    coupling_at = switch_at + switch_width + gap
-    dummy_at = coupling_at + coupling_width + gap
-    row_end = dummy_at + dummy_width
-    tail_at = centre_gap
-    gate_stack_at = switch_at + min(2.0, switch_width / 4)
-    drain_strap_at = switch_at + max(switch_width * 0.65, 4.0)
-    spine_at = snap(max(tail_at + tail_width + 1.5, cap / 2 + 0.6 + 2.4, coupling_at + 0.8))
-    half_width = max(row_end, spine_at + 1.5, drain_strap_at + load_width / 2) + 1.2
-
-    # rows, from the bottom up
-    cap_pitch = cap + 2.0
-    lower_cap_y = 1.0 + 0.6
-    upper_cap_y = lower_cap_y + cap_pitch
-    tail_y = upper_cap_y + cap + 0.6 + 2.4
-    switch_y = tail_y + tail.finger + 1.6
-    gate_y = switch_y + switch.finger + 0.36
-    line_a_y = gate_y + GATE_PAD_HEIGHT + 1.0
-    line_b_y = line_a_y + LINE_WIDTH + 0.7
-    load_y = line_b_y + LINE_WIDTH + 1.1
-    rail_y = load_y + load.l + 0.43
-    top_y = rail_y + 1.8
-
-    nets = {-1: dict(drain="OP", gate="ON", source="SP", couple="CP"),
-            +1: dict(drain="ON", gate="OP", source="SN", couple="CN")}
-    ports = {}
-    strips = {}
-
-    for sign in (-1, +1):
-        net = nets[sign]
-
-        def at(distance, width=0.0):
-            return side(sign, distance, width)
-
-        # switching row
-        main = Mos(drawing, switch, at(switch_at, switch_width), switch_y, gate_side=+1)
-        couple = Mos(drawing, coupling, at(coupling_at, coupling_width), switch_y, gate_side=+1)
-        spare = Mos(drawing, dummy, at(dummy_at, dummy_width), switch_y, gate_side=-1)
-        lower, upper = main.halves()
-        inner, outer = sorted((main.x, main.x + main.width, couple.x, couple.x + couple.width))[0::3]
-        for device in (main, couple):
-            device.bar(drawing, device.source_strips, *lower)
-            device.bar(drawing, device.drain_strips, *upper)
-        source_bar = drawing.rect("Metal2", inner, lower[0], outer, lower[1])
-        drain_bar = drawing.rect("Metal2", inner, upper[0], outer, upper[1])
-
-        # dummy tied to VSS below its fingers and out to the ring
-        ring_inner = -half_width if sign < 0 else half_width
-        spare_tie = drawing.rect("Metal1", spare.x, switch_y - 0.51, spare.x + spare.width, switch_y + 0.01)
-        for strip in dummy.strips():
-            drawing.rect("Metal1", spare.x + strip, switch_y - 0.51, spare.x + strip + 0.16, switch_y + 0.5)
-        drawing.rect("Metal1", spare_tie.left if sign > 0 else ring_inner, switch_y - 0.51,
-                     ring_inner if sign > 0 else spare_tie.right, switch_y - 0.21)
-
-        # tail row
-        sink = Mos(drawing, tail, at(tail_at, tail_width), tail_y, gate_side=-1)
-        tail_lower, tail_upper = sink.halves()
-        reach = spine_at + 0.8
-        ground = sorted((at(tail_at), at(half_width + Ring.width)))
-        sink.bar(drawing, sink.source_strips, *tail_lower, *ground)
-        sink.bar(drawing, sink.drain_strips, *tail_upper, *sorted((at(tail_at), at(reach))))
-        tie = sorted((at(half_width), at(half_width + Ring.width)))
-        drawing.via("Metal1", pya.DBox(tie[0], tail_lower[0], tie[1], tail_lower[1]))
-        strips[sign] = sink
-
-        # source straps between the rows
-        count = max(2, int(tail_width // 1.6))
-        for index in range(count):
-            distance = tail_at + 0.3 + index * (tail_width - 0.9) / (count - 1)
-            x = at(distance, 0.6)
-            strap = drawing.rect("Metal3", x, tail_upper[0], x + 0.6, lower[1])
-            drawing.via("Metal2", pya.DBox(x, tail_upper[0], x + 0.6, tail_upper[1]))
-            drawing.via("Metal2", pya.DBox(x, lower[0], x + 0.6, lower[1]))
-
-        # spine from the switching sources down to both capacitors
-        x = at(spine_at - 0.5, 1.0)
-        spine = drawing.rect("Metal3", x, lower_cap_y + cap / 2 - 1.5, x + 1.0, lower[1])
-        drawing.via("Metal2", pya.DBox(x, lower[0], x + 1.0, lower[1]))
-        drawing.via("Metal2", pya.DBox(x, tail_upper[0], x + 1.0, tail_upper[1]))
-        ports[net["source"]] = ("Metal3", pya.DBox(x, tail_y - 1.5, x + 1.0, tail_y - 0.5))
-
-        # drain strap up to the load
-        x = at(drain_strap_at - 0.4, 0.8)
-        drawing.rect("Metal3", x, upper[0], x + 0.8, load_y - 0.13)
-        drawing.via("Metal2", pya.DBox(x, upper[0], x + 0.8, upper[1]))
-        drawing.place(load, at(drain_strap_at - load_width / 2, load_width), load_y)
-        # land on the load's lower head across its whole width, for several cuts on each level
-        head = (load_y - 0.43, load_y - 0.13)
-        head_x = at(drain_strap_at - load_width / 2 + 0.1, load_width - 0.2)
-        drawing.stack("Metal1", "Metal3", head_x, head[0], head_x + load_width - 0.2, head[1])
-        ports[net["drain"]] = ("Metal3", pya.DBox(x, line_b_y + LINE_WIDTH + 0.1, x + 0.8, line_b_y + LINE_WIDTH + 0.5))
-
-        # supply rail over the upper heads
-        top_head = (load_y + load.l + 0.13, load_y + load.l + 0.43)
-        left = at(drain_strap_at - load_width / 2, load_width)
-        drawing.rect("Metal2", left + 0.02, top_head[0], left + load_width - 0.02, rail_y + 0.8)
-        drawing.via("Metal1", pya.DBox(left + 0.1, top_head[0], left + load_width - 0.1, top_head[1]))
-
-        # Lead the switch's gate up through a pad of several cuts on each level, because a single
-        # cut of each via in this path put 35 ohm in series with the gates and slowed the core by 14 %.
-        x = at(gate_stack_at - GATE_PAD / 2, GATE_PAD)
-        drawing.stack("Metal1", "Metal3", x, main.gate.bottom, x + GATE_PAD, main.gate.bottom + GATE_PAD_HEIGHT)
-        line_y = line_b_y if sign < 0 else line_a_y
-        drawing.rect("Metal3", x, main.gate.bottom, x + GATE_PAD, line_y + LINE_WIDTH)
-
-        # coupling gate and tail gate
-        ports[net["couple"]] = ("Metal1", couple.gate)
-
-    # crossing lines
-    for sign, line_y in ((-1, line_a_y), (+1, line_b_y)):
-        start = side(sign, drain_strap_at - GATE_PAD / 2, GATE_PAD)
-        strap = drawing.rect("Metal3", start, line_y, start + GATE_PAD, line_y + LINE_WIDTH)
-        end = side(-sign, gate_stack_at - GATE_PAD / 2, GATE_PAD)
-        stack = pya.DBox(end, line_y, end + GATE_PAD, line_y + LINE_WIDTH)
-        drawing.rect("Metal4", min(strap.left, stack.left), line_y, max(strap.right, stack.right), line_y + LINE_WIDTH)
-        drawing.via("Metal3", strap)
-        drawing.via("Metal3", stack)
-
-    # tail gates joined across the axis
-    left, right = strips[-1], strips[+1]
-    bias = drawing.rect("Metal1", left.gate.left, left.gate.bottom, right.gate.right, left.gate.top)
-    ports["NB"] = ("Metal1", bias)
-
-    # supply rail
-    rail = drawing.rect("Metal2", -(drain_strap_at + load_width / 2), rail_y, drain_strap_at + load_width / 2, rail_y + 0.8)
-    ports["VDD"] = ("Metal2", rail)
-
-    # timing capacitors, plates crossed
-    draw_capacitor(drawing, timing, upper_cap_y, top_side=-1, spine_at=spine_at)
-    draw_capacitor(drawing, timing, lower_cap_y, top_side=+1, spine_at=spine_at)
-
-    # guard ring
-    ring = Ring(drawing, -half_width, 0.0, half_width, top_y)
-    ports["VSS"] = ("Metal1", pya.DBox(-1.0, -Ring.width, 1.0, 0.0))
-
-    for net, (metal, box) in ports.items():
-        drawing.pin(net, metal, box)
-    drawing.rect("prBoundary", ring.outer.left, ring.outer.bottom, ring.outer.right, ring.outer.top)
-    return ring.outer
-
-
-def draw_capacitor(drawing, timing, y, top_side, spine_at):
-    """One half of the timing capacitor, centred on the axis, its top plate led out on one side and its bottom plate on the other."""
-    cap = timing.w
-    x = -cap / 2
-    drawing.place(timing, x, y)
-    middle = y + timing.l / 2
-
-    # top plate out to the spine on its side
-    pad = 2.2
-    near = spine_at - pad / 2
-    plate_edge = cap / 2 - 0.55
-    outer = (near, near + pad) if top_side > 0 else (-near - pad, -near)
-    tm_x = sorted((top_side * (plate_edge - 0.5), outer[1] if top_side > 0 else outer[0]))
-    drawing.rect("TopMetal1", tm_x[0], middle - pad / 2, tm_x[1], middle + pad / 2)
-    landing = drawing.rect("Metal5", outer[0], middle - pad / 2, outer[1], middle + pad / 2)
-    drawing.via("Metal5", landing)
-    drawing.stack("Metal3", "Metal5", outer[0] + 0.6, middle - 0.5, outer[1] - 0.6, middle + 0.5)
-
-    # bottom plate out to the other spine
-    bottom_side = -top_side
-    plate = cap / 2 + 0.6
-    far = (plate, spine_at + 0.5) if bottom_side > 0 else (-spine_at - 0.5, -plate)
-    drawing.rect("Metal5", far[0], middle - 0.5, far[1], middle + 0.5)
-    spot = (spine_at - 0.5, spine_at + 0.5) if bottom_side > 0 else (-spine_at - 0.5, -spine_at + 0.5)
-    drawing.stack("Metal3", "Metal5", spot[0], middle - 0.5, spot[1], middle + 0.5)
+    def __call__(self, block):
+        if block.cell in self.drawn:
+            cell, drawn_block = self.drawn[block.cell]
+            if drawn_block != block:
+                raise ValueError(f"two different blocks for the cell {block.cell}")
+            return cell
+        cell = self.layout.create_cell(block.cell)
+        outline = drawer(block.cell)(Drawing(self.layout, cell), block, self)
+        cell.transform(pya.DTrans(-snap(outline.left), -snap(outline.bottom)))
+        self.drawn[block.cell] = (cell, block)
+        return cell
 
 
 def build(sizes, gds, lef_path=None):
@@ -363,15 +53,8 @@ def build(sizes, gds, lef_path=None):
     layout = pya.Layout()
     layout.dbu = kit.DBU
     layout.technology_name = kit.TECHNOLOGY
-    cell = layout.create_cell(block.cell)
-    drawing = Drawing(layout, cell)
-    if block.cell == "rxo_core":
-        outline = draw_core(drawing, block)
-    else:
-        raise ValueError(f"no layout for {block.cell}")
+    cell = Cells(layout)(block)
 
-    # move the outline's lower left corner to the origin, as the LEF has it
-    cell.transform(pya.DTrans(-snap(outline.left), -snap(outline.bottom)))
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
     print(f"layout: wrote {gds}")

@@ -74,6 +74,9 @@ RPPD_CONTACT_TC1 = -950e-6
 CMIM_AREA = {"typ": 1.5e-15, "bcs": 1.35e-15, "wcs": 1.65e-15}   # F/um2
 CMIM_PERIMETER = 40e-18                                           # F/um
 
+# sg13_lv_nmos drain or source at 0 V with the device off, from the characterisation table at tt and 27 C
+NMOS_JUNCTION_F_PER_UM = 0.65e-15
+
 # rules that Murqo draws to, in um
 RULES = {
     "Cont.size": 0.16,
