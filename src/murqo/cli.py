@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from murqo import blocks, netlist, ngspice, sizing, spec as specification
+from murqo import band, blocks, netlist, ngspice, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -25,7 +25,10 @@ def size(arguments):
     build = Path(arguments.build)
     build.mkdir(parents=True, exist_ok=True)
 
-    blocks.write(result.core, build / f"{result.core.cell}.sizes.json")
+    bank = band.size_bank(spec)
+    qrxo = blocks.Qrxo(core=result.core, bank=bank, diode=result.diode)
+    for block in (result.core, bank, qrxo):
+        blocks.write(block, build / f"{block.cell}.sizes.json")
     figures = dict(result.figures, reference_ua=result.reference * 1e6, diode=_device(result.diode),
                    timing_ff=result.timing * 1e15)
     (build / f"{result.core.cell}.figures.json").write_text(json.dumps(figures, indent=2) + "\n")
@@ -54,28 +57,35 @@ def bias_netlist(cell, figures, generator="murqo.cli views"):
     ])
 
 
+CELLS = ("rxo_core", "cap_bank", "qrxo")
+
+
 def views(arguments):
     build = Path(arguments.build)
-    sizes = build / "rxo_core.sizes.json"
     figures_path = build / "rxo_core.figures.json"
-    for needed in (sizes, figures_path):
-        if not needed.is_file():
-            raise ViewError(f"{needed} is missing; run 'murqo size' first")
-    block = blocks.read(sizes)
+    needed = [build / f"{cell}.sizes.json" for cell in CELLS] + [figures_path]
+    for path in needed:
+        if not path.is_file():
+            raise ViewError(f"{path} is missing; run 'murqo size' first")
     figures = json.loads(figures_path.read_text())
 
-    # netlists
-    path = netlist.write(block, build / "cells")
-    print(f"murqo views: wrote {path}")
-    bench = build / "cells" / f"{block.cell}.bench.spice"
-    bench.write_text(bias_netlist(block.cell, figures))
-    print(f"murqo views: wrote {bench}")
+    for cell in CELLS:
+        sizes = build / f"{cell}.sizes.json"
+        block = blocks.read(sizes)
 
-    # layout and LEF in KLayout
-    gds = build / "gds" / f"{block.cell}.gds"
-    lef_path = build / "lef" / f"{block.cell}.lef"
-    lef_path.parent.mkdir(parents=True, exist_ok=True)
-    draw(sizes, gds, lef_path)
+        # netlist
+        path = netlist.write(block, build / "cells")
+        print(f"murqo views: wrote {path}")
+
+        # layout and LEF in KLayout
+        gds = build / "gds" / f"{cell}.gds"
+        lef_path = build / "lef" / f"{cell}.lef"
+        lef_path.parent.mkdir(parents=True, exist_ok=True)
+        draw(sizes, gds, lef_path)
+
+    bench = build / "cells" / "rxo_core.bench.spice"
+    bench.write_text(bias_netlist("rxo_core", figures))
+    print(f"murqo views: wrote {bench}")
     return 0
 
 

@@ -68,6 +68,17 @@ class CoreChoices:
 
 
 @dataclasses.dataclass(frozen=True)
+class BankChoices:
+    unit_l_um: float
+    fine_switch_um: float
+    unit_finger_um: float
+    bias_w_um: float
+    bias_l_um: float
+    fine_side_um: float
+    band_side_um: float
+
+
+@dataclasses.dataclass(frozen=True)
 class Specification:
     path: str
     kit: str
@@ -75,6 +86,7 @@ class Specification:
     rows: tuple
     targets: Targets
     core: CoreChoices
+    bank: BankChoices
 
     def corner(self, name):
         for corner in self.corners:
@@ -123,7 +135,16 @@ CORE = {
     "output_load_ff": (float, 0.0, 1000.0),
     "edge_loss": (float, 0.0, 0.5),
 }
-TOP = {"kit", "limits", "targets", "core"}
+BANK = {
+    "unit_l_um": (float, *kit.NMOS_L),
+    "fine_switch_um": (float, kit.NMOS_FINGER_W[0], 100.0),
+    "unit_finger_um": (float, *kit.NMOS_FINGER_W),
+    "bias_w_um": (float, kit.RPPD_W[0], 10.0),
+    "bias_l_um": (float, kit.RPPD_L[0], 200.0),
+    "fine_side_um": (float, kit.CMIM_SIDE[0], 100.0),
+    "band_side_um": (float, kit.CMIM_SIDE[0], 100.0),
+}
+TOP = {"kit", "limits", "targets", "core", "bank"}
 
 
 def _read_toml(path):
@@ -227,7 +248,8 @@ def load(path):
 
     targets = Targets(**_table(path, data, "targets", TARGETS))
     core = CoreChoices(**_table(path, data, "core", CORE))
-    spec = Specification(str(path), data["kit"], corners, rows, targets, core)
+    bank = BankChoices(**_table(path, data, "bank", BANK))
+    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank)
 
     # targets against the locked limits
     current = spec.row("core_current")

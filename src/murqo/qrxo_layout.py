@@ -1,0 +1,5 @@
+"""Layout of the QRXO"""
+
+
+def draw(drawing, qrxo, subcell):
+    raise NotImplementedError("the qrxo layout is not drawn yet")
