@@ -1,15 +1,49 @@
 """Band plan of the QRXO: fixed timing capacitor and bank units"""
 
+import concurrent.futures
+import csv
+import dataclasses
+import hashlib
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy import interpolate, optimize
+
+from murqo import blocks, measure, netlist, ngspice
 from murqo.blocks import CapBank
 from murqo.devices import CapCmim, DeviceError, Nmos, Rppd
+from murqo.kits import ihp_sg13g2 as kit
 from murqo.sizing import SizingError
 
+GENERATOR = "murqo band-table"
+TABLE = "specs/qrxo.band.csv"
+SIDES = (14.0, 17.0, 20.0, 23.0, 26.0, 29.0, 32.0, 35.0, 38.0, 41.0, 44.0)
+STOP_NS = 8.0
+PLACES = 32
+BAND_RATIO = (5.0, 5.8)
+# Keep the widest step a little inside the guarded band, because the sides are rounded afterwards.
+STEP_SHARE = 0.97
 
-def size_bank(spec):
-    """The cap_bank from the specification's unit sides, its switches scaled with each unit's capacitance."""
+# Start each run settled in the intended sense, I leading Q by a quarter period: the I outputs
+# just after their switching edge, the Q outputs low, and the timing nodes where a settled run
+# at tt, 1.2 V and 27 C had them.
+START = {"ip": "{vdd-0.1}", "in": "{vdd-0.5}", "qp": "{vdd-0.48}", "qn": "{vdd-0.07}",
+         "isp": "0.37", "isn": "0.37", "qsp": "0.43", "qsn": "0.25"}
+
+
+class PlanError(ValueError):
+    """A frequency table or band plan that is missing, garbled, stale or out of its range."""
+
+
+# bank from the choices
+
+def size_bank(spec, fine_side, band_side):
+    """The cap_bank at the given unit sides, its switches scaled with each unit's capacitance."""
     choices = spec.bank
-    fine = CapCmim("fine", choices.fine_side_um, choices.fine_side_um)
-    band = CapCmim("band", choices.band_side_um, choices.band_side_um)
+    fine = CapCmim("fine", fine_side, fine_side)
+    band = CapCmim("band", band_side, band_side)
     ratio = band.capacitance() / fine.capacitance()
     finger = choices.unit_finger_um
     fine_fingers = max(1, round(choices.fine_switch_um / finger))
@@ -22,3 +56,321 @@ def size_bank(spec):
                        bias=Rppd("bias", choices.bias_w_um, choices.bias_l_um))
     except DeviceError as error:
         raise SizingError(f"cap_bank: {error}") from None
+
+
+def timing_capacitor(capacitance):
+    """Each of the core's two timing cap_cmim halves, square on a 0.1 um grid, for a typical total."""
+    half = capacitance / 2
+    area, edge = kit.CMIM_AREA["typ"], kit.CMIM_PERIMETER
+    side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * half)) / (2 * area)
+    return CapCmim("timing", round(side, 1), round(side, 1))
+
+
+# frequency table of the coupled cores
+
+def stamp(core, diode, reference, load):
+    """A digest of everything the table depends on but the timing capacitor."""
+    record = blocks.to_record(core)
+    record.pop("timing")
+    text = json.dumps({"core": record, "diode": dataclasses.asdict(diode), "reference": reference,
+                       "load": load, "stop_ns": STOP_NS, "start": START}, sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def coupled_deck(core, diode, reference, load, start=None):
+    """Two coupled cores without banks, the timing capacitor of each core from the deck's own netlist."""
+    lines = [netlist.subcircuit(core),
+             f".param ibias_run={reference:.6g}",
+             "vdd vdd 0 {vdd}",
+             "iref vdd ibias {ibias_run}",
+             diode.spice("mb", "ibias", "ibias", "0", "0"),
+             "xi vdd 0 ip in qp qn isp isn ibias rxo_core",
+             "xq vdd 0 qp qn in ip qsp qsn ibias rxo_core"]
+    # bench capacitors standing in for the mixer's gate load
+    lines += [f"cmixer_{net} {net} 0 {load:.6g}" for net in ("ip", "in", "qp", "qn")]
+    lines += [".ic " + " ".join(f"v({net})={value}" for net, value in (start or START).items()),
+              f".tran 5p {STOP_NS:g}n",
+              ".control",
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata i.txt v(ip)-v(in)",
+              "wrdata q.txt v(qp)-v(qn)",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def run_coupled(corner, core, diode, reference, load, folder, start=None):
+    """Frequency of the coupled cores in one run, 0 where they are dead, decaying or in the other sense."""
+    ngspice.simulate(corner, coupled_deck(core, diode, reference, load, start), folder, name="coupled")
+    times, values = measure.read_waveform(Path(folder, "i.txt"))
+    result = measure.oscillation(times, values)
+    if not result.alive:
+        return 0.0
+    quadrature = measure.read_waveform(Path(folder, "q.txt"))
+    return result.f_ghz if measure.i_leads_q(times, values, *quadrature) else 0.0
+
+
+@dataclasses.dataclass(frozen=True)
+class FrequencyTable:
+    """Frequency of the coupled schematic cores against the timing capacitance, at each condition."""
+
+    stamp: str
+    sides: tuple
+    frequencies: dict
+    curves: dict = dataclasses.field(default_factory=dict, compare=False, repr=False)
+
+    def capacitances(self, condition):
+        """The timing capacitance between SP and SN of each side, at the condition's cap corner."""
+        corner = condition.cap
+        return np.array([2 * CapCmim("timing", side, side).capacitance(corner) for side in self.sides])
+
+    def curve(self, condition):
+        """The period against the timing capacitance at a condition, through its settled runs, and its range."""
+        key = (condition.name, condition.cap)
+        if key not in self.curves:
+            if condition.name not in self.frequencies:
+                raise PlanError(f"the frequency table has no condition {condition.name}")
+            frequencies = np.array(self.frequencies[condition.name])
+            capacitances = self.capacitances(condition)
+            alive = frequencies > 0
+            if alive.sum() < 3:
+                raise PlanError(f"{condition.name}: fewer than three settled runs in the frequency table")
+            if np.any(np.diff(np.flatnonzero(alive)) != 1):
+                raise PlanError(f"{condition.name}: a dead run lies between settled ones in the frequency table")
+            periods = 1e-9 / frequencies[alive]
+            if np.any(np.diff(periods) <= 0):
+                raise PlanError(f"{condition.name}: the period does not rise with the timing capacitance")
+            self.curves[key] = (interpolate.PchipInterpolator(capacitances[alive], periods),
+                                capacitances[alive][0], capacitances[alive][-1])
+        return self.curves[key]
+
+    def period(self, condition, capacitance):
+        """Period in s at each timing capacitance in F, between the table's points."""
+        function, low, high = self.curve(condition)
+        capacitance = np.asarray(capacitance, dtype=float)
+        outside = (capacitance < low) | (capacitance > high)
+        if np.any(outside):
+            value = float(capacitance[outside].flat[0])
+            raise PlanError(f"{condition.name}: {value * 1e15:.0f} fF lies outside the table's "
+                            f"{low * 1e15:.0f} to {high * 1e15:.0f} fF")
+        return function(capacitance)
+
+    def write(self, path, points):
+        with open(path, "w", newline="") as stream:
+            stream.write(f"# written by {GENERATOR}: frequency in GHz of the coupled schematic cores without banks, "
+                         "against the side in um of each timing cap_cmim half; 0 where dead, decaying or in the "
+                         "other sense\n")
+            stream.write(f"# stamp {self.stamp}\n")
+            writer = csv.writer(stream)
+            writer.writerow(["condition"] + [f"{side:g}" for side in self.sides])
+            for point in points:
+                writer.writerow([point.name] + [f"{value:.5g}" for value in self.frequencies[point.name]])
+
+
+def read_table(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise PlanError(f"{path}: no such file; run 'make band-table'") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlanError(f"{path}: cannot be read ({error})") from None
+    stamps = [line.split()[2] for line in lines if line.startswith("# stamp ") and len(line.split()) == 3]
+    rows = list(csv.reader(line for line in lines if not line.startswith("#")))
+    if len(stamps) != 1 or not rows or rows[0][:1] != ["condition"]:
+        raise PlanError(f"{path}: not a frequency table of {GENERATOR}")
+    try:
+        sides = tuple(float(value) for value in rows[0][1:])
+        frequencies = {}
+        for number, row in enumerate(rows[1:], start=2):
+            if len(row) != len(sides) + 1:
+                raise PlanError(f"{path}: row {number} has {len(row)} fields, not {len(sides) + 1}")
+            values = [float(value) for value in row[1:]]
+            if not all(math.isfinite(value) and value >= 0 for value in values):
+                raise PlanError(f"{path}: row {number} holds a value that is not a frequency")
+            frequencies[row[0]] = values
+    except ValueError as error:
+        raise PlanError(f"{path}: {error}") from None
+    if len(sides) < 3 or list(sides) != sorted(set(sides)):
+        raise PlanError(f"{path}: the sides {sides} are not three or more rising values")
+    return FrequencyTable(stamps[0], sides, frequencies)
+
+
+def make_table(spec, core, diode, reference, load, folder, jobs=2, sides=SIDES, log=print):
+    points = spec.grid("frequency")
+    runs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for point in points:
+            for side in sides:
+                sized = dataclasses.replace(core, timing=CapCmim("timing", side, side))
+                run_folder = Path(folder, f"{point.name}_{side:g}")
+                runs[point.name, side] = pool.submit(run_coupled, point, sized, diode, reference, load, run_folder)
+        frequencies = {}
+        for point in points:
+            frequencies[point.name] = [runs[point.name, side].result() for side in sides]
+            log(f"band table: {point.name} " + " ".join(f"{value:.3f}" for value in frequencies[point.name]))
+    return FrequencyTable(stamp(core, diode, reference, load), tuple(sides), frequencies), points
+
+
+# plan
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    """Predicted frequency of every code at every condition for one bank and fixed timing capacitor."""
+
+    bank: CapBank
+    timing: CapCmim
+    calibration: float
+    guard: float
+    band: tuple
+    conditions: tuple
+    predicted: dict
+
+    @property
+    def guarded(self):
+        low, high = self.band
+        return low * (1 + self.guard), high * (1 - self.guard)
+
+    def best(self, name):
+        """Place whose prediction lies nearest the band's centre on a log scale."""
+        centre = math.sqrt(self.band[0] * self.band[1])
+        values = self.predicted[name]
+        return min(range(len(values)), key=lambda place: abs(math.log(values[place] / centre)))
+
+    def steps(self, name):
+        """Relative frequency step from each place to the next."""
+        values = self.predicted[name]
+        return [values[place] / values[place + 1] - 1 for place in range(len(values) - 1)]
+
+    def check(self):
+        """Misses of the plan: a condition with no code inside the guarded band, and steps too wide for it."""
+        low, high = self.guarded
+        allowed = high / low - 1
+        misses = []
+        for name in self.conditions:
+            values = self.predicted[name]
+            if any(later >= earlier for earlier, later in zip(values, values[1:])):
+                misses.append(f"{name}: the predicted frequency does not fall along the code order")
+            inside = [value for value in values if low <= value <= high]
+            if not inside:
+                nearest = min(values, key=lambda value: min(abs(value - low), abs(value - high)))
+                misses.append(f"{name}: no code lies within {low:.4f} to {high:.4f} GHz; the nearest is {nearest:.4f} GHz")
+            widest = max(self.steps(name))
+            if widest >= allowed:
+                misses.append(f"{name}: the widest step of {widest * 100:.2f} % is not narrower than the guarded band "
+                              f"of {allowed * 100:.2f} %")
+        return misses
+
+    def figures(self):
+        low, high = self.guarded
+        return {
+            "timing_side_um": self.timing.w,
+            "fine_side_um": self.bank.fine.w,
+            "band_side_um": self.bank.band.w,
+            "calibration": self.calibration,
+            "guard": self.guard,
+            "widest_step_pct": 100 * max(max(self.steps(name)) for name in self.conditions),
+            "top_margin_pct": 100 * min(self.predicted[name][0] / high - 1 for name in self.conditions),
+            "bottom_margin_pct": 100 * min(1 - self.predicted[name][-1] / low for name in self.conditions),
+        }
+
+    def record(self, reference, load):
+        """What the lo bench needs: the code order, the prediction at each condition and the bench's sources."""
+        return {
+            "generator": "murqo size",
+            "band_ghz": list(self.band),
+            "calibration": self.calibration,
+            "guard": self.guard,
+            "reference_a": reference,
+            "load_f": load,
+            "codes": [list(code) for code in self.bank.codes()],
+            "bits": [self.bank.bits_at(place) for place in range(PLACES)],
+            "predicted_ghz": {name: [round(value, 5) for value in self.predicted[name]] for name in self.conditions},
+            "start": START,
+        }
+
+
+def predict(table, points, bank, timing, calibration):
+    """Frequency in GHz of every place of the code order at every condition."""
+    codes = bank.codes()
+    corners = {point.cap for point in points}
+    totals = {corner: 2 * timing.capacitance(corner) + np.array([bank.capacitance(code, corner) for code in codes])
+              for corner in corners}
+    predicted = {}
+    for point in points:
+        periods = table.period(point, totals[point.cap])
+        predicted[point.name] = [float(value) for value in 1e-9 / (calibration * periods)]
+    return predicted
+
+
+def plan(spec, table, points, bank, timing):
+    band = spec.band
+    predicted = predict(table, points, bank, timing, spec.plan.calibration)
+    return Plan(bank, timing, spec.plan.calibration, spec.plan.guard, band, tuple(point.name for point in points), predicted)
+
+
+def optimise(spec, table, points, seed=1, iterations=40):
+    """Fixed timing capacitor and unit sides that give the widest coverage of the band with every step in it.
+
+    The score is the least margin by which the slowest condition's first code lies above the guarded
+    band and the fastest condition's last code below it, so that a shift of every frequency by up to
+    that margin still leaves a code in band. Steps wider than the guarded band and band units larger
+    than six fine steps, which would leave no overlap of one fine step between bands, are penalised,
+    and so are band units under five fine steps, which would waste range on overlap.
+    """
+    low, high = spec.band
+    guarded_low, guarded_high = low * (1 + spec.plan.guard), high * (1 - spec.plan.guard)
+    allowed = guarded_high / guarded_low - 1
+
+    def score(variables):
+        fixed, fine_side, band_side = variables
+        if band_side <= fine_side:
+            return 10.0
+        try:
+            bank = size_bank(spec, round(fine_side, 1), round(band_side, 1))
+            timing = timing_capacitor(fixed * 1e-15)
+            predicted = predict(table, points, bank, timing, spec.plan.calibration)
+        except (PlanError, SizingError, DeviceError):
+            return 10.0
+        top = min(values[0] / guarded_high - 1 for values in predicted.values())
+        bottom = min(1 - values[-1] / guarded_low for values in predicted.values())
+        widest = max(max(values[place] / values[place + 1] - 1 for place in range(PLACES - 1))
+                     for values in predicted.values())
+        fine_step = bank.capacitance((0, 1)) - bank.capacitance((0, 0))
+        band_step = bank.capacitance((1, 0)) - bank.capacitance((0, 0))
+        ratio = band_step / fine_step
+        penalty = 10 * max(0.0, widest - STEP_SHARE * allowed) + 10 * max(0.0, ratio - BAND_RATIO[1], BAND_RATIO[0] - ratio) / 6
+        return -min(top, bottom) + penalty
+
+    bounds = [(400.0, 4000.0), (kit.CMIM_SIDE[0] + 1, 30.0), (kit.CMIM_SIDE[0] + 1, 60.0)]
+    result = optimize.differential_evolution(score, bounds, seed=seed, maxiter=iterations, popsize=12, tol=1e-6,
+                                             polish=False, updating="immediate", workers=1)
+    fixed, fine_side, band_side = result.x
+    bank = size_bank(spec, round(fine_side, 1), round(band_side, 1))
+    return plan(spec, table, points, bank, timing_capacitor(fixed * 1e-15)), result
+
+
+def size(spec, table, core, diode, reference, load):
+    """The band plan for a sized core, from a frequency table made with that core."""
+    expected = stamp(core, diode, reference, load)
+    if table.stamp != expected:
+        raise PlanError(f"the frequency table was made for another core or bench ({table.stamp}, "
+                        f"now {expected}); run 'make band-table'")
+    points = spec.grid("frequency")
+    result, _ = optimise(spec, table, points)
+    misses = result.check()
+    if misses:
+        raise PlanError("the band plan misses: " + "; ".join(misses))
+    return result
+
+
+def startup_margin(spec, table, core, diode, reference, corner, capacitance):
+    """Hand start-up margin of the core at a corner on a timing capacitance, with the mixer load and the other
+    core's coupling gate on each drain."""
+    from murqo import sizing
+
+    extra = spec.core.output_load_ff * 1e-15 + table.gate_capacitance(corner.process, corner.temp, core.coupling.l,
+                                                                       core.coupling.w)
+    i0 = sizing.ramp_current(table, core, diode, corner, reference, extra)
+    return sizing.Core(table, core, corner, i0, extra).startup_margin(capacitance)

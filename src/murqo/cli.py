@@ -1,6 +1,7 @@
 """Murqo command line"""
 
 import argparse
+import dataclasses
 import json
 import os
 import subprocess
@@ -25,16 +26,32 @@ def size(arguments):
     build = Path(arguments.build)
     build.mkdir(parents=True, exist_ok=True)
 
-    bank = band.size_bank(spec)
-    qrxo = blocks.Qrxo(core=result.core, bank=bank, diode=result.diode)
-    for block in (result.core, bank, qrxo):
+    # band plan over the sized core
+    load = spec.core.output_load_ff * 1e-15
+    planned = band.size(spec, band.read_table(arguments.band_table), result.core, result.diode, result.reference, load)
+    core = dataclasses.replace(result.core, timing=planned.timing)
+    qrxo = blocks.Qrxo(core=core, bank=planned.bank, diode=result.diode)
+    for block in (core, planned.bank, qrxo):
         blocks.write(block, build / f"{block.cell}.sizes.json")
-    figures = dict(result.figures, reference_ua=result.reference * 1e6, diode=_device(result.diode),
-                   timing_ff=result.timing * 1e15)
-    (build / f"{result.core.cell}.figures.json").write_text(json.dumps(figures, indent=2) + "\n")
+    (build / "qrxo.plan.json").write_text(json.dumps(planned.record(result.reference, load), indent=1) + "\n")
 
-    print(f"murqo size: I0 {result.i0 * 1e3:.2f} mA, switch {result.core.switch.w:g}u x {result.core.switch.l:g}u "
-          f"ng {result.core.switch.ng}, load {figures['load_ohm']:.1f} ohm, timing {figures['timing_ff']:.0f} fF")
+    # start-up at fast_hot on the smallest code
+    startup = spec.corner("fast_hot")
+    smallest = 2 * planned.timing.capacitance(startup.cap) + planned.bank.capacitance(planned.bank.code_at(0), startup.cap)
+    margin = band.startup_margin(spec, table, core, result.diode, result.reference, startup, smallest)
+
+    figures = dict(result.figures, reference_ua=result.reference * 1e6, diode=_device(result.diode),
+                   timing_ff=core.timing_capacitance() * 1e15, plan=planned.figures(),
+                   startup_margin_planned=margin, smallest_code_ff=smallest * 1e15)
+    (build / f"{core.cell}.figures.json").write_text(json.dumps(figures, indent=2) + "\n")
+
+    print(f"murqo size: I0 {result.i0 * 1e3:.2f} mA, switch {core.switch.w:g}u x {core.switch.l:g}u "
+          f"ng {core.switch.ng}, load {figures['load_ohm']:.1f} ohm, timing {figures['timing_ff']:.0f} fF")
+    plan_figures = planned.figures()
+    print(f"murqo size: bank fine {planned.bank.fine.w:g} um, band {planned.bank.band.w:g} um, widest step "
+          f"{plan_figures['widest_step_pct']:.2f} %, margins {plan_figures['top_margin_pct']:.2f} % above and "
+          f"{plan_figures['bottom_margin_pct']:.2f} % below the band")
+    print(f"murqo size: start-up margin {margin:.2f} at {startup.name} on the smallest code ({smallest * 1e15:.0f} fF)")
     for miss in result.figures["misses"]:
         print(f"murqo size: miss: {miss}")
     return 0
@@ -101,6 +118,17 @@ def draw(sizes, gds, lef_path):
         raise ViewError(f"klayout failed drawing {sizes} (exit code {result.returncode})")
 
 
+def band_table(arguments):
+    spec = specification.load(arguments.spec)
+    result = sizing.size_core(spec, sizing.load_table(arguments.table))
+    load = spec.core.output_load_ff * 1e-15
+    table, points = band.make_table(spec, result.core, result.diode, result.reference, load,
+                                    Path(arguments.build) / "band", jobs=arguments.jobs)
+    table.write(arguments.out, points)
+    print(f"murqo band-table: wrote {arguments.out}")
+    return 0
+
+
 def study(arguments):
     from murqo import study as studies
     return studies.main(arguments)
@@ -111,18 +139,22 @@ def main(argv=None):
     parser.add_argument("--spec", default="specs/qrxo.toml", help="design specification (default specs/qrxo.toml)")
     parser.add_argument("--build", default="build", help="build folder (default build)")
     parser.add_argument("--table", default=sizing.TABLE, help=f"characterisation table (default {sizing.TABLE})")
+    parser.add_argument("--band-table", default=band.TABLE, help=f"frequency table of the band plan (default {band.TABLE})")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("size", help="size the relaxation core from the specification")
     commands.add_parser("views", help="write the netlists, GDS and LEF of the sized core")
+    tabled = commands.add_parser("band-table", help="simulate the coupled schematic cores against the timing capacitance")
+    tabled.add_argument("--out", default=band.TABLE, help=f"table to write (default {band.TABLE})")
+    tabled.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each (default 2)")
     studied = commands.add_parser("study", help="compare the hand equations with ngspice runs of the schematic core")
     studied.add_argument("--out", default="doc/results", help="folder of the study's CSV (default doc/results)")
     studied.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each (default 2)")
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "study": study}
+    handlers = {"size": size, "views": views, "band-table": band_table, "study": study}
     try:
         return handlers[arguments.command](arguments)
-    except (specification.SpecError, sizing.SizingError, blocks.BlockError, ViewError, ngspice.NgspiceError, ValueError, OSError) as error:
+    except (specification.SpecError, sizing.SizingError, band.PlanError, blocks.BlockError, ViewError, ngspice.NgspiceError, ValueError, OSError) as error:
         print(f"murqo {arguments.command}: {error}", file=sys.stderr)
         return 1
 

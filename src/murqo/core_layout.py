@@ -5,6 +5,9 @@ import pya
 from murqo.drawing import GATE_PAD, GATE_PAD_HEIGHT, LINE_WIDTH, Mos, Ring, side, snap
 from murqo.kits import ihp_sg13g2 as kit
 
+SPINE_FOOT = 2.0
+
+
 def draw(drawing, core, subcell=None):
     """The relaxation core, its left half mirrored about x = 0 into the right half."""
     switch, coupling, tail, dummy, load, timing = (core.switch, core.coupling, core.tail, core.dummy, core.load, core.timing)
@@ -96,7 +99,11 @@ def draw(drawing, core, subcell=None):
         spine = drawing.rect("Metal3", x, lower_cap_y + cap / 2 - 1.5, x + 1.0, lower[1])
         drawing.via("Metal2", pya.DBox(x, lower[0], x + 1.0, lower[1]))
         drawing.via("Metal2", pya.DBox(x, tail_upper[0], x + 1.0, tail_upper[1]))
-        ports[net["source"]] = ("Metal3", pya.DBox(x, tail_y - 1.5, x + 1.0, tail_y - 0.5))
+
+        # extend the spine down to the bottom edge, where the bank below lands
+        x = at(spine_at - SPINE_FOOT / 2, SPINE_FOOT)
+        drawing.rect("Metal3", x, -Ring.width, x + SPINE_FOOT, spine.bottom + 1.0)
+        ports[net["source"]] = ("Metal3", pya.DBox(x, -Ring.width, x + SPINE_FOOT, -Ring.width + 1.0))
 
         # drain strap up to the load
         x = at(drain_strap_at - 0.4, 0.8)
@@ -107,7 +114,6 @@ def draw(drawing, core, subcell=None):
         head = (load_y - 0.43, load_y - 0.13)
         head_x = at(drain_strap_at - load_width / 2 + 0.1, load_width - 0.2)
         drawing.stack("Metal1", "Metal3", head_x, head[0], head_x + load_width - 0.2, head[1])
-        ports[net["drain"]] = ("Metal3", pya.DBox(x, line_b_y + LINE_WIDTH + 0.1, x + 0.8, line_b_y + LINE_WIDTH + 0.5))
 
         # supply rail over the upper heads
         top_head = (load_y + load.l + 0.13, load_y + load.l + 0.43)
@@ -122,10 +128,13 @@ def draw(drawing, core, subcell=None):
         line_y = line_b_y if sign < 0 else line_a_y
         drawing.rect("Metal3", x, main.gate.bottom, x + GATE_PAD, line_y + LINE_WIDTH)
 
-        # coupling gate and tail gate
-        ports[net["couple"]] = ("Metal1", couple.gate)
+        # raise the coupling gate to Metal5 for the other core's wire
+        gate = couple.gate
+        ports[net["couple"]] = ("Metal5", drawing.stack("Metal1", "Metal5", gate.left, gate.bottom, gate.right,
+                                                        gate.bottom + GATE_PAD_HEIGHT))
 
-    # crossing lines
+    # crossing lines, each drain's pin on the stretch where both lines run
+    shared = gate_stack_at + GATE_PAD / 2
     for sign, line_y in ((-1, line_a_y), (+1, line_b_y)):
         start = side(sign, drain_strap_at - GATE_PAD / 2, GATE_PAD)
         strap = drawing.rect("Metal3", start, line_y, start + GATE_PAD, line_y + LINE_WIDTH)
@@ -134,15 +143,19 @@ def draw(drawing, core, subcell=None):
         drawing.rect("Metal4", min(strap.left, stack.left), line_y, max(strap.right, stack.right), line_y + LINE_WIDTH)
         drawing.via("Metal3", strap)
         drawing.via("Metal3", stack)
+        ports[nets[sign]["drain"]] = ("Metal4", pya.DBox(-shared, line_y, shared, line_y + LINE_WIDTH))
 
     # tail gates joined across the axis
     left, right = strips[-1], strips[+1]
     bias = drawing.rect("Metal1", left.gate.left, left.gate.bottom, right.gate.right, left.gate.top)
-    ports["NB"] = ("Metal1", bias)
+    edge = half_width + Ring.width
 
-    # supply rail
-    rail = drawing.rect("Metal2", -(drain_strap_at + load_width / 2), rail_y, drain_strap_at + load_width / 2, rail_y + 0.8)
-    ports["VDD"] = ("Metal2", rail)
+    # bring the tail gates out to both side edges on Metal2
+    drawing.via("Metal1", bias)
+    ports["NB"] = ("Metal2", drawing.rect("Metal2", -edge, bias.bottom, edge, bias.top))
+
+    # supply rail, from edge to edge so that a neighbour joins it
+    ports["VDD"] = ("Metal2", drawing.rect("Metal2", -edge, rail_y, edge, rail_y + 0.8))
 
     # timing capacitors, plates crossed
     draw_capacitor(drawing, timing, upper_cap_y, top_side=-1, spine_at=spine_at)

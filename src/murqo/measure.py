@@ -171,6 +171,22 @@ def oscillation(times, values, floor=FLOOR, tolerance=TOLERANCE):
                        reason=f"ten steady periods, the last five of {last_period * 1e9:.6g} ns")
 
 
+def i_leads_q(times_i, values_i, times_q, values_q, periods=PERIODS):
+    """True when, over the last periods of I, each rising crossing of Q follows one of I within half a period."""
+    edges_i = crossings(times_i, values_i)
+    edges_q = crossings(times_q, values_q)
+    if len(edges_i) < periods + 2 or len(edges_q) < 2:
+        return False
+    period = float(np.diff(edges_i[-periods - 1:]).mean())
+    lags = []
+    for edge in edges_i[-periods - 1:-1]:
+        later = edges_q[edges_q > edge]
+        if not len(later):
+            return False
+        lags.append((later[0] - edge) / period)
+    return all(0 < lag < 0.5 for lag in lags)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m murqo.measure",
                                      description="Frequency and swing of an oscillator waveform from ngspice wrdata.")

@@ -3,6 +3,8 @@
 import dataclasses
 import math
 
+from scipy import optimize
+
 from murqo import characterise
 from murqo.blocks import RelaxationCore
 from murqo.devices import CapCmim, DeviceError, Nmos, Rppd
@@ -235,6 +237,12 @@ def ramp_current(table, core, diode, corner, reference, extra_drain=0.0, points=
 
 # first sizing
 
+SEED = 1
+POPULATION = 6
+GENERATIONS = 10
+UNSOLVED = 2.0
+
+
 @dataclasses.dataclass(frozen=True)
 class Sizing:
     core: RelaxationCore
@@ -271,96 +279,228 @@ def _timing(capacitance):
     return CapCmim("timing", side, side)
 
 
-def size_core(spec, table):
-    targets, choices = spec.targets, spec.core
-    reference = targets.reference_ua * 1e-6
-    low, high = spec.band[0] * 1e9, spec.band[1] * 1e9
+@dataclasses.dataclass(frozen=True)
+class Mirror:
+    """Tail, first load and extreme conditions of one mirror ratio."""
 
-    # tail mirror: one diode finger, the tails an even multiple of it
-    ratio = 2 * round((targets.current_ma * 1e-3 - reference) / 4 / reference / 2)
-    if ratio < 2:
-        raise SizingError(f"the reference of {targets.reference_ua:g} uA leaves no mirror ratio for {targets.current_ma:g} mA")
-    i0 = ratio * reference
-    diode = Nmos("diode", choices.tail_finger_um, choices.tail_l_um, 1)
-    tail = Nmos("tail", ratio * choices.tail_finger_um, choices.tail_l_um, ratio)
+    ratio: int
+    tail: Nmos
+    load: Rppd
+    slowest: object
+    fastest: object
 
-    # hand model of a core at a corner, its tails carrying the real mirror's current
-    def real(corner, core, extra_drain=0.0):
-        return Core(table, core, corner, ramp_current(table, core, diode, corner, reference, extra_drain), extra_drain)
 
-    # load from the swing target, first with the ideal mirror
-    coupling_share = choices.coupling_ratio / (1 + choices.coupling_ratio)
-    typical = spec.corner("tt")
+@dataclasses.dataclass(frozen=True)
+class Point:
+    """A solved pair of switch fingers and mirror ratio."""
 
-    def load_for(current):
-        return _load(targets.swing_mvpp * 1e-3 / (4 * current * (1 - coupling_share) * (1 - choices.edge_loss)),
-                     choices.load_w_um)
+    fingers: int
+    ratio: int
+    startup: float
+    headroom: float
+    core: RelaxationCore
+    capacitance: float
+    extra_drain: float
+    current: float
 
-    first_load = load_for(i0)
-    slowest, fastest = _extremes(spec, real, _core(choices, 32, tail, first_load))
-    startup_corner = spec.corner("fast_hot")
-    headroom_corner = spec.corner("slow").at(temp=-40)
-    extra = choices.output_load_ff * 1e-15
+    def entry(self):
+        return {"switch_fingers": self.fingers, "mirror_ratio": self.ratio, "startup_margin": self.startup,
+                "headroom_mv": self.headroom * 1e3}
 
-    tried = []
-    for fingers in range(2, kit.NMOS_FINGERS[1] + 1, 2):
+
+def mirror_ratios(targets, largest=kit.NMOS_FINGERS[1]):
+    """Even mirror ratios of a one-finger diode whose ideal 4 I0 + IBIAS stays within the current target."""
+    current, reference = targets.current_ma, targets.reference_ua
+    if not (math.isfinite(current) and math.isfinite(reference) and current > 0 and reference > 0):
+        raise SizingError(f"a current target of {current!r} mA and a reference of {reference!r} uA leave no mirror ratio")
+    room = (current * 1e3 - reference) / (4 * reference)
+    highest = min(2 * math.floor(room / 2 + 1e-9), largest - largest % 2)
+    if highest < 2:
+        raise SizingError(f"the reference of {reference:g} uA leaves no mirror ratio for {current:g} mA "
+                          f"(a ratio of 2 needs {9 * reference * 1e-3:g} mA)")
+    return list(range(2, highest + 1, 2))
+
+
+class Search:
+    """Hand figures of the core over switch fingers and mirror ratios, each point solved once."""
+
+    def __init__(self, spec, table):
+        self.spec, self.table = spec, table
+        self.targets, self.choices = spec.targets, spec.core
+        self.reference = spec.targets.reference_ua * 1e-6
+        self.ratios = mirror_ratios(spec.targets)
+        self.fingers = list(range(2, kit.NMOS_FINGERS[1] + 1, 2))
+        self.diode = Nmos("diode", self.choices.tail_finger_um, self.choices.tail_l_um, 1)
+        self.coupling_share = self.choices.coupling_ratio / (1 + self.choices.coupling_ratio)
+        self.typical = spec.corner("tt")
+        self.startup_corner = spec.corner("fast_hot")
+        self.headroom_corner = spec.corner("slow").at(temp=-40)
+        self.mirrors, self.points, self.failures = {}, {}, []
+
+    def real(self, corner, core, extra_drain=0.0):
+        """Hand model of a core at a corner, its tails carrying the real mirror's current."""
+        current = ramp_current(self.table, core, self.diode, corner, self.reference, extra_drain)
+        return Core(self.table, core, corner, current, extra_drain)
+
+    def load_for(self, current):
+        """The load that gives the swing target at a tail current."""
+        choices = self.choices
+        resistance = self.targets.swing_mvpp * 1e-3 / (4 * current * (1 - self.coupling_share) * (1 - choices.edge_loss))
+        return _load(resistance, choices.load_w_um)
+
+    def mirror(self, ratio):
+        """The mirror of a ratio, or None where the load or the table rules the ratio out."""
+        if ratio not in self.mirrors:
+            choices = self.choices
+            try:
+                # take the first load from the ideal mirror and rank the conditions at a middle switch width
+                tail = Nmos("tail", round(ratio * choices.tail_finger_um, 3), choices.tail_l_um, ratio)
+                load = self.load_for(ratio * self.reference)
+                slowest, fastest = _extremes(self.spec, self.real, _core(choices, 32, tail, load))
+                self.mirrors[ratio] = Mirror(ratio, tail, load, slowest, fastest)
+            except (characterise.TableError, DeviceError, SizingError) as error:
+                self.failures.append(f"mirror ratio {ratio}: {error}")
+                self.mirrors[ratio] = None
+        return self.mirrors[ratio]
+
+    def point(self, fingers, ratio):
+        """The solved point, or None where the hand equations, the table or the kit rule it out."""
+        if (fingers, ratio) not in self.points:
+            self.points[fingers, ratio] = self._solve(fingers, ratio)
+        return self.points[fingers, ratio]
+
+    def _solve(self, fingers, ratio):
+        mirror = self.mirror(ratio)
+        if mirror is None:
+            return None
+        choices, corner = self.choices, self.startup_corner
         try:
-            # load again from the real mirror's typical current
-            current = real(typical, _core(choices, fingers, tail, first_load)).i0
-            core = _core(choices, fingers, tail, load_for(current))
-            extra_drain = extra + table.gate_capacitance(startup_corner.process, startup_corner.temp, core.coupling.l, core.coupling.w)
+            # size the load again from the real mirror's typical current
+            current = self.real(self.typical, _core(choices, fingers, mirror.tail, mirror.load)).i0
+            core = _core(choices, fingers, mirror.tail, self.load_for(current))
+            coupling = core.coupling
+            extra_drain = choices.output_load_ff * 1e-15 \
+                + self.table.gate_capacitance(corner.process, corner.temp, coupling.l, coupling.w)
 
-            # smallest timing capacitance: the slowest condition at the top of the band
-            timing = real(slowest, core, extra_drain).timing_for(high) / _cap_factor(slowest)
+            # find the smallest timing capacitance at the slowest condition and the top of the band
+            high = self.spec.band[1] * 1e9
+            timing = self.real(mirror.slowest, core, extra_drain).timing_for(high) / _cap_factor(mirror.slowest)
             if timing <= 0:
-                continue
+                return None
             drawn = _timing(timing)
             capacitance = 2 * drawn.capacitance("typ")
-            startup = real(startup_corner, core, extra_drain).startup_margin(capacitance * _cap_factor(startup_corner))
-            room = real(headroom_corner, core, extra_drain).headroom()
+
+            startup = self.real(corner, core, extra_drain).startup_margin(capacitance * _cap_factor(corner))
+            room = self.real(self.headroom_corner, core, extra_drain).headroom()
         except (characterise.TableError, DeviceError, SizingError):
-            continue
-        tried.append((fingers, startup, room, dataclasses.replace(core, timing=drawn), capacitance, extra_drain, current))
-    if not tried:
-        raise SizingError("no switch width gives a positive timing capacitance within the table")
+            return None
+        return Point(fingers, ratio, startup, room, dataclasses.replace(core, timing=drawn), capacitance, extra_drain,
+                     current)
 
-    searched = [{"switch_fingers": entry[0], "startup_margin": entry[1], "headroom_mv": entry[2] * 1e3} for entry in tried]
-    chosen, misses = choose(targets, searched, startup_corner.name, headroom_corner.name)
-    fingers, startup, room, core, capacitance, extra_drain, current = tried[searched.index(chosen)]
+    def solved(self):
+        return sorted((point for point in self.points.values() if point is not None),
+                      key=lambda point: (point.ratio, point.fingers))
 
+
+def optimise(search):
+    """Differential evolution over half the switch fingers and half the mirror ratio, then a walk over the neighbours.
+
+    Both variables are whole numbers of pairs, so every point tried is drawable. An unsolved point
+    costs more than any solved one, and solved points cost in the order that choose ranks them.
+    Each mirror ratio has its own best switch at the edge of the solved points, and a plain walk
+    from one ratio's best stalls on the unsolved switch widths at the next ratio. The walk
+    therefore steps the ratio at the same switch fingers per tail finger.
+    """
+    targets = search.targets
+
+    def cost(pair):
+        point = search.point(*pair)
+        if point is None:
+            return UNSOLVED
+        entry = point.entry()
+        margin = max(entry["startup_margin"], 0.0)
+        return (0.0 if meets(targets, entry) else 1.0) - margin / (1 + margin)
+
+    bounds = [(search.fingers[0] // 2, search.fingers[-1] // 2), (search.ratios[0] // 2, search.ratios[-1] // 2)]
+    result = optimize.differential_evolution(lambda halves: cost((2 * round(halves[0]), 2 * round(halves[1]))),
+                                             bounds, integrality=[True, True], seed=SEED, popsize=POPULATION,
+                                             maxiter=GENERATIONS, polish=False)
+
+    # walk to a better neighbour until there is none
+    here = (2 * round(result.x[0]), 2 * round(result.x[1]))
+    for _ in range(len(search.fingers) + len(search.ratios)):
+        fingers, ratio = here
+        around = []
+        for turn in (-2, 0, 2):
+            if ratio + turn in search.ratios:
+                middle = 2 * round(fingers * (ratio + turn) / ratio / 2)
+                around += [(middle + step, ratio + turn) for step in (-2, 0, 2) if middle + step in search.fingers]
+        best = min(around, key=cost)
+        if cost(best) >= cost(here):
+            break
+        here = best
+
+
+def size_core(spec, table):
+    targets, choices = spec.targets, spec.core
+    search = Search(spec, table)
+    optimise(search)
+    points = search.solved()
+    if not points:
+        reasons = "".join(f"; {failure}" for failure in search.failures[:2])
+        raise SizingError(f"no switch width and mirror ratio gives a positive timing capacitance within the table{reasons}")
+
+    searched = [point.entry() for point in points]
+    chosen, misses = choose(targets, searched, search.startup_corner.name, search.headroom_corner.name)
+    point = points[searched.index(chosen)]
+    mirror, core = search.mirror(point.ratio), point.core
+
+    # find the largest timing capacitance at the fastest condition and the bottom of the band
+    low = spec.band[0] * 1e9
     try:
-        largest = real(fastest, core, extra_drain).timing_for(low) / _cap_factor(fastest)
+        largest = search.real(mirror.fastest, core, point.extra_drain).timing_for(low) / _cap_factor(mirror.fastest)
     except characterise.TableError as error:
-        raise SizingError(f"the chosen core at {fastest.name}: {error}") from None
+        raise SizingError(f"the chosen core at {mirror.fastest.name}: {error}") from None
+
+    i0 = point.ratio * search.reference
+    resistance = core.load.resistance()
     figures = {
         "i0_ma": i0 * 1e3,
-        "i0_typical_ma": current * 1e3,
-        "mirror_ratio": ratio,
-        "switch_fingers": fingers,
-        "load_ohm": core.load.resistance(),
-        "swing_mvpp": swing(current, core.load.resistance(), coupling_share, choices.edge_loss) * 1e3,
-        "current_ma": supply_current(current, reference) * 1e3,
-        "startup_margin": startup,
-        "startup_corner": startup_corner.name,
-        "headroom_mv": room * 1e3,
-        "headroom_corner": headroom_corner.name,
-        "slowest": slowest.name,
-        "fastest": fastest.name,
-        "timing_min_ff": capacitance * 1e15,
+        "i0_typical_ma": point.current * 1e3,
+        "mirror_ratio": point.ratio,
+        "switch_fingers": point.fingers,
+        "load_ohm": resistance,
+        "swing_mvpp": swing(point.current, resistance, search.coupling_share, choices.edge_loss) * 1e3,
+        "current_ma": supply_current(point.current, search.reference) * 1e3,
+        "startup_margin": point.startup,
+        "startup_corner": search.startup_corner.name,
+        "headroom_mv": point.headroom * 1e3,
+        "headroom_corner": search.headroom_corner.name,
+        "slowest": mirror.slowest.name,
+        "fastest": mirror.fastest.name,
+        "timing_min_ff": point.capacitance * 1e15,
         "timing_max_ff": largest * 1e15,
-        "timing_range": largest / capacitance,
+        "timing_range": largest / point.capacitance,
         "misses": misses,
-        "searched": [{"switch_fingers": entry["switch_fingers"], "startup_margin": round(entry["startup_margin"], 3),
-                      "headroom_mv": round(entry["headroom_mv"], 1)} for entry in searched],
+        "points_tried": len(search.points),
+        "searched": [dict(entry, startup_margin=round(entry["startup_margin"], 3), headroom_mv=round(entry["headroom_mv"], 1))
+                     for entry in searched],
     }
-    return Sizing(core, diode, reference, i0, capacitance, figures, searched)
+    return Sizing(core, search.diode, search.reference, i0, point.capacitance, figures, searched)
+
+
+def meets(targets, entry):
+    return entry["startup_margin"] >= targets.startup_margin and entry["headroom_mv"] >= targets.headroom_v * 1e3
 
 
 def choose(targets, searched, startup_corner="fast_hot", headroom_corner="slow"):
-    """The first width that meets both targets, else the one of best start-up, with the targets it misses."""
-    meeting = [entry for entry in searched
-               if entry["startup_margin"] >= targets.startup_margin and entry["headroom_mv"] >= targets.headroom_v * 1e3]
-    chosen = meeting[0] if meeting else max(searched, key=lambda entry: entry["startup_margin"])
+    """The point of best start-up among those that meet both targets, else among all, with the targets it misses.
+
+    Equal margins go to the smaller switch, then to the smaller mirror ratio.
+    """
+    meeting = [entry for entry in searched if meets(targets, entry)]
+    chosen = max(meeting or searched,
+                 key=lambda entry: (entry["startup_margin"], -entry["switch_fingers"], -entry["mirror_ratio"]))
     misses = []
     if chosen["startup_margin"] < targets.startup_margin:
         misses.append(f"start-up margin {chosen['startup_margin']:.2f} at {startup_corner} is under the target of "

@@ -74,8 +74,12 @@ class BankChoices:
     unit_finger_um: float
     bias_w_um: float
     bias_l_um: float
-    fine_side_um: float
-    band_side_um: float
+
+
+@dataclasses.dataclass(frozen=True)
+class PlanChoices:
+    calibration: float
+    guard: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -87,6 +91,7 @@ class Specification:
     targets: Targets
     core: CoreChoices
     bank: BankChoices
+    plan: PlanChoices
 
     def corner(self, name):
         for corner in self.corners:
@@ -141,10 +146,12 @@ BANK = {
     "unit_finger_um": (float, *kit.NMOS_FINGER_W),
     "bias_w_um": (float, kit.RPPD_W[0], 10.0),
     "bias_l_um": (float, kit.RPPD_L[0], 200.0),
-    "fine_side_um": (float, kit.CMIM_SIDE[0], 100.0),
-    "band_side_um": (float, kit.CMIM_SIDE[0], 100.0),
 }
-TOP = {"kit", "limits", "targets", "core", "bank"}
+PLAN = {
+    "calibration": (float, 0.5, 2.0),
+    "guard": (float, 0.0, 0.015),
+}
+TOP = {"kit", "limits", "targets", "core", "bank", "plan"}
 
 
 def _read_toml(path):
@@ -249,7 +256,8 @@ def load(path):
     targets = Targets(**_table(path, data, "targets", TARGETS))
     core = CoreChoices(**_table(path, data, "core", CORE))
     bank = BankChoices(**_table(path, data, "bank", BANK))
-    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank)
+    plan = PlanChoices(**_table(path, data, "plan", PLAN))
+    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank, plan)
 
     # targets against the locked limits
     current = spec.row("core_current")

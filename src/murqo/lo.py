@@ -1,0 +1,234 @@
+"""LO bench of the QRXO: band and bank code search"""
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+from murqo import measure, ngspice
+
+PLAN = "build/qrxo.plan.json"
+STOP_NS = 8.0
+MAX_RUNS = 4
+PLACES = 32
+OUTPUTS = ("ip", "in", "qp", "qn")
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot run: a missing or garbled plan or setting, or a simulation that failed."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    place: int
+    alive: bool
+    f_ghz: float
+    swing_mvpp: float
+    idd_ma: float
+    reason: str
+
+
+# search
+
+def inside(f_ghz, band):
+    return band[0] <= f_ghz <= band[1]
+
+
+def distance(f_ghz, band):
+    """How far a frequency lies outside the band, relative to the nearer edge; 0 inside."""
+    low, high = band
+    if f_ghz < low:
+        return (low - f_ghz) / low
+    if f_ghz > high:
+        return (f_ghz - high) / high
+    return 0.0
+
+
+def first_place(predicted, band):
+    """The place whose prediction lies nearest the band's centre on a log scale."""
+    centre = math.sqrt(band[0] * band[1])
+    return min(range(len(predicted)), key=lambda place: abs(math.log(predicted[place] / centre)))
+
+
+def search(predicted, band, simulate, max_runs=MAX_RUNS):
+    """Run codes from the prediction until one lies in band, the oscillator is dead, or no code is left.
+
+    The frequency falls along the code order, so a run above the band moves to a later place and
+    one below it to an earlier place. Each next place comes from the prediction scaled by the last
+    run's error. Returns the run to report and every run made, in order.
+    """
+    if len(predicted) != PLACES or not all(value > 0 for value in predicted):
+        raise BenchError(f"the prediction must hold {PLACES} positive frequencies")
+    centre = math.sqrt(band[0] * band[1])
+    place = first_place(predicted, band)
+    runs = []
+    while len(runs) < max_runs:
+        run = simulate(place)
+        runs.append(run)
+        if not run.alive or inside(run.f_ghz, band):
+            break
+
+        # next place by the corrected prediction, on the side the run asks for
+        scale = run.f_ghz / predicted[place]
+        tried = {earlier.place for earlier in runs}
+        later = run.f_ghz > band[1]
+        candidates = [other for other in range(PLACES) if other not in tried and (other > place if later else other < place)]
+        if not candidates:
+            break
+        place = min(candidates, key=lambda other: abs(math.log(predicted[other] * scale / centre)))
+
+    dead = [run for run in runs if not run.alive]
+    if dead:
+        return dead[0], runs
+    return min(runs, key=lambda run: (distance(run.f_ghz, band), abs(math.log(run.f_ghz / centre)))), runs
+
+
+# one ngspice run
+
+def deck(plan, place, header, cells):
+    bits = plan["bits"][place]
+    lines = [f"* lo bench at code place {place}",
+             f'.include "{header}"',
+             f'.include "{cells}"',
+             "vdd vdd 0 {vdd}",
+             f"iref vdd ibias {plan['reference_a']:.6g}"]
+    lines += [f"v{bit.lower()} {bit.lower()} 0 {{vdd*{int(bits[bit])}}}" for bit in ("B0", "B1", "B2", "K0", "K1")]
+    lines += ["xdut vdd 0 ibias ip in qp qn b0 b1 b2 k0 k1 qrxo",
+              "* bench capacitors standing in for the mixer's gate load"]
+    lines += [f"cmixer_{net} {net} 0 {plan['load_f']:.6g}" for net in OUTPUTS]
+
+    # start in the intended sense, I leading Q
+    start = plan["start"]
+    values = [f"v({net})={start[net]}" for net in OUTPUTS] + \
+             [f"v(xdut.{net})={start[net]}" for net in start if net not in OUTPUTS]
+    lines += [".ic " + " ".join(values),
+              f".tran 5p {STOP_NS:g}n",
+              f".meas tran idd_ma avg par('-1000*i(vdd)') from={STOP_NS / 2:g}n to={STOP_NS:g}n",
+              ".control",
+              "set num_threads=1",
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata i.txt v(ip)-v(in)",
+              "wrdata q.txt v(qp)-v(qn)",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def read_run(folder, place, printed):
+    """The run's figures from its waveforms and printed measures; dead where it decays, stops or turns."""
+    if "idd_ma" not in printed:
+        raise BenchError(f"{folder}: the run printed no idd_ma")
+    try:
+        times, values = measure.read_waveform(Path(folder, "i.txt"))
+        quadrature = measure.read_waveform(Path(folder, "q.txt"))
+        in_phase = measure.oscillation(times, values)
+        in_quadrature = measure.oscillation(*quadrature)
+        sense = measure.i_leads_q(times, values, *quadrature)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    if not in_phase.alive:
+        return Run(place, False, 0.0, 0.0, printed["idd_ma"], f"I: {in_phase.reason}")
+    if not in_quadrature.alive:
+        return Run(place, False, 0.0, 0.0, printed["idd_ma"], f"Q: {in_quadrature.reason}")
+    if not sense:
+        return Run(place, False, 0.0, 0.0, printed["idd_ma"],
+                   f"the run ended with Q leading I at {in_phase.f_ghz:.4g} GHz")
+    return Run(place, True, in_phase.f_ghz, min(in_phase.swing_mvpp, in_quadrature.swing_mvpp), printed["idd_ma"],
+               in_phase.reason)
+
+
+def simulator(plan, header, cells, folder, log):
+    def simulate(place):
+        run_folder = Path(folder, f"code{place:02d}")
+        try:
+            text = ngspice.run(deck(plan, place, header, cells), run_folder, name="lo")
+        except ngspice.NgspiceError as error:
+            raise BenchError(str(error)) from None
+        run = read_run(run_folder, place, ngspice.values(text))
+        state = f"{run.f_ghz:.4f} GHz, {run.swing_mvpp:.0f} mVpp" if run.alive else f"dead ({run.reason})"
+        log(f"lo: code place {place} {plan['codes'][place]}: {state}")
+        return run
+    return simulate
+
+
+# plan and settings
+
+def read_plan(path):
+    path = Path(path)
+    try:
+        plan = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such file; run 'murqo size'") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BenchError(f"{path}: cannot be read ({error})") from None
+    needed = ("band_ghz", "reference_a", "load_f", "codes", "bits", "predicted_ghz", "start")
+    if not isinstance(plan, dict) or any(key not in plan for key in needed):
+        raise BenchError(f"{path}: not a band plan of murqo size")
+    if len(plan["codes"]) != PLACES or len(plan["bits"]) != PLACES:
+        raise BenchError(f"{path}: the plan does not hold {PLACES} codes")
+    return plan
+
+
+def condition(environment):
+    try:
+        corner = environment["SIGNOFF_CORNER"]
+        vdd = float(environment["SIGNOFF_VDD"])
+        temp = float(environment["SIGNOFF_TEMP"])
+    except KeyError as error:
+        raise BenchError(f"the setting {error.args[0]} is missing") from None
+    except ValueError as error:
+        raise BenchError(f"a supply or temperature setting is not a number ({error})") from None
+    return f"{corner}_{vdd:g}V_{temp:g}C"
+
+
+def prediction(plan, name):
+    """The plan's prediction at a condition, or, for a condition it does not hold, the mean of those it does."""
+    predicted = plan["predicted_ghz"]
+    if name in predicted:
+        return predicted[name]
+    every = list(predicted.values())
+    return [sum(values[place] for values in every) / len(every) for place in range(PLACES)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m murqo.lo", description="LO bench of the extracted qrxo.")
+    parser.add_argument("--plan", default=PLAN, help=f"band plan of murqo size (default {PLAN})")
+    arguments = parser.parse_args(argv)
+
+    def log(text):
+        print(text, file=sys.stderr, flush=True)
+
+    try:
+        plan = read_plan(arguments.plan)
+        name = condition(os.environ)
+        for setting in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(setting):
+                raise BenchError(f"the setting {setting} is missing")
+        band = tuple(plan["band_ghz"])
+        predicted = prediction(plan, name)
+        simulate = simulator(plan, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], log)
+        chosen, runs = search(predicted, band, simulate)
+    except BenchError as error:
+        log(f"lo: {error}")
+        return 1
+
+    error_pct = 100 * (chosen.f_ghz / predicted[chosen.place] - 1) if chosen.alive else -100.0
+    print(f"f_ghz = {chosen.f_ghz:.6g}")
+    print(f"idd_ma = {chosen.idd_ma:.6g}")
+    print(f"out_swing_mvpp = {chosen.swing_mvpp:.6g}")
+    print(f"code_place = {chosen.place}")
+    print(f"plan_error_pct = {error_pct:.4g}")
+    print(f"runs = {len(runs)}")
+    log(f"lo: {name}: reported code place {chosen.place} {plan['codes'][chosen.place]} after {len(runs)} run(s); "
+        f"{'in band' if chosen.alive and inside(chosen.f_ghz, band) else chosen.reason if not chosen.alive else 'out of band'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,165 @@
+"""QRXO netlist against layout tests"""
+
+import collections
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from murqo import blocks, cli
+from murqo.kits import ihp_sg13g2 as kit
+
+SIZES = {"sg13_lv_nmos": ("w", "l", "ng"), "rppd": ("w", "l", "b", "ps"), "cap_cmim": ("w", "l")}
+LABELLED = ("ISP", "ISN", "QSP", "QSN", "IP", "IN", "QP", "QN")
+
+# Lists every PCell placement below the top cell, and the top cell's own instances and texts.
+HIERARCHY = '''
+import json
+import pya
+
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cell()
+found = {"pcells": [], "children": [], "texts": []}
+
+def walk(cell, count):
+    for instance in cell.each_inst():
+        child = instance.cell
+        if child.is_pcell_variant():
+            parameters = child.pcell_parameters_by_name()
+            found["pcells"].append({"pcell": child.pcell_declaration().name(), "count": count * instance.size(),
+                                    "parameters": {name: str(parameters[name]) for name in ("w", "l", "ng", "b", "ps") if name in parameters}})
+        else:
+            walk(child, count * instance.size())
+
+walk(top, 1)
+found["children"] = [instance.cell.name for instance in top.each_inst()]
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    for shape in top.shapes(index).each(pya.Shapes.STexts):
+        found["texts"].append({"text": shape.text_string, "layer": [info.layer, info.datatype]})
+print(json.dumps(found))
+'''
+
+
+def subcircuits(folder):
+    """{cell: (ports, [(name, nets, model or cell, sizes)])} of every netlist in a folder."""
+    found = {}
+    for path in Path(folder).glob("*.spice"):
+        cell, ports, lines = None, [], []
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if not fields or line.startswith("*"):
+                continue
+            if fields[0].lower() == ".subckt":
+                cell, ports = fields[1], fields[2:]
+            elif fields[0][0] in "Xx":
+                model = next((field for field in fields if field in SIZES), None)
+                values = dict(field.split("=", 1) for field in fields if "=" in field)
+                if model:
+                    lines.append((model, tuple((name, values[name]) for name in SIZES[model])))
+                else:
+                    lines.append((fields[-1], None))
+        if cell:
+            found[cell] = (ports, lines)
+    return found
+
+
+def flattened(netlists, cell):
+    """(PCell, sizes) of every device below a cell, subcircuits opened."""
+    devices = []
+    for master, sizes in netlists[cell][1]:
+        if sizes is None:
+            devices += flattened(netlists, master)
+        else:
+            devices.append((kit.PCELLS[master], sizes))
+    return devices
+
+
+def hierarchy(gds):
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.NAME, "libs.tech", "klayout")))
+    script = Path(gds).with_suffix(".hierarchy.py")
+    script.write_text(HIERARCHY)
+    result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}"], env=environment,
+                            capture_output=True, text=True, check=True)
+    return json.loads(result.stdout.strip().splitlines()[-1])
+
+
+@pytest.fixture(scope="module")
+def drawn(built, tmp_path_factory):
+    print("reading: the qrxo's hierarchy", flush=True)
+    folder = tmp_path_factory.mktemp("qrxo")
+    gds = folder / "qrxo.gds"
+    gds.write_bytes((built / "gds" / "qrxo.gds").read_bytes())
+    return hierarchy(gds)
+
+
+def test_netlist_ports_follow_the_block(built):
+    print("checking: qrxo netlist ports", flush=True)
+    netlists = subcircuits(built / "cells")
+    assert netlists["qrxo"][0] == list(blocks.Qrxo.ports)
+
+
+def test_flat_layout_has_the_flat_netlist_devices(built, drawn):
+    print("checking: PCells of the flattened qrxo against the flattened netlist", flush=True)
+    wanted = flattened(subcircuits(built / "cells"), "qrxo")
+    drawn_devices = collections.Counter()
+    for item in drawn["pcells"]:
+        model = next(model for model in SIZES if kit.PCELLS[model] == item["pcell"])
+        drawn_devices[(item["pcell"], tuple((name, item["parameters"][name]) for name in SIZES[model]))] += item["count"]
+    assert drawn_devices == collections.Counter(wanted)
+
+
+def test_flat_netlist_holds_both_cores_both_banks_and_the_diode(built):
+    print("checking: the qrxo netlist's instances", flush=True)
+    block = blocks.read(built / "qrxo.sizes.json")
+    netlists = subcircuits(built / "cells")
+    masters = collections.Counter(master for master, _ in netlists["qrxo"][1])
+    assert masters == {"rxo_core": 2, "cap_bank": 2, "sg13_lv_nmos": 1}
+    expected = len(block.core.instances()) * 2 + len(block.bank.instances()) * 2 + 1
+    assert len(flattened(netlists, "qrxo")) == expected
+
+
+def test_gds_holds_the_core_and_the_bank_as_subcells(drawn):
+    print("checking: rxo_core and cap_bank are subcells of qrxo", flush=True)
+    children = collections.Counter(drawn["children"])
+    assert children["rxo_core"] == 2
+    assert children["cap_bank"] == 2
+
+
+@pytest.mark.parametrize("port", blocks.Qrxo.ports)
+def test_lef_has_every_port(built, port):
+    text = (built / "lef" / "qrxo.lef").read_text()
+    assert re.search(rf"(?m)^\s*PIN {port}\s*$", text), f"no PIN {port}"
+
+
+def test_lef_has_no_pin_for_the_timing_nodes(built):
+    print("checking: the timing nodes are not LEF pins", flush=True)
+    pins = re.findall(r"(?m)^\s*PIN (\S+)\s*$", (built / "lef" / "qrxo.lef").read_text())
+    assert sorted(pins) == sorted(blocks.Qrxo.ports)
+
+
+@pytest.mark.parametrize("net", LABELLED)
+def test_top_cell_labels_the_net(drawn, net):
+    labels = [text for text in drawn["texts"] if text["text"] == net and text["layer"][1] == kit.LAYERS["Metal1.label"][1]]
+    assert labels, f"no label {net} in the qrxo's top cell"
+
+
+def test_timing_node_labels_are_on_metal3(drawn):
+    print("checking: the timing nodes are labelled on Metal3", flush=True)
+    for net in blocks.Qrxo.timing_nodes:
+        layers = {tuple(text["layer"]) for text in drawn["texts"] if text["text"] == net}
+        assert layers == {kit.LAYERS["Metal3.label"]}, f"{net} is labelled on {layers}"
+
+
+def test_coupling_wires_are_equal_in_each_metal(built, tmp_path, capfd):
+    print("checking: the four coupling wires in each metal", flush=True)
+    cli.draw(built / "qrxo.sizes.json", tmp_path / "qrxo.gds", tmp_path / "qrxo.lef")
+    printed = capfd.readouterr().out
+    lengths = re.findall(r"coupling wire from (\w+): Metal5 ([\d.]+) um, TopMetal1 ([\d.]+) um", printed)
+    assert sorted(name for name, _, _ in lengths) == ["IN", "IP", "QN", "QP"]
+    assert len({metal5 for _, metal5, _ in lengths}) == 1, lengths
+    assert len({topmetal for _, _, topmetal in lengths}) == 1, lengths
