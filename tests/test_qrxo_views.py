@@ -14,6 +14,7 @@ from murqo.kits import ihp_sg13g2 as kit
 
 SIZES = {"sg13_lv_nmos": ("w", "l", "ng"), "rppd": ("w", "l", "b", "ps"), "cap_cmim": ("w", "l")}
 LABELLED = ("ISP", "ISN", "QSP", "QSN", "IP", "IN", "QP", "QN")
+LABEL_LAYERS = {kit.LAYERS[f"{metal}.label"] for metal in kit.METALS}
 
 # Lists every PCell placement below the top cell, and the top cell's own instances and texts.
 HIERARCHY = '''
@@ -144,7 +145,7 @@ def test_lef_has_no_pin_for_the_timing_nodes(built):
 
 @pytest.mark.parametrize("net", LABELLED)
 def test_top_cell_labels_the_net(drawn, net):
-    labels = [text for text in drawn["texts"] if text["text"] == net and text["layer"][1] == kit.LAYERS["Metal1.label"][1]]
+    labels = [text for text in drawn["texts"] if text["text"] == net and tuple(text["layer"]) in LABEL_LAYERS]
     assert labels, f"no label {net} in the qrxo's top cell"
 
 
