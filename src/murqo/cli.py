@@ -40,9 +40,15 @@ def size(arguments):
     smallest = 2 * planned.timing.capacitance(startup.cap) + planned.bank.capacitance(planned.bank.code_at(0), startup.cap)
     margin = band.startup_margin(spec, table, core, result.diode, result.reference, startup, smallest)
 
+    # The core's own search judged start-up on its hand timing capacitor; the drawn one replaces it.
+    misses = [miss for miss in result.figures["misses"] if not miss.startswith("start-up")]
+    if margin < spec.targets.startup_margin:
+        misses.insert(0, f"start-up margin {margin:.2f} at {startup.name} on the smallest code is under the target "
+                         f"of {spec.targets.startup_margin:g}")
     figures = dict(result.figures, reference_ua=result.reference * 1e6, diode=_device(result.diode),
-                   timing_ff=core.timing_capacitance() * 1e15, plan=planned.figures(),
-                   startup_margin_planned=margin, smallest_code_ff=smallest * 1e15)
+                   timing_ff=core.timing_capacitance() * 1e15, plan=planned.figures(), startup_margin=margin,
+                   startup_margin_hand_timing=result.figures["startup_margin"], smallest_code_ff=smallest * 1e15,
+                   misses=misses)
     (build / f"{core.cell}.figures.json").write_text(json.dumps(figures, indent=2) + "\n")
 
     print(f"murqo size: I0 {result.i0 * 1e3:.2f} mA, switch {core.switch.w:g}u x {core.switch.l:g}u "
@@ -52,7 +58,7 @@ def size(arguments):
           f"{plan_figures['widest_step_pct']:.2f} %, margins {plan_figures['top_margin_pct']:.2f} % above and "
           f"{plan_figures['bottom_margin_pct']:.2f} % below the band")
     print(f"murqo size: start-up margin {margin:.2f} at {startup.name} on the smallest code ({smallest * 1e15:.0f} fF)")
-    for miss in result.figures["misses"]:
+    for miss in misses:
         print(f"murqo size: miss: {miss}")
     return 0
 
