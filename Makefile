@@ -3,9 +3,13 @@
 PYTHON ?= python3
 BUILD ?= build
 SPEC ?= specs/qrxo.toml
+JOBS ?= 2
 SIGNOFF ?= signoff/qrxo.toml
 
-.PHONY: all setup size views update-views signoff study test clean
+# Run the checkout's own sources, also in the copies that the fault runs patch.
+export PYTHONPATH := $(CURDIR)/src
+
+.PHONY: all setup size views update-views signoff band-table study test clean
 
 all: views signoff
 
@@ -33,6 +37,10 @@ update-views: views
 signoff: views
 	signoff run $(SIGNOFF) 2>&1 | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# frequency of the coupled schematic cores against the timing capacitor, for the band plan
+band-table: setup
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) band-table --jobs $(JOBS)
 
 # hand equations against ngspice runs of the schematic core
 study: views

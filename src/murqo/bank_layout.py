@@ -11,6 +11,8 @@ STACK_WIDTH = 1.5
 COMB_LENGTH = 1.0
 BIT_PITCH = 0.5
 BIT_WIDTH = 0.25
+FAN_OUT = 2
+FAN_LEVELS = (0.35, 0.9)
 PLATE_GAP = 1.0
 LANDING = 2.2
 
@@ -139,6 +141,8 @@ def draw(drawing, bank, subcell=None):
         plate = unit.cap.l + 1.2
         height, _ = unit.switch.drawn_size()
         content = snap(max(plate + PLATE_GAP - RUNG, height + 3.2))
+        if content / 2 > kit.RULES["latchup.tie_distance"] - 1.0:
+            raise ValueError(f"cap_bank: a {content:g} um row leaves its switch too far from the rungs")
         rows.append((unit, y, content))
         y = snap(y + RUNG + content)
     landing_y = snap(y + 0.6)
@@ -187,7 +191,7 @@ def draw(drawing, bank, subcell=None):
             left, right = span(sign, resistor_at + bank.bias.l + 0.13, resistor_at + bank.bias.l + 0.43)
             drawing.rect("Metal1", left, bottom + 0.3, right, resistor_y + width / 2 + 0.1)
 
-    # SP and SN on TopMetal1 over every plate, down to Metal4 at the top edge
+    # SP and SN on TopMetal1 over every plate, down to Metal3 and Metal4 at the top edge
     ports = {}
     outer_top = top_inner + Ring.width
     for sign, net in ((-1, "SP"), (+1, "SN")):
@@ -196,20 +200,24 @@ def draw(drawing, bank, subcell=None):
         landing = drawing.rect("Metal5", left, landing_y, right, landing_y + LANDING)
         drawing.via("Metal5", landing)
         drawing.via("Metal4", landing)
-        ports[net] = ("Metal4", drawing.rect("Metal4", left, landing_y, right, outer_top))
+        drawing.via("Metal3", landing)
+        ports[net] = [(metal, drawing.rect(metal, left, landing_y, right, outer_top)) for metal in ("Metal3", "Metal4")]
 
-    # bit lines on Metal3, down to Metal2 at the bottom edge
+    # bit lines on Metal3, fanned out on Metal2 to twice their pitch at the bottom edge
     for bit, x in lines.items():
-        drawing.rect("Metal3", x - BIT_WIDTH / 2, 0.35, x + BIT_WIDTH / 2, tops[bit])
-        foot = drawing.rect("Metal2", x - BIT_WIDTH / 2, 0.0, x + BIT_WIDTH / 2, 1.0)
-        line_via(drawing, x, 0.35, 1.0)
-        ports[bit] = ("Metal2", foot)
+        level = FAN_LEVELS[round(abs(x) / BIT_PITCH) // 2]
+        foot = snap(FAN_OUT * x)
+        drawing.rect("Metal3", x - BIT_WIDTH / 2, level - 0.2, x + BIT_WIDTH / 2, tops[bit])
+        line_via(drawing, x, level - 0.15, level + 0.15)
+        drawing.rect("Metal2", min(x - 0.15, foot - BIT_WIDTH / 2), level - 0.15, max(x + 0.15, foot + BIT_WIDTH / 2), level + 0.15)
+        ports[bit] = [("Metal2", drawing.rect("Metal2", foot - BIT_WIDTH / 2, 0.0, foot + BIT_WIDTH / 2, level + 0.15))]
 
     # guard ring
     ring = Ring(drawing, -half_width, RUNG, half_width, top_inner)
-    ports["VSS"] = ("Metal1", pya.DBox(-1.0, 0.0, 1.0, RUNG))
+    ports["VSS"] = [("Metal1", pya.DBox(-1.0, 0.0, 1.0, RUNG))]
 
-    for net, (metal, box) in ports.items():
-        drawing.pin(net, metal, box)
+    for net, shapes in ports.items():
+        for metal, box in shapes:
+            drawing.pin(net, metal, box)
     drawing.rect("prBoundary", ring.outer.left, ring.outer.bottom, ring.outer.right, ring.outer.top)
     return ring.outer
