@@ -12,6 +12,7 @@ COMB_LENGTH = 1.0
 BIT_PITCH = 0.5
 BIT_WIDTH = 0.25
 FAN_OUT = 2
+FOOT_WIDTH = 0.3
 FAN_LEVELS = (0.35, 0.9)
 PLATE_GAP = 1.0
 LANDING = 2.2
@@ -209,8 +210,8 @@ def draw(drawing, bank, subcell=None):
         foot = snap(FAN_OUT * x)
         drawing.rect("Metal3", x - BIT_WIDTH / 2, level - 0.2, x + BIT_WIDTH / 2, tops[bit])
         line_via(drawing, x, level - 0.15, level + 0.15)
-        drawing.rect("Metal2", min(x - 0.15, foot - BIT_WIDTH / 2), level - 0.15, max(x + 0.15, foot + BIT_WIDTH / 2), level + 0.15)
-        ports[bit] = [("Metal2", drawing.rect("Metal2", foot - BIT_WIDTH / 2, 0.0, foot + BIT_WIDTH / 2, level + 0.15))]
+        drawing.rect("Metal2", min(x - 0.135, foot - FOOT_WIDTH / 2), level - 0.15, max(x + 0.135, foot + FOOT_WIDTH / 2), level + 0.15)
+        ports[bit] = [("Metal2", drawing.rect("Metal2", foot - FOOT_WIDTH / 2, 0.0, foot + FOOT_WIDTH / 2, level + 0.15))]
 
     # guard ring
     ring = Ring(drawing, -half_width, RUNG, half_width, top_inner)

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from murqo import band, blocks, netlist, ngspice, sizing, spec as specification
+from murqo import band, blocks, crossings, lo, netlist, ngspice, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -155,12 +155,13 @@ def main(argv=None):
     studied = commands.add_parser("study", help="compare the hand equations with ngspice runs of the schematic core")
     studied.add_argument("--out", default="doc/results", help="folder of the study's CSV (default doc/results)")
     studied.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each (default 2)")
+    crossings.register(commands)
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "band-table": band_table, "study": study}
+    handlers = {"size": size, "views": views, "band-table": band_table, "study": study, "crossings": crossings.main}
     try:
         return handlers[arguments.command](arguments)
-    except (specification.SpecError, sizing.SizingError, band.PlanError, blocks.BlockError, ViewError, ngspice.NgspiceError, ValueError, OSError) as error:
+    except (specification.SpecError, sizing.SizingError, band.PlanError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, ValueError, OSError) as error:
         print(f"murqo {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,71 @@
+"""LO bench at the crossings of the specification's ranges"""
+
+import concurrent.futures
+import csv
+import os
+from pathlib import Path
+
+from murqo import lo, ngspice, spec as specification
+from murqo.spec import Corner
+
+NETLIST = "build/signoff/qrxo/spec/lo/tt_temp_27_vdd_1.2/cells.spice"
+
+# Slow transistors with fast passives and the reverse, which no corner of the specification holds.
+CROSSINGS = (Corner("ss_bcs", "ss", 1.2, 27.0, "bcs", "bcs"), Corner("ff_wcs", "ff", 1.2, 27.0, "wcs", "wcs"))
+
+
+def run(point, plan, cells, folder, max_runs):
+    """The lo bench's search at one crossing condition, as signoff would run it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {point.name}\n" + ngspice.header(point))
+    lines = []
+    simulate = lo.simulator(plan, header.resolve(), Path(cells).resolve(), folder, lines.append)
+    chosen, runs = lo.search(lo.prediction(plan, point.name), tuple(plan["band_ghz"]), simulate, max_runs)
+    return chosen, runs, lines
+
+
+def main(arguments):
+    spec = specification.load(arguments.spec)
+    plan = lo.read_plan(Path(arguments.build) / "qrxo.plan.json")
+    cells = Path(arguments.netlist)
+    if not cells.is_file():
+        raise lo.BenchError(f"{cells}: no extracted qrxo; run 'make' first")
+    supplies = spec.row("frequency").vdd
+    temperatures = spec.row("frequency").temp
+    points = [crossing.at(vdd, temp) for crossing in CROSSINGS for vdd in supplies for temp in temperatures]
+    runs_folder = Path(arguments.build) / "crossings"
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {point.name: pool.submit(run, point, plan, cells, runs_folder / point.name, arguments.max_runs)
+                   for point in points}
+        results = {name: future.result() for name, future in futures.items()}
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    band = tuple(plan["band_ghz"])
+    with open(out / "crossings.csv", "w", newline="") as stream:
+        stream.write(f"# written by murqo crossings: the lo bench's search on {cells}\n")
+        writer = csv.writer(stream)
+        writer.writerow(["condition", "process", "res", "cap", "vdd", "temp", "code_place", "f_ghz", "in_band",
+                         "out_swing_mvpp", "idd_ma", "runs"])
+        for point in points:
+            chosen, runs, lines = results[point.name]
+            print(f"murqo crossings: {point.name}: " + "; ".join(lines), flush=True)
+            writer.writerow([point.name, point.process, point.res, point.cap, f"{point.vdd:g}", f"{point.temp:g}",
+                             chosen.place, f"{chosen.f_ghz:.4f}", int(chosen.alive and lo.inside(chosen.f_ghz, band)),
+                             f"{chosen.swing_mvpp:.0f}", f"{chosen.idd_ma:.3f}", len(runs)])
+    missed = [point.name for point in points
+              if not (results[point.name][0].alive and lo.inside(results[point.name][0].f_ghz, band))]
+    print(f"murqo crossings: wrote {out / 'crossings.csv'}; {len(points) - len(missed)} of {len(points)} in band"
+          + (f", missed at {', '.join(missed)}" if missed else ""))
+    return 0
+
+
+def register(commands):
+    parser = commands.add_parser("crossings", help="run the lo bench at slow transistors with fast passives and the reverse")
+    parser.add_argument("--netlist", default=NETLIST, help=f"extracted qrxo netlist (default {NETLIST})")
+    parser.add_argument("--out", default="doc/results", help="folder of the table (default doc/results)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
+    parser.add_argument("--max-runs", type=int, default=8, help="most codes tried at a condition (default 8)")
