@@ -10,10 +10,15 @@ from pathlib import Path
 import pytest
 
 from murqo import blocks
+from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
 PCELLS = Path(__file__).with_name("pcells.py")
 SIZES = {"sg13_lv_nmos": ("w", "l", "ng"), "rppd": ("w", "l", "b", "ps"), "cap_cmim": ("w", "l")}
+CELLS = {"rxo_core": blocks.RelaxationCore, "cap_bank": blocks.CapBank}
+
+# the switch that each resize test widens, and by how many fingers
+RESIZED = {"rxo_core": ("switch", 2), "cap_bank": ("band_switch", 1)}
 
 
 def netlist_devices(path):
@@ -40,48 +45,96 @@ def layout_devices(gds):
     return [(item["pcell"], item["parameters"]) for item in instances if "pcell" in item]
 
 
-def test_netlist_ports_follow_the_block(built):
-    print("checking: netlist ports", flush=True)
-    ports, _ = netlist_devices(built / "cells" / "rxo_core.spice")
-    assert ports == list(blocks.RelaxationCore.ports)
+def sized(drawn):
+    """(PCell, sizes) of drawn instances, in the netlist's parameter order."""
+    return [(pcell, tuple((name, parameters[name]) for name in SIZES[model])) for pcell, parameters in drawn
+            for model in SIZES if kit.PCELLS[model] == pcell]
 
 
-def test_netlist_has_no_multiplier(built):
-    text = (built / "cells" / "rxo_core.spice").read_text()
+def lef_pins(path):
+    """Width, height and {pin: [(layer, (x1, y1, x2, y2))]} of the one macro in a LEF file."""
+    text = Path(path).read_text()
+    width, height = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", text).groups())
+    pins = {}
+    for name, body in re.findall(r"(?ms)^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", text):
+        layer = None
+        for line in body.splitlines():
+            fields = line.split()
+            if fields[:1] == ["LAYER"]:
+                layer = fields[1]
+            elif fields[:1] == ["RECT"]:
+                pins.setdefault(name, []).append((layer, tuple(map(float, fields[1:5]))))
+    return width, height, pins
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_ports_follow_the_block(built, cell):
+    print(f"checking: {cell} netlist ports", flush=True)
+    ports, _ = netlist_devices(built / "cells" / f"{cell}.spice")
+    assert ports == list(CELLS[cell].ports)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_has_no_multiplier(built, cell):
+    text = (built / "cells" / f"{cell}.spice").read_text()
     assert not re.search(r"(?i)\bm\s*=", text)
 
 
-def test_layout_pcells_have_the_netlist_sizes(built):
-    print("checking: PCell parameters against the netlist", flush=True)
-    _, wanted = netlist_devices(built / "cells" / "rxo_core.spice")
-    drawn = layout_devices(built / "gds" / "rxo_core.gds")
-    drawn = [(pcell, tuple((name, parameters[name]) for name in SIZES[model])) for pcell, parameters in drawn
-             for model in SIZES if kit.PCELLS[model] == pcell]
+@pytest.mark.parametrize("cell", CELLS)
+def test_layout_pcells_have_the_netlist_sizes(built, cell):
+    print(f"checking: {cell} PCell parameters against the netlist", flush=True)
+    _, wanted = netlist_devices(built / "cells" / f"{cell}.spice")
+    drawn = sized(layout_devices(built / "gds" / f"{cell}.gds"))
     assert collections.Counter(drawn) == collections.Counter(wanted)
 
 
-def test_a_resized_device_reaches_both_views(built, tmp_path):
-    print("checking: a wider switch in the netlist and the layout", flush=True)
-    block = blocks.read(built / "rxo_core.sizes.json")
+@pytest.mark.parametrize("cell", CELLS)
+def test_a_resized_device_reaches_both_views(built, tmp_path, cell):
+    field, extra = RESIZED[cell]
+    print(f"checking: a wider {field} in the {cell} netlist and layout", flush=True)
+    block = blocks.read(built / f"{cell}.sizes.json")
+    device = getattr(block, field)
     record = blocks.to_record(block)
-    record["switch"]["w"] = block.switch.w + 2 * block.switch.finger
-    record["switch"]["ng"] = block.switch.ng + 2
-    sizes = tmp_path / "rxo_core.sizes.json"
+    record[field]["w"] = round(device.w + extra * device.finger, 3)
+    record[field]["ng"] = device.ng + extra
+    sizes = tmp_path / f"{cell}.sizes.json"
     sizes.write_text(json.dumps(record))
     resized = blocks.from_record(record)
 
     from murqo import cli, netlist
     netlist.write(resized, tmp_path / "cells")
-    cli.draw(sizes, tmp_path / "rxo_core.gds", tmp_path / "rxo_core.lef")
-    _, wanted = netlist_devices(tmp_path / "cells" / "rxo_core.spice")
-    drawn = [(pcell, parameters) for pcell, parameters in layout_devices(tmp_path / "rxo_core.gds") if pcell == "nmos"]
-    switch = ("nmos", (("w", f"{resized.switch.w:g}u"), ("l", f"{resized.switch.l:g}u"), ("ng", str(resized.switch.ng))))
-    assert wanted.count(switch) == 2
-    assert sum(1 for pcell, parameters in drawn
-               if (pcell, tuple((name, parameters[name]) for name in ("w", "l", "ng"))) == switch) == 2
+    cli.draw(sizes, tmp_path / f"{cell}.gds", tmp_path / f"{cell}.lef")
+    _, wanted = netlist_devices(tmp_path / "cells" / f"{cell}.spice")
+    drawn = sized(layout_devices(tmp_path / f"{cell}.gds"))
+    switch = getattr(resized, field)
+    shape = ("nmos", (("w", um(switch.w)), ("l", um(switch.l)), ("ng", str(switch.ng))))
+    count = sum(1 for instance in resized.instances() if instance.device is switch)
+    assert wanted.count(shape) == count
+    assert drawn.count(shape) == count
+    assert collections.Counter(drawn) == collections.Counter(wanted)
 
 
-@pytest.mark.parametrize("port", blocks.RelaxationCore.ports)
-def test_lef_has_every_port(built, port):
-    text = (built / "lef" / "rxo_core.lef").read_text()
+@pytest.mark.parametrize("cell, port", [(cell, port) for cell, kind in CELLS.items() for port in kind.ports])
+def test_lef_has_every_port(built, cell, port):
+    text = (built / "lef" / f"{cell}.lef").read_text()
     assert re.search(rf"(?m)^\s*PIN {port}\s*$", text), f"no PIN {port}"
+
+
+@pytest.mark.parametrize("port", blocks.CapBank.ports)
+def test_cap_bank_pin_reaches_its_edge(built, port):
+    print(f"checking: cap_bank pin {port} at its edge", flush=True)
+    _, height, pins = lef_pins(built / "lef" / "cap_bank.lef")
+    shapes = pins[port]
+    if port in ("SP", "SN"):
+        assert any(layer in ("Metal3", "Metal4") and abs(box[3] - height) < 1e-6 for layer, box in shapes)
+    elif port == "VSS":
+        assert any(layer == "Metal1" for layer, _ in shapes)
+    else:
+        assert any(layer == "Metal2" and abs(box[1]) < 1e-6 for layer, box in shapes)
+
+
+def test_cap_bank_timing_pins_mirror_each_other(built):
+    print("checking: cap_bank SP and SN pins mirrored about the cell's axis", flush=True)
+    width, _, pins = lef_pins(built / "lef" / "cap_bank.lef")
+    mirrored = sorted((layer, (round(width - x2, 3), y1, round(width - x1, 3), y2)) for layer, (x1, y1, x2, y2) in pins["SP"])
+    assert mirrored == sorted(pins["SN"])

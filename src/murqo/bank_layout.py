@@ -3,7 +3,7 @@
 import pya
 
 from murqo.blocks import BAND_BITS, FINE_BITS
-from murqo.drawing import VIA_SPACE, Ring, snap
+from murqo.drawing import VIA_SPACE, Ring, side, snap
 from murqo.kits import ihp_sg13g2 as kit
 
 RUNG = Ring.width
@@ -51,7 +51,7 @@ class Switch:
     both ends and joined by an M1 ring around the device.
     """
 
-    def __init__(self, drawing, device, y, reach, clear, swapped=False):
+    def __init__(self, drawing, device, y, bar_half, clear, swapped=False):
         self.device, self.y, self.swapped = device, y, swapped
         self.half = device.finger / 2
         self.height, _ = device.drawn_size()
@@ -60,9 +60,9 @@ class Switch:
         self.comb = min(COMB_LENGTH, (device.finger - 0.6) / 2, max(0.3, self.half - clear))
         self.strips = [y + strip + 0.08 for strip in device.strips()]
         self.gates = [y + gate + device.l / 2 for gate in device.gates()]
-        self.bar = self._gate(drawing, reach)
+        self.bar = self._gate(drawing, bar_half)
 
-    def _gate(self, drawing, reach):
+    def _gate(self, drawing, bar_half):
         half, device = self.half, self.device
         bottom = self.y - 0.85
         top = self.y + self.height + 0.85
@@ -75,7 +75,7 @@ class Switch:
             left, right = span(sign, half + 0.21, half + 0.81)
             drawing.rect("Metal1", left, bottom, right, top)
         drawing.rect("Metal1", -(half + 0.81), self.y + self.height + 0.25, half + 0.81, top)
-        return drawing.rect("Metal1", -reach, bottom, reach, self.y - 0.25)
+        return drawing.rect("Metal1", -bar_half, bottom, bar_half, self.y - 0.25)
 
     def connect(self, drawing, sign, outer):
         """Via1 on this side's strips near their ends, under an M2 comb that reaches out to outer."""
@@ -84,9 +84,10 @@ class Switch:
         left, right = span(sign, half - self.comb, half)
         for centre in strips:
             patch = drawing.rect("Metal1", left, centre - 0.105, right, centre + 0.105)
-            drawing.cuts("Via1", patch, kit.RULES["Via.size"], VIA_SPACE, kit.RULES["Via.in_metal_end"], kit.RULES["Via.in_metal"])
+            drawing.cuts("Via1", patch, kit.RULES["Via.size"], VIA_SPACE,
+                         kit.RULES["Via.in_metal_end"], kit.RULES["Via.in_metal"])
         left, right = span(sign, half - self.comb, outer)
-        return drawing.rect("Metal2", left, self.y + 0.04, right, self.y + self.height - 0.04)
+        drawing.rect("Metal2", left, self.y + 0.04, right, self.y + self.height - 0.04)
 
 
 def line_via(drawing, x, y1, y2):
@@ -98,7 +99,6 @@ def line_via(drawing, x, y1, y2):
 
 def stack(drawing, x1, x2, y1, y2, plate):
     """Metal1 to Metal5 over a box, its Metal5 kept to the plate's height so that it merges with the plate."""
-    box = None
     for metal in kit.METALS[:4]:
         box = drawing.rect(metal, x1, y1, x2, y2)
     for metal in kit.METALS[:3]:
@@ -118,10 +118,10 @@ def draw(drawing, bank, subcell=None):
     if bank.bias.b:
         raise ValueError("cap_bank: the bias rppd must be straight")
 
-    # columns, as distances from the axis
+    # set the columns as distances from the axis
     channel = (len(bits) - 1) / 2 * BIT_PITCH + BIT_WIDTH / 2
     widest = max(bank.fine_switch.finger, bank.band_switch.finger) / 2
-    reach = max(widest + 0.81, channel + 0.1)
+    bar_half = max(widest + 0.81, channel + 0.1)
     stack_at = snap(max(widest + 1.21, channel + 0.6))
     plate_at = snap(stack_at + STACK_WIDTH)
     bus = min(bank.fine.w, bank.band.w)
@@ -130,12 +130,12 @@ def draw(drawing, bank, subcell=None):
     plate_end = plate_at + 1.2 + max(bank.fine.w, bank.band.w)
     half_width = snap(max(resistor_end + 0.4, plate_end + 0.2))
 
-    # bit lines, the longest on the axis and the shorter ones alternating out from it
-    reach_of = {unit.bit: index for index, unit in enumerate(units)}
-    order = sorted(bits, key=lambda bit: -reach_of[bit])
+    # put the longest bit line on the axis and alternate the shorter ones out from it
+    highest = {unit.bit: index for index, unit in enumerate(units)}
+    order = sorted(bits, key=lambda bit: -highest[bit])
     lines = {bit: snap((index + 1) // 2 * (1 if index % 2 else -1) * BIT_PITCH) for index, bit in enumerate(order)}
 
-    # rows, from the bottom up; the first row's rung is the ring's lower side
+    # stack the rows from the bottom up, the first on the ring's lower side
     rows = []
     y = 0.0
     for unit in units:
@@ -144,76 +144,74 @@ def draw(drawing, bank, subcell=None):
         content = snap(max(plate + PLATE_GAP - RUNG, height + 3.2))
         if content / 2 > kit.RULES["latchup.tie_distance"] - 1.0:
             raise ValueError(f"cap_bank: a {content:g} um row leaves its switch too far from the rungs")
-        rows.append((unit, y, content))
+        rows.append((unit, y, snap(y + RUNG + content / 2)))
         y = snap(y + RUNG + content)
     landing_y = snap(y + 0.6)
     top_inner = snap(landing_y + LANDING + 0.4)
 
     tops = {}
     copies = {}
-    plates = {-1: [], +1: []}
-    for index, (unit, bottom, content) in enumerate(rows):
-        centre = snap(bottom + RUNG + content / 2)
+    for index, (unit, bottom, centre) in enumerate(rows):
         if index:
             rung(drawing, -half_width, half_width, bottom)
 
-        # switch and its gate tap to the unit's bit line
         # Swap the strips of every second copy of a bit, because an even finger count gives the
         # sources both outer strips and the lower strip lies next to the gate ring.
         copy = copies[unit.bit] = copies.get(unit.bit, -1) + 1
-        switch = Switch(drawing, unit.switch, snap(centre - unit.switch.drawn_size()[0] / 2), reach, channel + 0.4,
+        switch = Switch(drawing, unit.switch, snap(centre - unit.switch.drawn_size()[0] / 2), bar_half, channel + 0.4,
                         swapped=copy % 2 == 1)
+
+        # tap the gate ring from the unit's bit line
         line = lines[unit.bit]
         tap = drawing.rect("Metal2", line - 0.25, switch.bar.bottom, line + 0.25, switch.bar.top)
         drawing.via("Metal1", tap)
         line_via(drawing, line, tap.bottom, tap.top)
         tops[unit.bit] = max(tops.get(unit.bit, 0.0), tap.top)
 
-        cap = unit.cap
+        cap, bias = unit.cap, bank.bias
         plate = (snap(centre - cap.l / 2 - 0.6), snap(centre + cap.l / 2 + 0.6))
         resistor_y = snap(switch.y + 0.04)
-        width = bank.bias.w
         for sign in (-1, +1):
-            # comb and stack up to the plate
+            # comb the strips and stack up to the plate
             switch.connect(drawing, sign, plate_at)
             left, right = span(sign, stack_at, plate_at)
             stack(drawing, left, right, switch.y + 0.04,
-                  max(switch.y + switch.height - 0.04, resistor_y + width + 0.07), plate)
+                  max(switch.y + switch.height - 0.04, resistor_y + bias.w + 0.07), plate)
 
-            # capacitor, its bottom plate reaching to the stack
-            drawing.place(cap, sign * (plate_at + 0.6) - (cap.w if sign < 0 else 0), centre - cap.l / 2)
-            plates[sign].append((centre - cap.l / 2, centre + cap.l / 2))
+            # place the capacitor with its bottom plate against the stack
+            drawing.place(cap, side(sign, plate_at + 0.6, cap.w), centre - cap.l / 2)
 
-            # bias resistor under the plate, its inner head under the stack and its outer head down to the rung
-            if sign < 0:
-                place(drawing, bank.bias, pya.DTrans(1, False, snap(-resistor_at), resistor_y))
-            else:
-                place(drawing, bank.bias, pya.DTrans(1, True, snap(resistor_at), resistor_y))
-            left, right = span(sign, resistor_at + bank.bias.l + 0.13, resistor_at + bank.bias.l + 0.43)
-            drawing.rect("Metal1", left, bottom + 0.3, right, resistor_y + width / 2 + 0.1)
+            # lay the bias resistor under the plate, its inner head under the stack and its outer head tied down to the rung
+            place(drawing, bias, pya.DTrans(1, sign > 0, snap(sign * resistor_at), resistor_y))
+            left, right = span(sign, resistor_at + bias.l + 0.13, resistor_at + bias.l + 0.43)
+            drawing.rect("Metal1", left, bottom + 0.3, right, resistor_y + bias.w / 2 + 0.1)
 
-    # SP and SN on TopMetal1 over every plate, down to Metal3 and Metal4 at the top edge
+    # run SP and SN on TopMetal1 over every plate, down to Metal3 and Metal4 at the top edge
     ports = {}
     outer_top = top_inner + Ring.width
+    first, _, centre = rows[0]
+    bus_y = snap(centre - first.cap.l / 2 - 0.03)
     for sign, net in ((-1, "SP"), (+1, "SN")):
         left, right = span(sign, plate_at + 0.57, plate_at + 0.63 + bus)
-        drawing.rect("TopMetal1", left, plates[sign][0][0] - 0.03, right, landing_y + LANDING)
+        drawing.rect("TopMetal1", left, bus_y, right, landing_y + LANDING)
         landing = drawing.rect("Metal5", left, landing_y, right, landing_y + LANDING)
         drawing.via("Metal5", landing)
         drawing.via("Metal4", landing)
         drawing.via("Metal3", landing)
         ports[net] = [(metal, drawing.rect(metal, left, landing_y, right, outer_top)) for metal in ("Metal3", "Metal4")]
 
-    # bit lines on Metal3, fanned out on Metal2 to twice their pitch at the bottom edge
+    # fan the bit lines out on Metal2 to twice their pitch at the bottom edge
     for bit, x in lines.items():
         level = FAN_LEVELS[round(abs(x) / BIT_PITCH) // 2]
         foot = snap(FAN_OUT * x)
         drawing.rect("Metal3", x - BIT_WIDTH / 2, level - 0.2, x + BIT_WIDTH / 2, tops[bit])
         line_via(drawing, x, level - 0.15, level + 0.15)
-        drawing.rect("Metal2", min(x - 0.135, foot - FOOT_WIDTH / 2), level - 0.15, max(x + 0.135, foot + FOOT_WIDTH / 2), level + 0.15)
-        ports[bit] = [("Metal2", drawing.rect("Metal2", foot - FOOT_WIDTH / 2, 0.0, foot + FOOT_WIDTH / 2, level + 0.15))]
+        drawing.rect("Metal2", min(x - 0.135, foot - FOOT_WIDTH / 2), level - 0.15,
+                     max(x + 0.135, foot + FOOT_WIDTH / 2), level + 0.15)
+        pin = drawing.rect("Metal2", foot - FOOT_WIDTH / 2, 0.0, foot + FOOT_WIDTH / 2, level + 0.15)
+        ports[bit] = [("Metal2", pin)]
 
-    # guard ring
+    # close the guard ring and label the pins
     ring = Ring(drawing, -half_width, RUNG, half_width, top_inner)
     ports["VSS"] = [("Metal1", pya.DBox(-1.0, 0.0, 1.0, RUNG))]
 

@@ -97,8 +97,11 @@ def draw(drawing, core, subcell=None):
         # spine from the switching sources down to both capacitors
         x = at(spine_at - 0.5, 1.0)
         spine = drawing.rect("Metal3", x, lower_cap_y + cap / 2 - 1.5, x + 1.0, lower[1])
-        drawing.via("Metal2", pya.DBox(x, lower[0], x + 1.0, lower[1]))
-        drawing.via("Metal2", pya.DBox(x, tail_upper[0], x + 1.0, tail_upper[1]))
+
+        # A large timing capacitor pushes the spine past the end of the source bar, so Metal2 is drawn under
+        # each landing to keep the via's end enclosure.
+        for y1, y2 in (lower, tail_upper):
+            drawing.via("Metal2", drawing.rect("Metal2", x, y1, x + 1.0, y2))
 
         # extend the spine down to the bottom edge, where the bank below lands
         x = at(spine_at - SPINE_FOOT / 2, SPINE_FOOT)

@@ -10,7 +10,8 @@ POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
 
 def _um(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".")
+    # add 0.0 to turn a negative zero into 0
+    return f"{value + 0.0:.3f}".rstrip("0").rstrip(".")
 
 
 def _rect(box):

@@ -6,7 +6,7 @@ import pya
 
 from murqo import lef
 from murqo.blocks import BAND_BITS, FINE_BITS
-from murqo.drawing import Mos, Ring, snap
+from murqo.drawing import VIA_SPACE, Mos, Ring, snap
 from murqo.kits import ihp_sg13g2 as kit
 
 CORE_GAP = 4.0
@@ -55,7 +55,7 @@ def outline(cell):
     return cell.dbbox() if box.empty() else box
 
 
-def mirrored(cell_outline, right, bottom):
+def mirrored(right, bottom):
     """The trans that mirrors a cell about the vertical axis with its right edge at x = right."""
     return pya.DTrans(pya.DTrans.M90, snap(right), snap(bottom))
 
@@ -78,11 +78,11 @@ def draw(drawing, qrxo, subcell):
 
     cores = {
         "I": Placed(drawing, core_cell, pya.DTrans(snap(-core_axis - core_box.width() / 2), core_y)),
-        "Q": Placed(drawing, core_cell, mirrored(core_box, core_axis + core_box.width() / 2, core_y)),
+        "Q": Placed(drawing, core_cell, mirrored(core_axis + core_box.width() / 2, core_y)),
     }
     banks = {
         "I": Placed(drawing, bank_cell, pya.DTrans(snap(-bank_axis - bank_box.width() / 2), bank_y)),
-        "Q": Placed(drawing, bank_cell, mirrored(bank_box, bank_axis + bank_box.width() / 2, bank_y)),
+        "Q": Placed(drawing, bank_cell, mirrored(bank_axis + bank_box.width() / 2, bank_y)),
     }
 
     # guard ring against the outer sides and the tops of the cores
@@ -94,13 +94,13 @@ def draw(drawing, qrxo, subcell):
     ports = {"VSS": ("Metal1", pya.DBox(-right + 1.0, top, -right + 3.0, top + Ring.width))}
 
     # timing nodes: each core's SP and SN down to its bank
-    for name, prefix in (("I", "I"), ("Q", "Q")):
+    for name in cores:
         for net in ("SP", "SN"):
-            join_node(drawing, cores[name], banks[name], banks[name].pins, net, f"{prefix}{net}")
+            join_node(drawing, cores[name], banks[name], net, f"{name}{net}")
 
     ports.update(coupling(drawing, cores["I"], cores["Q"], ring))
     ports.update(supply_and_bias(drawing, qrxo, cores["I"], cores["Q"], ring))
-    ports.update(bits(drawing, qrxo, banks["I"], banks["Q"], ring))
+    ports.update(bits(drawing, banks["I"], banks["Q"], ring))
 
     for net, (metal, box) in ports.items():
         drawing.pin(net, metal, box)
@@ -130,10 +130,10 @@ def join_height(core_cell, bank_pins, core_box, bank_box, core_axis, bank_axis):
     return 0.0
 
 
-def join_node(drawing, core, bank, bank_pins, net, name):
+def join_node(drawing, core, bank, net, name):
     """A wide path from the core's timing node down to the bank's, and the node's name on it."""
     upper = core.box(net, "Metal3")
-    metal, lower = bank_pin(bank_pins, net)
+    metal, lower = bank_pin(bank.pins, net)
     width = upper.width()
     into = min(lower.height(), 0.5)
     if core.outline.bottom - bank.outline.top < 1e-6:
@@ -368,23 +368,27 @@ def supply_and_bias(drawing, qrxo, core_i, core_q, ring):
             "VDD": ("Metal2", pya.DBox(supply, top - 1.0, supply + 2 * RISER, top))}
 
 
-def bits(drawing, qrxo, bank_i, bank_q, ring):
-    """The banks' bit lines joined on Metal3 tracks under the banks and led down to the bottom edge under the I bank."""
+def bits(drawing, bank_i, bank_q, ring):
+    """The banks' bit lines joined on Metal3 tracks under the banks and led down to the bottom edge under the I bank.
+
+    Each drop keeps the width of its pin, since the bank's pins may sit at their least spacing.
+    """
     bottom = ring.outer.bottom
     ports = {}
     for rank, net in enumerate(BITS):
         y = snap(ring.inner.bottom + BIT_PITCH * (rank + 1))
+        crossing = (y - BIT_WIDTH / 2, y + BIT_WIDTH / 2)
         columns = []
         for bank in (bank_i, bank_q):
             pin = bank.box(net, "Metal2")
-            centre = pin.center().x
-            half = max(pin.width(), BIT_WIDTH) / 2
-            low = bottom if bank is bank_i else y - BIT_WIDTH / 2
-            drawing.rect("Metal2", centre - half, low, centre + half, bank.outline.bottom + min(pin.height(), 0.5))
-            drawing.via("Metal2", pya.DBox(centre - half, y - BIT_WIDTH / 2, centre + half, y + BIT_WIDTH / 2))
-            columns.append((centre, half))
-        (first, first_half), (last, last_half) = sorted(columns)
-        drawing.rect("Metal3", first - first_half, y - BIT_WIDTH / 2, last + last_half, y + BIT_WIDTH / 2)
-        centre, half = columns[0]
-        ports[net] = ("Metal2", pya.DBox(centre - half, bottom, centre + half, bottom + 1.0))
+            low = bottom if bank is bank_i else crossing[0]
+            drawing.rect("Metal2", pin.left, low, pin.right, bank.outline.bottom + min(pin.height(), 0.5))
+            drawing.cuts("Via2", pya.DBox(pin.left, crossing[0], pin.right, crossing[1]), kit.RULES["Via.size"],
+                         VIA_SPACE, kit.RULES["Via.in_metal"], kit.RULES["Via.in_metal_end"])
+            columns.append(pin)
+        first, last = sorted(columns, key=lambda pin: pin.left)
+        end = kit.RULES["Via.in_metal_end"]
+        drawing.rect("Metal3", first.left - end, crossing[0], last.right + end, crossing[1])
+        pin = columns[0]
+        ports[net] = ("Metal2", pya.DBox(pin.left, bottom, pin.right, bottom + 1.0))
     return ports
