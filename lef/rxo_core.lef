@@ -8,15 +8,15 @@ END UNITS
 MACRO rxo_core
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  FOREIGN rxo_core -0 -0 ;
-  SIZE 33.04 BY 57.57 ;
+  FOREIGN rxo_core 0 0 ;
+  SIZE 33.04 BY 71.97 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 8.02 55.17 25.02 55.97 ;
+        RECT 0 69.57 33.04 70.37 ;
     END
   END VDD
   PIN VSS
@@ -31,32 +31,32 @@ MACRO rxo_core
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-        RECT 9.62 52.06 10.42 52.46 ;
+      LAYER Metal4 ;
+        RECT 12.72 63.86 20.32 64.76 ;
     END
   END OP
   PIN ON
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-        RECT 22.62 52.06 23.42 52.46 ;
+      LAYER Metal4 ;
+        RECT 12.72 65.46 20.32 66.36 ;
     END
   END ON
   PIN CP
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 4.195 47.41 5.985 48.01 ;
+      LAYER Metal5 ;
+        RECT 4.195 61.81 5.985 62.71 ;
     END
   END CP
   PIN CN
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 27.055 47.41 28.845 48.01 ;
+      LAYER Metal5 ;
+        RECT 27.055 61.81 28.845 62.71 ;
     END
   END CN
   PIN SP
@@ -64,7 +64,7 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 4.96 29.1 5.96 30.1 ;
+        RECT 3.07 0 5.07 1 ;
     END
   END SP
   PIN SN
@@ -72,295 +72,302 @@ MACRO rxo_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 27.08 29.1 28.08 30.1 ;
+        RECT 27.97 0 29.97 1 ;
     END
   END SN
   PIN NB
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 8.64 29.79 24.4 30.39 ;
+      LAYER Metal2 ;
+        RECT 0 44.19 33.04 44.79 ;
     END
   END NB
   OBS
     LAYER Metal1 ;
-      RECT 8.25 30.6 8.41 30.85 ;
-      RECT 8.225 30.85 8.435 35.45 ;
-      RECT 8.25 35.45 8.41 40.6 ;
-      RECT 9.13 30.6 9.29 35.75 ;
-      RECT 9.105 35.75 9.315 40.35 ;
-      RECT 9.13 40.35 9.29 40.6 ;
-      RECT 10.01 30.6 10.17 30.85 ;
-      RECT 9.985 30.85 10.195 35.45 ;
-      RECT 10.01 35.45 10.17 40.6 ;
-      RECT 10.89 30.6 11.05 35.75 ;
-      RECT 10.865 35.75 11.075 40.35 ;
-      RECT 10.89 40.35 11.05 40.6 ;
-      RECT 11.77 30.6 11.93 30.85 ;
-      RECT 11.745 30.85 11.955 35.45 ;
-      RECT 11.77 35.45 11.93 40.6 ;
-      RECT 12.65 30.6 12.81 35.75 ;
-      RECT 12.625 35.75 12.835 40.35 ;
-      RECT 12.65 40.35 12.81 40.6 ;
-      RECT 13.53 30.6 13.69 30.85 ;
-      RECT 13.505 30.85 13.715 35.45 ;
-      RECT 13.53 35.45 13.69 40.6 ;
-      RECT 14.41 30.6 14.57 35.75 ;
-      RECT 14.385 35.75 14.595 40.35 ;
-      RECT 14.41 40.35 14.57 40.6 ;
-      RECT 15.29 30.6 15.45 30.85 ;
-      RECT 15.265 30.85 15.475 35.45 ;
-      RECT 15.29 35.45 15.45 40.6 ;
-      RECT 17.59 30.6 17.75 30.85 ;
-      RECT 17.565 30.85 17.775 35.45 ;
-      RECT 17.59 35.45 17.75 40.6 ;
-      RECT 18.47 30.6 18.63 35.75 ;
-      RECT 18.445 35.75 18.655 40.35 ;
-      RECT 18.47 40.35 18.63 40.6 ;
-      RECT 19.35 30.6 19.51 30.85 ;
-      RECT 19.325 30.85 19.535 35.45 ;
-      RECT 19.35 35.45 19.51 40.6 ;
-      RECT 20.23 30.6 20.39 35.75 ;
-      RECT 20.205 35.75 20.415 40.35 ;
-      RECT 20.23 40.35 20.39 40.6 ;
-      RECT 21.11 30.6 21.27 30.85 ;
-      RECT 21.085 30.85 21.295 35.45 ;
-      RECT 21.11 35.45 21.27 40.6 ;
-      RECT 21.99 30.6 22.15 35.75 ;
-      RECT 21.965 35.75 22.175 40.35 ;
-      RECT 21.99 40.35 22.15 40.6 ;
-      RECT 22.87 30.6 23.03 30.85 ;
-      RECT 22.845 30.85 23.055 35.45 ;
-      RECT 22.87 35.45 23.03 40.6 ;
-      RECT 23.75 30.6 23.91 35.75 ;
-      RECT 23.725 35.75 23.935 40.35 ;
-      RECT 23.75 40.35 23.91 40.6 ;
-      RECT 24.63 30.6 24.79 30.85 ;
-      RECT 24.605 30.85 24.815 35.45 ;
-      RECT 24.63 35.45 24.79 40.6 ;
-      RECT 3.99 42.2 4.15 42.45 ;
-      RECT 3.965 42.45 4.175 44.55 ;
-      RECT 3.99 44.55 4.15 47.2 ;
-      RECT 4.5 42.2 4.66 44.85 ;
-      RECT 4.475 44.85 4.685 46.95 ;
-      RECT 4.5 46.95 4.66 47.2 ;
-      RECT 5.01 42.2 5.17 42.45 ;
-      RECT 4.985 42.45 5.195 44.55 ;
-      RECT 5.01 44.55 5.17 47.2 ;
-      RECT 5.52 42.2 5.68 44.85 ;
-      RECT 5.495 44.85 5.705 46.95 ;
-      RECT 5.52 46.95 5.68 47.2 ;
-      RECT 6.03 42.2 6.19 42.45 ;
-      RECT 6.005 42.45 6.215 44.55 ;
-      RECT 6.03 44.55 6.19 47.2 ;
-      RECT 7.13 42.2 7.29 42.45 ;
-      RECT 7.105 42.45 7.315 44.55 ;
-      RECT 7.13 44.55 7.29 47.2 ;
-      RECT 7.64 42.2 7.8 44.85 ;
-      RECT 7.615 44.85 7.825 46.95 ;
-      RECT 7.64 46.95 7.8 47.2 ;
-      RECT 8.15 42.2 8.31 42.45 ;
-      RECT 8.125 42.45 8.335 44.55 ;
-      RECT 8.15 44.55 8.31 47.2 ;
-      RECT 8.66 42.2 8.82 44.85 ;
-      RECT 8.635 44.85 8.845 46.95 ;
-      RECT 8.66 46.95 8.82 47.2 ;
-      RECT 9.17 42.2 9.33 42.45 ;
-      RECT 9.145 42.45 9.355 44.55 ;
-      RECT 9.17 44.55 9.33 47.2 ;
-      RECT 9.68 42.2 9.84 44.85 ;
-      RECT 9.655 44.85 9.865 46.95 ;
-      RECT 9.68 46.95 9.84 47.2 ;
-      RECT 10.19 42.2 10.35 42.45 ;
-      RECT 10.165 42.45 10.375 44.55 ;
-      RECT 10.19 44.55 10.35 47.2 ;
-      RECT 10.7 42.2 10.86 44.85 ;
-      RECT 10.675 44.85 10.885 46.95 ;
-      RECT 10.7 46.95 10.86 47.2 ;
-      RECT 11.21 42.2 11.37 42.45 ;
-      RECT 11.185 42.45 11.395 44.55 ;
-      RECT 11.21 44.55 11.37 47.2 ;
-      RECT 11.72 42.2 11.88 44.85 ;
-      RECT 11.695 44.85 11.905 46.95 ;
-      RECT 11.72 46.95 11.88 47.2 ;
-      RECT 12.23 42.2 12.39 42.45 ;
-      RECT 12.205 42.45 12.415 44.55 ;
-      RECT 12.23 44.55 12.39 47.2 ;
-      RECT 12.74 42.2 12.9 44.85 ;
-      RECT 12.715 44.85 12.925 46.95 ;
-      RECT 12.74 46.95 12.9 47.2 ;
-      RECT 13.25 42.2 13.41 42.45 ;
-      RECT 13.225 42.45 13.435 44.55 ;
-      RECT 13.25 44.55 13.41 47.2 ;
-      RECT 13.76 42.2 13.92 44.85 ;
-      RECT 13.735 44.85 13.945 46.95 ;
-      RECT 13.76 46.95 13.92 47.2 ;
-      RECT 14.27 42.2 14.43 42.45 ;
-      RECT 14.245 42.45 14.455 44.55 ;
-      RECT 14.27 44.55 14.43 47.2 ;
-      RECT 14.78 42.2 14.94 44.85 ;
-      RECT 14.755 44.85 14.965 46.95 ;
-      RECT 14.78 46.95 14.94 47.2 ;
-      RECT 15.29 42.2 15.45 42.45 ;
-      RECT 15.265 42.45 15.475 44.55 ;
-      RECT 15.29 44.55 15.45 47.2 ;
-      RECT 17.59 42.2 17.75 42.45 ;
-      RECT 17.565 42.45 17.775 44.55 ;
-      RECT 17.59 44.55 17.75 47.2 ;
-      RECT 18.1 42.2 18.26 44.85 ;
-      RECT 18.075 44.85 18.285 46.95 ;
-      RECT 18.1 46.95 18.26 47.2 ;
-      RECT 18.61 42.2 18.77 42.45 ;
-      RECT 18.585 42.45 18.795 44.55 ;
-      RECT 18.61 44.55 18.77 47.2 ;
-      RECT 19.12 42.2 19.28 44.85 ;
-      RECT 19.095 44.85 19.305 46.95 ;
-      RECT 19.12 46.95 19.28 47.2 ;
-      RECT 19.63 42.2 19.79 42.45 ;
-      RECT 19.605 42.45 19.815 44.55 ;
-      RECT 19.63 44.55 19.79 47.2 ;
-      RECT 20.14 42.2 20.3 44.85 ;
-      RECT 20.115 44.85 20.325 46.95 ;
-      RECT 20.14 46.95 20.3 47.2 ;
-      RECT 20.65 42.2 20.81 42.45 ;
-      RECT 20.625 42.45 20.835 44.55 ;
-      RECT 20.65 44.55 20.81 47.2 ;
-      RECT 21.16 42.2 21.32 44.85 ;
-      RECT 21.135 44.85 21.345 46.95 ;
-      RECT 21.16 46.95 21.32 47.2 ;
-      RECT 21.67 42.2 21.83 42.45 ;
-      RECT 21.645 42.45 21.855 44.55 ;
-      RECT 21.67 44.55 21.83 47.2 ;
-      RECT 22.18 42.2 22.34 44.85 ;
-      RECT 22.155 44.85 22.365 46.95 ;
-      RECT 22.18 46.95 22.34 47.2 ;
-      RECT 22.69 42.2 22.85 42.45 ;
-      RECT 22.665 42.45 22.875 44.55 ;
-      RECT 22.69 44.55 22.85 47.2 ;
-      RECT 23.2 42.2 23.36 44.85 ;
-      RECT 23.175 44.85 23.385 46.95 ;
-      RECT 23.2 46.95 23.36 47.2 ;
-      RECT 23.71 42.2 23.87 42.45 ;
-      RECT 23.685 42.45 23.895 44.55 ;
-      RECT 23.71 44.55 23.87 47.2 ;
-      RECT 24.22 42.2 24.38 44.85 ;
-      RECT 24.195 44.85 24.405 46.95 ;
-      RECT 24.22 46.95 24.38 47.2 ;
-      RECT 24.73 42.2 24.89 42.45 ;
-      RECT 24.705 42.45 24.915 44.55 ;
-      RECT 24.73 44.55 24.89 47.2 ;
-      RECT 25.24 42.2 25.4 44.85 ;
-      RECT 25.215 44.85 25.425 46.95 ;
-      RECT 25.24 46.95 25.4 47.2 ;
-      RECT 25.75 42.2 25.91 42.45 ;
-      RECT 25.725 42.45 25.935 44.55 ;
-      RECT 25.75 44.55 25.91 47.2 ;
-      RECT 26.85 42.2 27.01 42.45 ;
-      RECT 26.825 42.45 27.035 44.55 ;
-      RECT 26.85 44.55 27.01 47.2 ;
-      RECT 27.36 42.2 27.52 44.85 ;
-      RECT 27.335 44.85 27.545 46.95 ;
-      RECT 27.36 46.95 27.52 47.2 ;
-      RECT 27.87 42.2 28.03 42.45 ;
-      RECT 27.845 42.45 28.055 44.55 ;
-      RECT 27.87 44.55 28.03 47.2 ;
-      RECT 28.38 42.2 28.54 44.85 ;
-      RECT 28.355 44.85 28.565 46.95 ;
-      RECT 28.38 46.95 28.54 47.2 ;
-      RECT 28.89 42.2 29.05 42.45 ;
-      RECT 28.865 42.45 29.075 44.55 ;
-      RECT 28.89 44.55 29.05 47.2 ;
-      RECT 7.335 47.41 15.245 48.01 ;
-      RECT 12.72 48.01 14.32 48.31 ;
-      RECT 17.795 47.41 25.705 48.01 ;
-      RECT 18.72 48.01 20.32 48.31 ;
-      RECT 8.04 52.63 12 52.93 ;
-      RECT 21.04 52.63 25 52.93 ;
-      RECT 8.04 54.87 12 55.17 ;
-      RECT 21.04 54.87 25 55.17 ;
+      RECT 8.64 44.19 24.4 44.79 ;
+      RECT 8.25 45 8.41 45.25 ;
+      RECT 8.225 45.25 8.435 49.85 ;
+      RECT 8.25 49.85 8.41 55 ;
+      RECT 9.13 45 9.29 50.15 ;
+      RECT 9.105 50.15 9.315 54.75 ;
+      RECT 9.13 54.75 9.29 55 ;
+      RECT 10.01 45 10.17 45.25 ;
+      RECT 9.985 45.25 10.195 49.85 ;
+      RECT 10.01 49.85 10.17 55 ;
+      RECT 10.89 45 11.05 50.15 ;
+      RECT 10.865 50.15 11.075 54.75 ;
+      RECT 10.89 54.75 11.05 55 ;
+      RECT 11.77 45 11.93 45.25 ;
+      RECT 11.745 45.25 11.955 49.85 ;
+      RECT 11.77 49.85 11.93 55 ;
+      RECT 12.65 45 12.81 50.15 ;
+      RECT 12.625 50.15 12.835 54.75 ;
+      RECT 12.65 54.75 12.81 55 ;
+      RECT 13.53 45 13.69 45.25 ;
+      RECT 13.505 45.25 13.715 49.85 ;
+      RECT 13.53 49.85 13.69 55 ;
+      RECT 14.41 45 14.57 50.15 ;
+      RECT 14.385 50.15 14.595 54.75 ;
+      RECT 14.41 54.75 14.57 55 ;
+      RECT 15.29 45 15.45 45.25 ;
+      RECT 15.265 45.25 15.475 49.85 ;
+      RECT 15.29 49.85 15.45 55 ;
+      RECT 17.59 45 17.75 45.25 ;
+      RECT 17.565 45.25 17.775 49.85 ;
+      RECT 17.59 49.85 17.75 55 ;
+      RECT 18.47 45 18.63 50.15 ;
+      RECT 18.445 50.15 18.655 54.75 ;
+      RECT 18.47 54.75 18.63 55 ;
+      RECT 19.35 45 19.51 45.25 ;
+      RECT 19.325 45.25 19.535 49.85 ;
+      RECT 19.35 49.85 19.51 55 ;
+      RECT 20.23 45 20.39 50.15 ;
+      RECT 20.205 50.15 20.415 54.75 ;
+      RECT 20.23 54.75 20.39 55 ;
+      RECT 21.11 45 21.27 45.25 ;
+      RECT 21.085 45.25 21.295 49.85 ;
+      RECT 21.11 49.85 21.27 55 ;
+      RECT 21.99 45 22.15 50.15 ;
+      RECT 21.965 50.15 22.175 54.75 ;
+      RECT 21.99 54.75 22.15 55 ;
+      RECT 22.87 45 23.03 45.25 ;
+      RECT 22.845 45.25 23.055 49.85 ;
+      RECT 22.87 49.85 23.03 55 ;
+      RECT 23.75 45 23.91 50.15 ;
+      RECT 23.725 50.15 23.935 54.75 ;
+      RECT 23.75 54.75 23.91 55 ;
+      RECT 24.63 45 24.79 45.25 ;
+      RECT 24.605 45.25 24.815 49.85 ;
+      RECT 24.63 49.85 24.79 55 ;
+      RECT 3.99 56.6 4.15 56.85 ;
+      RECT 3.965 56.85 4.175 58.95 ;
+      RECT 3.99 58.95 4.15 61.6 ;
+      RECT 4.5 56.6 4.66 59.25 ;
+      RECT 4.475 59.25 4.685 61.35 ;
+      RECT 4.5 61.35 4.66 61.6 ;
+      RECT 5.01 56.6 5.17 56.85 ;
+      RECT 4.985 56.85 5.195 58.95 ;
+      RECT 5.01 58.95 5.17 61.6 ;
+      RECT 5.52 56.6 5.68 59.25 ;
+      RECT 5.495 59.25 5.705 61.35 ;
+      RECT 5.52 61.35 5.68 61.6 ;
+      RECT 6.03 56.6 6.19 56.85 ;
+      RECT 6.005 56.85 6.215 58.95 ;
+      RECT 6.03 58.95 6.19 61.6 ;
+      RECT 7.13 56.6 7.29 56.85 ;
+      RECT 7.105 56.85 7.315 58.95 ;
+      RECT 7.13 58.95 7.29 61.6 ;
+      RECT 7.64 56.6 7.8 59.25 ;
+      RECT 7.615 59.25 7.825 61.35 ;
+      RECT 7.64 61.35 7.8 61.6 ;
+      RECT 8.15 56.6 8.31 56.85 ;
+      RECT 8.125 56.85 8.335 58.95 ;
+      RECT 8.15 58.95 8.31 61.6 ;
+      RECT 8.66 56.6 8.82 59.25 ;
+      RECT 8.635 59.25 8.845 61.35 ;
+      RECT 8.66 61.35 8.82 61.6 ;
+      RECT 9.17 56.6 9.33 56.85 ;
+      RECT 9.145 56.85 9.355 58.95 ;
+      RECT 9.17 58.95 9.33 61.6 ;
+      RECT 9.68 56.6 9.84 59.25 ;
+      RECT 9.655 59.25 9.865 61.35 ;
+      RECT 9.68 61.35 9.84 61.6 ;
+      RECT 10.19 56.6 10.35 56.85 ;
+      RECT 10.165 56.85 10.375 58.95 ;
+      RECT 10.19 58.95 10.35 61.6 ;
+      RECT 10.7 56.6 10.86 59.25 ;
+      RECT 10.675 59.25 10.885 61.35 ;
+      RECT 10.7 61.35 10.86 61.6 ;
+      RECT 11.21 56.6 11.37 56.85 ;
+      RECT 11.185 56.85 11.395 58.95 ;
+      RECT 11.21 58.95 11.37 61.6 ;
+      RECT 11.72 56.6 11.88 59.25 ;
+      RECT 11.695 59.25 11.905 61.35 ;
+      RECT 11.72 61.35 11.88 61.6 ;
+      RECT 12.23 56.6 12.39 56.85 ;
+      RECT 12.205 56.85 12.415 58.95 ;
+      RECT 12.23 58.95 12.39 61.6 ;
+      RECT 12.74 56.6 12.9 59.25 ;
+      RECT 12.715 59.25 12.925 61.35 ;
+      RECT 12.74 61.35 12.9 61.6 ;
+      RECT 13.25 56.6 13.41 56.85 ;
+      RECT 13.225 56.85 13.435 58.95 ;
+      RECT 13.25 58.95 13.41 61.6 ;
+      RECT 13.76 56.6 13.92 59.25 ;
+      RECT 13.735 59.25 13.945 61.35 ;
+      RECT 13.76 61.35 13.92 61.6 ;
+      RECT 14.27 56.6 14.43 56.85 ;
+      RECT 14.245 56.85 14.455 58.95 ;
+      RECT 14.27 58.95 14.43 61.6 ;
+      RECT 14.78 56.6 14.94 59.25 ;
+      RECT 14.755 59.25 14.965 61.35 ;
+      RECT 14.78 61.35 14.94 61.6 ;
+      RECT 15.29 56.6 15.45 56.85 ;
+      RECT 15.265 56.85 15.475 58.95 ;
+      RECT 15.29 58.95 15.45 61.6 ;
+      RECT 17.59 56.6 17.75 56.85 ;
+      RECT 17.565 56.85 17.775 58.95 ;
+      RECT 17.59 58.95 17.75 61.6 ;
+      RECT 18.1 56.6 18.26 59.25 ;
+      RECT 18.075 59.25 18.285 61.35 ;
+      RECT 18.1 61.35 18.26 61.6 ;
+      RECT 18.61 56.6 18.77 56.85 ;
+      RECT 18.585 56.85 18.795 58.95 ;
+      RECT 18.61 58.95 18.77 61.6 ;
+      RECT 19.12 56.6 19.28 59.25 ;
+      RECT 19.095 59.25 19.305 61.35 ;
+      RECT 19.12 61.35 19.28 61.6 ;
+      RECT 19.63 56.6 19.79 56.85 ;
+      RECT 19.605 56.85 19.815 58.95 ;
+      RECT 19.63 58.95 19.79 61.6 ;
+      RECT 20.14 56.6 20.3 59.25 ;
+      RECT 20.115 59.25 20.325 61.35 ;
+      RECT 20.14 61.35 20.3 61.6 ;
+      RECT 20.65 56.6 20.81 56.85 ;
+      RECT 20.625 56.85 20.835 58.95 ;
+      RECT 20.65 58.95 20.81 61.6 ;
+      RECT 21.16 56.6 21.32 59.25 ;
+      RECT 21.135 59.25 21.345 61.35 ;
+      RECT 21.16 61.35 21.32 61.6 ;
+      RECT 21.67 56.6 21.83 56.85 ;
+      RECT 21.645 56.85 21.855 58.95 ;
+      RECT 21.67 58.95 21.83 61.6 ;
+      RECT 22.18 56.6 22.34 59.25 ;
+      RECT 22.155 59.25 22.365 61.35 ;
+      RECT 22.18 61.35 22.34 61.6 ;
+      RECT 22.69 56.6 22.85 56.85 ;
+      RECT 22.665 56.85 22.875 58.95 ;
+      RECT 22.69 58.95 22.85 61.6 ;
+      RECT 23.2 56.6 23.36 59.25 ;
+      RECT 23.175 59.25 23.385 61.35 ;
+      RECT 23.2 61.35 23.36 61.6 ;
+      RECT 23.71 56.6 23.87 56.85 ;
+      RECT 23.685 56.85 23.895 58.95 ;
+      RECT 23.71 58.95 23.87 61.6 ;
+      RECT 24.22 56.6 24.38 59.25 ;
+      RECT 24.195 59.25 24.405 61.35 ;
+      RECT 24.22 61.35 24.38 61.6 ;
+      RECT 24.73 56.6 24.89 56.85 ;
+      RECT 24.705 56.85 24.915 58.95 ;
+      RECT 24.73 58.95 24.89 61.6 ;
+      RECT 25.24 56.6 25.4 59.25 ;
+      RECT 25.215 59.25 25.425 61.35 ;
+      RECT 25.24 61.35 25.4 61.6 ;
+      RECT 25.75 56.6 25.91 56.85 ;
+      RECT 25.725 56.85 25.935 58.95 ;
+      RECT 25.75 58.95 25.91 61.6 ;
+      RECT 26.85 56.6 27.01 56.85 ;
+      RECT 26.825 56.85 27.035 58.95 ;
+      RECT 26.85 58.95 27.01 61.6 ;
+      RECT 27.36 56.6 27.52 59.25 ;
+      RECT 27.335 59.25 27.545 61.35 ;
+      RECT 27.36 61.35 27.52 61.6 ;
+      RECT 27.87 56.6 28.03 56.85 ;
+      RECT 27.845 56.85 28.055 58.95 ;
+      RECT 27.87 58.95 28.03 61.6 ;
+      RECT 28.38 56.6 28.54 59.25 ;
+      RECT 28.355 59.25 28.565 61.35 ;
+      RECT 28.38 61.35 28.54 61.6 ;
+      RECT 28.89 56.6 29.05 56.85 ;
+      RECT 28.865 56.85 29.075 58.95 ;
+      RECT 28.89 58.95 29.05 61.6 ;
+      RECT 4.195 61.81 5.985 62.71 ;
+      RECT 7.335 61.81 15.245 62.41 ;
+      RECT 12.72 62.41 14.32 62.71 ;
+      RECT 17.795 61.81 25.705 62.41 ;
+      RECT 18.72 62.41 20.32 62.71 ;
+      RECT 27.055 61.81 28.845 62.71 ;
+      RECT 8.04 67.03 12 67.33 ;
+      RECT 21.04 67.03 25 67.33 ;
+      RECT 8.04 69.27 12 69.57 ;
+      RECT 21.04 69.27 25 69.57 ;
       RECT 0 0 15.52 0.6 ;
       RECT 17.52 0 33.04 0.6 ;
-      RECT 0 0.6 0.6 41.69 ;
-      RECT 2.075 41.39 2.845 41.69 ;
-      RECT 30.195 41.39 30.965 41.69 ;
-      RECT 32.44 0.6 33.04 41.69 ;
-      RECT 0 41.69 3.12 41.99 ;
-      RECT 29.92 41.69 33.04 41.99 ;
-      RECT 1.8 41.99 3.12 42.21 ;
-      RECT 29.92 41.99 31.24 42.21 ;
-      RECT 1.87 42.21 2.03 47.2 ;
-      RECT 2.38 42.21 2.54 47.2 ;
-      RECT 2.89 42.21 3.05 47.2 ;
-      RECT 29.99 42.21 30.15 47.2 ;
-      RECT 30.5 42.21 30.66 47.2 ;
-      RECT 31.01 42.21 31.17 47.2 ;
-      RECT 0 41.99 0.6 56.97 ;
-      RECT 32.44 41.99 33.04 56.97 ;
-      RECT 0 56.97 33.04 57.57 ;
+      RECT 0 0.6 0.6 56.09 ;
+      RECT 2.075 55.79 2.845 56.09 ;
+      RECT 30.195 55.79 30.965 56.09 ;
+      RECT 32.44 0.6 33.04 56.09 ;
+      RECT 0 56.09 3.12 56.39 ;
+      RECT 29.92 56.09 33.04 56.39 ;
+      RECT 1.8 56.39 3.12 56.61 ;
+      RECT 29.92 56.39 31.24 56.61 ;
+      RECT 1.87 56.61 2.03 61.6 ;
+      RECT 2.38 56.61 2.54 61.6 ;
+      RECT 2.89 56.61 3.05 61.6 ;
+      RECT 29.99 56.61 30.15 61.6 ;
+      RECT 30.5 56.61 30.66 61.6 ;
+      RECT 31.01 56.61 31.17 61.6 ;
+      RECT 0 56.39 0.6 71.37 ;
+      RECT 32.44 56.39 33.04 71.37 ;
+      RECT 0 71.37 33.04 71.97 ;
     LAYER Metal2 ;
-      RECT 0 30.85 15.52 35.45 ;
-      RECT 17.52 30.85 33.04 35.45 ;
-      RECT 4.66 35.75 15.52 40.35 ;
-      RECT 17.52 35.75 28.38 40.35 ;
-      RECT 3.92 42.45 15.52 44.55 ;
-      RECT 17.52 42.45 29.12 44.55 ;
-      RECT 3.92 44.85 15.52 46.95 ;
-      RECT 17.52 44.85 29.12 46.95 ;
-      RECT 12.72 47.41 14.32 48.31 ;
-      RECT 18.72 47.41 20.32 48.31 ;
-      RECT 8.12 52.63 11.92 52.93 ;
-      RECT 21.12 52.63 24.92 52.93 ;
-      RECT 8.04 54.87 12 55.17 ;
-      RECT 21.04 54.87 25 55.17 ;
+      RECT 0 45.25 15.52 49.85 ;
+      RECT 17.52 45.25 33.04 49.85 ;
+      RECT 3.27 50.15 15.52 54.75 ;
+      RECT 17.52 50.15 29.77 54.75 ;
+      RECT 3.57 56.85 15.52 58.95 ;
+      RECT 17.52 56.85 29.47 58.95 ;
+      RECT 3.92 59.25 15.52 61.35 ;
+      RECT 17.52 59.25 29.12 61.35 ;
+      RECT 4.195 61.81 5.985 62.71 ;
+      RECT 12.72 61.81 14.32 62.71 ;
+      RECT 18.72 61.81 20.32 62.71 ;
+      RECT 27.055 61.81 28.845 62.71 ;
+      RECT 8.12 67.03 11.92 67.33 ;
+      RECT 21.12 67.03 24.92 67.33 ;
+      RECT 8.04 69.27 12 69.57 ;
+      RECT 21.04 69.27 25 69.57 ;
     LAYER Metal3 ;
-      RECT 4.96 6.55 5.96 29.1 ;
-      RECT 27.08 6.55 28.08 29.1 ;
-      RECT 4.96 30.1 5.96 44.55 ;
-      RECT 8.18 35.75 8.78 44.55 ;
-      RECT 10.325 35.75 10.925 44.55 ;
-      RECT 12.475 35.75 13.075 44.55 ;
-      RECT 14.62 35.75 15.22 44.55 ;
-      RECT 17.82 35.75 18.42 44.55 ;
-      RECT 19.965 35.75 20.565 44.55 ;
-      RECT 22.115 35.75 22.715 44.55 ;
-      RECT 24.26 35.75 24.86 44.55 ;
-      RECT 27.08 30.1 28.08 44.55 ;
-      RECT 18.72 47.41 20.32 50.36 ;
-      RECT 12.72 47.41 14.32 51.96 ;
-      RECT 9.62 44.85 10.42 49.46 ;
-      RECT 9.22 49.46 10.82 50.36 ;
-      RECT 9.62 50.36 10.42 52.06 ;
-      RECT 22.62 44.85 23.42 51.06 ;
-      RECT 22.22 51.06 23.82 51.96 ;
-      RECT 22.62 51.96 23.42 52.06 ;
-      RECT 9.62 52.46 10.42 52.63 ;
-      RECT 8.12 52.63 11.92 52.93 ;
-      RECT 22.62 52.46 23.42 52.63 ;
-      RECT 21.12 52.63 24.92 52.93 ;
+      RECT 3.07 1 5.07 11.15 ;
+      RECT 3.57 11.15 4.57 58.95 ;
+      RECT 8.18 50.15 8.78 58.95 ;
+      RECT 10.325 50.15 10.925 58.95 ;
+      RECT 12.475 50.15 13.075 58.95 ;
+      RECT 14.62 50.15 15.22 58.95 ;
+      RECT 17.82 50.15 18.42 58.95 ;
+      RECT 19.965 50.15 20.565 58.95 ;
+      RECT 22.115 50.15 22.715 58.95 ;
+      RECT 24.26 50.15 24.86 58.95 ;
+      RECT 27.97 1 29.97 11.15 ;
+      RECT 28.47 11.15 29.47 58.95 ;
+      RECT 4.195 61.81 5.985 62.71 ;
+      RECT 27.055 61.81 28.845 62.71 ;
+      RECT 18.72 61.81 20.32 64.76 ;
+      RECT 12.72 61.81 14.32 66.36 ;
+      RECT 9.62 59.25 10.42 63.86 ;
+      RECT 9.22 63.86 10.82 64.76 ;
+      RECT 9.62 64.76 10.42 67.03 ;
+      RECT 8.12 67.03 11.92 67.33 ;
+      RECT 22.62 59.25 23.42 65.46 ;
+      RECT 22.22 65.46 23.82 66.36 ;
+      RECT 22.62 66.36 23.42 67.03 ;
+      RECT 21.12 67.03 24.92 67.33 ;
     LAYER Metal4 ;
-      RECT 4.96 7.55 5.96 8.55 ;
-      RECT 27.08 7.55 28.08 8.55 ;
-      RECT 4.96 21.25 5.96 22.25 ;
-      RECT 27.08 21.25 28.08 22.25 ;
-      RECT 9.22 49.46 20.32 50.36 ;
-      RECT 12.72 51.06 23.82 51.96 ;
+      RECT 3.57 11.15 4.57 12.15 ;
+      RECT 28.47 11.15 29.47 12.15 ;
+      RECT 3.57 32.05 4.57 33.05 ;
+      RECT 28.47 32.05 29.47 33.05 ;
+      RECT 4.195 61.81 5.985 62.71 ;
+      RECT 27.055 61.81 28.845 62.71 ;
+      RECT 9.22 63.86 12.72 64.76 ;
+      RECT 20.32 65.46 23.82 66.36 ;
     LAYER Metal5 ;
-      RECT 26.48 6.95 28.68 9.15 ;
-      RECT 10.07 1.6 22.97 7.55 ;
-      RECT 4.96 7.55 22.97 8.55 ;
-      RECT 10.07 8.55 22.97 14.5 ;
-      RECT 4.36 20.65 6.56 22.85 ;
-      RECT 10.07 15.3 22.97 21.25 ;
-      RECT 10.07 21.25 28.08 22.25 ;
-      RECT 10.07 22.25 22.97 28.2 ;
+      RECT 27.87 10.55 30.07 12.75 ;
+      RECT 6.47 1.6 26.57 11.15 ;
+      RECT 3.57 11.15 26.57 12.15 ;
+      RECT 6.47 12.15 26.57 21.7 ;
+      RECT 2.97 31.45 5.17 33.65 ;
+      RECT 6.47 22.5 26.57 32.05 ;
+      RECT 6.47 32.05 29.47 33.05 ;
+      RECT 6.47 33.05 26.57 42.6 ;
     LAYER TopMetal1 ;
-      RECT 10.85 2.38 22.19 6.95 ;
-      RECT 10.85 6.95 28.68 9.15 ;
-      RECT 10.85 9.15 22.19 13.72 ;
-      RECT 10.85 16.08 22.19 20.65 ;
-      RECT 4.36 20.65 22.19 22.85 ;
-      RECT 10.85 22.85 22.19 27.42 ;
+      RECT 7.07 2.2 25.97 10.55 ;
+      RECT 7.07 10.55 30.07 12.75 ;
+      RECT 7.07 12.75 25.97 21.1 ;
+      RECT 7.07 23.1 25.97 31.45 ;
+      RECT 2.97 31.45 25.97 33.65 ;
+      RECT 7.07 33.65 25.97 42 ;
   END
 END rxo_core
 

@@ -31,6 +31,7 @@ class Placed:
 
     def __init__(self, drawing, cell, trans):
         drawing.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        self.cell, self.trans = cell, trans
         self.outline = outline(cell).transformed(trans)
         self.pins = {net: [(metal, box.transformed(trans)) for metal, box in shapes] for net, shapes in lef.pins(cell).items()}
 
@@ -42,6 +43,15 @@ class Placed:
 
     def box(self, net, *metals):
         return self.pin(net, *metals)[1]
+
+    def shapes(self, metal):
+        """Bounding boxes of the subcell's merged shapes on a metal."""
+        layout = self.cell.layout()
+        index = layout.find_layer(*kit.LAYERS[metal])
+        if index is None:
+            return []
+        region = pya.Region(self.cell.begin_shapes_rec(index)).merged()
+        return [polygon.bbox().to_dtype(layout.dbu).transformed(self.trans) for polygon in region.each()]
 
     @property
     def axis(self):
@@ -243,7 +253,13 @@ def coupling(drawing, core_i, core_q, ring):
         Wire("IP", (left - tap, heights["OP"]), right - tap, (pads["Q", "CN"].x, pads["Q", "CN"].y), line_half),
     ]
     risers = output_paths(core_i, core_q, heights, line_half, ring)
-    place_tracks(wires, [box for _, boxes in risers.values() for box in boxes], ring.inner.top)
+
+    # keep clear of the cores' own upper metals, the coupling pads aside
+    landings = [core.box(net, "Metal5") for core in (core_i, core_q) for net in ("CP", "CN")]
+    metal5 = [box for core in (core_i, core_q) for box in core.shapes("Metal5") if not any(box.overlaps(pad) for pad in landings)]
+    topmetal = [box for core in (core_i, core_q) for box in core.shapes("TopMetal1")]
+    obstacles = metal5 + [box for _, boxes in risers.values() for box in boxes]
+    place_tracks(wires, obstacles, topmetal, ring.inner.top)
     for wire in wires:
         wire.draw(drawing)
         print(f"qrxo layout: coupling wire from {wire.name}: Metal5 {wire.metal5():.3f} um, TopMetal1 {wire.topmetal():.3f} um")
@@ -259,7 +275,7 @@ def coupling(drawing, core_i, core_q, ring):
     return ports
 
 
-def place_tracks(wires, obstacles, ceiling):
+def place_tracks(wires, obstacles, topmetal, ceiling):
     """Pick the four track heights and the bends that give every wire the same, least Metal5 length."""
     lowest = min(min(wire.out[1], wire.pad[1]) for wire in wires) - 4 * TRACK_PITCH
     highest = ceiling - TRACK / 2 - 0.5
@@ -268,7 +284,7 @@ def place_tracks(wires, obstacles, ceiling):
         start = lowest
         while start + 3 * TRACK_PITCH <= highest:
             tracks = [snap(start + order.index(index) * TRACK_PITCH) for index in range(len(wires))]
-            found = bends(wires, tracks, obstacles)
+            found = bends(wires, tracks, obstacles) if clear_of(wires, tracks, topmetal) else None
             if found and (best is None or found[0] < best[0]):
                 best = (found[0], tracks, found[1])
             start += 10 * kit.GRID
@@ -277,6 +293,16 @@ def place_tracks(wires, obstacles, ceiling):
     _, tracks, chosen = best
     for wire, track, bend in zip(wires, tracks, chosen):
         wire.track, wire.bend = track, bend
+
+
+def clear_of(wires, tracks, topmetal):
+    """Whether the TopMetal1 tracks keep their spacing from the cores' own TopMetal1."""
+    for wire, track in zip(wires, tracks):
+        ends = sorted((wire.out[0], wire.column))
+        box = pya.DBox(ends[0] - TRACK / 2, track - TRACK / 2, ends[1] + TRACK / 2, track + TRACK / 2)
+        if not all(apart(box, other, TRACK_PITCH - TRACK) for other in topmetal):
+            return False
+    return True
 
 
 def bends(wires, tracks, obstacles):

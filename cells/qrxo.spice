@@ -1,0 +1,8 @@
+* qrxo, written by murqo.netlist from the sized block; do not edit
+.subckt qrxo VDD VSS IBIAS IP IN QP QN B0 B1 B2 K0 K1
+XI VDD VSS IP IN QP QN ISP ISN IBIAS rxo_core
+XQ VDD VSS QP QN IN IP QSP QSN IBIAS rxo_core
+XBI ISP ISN B0 B1 B2 K0 K1 VSS cap_bank
+XBQ QSP QSN B0 B1 B2 K0 K1 VSS cap_bank
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=0.5u ng=1
+.ends qrxo
