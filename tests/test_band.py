@@ -12,6 +12,7 @@ from murqo.devices import CapCmim
 from conftest import ROOT
 
 SPEC = specification.load(ROOT / "specs" / "qrxo.toml")
+CALIBRATION = band.read_calibration(ROOT / band.CALIBRATION)
 BANK = band.size_bank(SPEC, 9.6, 23.2)
 
 
@@ -104,7 +105,7 @@ def test_fine_step_against_ngspice(tmp_path):
 # the plan's check
 
 def plan_with(values, guard=0.005):
-    return band.Plan(BANK, CapCmim("timing", 19.0, 19.0), 1.0, guard, (2.40, 2.48), ("only",), {"only": values})
+    return band.Plan(BANK, CapCmim("timing", 19.0, 19.0), {"only": 1.0}, guard, (2.40, 2.48), ("only",), {"only": values})
 
 
 def ladder(top, step):
@@ -201,14 +202,14 @@ def test_stale_table_fails(table):
     result = sizing.size_core(SPEC, sizing.load_table(ROOT / sizing.TABLE))
     wider = dataclasses.replace(result.core, load=dataclasses.replace(result.core.load, l=result.core.load.l + 0.1))
     with pytest.raises(PlanError, match="another core"):
-        band.size(SPEC, table, wider, result.diode, result.reference, SPEC.core.output_load_ff * 1e-15)
+        band.size(SPEC, table, wider, result.diode, result.reference, SPEC.core.output_load_ff * 1e-15, CALIBRATION)
 
 
 # the plan of the specification
 
 def test_plan_meets_its_check(table):
     points = SPEC.grid("frequency")
-    planned, _ = band.optimise(SPEC, table, points)
+    planned, _ = band.optimise(SPEC, table, points, CALIBRATION)
     figures = planned.figures()
     print(figures)
     assert planned.check() == []
@@ -220,3 +221,62 @@ def test_plan_meets_its_check(table):
 
 def test_unit_sizes_on_grid():
     assert math.isclose(BANK.fine.w * 10, round(BANK.fine.w * 10))
+
+
+# calibration
+
+def test_calibration_covers_every_condition():
+    assert set(CALIBRATION) == {point.name for point in SPEC.grid("frequency")}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "condition,ratio\ntt_1.2V_27C,1.2\n",
+    "condition,period_ratio\ntt_1.2V_27C,slow\n",
+    "condition,period_ratio\ntt_1.2V_27C,1.2,3\n",
+    "condition,period_ratio\ntt_1.2V_27C,1.61\n",
+    "condition,period_ratio\ntt_1.2V_27C,0.79\n",
+    "condition,period_ratio\ntt_1.2V_27C,1.2\ntt_1.2V_27C,1.3\n",
+], ids=["empty", "header", "not a number", "three fields", "just above range", "just below range", "repeated"])
+def test_garbled_calibration_fails(tmp_path, text):
+    path = tmp_path / "calibration.csv"
+    path.write_text(text)
+    with pytest.raises(PlanError):
+        band.read_calibration(path)
+
+
+@pytest.mark.parametrize("value", [1.59, 0.81])
+def test_calibration_just_inside_range(tmp_path, value):
+    path = tmp_path / "calibration.csv"
+    path.write_text(f"condition,period_ratio\ntt_1.2V_27C,{value}\n")
+    assert band.read_calibration(path) == {"tt_1.2V_27C": value}
+
+
+def values_file(tmp_path, rows):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_recalibrate_against_a_hand_calculation(tmp_path):
+    """A run 10 % slow on a ratio of 1.1 asks for 1.1 / 0.9 = 1.2222; a run 5 % fast for 1.1 / 1.05."""
+    path = values_file(tmp_path, ["frequency,tt temp=27 vdd=1.2,2.44,GHz,layout",
+                                  "plan_error,tt temp=27 vdd=1.2,-10,%,layout",
+                                  "plan_error,slow temp=-40 vdd=1.08,5,%,layout"])
+    updated, seen = band.recalibrate({"tt_1.2V_27C": 1.1, "slow_1.08V_-40C": 1.1, "fast_1.2V_27C": 1.3}, path)
+    assert updated["tt_1.2V_27C"] == pytest.approx(1.22222, rel=1e-4)
+    assert updated["slow_1.08V_-40C"] == pytest.approx(1.047619, rel=1e-4)
+    assert updated["fast_1.2V_27C"] == 1.3
+    assert seen == {"tt_1.2V_27C", "slow_1.08V_-40C"}
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["plan_error,tt temp=27 vdd=1.2,-100,%,layout"], "dead"),
+    (["plan_error,tt temp=27 vdd=1.2,fast,%,layout"], "not a number"),
+    (["plan_error,somewhere,-3,%,layout"], "names no condition"),
+    (["plan_error,ss temp=27 vdd=1.2,-3,%,layout"], "no calibration"),
+    (["frequency,tt temp=27 vdd=1.2,2.44,GHz,layout"], "no plan_error"),
+])
+def test_recalibrate_refuses(tmp_path, rows, message):
+    with pytest.raises(PlanError, match=message):
+        band.recalibrate({"tt_1.2V_27C": 1.1}, values_file(tmp_path, rows))

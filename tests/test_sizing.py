@@ -75,7 +75,7 @@ def test_startup_margin_meets_target(sized):
     spec, result = sized
     table = sizing.load_table(TABLE)
     planned = band.size(spec, band.read_table(ROOT / band.TABLE), result.core, result.diode, result.reference,
-                        spec.core.output_load_ff * 1e-15)
+                        spec.core.output_load_ff * 1e-15, band.read_calibration(ROOT / band.CALIBRATION))
     corner = spec.corner("fast_hot")
     core = dataclasses.replace(result.core, timing=planned.timing)
     smallest = 2 * planned.timing.capacitance(corner.cap) + planned.bank.capacitance(planned.bank.code_at(0), corner.cap)

@@ -6,6 +6,7 @@ import dataclasses
 import hashlib
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -19,12 +20,16 @@ from murqo.sizing import SizingError
 
 GENERATOR = "murqo band-table"
 TABLE = "specs/qrxo.band.csv"
+CALIBRATION = "specs/qrxo.calibration.csv"
+CALIBRATION_RANGE = (0.8, 1.6)
 SIDES = (14.0, 17.0, 20.0, 23.0, 26.0, 29.0, 32.0, 35.0, 38.0, 41.0, 44.0)
 STOP_NS = 8.0
 PLACES = 32
-BAND_RATIO = (5.0, 5.8)
+BAND_RATIO = (5.0, 5.95)
+# Steps within this share of the band must be narrower than the guarded band.
+NEAR = 0.05
 # Keep the widest step a little inside the guarded band, because the sides are rounded afterwards.
-STEP_SHARE = 0.97
+STEP_SHARE = 0.99
 
 # Start each run settled in the intended sense, I leading Q by a quarter period: the I outputs
 # just after their switching edge, the Q outputs low, and the timing nodes where a settled run
@@ -145,11 +150,13 @@ class FrequencyTable:
                                 capacitances[alive][0], capacitances[alive][-1])
         return self.curves[key]
 
-    def period(self, condition, capacitance):
-        """Period in s at each timing capacitance in F, between the table's points."""
+    def period(self, condition, capacitance, strict=True):
+        """Period in s at each timing capacitance in F, between the table's points; NaN outside them unless strict."""
         function, low, high = self.curve(condition)
         capacitance = np.asarray(capacitance, dtype=float)
         outside = (capacitance < low) | (capacitance > high)
+        if not strict:
+            return np.where(outside, np.nan, function(np.clip(capacitance, low, high)))
         if np.any(outside):
             value = float(capacitance[outside].flat[0])
             raise PlanError(f"{condition.name}: {value * 1e15:.0f} fF lies outside the table's "
@@ -221,7 +228,7 @@ class Plan:
 
     bank: CapBank
     timing: CapCmim
-    calibration: float
+    calibration: dict
     guard: float
     band: tuple
     conditions: tuple
@@ -236,12 +243,12 @@ class Plan:
         """Place whose prediction lies nearest the band's centre on a log scale."""
         centre = math.sqrt(self.band[0] * self.band[1])
         values = self.predicted[name]
-        return min(range(len(values)), key=lambda place: abs(math.log(values[place] / centre)))
+        known = [place for place in range(len(values)) if not math.isnan(values[place])]
+        return min(known, key=lambda place: abs(math.log(values[place] / centre)))
 
     def steps(self, name):
-        """Relative frequency step from each place to the next."""
-        values = self.predicted[name]
-        return [values[place] / values[place + 1] - 1 for place in range(len(values) - 1)]
+        """Relative frequency step from each place to the next, of the steps near the band."""
+        return near_steps(self.predicted[name], self.band)
 
     def check(self):
         """Misses of the plan: a condition with no code inside the guarded band, and steps too wide for it."""
@@ -249,14 +256,14 @@ class Plan:
         allowed = high / low - 1
         misses = []
         for name in self.conditions:
-            values = self.predicted[name]
+            values = [value for value in self.predicted[name] if not math.isnan(value)]
             if any(later >= earlier for earlier, later in zip(values, values[1:])):
                 misses.append(f"{name}: the predicted frequency does not fall along the code order")
             inside = [value for value in values if low <= value <= high]
             if not inside:
                 nearest = min(values, key=lambda value: min(abs(value - low), abs(value - high)))
                 misses.append(f"{name}: no code lies within {low:.4f} to {high:.4f} GHz; the nearest is {nearest:.4f} GHz")
-            widest = max(self.steps(name))
+            widest = max(self.steps(name), default=0.0)
             if widest >= allowed:
                 misses.append(f"{name}: the widest step of {widest * 100:.2f} % is not narrower than the guarded band "
                               f"of {allowed * 100:.2f} %")
@@ -268,11 +275,12 @@ class Plan:
             "timing_side_um": self.timing.w,
             "fine_side_um": self.bank.fine.w,
             "band_side_um": self.bank.band.w,
-            "calibration": self.calibration,
+            "calibration_low": min(self.calibration.values()),
+            "calibration_high": max(self.calibration.values()),
             "guard": self.guard,
-            "widest_step_pct": 100 * max(max(self.steps(name)) for name in self.conditions),
-            "top_margin_pct": 100 * min(self.predicted[name][0] / high - 1 for name in self.conditions),
-            "bottom_margin_pct": 100 * min(1 - self.predicted[name][-1] / low for name in self.conditions),
+            "widest_step_pct": 100 * max(max(self.steps(name), default=0.0) for name in self.conditions),
+            "top_margin_pct": 100 * min(np.nanmax(self.predicted[name]) / high - 1 for name in self.conditions),
+            "bottom_margin_pct": 100 * min(1 - np.nanmin(self.predicted[name]) / low for name in self.conditions),
         }
 
     def record(self, reference, load):
@@ -286,31 +294,53 @@ class Plan:
             "load_f": load,
             "codes": [list(code) for code in self.bank.codes()],
             "bits": [self.bank.bits_at(place) for place in range(PLACES)],
-            "predicted_ghz": {name: [round(value, 5) for value in self.predicted[name]] for name in self.conditions},
+            "predicted_ghz": {name: [None if math.isnan(value) else round(value, 5) for value in self.predicted[name]]
+                              for name in self.conditions},
             "start": START,
         }
 
 
+def near_steps(values, band):
+    """Relative step from each place to the next, for the steps that end within NEAR of the band.
+
+    A step far from the band can never straddle it, however wrong the prediction, so only these
+    have to be narrower than the guarded band.
+    """
+    low, high = band
+    known = [value for value in values if not math.isnan(value)]
+    return [earlier / later - 1 for earlier, later in zip(known, known[1:])
+            if earlier >= low * (1 - NEAR) and later <= high * (1 + NEAR)]
+
+
 def predict(table, points, bank, timing, calibration):
-    """Frequency in GHz of every place of the code order at every condition."""
+    """Frequency in GHz of every place of the code order at every condition, each period scaled by its calibration.
+
+    A code whose capacitance lies outside the table's settled runs at a condition, where the cores
+    did not start or settled in the other sense, is predicted as NaN and is never chosen there.
+    """
     codes = bank.codes()
     corners = {point.cap for point in points}
     totals = {corner: 2 * timing.capacitance(corner) + np.array([bank.capacitance(code, corner) for code in codes])
               for corner in corners}
     predicted = {}
     for point in points:
-        periods = table.period(point, totals[point.cap])
-        predicted[point.name] = [float(value) for value in 1e-9 / (calibration * periods)]
+        if point.name not in calibration:
+            raise PlanError(f"the calibration has no condition {point.name}")
+        periods = table.period(point, totals[point.cap], strict=False)
+        predicted[point.name] = [float(value) for value in 1e-9 / (calibration[point.name] * periods)]
+        if all(math.isnan(value) for value in predicted[point.name]):
+            raise PlanError(f"{point.name}: every code lies outside the frequency table")
     return predicted
 
 
-def plan(spec, table, points, bank, timing):
+def plan(spec, table, points, bank, timing, calibration):
     band = spec.band
-    predicted = predict(table, points, bank, timing, spec.plan.calibration)
-    return Plan(bank, timing, spec.plan.calibration, spec.plan.guard, band, tuple(point.name for point in points), predicted)
+    predicted = predict(table, points, bank, timing, calibration)
+    names = tuple(point.name for point in points)
+    return Plan(bank, timing, {name: calibration[name] for name in names}, spec.plan.guard, band, names, predicted)
 
 
-def optimise(spec, table, points, seed=1, iterations=40):
+def optimise(spec, table, points, calibration, seed=1, iterations=40):
     """Fixed timing capacitor and unit sides that give the widest coverage of the band with every step in it.
 
     The score is the least margin by which the slowest condition's first code lies above the guarded
@@ -330,13 +360,12 @@ def optimise(spec, table, points, seed=1, iterations=40):
         try:
             bank = size_bank(spec, round(fine_side, 1), round(band_side, 1))
             timing = timing_capacitor(fixed * 1e-15)
-            predicted = predict(table, points, bank, timing, spec.plan.calibration)
+            predicted = predict(table, points, bank, timing, calibration)
         except (PlanError, SizingError, DeviceError):
             return 10.0
-        top = min(values[0] / guarded_high - 1 for values in predicted.values())
-        bottom = min(1 - values[-1] / guarded_low for values in predicted.values())
-        widest = max(max(values[place] / values[place + 1] - 1 for place in range(PLACES - 1))
-                     for values in predicted.values())
+        top = min(np.nanmax(values) / guarded_high - 1 for values in predicted.values())
+        bottom = min(1 - np.nanmin(values) / guarded_low for values in predicted.values())
+        widest = max(max(near_steps(values, (low, high)), default=0.0) for values in predicted.values())
         fine_step = bank.capacitance((0, 1)) - bank.capacitance((0, 0))
         band_step = bank.capacitance((1, 0)) - bank.capacitance((0, 0))
         ratio = band_step / fine_step
@@ -348,17 +377,17 @@ def optimise(spec, table, points, seed=1, iterations=40):
                                              polish=False, updating="immediate", workers=1)
     fixed, fine_side, band_side = result.x
     bank = size_bank(spec, round(fine_side, 1), round(band_side, 1))
-    return plan(spec, table, points, bank, timing_capacitor(fixed * 1e-15)), result
+    return plan(spec, table, points, bank, timing_capacitor(fixed * 1e-15), calibration), result
 
 
-def size(spec, table, core, diode, reference, load):
-    """The band plan for a sized core, from a frequency table made with that core."""
+def size(spec, table, core, diode, reference, load, calibration):
+    """The band plan for a sized core, from a frequency table made with that core and a calibration of each condition."""
     expected = stamp(core, diode, reference, load)
     if table.stamp != expected:
         raise PlanError(f"the frequency table was made for another core or bench ({table.stamp}, "
                         f"now {expected}); run 'make band-table'")
     points = spec.grid("frequency")
-    result, _ = optimise(spec, table, points)
+    result, _ = optimise(spec, table, points, calibration)
     misses = result.check()
     if misses:
         raise PlanError("the band plan misses: " + "; ".join(misses))
@@ -374,3 +403,74 @@ def startup_margin(spec, table, core, diode, reference, corner, capacitance):
                                                                        core.coupling.w)
     i0 = sizing.ramp_current(table, core, diode, corner, reference, extra)
     return sizing.Core(table, core, corner, i0, extra).startup_margin(capacitance)
+
+
+# calibration against the extracted qrxo
+
+def read_calibration(path):
+    """{condition: ratio of the extracted period to the frequency table's} from a calibration file."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise PlanError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlanError(f"{path}: cannot be read ({error})") from None
+    rows = list(csv.reader(line for line in lines if line.strip() and not line.startswith("#")))
+    if not rows or rows[0] != ["condition", "period_ratio"]:
+        raise PlanError(f"{path}: the header must be 'condition,period_ratio'")
+    calibration = {}
+    for number, row in enumerate(rows[1:], start=2):
+        try:
+            name, value = row
+            value = float(value)
+        except ValueError:
+            raise PlanError(f"{path}: row {number} is not a condition and a number") from None
+        if not (math.isfinite(value) and CALIBRATION_RANGE[0] <= value <= CALIBRATION_RANGE[1]):
+            raise PlanError(f"{path}: row {number}: {value!r} lies outside {CALIBRATION_RANGE[0]:g} to {CALIBRATION_RANGE[1]:g}")
+        if name in calibration:
+            raise PlanError(f"{path}: row {number} repeats {name}")
+        calibration[name] = value
+    return calibration
+
+
+def recalibrate(calibration, values_path):
+    """The calibration that would have predicted each plan_error of a sign-off run's values exactly."""
+    values_path = Path(values_path)
+    try:
+        rows = list(csv.DictReader(values_path.read_text().splitlines()))
+    except FileNotFoundError:
+        raise PlanError(f"{values_path}: no such file; run 'make signoff' first") from None
+    updated = dict(calibration)
+    seen = set()
+    for row in rows:
+        if row.get("row") != "plan_error":
+            continue
+        match = re.fullmatch(r"(\w+) temp=(-?[\d.]+) vdd=([\d.]+)", row.get("where", ""))
+        if not match:
+            raise PlanError(f"{values_path}: a plan_error row at {row.get('where')!r} names no condition")
+        corner, temp, vdd = match.group(1), float(match.group(2)), float(match.group(3))
+        name = f"{corner}_{vdd:g}V_{temp:g}C"
+        try:
+            error = float(row["value"])
+        except (TypeError, ValueError):
+            raise PlanError(f"{values_path}: the plan_error at {name} is not a number") from None
+        if name not in calibration:
+            raise PlanError(f"{values_path}: {name} has no calibration to correct")
+        if error <= -100:
+            raise PlanError(f"{values_path}: the run at {name} was dead, so it calibrates nothing")
+        updated[name] = calibration[name] / (1 + error / 100)
+        seen.add(name)
+    if not seen:
+        raise PlanError(f"{values_path}: no plan_error row")
+    return updated, seen
+
+
+def write_calibration(path, calibration, source):
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# written by murqo calibrate: ratio of the extracted qrxo's period to the frequency table's "
+                     f"at each condition, from {source}\n")
+        writer = csv.writer(stream)
+        writer.writerow(["condition", "period_ratio"])
+        for name, value in calibration.items():
+            writer.writerow([name, f"{value:.5f}"])

@@ -28,7 +28,8 @@ def size(arguments):
 
     # band plan over the sized core
     load = spec.core.output_load_ff * 1e-15
-    planned = band.size(spec, band.read_table(arguments.band_table), result.core, result.diode, result.reference, load)
+    planned = band.size(spec, band.read_table(arguments.band_table), result.core, result.diode, result.reference, load,
+                        band.read_calibration(arguments.calibration))
     core = dataclasses.replace(result.core, timing=planned.timing)
     qrxo = blocks.Qrxo(core=core, bank=planned.bank, diode=result.diode)
     for block in (core, planned.bank, qrxo):
@@ -135,6 +136,16 @@ def band_table(arguments):
     return 0
 
 
+def calibrate(arguments):
+    calibration = band.read_calibration(arguments.calibration)
+    updated, seen = band.recalibrate(calibration, arguments.values)
+    band.write_calibration(arguments.calibration, updated, arguments.source)
+    for name in seen:
+        print(f"murqo calibrate: {name}: {calibration[name]:.4f} to {updated[name]:.4f}")
+    print(f"murqo calibrate: wrote {arguments.calibration}")
+    return 0
+
+
 def study(arguments):
     from murqo import study as studies
     return studies.main(arguments)
@@ -146,6 +157,8 @@ def main(argv=None):
     parser.add_argument("--build", default="build", help="build folder (default build)")
     parser.add_argument("--table", default=sizing.TABLE, help=f"characterisation table (default {sizing.TABLE})")
     parser.add_argument("--band-table", default=band.TABLE, help=f"frequency table of the band plan (default {band.TABLE})")
+    parser.add_argument("--calibration", default=band.CALIBRATION,
+                        help=f"period ratio of the extracted qrxo at each condition (default {band.CALIBRATION})")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("size", help="size the relaxation core from the specification")
     commands.add_parser("views", help="write the netlists, GDS and LEF of the sized core")
@@ -155,10 +168,13 @@ def main(argv=None):
     studied = commands.add_parser("study", help="compare the hand equations with ngspice runs of the schematic core")
     studied.add_argument("--out", default="doc/results", help="folder of the study's CSV (default doc/results)")
     studied.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each (default 2)")
+    calibrated = commands.add_parser("calibrate", help="correct the calibration by the plan_error row of a sign-off run")
+    calibrated.add_argument("--values", default="build/signoff/qrxo/spec/values.csv", help="the run's values.csv")
+    calibrated.add_argument("--source", required=True, help="words that name the run, written into the file")
     crossings.register(commands)
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "band-table": band_table, "study": study, "crossings": crossings.main}
+    handlers = {"size": size, "views": views, "band-table": band_table, "study": study, "crossings": crossings.main, "calibrate": calibrate}
     try:
         return handlers[arguments.command](arguments)
     except (specification.SpecError, sizing.SizingError, band.PlanError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, ValueError, OSError) as error:

@@ -78,7 +78,6 @@ class BankChoices:
 
 @dataclasses.dataclass(frozen=True)
 class PlanChoices:
-    calibration: float
     guard: float
 
 
@@ -148,7 +147,6 @@ BANK = {
     "bias_l_um": (float, kit.RPPD_L[0], 200.0),
 }
 PLAN = {
-    "calibration": (float, 0.5, 2.0),
     "guard": (float, 0.0, 0.015),
 }
 TOP = {"kit", "limits", "targets", "core", "bank", "plan"}
