@@ -190,3 +190,22 @@ def test_garbled_plan_fails(tmp_path, content):
 def test_missing_plan_fails(tmp_path):
     with pytest.raises(BenchError, match="no such file"):
         lo.read_plan(tmp_path / "qrxo.plan.json")
+
+
+def test_unpredicted_places_are_never_run():
+    predicted = falling()
+    predicted[:20] = [None] * 20
+    places = []
+
+    def simulate(place):
+        places.append(place)
+        return Run(place, True, 2.6, 800.0, 9.0, "steady")
+
+    lo.search(predicted, BAND, simulate)
+    assert places and all(place >= 20 for place in places)
+
+
+def test_prediction_of_an_unknown_condition_is_the_mean():
+    plan = {"predicted_ghz": {"a": [2.0] * 31 + [None], "b": [3.0] * 31 + [None]}}
+    means = lo.prediction(plan, "ss_bcs_1.2V_27C")
+    assert means[0] == pytest.approx(2.5) and means[31] is None

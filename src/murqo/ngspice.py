@@ -13,6 +13,26 @@ COMPLAINT = re.compile(r"^\s*(error|fatal)\b|error:|no such|cannot open|can't|no
                        r"timestep too small|could not find", re.IGNORECASE)
 
 
+# With KLU, the operating point of a run with .ic can meet a singular matrix at the internal noise
+# node of a PSP transistor, which ngspice then solves by gmin stepping. That warning is no failure
+# when the stepping completes; any other singular matrix is.
+NOISE_NODE = re.compile(r"warning: singular matrix:\s+check node \S+#noi\s*$", re.IGNORECASE)
+GMIN_DONE = re.compile(r"dynamic gmin stepping completed", re.IGNORECASE)
+
+
+def complaints(text):
+    """Lines of a run's output that void it."""
+    lines = [line.strip() for line in text.splitlines()]
+    found = []
+    for index, line in enumerate(lines):
+        if not COMPLAINT.search(line):
+            continue
+        if NOISE_NODE.search(line) and any(GMIN_DONE.search(later) for later in lines[index + 1:index + 4]):
+            continue
+        found.append(line)
+    return found
+
+
 class NgspiceError(RuntimeError):
     """A run that failed or printed an error, so none of its figures may be used."""
 
@@ -50,9 +70,9 @@ def run(deck, folder, name="deck"):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(text)
-    complaints = [line.strip() for line in text.splitlines() if COMPLAINT.search(line)]
-    if result.returncode != 0 or complaints:
-        raise NgspiceError(f"ngspice failed in {folder}: " + ("; ".join(complaints[:3]) or f"exit code {result.returncode}"))
+    found = complaints(text)
+    if result.returncode != 0 or found:
+        raise NgspiceError(f"ngspice failed in {folder}: " + ("; ".join(found[:3]) or f"exit code {result.returncode}"))
     return result.stdout
 
 
