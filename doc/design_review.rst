@@ -19,12 +19,12 @@ Findings of *Design review of the plan*
      - A dead or decaying oscillator still gives a frequency, which the code search could trim into band.
      - high
      - ``murqo.measure`` reads a frequency only when the last five periods exceed 100 mV and agree within 2 % with the five before, else it prints ``f_ghz = 0`` and a swing of 0.
-     - ``tests/test_measure.py`` with a decaying and a dead ngspice waveform of the core; the ``core_frequency`` row of ``signoff run``, whose bench uses the same measurement. The tail_half fault run is not built yet.
+     - ``tests/test_measure.py`` with a decaying and a dead ngspice waveform of the core; ``tests/test_lo.py`` with a dead and a wrong-sense waveform of the coupled cores (``tests/cases/lo/``); the frequency row of ``signoff run``, whose lo bench (``murqo.lo``) reads each run with the same measurement and prints ``f_ghz = 0`` for a dead, decaying or wrong-sense run; the tail_half fault in ``signoff run``.
    * - 2
      - The tail_half fault was to be caught by a frequency shift that does not exist.
      - high
      - The catch comes from the halved core stopping at the weak corners, which finding 1 makes visible.
-     - Not built yet: the tail_half fault is listed in ``signoff/pending``.
+     - The tail_half fault (``tests/faults/tail_half.patch``) in the faults check of ``signoff run``, which reruns the frequency row on the extracted qrxo with halved tails. How the halved qrxo fails is written in ``doc/qrxo.rst``.
    * - 3
      - Start-up was sized at the slow corner, but gm R is lowest at fast_hot, and the drain capacitance raises the need to gm R > 1 / (1 - Cd / 2C).
      - high
@@ -33,8 +33,8 @@ Findings of *Design review of the plan*
    * - 4
      - The binary bank's first step is its widest, so two neighbouring codes can both miss the band.
      - medium
-     - Each unit at most 3 % of the smallest capacitance of its band, overlapping bands, and a sizer check of the widest step at every corner.
-     - Not built yet: cap_bank is listed in ``signoff/pending``.
+     - The band plan (``murqo.band``) predicts the frequency of every code at every condition of the frequency row and checks, before layout, that each condition has a code inside the band less a guard of 0.3 % at each edge and that every step near the band is narrower than that guarded band. The band units are 5 to 5.95 fine steps, so neighbouring bands overlap by at least one fine step. The 3 % rule on the unit's capacitance was written for a frequency that follows 1 / C. The coupled cores run in a mode whose period follows the capacitance only weakly, so a unit of 3 % of the capacitance gives a step of about 1 % and could not reach the range. The plan therefore bounds the step in frequency, which is what the rule protects.
+     - ``tests/test_band.py``: a condition just above and just below reach, a step just past the guarded band, a prediction that rises along the order, and the plan of the specification; the frequency row over its 27 conditions in ``signoff run``.
    * - 5
      - 2 I0 R left too little headroom, and the real mirror tail moves the frequency.
      - medium
@@ -87,5 +87,5 @@ Cases from the second reading
      - The bench must report the mean error over (1 - r), where r is the final over the starting phase difference of its two starts, and fail where r exceeds 0.3. The rule stands in the quadrature row of ``signoff/pending``.
    * - 3
      - Five code bits can't cover the frequency spread that the architecture's own figures give.
-     - Does not hold for the core as sized now. On its fixed timing capacitor the extracted core spans 2.51 to 3.69 GHz over the 27 conditions of the frequency row, a ratio of 1.47 (the schematic core 1.49), so the bank must cover about 1.47 x 2.40 / 2.48 = 1.42 against the 1.75 of five bits.
-     - The sizer must check the range over all 27 conditions before layout, which stands in the cap_bank row of ``signoff/pending``. The schematic spread is in ``doc/results/frequency_spread.csv``, and the extracted one is the core_frequency row of ``signoff run``.
+     - Held for the coupled qrxo in one form. The coupled cores run with I leading Q in a mode whose period follows the timing capacitance weakly (``doc/qrxo.rst``), so the 32 codes tune the frequency by a ratio of only about 1.3 at each condition, against a spread of about 1.35 between the fast and slow corners. With every step bounded near the band only, and the plan calibrated against the extracted qrxo at each condition, the plan covers every condition with a margin of about 1.5 % at both ends.
+     - ``murqo size`` checks the range over all 27 conditions before layout and stops where a condition has no code in the guarded band (``tests/test_band.py``); the frequency row of ``signoff run`` judges it after extraction.

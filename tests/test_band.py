@@ -252,31 +252,36 @@ def test_calibration_just_inside_range(tmp_path, value):
     assert band.read_calibration(path) == {"tt_1.2V_27C": value}
 
 
-def values_file(tmp_path, rows):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row}\n" for row in rows))
-    return path
+def runs_folder(tmp_path, logs):
+    for name, text in logs.items():
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(text)
+    return tmp_path
 
 
 def test_recalibrate_against_a_hand_calculation(tmp_path):
     """A run 10 % slow on a ratio of 1.1 asks for 1.1 / 0.9 = 1.2222; a run 5 % fast for 1.1 / 1.05."""
-    path = values_file(tmp_path, ["frequency,tt temp=27 vdd=1.2,2.44,GHz,layout",
-                                  "plan_error,tt temp=27 vdd=1.2,-10,%,layout",
-                                  "plan_error,slow temp=-40 vdd=1.08,5,%,layout"])
-    updated, seen = band.recalibrate({"tt_1.2V_27C": 1.1, "slow_1.08V_-40C": 1.1, "fast_1.2V_27C": 1.3}, path)
+    runs = runs_folder(tmp_path, {"tt_temp_27_vdd_1.2": "f_ghz = 2.44\nplan_error_pct = -10\n",
+                                  "slow_temp_-40_vdd_1.08": "plan_error_pct = 5\nruns = 1\n",
+                                  "fast_temp_27_vdd_1.2": "lo: ngspice failed\n"})
+    updated, seen = band.recalibrate({"tt_1.2V_27C": 1.1, "slow_1.08V_-40C": 1.1, "fast_1.2V_27C": 1.3}, runs)
     assert updated["tt_1.2V_27C"] == pytest.approx(1.22222, rel=1e-4)
     assert updated["slow_1.08V_-40C"] == pytest.approx(1.047619, rel=1e-4)
     assert updated["fast_1.2V_27C"] == 1.3
     assert seen == {"tt_1.2V_27C", "slow_1.08V_-40C"}
 
 
-@pytest.mark.parametrize("rows, message", [
-    (["plan_error,tt temp=27 vdd=1.2,-100,%,layout"], "dead"),
-    (["plan_error,tt temp=27 vdd=1.2,fast,%,layout"], "not a number"),
-    (["plan_error,somewhere,-3,%,layout"], "names no condition"),
-    (["plan_error,ss temp=27 vdd=1.2,-3,%,layout"], "no calibration"),
-    (["frequency,tt temp=27 vdd=1.2,2.44,GHz,layout"], "no plan_error"),
+@pytest.mark.parametrize("logs, message", [
+    ({"tt_temp_27_vdd_1.2": "plan_error_pct = -100\n"}, "dead"),
+    ({"tt_temp_27_vdd_1.2": "plan_error_pct = fast\n"}, "not a number"),
+    ({"ss_temp_27_vdd_1.2": "plan_error_pct = -3\n"}, "no calibration"),
+    ({"tt_temp_27_vdd_1.2": "f_ghz = 2.44\n"}, "no run printed"),
 ])
-def test_recalibrate_refuses(tmp_path, rows, message):
+def test_recalibrate_refuses(tmp_path, logs, message):
     with pytest.raises(PlanError, match=message):
-        band.recalibrate({"tt_1.2V_27C": 1.1}, values_file(tmp_path, rows))
+        band.recalibrate({"tt_1.2V_27C": 1.1}, runs_folder(tmp_path, logs))
+
+
+def test_recalibrate_without_runs_fails(tmp_path):
+    with pytest.raises(PlanError, match="no such folder"):
+        band.recalibrate({"tt_1.2V_27C": 1.1}, tmp_path / "lo")

@@ -434,35 +434,41 @@ def read_calibration(path):
     return calibration
 
 
-def recalibrate(calibration, values_path):
-    """The calibration that would have predicted each plan_error of a sign-off run's values exactly."""
-    values_path = Path(values_path)
-    try:
-        rows = list(csv.DictReader(values_path.read_text().splitlines()))
-    except FileNotFoundError:
-        raise PlanError(f"{values_path}: no such file; run 'make signoff' first") from None
+def recalibrate(calibration, runs):
+    """The calibration that would have predicted exactly the plan_error that each lo run of a sign-off printed.
+
+    runs is the lo bench's folder of a sign-off run, with a folder for each condition, such as
+    slow_temp_-40_vdd_1.08, holding its command.log.
+    """
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise PlanError(f"{runs}: no such folder; run 'make signoff' first")
     updated = dict(calibration)
     seen = set()
-    for row in rows:
-        if row.get("row") != "plan_error":
+    for folder in sorted(runs.iterdir()):
+        match = re.fullmatch(r"(\w+?)_temp_(-?[\d.]+)_vdd_([\d.]+)", folder.name)
+        if not folder.is_dir() or not match:
             continue
-        match = re.fullmatch(r"(\w+) temp=(-?[\d.]+) vdd=([\d.]+)", row.get("where", ""))
-        if not match:
-            raise PlanError(f"{values_path}: a plan_error row at {row.get('where')!r} names no condition")
         corner, temp, vdd = match.group(1), float(match.group(2)), float(match.group(3))
         name = f"{corner}_{vdd:g}V_{temp:g}C"
+        log = folder / "command.log"
+        if not log.is_file():
+            raise PlanError(f"{folder}: no command.log")
+        printed = re.findall(r"(?m)^plan_error_pct = (\S+)\s*$", log.read_text(errors="replace"))
+        if not printed:
+            continue
         try:
-            error = float(row["value"])
-        except (TypeError, ValueError):
-            raise PlanError(f"{values_path}: the plan_error at {name} is not a number") from None
+            error = float(printed[-1])
+        except ValueError:
+            raise PlanError(f"{log}: the plan_error is not a number") from None
         if name not in calibration:
-            raise PlanError(f"{values_path}: {name} has no calibration to correct")
+            raise PlanError(f"{log}: {name} has no calibration to correct")
         if error <= -100:
-            raise PlanError(f"{values_path}: the run at {name} was dead, so it calibrates nothing")
+            raise PlanError(f"{log}: the run at {name} was dead, so it calibrates nothing")
         updated[name] = calibration[name] / (1 + error / 100)
         seen.add(name)
     if not seen:
-        raise PlanError(f"{values_path}: no plan_error row")
+        raise PlanError(f"{runs}: no run printed a plan_error")
     return updated, seen
 
 

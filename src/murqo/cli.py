@@ -138,10 +138,11 @@ def band_table(arguments):
 
 def calibrate(arguments):
     calibration = band.read_calibration(arguments.calibration)
-    updated, seen = band.recalibrate(calibration, arguments.values)
+    updated, seen = band.recalibrate(calibration, arguments.runs)
     band.write_calibration(arguments.calibration, updated, arguments.source)
-    for name in seen:
-        print(f"murqo calibrate: {name}: {calibration[name]:.4f} to {updated[name]:.4f}")
+    for name in calibration:
+        change = f"{calibration[name]:.4f} to {updated[name]:.4f}" if name in seen else "kept, no run printed a plan_error"
+        print(f"murqo calibrate: {name}: {change}")
     print(f"murqo calibrate: wrote {arguments.calibration}")
     return 0
 
@@ -169,7 +170,7 @@ def main(argv=None):
     studied.add_argument("--out", default="doc/results", help="folder of the study's CSV (default doc/results)")
     studied.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each (default 2)")
     calibrated = commands.add_parser("calibrate", help="correct the calibration by the plan_error row of a sign-off run")
-    calibrated.add_argument("--values", default="build/signoff/qrxo/spec/values.csv", help="the run's values.csv")
+    calibrated.add_argument("--runs", default="build/signoff/qrxo/spec/lo", help="the lo bench's runs of a sign-off")
     calibrated.add_argument("--source", required=True, help="words that name the run, written into the file")
     crossings.register(commands)
     arguments = parser.parse_args(argv)

@@ -13,21 +13,23 @@ COMPLAINT = re.compile(r"^\s*(error|fatal)\b|error:|no such|cannot open|can't|no
                        r"timestep too small|could not find", re.IGNORECASE)
 
 
-# With KLU, the operating point of a run with .ic can meet a singular matrix at the internal noise
-# node of a PSP transistor, which ngspice then solves by gmin stepping. That warning is no failure
-# when the stepping completes; any other singular matrix is.
-NOISE_NODE = re.compile(r"warning: singular matrix:\s+check node \S+#noi\s*$", re.IGNORECASE)
+# KLU has no absolute pivot tolerance, so on the extracted netlists its operating point often reports
+# a singular matrix that ngspice then solves by gmin stepping. Such a warning is no failure in a KLU
+# run when the stepping completes; with the default solver, or where the stepping fails, it is.
+SINGULAR = re.compile(r"warning: singular matrix:\s+check node \S+\s*$", re.IGNORECASE)
 GMIN_DONE = re.compile(r"dynamic gmin stepping completed", re.IGNORECASE)
+KLU = re.compile(r"using klu as direct linear solver", re.IGNORECASE)
 
 
 def complaints(text):
     """Lines of a run's output that void it."""
     lines = [line.strip() for line in text.splitlines()]
+    klu = any(KLU.search(line) for line in lines)
     found = []
     for index, line in enumerate(lines):
         if not COMPLAINT.search(line):
             continue
-        if NOISE_NODE.search(line) and any(GMIN_DONE.search(later) for later in lines[index + 1:index + 4]):
+        if klu and SINGULAR.search(line) and any(GMIN_DONE.search(later) for later in lines[index + 1:index + 4]):
             continue
         found.append(line)
     return found
