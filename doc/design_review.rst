@@ -28,8 +28,8 @@ Findings of *Design review of the plan*
    * - 3
      - Start-up was sized at the slow corner, but gm R is lowest at fast_hot, and the drain capacitance raises the need to gm R > 1 / (1 - Cd / 2C).
      - high
-     - ``murqo.sizing`` computes the start-up margin at fast_hot with the Cd term, in which the gate-drain capacitance that joins the drains counts twice, and sizes for the target of 1.5. No width reaches it: the best is 1.16 with the mixer load, which is a known miss of the tests. On the schematic without that load the core starts at fast_hot down to 203 uA of its 300 uA reference.
-     - ``tests/test_hand.py::test_startup_current_against_ngspice`` at tt and fast_hot; ``tests/test_sizing.py::test_startup_margin_meets_target`` (known miss).
+     - ``murqo.sizing`` computes the start-up margin at fast_hot with the Cd term, in which the gate-drain capacitance that joins the drains counts twice, and the band plan judges it on its smallest code (680 fF between the timing nodes at bcs) with the mixer load: 1.54 against the target of 1.5. On the core's own hand timing capacitor (414 fF), which the plan replaced, the best was 1.16. On the schematic without that load the core starts at fast_hot down to 203 uA of its 300 uA reference.
+     - ``tests/test_hand.py::test_startup_current_against_ngspice`` at tt and fast_hot; ``tests/test_sizing.py::test_startup_margin_meets_target`` on the plan's smallest code; the frequency row of ``signoff run``, whose lo bench reads a dead run as ``f_ghz = 0``, at all 27 conditions including those of fast_hot.
    * - 4
      - The binary bank's first step is its widest, so two neighbouring codes can both miss the band.
      - medium
@@ -64,7 +64,7 @@ Findings of *Design review of the plan*
      - The CI budget was several times too small.
      - high
      - Budget in simulated nanoseconds, with the rate measured on the first extracted core.
-     - ``doc/budget.rst`` with the rate of the extracted ``rxo_core`` (1.55 ns per CPU second) and the CI time of a whole run (212 s on 2 cores).
+     - ``doc/budget.rst`` with the rate of the extracted ``qrxo`` (0.70 ns per CPU second with KLU at a 10 ps step), the step study against a 1 ps run, and the CI time of a whole run held to 2 cores.
 
 Cases from the second reading
 -----------------------------

@@ -23,7 +23,7 @@ NB    gate of both tails, from the mirror's diode outside the cell
 Sizes
 -----
 
-You get the sizes with ``make views``, which runs ``murqo size`` on ``specs/qrxo.toml`` and writes ``build/rxo_core.sizes.json`` and ``build/rxo_core.figures.json``. The tails mirror a diode of one 10 um finger at a ratio of 8 from the 300 uA reference. The mirror ratio sets 2.4 mA in each tail, and the real mirror carries 2.23 mA at tt because the tails sit at a lower drain voltage than the diode.
+You get the sizes with ``make views``, which runs ``murqo size`` on ``specs/qrxo.toml`` and writes ``build/rxo_core.sizes.json`` and ``build/rxo_core.figures.json``. ``scipy.optimize.differential_evolution`` chooses the switch fingers and the mirror ratio over the hand equations, and the load follows from the swing target; a check of every point of the grid gave the same choice. The band plan of the QRXO sets the timing capacitor (``doc/qrxo.rst``). The tails mirror a diode of one 10 um finger at a ratio of 8 from the 300 uA reference. The mirror ratio sets 2.4 mA in each tail, and the real mirror carries 2.23 mA at tt because the tails sit at a lower drain voltage than the diode.
 
 ========  =============  ===========================  =====
 Device    Model          Size                         Count
@@ -33,7 +33,7 @@ MC1, MC2  sg13_lv_nmos   20 um / 0.13 um, 4 fingers   2
 MT1, MT2  sg13_lv_nmos   80 um / 0.5 um, 8 fingers    2
 MD1, MD2  sg13_lv_nmos   10 um / 0.13 um, 2 fingers   2
 R1, R2    rppd           4 um x 1.68 um, 127 ohm      2
-C1, C2    cap_cmim       11.7 um x 11.7 um            2
+C1, C2    cap_cmim       14.9 um x 14.9 um            2
 ========  =============  ===========================  =====
 
 Every sizing check runs with the real mirror. The hand model takes the tail current as the mean over the ramp of the tail's current at its drain voltage, with the diode carrying the reference.
@@ -41,9 +41,7 @@ Every sizing check runs with the real mirror. The hand model takes the tail curr
 Start-up and headroom
 ---------------------
 
-Two design targets of ``specs/qrxo.toml`` are missed, and both are known misses of the tests (``tests/test_sizing.py``).
-
-The hand start-up margin at fast_hot, with 60 fF of mixer load on each drain, is 1.16 against the target of 1.5. Each drain carries about 390 fF against 440 fF between the sources, so the need 1 / (1 - Cd / 2C) reaches 1.8. Of the drain's 390 fF, 230 fF come from the switches: the other switch's gate and the gate-drain capacitance that joins the two drains, which counts twice because the drains move in opposite senses. The narrowest switch that can still carry 2 I0 at the switching point is 16 fingers, and it gives the best margin. The following attempts were made, each sized by ``murqo size``:
+The hand start-up margin at fast_hot is judged on the smallest code of the band plan, 680 fF between the timing nodes, with 60 fF of mixer load and the other core's coupling gate on each drain. It is 1.54, which meets the design target of 1.5. On the timing capacitor of the core's own hand frequency equation (414 fF), which the band plan replaced, the best margin over every switch width and mirror ratio was 1.16. The drain carries about 390 fF, of which 230 fF come from the switches: the other switch's gate and the gate-drain capacitance that joins the two drains, which counts twice because the drains move in opposite senses. The following attempts were made on the 414 fF capacitor, each sized by ``murqo size``:
 
 =====================================  ====================  ===============
 Change                                 Start-up at fast_hot  Headroom (mV)
@@ -57,6 +55,8 @@ current target 11.5 mA, 900 mV         1.12                  -167
 =====================================  ====================  ===============
 
 On the schematic without the mixer load, the core at fast_hot starts from near balance down to 203 uA of its 300 uA reference.
+
+One design target of ``specs/qrxo.toml`` is missed, and it is a known miss of the tests (``tests/test_sizing.py``).
 
 The headroom at ss, 1.08 V and -40 C is -141 mV against the target of +50 mV. The tail leaves saturation at the bottom of the ramp there, and the core draws 4.03 mA where the hand model of an ideal tail would give 5.1 mA. Wider tails were tried in ngspice on the schematic at that condition with an earlier sizing (switch of 16 fingers, 4 um x 1.74 um loads): the core's current rose only from 3.96 mA (80 um tails) to 4.07 mA (160 um) and 4.11 mA (240 um), so the tail width is not the lever. The drop 2 I0 R and the switch's Vgs leave too little of 1.08 V at -40 C on the ss models.
 
@@ -87,21 +87,21 @@ Over the 27 conditions of the frequency row the schematic core on its fixed capa
 After extraction
 ----------------
 
-The core bench (``benches/core.sp``) feeds one core from a 300 uA IBIAS source through a diode of the bench and lets it oscillate on its fixed capacitor. ``signoff run signoff/qrxo.toml`` runs it on the RC-extracted netlist at the tt, slow and fast corners, each at 1.08, 1.2 and 1.32 V and at -40, 27 and 125 C. The fast corner's grid holds the conditions of fast_hot. Each cell of the table gives the least and the greatest value over the nine conditions of a corner:
+The core bench (``benches/core.sp``) feeds one core from a 300 uA IBIAS source through a diode of the bench and lets it oscillate on its fixed capacitor, with its coupling gates grounded. ``signoff run signoff/qrxo.toml`` runs it on the RC-extracted netlist at the tt, slow and fast corners, each at 1.08, 1.2 and 1.32 V and at -40, 27 and 125 C. The fast corner's grid holds the conditions of fast_hot. Each cell of the table gives the least and the greatest value over the nine conditions of a corner, in the sign-off run of the final views:
 
 ======  ===============  ============  ============
 Corner  Frequency (GHz)  Swing (mVpp)  IDD (mA)
 ======  ===============  ============  ============
-tt      2.95 to 3.18     753 to 1064   4.07 to 4.73
-slow    2.51 to 2.72     897 to 1162   3.79 to 4.58
-fast    3.48 to 3.69     503 to 951    4.33 to 4.87
+tt      2.22 to 2.36     990 to 1138   4.15 to 4.76
+slow    1.88 to 2.00     1057 to 1229  3.91 to 4.62
+fast    2.60 to 2.78     882 to 1049   4.38 to 4.88
 ======  ===============  ============  ============
 
-The least swing, 503 mV, is at the fast corner, 1.08 V and 125 C, where gm R is lowest. Over the 27 conditions the frequency spans 2.51 to 3.69 GHz, a ratio of 1.47. Extraction lowers the frequency by 13 % at tt, 1.2 V and 27 C (3.53 GHz on the schematic, 3.08 GHz extracted). The slowest condition runs at 2.51 GHz on the fixed capacitor alone, 1 % above the top of the band, so the bank's own capacitance at its smallest code must stay within that, or the fixed capacitor must shrink.
+A lone core on the 14.9 um capacitor runs below the band at most conditions. The QRXO runs faster than a lone core on the same capacitor, because the coupled cores run in the mode that ``doc/qrxo.rst`` describes. With the 11.7 um capacitor of the first sizing, extraction lowered the frequency by 13 % at tt, 1.2 V and 27 C (3.53 GHz on the schematic, 3.08 GHz extracted).
 
 Layout
 ------
 
-The two halves are mirrored about the vertical axis. The switching row holds M1 and M2 nearest the axis, then the coupling devices and the dummies, and the tail row lies below it. M3 spines carry SP and SN from the sources down to the two capacitor halves, and two M4 lines cross each drain over to the other switch's gate. The ptap ring on Metal1 is closed and tied to VSS.
+The two halves are mirrored about the vertical axis. The switching row holds M1 and M2 nearest the axis, then the coupling devices and the dummies, and the tail row lies below it. M3 spines carry SP and SN from the sources down to the two capacitor halves and on to the bottom edge, where the bank joins them. Two M4 lines cross each drain over to the other switch's gate, and the OP and ON pins lie on these lines where both run. Each coupling gate rises through a via stack to a Metal5 pad, its CP or CN pin, and a Metal2 bar carries NB across the whole cell. The ptap ring on Metal1 is closed and tied to VSS.
 
 The route from each drain to the other switch's gate sets much of the extracted frequency, because the delay of that route lets the ramp run on while the pair switches. With one cut of each via in that route, the extracted path from OP to the gates of M2 was 35 ohm and the core ran 21 % below the schematic at tt. Pads of several cuts on each level and wider crossing lines bring that path to 8 ohm, and the loss to 13 %. Shorting every wiring resistance of OP and ON in the extracted netlist gains a further 5 %.

@@ -1,8 +1,8 @@
 # Tests
 
-You run the tests with `make test`, which runs pytest and then the whole of `make`, sign-off included. The tests that run ngspice or KLayout take about a minute in all.
+You run the tests with `make test`, which runs pytest and then the whole of `make`, sign-off included. The tests that run ngspice or KLayout take about two and a half minutes in all on one core.
 
-Test inputs that the project wrote are in `tests/cases/`. Files taken from elsewhere would go in `tests/fixtures/`, which holds none yet.
+Test inputs that the project wrote are in `tests/cases/`, and the planted faults that `signoff run` applies are in `tests/faults/`. Files taken from elsewhere would go in `tests/fixtures/`, which holds none yet.
 
 ## Known misses
 
@@ -10,5 +10,4 @@ A case that fails stays in the suite, marked `xfail(strict=True)` with its reaso
 
 | Test | Miss |
 |---|---|
-| `test_sizing.py::test_startup_margin_meets_target` | The hand start-up margin at fast_hot with the mixer load is 1.16, under the design target of 1.5. |
 | `test_sizing.py::test_headroom_meets_target` | The tail leaves saturation at the bottom of the ramp at ss, 1.08 V and -40 C; the hand headroom is -141 mV against +50 mV. |
