@@ -23,18 +23,6 @@ def span(sign, near, far):
     return tuple(sorted((sign * near, sign * far)))
 
 
-def place(drawing, device, transform):
-    """A kit PCell under a rotation or mirror, sharing the drawing's variants."""
-    name, parameters = device.pcell()
-    key = (name, tuple(sorted(parameters.items())))
-    if key not in drawing.variants:
-        variant = drawing.layout.create_cell(name, kit.PCELL_LIBRARY, parameters)
-        if variant is None:
-            raise RuntimeError(f"the kit's library has no PCell {name}")
-        drawing.variants[key] = variant
-    drawing.cell.insert(pya.DCellInstArray(drawing.variants[key].cell_index(), transform))
-
-
 def rung(drawing, x1, x2, y):
     """A ptap strip across the bank, its ends merging with the ring's sides."""
     box = drawing.rect("Activ", x1, y, x2, y + RUNG)
@@ -55,7 +43,7 @@ class Switch:
         self.device, self.y, self.swapped = device, y, swapped
         self.half = device.finger / 2
         self.height, _ = device.drawn_size()
-        place(drawing, device, pya.DTrans(1, False, snap(self.half), snap(y)))
+        drawing.place(device, transform=pya.DTrans(1, False, snap(self.half), snap(y)))
         # keep the combs clear of the bit lines where the finger allows, so that both sides couple alike
         self.comb = min(COMB_LENGTH, (device.finger - 0.6) / 2, max(0.3, self.half - clear))
         self.strips = [y + strip + 0.08 for strip in device.strips()]
@@ -182,7 +170,7 @@ def draw(drawing, bank, subcell=None):
             drawing.place(cap, side(sign, plate_at + 0.6, cap.w), centre - cap.l / 2)
 
             # lay the bias resistor under the plate, its inner head under the stack and its outer head tied down to the rung
-            place(drawing, bias, pya.DTrans(1, sign > 0, snap(sign * resistor_at), resistor_y))
+            drawing.place(bias, transform=pya.DTrans(1, sign > 0, snap(sign * resistor_at), resistor_y))
             left, right = span(sign, resistor_at + bias.l + 0.13, resistor_at + bias.l + 0.43)
             drawing.rect("Metal1", left, bottom + 0.3, right, resistor_y + bias.w / 2 + 0.1)
 

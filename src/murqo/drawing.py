@@ -69,7 +69,8 @@ class Drawing:
         centre = box.center()
         self.cell.shapes(self.layers[f"{metal}.label"]).insert(pya.DText(net, pya.DTrans(centre.x, centre.y)))
 
-    def place(self, device, x, y):
+    def place(self, device, x=0.0, y=0.0, transform=None):
+        """A kit PCell at x, y, or under a transform that may rotate or mirror it."""
         name, parameters = device.pcell()
         key = (name, tuple(sorted(parameters.items())))
         if key not in self.variants:
@@ -77,7 +78,8 @@ class Drawing:
             if variant is None:
                 raise RuntimeError(f"the kit's library has no PCell {name}")
             self.variants[key] = variant
-        self.cell.insert(pya.DCellInstArray(self.variants[key].cell_index(), pya.DTrans(snap(x), snap(y))))
+        transform = pya.DTrans(snap(x), snap(y)) if transform is None else transform
+        self.cell.insert(pya.DCellInstArray(self.variants[key].cell_index(), transform))
 
 
 class Mos:
