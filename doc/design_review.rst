@@ -28,7 +28,7 @@ Findings of *Design review of the plan*
    * - 3
      - Start-up was sized at the slow corner, but gm R is lowest at fast_hot, and the drain capacitance raises the need to gm R > 1 / (1 - Cd / 2C).
      - high
-     - ``murqo.sizing`` computes the start-up margin at fast_hot with the Cd term, in which the gate-drain capacitance that joins the drains counts twice, and the band plan judges it on its smallest code (680 fF between the timing nodes at bcs) with the mixer load: 1.54 against the target of 1.5. On the core's own hand timing capacitor (414 fF), which the plan replaced, the best was 1.16. On the schematic without that load the core starts at fast_hot down to 203 uA of its 300 uA reference.
+     - ``murqo.sizing`` computes the start-up margin at fast_hot with the Cd term, in which the gate-drain capacitance that joins the drains counts twice, and the band plan judges it on its smallest code (680 fF between the timing nodes at bcs) with the mixer load: 1.54 against the target of 1.5. On the core's own hand timing capacitor (414 fF), which the plan replaced, the best was 1.16. On the schematic without that load the core on its 14.9 um capacitor starts at fast_hot down to 155 uA of its 300 uA reference.
      - ``tests/test_hand.py::test_startup_current_against_ngspice`` at tt and fast_hot; ``tests/test_sizing.py::test_startup_margin_meets_target`` on the plan's smallest code; the frequency row of ``signoff run``, whose lo bench reads a dead run as ``f_ghz = 0``, at all 27 conditions including those of fast_hot.
    * - 4
      - The binary bank's first step is its widest, so two neighbouring codes can both miss the band.

@@ -54,7 +54,7 @@ swing target 1100 mV                   0.96                  -192
 current target 11.5 mA, 900 mV         1.12                  -167
 =====================================  ====================  ===============
 
-On the schematic without the mixer load, the core at fast_hot starts from near balance down to 203 uA of its 300 uA reference.
+On the schematic without the mixer load, the core on its 14.9 um capacitor starts at fast_hot from near balance down to 155 uA of its 300 uA reference (203 uA on the 11.7 um capacitor).
 
 One design target of ``specs/qrxo.toml`` is missed, and it is a known miss of the tests (``tests/test_sizing.py``).
 
@@ -68,21 +68,21 @@ Hand equations against ngspice
 =================  =================  ======  =======  =====
 Condition          Figure             Hand    ngspice  Ratio
 =================  =================  ======  =======  =====
-tt                 frequency (GHz)    3.104   3.526    1.14
-tt                 swing (mVpp)       1116    1097     0.98
-tt                 current (mA)       4.71    4.70     1.00
-tt                 lowest source (V)  0.243   0.179    0.74
-ss, 1.08 V, -40 C  frequency (GHz)    2.436   2.906    1.19
-ss, 1.08 V, -40 C  swing (mVpp)       1032    1100     1.07
-ss, 1.08 V, -40 C  current (mA)       4.06    4.03     0.99
-ss, 1.08 V, -40 C  lowest source (V)  0.090   0.067    0.74
-tt                 critical IBIAS     116 uA  131 uA   1.13
-fast_hot           critical IBIAS     174 uA  203 uA   1.17
+tt                 frequency (GHz)    2.020   2.543    1.26
+tt                 swing (mVpp)       1116    1155     1.03
+tt                 current (mA)       4.71    4.75     1.01
+tt                 lowest source (V)  0.243   0.186    0.77
+ss, 1.08 V, -40 C  frequency (GHz)    1.578   2.144    1.36
+ss, 1.08 V, -40 C  swing (mVpp)       1032    1179     1.14
+ss, 1.08 V, -40 C  current (mA)       4.06    4.16     1.02
+ss, 1.08 V, -40 C  lowest source (V)  0.090   0.072    0.80
+tt                 critical IBIAS     93 uA   105 uA   1.13
+fast_hot           critical IBIAS     133 uA  155 uA   1.17
 =================  =================  ======  =======  =====
 
-The hand frequency reads 14 to 19 % low, so the fixed capacitor that it sizes is too small on the schematic. The hand lowest source voltage is about 60 mV high, because the ramp runs on past the point of unity loop gain while the pair switches. In a study run made before the doubled gate-drain capacitance was added, the hand critical reference read up to 1.7 times low. The tests in ``tests/test_hand.py`` hold every figure at tt, and the critical reference at tt and fast_hot, within 0.7 to 1.4 times ngspice.
+The table comes from ``make study`` on the 14.9 um capacitor (``doc/results/hand_equations.csv``). The hand frequency reads 21 to 26 % low, and on the 11.7 um capacitor of the first sizing it read 14 to 19 % low. The QRXO's frequency is not sized with it: the band plan uses ngspice runs of the coupled cores. The hand lowest source voltage is about 50 mV high, because the ramp runs on past the point of unity loop gain while the pair switches. In a study run made before the doubled gate-drain capacitance was added, the hand critical reference read up to 1.7 times low. The tests in ``tests/test_hand.py`` hold every figure at tt, and the critical reference at tt and fast_hot, within 0.7 to 1.4 times ngspice.
 
-Over the 27 conditions of the frequency row the schematic core on its fixed capacitor spans 2.91 to 4.32 GHz, a ratio of 1.49, where the hand equations give 1.73 (``doc/results/frequency_spread.csv``).
+Over the 27 conditions of the frequency row the schematic core on its fixed capacitor spans 2.07 to 3.17 GHz, a ratio of 1.54 (``doc/results/frequency_spread.csv``).
 
 After extraction
 ----------------
