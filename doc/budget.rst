@@ -51,4 +51,6 @@ core stretch rows (core bench on rxo_core)  27    270 ns          2.9
 total                                                             14.3
 ==========================================  ====  ==============  ===========
 
+A whole run of ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores of this machine with ``taskset -c 0,1``, took 630 s and ended in SIGNOFF OPEN. Of that, pytest took 159 s, the spec check 225 s and the faults check 200 s.
+
 The quadrature, lock and mixer benches are not built yet. At the qrxo's rate, the architecture's plan of about 6,600 ns would take about 157 CPU minutes, or 79 minutes on 2 cores, which is over the 60-minute limit. The lo_mixer will be slower still than the qrxo. The quadrature and lock work must therefore use the levers that *Murqo architecture* names (saving only the probed nodes, shorter settled starts, early stops), on top of KLU and the 10 ps step.
