@@ -16,7 +16,7 @@ from murqo import blocks, measure, netlist, ngspice
 from murqo.blocks import CapBank
 from murqo.devices import CapCmim, DeviceError, Nmos, Rppd
 from murqo.kits import ihp_sg13g2 as kit
-from murqo.sizing import SizingError
+from murqo.sizing import SizingError, timing_capacitor
 
 GENERATOR = "murqo band-table"
 TABLE = "specs/qrxo.band.csv"
@@ -61,14 +61,6 @@ def size_bank(spec, fine_side, band_side):
                        bias=Rppd("bias", choices.bias_w_um, choices.bias_l_um))
     except DeviceError as error:
         raise SizingError(f"cap_bank: {error}") from None
-
-
-def timing_capacitor(capacitance):
-    """Each of the core's two timing cap_cmim halves, square on a 0.1 um grid, for a typical total."""
-    half = capacitance / 2
-    area, edge = kit.CMIM_AREA["typ"], kit.CMIM_PERIMETER
-    side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * half)) / (2 * area)
-    return CapCmim("timing", round(side, 1), round(side, 1))
 
 
 # frequency table of the coupled cores

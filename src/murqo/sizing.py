@@ -270,7 +270,7 @@ def _load(resistance, width):
         raise SizingError(f"a load of {resistance:.1f} ohm at w = {width:g} um: {error}") from None
 
 
-def _timing(capacitance):
+def timing_capacitor(capacitance):
     """Each half of the timing capacitor, square, on a 0.1 um grid."""
     half = capacitance / 2
     side = (-4 * kit.CMIM_PERIMETER + math.sqrt(16 * kit.CMIM_PERIMETER ** 2 + 4 * kit.CMIM_AREA["typ"] * half)) \
@@ -387,7 +387,7 @@ class Search:
             timing = self.real(mirror.slowest, core, extra_drain).timing_for(high) / _cap_factor(mirror.slowest)
             if timing <= 0:
                 return None
-            drawn = _timing(timing)
+            drawn = timing_capacitor(timing)
             capacitance = 2 * drawn.capacitance("typ")
 
             startup = self.real(corner, core, extra_drain).startup_margin(capacitance * _cap_factor(corner))
