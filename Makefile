@@ -9,7 +9,7 @@ SIGNOFF ?= signoff/qrxo.toml
 # Run the checkout's own sources, also in the copies that the fault runs patch.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup size views update-views signoff band-table study test clean
+.PHONY: all setup size views update-views signoff lag-table band-table study test clean
 
 all: views signoff
 
@@ -38,13 +38,18 @@ signoff: views
 	signoff run $(SIGNOFF) 2>&1 | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
+# lock time of the coupled schematic cores from the wrong sense against the lag, for the lag's sizing
+lag-table: setup
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) lag-table --jobs $(JOBS)
+
 # frequency of the coupled schematic cores against the timing capacitor, for the band plan
 band-table: setup
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) band-table --jobs $(JOBS)
 
-# hand equations against ngspice runs of the schematic core
+# hand equations against ngspice runs of the schematic core, and the lag's sense margin over random starts
 study: views
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) study
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) sense --jobs $(JOBS)
 
 test: setup
 	$(PYTHON) -m pytest -v

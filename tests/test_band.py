@@ -8,12 +8,13 @@ import pytest
 from murqo import band, blocks, netlist, ngspice, spec as specification
 from murqo.band import PlanError
 from murqo.blocks import BlockError
-from murqo.devices import CapCmim
+from murqo.devices import CapCmim, Rppd
 from conftest import ROOT
 
 SPEC = specification.load(ROOT / "specs" / "qrxo.toml")
 CALIBRATION = band.read_calibration(ROOT / band.CALIBRATION)
 BANK = band.size_bank(SPEC, 9.6, 23.2)
+LAG = Rppd("lag", SPEC.lag.w_um, 3.14)
 
 
 # code order
@@ -202,7 +203,7 @@ def test_stale_table_fails(table):
     result = sizing.size_core(SPEC, sizing.load_table(ROOT / sizing.TABLE))
     wider = dataclasses.replace(result.core, load=dataclasses.replace(result.core.load, l=result.core.load.l + 0.1))
     with pytest.raises(PlanError, match="another core"):
-        band.size(SPEC, table, wider, result.diode, result.reference, SPEC.core.output_load_ff * 1e-15, CALIBRATION)
+        band.size(SPEC, table, wider, result.diode, result.reference, SPEC.core.output_load_ff * 1e-15, LAG, CALIBRATION)
 
 
 # the plan of the specification

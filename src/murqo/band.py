@@ -22,7 +22,7 @@ GENERATOR = "murqo band-table"
 TABLE = "specs/qrxo.band.csv"
 CALIBRATION = "specs/qrxo.calibration.csv"
 CALIBRATION_RANGE = (0.8, 1.6)
-SIDES = (14.0, 17.0, 20.0, 23.0, 26.0, 29.0, 32.0, 35.0, 38.0, 41.0, 44.0)
+SIDES = (8.0, 11.0, 12.0, 13.0, 14.0, 17.0, 20.0, 23.0, 26.0, 29.0, 32.0, 35.0, 38.0, 41.0, 44.0)
 STOP_NS = 8.0
 PLACES = 32
 BAND_RATIO = (5.0, 5.95)
@@ -65,28 +65,37 @@ def size_bank(spec, fine_side, band_side):
 
 # frequency table of the coupled cores
 
-def stamp(core, diode, reference, load):
+def stamp(core, diode, reference, load, lag, **more):
     """A digest of everything the table depends on but the timing capacitor."""
     record = blocks.to_record(core)
     record.pop("timing")
     text = json.dumps({"core": record, "diode": dataclasses.asdict(diode), "reference": reference,
-                       "load": load, "stop_ns": STOP_NS, "start": START}, sort_keys=True)
+                       "load": load, "lag": dataclasses.asdict(lag) if lag else None, "stop_ns": STOP_NS,
+                       "start": START, **more}, sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
-def coupled_deck(core, diode, reference, load, start=None):
-    """Two coupled cores without banks, the timing capacitor of each core from the deck's own netlist."""
+def coupled_deck(core, diode, reference, load, lag, start=None, stop_ns=STOP_NS):
+    """Two coupled cores without banks, the timing capacitor of each core from the deck's own netlist.
+
+    With a lag rppd, each coupling gate is driven through it as in the qrxo; without one, directly.
+    """
     lines = [netlist.subcircuit(core),
              f".param ibias_run={reference:.6g}",
              "vdd vdd 0 {vdd}",
              "iref vdd ibias {ibias_run}",
-             diode.spice("mb", "ibias", "ibias", "0", "0"),
-             "xi vdd 0 ip in qp qn isp isn ibias rxo_core",
-             "xq vdd 0 qp qn in ip qsp qsn ibias rxo_core"]
+             diode.spice("mb", "ibias", "ibias", "0", "0")]
+    if lag:
+        lines += [lag.spice(f"r{name.lower()}", output.lower(), gate.lower(), "0") for name, output, gate in blocks.Qrxo.lags]
+        lines += ["xi vdd 0 ip in igp ign isp isn ibias rxo_core",
+                  "xq vdd 0 qp qn qgp qgn qsp qsn ibias rxo_core"]
+    else:
+        lines += ["xi vdd 0 ip in qp qn isp isn ibias rxo_core",
+                  "xq vdd 0 qp qn in ip qsp qsn ibias rxo_core"]
     # bench capacitors standing in for the mixer's gate load
     lines += [f"cmixer_{net} {net} 0 {load:.6g}" for net in ("ip", "in", "qp", "qn")]
     lines += [".ic " + " ".join(f"v({net})={value}" for net, value in (start or START).items()),
-              f".tran 5p {STOP_NS:g}n",
+              f".tran 5p {stop_ns:g}n",
               ".control",
               "run",
               "set wr_singlescale",
@@ -97,9 +106,9 @@ def coupled_deck(core, diode, reference, load, start=None):
     return "\n".join(lines)
 
 
-def run_coupled(corner, core, diode, reference, load, folder, start=None):
+def run_coupled(corner, core, diode, reference, load, lag, folder, start=None):
     """Frequency of the coupled cores in one run, 0 where they are dead, decaying or in the other sense."""
-    ngspice.simulate(corner, coupled_deck(core, diode, reference, load, start), folder, name="coupled")
+    ngspice.simulate(corner, coupled_deck(core, diode, reference, load, lag, start), folder, name="coupled")
     times, values = measure.read_waveform(Path(folder, "i.txt"))
     result = measure.oscillation(times, values)
     if not result.alive:
@@ -196,7 +205,7 @@ def read_table(path):
     return FrequencyTable(stamps[0], sides, frequencies)
 
 
-def make_table(spec, core, diode, reference, load, folder, jobs=2, sides=SIDES, log=print):
+def make_table(spec, core, diode, reference, load, lag, folder, jobs=2, sides=SIDES, log=print):
     points = spec.grid("frequency")
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -204,12 +213,12 @@ def make_table(spec, core, diode, reference, load, folder, jobs=2, sides=SIDES, 
             for side in sides:
                 sized = dataclasses.replace(core, timing=CapCmim("timing", side, side))
                 run_folder = Path(folder, f"{point.name}_{side:g}")
-                runs[point.name, side] = pool.submit(run_coupled, point, sized, diode, reference, load, run_folder)
+                runs[point.name, side] = pool.submit(run_coupled, point, sized, diode, reference, load, lag, run_folder)
         frequencies = {}
         for point in points:
             frequencies[point.name] = [runs[point.name, side].result() for side in sides]
             log(f"band table: {point.name} " + " ".join(f"{value:.3f}" for value in frequencies[point.name]))
-    return FrequencyTable(stamp(core, diode, reference, load), tuple(sides), frequencies), points
+    return FrequencyTable(stamp(core, diode, reference, load, lag), tuple(sides), frequencies), points
 
 
 # plan
@@ -275,8 +284,8 @@ class Plan:
             "bottom_margin_pct": 100 * min(1 - np.nanmin(self.predicted[name]) / low for name in self.conditions),
         }
 
-    def record(self, reference, load):
-        """What the lo bench needs: the code order, the prediction at each condition and the bench's sources."""
+    def record(self, reference, load, points):
+        """What the benches need: the code order, the prediction at each condition and the bench's sources."""
         return {
             "generator": "murqo size",
             "band_ghz": list(self.band),
@@ -289,6 +298,8 @@ class Plan:
             "predicted_ghz": {name: [None if math.isnan(value) else round(value, 5) for value in self.predicted[name]]
                               for name in self.conditions},
             "start": START,
+            "conditions": {point.name: {"process": point.process, "vdd": point.vdd, "temp": point.temp}
+                           for point in points if point.name in self.conditions},
         }
 
 
@@ -372,9 +383,9 @@ def optimise(spec, table, points, calibration, seed=1, iterations=40):
     return plan(spec, table, points, bank, timing_capacitor(fixed * 1e-15), calibration), result
 
 
-def size(spec, table, core, diode, reference, load, calibration):
+def size(spec, table, core, diode, reference, load, lag, calibration):
     """The band plan for a sized core, from a frequency table made with that core and a calibration of each condition."""
-    expected = stamp(core, diode, reference, load)
+    expected = stamp(core, diode, reference, load, lag)
     if table.stamp != expected:
         raise PlanError(f"the frequency table was made for another core or bench ({table.stamp}, "
                         f"now {expected}); run 'make band-table'")

@@ -191,19 +191,23 @@ def code_bits(code):
 class Qrxo:
     """Shunt-coupled QRXO: two relaxation cores, a bank on each core's timing nodes, and the bias mirror's diode.
 
-    The I core's coupling gates take the Q outputs, and the Q core's take the I outputs crossed.
+    The I core's coupling gates take the Q outputs, and the Q core's take the I outputs crossed,
+    each through a lag rppd that forms a low-pass with the gate and sets the sense of rotation.
     The inner timing nodes ISP, ISN, QSP and QSN are named so that benches can set and probe them.
     """
 
     core: RelaxationCore
     bank: CapBank
     diode: Nmos
+    lag: Rppd
     cell = "qrxo"
     ports = ("VDD", "VSS", "IBIAS", "IP", "IN", "QP", "QN") + FINE_BITS + BAND_BITS
     timing_nodes = ("ISP", "ISN", "QSP", "QSN")
+    # output driving each coupling gate, and the gate's net
+    lags = (("LI1", "QP", "IGP"), ("LI2", "QN", "IGN"), ("LQ1", "IN", "QGP"), ("LQ2", "IP", "QGN"))
 
     def __post_init__(self):
-        expected = {"core": RelaxationCore, "bank": CapBank, "diode": Nmos}
+        expected = {"core": RelaxationCore, "bank": CapBank, "diode": Nmos, "lag": Rppd}
         for field, kind in expected.items():
             if not isinstance(getattr(self, field), kind):
                 raise BlockError(f"{self.cell}: {field} must be a {kind.__name__}")
@@ -211,12 +215,12 @@ class Qrxo:
     def instances(self):
         codes = FINE_BITS + BAND_BITS
         return [
-            Subcell("I", self.core, ("VDD", "VSS", "IP", "IN", "QP", "QN", "ISP", "ISN", "IBIAS")),
-            Subcell("Q", self.core, ("VDD", "VSS", "QP", "QN", "IN", "IP", "QSP", "QSN", "IBIAS")),
+            Subcell("I", self.core, ("VDD", "VSS", "IP", "IN", "IGP", "IGN", "ISP", "ISN", "IBIAS")),
+            Subcell("Q", self.core, ("VDD", "VSS", "QP", "QN", "QGP", "QGN", "QSP", "QSN", "IBIAS")),
             Subcell("BI", self.bank, ("ISP", "ISN") + codes + ("VSS",)),
             Subcell("BQ", self.bank, ("QSP", "QSN") + codes + ("VSS",)),
             Instance("MB", self.diode, ("IBIAS", "IBIAS", "VSS", "VSS")),
-        ]
+        ] + [Instance(f"R{name}", self.lag, (output, gate, "VSS")) for name, output, gate in self.lags]
 
     def subcells(self):
         """Each block that the cell instantiates, once."""

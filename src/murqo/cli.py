@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from murqo import band, blocks, crossings, lo, netlist, ngspice, sizing, spec as specification
+from murqo import band, blocks, crossings, lag, lo, netlist, ngspice, sense, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -26,15 +26,16 @@ def size(arguments):
     build = Path(arguments.build)
     build.mkdir(parents=True, exist_ok=True)
 
-    # band plan over the sized core
+    # lag of the coupling path, then the band plan over the sized core
     load = spec.core.output_load_ff * 1e-15
+    chosen = lag.size(spec, lag.read_table(arguments.lag_table), result.core, result.diode, result.reference, load)
     planned = band.size(spec, band.read_table(arguments.band_table), result.core, result.diode, result.reference, load,
-                        band.read_calibration(arguments.calibration))
+                        chosen.lag, band.read_calibration(arguments.calibration))
     core = dataclasses.replace(result.core, timing=planned.timing)
-    qrxo = blocks.Qrxo(core=core, bank=planned.bank, diode=result.diode)
+    qrxo = blocks.Qrxo(core=core, bank=planned.bank, diode=result.diode, lag=chosen.lag)
     for block in (core, planned.bank, qrxo):
         blocks.write(block, build / f"{block.cell}.sizes.json")
-    (build / "qrxo.plan.json").write_text(json.dumps(planned.record(result.reference, load), indent=1) + "\n")
+    (build / "qrxo.plan.json").write_text(json.dumps(planned.record(result.reference, load, spec.grid("frequency")), indent=1) + "\n")
 
     # start-up at fast_hot on the smallest code
     startup = spec.corner("fast_hot")
@@ -48,6 +49,9 @@ def size(arguments):
                          f"of {spec.targets.startup_margin:g}")
     figures = dict(result.figures, reference_ua=result.reference * 1e6, diode=_device(result.diode),
                    timing_ff=core.timing_capacitance() * 1e15, plan=planned.figures(), startup_margin=margin,
+                   lag={"l_um": chosen.lag.l, "w_um": chosen.lag.w, "ohm": chosen.resistance_ohm,
+                        "threshold_um": chosen.threshold_um, "threshold_ohm": chosen.threshold_ohm,
+                        "weakest": chosen.weakest[0]},
                    startup_margin_hand_timing=result.figures["startup_margin"], smallest_code_ff=smallest * 1e15,
                    misses=misses)
     (build / f"{core.cell}.figures.json").write_text(json.dumps(figures, indent=2) + "\n")
@@ -58,6 +62,8 @@ def size(arguments):
     print(f"murqo size: bank fine {planned.bank.fine.w:g} um, band {planned.bank.band.w:g} um, widest step "
           f"{plan_figures['widest_step_pct']:.2f} %, margins {plan_figures['top_margin_pct']:.2f} % above and "
           f"{plan_figures['bottom_margin_pct']:.2f} % below the band")
+    print(f"murqo size: lag {chosen.lag.w:g} x {chosen.lag.l:g} um, {chosen.resistance_ohm:.0f} ohm, "
+          f"{spec.lag.margin:g} times the {chosen.threshold_ohm:.0f} ohm that {chosen.weakest[0]} needs")
     print(f"murqo size: start-up margin {margin:.2f} at {startup.name} on the smallest code ({smallest * 1e15:.0f} fF)")
     for miss in misses:
         print(f"murqo size: miss: {miss}")
@@ -129,10 +135,22 @@ def band_table(arguments):
     spec = specification.load(arguments.spec)
     result = sizing.size_core(spec, sizing.load_table(arguments.table))
     load = spec.core.output_load_ff * 1e-15
-    table, points = band.make_table(spec, result.core, result.diode, result.reference, load,
+    chosen = lag.size(spec, lag.read_table(arguments.lag_table), result.core, result.diode, result.reference, load)
+    table, points = band.make_table(spec, result.core, result.diode, result.reference, load, chosen.lag,
                                     Path(arguments.build) / "band", jobs=arguments.jobs)
     table.write(arguments.out, points)
     print(f"murqo band-table: wrote {arguments.out}")
+    return 0
+
+
+def lag_table(arguments):
+    spec = specification.load(arguments.spec)
+    result = sizing.size_core(spec, sizing.load_table(arguments.table))
+    load = spec.core.output_load_ff * 1e-15
+    table = lag.make_table(spec, result.core, result.diode, result.reference, load, Path(arguments.build) / "lag",
+                           jobs=arguments.jobs)
+    table.write(arguments.out)
+    print(f"murqo lag-table: wrote {arguments.out}")
     return 0
 
 
@@ -158,6 +176,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build", help="build folder (default build)")
     parser.add_argument("--table", default=sizing.TABLE, help=f"characterisation table (default {sizing.TABLE})")
     parser.add_argument("--band-table", default=band.TABLE, help=f"frequency table of the band plan (default {band.TABLE})")
+    parser.add_argument("--lag-table", default=lag.TABLE, help=f"lock times against the lag (default {lag.TABLE})")
     parser.add_argument("--calibration", default=band.CALIBRATION,
                         help=f"period ratio of the extracted qrxo at each condition (default {band.CALIBRATION})")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -166,6 +185,9 @@ def main(argv=None):
     tabled = commands.add_parser("band-table", help="simulate the coupled schematic cores against the timing capacitance")
     tabled.add_argument("--out", default=band.TABLE, help=f"table to write (default {band.TABLE})")
     tabled.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each (default 2)")
+    lagged = commands.add_parser("lag-table", help="simulate the coupled schematic cores from the wrong sense against the lag")
+    lagged.add_argument("--out", default=lag.TABLE, help=f"table to write (default {lag.TABLE})")
+    lagged.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each (default 2)")
     studied = commands.add_parser("study", help="compare the hand equations with ngspice runs of the schematic core")
     studied.add_argument("--out", default="doc/results", help="folder of the study's CSV (default doc/results)")
     studied.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each (default 2)")
@@ -173,12 +195,13 @@ def main(argv=None):
     calibrated.add_argument("--runs", default="build/signoff/qrxo/spec/lo", help="the lo bench's runs of a sign-off")
     calibrated.add_argument("--source", required=True, help="words that name the run, written into the file")
     crossings.register(commands)
+    sense.register(commands)
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "band-table": band_table, "study": study, "crossings": crossings.main, "calibrate": calibrate}
+    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "calibrate": calibrate}
     try:
         return handlers[arguments.command](arguments)
-    except (specification.SpecError, sizing.SizingError, band.PlanError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, ValueError, OSError) as error:
+    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, ValueError, OSError) as error:
         print(f"murqo {arguments.command}: {error}", file=sys.stderr)
         return 1
 

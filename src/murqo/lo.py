@@ -97,9 +97,10 @@ def search(predicted, band, simulate, max_runs=MAX_RUNS):
 
 # one ngspice run
 
-def deck(plan, place, header, cells):
+def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo"):
+    """The bench at a code place, from the plan's start in the intended sense unless another is given."""
     bits = plan["bits"][place]
-    lines = [f"* lo bench at code place {place}",
+    lines = [f"* {name} bench at code place {place}",
              f'.include "{header}"',
              f'.include "{cells}"',
              "vdd vdd 0 {vdd}",
@@ -109,18 +110,21 @@ def deck(plan, place, header, cells):
               "* bench capacitors standing in for the mixer's gate load"]
     lines += [f"cmixer_{net} {net} 0 {plan['load_f']:.6g}" for net in OUTPUTS]
 
-    # start in the intended sense, I leading Q
-    start = plan["start"]
+    start = start or plan["start"]
     values = [f"v({net})={start[net]}" for net in OUTPUTS] + \
              [f"v(xdut.{net})={start[net]}" for net in start if net not in OUTPUTS]
     # KLU solves the extracted netlist about four times faster than the default solver, with the same result.
+    # Only the probed nodes are saved, to keep the extracted runs small.
     lines += [".ic " + " ".join(values),
               ".option klu",
-              f".tran {MAX_STEP_PS}p {STOP_NS:g}n 0 {MAX_STEP_PS}p",
-              f".meas tran idd_ma avg par('-1000*i(vdd)') from={STOP_NS / 2:g}n to={STOP_NS:g}n",
+              ".save v(ip) v(in) v(qp) v(qn) i(vdd)",
+              f".tran {MAX_STEP_PS}p {stop_ns:g}n 0 {MAX_STEP_PS}p",
               ".control",
               "set num_threads=1",
               "run",
+              f"meas tran idd_avg avg i(vdd) from={stop_ns / 2:g}n to={stop_ns:g}n",
+              "let idd_ma = -1000 * idd_avg",
+              "print idd_ma",
               "set wr_singlescale",
               "set wr_vecnames",
               "wrdata i.txt v(ip)-v(in)",

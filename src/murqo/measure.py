@@ -187,6 +187,110 @@ def i_leads_q(times_i, values_i, times_q, values_q, periods=PERIODS):
     return all(0 < lag < 0.5 for lag in lags)
 
 
+# phase of Q behind I
+
+TARGET_DEG = 90.0
+WINDOW_DEG = 3.0
+HOLD_CYCLES = 4
+
+
+@dataclasses.dataclass(frozen=True)
+class PhaseTrack:
+    """Phase of Q behind I in degrees, in (-180, 180], at each rising and falling crossing of I.
+
+    A sample is NaN where Q has no crossing of the same kind within that period of I.
+    """
+
+    times: np.ndarray
+    phases: np.ndarray
+
+
+@dataclasses.dataclass(frozen=True)
+class Lock:
+    locked: bool
+    lock_ns: float
+    phase_deg: float
+    reason: str
+
+
+def _edges(times, values):
+    return {"rising": crossings(times, values), "falling": crossings(times, -values)}
+
+
+def phase_track(times_i, values_i, times_q, values_q):
+    """The phase of Q behind I, cycle by cycle, from the zero crossings of the two differential outputs.
+
+    Each crossing of I is paired with the next crossing of Q in the same direction, and the delay
+    is read against that period of I. Rising and falling crossings both give samples, so an
+    offset of either output shifts them in opposite directions and drops out of their mean.
+    """
+    edges_i = _edges(times_i, values_i)
+    edges_q = _edges(times_q, values_q)
+    times, phases = [], []
+    for kind in ("rising", "falling"):
+        starts, later = edges_i[kind], edges_q[kind]
+        for start, stop in zip(starts[:-1], starts[1:]):
+            times.append(start)
+            following = later[(later >= start) & (later < stop)]
+            if not len(following):
+                phases.append(math.nan)
+                continue
+            phase = 360.0 * (following[0] - start) / (stop - start)
+            phases.append(phase - 360.0 if phase > 180.0 else phase)
+    order = np.argsort(times, kind="stable")
+    return PhaseTrack(np.array(times)[order], np.array(phases)[order])
+
+
+def lock(times_i, values_i, times_q, values_q, target=TARGET_DEG, window=WINDOW_DEG, hold=HOLD_CYCLES, floor=FLOOR):
+    """When the phase of Q behind I enters the window about the target and stays there to the end of the run.
+
+    The last 2 * hold samples must all lie in the window, and both outputs must keep swinging above
+    the floor and crossing to the end of the record, or the run has not locked. The phase given
+    is the mean of the samples of the last hold cycles.
+    """
+    times_i, values_i = _checked(times_i, values_i)
+    times_q, values_q = _checked(times_q, values_q)
+    for name, limit in (("window", window), ("floor", floor)):
+        if isinstance(limit, bool) or not isinstance(limit, numbers.Real) or not (math.isfinite(limit) and limit > 0):
+            raise MeasureError(f"the {name} must be a finite number above 0, not {limit!r}")
+    if isinstance(hold, bool) or not isinstance(hold, int) or hold < 1:
+        raise MeasureError(f"the hold must be a whole number of cycles of at least 1, not {hold!r}")
+
+    def unlocked(reason):
+        return Lock(False, math.inf, math.nan, reason)
+
+    # both outputs alive to the end
+    for name, times, values in (("I", times_i, values_i), ("Q", times_q, values_q)):
+        edges = crossings(times, values)
+        if len(edges) < hold + 2:
+            return unlocked(f"{name} has {len(edges)} rising crossings")
+        recent = edges[-hold - 1:]
+        period = float(np.diff(recent).max())
+        if times[-1] - edges[-1] > 1.5 * period:
+            return unlocked(f"{name} stops crossing {(times[-1] - edges[-1]) * 1e9:.3g} ns before the end")
+        swing = float(_swings(times, values, recent).min())
+        if swing < floor:
+            return unlocked(f"{name} swings {swing * 1e3:.3g} mVpp in its last cycles, under the "
+                            f"{floor * 1e3:.3g} mV floor")
+
+    track = phase_track(times_i, values_i, times_q, values_q)
+    needed = 2 * hold
+    if len(track.phases) < needed:
+        return unlocked(f"{len(track.phases)} phase samples, at least {needed} are needed")
+    last = track.phases[-needed:]
+    phase = float(np.mean(last)) if np.all(np.isfinite(last)) else math.nan
+
+    # the last excursion from the window
+    inside = np.abs(track.phases - target) <= window
+    if not np.all(inside[-needed:]):
+        return Lock(False, math.inf, phase,
+                    f"the phase of the last {hold} cycles is not within {window:g} degrees of {target:g}")
+    outside = np.flatnonzero(~inside)
+    first = outside[-1] + 1 if len(outside) else 0
+    return Lock(True, float(track.times[first]) * 1e9, phase,
+                f"within {window:g} degrees of {target:g} from {track.times[first] * 1e9:.4g} ns")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m murqo.measure",
                                      description="Frequency and swing of an oscillator waveform from ngspice wrdata.")

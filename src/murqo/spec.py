@@ -82,6 +82,12 @@ class PlanChoices:
 
 
 @dataclasses.dataclass(frozen=True)
+class LagChoices:
+    w_um: float
+    margin: float
+
+
+@dataclasses.dataclass(frozen=True)
 class Specification:
     path: str
     kit: str
@@ -91,6 +97,7 @@ class Specification:
     core: CoreChoices
     bank: BankChoices
     plan: PlanChoices
+    lag: LagChoices
 
     def corner(self, name):
         for corner in self.corners:
@@ -149,7 +156,11 @@ BANK = {
 PLAN = {
     "guard": (float, 0.0, 0.015),
 }
-TOP = {"kit", "limits", "targets", "core", "bank", "plan"}
+LAG = {
+    "w_um": (float, kit.RPPD_W[0], 10.0),
+    "margin": (float, 1.0, 4.0),
+}
+TOP = {"kit", "limits", "targets", "core", "bank", "plan", "lag"}
 
 
 def _read_toml(path):
@@ -255,7 +266,8 @@ def load(path):
     core = CoreChoices(**_table(path, data, "core", CORE))
     bank = BankChoices(**_table(path, data, "bank", BANK))
     plan = PlanChoices(**_table(path, data, "plan", PLAN))
-    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank, plan)
+    lag = LagChoices(**_table(path, data, "lag", LAG))
+    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank, plan, lag)
 
     # targets against the locked limits
     current = spec.row("core_current")
