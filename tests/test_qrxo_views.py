@@ -10,13 +10,15 @@ from pathlib import Path
 import pytest
 
 from murqo import blocks, cli
+from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
 SIZES = {"sg13_lv_nmos": ("w", "l", "ng"), "rppd": ("w", "l", "b", "ps"), "cap_cmim": ("w", "l")}
-LABELLED = ("ISP", "ISN", "QSP", "QSN", "IP", "IN", "QP", "QN")
+GATES = tuple(gate for _, _, gate in blocks.Qrxo.lags)
+LABELLED = ("ISP", "ISN", "QSP", "QSN", "IP", "IN", "QP", "QN") + GATES
 LABEL_LAYERS = {kit.LAYERS[f"{metal}.label"] for metal in kit.METALS}
 
-# Lists every PCell placement below the top cell, and the top cell's own instances and texts.
+# Lists every PCell placement below the top cell, and the top cell's own instances, PCells and texts.
 HIERARCHY = '''
 import json
 import pya
@@ -24,19 +26,27 @@ import pya
 layout = pya.Layout()
 layout.read(gds)
 top = layout.top_cell()
-found = {"pcells": [], "children": [], "texts": []}
+found = {"pcells": [], "children": [], "placed": [], "texts": []}
+
+def sizes(cell):
+    parameters = cell.pcell_parameters_by_name()
+    return {name: str(parameters[name]) for name in ("w", "l", "ng", "b", "ps") if name in parameters}
 
 def walk(cell, count):
     for instance in cell.each_inst():
         child = instance.cell
         if child.is_pcell_variant():
-            parameters = child.pcell_parameters_by_name()
             found["pcells"].append({"pcell": child.pcell_declaration().name(), "count": count * instance.size(),
-                                    "parameters": {name: str(parameters[name]) for name in ("w", "l", "ng", "b", "ps") if name in parameters}})
+                                    "parameters": sizes(child)})
         else:
             walk(child, count * instance.size())
 
 walk(top, 1)
+for instance in top.each_inst():
+    if instance.cell.is_pcell_variant():
+        trans = instance.dcplx_trans
+        found["placed"].append({"pcell": instance.cell.pcell_declaration().name(), "parameters": sizes(instance.cell),
+                                "angle": trans.angle, "mirror": trans.is_mirror(), "x": trans.disp.x, "y": trans.disp.y})
 found["children"] = [instance.cell.name for instance in top.each_inst()]
 for index in layout.layer_indexes():
     info = layout.get_info(index)
@@ -114,14 +124,30 @@ def test_flat_layout_has_the_flat_netlist_devices(built, drawn):
     assert drawn_devices == collections.Counter(wanted)
 
 
-def test_flat_netlist_holds_both_cores_both_banks_and_the_diode(built):
+def test_flat_netlist_holds_both_cores_both_banks_the_diode_and_the_lags(built):
     print("checking: the qrxo netlist's instances", flush=True)
     block = blocks.read(built / "qrxo.sizes.json")
     netlists = subcircuits(built / "cells")
     masters = collections.Counter(master for master, _ in netlists["qrxo"][1])
-    assert masters == {"rxo_core": 2, "cap_bank": 2, "sg13_lv_nmos": 1}
-    expected = len(block.core.instances()) * 2 + len(block.bank.instances()) * 2 + 1
+    assert masters == {"rxo_core": 2, "cap_bank": 2, "sg13_lv_nmos": 1, "rppd": len(blocks.Qrxo.lags)}
+    expected = len(block.core.instances()) * 2 + len(block.bank.instances()) * 2 + 1 + len(blocks.Qrxo.lags)
     assert len(flattened(netlists, "qrxo")) == expected
+
+
+def test_top_cell_places_the_four_lags_alike_with_the_block_sizes(built, drawn):
+    print("checking: the lag rppd in the qrxo's top cell", flush=True)
+    lag = blocks.read(built / "qrxo.sizes.json").lag
+    wanted = {"w": um(lag.w), "l": um(lag.l), "b": str(lag.b), "ps": um(lag.ps)}
+    placed = [item for item in drawn["placed"] if item["pcell"] == kit.PCELLS["rppd"]]
+    assert len(placed) == len(blocks.Qrxo.lags)
+    assert all(item["parameters"] == wanted for item in placed), placed
+    assert len({(item["angle"], item["mirror"]) for item in placed}) == 1, placed
+    assert len({round(item["y"], 3) for item in placed}) == 1, placed
+
+    # mirror pairs about the cell's axis
+    centres = sorted(round(item["x"] + lag.w / 2, 3) for item in placed)
+    middle = (centres[0] + centres[-1]) / 2
+    assert [round(middle - centre, 3) for centre in centres] == [round(centre - middle, 3) for centre in reversed(centres)]
 
 
 def test_gds_holds_the_core_and_the_bank_as_subcells(drawn):
@@ -157,10 +183,13 @@ def test_timing_node_labels_are_on_metal3(drawn):
 
 
 def test_coupling_wires_are_equal_in_each_metal(built, tmp_path, capfd):
-    print("checking: the four coupling wires in each metal", flush=True)
+    print("checking: the four coupling wires in each metal, on both sides of their lags", flush=True)
     cli.draw(built / "qrxo.sizes.json", tmp_path / "qrxo.gds", tmp_path / "qrxo.lef")
     printed = capfd.readouterr().out
-    lengths = re.findall(r"coupling wire from (\w+): Metal5 ([\d.]+) um, TopMetal1 ([\d.]+) um", printed)
-    assert sorted(name for name, _, _ in lengths) == ["IN", "IP", "QN", "QP"]
-    assert len({metal5 for _, metal5, _ in lengths}) == 1, lengths
-    assert len({topmetal for _, _, topmetal in lengths}) == 1, lengths
+    fields = ("output", "metal5", "topmetal", "resistor", "lead", "gate")
+    wires = [dict(zip(fields, found)) for found in re.findall(r"coupling wire from (\w+): Metal5 ([\d.]+) um, "
+                                                                r"TopMetal1 ([\d.]+) um to (\w+), then Metal5 ([\d.]+) um to (\w+)", printed)]
+    assert sorted((wire["output"], wire["resistor"], wire["gate"]) for wire in wires) == \
+        sorted((output, f"R{name}", gate) for name, output, gate in blocks.Qrxo.lags)
+    for field in ("metal5", "topmetal", "lead"):
+        assert len({wire[field] for wire in wires}) == 1, wires

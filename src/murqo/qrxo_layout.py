@@ -5,7 +5,7 @@ import itertools
 import pya
 
 from murqo import lef
-from murqo.blocks import BAND_BITS, FINE_BITS
+from murqo.blocks import BAND_BITS, FINE_BITS, Qrxo
 from murqo.drawing import VIA_SPACE, Mos, Ring, snap
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -24,6 +24,7 @@ RISER = 0.8
 BITS = FINE_BITS + BAND_BITS
 STRAP = 1.0
 STRAP_PITCH = 15.0
+LAG_CLEARANCE = 0.6
 
 
 class Placed:
@@ -76,8 +77,11 @@ def draw(drawing, qrxo, subcell):
     core_box, bank_box = outline(core_cell), outline(bank_cell)
     bank_pins = lef.pins(bank_cell)
 
-    # columns: cores about the axis, each bank centred under its core unless the two would meet
-    core_axis = CORE_GAP / 2 + core_box.width() / 2
+    # columns: cores about the axis with a lag resistor beside each inner edge, each bank centred
+    # under its core unless the two would meet
+    lag_width, _ = qrxo.lag.drawn_size()
+    gap = CORE_GAP + 2 * (lag_width + 2 * LAG_CLEARANCE)
+    core_axis = gap / 2 + core_box.width() / 2
     bank_axis = max(core_axis, bank_box.width() / 2 + BANK_GAP / 2)
 
     # rows from the bottom: bit channel, banks, the timing node joins, cores
@@ -100,7 +104,10 @@ def draw(drawing, qrxo, subcell):
     right = max(part.outline.right for part in parts)
     top = max(part.outline.top for part in cores.values())
     ring = Ring(drawing, -right, 0.0, right, top)
-    tie_to_ring(drawing, parts, ring)
+
+    # place the lag resistors beside the coupling gates, then the straps that miss them
+    resistors = [Lag(drawing, qrxo.lag, name, gate, cores[gate[0]]) for name, _, gate in Qrxo.lags]
+    tie_to_ring(drawing, parts, ring, [resistor.outline for resistor in resistors])
     ports = {"VSS": ("Metal1", pya.DBox(-right + 1.0, top, -right + 3.0, top + Ring.width))}
 
     # timing nodes: each core's SP and SN down to its bank
@@ -108,7 +115,7 @@ def draw(drawing, qrxo, subcell):
         for net in ("SP", "SN"):
             join_node(drawing, cores[name], banks[name], net, f"{name}{net}")
 
-    ports.update(coupling(drawing, cores["I"], cores["Q"], ring))
+    ports.update(coupling(drawing, cores["I"], cores["Q"], resistors, ring))
     ports.update(supply_and_bias(drawing, qrxo, cores["I"], cores["Q"], ring))
     ports.update(bits(drawing, banks["I"], banks["Q"], ring))
 
@@ -162,8 +169,11 @@ def join_node(drawing, core, bank, net, name):
     drawing.cell.shapes(drawing.layers["Metal3.label"]).insert(pya.DText(name, pya.DTrans(centre.x, centre.y)))
 
 
-def tie_to_ring(drawing, parts, ring):
-    """Metal1 straps from each subcell's own ring out to the guard ring, on its outer side where the two do not meet."""
+def tie_to_ring(drawing, parts, ring, keep_out=()):
+    """Metal1 straps from each subcell's own ring out to the guard ring, on its outer side where the two do not meet.
+
+    A strap that would cross a lag resistor is left out, because it would load that resistor alone.
+    """
     for part in parts:
         box = part.outline
         if box.center().x < 0 and box.left > ring.inner.left + 1e-6:
@@ -175,18 +185,62 @@ def tie_to_ring(drawing, parts, ring):
         count = max(2, int(box.height() // STRAP_PITCH) + 1)
         for index in range(count):
             y = box.bottom + Ring.width / 2 + index * (box.height() - Ring.width) / (count - 1)
+            strap = pya.DBox(x1, y - STRAP / 2, x2, y + STRAP / 2)
+            if any(strap.overlaps(other.enlarged(LAG_CLEARANCE, LAG_CLEARANCE)) for other in keep_out):
+                continue
             drawing.rect("Metal1", x1, y - STRAP / 2, x2, y + STRAP / 2)
+
+
+class Lag:
+    """A lag rppd stood upright just outside its core, beside the coupling gate that it feeds.
+
+    The upper (near) head is level with the gate's pad and led across to it on Metal5. The lower
+    (far) head takes the coupling wire. Both heads are raised to Metal5.
+    """
+
+    def __init__(self, drawing, device, name, gate, core):
+        self.name, self.gate = f"R{name}", gate
+        self.pad = core.box(f"C{gate[-1]}", "Metal5")
+        width, height = device.drawn_size()
+        margin = (width - device.w) / 2
+
+        # stand beside the core on its pad's side, the upper head level with the pad
+        if self.pad.center().x < core.axis:
+            x = snap(core.outline.left - LAG_CLEARANCE - width + margin)
+        else:
+            x = snap(core.outline.right + LAG_CLEARANCE + margin)
+        middle = self.pad.center().y
+        y = snap(middle - device.l - 0.28)
+        self.outline = pya.DBox(x - margin, y + (device.l - height) / 2, x + device.w + margin, y + (device.l + height) / 2)
+        if self.outline.bottom < core.box("NB", "Metal2").top + LAG_CLEARANCE:
+            raise ValueError(f"qrxo: a lag rppd {device.l:g} um long reaches down to the bias line")
+        drawing.place(device, x, y)
+
+        # raise both heads to Metal5
+        self.far = drawing.stack("Metal1", "Metal5", x + 0.1, y - 0.43, x + device.w - 0.1, y - 0.13)
+        self.near = drawing.stack("Metal1", "Metal5", x + 0.1, y + device.l + 0.13, x + device.w - 0.1, y + device.l + 0.43)
+        self.column = snap(x + device.w / 2)
+
+        # lead the near head across to the pad and name the gate's net there
+        ends = sorted((self.column, self.pad.center().x))
+        self.lead = drawing.rect("Metal5", ends[0] - WIRE / 2, middle - WIRE / 2, ends[1] + WIRE / 2, middle + WIRE / 2)
+        drawing.cell.shapes(drawing.layers["Metal5.label"]).insert(pya.DText(gate, pya.DTrans(self.column, middle)))
+
+    def length(self):
+        """Metal5 from the near head to the gate's pad, along the lead's centre line."""
+        return abs(self.pad.center().x - self.column)
 
 
 class Wire:
     """One coupling wire: a Metal5 stub from the driving core's line to a TopMetal1 track, the track across,
-    and Metal5 from the track to the coupling gate's pad, bent at a height that evens out the length."""
+    and Metal5 from the track to the far head of a lag resistor, bent at a height that evens out the length."""
 
-    def __init__(self, name, out, column, pad, line_half):
+    def __init__(self, name, out, column, lag, line_half):
         self.name = name
         self.out = out
         self.column = column
-        self.pad = pad
+        self.lag = lag
+        self.pad = (lag.column, lag.far.center().y)
         self.line_half = line_half
         self.track = None
         self.bend = None
@@ -212,6 +266,10 @@ class Wire:
                 pya.DBox(min(px, self.column) - half, self.bend - half, max(px, self.column) + half, self.bend + half),
                 pya.DBox(self.column - half, min(self.bend, self.track) - half, self.column + half, max(self.bend, self.track) + half)]
 
+    def footprint(self):
+        """The wire's Metal5 and the far head's, which may be wider than the wire."""
+        return self.boxes() + [self.lag.far]
+
     def draw(self, drawing):
         x, y = self.out
         drawing.via("Metal4", pya.DBox(x - WIRE / 2, y - self.line_half, x + WIRE / 2, y + self.line_half))
@@ -230,39 +288,48 @@ def apart(first, second, space=METAL5_SPACE):
             or first.bottom >= second.top + space - 1e-6 or second.bottom >= first.top + space - 1e-6)
 
 
-def coupling(drawing, core_i, core_q, ring):
+def coupling(drawing, core_i, core_q, resistors, ring):
     """The four coupling wires, equal in Metal5 and in TopMetal1 length, and the four outputs up to the top edge.
 
     Every core is tapped on its crossing lines near its axis, the I core on the side of each output's own drain
-    and the Q core on the side where the other line runs, so that every track spans exactly the distance between
-    the core axes. The riser to a coupling gate shares its column with a tap, which puts two tracks under the
-    lines and two above them.
+    and the Q core on the side where the other line runs. The riser down to each lag resistor stands at the
+    mirror image of its tap, moved toward the driving core to midway between the receiving core's tap there and
+    its output riser. The riser then crosses the lines clear of that tap, and every track spans the distance
+    between the core axes less that move. Each resistor hangs below its gate's pad, and its wire reaches the far
+    head without passing the lead.
     """
     line = core_i.box("OP", "Metal4")
     line_half = line.height() / 2
     tap = snap(line.width() / 2 - 0.5)
+    shift = snap((tap + WIRE / 2 - PORT_OFFSET - PORT_WIDTH / 2) / 2)
+    if tap - shift - WIRE / 2 < PORT_OFFSET + PORT_WIDTH / 2 + METAL5_SPACE - 1e-6:
+        raise ValueError("no room for a lag resistor's riser between a core's tap and its output riser")
     heights = {net: core_i.box(net, "Metal4").center().y for net in ("OP", "ON")}
-    pads = {(name, net): core.box(net, "Metal5").center() for name, core in (("I", core_i), ("Q", core_q)) for net in ("CP", "CN")}
+    lags = {output: resistor for (_, output, _), resistor in zip(Qrxo.lags, resistors)}
     left, right = core_i.axis, core_q.axis
 
     # the Q core is mirrored, so its P side lies to the right of its axis
     wires = [
-        Wire("QP", (right - tap, heights["OP"]), left - tap, (pads["I", "CP"].x, pads["I", "CP"].y), line_half),
-        Wire("QN", (right + tap, heights["ON"]), left + tap, (pads["I", "CN"].x, pads["I", "CN"].y), line_half),
-        Wire("IN", (left + tap, heights["ON"]), right + tap, (pads["Q", "CP"].x, pads["Q", "CP"].y), line_half),
-        Wire("IP", (left - tap, heights["OP"]), right - tap, (pads["Q", "CN"].x, pads["Q", "CN"].y), line_half),
+        Wire("QP", (right - tap, heights["OP"]), left - tap + shift, lags["QP"], line_half),
+        Wire("QN", (right + tap, heights["ON"]), left + tap + shift, lags["QN"], line_half),
+        Wire("IN", (left + tap, heights["ON"]), right + tap - shift, lags["IN"], line_half),
+        Wire("IP", (left - tap, heights["OP"]), right - tap - shift, lags["IP"], line_half),
     ]
     risers = output_paths(core_i, core_q, heights, line_half, ring)
 
-    # keep clear of the cores' own upper metals, the coupling pads aside
-    landings = [core.box(net, "Metal5") for core in (core_i, core_q) for net in ("CP", "CN")]
-    metal5 = [box for core in (core_i, core_q) for box in core.shapes("Metal5") if not any(box.overlaps(pad) for pad in landings)]
+    # keep clear of the cores' own upper metals and of the gate side of each resistor
+    metal5 = [box for core in (core_i, core_q) for box in core.shapes("Metal5")]
     topmetal = [box for core in (core_i, core_q) for box in core.shapes("TopMetal1")]
-    obstacles = metal5 + [box for _, boxes in risers.values() for box in boxes]
-    place_tracks(wires, obstacles, topmetal, ring.inner.top)
+    gate_side = [box for resistor in resistors for box in (resistor.near, resistor.lead)]
+    obstacles = metal5 + gate_side + [box for _, boxes in risers.values() for box in boxes]
+
+    # Keep the tracks off the gate side as well. The tracks cross over the inner resistors only, and a track
+    # over an inner lead put half a femtofarad more on that gate than on its outer twin.
+    place_tracks(wires, obstacles, topmetal + gate_side, ring.inner.top)
     for wire in wires:
         wire.draw(drawing)
-        print(f"qrxo layout: coupling wire from {wire.name}: Metal5 {wire.metal5():.3f} um, TopMetal1 {wire.topmetal():.3f} um")
+        print(f"qrxo layout: coupling wire from {wire.name}: Metal5 {wire.metal5():.3f} um, TopMetal1 {wire.topmetal():.3f} um "
+              f"to {wire.lag.name}, then Metal5 {wire.lag.length():.3f} um to {wire.lag.gate}")
 
     # outputs to the top edge
     ports = {}
@@ -275,7 +342,7 @@ def coupling(drawing, core_i, core_q, ring):
     return ports
 
 
-def place_tracks(wires, obstacles, topmetal, ceiling):
+def place_tracks(wires, obstacles, keep_off, ceiling):
     """Pick the four track heights and the bends that give every wire the same, least Metal5 length."""
     lowest = min(min(wire.out[1], wire.pad[1]) for wire in wires) - 4 * TRACK_PITCH
     highest = ceiling - TRACK / 2 - 0.5
@@ -284,7 +351,7 @@ def place_tracks(wires, obstacles, topmetal, ceiling):
         start = lowest
         while start + 3 * TRACK_PITCH <= highest:
             tracks = [snap(start + order.index(index) * TRACK_PITCH) for index in range(len(wires))]
-            found = bends(wires, tracks, obstacles) if clear_of(wires, tracks, topmetal) else None
+            found = bends(wires, tracks, obstacles) if clear_of(wires, tracks, keep_off) else None
             if found and (best is None or found[0] < best[0]):
                 best = (found[0], tracks, found[1])
             start += 10 * kit.GRID
@@ -295,12 +362,12 @@ def place_tracks(wires, obstacles, topmetal, ceiling):
         wire.track, wire.bend = track, bend
 
 
-def clear_of(wires, tracks, topmetal):
-    """Whether the TopMetal1 tracks keep their spacing from the cores' own TopMetal1."""
+def clear_of(wires, tracks, keep_off):
+    """Whether the TopMetal1 tracks keep a track's spacing from every box to keep off, such as the cores' own TopMetal1."""
     for wire, track in zip(wires, tracks):
         ends = sorted((wire.out[0], wire.column))
         box = pya.DBox(ends[0] - TRACK / 2, track - TRACK / 2, ends[1] + TRACK / 2, track + TRACK / 2)
-        if not all(apart(box, other, TRACK_PITCH - TRACK) for other in topmetal):
+        if not all(apart(box, other, TRACK_PITCH - TRACK) for other in keep_off):
             return False
     return True
 
@@ -323,7 +390,7 @@ def bends(wires, tracks, obstacles):
         low, high = sorted((wire.pad[1], track))
         for bend in (snap(low - overshoot), snap(high + overshoot)):
             wire.bend = bend
-            mine = wire.boxes()
+            mine = wire.footprint()
             if all(apart(box, other) for box in mine for other in obstacles + [box for done_wire in done for box in done_wire]):
                 chosen.append(bend)
                 done.append(mine)
@@ -360,14 +427,19 @@ def output_paths(core_i, core_q, heights, line_half, ring):
 
 
 def supply_and_bias(drawing, qrxo, core_i, core_q, ring):
-    """The bias diode between the cores, NB and VDD joined across the gap, and both risen to the top edge."""
+    """The bias diode between the cores, NB and VDD joined across the gap, and both risen to the top edge.
+
+    The diode and both risers keep to a strip of CORE_GAP in the middle of the gap, clear of the lag resistors.
+    """
     gap_left, gap_right = core_i.outline.right, core_q.outline.left
+    middle = (gap_left + gap_right) / 2
+    strip_left, strip_right = middle - CORE_GAP / 2, middle + CORE_GAP / 2
     top = ring.outer.top
 
     # tail gates and the diode's gate and drain
     nb = core_i.box("NB", "Metal2")
     width, _ = qrxo.diode.drawn_size()
-    x = snap((gap_left + gap_right) / 2 - width / 2)
+    x = snap(middle - width / 2)
     y = snap(nb.center().y - qrxo.diode.finger / 2)
     diode = Mos(drawing, qrxo.diode, x, y, gate_side=+1)
     diode.bar(drawing, diode.drain_strips, nb.bottom, nb.top, gap_left, gap_right)
@@ -379,15 +451,15 @@ def supply_and_bias(drawing, qrxo, core_i, core_q, ring):
     source = diode.source_strips[0]
     drawing.rect("Metal1", gap_left - Ring.width / 2, y + 0.3, source + 0.16, y + qrxo.diode.finger - 0.3)
 
-    # bias riser on Metal4 at the right of the gap
-    riser = snap(gap_right - 0.6 - RISER)
+    # bias riser on Metal4 at the right of the strip
+    riser = snap(strip_right - 0.6 - RISER)
     drawing.stack("Metal2", "Metal4", riser, nb.bottom, riser + RISER, nb.top)
     drawing.rect("Metal4", riser, nb.bottom, riser + RISER, top)
 
-    # supply joined across the gap and risen on Metal2 at the left of the gap
+    # supply joined across the gap and risen on Metal2 at the left of the strip
     rail = core_i.box("VDD", "Metal2")
     drawing.rect("Metal2", gap_left, rail.bottom, gap_right, rail.top)
-    supply = snap(gap_left + 0.6)
+    supply = snap(strip_left + 0.6)
     drawing.rect("Metal2", supply, rail.bottom, supply + 2 * RISER, top)
 
     return {"IBIAS": ("Metal4", pya.DBox(riser, top - 1.0, riser + RISER, top)),
