@@ -1,14 +1,47 @@
 Shunt-coupled QRXO
 ==================
 
-``qrxo`` is the quadrature LO of the receiver. It holds two relaxation cores (``doc/rxo_core.rst``), the I core and the Q core, a capacitor bank on each core's timing nodes (``doc/cap_bank.rst``) and the diode of the bias mirror. The coupling devices of the I core take their gates from the Q outputs (QP, QN), and those of the Q core from the I outputs crossed (IN, IP). Both banks share one code, and every tail mirrors the diode that IBIAS feeds.
+``qrxo`` is the quadrature LO of the receiver. It holds two relaxation cores (``doc/rxo_core.rst``), the I core and the Q core, a capacitor bank on each core's timing nodes (``doc/cap_bank.rst``), four lag resistors and the diode of the bias mirror. The coupling devices of the I core take their gates from the Q outputs (QP, QN), and those of the Q core from the I outputs crossed (IN, IP), each through its own lag rppd. Both banks share one code, and every tail mirrors the diode that IBIAS feeds.
 
 Sense of rotation
 -----------------
 
-Two steady modes exist. In the first, I leads Q by a quarter period, and in the second Q leads I; on the same plates the first runs about 1.4 to 1.7 times faster in the schematic runs below. In schematic runs of the two coupled cores at 1.08 V on 10 to 13 um timing plates, runs started in the second mode often left it for the first, while no run started in the first mode left it, and with an ideal 500 or 1000 ohm resistor in series with each coupling gate every run that oscillated settled in the first mode. The first mode is the intended one: I leads Q, as the lock_sense row asks. The period of this mode follows the timing capacitance only weakly, as if the coupling, not the ramp on the capacitor, set when most transitions happen. On the schematic at tt, 1.2 V and 27 C, about four times the capacitance (17 um to 35 um plates) lowered the frequency only from 3.54 to 2.24 GHz (``specs/qrxo.band.csv``). Every bench starts both cores in this mode, and the lo bench reads a run that ends with Q leading I as dead.
+Without a lag, the coupled cores have two steady modes (*Murqo architecture*, section Shunt coupling). In the intended one I leads Q by a quarter period, as the lock_sense row asks, and in the other Q leads I. With a short lag of 1 um (328 ohm), cores started settled in the wrong sense still stay there at tt on 16.5 and 18 um plates and at fast on 18 um (``specs/qrxo.lag.csv``).
 
-The lag that makes this sense hold from every start is the subject of the lock rows, which are not built yet.
+Each core is pulled by the other's outputs through its coupling pair. Let θ be the phase of Q behind I, and β the phase delay of the coupling path at the oscillation frequency. To first order in the coupling strength K, the phases of the two cores then obey
+
+.. math::
+
+   \frac{d\theta}{dt} = 2 K \sin\beta \cos\theta
+
+because the I core is pulled towards Q, and the Q core towards the inverted I. The quarter-period states θ = +90 and -90 degrees are the only equilibria. The first is stable where K sin β > 0 and the second where K sin β < 0, so a delay in the coupling path leaves exactly one sense stable. With no delay the first-order term vanishes, and the higher harmonics of the relaxation waveform decide, which is why both senses were stable. In this circuit the sign of K is such that a delay makes I leading Q the stable state, as every run below shows.
+
+The lag is an rppd in series with each coupling gate. With the gate's capacitance of about 28 fF (20 um by 0.13 um at tt and 27 C, from the characterisation table), it forms a low-pass whose delay at 2.44 GHz is arctan(2π f R C): 21 degrees for the chosen 882 ohm.
+
+How much lag each corner needs comes from ``specs/qrxo.lag.csv``, written by ``make lag-table``. At each corner and at five timing plates from 12 to 18 um, which hold the capacitances that the band plan uses, the two coupled schematic cores with 60 fF on each output start settled in the wrong sense: the intended settled state with the Q core's nodes swapped, and the I core's positive output 10 mV lower. The table gives the lock time in 30 ns for lag lengths of 1 to 6 um at a width of 1 um. ``murqo size`` takes, in each row, the shortest length from which no longer one fails to lock (a length at which the cores die says nothing about the sense), and draws the lag at 1.5 times the resistance of the weakest row's length.
+
+==============================  ===============================================
+Figure                          Value
+==============================  ===============================================
+weakest row                     tt, 18 um plates: 2.0 um, 587 ohm, 14 degrees
+chosen lag                      1 um by 3.14 um, 882 ohm at tt and 27 C
+rows that need more than 1 um   tt at 16.5 and 18 um, fast at 18 um
+==============================  ===============================================
+
+The slow corner holds the intended sense even at 1 um, and the fast corner with a cold supply is the next weakest after tt. The lag costs speed: on the same plates the cores run about 15 % slower (4.20 against 3.58 GHz at tt, 1.2 V and 27 C on 14 um plates), so the plan draws smaller capacitors than before.
+
+The sense margin study (``make study``, ``doc/results/sense_margin.csv``) runs 64 starts drawn with a fixed seed at each corner on the schematic qrxo at the band plan's code, for the chosen lag and two shorter ones, with the lock bench's judgement over 12 ns:
+
+=========  ===============  ================  ================
+Corner     3.14 um, 882 Ω   2.0 um, 587 Ω     1.0 um, 328 Ω
+=========  ===============  ================  ================
+tt         64 of 64         64 of 64          64 of 64
+slow       64 of 64         64 of 64          64 of 64
+fast       64 of 64         63 of 64          50 of 64
+fast_hot   64 of 64         64 of 64          64 of 64
+=========  ===============  ================  ================
+
+The fast corner (ff, bcs, 1.32 V, -40 C) is where random starts first end in the wrong sense as the lag shrinks: 14 of 64 at a third of the chosen lag, one at two thirds, none at the chosen lag. The schematic runs about 1.2 times faster than the extracted qrxo at the same code, so its delay in degrees is larger than on silicon by that ratio. The extracted coupling wires add delay of their own.
 
 Ports
 -----

@@ -9,16 +9,16 @@ MACRO cap_bank
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cap_bank 0 0 ;
-  SIZE 53.7 BY 119 ;
+  SIZE 53.7 BY 123.2 ;
   SYMMETRY X Y ;
   PIN SP
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 14.51 115.8 21.07 119 ;
+        RECT 14.21 120 21.07 123.2 ;
       LAYER Metal4 ;
-        RECT 14.51 115.8 21.07 119 ;
+        RECT 14.21 120 21.07 123.2 ;
     END
   END SP
   PIN SN
@@ -26,9 +26,9 @@ MACRO cap_bank
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 32.63 115.8 39.19 119 ;
+        RECT 32.63 120 39.49 123.2 ;
       LAYER Metal4 ;
-        RECT 32.63 115.8 39.19 119 ;
+        RECT 32.63 120 39.49 123.2 ;
     END
   END SN
   PIN B0
@@ -81,458 +81,458 @@ MACRO cap_bank
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 28.375 4.035 29.35 4.06 ;
-      RECT 24.35 4.06 29.35 4.22 ;
-      RECT 28.375 4.22 29.35 4.245 ;
-      RECT 24.35 4.545 25.325 4.57 ;
-      RECT 24.35 4.57 29.35 4.73 ;
-      RECT 24.35 4.73 25.325 4.755 ;
-      RECT 28.375 5.055 29.35 5.08 ;
-      RECT 24.35 5.08 29.35 5.24 ;
-      RECT 28.375 5.24 29.35 5.265 ;
-      RECT 21.64 4.03 23.14 5.27 ;
-      RECT 30.56 4.03 32.06 5.27 ;
-      RECT 23.54 3.14 30.16 3.74 ;
-      RECT 23.54 3.74 24.14 5.56 ;
-      RECT 29.56 3.74 30.16 5.56 ;
-      RECT 23.54 5.56 30.16 6.16 ;
-      RECT 28.375 12.735 29.35 12.76 ;
-      RECT 24.35 12.76 29.35 12.92 ;
-      RECT 28.375 12.92 29.35 12.945 ;
-      RECT 24.35 13.245 25.325 13.27 ;
-      RECT 24.35 13.27 29.35 13.43 ;
-      RECT 24.35 13.43 25.325 13.455 ;
-      RECT 28.375 13.755 29.35 13.78 ;
-      RECT 24.35 13.78 29.35 13.94 ;
-      RECT 28.375 13.94 29.35 13.965 ;
-      RECT 21.64 12.73 23.14 13.97 ;
-      RECT 30.56 12.73 32.06 13.97 ;
-      RECT 23.54 11.84 30.16 12.44 ;
-      RECT 23.54 12.44 24.14 14.26 ;
-      RECT 29.56 12.44 30.16 14.26 ;
-      RECT 23.54 14.26 30.16 14.86 ;
-      RECT 24.35 21.435 25.325 21.46 ;
-      RECT 24.35 21.46 29.35 21.62 ;
-      RECT 24.35 21.62 25.325 21.645 ;
-      RECT 28.375 21.945 29.35 21.97 ;
-      RECT 24.35 21.97 29.35 22.13 ;
-      RECT 28.375 22.13 29.35 22.155 ;
-      RECT 24.35 22.455 25.325 22.48 ;
-      RECT 24.35 22.48 29.35 22.64 ;
-      RECT 24.35 22.64 25.325 22.665 ;
-      RECT 21.64 21.43 23.14 22.67 ;
-      RECT 30.56 21.43 32.06 22.67 ;
-      RECT 23.54 20.54 30.16 21.14 ;
-      RECT 23.54 21.14 24.14 22.96 ;
-      RECT 29.56 21.14 30.16 22.96 ;
-      RECT 23.54 22.96 30.16 23.56 ;
-      RECT 28.375 30.135 29.35 30.16 ;
-      RECT 24.35 30.16 29.35 30.32 ;
-      RECT 28.375 30.32 29.35 30.345 ;
-      RECT 24.35 30.645 25.325 30.67 ;
-      RECT 24.35 30.67 29.35 30.83 ;
-      RECT 24.35 30.83 25.325 30.855 ;
-      RECT 28.375 31.155 29.35 31.18 ;
-      RECT 24.35 31.18 29.35 31.34 ;
-      RECT 28.375 31.34 29.35 31.365 ;
-      RECT 21.64 30.13 23.14 31.37 ;
-      RECT 30.56 30.13 32.06 31.37 ;
-      RECT 23.54 29.24 30.16 29.84 ;
-      RECT 23.54 29.84 24.14 31.66 ;
-      RECT 29.56 29.84 30.16 31.66 ;
-      RECT 23.54 31.66 30.16 32.26 ;
-      RECT 24.35 38.835 25.325 38.86 ;
-      RECT 24.35 38.86 29.35 39.02 ;
-      RECT 24.35 39.02 25.325 39.045 ;
-      RECT 28.375 39.345 29.35 39.37 ;
-      RECT 24.35 39.37 29.35 39.53 ;
-      RECT 28.375 39.53 29.35 39.555 ;
-      RECT 24.35 39.855 25.325 39.88 ;
-      RECT 24.35 39.88 29.35 40.04 ;
-      RECT 24.35 40.04 25.325 40.065 ;
-      RECT 21.64 38.83 23.14 40.07 ;
-      RECT 30.56 38.83 32.06 40.07 ;
-      RECT 23.54 37.94 30.16 38.54 ;
-      RECT 23.54 38.54 24.14 40.36 ;
-      RECT 29.56 38.54 30.16 40.36 ;
-      RECT 23.54 40.36 30.16 40.96 ;
-      RECT 28.375 47.535 29.35 47.56 ;
-      RECT 24.35 47.56 29.35 47.72 ;
-      RECT 28.375 47.72 29.35 47.745 ;
-      RECT 24.35 48.045 25.325 48.07 ;
-      RECT 24.35 48.07 29.35 48.23 ;
-      RECT 24.35 48.23 25.325 48.255 ;
-      RECT 28.375 48.555 29.35 48.58 ;
-      RECT 24.35 48.58 29.35 48.74 ;
-      RECT 28.375 48.74 29.35 48.765 ;
-      RECT 21.64 47.53 23.14 48.77 ;
-      RECT 30.56 47.53 32.06 48.77 ;
-      RECT 23.54 46.64 30.16 47.24 ;
-      RECT 23.54 47.24 24.14 49.06 ;
-      RECT 29.56 47.24 30.16 49.06 ;
-      RECT 23.54 49.06 30.16 49.66 ;
-      RECT 24.35 56.235 25.325 56.26 ;
-      RECT 24.35 56.26 29.35 56.42 ;
-      RECT 24.35 56.42 25.325 56.445 ;
-      RECT 28.375 56.745 29.35 56.77 ;
-      RECT 24.35 56.77 29.35 56.93 ;
-      RECT 28.375 56.93 29.35 56.955 ;
-      RECT 24.35 57.255 25.325 57.28 ;
-      RECT 24.35 57.28 29.35 57.44 ;
-      RECT 24.35 57.44 25.325 57.465 ;
-      RECT 21.64 56.23 23.14 57.47 ;
-      RECT 30.56 56.23 32.06 57.47 ;
-      RECT 23.54 55.34 30.16 55.94 ;
-      RECT 23.54 55.94 24.14 57.76 ;
-      RECT 29.56 55.94 30.16 57.76 ;
-      RECT 23.54 57.76 30.16 58.36 ;
-      RECT 28.375 67.085 29.35 67.11 ;
-      RECT 24.35 67.11 29.35 67.27 ;
-      RECT 28.375 67.27 29.35 67.295 ;
-      RECT 24.35 67.595 25.325 67.62 ;
-      RECT 24.35 67.62 29.35 67.78 ;
-      RECT 24.35 67.78 25.325 67.805 ;
-      RECT 28.375 68.105 29.35 68.13 ;
-      RECT 24.35 68.13 29.35 68.29 ;
-      RECT 28.375 68.29 29.35 68.315 ;
-      RECT 24.35 68.615 25.325 68.64 ;
-      RECT 24.35 68.64 29.35 68.8 ;
-      RECT 24.35 68.8 25.325 68.825 ;
-      RECT 28.375 69.125 29.35 69.15 ;
-      RECT 24.35 69.15 29.35 69.31 ;
-      RECT 28.375 69.31 29.35 69.335 ;
-      RECT 24.35 69.635 25.325 69.66 ;
-      RECT 24.35 69.66 29.35 69.82 ;
-      RECT 24.35 69.82 25.325 69.845 ;
-      RECT 28.375 70.145 29.35 70.17 ;
-      RECT 24.35 70.17 29.35 70.33 ;
-      RECT 28.375 70.33 29.35 70.355 ;
-      RECT 24.35 70.655 25.325 70.68 ;
-      RECT 24.35 70.68 29.35 70.84 ;
-      RECT 24.35 70.84 25.325 70.865 ;
-      RECT 28.375 71.165 29.35 71.19 ;
-      RECT 24.35 71.19 29.35 71.35 ;
-      RECT 28.375 71.35 29.35 71.375 ;
-      RECT 24.35 71.675 25.325 71.7 ;
-      RECT 24.35 71.7 29.35 71.86 ;
-      RECT 24.35 71.86 25.325 71.885 ;
-      RECT 28.375 72.185 29.35 72.21 ;
-      RECT 24.35 72.21 29.35 72.37 ;
-      RECT 28.375 72.37 29.35 72.395 ;
-      RECT 24.35 72.695 25.325 72.72 ;
-      RECT 24.35 72.72 29.35 72.88 ;
-      RECT 24.35 72.88 25.325 72.905 ;
-      RECT 28.375 73.205 29.35 73.23 ;
-      RECT 24.35 73.23 29.35 73.39 ;
-      RECT 28.375 73.39 29.35 73.415 ;
-      RECT 21.64 67.08 23.14 73.42 ;
-      RECT 30.56 67.08 32.06 73.42 ;
-      RECT 23.54 66.19 30.16 66.79 ;
-      RECT 23.54 66.79 24.14 73.71 ;
-      RECT 29.56 66.79 30.16 73.71 ;
-      RECT 23.54 73.71 30.16 74.31 ;
-      RECT 28.375 85.185 29.35 85.21 ;
-      RECT 24.35 85.21 29.35 85.37 ;
-      RECT 28.375 85.37 29.35 85.395 ;
-      RECT 24.35 85.695 25.325 85.72 ;
-      RECT 24.35 85.72 29.35 85.88 ;
-      RECT 24.35 85.88 25.325 85.905 ;
-      RECT 28.375 86.205 29.35 86.23 ;
-      RECT 24.35 86.23 29.35 86.39 ;
-      RECT 28.375 86.39 29.35 86.415 ;
-      RECT 24.35 86.715 25.325 86.74 ;
-      RECT 24.35 86.74 29.35 86.9 ;
-      RECT 24.35 86.9 25.325 86.925 ;
-      RECT 28.375 87.225 29.35 87.25 ;
-      RECT 24.35 87.25 29.35 87.41 ;
-      RECT 28.375 87.41 29.35 87.435 ;
-      RECT 24.35 87.735 25.325 87.76 ;
-      RECT 24.35 87.76 29.35 87.92 ;
-      RECT 24.35 87.92 25.325 87.945 ;
-      RECT 28.375 88.245 29.35 88.27 ;
-      RECT 24.35 88.27 29.35 88.43 ;
-      RECT 28.375 88.43 29.35 88.455 ;
-      RECT 24.35 88.755 25.325 88.78 ;
-      RECT 24.35 88.78 29.35 88.94 ;
-      RECT 24.35 88.94 25.325 88.965 ;
-      RECT 28.375 89.265 29.35 89.29 ;
-      RECT 24.35 89.29 29.35 89.45 ;
-      RECT 28.375 89.45 29.35 89.475 ;
-      RECT 24.35 89.775 25.325 89.8 ;
-      RECT 24.35 89.8 29.35 89.96 ;
-      RECT 24.35 89.96 25.325 89.985 ;
-      RECT 28.375 90.285 29.35 90.31 ;
-      RECT 24.35 90.31 29.35 90.47 ;
-      RECT 28.375 90.47 29.35 90.495 ;
-      RECT 24.35 90.795 25.325 90.82 ;
-      RECT 24.35 90.82 29.35 90.98 ;
-      RECT 24.35 90.98 25.325 91.005 ;
-      RECT 28.375 91.305 29.35 91.33 ;
-      RECT 24.35 91.33 29.35 91.49 ;
-      RECT 28.375 91.49 29.35 91.515 ;
-      RECT 21.64 85.18 23.14 91.52 ;
-      RECT 30.56 85.18 32.06 91.52 ;
-      RECT 23.54 84.29 30.16 84.89 ;
-      RECT 23.54 84.89 24.14 91.81 ;
-      RECT 29.56 84.89 30.16 91.81 ;
-      RECT 23.54 91.81 30.16 92.41 ;
-      RECT 24.35 103.285 25.325 103.31 ;
-      RECT 24.35 103.31 29.35 103.47 ;
-      RECT 24.35 103.47 25.325 103.495 ;
-      RECT 28.375 103.795 29.35 103.82 ;
-      RECT 24.35 103.82 29.35 103.98 ;
-      RECT 28.375 103.98 29.35 104.005 ;
-      RECT 24.35 104.305 25.325 104.33 ;
-      RECT 24.35 104.33 29.35 104.49 ;
-      RECT 24.35 104.49 25.325 104.515 ;
-      RECT 28.375 104.815 29.35 104.84 ;
-      RECT 24.35 104.84 29.35 105 ;
-      RECT 28.375 105 29.35 105.025 ;
-      RECT 24.35 105.325 25.325 105.35 ;
-      RECT 24.35 105.35 29.35 105.51 ;
-      RECT 24.35 105.51 25.325 105.535 ;
-      RECT 28.375 105.835 29.35 105.86 ;
-      RECT 24.35 105.86 29.35 106.02 ;
-      RECT 28.375 106.02 29.35 106.045 ;
-      RECT 24.35 106.345 25.325 106.37 ;
-      RECT 24.35 106.37 29.35 106.53 ;
-      RECT 24.35 106.53 25.325 106.555 ;
-      RECT 28.375 106.855 29.35 106.88 ;
-      RECT 24.35 106.88 29.35 107.04 ;
-      RECT 28.375 107.04 29.35 107.065 ;
-      RECT 24.35 107.365 25.325 107.39 ;
-      RECT 24.35 107.39 29.35 107.55 ;
-      RECT 24.35 107.55 25.325 107.575 ;
-      RECT 28.375 107.875 29.35 107.9 ;
-      RECT 24.35 107.9 29.35 108.06 ;
-      RECT 28.375 108.06 29.35 108.085 ;
-      RECT 24.35 108.385 25.325 108.41 ;
-      RECT 24.35 108.41 29.35 108.57 ;
-      RECT 24.35 108.57 25.325 108.595 ;
-      RECT 28.375 108.895 29.35 108.92 ;
-      RECT 24.35 108.92 29.35 109.08 ;
-      RECT 28.375 109.08 29.35 109.105 ;
-      RECT 24.35 109.405 25.325 109.43 ;
-      RECT 24.35 109.43 29.35 109.59 ;
-      RECT 24.35 109.59 25.325 109.615 ;
-      RECT 21.64 103.28 23.14 109.62 ;
-      RECT 30.56 103.28 32.06 109.62 ;
-      RECT 23.54 102.39 30.16 102.99 ;
-      RECT 23.54 102.99 24.14 109.91 ;
-      RECT 29.56 102.99 30.16 109.91 ;
-      RECT 23.54 109.91 30.16 110.51 ;
+      RECT 28.375 4.185 29.35 4.21 ;
+      RECT 24.35 4.21 29.35 4.37 ;
+      RECT 28.375 4.37 29.35 4.395 ;
+      RECT 24.35 4.695 25.325 4.72 ;
+      RECT 24.35 4.72 29.35 4.88 ;
+      RECT 24.35 4.88 25.325 4.905 ;
+      RECT 28.375 5.205 29.35 5.23 ;
+      RECT 24.35 5.23 29.35 5.39 ;
+      RECT 28.375 5.39 29.35 5.415 ;
+      RECT 21.64 4.18 23.14 5.42 ;
+      RECT 30.56 4.18 32.06 5.42 ;
+      RECT 23.54 3.29 30.16 3.89 ;
+      RECT 23.54 3.89 24.14 5.71 ;
+      RECT 29.56 3.89 30.16 5.71 ;
+      RECT 23.54 5.71 30.16 6.31 ;
+      RECT 28.375 13.185 29.35 13.21 ;
+      RECT 24.35 13.21 29.35 13.37 ;
+      RECT 28.375 13.37 29.35 13.395 ;
+      RECT 24.35 13.695 25.325 13.72 ;
+      RECT 24.35 13.72 29.35 13.88 ;
+      RECT 24.35 13.88 25.325 13.905 ;
+      RECT 28.375 14.205 29.35 14.23 ;
+      RECT 24.35 14.23 29.35 14.39 ;
+      RECT 28.375 14.39 29.35 14.415 ;
+      RECT 21.64 13.18 23.14 14.42 ;
+      RECT 30.56 13.18 32.06 14.42 ;
+      RECT 23.54 12.29 30.16 12.89 ;
+      RECT 23.54 12.89 24.14 14.71 ;
+      RECT 29.56 12.89 30.16 14.71 ;
+      RECT 23.54 14.71 30.16 15.31 ;
+      RECT 24.35 22.185 25.325 22.21 ;
+      RECT 24.35 22.21 29.35 22.37 ;
+      RECT 24.35 22.37 25.325 22.395 ;
+      RECT 28.375 22.695 29.35 22.72 ;
+      RECT 24.35 22.72 29.35 22.88 ;
+      RECT 28.375 22.88 29.35 22.905 ;
+      RECT 24.35 23.205 25.325 23.23 ;
+      RECT 24.35 23.23 29.35 23.39 ;
+      RECT 24.35 23.39 25.325 23.415 ;
+      RECT 21.64 22.18 23.14 23.42 ;
+      RECT 30.56 22.18 32.06 23.42 ;
+      RECT 23.54 21.29 30.16 21.89 ;
+      RECT 23.54 21.89 24.14 23.71 ;
+      RECT 29.56 21.89 30.16 23.71 ;
+      RECT 23.54 23.71 30.16 24.31 ;
+      RECT 28.375 31.185 29.35 31.21 ;
+      RECT 24.35 31.21 29.35 31.37 ;
+      RECT 28.375 31.37 29.35 31.395 ;
+      RECT 24.35 31.695 25.325 31.72 ;
+      RECT 24.35 31.72 29.35 31.88 ;
+      RECT 24.35 31.88 25.325 31.905 ;
+      RECT 28.375 32.205 29.35 32.23 ;
+      RECT 24.35 32.23 29.35 32.39 ;
+      RECT 28.375 32.39 29.35 32.415 ;
+      RECT 21.64 31.18 23.14 32.42 ;
+      RECT 30.56 31.18 32.06 32.42 ;
+      RECT 23.54 30.29 30.16 30.89 ;
+      RECT 23.54 30.89 24.14 32.71 ;
+      RECT 29.56 30.89 30.16 32.71 ;
+      RECT 23.54 32.71 30.16 33.31 ;
+      RECT 24.35 40.185 25.325 40.21 ;
+      RECT 24.35 40.21 29.35 40.37 ;
+      RECT 24.35 40.37 25.325 40.395 ;
+      RECT 28.375 40.695 29.35 40.72 ;
+      RECT 24.35 40.72 29.35 40.88 ;
+      RECT 28.375 40.88 29.35 40.905 ;
+      RECT 24.35 41.205 25.325 41.23 ;
+      RECT 24.35 41.23 29.35 41.39 ;
+      RECT 24.35 41.39 25.325 41.415 ;
+      RECT 21.64 40.18 23.14 41.42 ;
+      RECT 30.56 40.18 32.06 41.42 ;
+      RECT 23.54 39.29 30.16 39.89 ;
+      RECT 23.54 39.89 24.14 41.71 ;
+      RECT 29.56 39.89 30.16 41.71 ;
+      RECT 23.54 41.71 30.16 42.31 ;
+      RECT 28.375 49.185 29.35 49.21 ;
+      RECT 24.35 49.21 29.35 49.37 ;
+      RECT 28.375 49.37 29.35 49.395 ;
+      RECT 24.35 49.695 25.325 49.72 ;
+      RECT 24.35 49.72 29.35 49.88 ;
+      RECT 24.35 49.88 25.325 49.905 ;
+      RECT 28.375 50.205 29.35 50.23 ;
+      RECT 24.35 50.23 29.35 50.39 ;
+      RECT 28.375 50.39 29.35 50.415 ;
+      RECT 21.64 49.18 23.14 50.42 ;
+      RECT 30.56 49.18 32.06 50.42 ;
+      RECT 23.54 48.29 30.16 48.89 ;
+      RECT 23.54 48.89 24.14 50.71 ;
+      RECT 29.56 48.89 30.16 50.71 ;
+      RECT 23.54 50.71 30.16 51.31 ;
+      RECT 24.35 58.185 25.325 58.21 ;
+      RECT 24.35 58.21 29.35 58.37 ;
+      RECT 24.35 58.37 25.325 58.395 ;
+      RECT 28.375 58.695 29.35 58.72 ;
+      RECT 24.35 58.72 29.35 58.88 ;
+      RECT 28.375 58.88 29.35 58.905 ;
+      RECT 24.35 59.205 25.325 59.23 ;
+      RECT 24.35 59.23 29.35 59.39 ;
+      RECT 24.35 59.39 25.325 59.415 ;
+      RECT 21.64 58.18 23.14 59.42 ;
+      RECT 30.56 58.18 32.06 59.42 ;
+      RECT 23.54 57.29 30.16 57.89 ;
+      RECT 23.54 57.89 24.14 59.71 ;
+      RECT 29.56 57.89 30.16 59.71 ;
+      RECT 23.54 59.71 30.16 60.31 ;
+      RECT 28.375 69.535 29.35 69.56 ;
+      RECT 24.35 69.56 29.35 69.72 ;
+      RECT 28.375 69.72 29.35 69.745 ;
+      RECT 24.35 70.045 25.325 70.07 ;
+      RECT 24.35 70.07 29.35 70.23 ;
+      RECT 24.35 70.23 25.325 70.255 ;
+      RECT 28.375 70.555 29.35 70.58 ;
+      RECT 24.35 70.58 29.35 70.74 ;
+      RECT 28.375 70.74 29.35 70.765 ;
+      RECT 24.35 71.065 25.325 71.09 ;
+      RECT 24.35 71.09 29.35 71.25 ;
+      RECT 24.35 71.25 25.325 71.275 ;
+      RECT 28.375 71.575 29.35 71.6 ;
+      RECT 24.35 71.6 29.35 71.76 ;
+      RECT 28.375 71.76 29.35 71.785 ;
+      RECT 24.35 72.085 25.325 72.11 ;
+      RECT 24.35 72.11 29.35 72.27 ;
+      RECT 24.35 72.27 25.325 72.295 ;
+      RECT 28.375 72.595 29.35 72.62 ;
+      RECT 24.35 72.62 29.35 72.78 ;
+      RECT 28.375 72.78 29.35 72.805 ;
+      RECT 24.35 73.105 25.325 73.13 ;
+      RECT 24.35 73.13 29.35 73.29 ;
+      RECT 24.35 73.29 25.325 73.315 ;
+      RECT 28.375 73.615 29.35 73.64 ;
+      RECT 24.35 73.64 29.35 73.8 ;
+      RECT 28.375 73.8 29.35 73.825 ;
+      RECT 24.35 74.125 25.325 74.15 ;
+      RECT 24.35 74.15 29.35 74.31 ;
+      RECT 24.35 74.31 25.325 74.335 ;
+      RECT 28.375 74.635 29.35 74.66 ;
+      RECT 24.35 74.66 29.35 74.82 ;
+      RECT 28.375 74.82 29.35 74.845 ;
+      RECT 24.35 75.145 25.325 75.17 ;
+      RECT 24.35 75.17 29.35 75.33 ;
+      RECT 24.35 75.33 25.325 75.355 ;
+      RECT 28.375 75.655 29.35 75.68 ;
+      RECT 24.35 75.68 29.35 75.84 ;
+      RECT 28.375 75.84 29.35 75.865 ;
+      RECT 21.64 69.53 23.14 75.87 ;
+      RECT 30.56 69.53 32.06 75.87 ;
+      RECT 23.54 68.64 30.16 69.24 ;
+      RECT 23.54 69.24 24.14 76.16 ;
+      RECT 29.56 69.24 30.16 76.16 ;
+      RECT 23.54 76.16 30.16 76.76 ;
+      RECT 28.375 88.335 29.35 88.36 ;
+      RECT 24.35 88.36 29.35 88.52 ;
+      RECT 28.375 88.52 29.35 88.545 ;
+      RECT 24.35 88.845 25.325 88.87 ;
+      RECT 24.35 88.87 29.35 89.03 ;
+      RECT 24.35 89.03 25.325 89.055 ;
+      RECT 28.375 89.355 29.35 89.38 ;
+      RECT 24.35 89.38 29.35 89.54 ;
+      RECT 28.375 89.54 29.35 89.565 ;
+      RECT 24.35 89.865 25.325 89.89 ;
+      RECT 24.35 89.89 29.35 90.05 ;
+      RECT 24.35 90.05 25.325 90.075 ;
+      RECT 28.375 90.375 29.35 90.4 ;
+      RECT 24.35 90.4 29.35 90.56 ;
+      RECT 28.375 90.56 29.35 90.585 ;
+      RECT 24.35 90.885 25.325 90.91 ;
+      RECT 24.35 90.91 29.35 91.07 ;
+      RECT 24.35 91.07 25.325 91.095 ;
+      RECT 28.375 91.395 29.35 91.42 ;
+      RECT 24.35 91.42 29.35 91.58 ;
+      RECT 28.375 91.58 29.35 91.605 ;
+      RECT 24.35 91.905 25.325 91.93 ;
+      RECT 24.35 91.93 29.35 92.09 ;
+      RECT 24.35 92.09 25.325 92.115 ;
+      RECT 28.375 92.415 29.35 92.44 ;
+      RECT 24.35 92.44 29.35 92.6 ;
+      RECT 28.375 92.6 29.35 92.625 ;
+      RECT 24.35 92.925 25.325 92.95 ;
+      RECT 24.35 92.95 29.35 93.11 ;
+      RECT 24.35 93.11 25.325 93.135 ;
+      RECT 28.375 93.435 29.35 93.46 ;
+      RECT 24.35 93.46 29.35 93.62 ;
+      RECT 28.375 93.62 29.35 93.645 ;
+      RECT 24.35 93.945 25.325 93.97 ;
+      RECT 24.35 93.97 29.35 94.13 ;
+      RECT 24.35 94.13 25.325 94.155 ;
+      RECT 28.375 94.455 29.35 94.48 ;
+      RECT 24.35 94.48 29.35 94.64 ;
+      RECT 28.375 94.64 29.35 94.665 ;
+      RECT 21.64 88.33 23.14 94.67 ;
+      RECT 30.56 88.33 32.06 94.67 ;
+      RECT 23.54 87.44 30.16 88.04 ;
+      RECT 23.54 88.04 24.14 94.96 ;
+      RECT 29.56 88.04 30.16 94.96 ;
+      RECT 23.54 94.96 30.16 95.56 ;
+      RECT 24.35 107.135 25.325 107.16 ;
+      RECT 24.35 107.16 29.35 107.32 ;
+      RECT 24.35 107.32 25.325 107.345 ;
+      RECT 28.375 107.645 29.35 107.67 ;
+      RECT 24.35 107.67 29.35 107.83 ;
+      RECT 28.375 107.83 29.35 107.855 ;
+      RECT 24.35 108.155 25.325 108.18 ;
+      RECT 24.35 108.18 29.35 108.34 ;
+      RECT 24.35 108.34 25.325 108.365 ;
+      RECT 28.375 108.665 29.35 108.69 ;
+      RECT 24.35 108.69 29.35 108.85 ;
+      RECT 28.375 108.85 29.35 108.875 ;
+      RECT 24.35 109.175 25.325 109.2 ;
+      RECT 24.35 109.2 29.35 109.36 ;
+      RECT 24.35 109.36 25.325 109.385 ;
+      RECT 28.375 109.685 29.35 109.71 ;
+      RECT 24.35 109.71 29.35 109.87 ;
+      RECT 28.375 109.87 29.35 109.895 ;
+      RECT 24.35 110.195 25.325 110.22 ;
+      RECT 24.35 110.22 29.35 110.38 ;
+      RECT 24.35 110.38 25.325 110.405 ;
+      RECT 28.375 110.705 29.35 110.73 ;
+      RECT 24.35 110.73 29.35 110.89 ;
+      RECT 28.375 110.89 29.35 110.915 ;
+      RECT 24.35 111.215 25.325 111.24 ;
+      RECT 24.35 111.24 29.35 111.4 ;
+      RECT 24.35 111.4 25.325 111.425 ;
+      RECT 28.375 111.725 29.35 111.75 ;
+      RECT 24.35 111.75 29.35 111.91 ;
+      RECT 28.375 111.91 29.35 111.935 ;
+      RECT 24.35 112.235 25.325 112.26 ;
+      RECT 24.35 112.26 29.35 112.42 ;
+      RECT 24.35 112.42 25.325 112.445 ;
+      RECT 28.375 112.745 29.35 112.77 ;
+      RECT 24.35 112.77 29.35 112.93 ;
+      RECT 28.375 112.93 29.35 112.955 ;
+      RECT 24.35 113.255 25.325 113.28 ;
+      RECT 24.35 113.28 29.35 113.44 ;
+      RECT 24.35 113.44 25.325 113.465 ;
+      RECT 21.64 107.13 23.14 113.47 ;
+      RECT 30.56 107.13 32.06 113.47 ;
+      RECT 23.54 106.24 30.16 106.84 ;
+      RECT 23.54 106.84 24.14 113.76 ;
+      RECT 29.56 106.84 30.16 113.76 ;
+      RECT 23.54 113.76 30.16 114.36 ;
       RECT 0 0 25.85 0.6 ;
       RECT 27.85 0 53.7 0.6 ;
-      RECT 1.18 0.6 1.48 4.51 ;
-      RECT 52.22 0.6 52.52 4.51 ;
-      RECT 0 0.6 0.6 8.7 ;
-      RECT 53.1 0.6 53.7 8.7 ;
-      RECT 0 8.7 53.7 9.3 ;
-      RECT 1.18 9.3 1.48 13.21 ;
-      RECT 52.22 9.3 52.52 13.21 ;
-      RECT 0 9.3 0.6 17.4 ;
-      RECT 53.1 9.3 53.7 17.4 ;
-      RECT 0 17.4 53.7 18 ;
-      RECT 1.18 18 1.48 21.91 ;
-      RECT 52.22 18 52.52 21.91 ;
-      RECT 0 18 0.6 26.1 ;
-      RECT 53.1 18 53.7 26.1 ;
-      RECT 0 26.1 53.7 26.7 ;
-      RECT 1.18 26.7 1.48 30.61 ;
-      RECT 52.22 26.7 52.52 30.61 ;
-      RECT 0 26.7 0.6 34.8 ;
-      RECT 53.1 26.7 53.7 34.8 ;
-      RECT 0 34.8 53.7 35.4 ;
-      RECT 1.18 35.4 1.48 39.31 ;
-      RECT 52.22 35.4 52.52 39.31 ;
-      RECT 0 35.4 0.6 43.5 ;
-      RECT 53.1 35.4 53.7 43.5 ;
-      RECT 0 43.5 53.7 44.1 ;
-      RECT 1.18 44.1 1.48 48.01 ;
-      RECT 52.22 44.1 52.52 48.01 ;
-      RECT 0 44.1 0.6 52.2 ;
-      RECT 53.1 44.1 53.7 52.2 ;
-      RECT 0 52.2 53.7 52.8 ;
-      RECT 1.18 52.8 1.48 56.71 ;
-      RECT 52.22 52.8 52.52 56.71 ;
-      RECT 0 52.8 0.6 60.9 ;
-      RECT 53.1 52.8 53.7 60.9 ;
-      RECT 0 60.9 53.7 61.5 ;
-      RECT 1.18 61.5 1.48 67.56 ;
-      RECT 52.22 61.5 52.52 67.56 ;
-      RECT 0 61.5 0.6 79 ;
-      RECT 53.1 61.5 53.7 79 ;
-      RECT 0 79 53.7 79.6 ;
-      RECT 1.18 79.6 1.48 85.66 ;
-      RECT 52.22 79.6 52.52 85.66 ;
-      RECT 0 79.6 0.6 97.1 ;
-      RECT 53.1 79.6 53.7 97.1 ;
-      RECT 0 97.1 53.7 97.7 ;
-      RECT 1.18 97.7 1.48 103.76 ;
-      RECT 52.22 97.7 52.52 103.76 ;
-      RECT 0 97.7 0.6 118.4 ;
-      RECT 53.1 97.7 53.7 118.4 ;
-      RECT 0 118.4 53.7 119 ;
+      RECT 1.18 0.6 1.48 4.66 ;
+      RECT 52.22 0.6 52.52 4.66 ;
+      RECT 0 0.6 0.6 9 ;
+      RECT 53.1 0.6 53.7 9 ;
+      RECT 0 9 53.7 9.6 ;
+      RECT 1.18 9.6 1.48 13.66 ;
+      RECT 52.22 9.6 52.52 13.66 ;
+      RECT 0 9.6 0.6 18 ;
+      RECT 53.1 9.6 53.7 18 ;
+      RECT 0 18 53.7 18.6 ;
+      RECT 1.18 18.6 1.48 22.66 ;
+      RECT 52.22 18.6 52.52 22.66 ;
+      RECT 0 18.6 0.6 27 ;
+      RECT 53.1 18.6 53.7 27 ;
+      RECT 0 27 53.7 27.6 ;
+      RECT 1.18 27.6 1.48 31.66 ;
+      RECT 52.22 27.6 52.52 31.66 ;
+      RECT 0 27.6 0.6 36 ;
+      RECT 53.1 27.6 53.7 36 ;
+      RECT 0 36 53.7 36.6 ;
+      RECT 1.18 36.6 1.48 40.66 ;
+      RECT 52.22 36.6 52.52 40.66 ;
+      RECT 0 36.6 0.6 45 ;
+      RECT 53.1 36.6 53.7 45 ;
+      RECT 0 45 53.7 45.6 ;
+      RECT 1.18 45.6 1.48 49.66 ;
+      RECT 52.22 45.6 52.52 49.66 ;
+      RECT 0 45.6 0.6 54 ;
+      RECT 53.1 45.6 53.7 54 ;
+      RECT 0 54 53.7 54.6 ;
+      RECT 1.18 54.6 1.48 58.66 ;
+      RECT 52.22 54.6 52.52 58.66 ;
+      RECT 0 54.6 0.6 63 ;
+      RECT 53.1 54.6 53.7 63 ;
+      RECT 0 63 53.7 63.6 ;
+      RECT 1.18 63.6 1.48 70.01 ;
+      RECT 52.22 63.6 52.52 70.01 ;
+      RECT 0 63.6 0.6 81.8 ;
+      RECT 53.1 63.6 53.7 81.8 ;
+      RECT 0 81.8 53.7 82.4 ;
+      RECT 1.18 82.4 1.48 88.81 ;
+      RECT 52.22 82.4 52.52 88.81 ;
+      RECT 0 82.4 0.6 100.6 ;
+      RECT 53.1 82.4 53.7 100.6 ;
+      RECT 0 100.6 53.7 101.2 ;
+      RECT 1.18 101.2 1.48 107.61 ;
+      RECT 52.22 101.2 52.52 107.61 ;
+      RECT 0 101.2 0.6 122.6 ;
+      RECT 53.1 101.2 53.7 122.6 ;
+      RECT 0 122.6 53.7 123.2 ;
     LAYER Metal2 ;
       RECT 26 0.2 26.485 0.5 ;
       RECT 27.215 0.2 27.7 0.5 ;
       RECT 25 0.75 25.985 1.05 ;
       RECT 27.715 0.75 28.7 1.05 ;
-      RECT 25.6 3.14 26.1 3.74 ;
-      RECT 21.64 4.03 25.325 5.27 ;
-      RECT 28.375 4.03 32.06 5.27 ;
-      RECT 27.6 11.84 28.1 12.44 ;
-      RECT 21.64 12.73 25.325 13.97 ;
-      RECT 28.375 12.73 32.06 13.97 ;
-      RECT 27.6 20.54 28.1 21.14 ;
-      RECT 21.64 21.43 25.325 22.67 ;
-      RECT 28.375 21.43 32.06 22.67 ;
-      RECT 26.1 29.24 26.6 29.84 ;
-      RECT 21.64 30.13 25.325 31.37 ;
-      RECT 28.375 30.13 32.06 31.37 ;
-      RECT 26.1 37.94 26.6 38.54 ;
-      RECT 21.64 38.83 25.325 40.07 ;
-      RECT 28.375 38.83 32.06 40.07 ;
-      RECT 26.1 46.64 26.6 47.24 ;
-      RECT 21.64 47.53 25.325 48.77 ;
-      RECT 28.375 47.53 32.06 48.77 ;
-      RECT 26.1 55.34 26.6 55.94 ;
-      RECT 21.64 56.23 25.325 57.47 ;
-      RECT 28.375 56.23 32.06 57.47 ;
-      RECT 27.1 66.19 27.6 66.79 ;
-      RECT 21.64 67.08 25.325 73.42 ;
-      RECT 28.375 67.08 32.06 73.42 ;
-      RECT 26.6 84.29 27.1 84.89 ;
-      RECT 21.64 85.18 25.325 91.52 ;
-      RECT 28.375 85.18 32.06 91.52 ;
-      RECT 26.6 102.39 27.1 102.99 ;
-      RECT 21.64 103.28 25.325 109.62 ;
-      RECT 28.375 103.28 32.06 109.62 ;
+      RECT 25.6 3.29 26.1 3.89 ;
+      RECT 21.64 4.18 25.325 5.42 ;
+      RECT 28.375 4.18 32.06 5.42 ;
+      RECT 27.6 12.29 28.1 12.89 ;
+      RECT 21.64 13.18 25.325 14.42 ;
+      RECT 28.375 13.18 32.06 14.42 ;
+      RECT 27.6 21.29 28.1 21.89 ;
+      RECT 21.64 22.18 25.325 23.42 ;
+      RECT 28.375 22.18 32.06 23.42 ;
+      RECT 26.1 30.29 26.6 30.89 ;
+      RECT 21.64 31.18 25.325 32.42 ;
+      RECT 28.375 31.18 32.06 32.42 ;
+      RECT 26.1 39.29 26.6 39.89 ;
+      RECT 21.64 40.18 25.325 41.42 ;
+      RECT 28.375 40.18 32.06 41.42 ;
+      RECT 26.1 48.29 26.6 48.89 ;
+      RECT 21.64 49.18 25.325 50.42 ;
+      RECT 28.375 49.18 32.06 50.42 ;
+      RECT 26.1 57.29 26.6 57.89 ;
+      RECT 21.64 58.18 25.325 59.42 ;
+      RECT 28.375 58.18 32.06 59.42 ;
+      RECT 27.1 68.64 27.6 69.24 ;
+      RECT 21.64 69.53 25.325 75.87 ;
+      RECT 28.375 69.53 32.06 75.87 ;
+      RECT 26.6 87.44 27.1 88.04 ;
+      RECT 21.64 88.33 25.325 94.67 ;
+      RECT 28.375 88.33 32.06 94.67 ;
+      RECT 26.6 106.24 27.1 106.84 ;
+      RECT 21.64 107.13 25.325 113.47 ;
+      RECT 28.375 107.13 32.06 113.47 ;
     LAYER Metal3 ;
-      RECT 25.725 0.7 25.975 3.74 ;
-      RECT 21.64 4.03 23.14 5.27 ;
-      RECT 30.56 4.03 32.06 5.27 ;
-      RECT 21.64 12.73 23.14 13.97 ;
-      RECT 30.56 12.73 32.06 13.97 ;
-      RECT 27.725 0.7 27.975 21.14 ;
-      RECT 21.64 21.43 23.14 22.67 ;
-      RECT 30.56 21.43 32.06 22.67 ;
-      RECT 21.64 30.13 23.14 31.37 ;
-      RECT 30.56 30.13 32.06 31.37 ;
-      RECT 21.64 38.83 23.14 40.07 ;
-      RECT 30.56 38.83 32.06 40.07 ;
-      RECT 21.64 47.53 23.14 48.77 ;
-      RECT 30.56 47.53 32.06 48.77 ;
-      RECT 26.225 0.15 26.475 55.94 ;
-      RECT 21.64 56.23 23.14 57.47 ;
-      RECT 30.56 56.23 32.06 57.47 ;
-      RECT 27.225 0.15 27.475 66.79 ;
-      RECT 21.64 67.08 23.14 73.42 ;
-      RECT 30.56 67.08 32.06 73.42 ;
-      RECT 21.64 85.18 23.14 91.52 ;
-      RECT 30.56 85.18 32.06 91.52 ;
-      RECT 26.725 0.15 26.975 102.99 ;
-      RECT 21.64 103.28 23.14 109.62 ;
-      RECT 30.56 103.28 32.06 109.62 ;
+      RECT 25.725 0.7 25.975 3.89 ;
+      RECT 21.64 4.18 23.14 5.42 ;
+      RECT 30.56 4.18 32.06 5.42 ;
+      RECT 21.64 13.18 23.14 14.42 ;
+      RECT 30.56 13.18 32.06 14.42 ;
+      RECT 27.725 0.7 27.975 21.89 ;
+      RECT 21.64 22.18 23.14 23.42 ;
+      RECT 30.56 22.18 32.06 23.42 ;
+      RECT 21.64 31.18 23.14 32.42 ;
+      RECT 30.56 31.18 32.06 32.42 ;
+      RECT 21.64 40.18 23.14 41.42 ;
+      RECT 30.56 40.18 32.06 41.42 ;
+      RECT 21.64 49.18 23.14 50.42 ;
+      RECT 30.56 49.18 32.06 50.42 ;
+      RECT 26.225 0.15 26.475 57.89 ;
+      RECT 21.64 58.18 23.14 59.42 ;
+      RECT 30.56 58.18 32.06 59.42 ;
+      RECT 27.225 0.15 27.475 69.24 ;
+      RECT 21.64 69.53 23.14 75.87 ;
+      RECT 30.56 69.53 32.06 75.87 ;
+      RECT 21.64 88.33 23.14 94.67 ;
+      RECT 30.56 88.33 32.06 94.67 ;
+      RECT 26.725 0.15 26.975 106.84 ;
+      RECT 21.64 107.13 23.14 113.47 ;
+      RECT 30.56 107.13 32.06 113.47 ;
     LAYER Metal4 ;
-      RECT 21.64 4.03 23.14 5.27 ;
-      RECT 30.56 4.03 32.06 5.27 ;
-      RECT 21.64 12.73 23.14 13.97 ;
-      RECT 30.56 12.73 32.06 13.97 ;
-      RECT 21.64 21.43 23.14 22.67 ;
-      RECT 30.56 21.43 32.06 22.67 ;
-      RECT 21.64 30.13 23.14 31.37 ;
-      RECT 30.56 30.13 32.06 31.37 ;
-      RECT 21.64 38.83 23.14 40.07 ;
-      RECT 30.56 38.83 32.06 40.07 ;
-      RECT 21.64 47.53 23.14 48.77 ;
-      RECT 30.56 47.53 32.06 48.77 ;
-      RECT 21.64 56.23 23.14 57.47 ;
-      RECT 30.56 56.23 32.06 57.47 ;
-      RECT 21.64 67.08 23.14 73.42 ;
-      RECT 30.56 67.08 32.06 73.42 ;
-      RECT 21.64 85.18 23.14 91.52 ;
-      RECT 30.56 85.18 32.06 91.52 ;
-      RECT 21.64 103.28 23.14 109.62 ;
-      RECT 30.56 103.28 32.06 109.62 ;
+      RECT 21.64 4.18 23.14 5.42 ;
+      RECT 30.56 4.18 32.06 5.42 ;
+      RECT 21.64 13.18 23.14 14.42 ;
+      RECT 30.56 13.18 32.06 14.42 ;
+      RECT 21.64 22.18 23.14 23.42 ;
+      RECT 30.56 22.18 32.06 23.42 ;
+      RECT 21.64 31.18 23.14 32.42 ;
+      RECT 30.56 31.18 32.06 32.42 ;
+      RECT 21.64 40.18 23.14 41.42 ;
+      RECT 30.56 40.18 32.06 41.42 ;
+      RECT 21.64 49.18 23.14 50.42 ;
+      RECT 30.56 49.18 32.06 50.42 ;
+      RECT 21.64 58.18 23.14 59.42 ;
+      RECT 30.56 58.18 32.06 59.42 ;
+      RECT 21.64 69.53 23.14 75.87 ;
+      RECT 30.56 69.53 32.06 75.87 ;
+      RECT 21.64 88.33 23.14 94.67 ;
+      RECT 30.56 88.33 32.06 94.67 ;
+      RECT 21.64 107.13 23.14 113.47 ;
+      RECT 30.56 107.13 32.06 113.47 ;
     LAYER Metal5 ;
-      RECT 13.94 0.8 21.64 4.03 ;
-      RECT 13.94 4.03 23.14 5.27 ;
-      RECT 13.94 5.27 21.64 8.5 ;
-      RECT 32.06 0.8 39.76 4.03 ;
-      RECT 30.56 4.03 39.76 5.27 ;
-      RECT 32.06 5.27 39.76 8.5 ;
-      RECT 13.94 9.5 21.64 12.73 ;
-      RECT 13.94 12.73 23.14 13.97 ;
-      RECT 13.94 13.97 21.64 17.2 ;
-      RECT 32.06 9.5 39.76 12.73 ;
-      RECT 30.56 12.73 39.76 13.97 ;
-      RECT 32.06 13.97 39.76 17.2 ;
-      RECT 13.94 18.2 21.64 21.43 ;
-      RECT 13.94 21.43 23.14 22.67 ;
-      RECT 13.94 22.67 21.64 25.9 ;
-      RECT 32.06 18.2 39.76 21.43 ;
-      RECT 30.56 21.43 39.76 22.67 ;
-      RECT 32.06 22.67 39.76 25.9 ;
-      RECT 13.94 26.9 21.64 30.13 ;
-      RECT 13.94 30.13 23.14 31.37 ;
-      RECT 13.94 31.37 21.64 34.6 ;
-      RECT 32.06 26.9 39.76 30.13 ;
-      RECT 30.56 30.13 39.76 31.37 ;
-      RECT 32.06 31.37 39.76 34.6 ;
-      RECT 13.94 35.6 21.64 38.83 ;
-      RECT 13.94 38.83 23.14 40.07 ;
-      RECT 13.94 40.07 21.64 43.3 ;
-      RECT 32.06 35.6 39.76 38.83 ;
-      RECT 30.56 38.83 39.76 40.07 ;
-      RECT 32.06 40.07 39.76 43.3 ;
-      RECT 13.94 44.3 21.64 47.53 ;
-      RECT 13.94 47.53 23.14 48.77 ;
-      RECT 13.94 48.77 21.64 52 ;
-      RECT 32.06 44.3 39.76 47.53 ;
-      RECT 30.56 47.53 39.76 48.77 ;
-      RECT 32.06 48.77 39.76 52 ;
-      RECT 13.94 53 21.64 56.23 ;
-      RECT 13.94 56.23 23.14 57.47 ;
-      RECT 13.94 57.47 21.64 60.7 ;
-      RECT 32.06 53 39.76 56.23 ;
-      RECT 30.56 56.23 39.76 57.47 ;
-      RECT 32.06 57.47 39.76 60.7 ;
-      RECT 4.54 61.7 21.64 67.08 ;
-      RECT 4.54 67.08 23.14 73.42 ;
-      RECT 4.54 73.42 21.64 78.8 ;
-      RECT 32.06 61.7 49.16 67.08 ;
-      RECT 30.56 67.08 49.16 73.42 ;
-      RECT 32.06 73.42 49.16 78.8 ;
-      RECT 4.54 79.8 21.64 85.18 ;
-      RECT 4.54 85.18 23.14 91.52 ;
-      RECT 4.54 91.52 21.64 96.9 ;
-      RECT 32.06 79.8 49.16 85.18 ;
-      RECT 30.56 85.18 49.16 91.52 ;
-      RECT 32.06 91.52 49.16 96.9 ;
-      RECT 4.54 97.9 21.64 103.28 ;
-      RECT 4.54 103.28 23.14 109.62 ;
-      RECT 4.54 109.62 21.64 115 ;
-      RECT 32.06 97.9 49.16 103.28 ;
-      RECT 30.56 103.28 49.16 109.62 ;
-      RECT 32.06 109.62 49.16 115 ;
-      RECT 14.51 115.8 21.07 118 ;
-      RECT 32.63 115.8 39.19 118 ;
+      RECT 13.64 0.8 21.64 4.18 ;
+      RECT 13.64 4.18 23.14 5.42 ;
+      RECT 13.64 5.42 21.64 8.8 ;
+      RECT 32.06 0.8 40.06 4.18 ;
+      RECT 30.56 4.18 40.06 5.42 ;
+      RECT 32.06 5.42 40.06 8.8 ;
+      RECT 13.64 9.8 21.64 13.18 ;
+      RECT 13.64 13.18 23.14 14.42 ;
+      RECT 13.64 14.42 21.64 17.8 ;
+      RECT 32.06 9.8 40.06 13.18 ;
+      RECT 30.56 13.18 40.06 14.42 ;
+      RECT 32.06 14.42 40.06 17.8 ;
+      RECT 13.64 18.8 21.64 22.18 ;
+      RECT 13.64 22.18 23.14 23.42 ;
+      RECT 13.64 23.42 21.64 26.8 ;
+      RECT 32.06 18.8 40.06 22.18 ;
+      RECT 30.56 22.18 40.06 23.42 ;
+      RECT 32.06 23.42 40.06 26.8 ;
+      RECT 13.64 27.8 21.64 31.18 ;
+      RECT 13.64 31.18 23.14 32.42 ;
+      RECT 13.64 32.42 21.64 35.8 ;
+      RECT 32.06 27.8 40.06 31.18 ;
+      RECT 30.56 31.18 40.06 32.42 ;
+      RECT 32.06 32.42 40.06 35.8 ;
+      RECT 13.64 36.8 21.64 40.18 ;
+      RECT 13.64 40.18 23.14 41.42 ;
+      RECT 13.64 41.42 21.64 44.8 ;
+      RECT 32.06 36.8 40.06 40.18 ;
+      RECT 30.56 40.18 40.06 41.42 ;
+      RECT 32.06 41.42 40.06 44.8 ;
+      RECT 13.64 45.8 21.64 49.18 ;
+      RECT 13.64 49.18 23.14 50.42 ;
+      RECT 13.64 50.42 21.64 53.8 ;
+      RECT 32.06 45.8 40.06 49.18 ;
+      RECT 30.56 49.18 40.06 50.42 ;
+      RECT 32.06 50.42 40.06 53.8 ;
+      RECT 13.64 54.8 21.64 58.18 ;
+      RECT 13.64 58.18 23.14 59.42 ;
+      RECT 13.64 59.42 21.64 62.8 ;
+      RECT 32.06 54.8 40.06 58.18 ;
+      RECT 30.56 58.18 40.06 59.42 ;
+      RECT 32.06 59.42 40.06 62.8 ;
+      RECT 3.84 63.8 21.64 69.53 ;
+      RECT 3.84 69.53 23.14 75.87 ;
+      RECT 3.84 75.87 21.64 81.6 ;
+      RECT 32.06 63.8 49.86 69.53 ;
+      RECT 30.56 69.53 49.86 75.87 ;
+      RECT 32.06 75.87 49.86 81.6 ;
+      RECT 3.84 82.6 21.64 88.33 ;
+      RECT 3.84 88.33 23.14 94.67 ;
+      RECT 3.84 94.67 21.64 100.4 ;
+      RECT 32.06 82.6 49.86 88.33 ;
+      RECT 30.56 88.33 49.86 94.67 ;
+      RECT 32.06 94.67 49.86 100.4 ;
+      RECT 3.84 101.4 21.64 107.13 ;
+      RECT 3.84 107.13 23.14 113.47 ;
+      RECT 3.84 113.47 21.64 119.2 ;
+      RECT 32.06 101.4 49.86 107.13 ;
+      RECT 30.56 107.13 49.86 113.47 ;
+      RECT 32.06 113.47 49.86 119.2 ;
+      RECT 14.21 120 21.07 122.2 ;
+      RECT 32.63 120 39.49 122.2 ;
     LAYER TopMetal1 ;
-      RECT 14.51 1.37 21.07 62.69 ;
-      RECT 5.53 62.69 21.07 77.81 ;
-      RECT 14.51 77.81 21.07 80.79 ;
-      RECT 5.53 80.79 21.07 95.91 ;
-      RECT 14.51 95.91 21.07 98.89 ;
-      RECT 5.53 98.89 21.07 114.01 ;
-      RECT 14.51 114.01 21.07 118 ;
-      RECT 32.63 1.37 39.19 62.69 ;
-      RECT 32.63 62.69 48.17 77.81 ;
-      RECT 32.63 77.81 39.19 80.79 ;
-      RECT 32.63 80.79 48.17 95.91 ;
-      RECT 32.63 95.91 39.19 98.89 ;
-      RECT 32.63 98.89 48.17 114.01 ;
-      RECT 32.63 114.01 39.19 118 ;
+      RECT 14.21 1.37 21.07 64.51 ;
+      RECT 4.55 64.51 21.07 80.89 ;
+      RECT 14.21 80.89 21.07 83.31 ;
+      RECT 4.55 83.31 21.07 99.69 ;
+      RECT 14.21 99.69 21.07 102.11 ;
+      RECT 4.55 102.11 21.07 118.49 ;
+      RECT 14.21 118.49 21.07 122.2 ;
+      RECT 32.63 1.37 39.49 64.51 ;
+      RECT 32.63 64.51 49.15 80.89 ;
+      RECT 32.63 80.89 39.49 83.31 ;
+      RECT 32.63 83.31 49.15 99.69 ;
+      RECT 32.63 99.69 39.49 102.11 ;
+      RECT 32.63 102.11 49.15 118.49 ;
+      RECT 32.63 118.49 39.49 122.2 ;
   END
 END cap_bank
 
