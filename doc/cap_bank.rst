@@ -29,14 +29,14 @@ The band plan of ``murqo size`` sets the cap_cmim sides (``doc/qrxo.rst``). The 
 ==============  ============  ===========================  =====
 Device          Model         Size                         Count
 ==============  ============  ===========================  =====
-fine plates     cap_cmim      8.3 um x 8.3 um              14
-band plates     cap_cmim      20.3 um x 20.3 um            6
+fine plates     cap_cmim      6.8 um x 6.8 um              14
+band plates     cap_cmim      16.6 um x 16.6 um            6
 fine switches   sg13_lv_nmos  10 um / 0.13 um, 2 fingers   7
 band switches   sg13_lv_nmos  60 um / 0.13 um, 12 fingers  3
 tie resistors   rppd          0.5 um x 20 um               20
 ==============  ============  ===========================  =====
 
-Closing a fine unit adds 49.3 fF between SP and SN by the hand model (two plates of 8.3 um at 1.5 fF/um2 in series, 52.3 fF, less the unit's open-state share), and closing a band unit 5.93 times as much, so neighbouring bands overlap by a little more than one fine step. The test ``tests/test_band.py::test_fine_step_against_ngspice`` compares the hand model of one fine step with an ngspice AC run of the bank at 2.4 GHz, driven differentially, at 9.6 um plates: 65.5 fF in ngspice against 66.8 fF by hand, and 85 fF against 78 fF with every switch open.
+Closing a fine unit adds 32.2 fF between SP and SN by the hand model (two plates of 6.8 um at 1.5 fF/um2 in series, 35.2 fF, less the unit's open-state share), and closing a band unit 5.90 times as much, so neighbouring bands overlap by a little more than one fine step. The test ``tests/test_band.py::test_fine_step_against_ngspice`` compares the hand model of one fine step with an ngspice AC run of the bank at 2.4 GHz, driven differentially, at 9.6 um plates: 65.5 fF in ngspice against 66.8 fF by hand, and 85 fF against 78 fF with every switch open.
 
 Code order
 ----------

@@ -63,14 +63,14 @@ K0     band bit 0
 K1     band bit 1
 =====  ============================================================
 
-The timing nodes ISP, ISN, QSP and QSN are labelled in the top cell, so that the extracted netlist keeps their names for the benches' ``.ic`` and probes.
+The timing nodes ISP, ISN, QSP and QSN and the coupling gates IGP, IGN, QGP and QGN are labelled in the top cell, so that the extracted netlist keeps their names for the benches' ``.ic`` and probes.
 
 Band plan
 ---------
 
 ``murqo size`` sets the fixed timing capacitor of the core and the plate sides of the bank with ``scipy.optimize.differential_evolution`` (seed 1, 40 generations). It predicts the frequency of every code at every one of the 27 conditions of the frequency row from three parts:
 
-- ``specs/qrxo.band.csv``, the frequency of the two coupled schematic cores without banks at eleven timing capacitors (14 um to 44 um plates), with 60 fF on each output standing in for the mixer's gate load, written by ``make band-table``. The plan refuses a table made for another core.
+- ``specs/qrxo.band.csv``, the frequency of the two coupled schematic cores without banks, with their lag resistors, at fifteen timing capacitors (8 um to 44 um plates), with 60 fF on each output standing in for the mixer's gate load, written by ``make band-table``. The plan refuses a table made for another core or lag.
 - the capacitance of each code by the bank's hand model at the condition's cap_cmim corner;
 - ``specs/qrxo.calibration.csv``, the ratio of the extracted qrxo's period to the table's at each condition, written by ``murqo calibrate`` from the lo runs of a sign-off.
 
@@ -79,63 +79,85 @@ The plan scores a sizing by the least margin by which the slowest condition's fa
 ==========================  ========================
 Figure                      Plan
 ==========================  ========================
-core timing plates          2 x 14.9 um x 14.9 um
-fine and band plates        8.3 um and 20.3 um
-widest step near the band   2.70 % (limit 2.71 %)
-margin above the band       1.30 %
-margin below the band       1.03 %
-calibration                 1.223 to 1.281
+core timing plates          2 x 12.8 um x 12.8 um
+fine and band plates        6.8 um and 16.6 um
+widest step near the band   2.68 % (limit 2.71 %)
+margin above the band       0.73 %
+margin below the band       0.93 %
+calibration                 1.173 to 1.257
 ==========================  ========================
 
-The extracted qrxo ran 10 to 14 % slower than the first plan predicted with a single guessed ratio of 1.10, and the error varied with supply and temperature. The calibration is therefore kept for each condition. It was made in two steps: from the lo runs of the first extracted qrxo (18.9 um timing plates, at a 5 ps step), and then from those of the second (14.9 um, at the 10 ps step that the bench uses), whose layout the plan kept. In the sign-off run that followed, the measured frequency differed from the prediction at the code found by -0.18 to +0.54 %.
+The extracted qrxo ran 10 to 14 % slower than the first plan predicted with a single guessed ratio of 1.10, and the error varied with supply and temperature. The calibration is therefore kept for each condition. It was made in three steps: from the lo runs of the first extracted qrxo (18.9 um timing plates, at a 5 ps step), from those of the second (14.9 um, at the 10 ps step that the bench uses), and, after the lag resistors were added, from those of the first qrxo with them (12.5 um plates), which ran 1.2 to 4.7 % faster than that plan predicted. In the sign-off run that followed, on the 12.8 um plates that the plan then drew, the measured frequency differed from the prediction at the code found by -0.55 to +0.18 %.
 
 After extraction
 ----------------
 
 The lo bench (``murqo.lo``, a command bench of ``signoff run``) runs the extracted qrxo for 8 ns at a 10 ps step, with a 300 uA source into IBIAS, 60 fF bench capacitors on the outputs standing in for the mixer's gates, and both cores started in the intended sense. It first runs the code that the plan predicts nearest the band's centre, and where that run lies outside the band it moves along the code order by the corrected prediction, at most four runs in all. A dead, decaying or wrong-sense run prints ``f_ghz = 0``. It prints the frequency, the current (VDD with the reference), the least output swing of I and Q, the code's place and the plan's error.
 
-In the sign-off run of the final views on this machine, every condition landed in the band on its first run:
+In the sign-off run of the final views on this machine (``make signoff``), every condition landed in the band on its first run:
 
 ======  ======  =====  =====  ==========  ==========  ============  ========  ==========
 Corner  Supply  Temp   Place  Code (K,B)  Frequency   Output swing  Current   Plan error
 ======  ======  =====  =====  ==========  ==========  ============  ========  ==========
-tt      1.08 V  -40 C  12     1, 4        2.456 GHz   887 mV        8.47 mA   +0.00 %
-tt      1.08 V  27 C   12     1, 4        2.441 GHz   860 mV        8.52 mA   +0.17 %
-tt      1.08 V  125 C  10     1, 2        2.438 GHz   688 mV        8.42 mA   -0.00 %
-tt      1.2 V   -40 C  15     1, 6        2.446 GHz   967 mV        9.03 mA   +0.24 %
-tt      1.2 V   27 C   14     2, 0        2.433 GHz   950 mV        9.13 mA   -0.15 %
-tt      1.2 V   125 C  12     1, 4        2.439 GHz   840 mV        9.14 mA   +0.14 %
-tt      1.32 V  -40 C  16     2, 1        2.437 GHz   1018 mV       9.43 mA   -0.14 %
-tt      1.32 V  27 C   16     2, 1        2.429 GHz   1003 mV       9.52 mA   -0.15 %
-tt      1.32 V  125 C  13     1, 5        2.438 GHz   912 mV        9.58 mA   +0.12 %
-slow    1.08 V  -40 C  3      0, 3        2.456 GHz   875 mV        7.89 mA   -0.00 %
-slow    1.08 V  27 C   3      0, 3        2.427 GHz   846 mV        7.90 mA   -0.08 %
-slow    1.08 V  125 C  1      0, 1        2.443 GHz   634 mV        7.73 mA   -0.00 %
-slow    1.2 V   -40 C  6      1, 0        2.425 GHz   1004 mV       8.70 mA   -0.11 %
-slow    1.2 V   27 C   5      0, 5        2.441 GHz   982 mV        8.75 mA   -0.00 %
-slow    1.2 V   125 C  3      0, 3        2.446 GHz   868 mV        8.69 mA   -0.00 %
-slow    1.32 V  -40 C  8      1, 1        2.418 GHz   1065 mV       9.14 mA   -0.13 %
-slow    1.32 V  27 C   6      1, 0        2.433 GHz   1048 mV       9.22 mA   -0.00 %
-slow    1.32 V  125 C  4      0, 4        2.450 GHz   968 mV        9.26 mA   -0.00 %
-fast    1.08 V  -40 C  26     3, 2        2.439 GHz   876 mV        8.93 mA   -0.14 %
-fast    1.08 V  27 C   26     3, 2        2.434 GHz   848 mV        9.01 mA   -0.15 %
-fast    1.08 V  125 C  21     2, 5        2.452 GHz   684 mV        8.97 mA   +0.00 %
-fast    1.2 V   -40 C  27     3, 3        2.447 GHz   929 mV        9.37 mA   +0.00 %
-fast    1.2 V   27 C   27     3, 3        2.446 GHz   905 mV        9.47 mA   +0.00 %
-fast    1.2 V   125 C  25     2, 7        2.446 GHz   785 mV        9.51 mA   +0.08 %
-fast    1.32 V  -40 C  28     3, 4        2.445 GHz   974 mV        9.74 mA   +0.54 %
-fast    1.32 V  27 C   28     3, 4        2.444 GHz   949 mV        9.82 mA   +0.00 %
-fast    1.32 V  125 C  26     3, 2        2.441 GHz   838 mV        9.87 mA   -0.18 %
+tt      1.08 V  -40 C  11     1, 3        2.432 GHz   905 mV        8.38 mA   -0.14 %
+tt      1.08 V  27 C   11     1, 3        2.448 GHz   874 mV        8.43 mA   -0.41 %
+tt      1.08 V  125 C  11     1, 3        2.443 GHz   716 mV        8.37 mA   -0.43 %
+tt      1.2 V   -40 C  12     1, 4        2.442 GHz   986 mV        9.00 mA   +0.02 %
+tt      1.2 V   27 C   13     1, 5        2.430 GHz   977 mV        9.09 mA   -0.15 %
+tt      1.2 V   125 C  13     1, 5        2.434 GHz   883 mV        9.11 mA   +0.04 %
+tt      1.32 V  -40 C  13     1, 5        2.422 GHz   1038 mV       9.40 mA   -0.15 %
+tt      1.32 V  27 C   13     1, 5        2.446 GHz   1023 mV       9.48 mA   -0.34 %
+tt      1.32 V  125 C  14     2, 0        2.421 GHz   955 mV        9.54 mA   -0.55 %
+slow    1.08 V  -40 C  1      0, 1        2.435 GHz   868 mV        7.70 mA   +0.18 %
+slow    1.08 V  27 C   1      0, 1        2.445 GHz   827 mV        7.74 mA   -0.33 %
+slow    1.08 V  125 C  1      0, 1        2.437 GHz   617 mV        7.66 mA   -0.33 %
+slow    1.2 V   -40 C  3      0, 3        2.439 GHz   1009 mV       8.62 mA   -0.24 %
+slow    1.2 V   27 C   3      0, 3        2.447 GHz   992 mV        8.66 mA   -0.24 %
+slow    1.2 V   125 C  3      0, 3        2.435 GHz   896 mV        8.62 mA   -0.26 %
+slow    1.32 V  -40 C  4      0, 4        2.419 GHz   1076 mV       9.10 mA   -0.23 %
+slow    1.32 V  27 C   4      0, 4        2.433 GHz   1067 mV       9.18 mA   -0.23 %
+slow    1.32 V  125 C  4      0, 4        2.433 GHz   1006 mV       9.21 mA   -0.24 %
+fast    1.08 V  -40 C  25     2, 7        2.446 GHz   899 mV        8.90 mA   -0.09 %
+fast    1.08 V  27 C   26     3, 2        2.442 GHz   876 mV        8.98 mA   -0.39 %
+fast    1.08 V  125 C  27     3, 3        2.423 GHz   747 mV        8.95 mA   -0.27 %
+fast    1.2 V   -40 C  26     3, 2        2.436 GHz   953 mV        9.35 mA   -0.37 %
+fast    1.2 V   27 C   27     3, 3        2.442 GHz   936 mV        9.44 mA   -0.35 %
+fast    1.2 V   125 C  28     3, 4        2.434 GHz   838 mV        9.49 mA   -0.38 %
+fast    1.32 V  -40 C  27     3, 3        2.423 GHz   997 mV        9.71 mA   -0.24 %
+fast    1.32 V  27 C   28     3, 4        2.429 GHz   979 mV        9.78 mA   -0.24 %
+fast    1.32 V  125 C  29     3, 5        2.426 GHz   893 mV        9.84 mA   -0.25 %
 ======  ======  =====  =====  ==========  ==========  ============  ========  ==========
 
-The frequency row (2.40 to 2.48 GHz) is met at all 27 conditions, from 2.418 to 2.456 GHz, and the core_current row (12 mA at most, at tt, 1.2 V and 27 C) with 9.13 mA. The least output swing, 634 mV, is at slow, 1.08 V and 125 C. It is no figure of the specification yet: the mixer_swing row is measured at the mixer's gates once the mixer is drawn.
+The frequency row (2.40 to 2.48 GHz) is met at all 27 conditions, from 2.419 to 2.448 GHz, and the core_current row (12 mA at most, at tt, 1.2 V and 27 C) with 9.09 mA. The least output swing, 617 mV, is at slow, 1.08 V and 125 C. It is no figure of the specification yet: the mixer_swing row is measured at the mixer's gates once the mixer is drawn.
 
-The fast corner at its smallest codes lies outside the band plan's table, because the schematic cores did not settle there (a plate of 14 um at ff and bcs). The plan does not predict those codes, and the bench never runs them.
+The fast corner at its smallest codes lies outside the band plan's table, because the schematic cores die there (plates of 13 um and less at ff and bcs at 125 C). The plan does not predict those codes, and the bench never runs them.
+
+Lock
+----
+
+The lock bench (``murqo.lock``) runs the extracted qrxo for 12 ns at the code that the band plan predicts nearest the band's centre for the corner, with the lo bench's sources, step and loads, from one of eight starts. The starts are ``.ic`` values on the four outputs and the four labelled timing nodes, drawn once with a fixed seed by ``benches/lock_starts.py`` into ``benches/lock_starts.csv``. Every start has at least 50 mV of differential on each core's outputs and timing nodes, because an exactly balanced start is a metastable point that a simulation never leaves. Start 1 puts the Q core in the I core's state (in phase), the start from which the architecture saw the wrong sense.
+
+The phase of Q behind I is read at every rising and falling zero crossing of the I output, against the next crossing of Q in the same direction (``murqo.measure.phase_track``). The lock time is the time after which it stays within 3 degrees of 90 to the end of the run. The last four cycles must lie in that window, and both outputs must keep crossing with at least 100 mV of swing, or the run has not locked. Such a run prints ``lock_ns = 1000`` and ``i_leads_q = 0``, so a run shorter than the 60 ns limit can only be stricter than the row. The bench also prints the frequency it ran at and the code's place.
+
+The wrong-sense row is the project's own. The sense bench, the same module with ``--wrong-sense``, starts the qrxo settled with Q leading I (the intended settled state with the Q core's nodes swapped, and IP 10 mV lower as a small asymmetry) at every corner, and the row asks that it lock with I leading Q within the lock time limit of 60 ns.
+
+In the same sign-off run, every start locked with I leading Q at every corner:
+
+========  ==================  ================  ===========  ============  ===========
+Corner    Frequency           Lock, 8 starts    Wrong sense  Final phase   Code place
+========  ==================  ================  ===========  ============  ===========
+tt        2.430 GHz           0.96 to 2.04 ns   1.81 ns      88.9 to 89.0  13
+slow      2.437 GHz           1.18 to 3.73 ns   2.24 ns      88.7 to 88.8  1
+fast      2.422 GHz           0.73 to 1.99 ns   1.20 ns      89.0 to 89.1  27
+fast_hot  2.423 GHz           1.18 to 2.01 ns   1.83 ns      88.9 to 89.0  27
+========  ==================  ================  ===========  ============  ===========
+
+The lock_time row (60 ns at most) and the lock_sense row are met at all four corners for each of the eight starts, and the wrong-sense row at all four corners. The final phase, the mean over the last four cycles, sits 0.9 to 1.3 degrees under 90 in every run, with no mismatch in the netlist. This offset comes from the extracted layout and is the quadrature row's business.
 
 Halved tails
 ------------
 
-The fault ``tests/faults/tail_half.patch`` halves the width of both cores' tails in every view written from the sizes, after sizing, and leaves the diode as sized. ``signoff run`` reruns the frequency row on the extracted halved qrxo. At 24 of the 27 conditions the first code tried is dead or decaying (the swing falls under the 100 mV floor or keeps shrinking, or fewer than eleven periods appear in 8 ns), so the bench prints ``f_ghz = 0``. Only at the slow corner and -40 C, at all three supplies, does the halved qrxo still oscillate, and there the search finds a code in band (2.427 to 2.473 GHz at places 0 and 1). The row fails, so the fault is caught by dead oscillators, not by a shift of frequency.
+The fault ``tests/faults/tail_half.patch`` halves the width of both cores' tails in every view written from the sizes, after sizing, and leaves the diode as sized. ``signoff run`` reruns the frequency row on the extracted halved qrxo. At 24 of the 27 conditions the first code tried is dead or decaying (the swing falls under the 100 mV floor or keeps shrinking, or fewer than eleven periods appear in 8 ns), so the bench prints ``f_ghz = 0``. Only at the slow corner and -40 C, at all three supplies, does the halved qrxo still oscillate, and there the search finds a code in band on its second run. The row fails, so the fault is caught by dead oscillators, not by a shift of frequency.
 
 Crossings
 ---------
@@ -145,11 +167,13 @@ Crossings
 Start-up
 --------
 
-The hand start-up margin at fast_hot on the smallest code (680 fF between the timing nodes at bcs, with the 60 fF mixer load and the other core's coupling gate on each drain) is 1.54, against the design target of 1.5. The core's own search judged start-up on its hand timing capacitor of 414 fF, where the margin peaked at 1.16; the plan draws a larger capacitor. The hand model is of one core and does not hold the coupling, which in the intended mode helps the switching.
+The hand start-up margin at fast_hot on the smallest code (520 fF between the timing nodes at bcs, with the 60 fF mixer load and the other core's coupling gate on each drain) is 1.39, against the design target of 1.5. This is a known miss. The lag slows the cores by about 15 % on the same plates, so the plan draws a smaller timing capacitor (2 x 12.8 um against 14.9 um before the lag, when the margin was 1.54), and the smallest code falls under the capacitance at which the hand margin reaches 1.5 (about 635 fF at bcs). The schematic cores with their lag die at fast_hot on 13 um plates and less (``specs/qrxo.band.csv``), so the plan does not predict those codes there and the bench never runs them. Every code that the benches chose started, at all 27 conditions and at the four lock corners. The hand model is of one core and does not hold the coupling or the lag.
 
 Layout
 ------
 
-The Q core is the mirror image of the I core about the vertical axis, with a 4 um gap between them that holds the diode. A bank sits below each core, also mirrored, and its SP and SN pins join the core's timing nodes through 2 um Metal3 jogs. The four coupling wires are each 17.52 um of Metal5 and 37.04 um of TopMetal1, equal for I and Q. The P and N outputs differ in extracted load by up to 2.1 fF (37.3 to 39.4 fF in an extraction at earlier sizes), because the wires pass over different wiring. The bits of both banks join at the bottom edge, and a closed ptap ring tied to VSS surrounds the whole cell, with every subcell's ring strapped to it.
+The Q core is the mirror image of the I core about the vertical axis, with a 9.2 um gap between them. The middle 4 um of the gap holds the diode and the IBIAS and VDD risers, and each side holds an inner lag resistor. A bank sits below each core, also mirrored, and its SP and SN pins join the core's timing nodes through 2 um Metal3 jogs.
 
-The cell is 112.24 um by 218.57 um, 24,552 um2 by the signoff figure, and it passes DRC, LVS (with the cores and banks flattened against ``cells/qrxo.spice``), extraction and the LEF check in ``signoff run``.
+Each coupling path runs from its output through a Metal5 stub, a TopMetal1 track and a Metal5 column to the lower head of its lag rppd, and from the upper head 6.39 um of Metal5 to the coupling gate's pad. The four paths are equal: 39.66 um of Metal5 and 40.89 um of TopMetal1 before the resistor. The four rppd stand upright beside their cores, at one height and in one orientation, in mirror pairs about the cell's axis, and the gate nets IGP, IGN, QGP and QGN are labelled in the top cell. The tracks do not pass over the leads after the resistors, which keeps the gate nodes' extracted loads within about 0.14 fF of each other. The bits of both banks join at the bottom edge, and a closed ptap ring tied to VSS surrounds the whole cell, with every subcell's ring strapped to it.
+
+The cell is 21,146 um2 by the signoff figure, and it passes DRC, LVS (with the cores and banks flattened against ``cells/qrxo.spice``), extraction and the LEF check in ``signoff run``.

@@ -375,7 +375,7 @@ def optimise(spec, table, points, calibration, seed=1, iterations=40):
         penalty = 10 * max(0.0, widest - STEP_SHARE * allowed) + 10 * max(0.0, ratio - BAND_RATIO[1], BAND_RATIO[0] - ratio) / 6
         return -min(top, bottom) + penalty
 
-    bounds = [(400.0, 4000.0), (kit.CMIM_SIDE[0] + 1, 30.0), (kit.CMIM_SIDE[0] + 1, 60.0)]
+    bounds = [(200.0, 1500.0), (kit.CMIM_SIDE[0] + 1, 20.0), (kit.CMIM_SIDE[0] + 1, 45.0)]
     result = optimize.differential_evolution(score, bounds, seed=seed, maxiter=iterations, popsize=12, tol=1e-6,
                                              polish=False, updating="immediate", workers=1)
     fixed, fine_side, band_side = result.x

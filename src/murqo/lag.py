@@ -14,7 +14,7 @@ from murqo.sizing import SizingError
 GENERATOR = "murqo lag-table"
 TABLE = "specs/qrxo.lag.csv"
 LENGTHS = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
-SIDES = (12.0, 13.5, 15.0, 16.5, 18.0)
+SIDES = (12.0, 14.0, 16.0, 18.0, 20.0, 22.0)
 STOP_NS = 30.0
 NEVER = "never"
 DEAD = "dead"
