@@ -6,14 +6,16 @@ Every bench is budgeted in nanoseconds of simulated time, so the CI time follows
 Measured rates
 --------------
 
-The extracted ``qrxo`` (two cores, two banks and the diode, the RC netlist that ``signoff run`` writes) simulates at **0.70 ns per CPU second** on one ngspice thread with the KLU solver and a 10 ps maximum step. The run is the lo bench's deck at tt, 1.2 V and 27 C at the code it found (place 14), 8 ns of transient. Five runs on an AMD EPYC machine of the chip kind with ngspice 45, started together on an idle 8-core machine, took 10.83, 11.15, 11.29, 11.45 and 12.17 s of user and system CPU, and the median sets the rate. The default solver took 66 s for the same deck at a 5 ps step, and KLU 15 s, with the same supply current to seven digits. You can repeat it after ``make`` with:
+The extracted ``qrxo`` (two cores, two banks, four lag resistors and the diode, the RC netlist that ``signoff run`` writes) simulates at **1.41 ns per CPU second** on one ngspice thread with the KLU solver, a 10 ps maximum step, and only the four outputs and the supply current saved. Five runs of the lock bench's deck at tt, 1.2 V and 27 C from start 1 (place 13, 12 ns of transient), taken from the sign-off run of the views with 3.14 um lags before the lag was lengthened, started together on an idle 8-core AMD EPYC machine of the chip kind with ngspice 45, took 8.20, 8.48, 8.52, 8.70 and 8.85 s of user and system CPU, and the median sets the rate. Five runs of the lo deck of the same sign-off run (8 ns) took a median of 5.72 s, the same rate.
+
+Saving only the probed nodes is what doubled the rate. The lo deck of the qrxo before the lag, which saved every node, ran at 0.70 ns per CPU second (median of five runs of 10.83 to 12.17 s for 8 ns). The default solver took 66 s for that deck at a 5 ps step, and KLU 15 s, with the same supply current to seven digits. You can repeat the measurement after ``make`` with:
 
 .. code-block:: sh
 
-   cp -r build/signoff/qrxo/spec/lo/tt_temp_27_vdd_1.2/code14 /tmp/rate
+   cp -r build/signoff/qrxo/spec/lock/tt_start_1/lock /tmp/rate
    cd /tmp/rate
    TIMEFORMAT='cpu %U user %S sys'
-   time (PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b lo.sp > out.txt 2>&1)
+   time (PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b lock.sp > out.txt 2>&1)
 
 The deck includes its header and netlist from the run folder by absolute path, so keep the run folder while you time it.
 
@@ -40,17 +42,19 @@ The largest step whose frequency and swing stay within 0.2 % of the 1 ps run is 
 CI time
 -------
 
-In the sign-off run of the final views, the lo bench found a code in band on its first run at every one of the 27 conditions, so the frequency and current rows cost 27 runs of 8 ns. The tail_half fault reruns the frequency row on the halved qrxo, where most conditions die on the first run and a few take two.
+In the sign-off run of the final views, the lo bench found a code in band on its first run at every one of the 27 conditions, so the frequency and current rows cost 27 runs of 8 ns. The lock rows cost one run of 12 ns for each of the eight starts at each of the four corners, and the wrong-sense row one run of 12 ns at each corner. The longest lock in those runs took 3.7 ns, so 12 ns leaves room for the last four cycles that must lie in the window, and a longer lock fails the row instead of passing it. The tail_half fault reruns the frequency row on the halved qrxo, where most conditions die on the first run and the three at slow and -40 C take two.
 
 ==========================================  ====  ==============  ===========
 Row or step                                 Runs  Simulated time  CPU minutes
 ==========================================  ====  ==============  ===========
-frequency and current (lo on qrxo)          27    216 ns          5.1
-tail_half fault, rerunning frequency        33    264 ns          6.3
+frequency and current (lo on qrxo)          27    216 ns          2.6
+lock_time and lock_sense (lock on qrxo)     32    384 ns          4.5
+wrong_sense (sense on qrxo)                 4     48 ns           0.6
+tail_half fault, rerunning frequency        30    240 ns          2.8
 core stretch rows (core bench on rxo_core)  27    270 ns          2.9
-total                                                             14.3
+total                                             1158 ns         13.4
 ==========================================  ====  ==============  ===========
 
-A whole run of ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores of this machine with ``taskset -c 0,1``, took 630 s and ended in SIGNOFF OPEN. Of that, pytest took 159 s, the spec check 225 s and the faults check 200 s.
+CI_TIME_PARAGRAPH
 
-The quadrature, lock and mixer benches are not built yet. At the qrxo's rate, the architecture's plan of about 6,600 ns would take about 157 CPU minutes, or 79 minutes on 2 cores, which is over the 60-minute limit. The lo_mixer will be slower still than the qrxo. The quadrature and lock work must therefore use the levers that *Murqo architecture* names (saving only the probed nodes, shorter settled starts, early stops), on top of KLU and the 10 ps step.
+The quadrature and mixer benches are not built yet. The quadrature row's 40 samples at three corners with two starts each are 240 runs, and its coupling_tenth fault reruns them. At 1.41 ns per CPU second and 10 ns a run, that is about 57 CPU minutes, or about 28 minutes on 2 cores on top of the run above, so the quadrature bench must keep its runs short, as the ratio r of its two starts allows.

@@ -28,7 +28,7 @@ Findings of *Design review of the plan*
    * - 3
      - Start-up was sized at the slow corner, but gm R is lowest at fast_hot, and the drain capacitance raises the need to gm R > 1 / (1 - Cd / 2C).
      - high
-     - ``murqo.sizing`` computes the start-up margin at fast_hot with the Cd term, in which the gate-drain capacitance that joins the drains counts twice, and ``murqo size`` judges it on the band plan's smallest code with the mixer load. Since the lag resistors slowed the cores, the plan draws a smaller capacitor, and the smallest code (520 fF between the timing nodes at bcs) gives 1.39 against the target of 1.5, a known miss (``doc/qrxo.rst``, Start-up). The schematic cores die there, so the plan never chooses that code at fast_hot. On the schematic without the mixer load the core on its 12.8 um capacitor starts at fast_hot down to 180 uA of its 300 uA reference.
+     - ``murqo.sizing`` computes the start-up margin at fast_hot with the Cd term, in which the gate-drain capacitance that joins the drains counts twice, and ``murqo size`` judges it on the band plan's smallest code with the mixer load. Since the lag resistors slowed the cores, the plan draws a smaller capacitor, and the smallest code (499 fF between the timing nodes at bcs) gives 1.36 against the target of 1.5, a known miss (``doc/qrxo.rst``, Start-up). The schematic cores die there, so the plan never chooses that code at fast_hot. On the schematic without the mixer load the core on its 12.5 um capacitor starts at fast_hot down to 185 uA of its 300 uA reference.
      - ``tests/test_hand.py::test_startup_current_against_ngspice`` at tt and fast_hot; ``tests/test_sizing.py::test_startup_margin_meets_target`` on the plan's smallest code (known miss); the frequency row of ``signoff run``, whose lo bench reads a dead run as ``f_ghz = 0``, at all 27 conditions including those of fast_hot, and the lock rows at all four corners.
    * - 4
      - The binary bank's first step is its widest, so two neighbouring codes can both miss the band.
@@ -58,8 +58,8 @@ Findings of *Design review of the plan*
    * - 9
      - Both senses of rotation are stable.
      - high
-     - The sense is made by design: an rppd lag in series with each coupling gate, with the gate's capacitance a low-pass that leaves only I leading Q stable. ``murqo size`` draws it at 1.5 times the resistance that the weakest corner needs in ``specs/qrxo.lag.csv`` (``make lag-table``): 882 ohm against 587 ohm at tt on 18 um plates. The reasoning is in ``doc/qrxo.rst``, Sense of rotation.
-     - The lock bench (``murqo.lock``) on the extracted qrxo in ``signoff run``: the lock_time and lock_sense rows from the eight starts of ``benches/lock_starts.csv`` (start 1 in phase) at all four corners, and the project's wrong_sense row from a start settled with Q leading I at all four corners, all met; the sense margin study of ``make study`` (``doc/results/sense_margin.csv``), 64 starts at each corner for the chosen lag and two shorter ones; ``tests/test_phase.py``, ``tests/test_lock.py`` and ``tests/test_lag.py``.
+     - The sense is made by design: an rppd lag in series with each coupling gate, with the gate's capacitance a low-pass that leaves only I leading Q stable. ``murqo size`` draws it at 1.27 times the resistance that the weakest row needs in ``specs/qrxo.lag.csv`` (``make lag-table``): 1074 ohm against 845 ohm at tt on 22 um plates, the most that the band plan holds with this core. The reasoning is in ``doc/qrxo.rst``, Sense of rotation.
+     - The lock bench (``murqo.lock``) on the extracted qrxo in ``signoff run``: the lock_time and lock_sense rows from the eight starts of ``benches/lock_starts.csv`` (start 1 in phase) at all four corners, and the project's wrong_sense row from a start settled with Q leading I at all four corners, all met; the sense margin study of ``make study`` (``doc/results/sense_margin.csv``), 64 starts at each corner for the chosen lag and three shorter ones; ``tests/test_phase.py``, ``tests/test_lock.py`` and ``tests/test_lag.py``.
    * - 10
      - The CI budget was several times too small.
      - high
@@ -79,7 +79,7 @@ Cases from the second reading
      - Fix or rule
    * - 1
      - Eight fixed starts can all pass while about one start in 20 locks in the wrong sense, because nothing shows that the wrong mode is unstable.
-     - Held for the architecture, by reasoning. With the lag, the wrong sense is no longer a stable state: the sense bench's start settled with Q leading I locks with I leading Q within 1.2 to 2.3 ns at every corner on the extracted qrxo. In the sense margin study, 64 of 64 starts end with I leading Q at every corner for the chosen lag, against 63 and 50 of 64 at the fast corner for two thirds and a third of it.
+     - Held for the architecture, by reasoning. With the lag, the wrong sense is no longer a stable state: the sense bench's start settled with Q leading I locks with I leading Q within 1.0 to 2.3 ns at every corner on the extracted qrxo. In the sense margin study, 64 of 64 starts end with I leading Q at every corner for the chosen lag and for the weakest row's threshold (3.0 um), against 58 and 50 of 64 at the fast corner for 2.0 and 1.0 um.
      - The wrong_sense row of ``signoff/qrxo.toml`` (the sense bench, ``murqo.lock --wrong-sense``) at every corner, and the sense margin study of ``make study`` (``doc/results/sense_margin.csv``).
    * - 2
      - The mean of the two quadrature starts reads the error too small while the phase is still settling.

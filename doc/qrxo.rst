@@ -16,32 +16,32 @@ Each core is pulled by the other's outputs through its coupling pair. Let θ be 
 
 because the I core is pulled towards Q, and the Q core towards the inverted I. The quarter-period states θ = +90 and -90 degrees are the only equilibria. The first is stable where K sin β > 0 and the second where K sin β < 0, so a delay in the coupling path leaves exactly one sense stable. With no delay the first-order term vanishes, and the higher harmonics of the relaxation waveform decide, which is why both senses were stable. In this circuit the sign of K is such that a delay makes I leading Q the stable state, as every run below shows.
 
-The lag is an rppd in series with each coupling gate. With the gate's capacitance of about 28 fF (20 um by 0.13 um at tt and 27 C, from the characterisation table), it forms a low-pass whose delay at 2.44 GHz is arctan(2π f R C): 21 degrees for the chosen 882 ohm.
+The lag is an rppd in series with each coupling gate. With the gate's capacitance of about 28 fF (20 um by 0.13 um at tt and 27 C, from the characterisation table), it forms a low-pass whose delay at 2.44 GHz is arctan(2π f R C): 25 degrees for the chosen 1074 ohm.
 
-How much lag each corner needs comes from ``specs/qrxo.lag.csv``, written by ``make lag-table``. At each corner and at five timing plates from 12 to 18 um, which hold the capacitances that the band plan uses, the two coupled schematic cores with 60 fF on each output start settled in the wrong sense: the intended settled state with the Q core's nodes swapped, and the I core's positive output 10 mV lower. The table gives the lock time in 30 ns for lag lengths of 1 to 6 um at a width of 1 um. ``murqo size`` takes, in each row, the shortest length from which no longer one fails to lock (a length at which the cores die says nothing about the sense), and draws the lag at 1.5 times the resistance of the weakest row's length.
+How much lag each corner needs comes from ``specs/qrxo.lag.csv``, written by ``make lag-table``. At each corner and at six timing plates from 12 to 22 um, which hold the capacitances that the band plan uses at its chosen codes (about 14 um at slow, 17.5 um at tt and 20 to 21 um at fast, as plates of equal capacitance), the two coupled schematic cores with 60 fF on each output start settled in the wrong sense: the intended settled state with the Q core's nodes swapped, and the I core's positive output 10 mV lower. The table gives the lock time in 30 ns for lag lengths of 1 to 6 um at a width of 1 um. ``murqo size`` takes, in each row, the shortest length from which no longer one fails to lock (a length at which the cores die says nothing about the sense), and draws the lag at 1.27 times the resistance of the weakest row's length. The margin is the most that the band plan can hold with this core: at 1.5 times (4.64 um) the cores run too slowly for the plan to find a code in band at every condition, and ``murqo size`` stops.
 
 ==============================  ===============================================
 Figure                          Value
 ==============================  ===============================================
-weakest row                     tt, 18 um plates: 2.0 um, 587 ohm, 14 degrees
-chosen lag                      1 um by 3.14 um, 882 ohm at tt and 27 C
-rows that need more than 1 um   tt at 16.5 and 18 um, fast at 18 um
+weakest row                     tt, 22 um plates: 3.0 um, 845 ohm, 20 degrees
+chosen lag                      1 um by 3.885 um, 1074 ohm at tt and 27 C
+rows that need 2 um or more     tt at 18 to 22 um, fast at 22 um
 ==============================  ===============================================
 
-The slow corner holds the intended sense even at 1 um, and the fast corner with a cold supply is the next weakest after tt. The lag costs speed: on the same plates the cores run about 15 % slower (4.20 against 3.58 GHz at tt, 1.2 V and 27 C on 14 um plates), so the plan draws smaller capacitors than before.
+The slow corner holds the intended sense from the wrong-sense start even at 1 um. The lag costs speed: on the same plates the cores run about 15 % slower (4.20 against 3.58 GHz at tt, 1.2 V and 27 C on 14 um plates), so the plan draws smaller capacitors than before.
 
-The sense margin study (``make study``, ``doc/results/sense_margin.csv``) runs 64 starts drawn with a fixed seed at each corner on the schematic qrxo at the band plan's code, for the chosen lag and two shorter ones, with the lock bench's judgement over 12 ns:
+The sense margin study (``make study``, ``doc/results/sense_margin.csv``) runs 64 starts drawn with a fixed seed at each corner on the schematic qrxo at the band plan's code, for the chosen lag and three shorter ones, with the lock bench's judgement over 12 ns. Each cell gives the starts that ended locked with I leading Q, and every other start ended with Q leading I:
 
-=========  ===============  ================  ================
-Corner     3.14 um, 882 Ω   2.0 um, 587 Ω     1.0 um, 328 Ω
-=========  ===============  ================  ================
-tt         64 of 64         64 of 64          64 of 64
-slow       64 of 64         64 of 64          64 of 64
-fast       64 of 64         63 of 64          50 of 64
-fast_hot   64 of 64         64 of 64          64 of 64
-=========  ===============  ================  ================
+=========  ================  ===============  ===============  ===============
+Corner     3.885 um, 1074 Ω  3.0 um, 845 Ω    2.0 um, 587 Ω    1.0 um, 328 Ω
+=========  ================  ===============  ===============  ===============
+tt         64 of 64          64 of 64         64 of 64         63 of 64
+slow       64 of 64          64 of 64         64 of 64         64 of 64
+fast       64 of 64          64 of 64         58 of 64         50 of 64
+fast_hot   64 of 64          64 of 64         64 of 64         64 of 64
+=========  ================  ===============  ===============  ===============
 
-The fast corner (ff, bcs, 1.32 V, -40 C) is where random starts first end in the wrong sense as the lag shrinks: 14 of 64 at a third of the chosen lag, one at two thirds, none at the chosen lag. The schematic runs about 1.2 times faster than the extracted qrxo at the same code, so its delay in degrees is larger than on silicon by that ratio. The extracted coupling wires add delay of their own.
+The fast corner (ff, bcs, 1.32 V, -40 C) is where random starts first end in the wrong sense as the lag shrinks: 6 of 64 at about half the chosen lag and 14 at a quarter, none at the weakest row's threshold or above. Its bcs rppd and cold temperature give the lowest resistance, and it runs on the largest codes. The single wrong-sense start of the lag table is milder than random starts there: at 2 um it locked at fast on every plate. The lag's margin over the fast corner's edge for random starts is therefore between 1.27 and 1.83 (1074 ohm against an edge between 587 and 845 ohm). The schematic runs about 1.2 times faster than the extracted qrxo at the same code, so its delay in degrees is larger than in the extracted netlist by that ratio, and the extracted coupling wires add delay of their own.
 
 Ports
 -----
@@ -79,15 +79,17 @@ The plan scores a sizing by the least margin by which the slowest condition's fa
 ==========================  ========================
 Figure                      Plan
 ==========================  ========================
-core timing plates          2 x 12.8 um x 12.8 um
-fine and band plates        6.8 um and 16.6 um
-widest step near the band   2.68 % (limit 2.71 %)
-margin above the band       0.73 %
-margin below the band       0.93 %
+core timing plates          2 x 12.5 um x 12.5 um
+fine and band plates        6.4 um and 15.6 um
+widest step near the band   2.69 % (limit 2.71 %)
+margin above the band       0.07 %
+margin below the band       -0.37 %
 calibration                 1.173 to 1.257
 ==========================  ========================
 
-The extracted qrxo ran 10 to 14 % slower than the first plan predicted with a single guessed ratio of 1.10, and the error varied with supply and temperature. The calibration is therefore kept for each condition. It was made in three steps: from the lo runs of the first extracted qrxo (18.9 um timing plates, at a 5 ps step), from those of the second (14.9 um, at the 10 ps step that the bench uses), and, after the lag resistors were added, from those of the first qrxo with them (12.5 um plates), which ran 1.2 to 4.7 % faster than that plan predicted. In the sign-off run that followed, on the 12.8 um plates that the plan then drew, the measured frequency differed from the prediction at the code found by -0.55 to +0.18 %.
+The extracted qrxo ran 10 to 14 % slower than the first plan predicted with a single guessed ratio of 1.10, and the error varied with supply and temperature. The calibration is therefore kept for each condition. It was made in three steps: from the lo runs of the first extracted qrxo (18.9 um timing plates, at a 5 ps step), from those of the second (14.9 um, at the 10 ps step that the bench uses), and, after the lag resistors were added, from those of the first qrxo with them (3.14 um lags on 12.5 um plates), which ran 1.2 to 4.7 % faster than that plan predicted. The lag was then lengthened to 3.885 um, and in the sign-off run of those views the measured frequency differed from the prediction at the code found by -0.10 to +0.66 %, so the calibration was kept.
+
+The negative margin below the band means that at the fastest condition even the largest code does not reach below the guarded band. Every condition still has a code inside the guarded band, which is what ``murqo size`` checks, but the plan has almost no room left at either end, because the lag costs the cores speed.
 
 After extraction
 ----------------
@@ -99,36 +101,36 @@ In the sign-off run of the final views on this machine (``make signoff``), every
 ======  ======  =====  =====  ==========  ==========  ============  ========  ==========
 Corner  Supply  Temp   Place  Code (K,B)  Frequency   Output swing  Current   Plan error
 ======  ======  =====  =====  ==========  ==========  ============  ========  ==========
-tt      1.08 V  -40 C  11     1, 3        2.432 GHz   905 mV        8.38 mA   -0.14 %
-tt      1.08 V  27 C   11     1, 3        2.448 GHz   874 mV        8.43 mA   -0.41 %
-tt      1.08 V  125 C  11     1, 3        2.443 GHz   716 mV        8.37 mA   -0.43 %
-tt      1.2 V   -40 C  12     1, 4        2.442 GHz   986 mV        9.00 mA   +0.02 %
-tt      1.2 V   27 C   13     1, 5        2.430 GHz   977 mV        9.09 mA   -0.15 %
-tt      1.2 V   125 C  13     1, 5        2.434 GHz   883 mV        9.11 mA   +0.04 %
-tt      1.32 V  -40 C  13     1, 5        2.422 GHz   1038 mV       9.40 mA   -0.15 %
-tt      1.32 V  27 C   13     1, 5        2.446 GHz   1023 mV       9.48 mA   -0.34 %
-tt      1.32 V  125 C  14     2, 0        2.421 GHz   955 mV        9.54 mA   -0.55 %
-slow    1.08 V  -40 C  1      0, 1        2.435 GHz   868 mV        7.70 mA   +0.18 %
-slow    1.08 V  27 C   1      0, 1        2.445 GHz   827 mV        7.74 mA   -0.33 %
-slow    1.08 V  125 C  1      0, 1        2.437 GHz   617 mV        7.66 mA   -0.33 %
-slow    1.2 V   -40 C  3      0, 3        2.439 GHz   1009 mV       8.62 mA   -0.24 %
-slow    1.2 V   27 C   3      0, 3        2.447 GHz   992 mV        8.66 mA   -0.24 %
-slow    1.2 V   125 C  3      0, 3        2.435 GHz   896 mV        8.62 mA   -0.26 %
-slow    1.32 V  -40 C  4      0, 4        2.419 GHz   1076 mV       9.10 mA   -0.23 %
-slow    1.32 V  27 C   4      0, 4        2.433 GHz   1067 mV       9.18 mA   -0.23 %
-slow    1.32 V  125 C  4      0, 4        2.433 GHz   1006 mV       9.21 mA   -0.24 %
-fast    1.08 V  -40 C  25     2, 7        2.446 GHz   899 mV        8.90 mA   -0.09 %
-fast    1.08 V  27 C   26     3, 2        2.442 GHz   876 mV        8.98 mA   -0.39 %
-fast    1.08 V  125 C  27     3, 3        2.423 GHz   747 mV        8.95 mA   -0.27 %
-fast    1.2 V   -40 C  26     3, 2        2.436 GHz   953 mV        9.35 mA   -0.37 %
-fast    1.2 V   27 C   27     3, 3        2.442 GHz   936 mV        9.44 mA   -0.35 %
-fast    1.2 V   125 C  28     3, 4        2.434 GHz   838 mV        9.49 mA   -0.38 %
-fast    1.32 V  -40 C  27     3, 3        2.423 GHz   997 mV        9.71 mA   -0.24 %
-fast    1.32 V  27 C   28     3, 4        2.429 GHz   979 mV        9.78 mA   -0.24 %
-fast    1.32 V  125 C  29     3, 5        2.426 GHz   893 mV        9.84 mA   -0.25 %
+tt      1.08 V  -40 C  11     1, 3        2.452 GHz   898 mV        8.35 mA   +0.31 %
+tt      1.08 V  27 C   12     1, 4        2.440 GHz   876 mV        8.42 mA   +0.31 %
+tt      1.08 V  125 C  12     1, 4        2.441 GHz   714 mV        8.36 mA   +0.18 %
+tt      1.2 V   -40 C  12     1, 4        2.463 GHz   982 mV        8.99 mA   +0.66 %
+tt      1.2 V   27 C   13     1, 5        2.456 GHz   971 mV        9.08 mA   +0.47 %
+tt      1.2 V   125 C  13     1, 5        2.468 GHz   868 mV        9.09 mA   +0.52 %
+tt      1.32 V  -40 C  13     1, 5        2.443 GHz   1035 mV       9.38 mA   +0.56 %
+tt      1.32 V  27 C   14     2, 0        2.435 GHz   1026 mV       9.47 mA   +0.13 %
+tt      1.32 V  125 C  15     1, 6        2.461 GHz   947 mV        9.53 mA   +0.39 %
+slow    1.08 V  -40 C  1      0, 1        2.428 GHz   864 mV        7.66 mA   +0.52 %
+slow    1.08 V  27 C   1      0, 1        2.442 GHz   819 mV        7.71 mA   -0.02 %
+slow    1.08 V  125 C  1      0, 1        2.439 GHz   591 mV        7.65 mA   -0.10 %
+slow    1.2 V   -40 C  3      0, 3        2.439 GHz   1009 mV       8.60 mA   +0.35 %
+slow    1.2 V   27 C   3      0, 3        2.452 GHz   990 mV        8.64 mA   +0.28 %
+slow    1.2 V   125 C  3      0, 3        2.447 GHz   886 mV        8.60 mA   +0.13 %
+slow    1.32 V  -40 C  3      0, 3        2.465 GHz   1066 mV       9.08 mA   +0.15 %
+slow    1.32 V  27 C   4      0, 4        2.440 GHz   1067 mV       9.17 mA   +0.37 %
+slow    1.32 V  125 C  4      0, 4        2.448 GHz   1001 mV       9.19 mA   +0.21 %
+fast    1.08 V  -40 C  26     3, 2        2.455 GHz   897 mV        8.89 mA   +0.42 %
+fast    1.08 V  27 C   27     3, 3        2.460 GHz   873 mV        8.96 mA   +0.40 %
+fast    1.08 V  125 C  28     3, 4        2.448 GHz   738 mV        8.94 mA   +0.40 %
+fast    1.2 V   -40 C  27     3, 3        2.450 GHz   953 mV        9.34 mA   +0.52 %
+fast    1.2 V   27 C   28     3, 4        2.460 GHz   934 mV        9.43 mA   +0.49 %
+fast    1.2 V   125 C  29     3, 5        2.460 GHz   832 mV        9.48 mA   +0.36 %
+fast    1.32 V  -40 C  27     3, 3        2.458 GHz   992 mV        9.69 mA   +0.54 %
+fast    1.32 V  27 C   29     3, 5        2.446 GHz   978 mV        9.77 mA   +0.63 %
+fast    1.32 V  125 C  30     3, 6        2.452 GHz   889 mV        9.83 mA   +0.51 %
 ======  ======  =====  =====  ==========  ==========  ============  ========  ==========
 
-The frequency row (2.40 to 2.48 GHz) is met at all 27 conditions, from 2.419 to 2.448 GHz, and the core_current row (12 mA at most, at tt, 1.2 V and 27 C) with 9.09 mA. The least output swing, 617 mV, is at slow, 1.08 V and 125 C. It is no figure of the specification yet: the mixer_swing row is measured at the mixer's gates once the mixer is drawn.
+The frequency row (2.40 to 2.48 GHz) is met at all 27 conditions, from 2.428 to 2.468 GHz, and the core_current row (12 mA at most, at tt, 1.2 V and 27 C) with 9.08 mA. The least output swing, 591 mV, is at slow, 1.08 V and 125 C. It is no figure of the specification yet: the mixer_swing row is measured at the mixer's gates once the mixer is drawn.
 
 The fast corner at its smallest codes lies outside the band plan's table, because the schematic cores die there (plates of 13 um and less at ff and bcs at 125 C). The plan does not predict those codes, and the bench never runs them.
 
@@ -146,13 +148,13 @@ In the same sign-off run, every start locked with I leading Q at every corner:
 ========  ==================  ================  ===========  ============  ===========
 Corner    Frequency           Lock, 8 starts    Wrong sense  Final phase   Code place
 ========  ==================  ================  ===========  ============  ===========
-tt        2.430 GHz           0.96 to 2.04 ns   1.81 ns      88.9 to 89.0  13
-slow      2.437 GHz           1.18 to 3.73 ns   2.24 ns      88.7 to 88.8  1
-fast      2.422 GHz           0.73 to 1.99 ns   1.20 ns      89.0 to 89.1  27
-fast_hot  2.423 GHz           1.18 to 2.01 ns   1.83 ns      88.9 to 89.0  27
+tt        2.456 GHz           0.64 to 1.44 ns   0.99 ns      88.9 to 89.0  13
+slow      2.439 GHz           1.18 to 3.72 ns   2.24 ns      88.6 to 88.7  1
+fast      2.458 GHz           0.72 to 1.56 ns   1.19 ns      89.0 to 89.1  27
+fast_hot  2.448 GHz           1.15 to 1.99 ns   1.82 ns      88.9         28
 ========  ==================  ================  ===========  ============  ===========
 
-The lock_time row (60 ns at most) and the lock_sense row are met at all four corners for each of the eight starts, and the wrong-sense row at all four corners. The final phase, the mean over the last four cycles, sits 0.9 to 1.3 degrees under 90 in every run, with no mismatch in the netlist. This offset comes from the extracted layout and is the quadrature row's business.
+The lock_time row (60 ns at most) and the lock_sense row are met at all four corners for each of the eight starts, and the wrong-sense row at all four corners. The final phase, the mean over the last four cycles, sits 0.9 to 1.4 degrees under 90 in every run, with no mismatch in the netlist. This offset comes from the extracted layout and is the quadrature row's business.
 
 Halved tails
 ------------
@@ -167,13 +169,13 @@ Crossings
 Start-up
 --------
 
-The hand start-up margin at fast_hot on the smallest code (520 fF between the timing nodes at bcs, with the 60 fF mixer load and the other core's coupling gate on each drain) is 1.39, against the design target of 1.5. This is a known miss. The lag slows the cores by about 15 % on the same plates, so the plan draws a smaller timing capacitor (2 x 12.8 um against 14.9 um before the lag, when the margin was 1.54), and the smallest code falls under the capacitance at which the hand margin reaches 1.5 (about 635 fF at bcs). The schematic cores with their lag die at fast_hot on 13 um plates and less (``specs/qrxo.band.csv``), so the plan does not predict those codes there and the bench never runs them. Every code that the benches chose started, at all 27 conditions and at the four lock corners. The hand model is of one core and does not hold the coupling or the lag.
+The hand start-up margin at fast_hot on the smallest code (499 fF between the timing nodes at bcs, with the 60 fF mixer load and the other core's coupling gate on each drain) is 1.36, against the design target of 1.5. This is a known miss. The lag slows the cores by about 15 % on the same plates, so the plan draws a smaller timing capacitor (2 x 12.5 um against 14.9 um before the lag, when the margin was 1.54), and the smallest code falls under the capacitance at which the hand margin reaches 1.5 (about 635 fF at bcs). The schematic cores with their lag die at fast_hot on 13 um plates and less (``specs/qrxo.band.csv``), so the plan does not predict those codes there and the bench never runs them. Every code that the benches chose started, at all 27 conditions and at the four lock corners. The hand model is of one core and does not hold the coupling or the lag.
 
 Layout
 ------
 
 The Q core is the mirror image of the I core about the vertical axis, with a 9.2 um gap between them. The middle 4 um of the gap holds the diode and the IBIAS and VDD risers, and each side holds an inner lag resistor. A bank sits below each core, also mirrored, and its SP and SN pins join the core's timing nodes through 2 um Metal3 jogs.
 
-Each coupling path runs from its output through a Metal5 stub, a TopMetal1 track and a Metal5 column to the lower head of its lag rppd, and from the upper head 6.39 um of Metal5 to the coupling gate's pad. The four paths are equal: 39.66 um of Metal5 and 40.89 um of TopMetal1 before the resistor. The four rppd stand upright beside their cores, at one height and in one orientation, in mirror pairs about the cell's axis, and the gate nets IGP, IGN, QGP and QGN are labelled in the top cell. The tracks do not pass over the leads after the resistors, which keeps the gate nodes' extracted loads within about 0.14 fF of each other. The bits of both banks join at the bottom edge, and a closed ptap ring tied to VSS surrounds the whole cell, with every subcell's ring strapped to it.
+Each coupling path runs from its output through a Metal5 stub, a TopMetal1 track and a Metal5 column to the lower head of its lag rppd, and from the upper head 6.39 um of Metal5 to the coupling gate's pad. The four paths are equal: 38.905 um of Metal5 and 40.89 um of TopMetal1 before the resistor. The four rppd stand upright beside their cores, at one height and in one orientation, in mirror pairs about the cell's axis, and the gate nets IGP, IGN, QGP and QGN are labelled in the top cell. The tracks do not pass over the leads after the resistors, which keeps the gate nodes' extracted loads within about 0.14 fF of each other. The bits of both banks join at the bottom edge, and a closed ptap ring tied to VSS surrounds the whole cell, with every subcell's ring strapped to it.
 
-The cell is 21,146 um2 by the signoff figure, and it passes DRC, LVS (with the cores and banks flattened against ``cells/qrxo.spice``), extraction and the LEF check in ``signoff run``.
+The cell is 109.6 um by 186.37 um, 20,444 um2 by the signoff figure, and it passes DRC, LVS (with the cores and banks flattened against ``cells/qrxo.spice``), extraction and the LEF check in ``signoff run``.

@@ -33,7 +33,7 @@ MC1, MC2  sg13_lv_nmos   20 um / 0.13 um, 4 fingers   2
 MT1, MT2  sg13_lv_nmos   80 um / 0.5 um, 8 fingers    2
 MD1, MD2  sg13_lv_nmos   10 um / 0.13 um, 2 fingers   2
 R1, R2    rppd           4 um x 1.68 um, 127 ohm      2
-C1, C2    cap_cmim       12.8 um x 12.8 um            2
+C1, C2    cap_cmim       12.5 um x 12.5 um            2
 ========  =============  ===========================  =====
 
 Every sizing check runs with the real mirror. The hand model takes the tail current as the mean over the ramp of the tail's current at its drain voltage, with the diode carrying the reference.
@@ -54,7 +54,7 @@ swing target 1100 mV                   0.96                  -192
 current target 11.5 mA, 900 mV         1.12                  -167
 =====================================  ====================  ===============
 
-On the schematic without the mixer load, the core on its 12.8 um capacitor starts at fast_hot from near balance down to 180 uA of its 300 uA reference (155 uA on the 14.9 um capacitor and 203 uA on the 11.7 um capacitor of earlier sizings).
+On the schematic without the mixer load, the core on its 12.5 um capacitor starts at fast_hot from near balance down to 185 uA of its 300 uA reference (155 uA on the 14.9 um capacitor and 203 uA on the 11.7 um capacitor of earlier sizings).
 
 One design target of ``specs/qrxo.toml`` is missed, and it is a known miss of the tests (``tests/test_sizing.py``).
 
@@ -68,21 +68,21 @@ Hand equations against ngspice
 =================  =================  ======  =======  =====
 Condition          Figure             Hand    ngspice  Ratio
 =================  =================  ======  =======  =====
-tt                 frequency (GHz)    2.653   3.129    1.18
-tt                 swing (mVpp)       1116    1123     1.01
+tt                 frequency (GHz)    2.766   3.231    1.17
+tt                 swing (mVpp)       1116    1116     1.00
 tt                 current (mA)       4.71    4.72     1.00
-tt                 lowest source (V)  0.243   0.181    0.75
-ss, 1.08 V, -40 C  frequency (GHz)    2.078   2.605    1.25
-ss, 1.08 V, -40 C  swing (mVpp)       1032    1134     1.10
-ss, 1.08 V, -40 C  current (mA)       4.06    4.08     1.01
+tt                 lowest source (V)  0.243   0.181    0.74
+ss, 1.08 V, -40 C  frequency (GHz)    2.168   2.683    1.24
+ss, 1.08 V, -40 C  swing (mVpp)       1032    1126     1.09
+ss, 1.08 V, -40 C  current (mA)       4.06    4.07     1.00
 ss, 1.08 V, -40 C  lowest source (V)  0.090   0.068    0.76
-tt                 critical IBIAS     106 uA  119 uA   1.13
-fast_hot           critical IBIAS     154 uA  180 uA   1.17
+tt                 critical IBIAS     108 uA  122 uA   1.13
+fast_hot           critical IBIAS     159 uA  185 uA   1.17
 =================  =================  ======  =======  =====
 
-The table comes from ``make study`` on the 12.8 um capacitor (``doc/results/hand_equations.csv``). The hand frequency reads 15 to 20 % low, on the 14.9 um capacitor of the sizing before the lag it read 21 to 26 % low, and on the 11.7 um capacitor of the first sizing 14 to 19 % low. The QRXO's frequency is not sized with it: the band plan uses ngspice runs of the coupled cores. The hand lowest source voltage is about 50 mV high, because the ramp runs on past the point of unity loop gain while the pair switches. In a study run made before the doubled gate-drain capacitance was added, the hand critical reference read up to 1.7 times low. The tests in ``tests/test_hand.py`` hold every figure at tt, and the critical reference at tt and fast_hot, within 0.7 to 1.4 times ngspice.
+The table comes from ``make study`` on the 12.5 um capacitor (``doc/results/hand_equations.csv``). The hand frequency reads 14 to 19 % low, on the 14.9 um capacitor of the sizing before the lag it read 21 to 26 % low, and on the 11.7 um capacitor of the first sizing 14 to 19 % low. The QRXO's frequency is not sized with it: the band plan uses ngspice runs of the coupled cores. The hand lowest source voltage is about 50 mV high, because the ramp runs on past the point of unity loop gain while the pair switches. In a study run made before the doubled gate-drain capacitance was added, the hand critical reference read up to 1.7 times low. The tests in ``tests/test_hand.py`` hold every figure at tt, and the critical reference at tt and fast_hot, within 0.7 to 1.4 times ngspice.
 
-Over the 27 conditions of the frequency row the schematic core on its fixed capacitor spans 2.58 to 3.86 GHz, a ratio of 1.50 (``doc/results/frequency_spread.csv``).
+Over the 27 conditions of the frequency row the schematic core on its fixed capacitor spans 2.66 to 3.98 GHz, a ratio of 1.49 (``doc/results/frequency_spread.csv``).
 
 After extraction
 ----------------
@@ -97,7 +97,7 @@ slow    2.26 to 2.43     977 to 1191   3.83 to 4.59
 fast    3.12 to 3.32     715 to 1001   4.34 to 4.88
 ======  ===============  ============  ============
 
-A lone core on the 12.8 um capacitor runs above the band at most conditions. In the QRXO the banks add their capacitance, and the coupling with its lag sets the mode that ``doc/qrxo.rst`` describes. With the 11.7 um capacitor of the first sizing, extraction lowered the frequency by 13 % at tt, 1.2 V and 27 C (3.53 GHz on the schematic, 3.08 GHz extracted).
+A lone core on the 12.5 um capacitor runs above the band at most conditions. In the QRXO the banks add their capacitance, and the coupling with its lag sets the mode that ``doc/qrxo.rst`` describes. With the 11.7 um capacitor of the first sizing, extraction lowered the frequency by 13 % at tt, 1.2 V and 27 C (3.53 GHz on the schematic, 3.08 GHz extracted).
 
 Layout
 ------

@@ -8,10 +8,12 @@ import math
 import os
 from pathlib import Path
 
-from murqo import blocks, lag, lo, lock, netlist, ngspice, spec as specification
+from murqo import blocks, lo, lock, netlist, ngspice, spec as specification
 
 SEED = 64064
 COUNT = 64
+# shorter lags beside the chosen one and the weakest row's threshold, in um
+SHORTER = (2.0, 1.0)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,7 +51,7 @@ def main(arguments):
     plan = lo.read_plan(build / "qrxo.plan.json")
     qrxo = blocks.read(build / "qrxo.sizes.json")
     figures = json.loads((build / "rxo_core.figures.json").read_text())
-    lengths = sorted({qrxo.lag.l, figures["lag"]["threshold_um"], lag.LENGTHS[0]}, reverse=True)
+    lengths = sorted({qrxo.lag.l, figures["lag"]["threshold_um"], *SHORTER}, reverse=True)
     starts = lock.draw(COUNT, SEED)
     folder = build / "sense"
 

@@ -13,7 +13,7 @@ On a fresh machine, from the checkout's root:
 | `make` | installs Murqo, sizes the core and plans the band from `specs/qrxo.toml`, writes the netlists, GDS and LEF under `build/`, and runs `signoff run signoff/qrxo.toml` |
 | `make test` | installs Murqo with pytest, runs the tests, then the whole of `make` |
 
-`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. Both tables are refused when they were made for another core, so you rerun them, the lag table first, after every change of the core's sizing. `make study` compares the hand equations with ngspice runs of the schematic core and runs 64 random starts at every corner for the chosen lag and two shorter ones, and writes `doc/results/`. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `qrxo` at slow transistors with fast passives and the reverse, after `make`.
+`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. Both tables are refused when they were made for another core, so you rerun them, the lag table first, after every change of the core's sizing. `make study` compares the hand equations with ngspice runs of the schematic core and runs 64 random starts at every corner for the chosen lag and three shorter ones, and writes `doc/results/`. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `qrxo` at slow transistors with fast passives and the reverse, after `make`.
 
 ## Tools
 
