@@ -55,6 +55,6 @@ core stretch rows (core bench on rxo_core)  27    270 ns          2.9
 total                                             1158 ns         13.4
 ==========================================  ====  ==============  ===========
 
-CI_TIME_PARAGRAPH
+A whole run of ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores of this machine with ``taskset -c 0,1``, took 1239 s (20.7 minutes) and ended in SIGNOFF OPEN, on the commit with 3.14 um lags, whose runs are those of the table less the longer lag. Of that, pytest took 203 s (684 passed, 2 known misses), and in the sign-off run extraction took 319 s, the spec check 570 s and the faults check 412 s, partly at the same time.
 
 The quadrature and mixer benches are not built yet. The quadrature row's 40 samples at three corners with two starts each are 240 runs, and its coupling_tenth fault reruns them. At 1.41 ns per CPU second and 10 ns a run, that is about 57 CPU minutes, or about 28 minutes on 2 cores on top of the run above, so the quadrature bench must keep its runs short, as the ratio r of its two starts allows.
