@@ -164,7 +164,7 @@ The fault ``tests/faults/tail_half.patch`` halves the width of both cores' tails
 Crossings
 ---------
 
-``python3 -m murqo.cli crossings`` runs the lo bench's search, with up to eight runs, on the extracted qrxo of a sign-off at the conditions that the specification's ranges allow but its corners do not hold: ss transistors with bcs passives and ff transistors with wcs passives, each at the frequency row's three supplies and three temperatures. It writes ``doc/results/crossings.csv``. On the final views, every one of the 18 conditions found a code in the band (2.402 to 2.449 GHz), in two runs at 17 of them and three at one, because the plan holds no prediction for these corners and the bench starts from the mean of its predictions. The least output swing there is 551 mV, at ss with bcs passives, 1.08 V and 125 C, and the current lies between 8.07 and 9.77 mA. The ss transistors with bcs passives need the largest codes (places 18 to 26), close to the fast corner's.
+``python3 -m murqo.cli crossings`` runs the lo bench's search, with up to eight runs, on the extracted qrxo of a sign-off at the conditions that the specification's ranges allow but its corners do not hold: ss transistors with bcs passives and ff transistors with wcs passives, each at the frequency row's three supplies and three temperatures. It writes ``doc/results/crossings.csv``. On the final views, every one of the 18 conditions found a code in the band (2.402 to 2.476 GHz), in two runs at 15 of them and three at three, because the plan holds no prediction for these corners and the bench starts from the mean of its predictions. The least output swing there is 578 mV, at ss with bcs passives, 1.08 V and 125 C, and the current lies between 8.04 and 9.70 mA. The ss transistors with bcs passives need the largest codes (places 21 to 28), close to the fast corner's. The lock benches were not run at these conditions.
 
 Start-up
 --------
