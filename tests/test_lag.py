@@ -142,9 +142,11 @@ def test_row_dead_everywhere_is_skipped(sized):
     assert both == alone
 
 
-@pytest.mark.parametrize("longest, fails", [(3.14, False), (3.135, True)])
-def test_choice_past_the_longest_length(sized, longest, fails):
-    """A 2 um threshold gives a 3.14 um lag."""
+@pytest.mark.parametrize("short, fails", [(0.0, False), (0.005, True)])
+def test_choice_past_the_longest_length(sized, short, fails):
+    """A 2 um threshold gives the lag of the margin; a table one grid step shorter than that lag is refused."""
+    chosen = lag.length_for(SPEC, SPEC.lag.margin * Rppd("lag", SPEC.lag.w_um, 2.0).resistance())
+    longest = round(chosen - short, 3)
     rows = {"tt_18": [NEVER, 1.2, 1.1]}
     if fails:
         with pytest.raises(LagError, match="beyond"):
