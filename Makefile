@@ -46,10 +46,14 @@ lag-table: setup
 band-table: setup
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) band-table --jobs $(JOBS)
 
-# hand equations against ngspice runs of the schematic core, and the lag's sense margin over random starts
+# hand equations against ngspice runs of the schematic core, the lag's sense margin over random starts, the kit's
+# rppd mismatch, the quadrature budget and the coupling-width sweep; the sweep's extracted points need 'make signoff'
 study: views
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) study
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) sense --jobs $(JOBS)
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) mismatch --jobs $(JOBS)
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) budget --jobs $(JOBS)
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) coupling --jobs $(JOBS)
 
 test: setup
 	$(PYTHON) -m pytest -v

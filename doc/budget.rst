@@ -50,11 +50,13 @@ Row or step                                 Runs  Simulated time  CPU minutes
 frequency and current (lo on qrxo)          27    216 ns          2.6
 lock_time and lock_sense (lock on qrxo)     32    384 ns          4.5
 wrong_sense (sense on qrxo)                 4     48 ns           0.6
+quadrature (quad on qrxo, 2 runs a sample)  240   1920 ns         22.7
 tail_half fault, rerunning frequency        30    240 ns          2.8
+coupling_tenth fault, rerunning quadrature  240   1920 ns         22.7
 core stretch rows (core bench on rxo_core)  27    270 ns          2.9
-total                                             1158 ns         13.4
+total                                             4998 ns         58.8
 ==========================================  ====  ==============  ===========
 
 A whole run of ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores of this machine with ``taskset -c 0,1``, took 1239 s (20.7 minutes) and ended in SIGNOFF OPEN, on the commit with 3.14 um lags, whose runs are those of the table less the longer lag. Of that, pytest took 203 s (684 passed, 2 known misses), and in the sign-off run extraction took 319 s, the spec check 570 s and the faults check 412 s, partly at the same time.
 
-The quadrature and mixer benches are not built yet. The quadrature row's 40 samples at three corners with two starts each are 240 runs, and its coupling_tenth fault reruns them. At 1.41 ns per CPU second and 10 ns a run, that is about 57 CPU minutes, or about 28 minutes on 2 cores on top of the run above, so the quadrature bench must keep its runs short, as the ratio r of its two starts allows.
+The quadrature row and its fault are the largest part. The quad bench's two starts settle within the first cycle (r under 0.001), so 8 ns a run is set by the final phase's slow drift, not by r. In a run of the extracted qrxo at tt the final phase drifted by about 0.02 degrees per ns between 4 and 8 ns. The levers used are that run length, the 10 ps step and saving only the probed nodes. Every sample, corner and row is run.

@@ -53,8 +53,8 @@ Findings of *Design review of the plan*
    * - 8
      - The quadrature bench read the phase before it settled.
      - high
-     - Two starts at 90 + 20 and 90 - 20 degrees.
-     - Not built yet: the quadrature row is listed in ``signoff/pending``.
+     - Two starts at 90 + 20 and 90 - 20 degrees, read as the mean error over (1 - r), with r the ratio of their final to their starting difference, and a failing value where |r| exceeds 0.3.
+     - The quad bench (``murqo.quad``) on the extracted qrxo in ``signoff run``, 40 samples at tt, slow and fast, all with r under 0.001 after 8 ns; the coupling_tenth fault, which fails the row with a sigma of 3.5 to 7.8 degrees; ``tests/test_quad.py``, with settling tracks of known error from both starts. The comparison with a long settled run was not made, because r is under 0.001 already.
    * - 9
      - Both senses of rotation are stable.
      - high
@@ -83,8 +83,8 @@ Cases from the second reading
      - The wrong_sense row of ``signoff/qrxo.toml`` (the sense bench, ``murqo.lock --wrong-sense``) at every corner, and the sense margin study of ``make study`` (``doc/results/sense_margin.csv``).
    * - 2
      - The mean of the two quadrature starts reads the error too small while the phase is still settling.
-     - Holds for the architecture, by reasoning. Not built yet.
-     - The bench must report the mean error over (1 - r), where r is the final over the starting phase difference of its two starts, and fail where r exceeds 0.3. The rule stands in the quadrature row of ``signoff/pending``.
+     - Held for the architecture, by reasoning. In the built qrxo the two starts settle within the first cycle (r under 0.001 after 8 ns at every sample), so the correction changes the reading by less than 0.1 %.
+     - The quad bench reports the mean error over (1 - r) and prints 1000 degrees where |r| exceeds 0.3 (``murqo.quad.correct``); ``tests/test_quad.py`` checks the correction on tracks that settle towards 90 + e from both starts, r just below and above 0.3, and both orders.
    * - 3
      - Five code bits can't cover the frequency spread that the architecture's own figures give.
      - Held for the coupled qrxo in one form. The coupled cores run with I leading Q in a mode whose period follows the timing capacitance weakly (``doc/qrxo.rst``), so the 32 codes tune the frequency by a ratio of only about 1.3 at each condition, against a spread of about 1.35 between the fast and slow corners. With every step bounded near the band only, and the plan calibrated against the extracted qrxo at each condition, the plan covers every condition with a margin of about 1.5 % at both ends.

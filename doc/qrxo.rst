@@ -156,6 +156,85 @@ fast_hot  2.448 GHz           1.15 to 1.99 ns   1.82 ns      88.9         28
 
 The lock_time row (60 ns at most) and the lock_sense row are met at all four corners for each of the eight starts, and the wrong-sense row at all four corners. The final phase, the mean over the last four cycles, sits 0.9 to 1.4 degrees under 90 in every run, with no mismatch in the netlist. This offset comes from the extracted layout and is the quadrature row's business.
 
+Quadrature
+----------
+
+The quadrature error is the phase of Q behind I minus 90 degrees. Mismatch between the I and Q sections sets it, through two paths. A difference between the two cores' free-running frequencies is pulled in by the coupling, and leaves a phase error that grows as the coupling weakens. An offset in the coupling path itself, such as a lag resistor or a coupling device's threshold, shifts the phase directly.
+
+Mismatch budget
+~~~~~~~~~~~~~~~
+
+In each core the load resistors and the timing capacitance set the frequency, the pair's and the coupling devices' thresholds set when the outputs switch, and the tails' threshold sets the current. The kit's mismatch figures for the sized devices are:
+
+====================  ==================  ===========================================
+Devices               Size                Sigma of one device
+====================  ==================  ===========================================
+loads (rppd)          4 um x 1.68 um      0.54 % of R, measured
+lags (rppd)           1 um x 3.885 um     0.84 % of R, measured
+timing halves (cmim)  12.5 um x 12.5 um   0.08 % of C, from 1 % at 1 um2
+switches              80 um / 0.13 um     1.2 mV of threshold, from 3.9 mV at 1 um2
+coupling devices      20 um / 0.13 um     2.4 mV of threshold
+tails                 80 um / 0.5 um      0.6 mV of threshold
+====================  ==================  ===========================================
+
+How the kit's rppd mismatch scales with size was not known, so ``murqo mismatch`` (part of ``make study``) runs 40 seeds of two rppd at each of three sizes at typ and 27 C (``doc/results/rppd_mismatch.csv``). The load at 4 um by 1.68 um has a sigma of 0.539 %, and one of twice its width and length 0.273 %, so the sigma times the square root of the area is 1.40 % um at both, and it scales with the area as the threshold does. The narrow lag gives 1.66 % um, because its width error counts for more.
+
+``murqo budget`` (part of ``make study``) runs the quad bench's two starts on the schematic qrxo at tt, 1.2 V and 27 C with the mismatch of one device class at a time and of all of them, over 20 seeds each (``doc/results/quadrature_budget.csv``):
+
+==================  =====================
+Mismatch            Sigma of the error
+==================  =====================
+all devices         0.38 degrees
+transistors only    0.58 degrees
+resistors only      0.17 degrees
+capacitors only     0.02 degrees
+==================  =====================
+
+The transistors dominate. With 20 samples each sigma is known to about 16 %, so the transistors' figure above that of all devices is within the sampling error. The frequency path is small at the chosen coupling: the coupling sweep below gives 0.10 degrees for a 1 % difference of the Q core's loads, so the loads' 0.54 % difference between the cores contributes about 0.05 degrees. The strong coupling pulls in a frequency difference, and the direct offsets of the transistors are what remain. The capacitors do not matter at these sizes.
+
+Quad bench
+~~~~~~~~~~
+
+The quad bench (``murqo.quad``) runs each mismatch sample twice on the extracted qrxo, at the code that the band plan gives for the corner, for 8 ns each, from two starts built from a settled schematic run at tt (``benches/quad_starts.py`` writes ``benches/quad_starts.csv``): both cores at one moment, with the Q core's nodes taken 20 degrees of a period later and earlier, so that Q starts 110 and 70 degrees behind I. Both runs approach 90 + e along the same decay, so the mean of their final errors (the mean phase over the last four cycles of each) is e (1 - r), where r is the ratio of the final to the starting difference of the two. The bench prints the mean error over (1 - r), and prints 1000 degrees where |r| exceeds 0.3 or where an output is dead or decaying, so that such a sample fails the row.
+
+``signoff run`` judges the row over 40 samples with fixed seeds at each corner:
+
+======  ============  ==========  =================  ========
+Corner  Mean error    Sigma       Mean +- 3 sigma    Worst r
+======  ============  ==========  =================  ========
+tt      -1.08 deg     0.42 deg    -2.33 to +0.18     0.0007
+slow    -1.29 deg     0.39 deg    -2.46 to -0.12     0.0008
+fast    -0.96 deg     0.47 deg    -2.36 to +0.44     0.0007
+======  ============  ==========  =================  ========
+
+The quadrature row (3 degrees at 3 sigma) is met at all three corners, the closest at slow with -2.46 degrees. The mean error of about -1 degree is there without mismatch too (the lock runs end 0.9 to 1.4 degrees under 90), and the schematic has none (-0.001 degrees in the coupling sweep), so it comes from the extracted layout. It uses a third of the row's room, and finding its cause in the layout is the first step to more margin. The sigma agrees with the schematic budget's 0.38 degrees.
+
+Two starts settle within the first cycle: r is under 0.001 after 8 ns, so the correction changes the reading by less than 0.1 %.
+
+Coupling width
+~~~~~~~~~~~~~~
+
+``murqo coupling`` (part of ``make study``) sweeps the width of the coupling devices of both cores on the schematic qrxo at tt, 1.2 V and 27 C at the plan's code, from a tenth to four times the chosen 20 um, with the Q core's loads 1 % higher in resistance (``doc/results/coupling_sweep.csv`` and ``coupling_sweep.svg``). *Quadrature Generation Techniques in CMOS Relaxation Oscillators*, Section III.A, puts its 1 % on the primary active devices. Murqo puts it on the loads, because they set the frequency most directly, so the skew is a known frequency difference. Each point is the quad bench's corrected reading of 40 ns runs, less the same without the skew:
+
+=========  ===============  =============
+Coupling   Error from skew  Frequency
+=========  ===============  =============
+2 um       +6.40 deg        2.254 GHz
+4 um       +2.34 deg        2.386 GHz
+7 um       +1.04 deg        2.550 GHz
+10 um      +0.58 deg        2.675 GHz
+15 um      +0.25 deg        2.818 GHz
+20 um      +0.10 deg        2.908 GHz
+30 um      -0.04 deg        3.014 GHz
+40 um      -0.11 deg        3.080 GHz
+60 um      -0.14 deg        3.103 GHz
+80 um      dead             
+=========  ===============  =============
+
+The error falls steeply as the coupling grows, about as the width to the power -1.5 below the chosen one, and then flattens, as in the paper. It crosses zero near 1.3 times the chosen width and stays under 0.15 degrees beyond it, where the coupling no longer sets the error. At four times the width the coupling devices take so much of the tail current that the cores do not start. The frequency rises with the coupling, so the plan's code is not the one that would put every point in band. Points on the extracted netlist are not run yet.
+
+The fault ``tests/faults/coupling_tenth.patch`` cuts the coupling devices of both cores to a tenth (2 um), as netlisted and drawn, after sizing. ``signoff run`` reruns the quadrature row on the extracted faulty qrxo: the error spreads to a sigma of 4.2, 7.8 and 3.5 degrees at tt, slow and fast (means of -5.9, -10.5 and -4.2 degrees), and the row fails, so the fault is caught. Its r stays under 0.04, so the catch is by the error itself, not by an unsettled reading.
+
 Halved tails
 ------------
 

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from murqo import band, blocks, crossings, lag, lo, netlist, ngspice, sense, sizing, spec as specification
+from murqo import band, blocks, coupling, crossings, lag, lo, netlist, ngspice, sense, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -196,9 +196,12 @@ def main(argv=None):
     calibrated.add_argument("--source", required=True, help="words that name the run, written into the file")
     crossings.register(commands)
     sense.register(commands)
+    coupling.register(commands)
+    coupling.register_mismatch(commands)
+    coupling.register_budget(commands)
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "calibrate": calibrate}
+    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "calibrate": calibrate}
     try:
         return handlers[arguments.command](arguments)
     except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, ValueError, OSError) as error:

@@ -56,7 +56,11 @@ def draw(drawing, core, subcell=None):
 
         # switching row
         main = Mos(drawing, switch, at(switch_at, switch_width), switch_y, gate_side=+1)
-        couple = Mos(drawing, coupling, at(coupling_at, coupling_width), switch_y, gate_side=+1)
+
+        # Top-align shorter coupling fingers with the switch's, so the coupling gate and its stack stay level with
+        # the switch's gate, above the drain bar. Aligned at the foot, the stack's Metal2 landed on the drain bar.
+        couple_y = switch_y + max(0.0, switch.finger - coupling.finger)
+        couple = Mos(drawing, coupling, at(coupling_at, coupling_width), couple_y, gate_side=+1)
         spare = Mos(drawing, dummy, at(dummy_at, dummy_width), switch_y, gate_side=-1)
         lower, upper = main.halves()
         inner, outer = sorted((main.x, main.x + main.width, couple.x, couple.x + couple.width))[0::3]

@@ -114,11 +114,24 @@ class Mos:
         return drawing.rect("Metal1", first - 0.13, strip[0], last + 0.13, strip[1])
 
     def bar(self, drawing, strips, y1, y2, x1=None, x2=None):
-        """M2 across the device from y1 to y2, with Via1 on the given strips."""
+        """M2 across the device from y1 to y2, with Via1 on the given strips.
+
+        A bar that misses the fingers, or overlaps them by less than a Metal1 width, has each strip's Metal1
+        carried on to the middle of the fingers.
+        """
+        reach = kit.RULES["Metal1.width"]
+        middle = self.y + self.height / 2
+        carry = None
+        if y2 < self.y + reach:
+            carry = (y2, middle)
+        elif y1 > self.y + self.height - reach:
+            carry = (middle, y1)
         for strip in strips:
             centre = strip + 0.08
             patch = drawing.rect("Metal1", centre - 0.105, y1, centre + 0.105, y2)
             drawing.cuts("Via1", patch, kit.RULES["Via.size"], VIA_SPACE, kit.RULES["Via.in_metal"], kit.RULES["Via.in_metal_end"])
+            if carry:
+                drawing.rect("Metal1", centre - 0.105, carry[0], centre + 0.105, carry[1])
         return drawing.rect("Metal2", self.x if x1 is None else x1, y1, self.x + self.width if x2 is None else x2, y2)
 
     def halves(self):

@@ -2,7 +2,7 @@
 
 Murqo turns a written specification into sized, drawn and signed-off analog blocks on IHP SG13G2. Each block is a typed Python object over the kit's devices (sg13_lv_nmos, rppd and cap_cmim), and the same object writes the ngspice netlist, the GDS (drawn with the kit's SG13_dev PCells in KLayout) and the LEF, so a resized device reaches every view on the next `make`.
 
-The first product is the shunt-coupled quadrature relaxation oscillator (QRXO) for 2.40 to 2.48 GHz from 1.08 to 1.32 V and -40 to 125 C, with a four-switch passive quadrature mixer as its load. Three cells are sized, drawn and taken through DRC, LVS and RC extraction: the relaxation core `rxo_core`, the capacitor bank `cap_bank` and the whole oscillator `qrxo`, which holds two cores, a bank on each, four lag resistors on the coupling gates that set the sense of rotation, and the bias mirror's diode. The frequency, current, lock_time and lock_sense rows of the specification, and the project's own wrong_sense row, are judged on the extracted `qrxo`. Whatever is not built or not met yet is listed in `signoff/pending`.
+The first product is the shunt-coupled quadrature relaxation oscillator (QRXO) for 2.40 to 2.48 GHz from 1.08 to 1.32 V and -40 to 125 C, with a four-switch passive quadrature mixer as its load. Three cells are sized, drawn and taken through DRC, LVS and RC extraction: the relaxation core `rxo_core`, the capacitor bank `cap_bank` and the whole oscillator `qrxo`, which holds two cores, a bank on each, four lag resistors on the coupling gates that set the sense of rotation, and the bias mirror's diode. The frequency, current, lock_time, lock_sense and quadrature rows of the specification, and the project's own wrong_sense row, are judged on the extracted `qrxo`, the quadrature row over 40 mismatch samples at each of its corners. Whatever is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -13,7 +13,7 @@ On a fresh machine, from the checkout's root:
 | `make` | installs Murqo, sizes the core and plans the band from `specs/qrxo.toml`, writes the netlists, GDS and LEF under `build/`, and runs `signoff run signoff/qrxo.toml` |
 | `make test` | installs Murqo with pytest, runs the tests, then the whole of `make` |
 
-`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. Both tables are refused when they were made for another core, so you rerun them, the lag table first, after every change of the core's sizing. `make study` compares the hand equations with ngspice runs of the schematic core and runs 64 random starts at every corner for the chosen lag and three shorter ones, and writes `doc/results/`. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `qrxo` at slow transistors with fast passives and the reverse, after `make`.
+`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. Both tables are refused when they were made for another core, so you rerun them, the lag table first, after every change of the core's sizing. `make study` compares the hand equations with ngspice runs of the schematic core, runs 64 random starts at every corner for the chosen lag and three shorter ones, measures the kit's rppd mismatch at three sizes, splits the quadrature error's spread by device class, and sweeps the coupling width under a 1 % load skew, and writes `doc/results/`. It needs Murqo's study extra (`pip install -e ".[study]"`, for the plot), and the sweep's points on the extracted netlist need a `make signoff` first. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `qrxo` at slow transistors with fast passives and the reverse, after `make`.
 
 ## Tools
 
@@ -28,6 +28,6 @@ The Python packages are NumPy and SciPy, with pytest for the tests. SciPy sizes 
 | `specs/` | design targets, sizing choices, the lag table, and the band plan's frequency table and calibration; the limits and corners are the locked ones in `signoff/qrxo.limits.toml` |
 | `src/murqo/` | devices, blocks, netlist, layout and LEF writers, characterisation, sizing, measurement and study |
 | `cells/`, `lef/` | committed netlists and LEF, written by `make update-views` |
-| `benches/` | ngspice decks that sign-off runs at every corner, and the lock bench's starts with the script that drew them; the lo and lock benches are `murqo.lo` and `murqo.lock`, which run ngspice themselves |
+| `benches/` | ngspice decks that sign-off runs at every corner, and the lock and quad benches' starts with the scripts that wrote them; the lo, lock and quad benches are `murqo.lo`, `murqo.lock` and `murqo.quad`, which run ngspice themselves |
 | `doc/` | the design review table, the simulation budget and the study's results |
 | `tests/` | pytest tests; `tests/cases/` holds the inputs that the project wrote, `tests/faults/` the planted faults |
