@@ -179,18 +179,18 @@ tails                 80 um / 0.5 um      0.6 mV of threshold
 
 How the kit's rppd mismatch scales with size was not known, so ``murqo mismatch`` (part of ``make study``) runs 40 seeds of two rppd at each of three sizes at typ and 27 C (``doc/results/rppd_mismatch.csv``). The load at 4 um by 1.68 um has a sigma of 0.539 %, and one of twice its width and length 0.273 %, so the sigma times the square root of the area is 1.40 % um at both, and it scales with the area as the threshold does. The narrow lag gives 1.66 % um, because its width error counts for more.
 
-``murqo budget`` (part of ``make study``) runs the quad bench's two starts on the schematic qrxo at tt, 1.2 V and 27 C with the mismatch of one device class at a time and of all of them, over 20 seeds each (``doc/results/quadrature_budget.csv``):
+``murqo budget`` (part of ``make study``) runs the quad bench's two starts on the schematic qrxo at tt, 1.2 V and 27 C with the mismatch of one device class at a time and of all of them, over 40 seeds each (``doc/results/quadrature_budget.csv``):
 
 ==================  =====================
 Mismatch            Sigma of the error
 ==================  =====================
-all devices         0.38 degrees
-transistors only    0.58 degrees
-resistors only      0.17 degrees
+all devices         0.49 degrees
+transistors only    0.52 degrees
+resistors only      0.16 degrees
 capacitors only     0.02 degrees
 ==================  =====================
 
-The transistors dominate. With 20 samples each sigma is known to about 16 %, so the transistors' figure above that of all devices is within the sampling error. The frequency path is small at the chosen coupling: the coupling sweep below gives 0.10 degrees for a 1 % difference of the Q core's loads, so the loads' 0.54 % difference between the cores contributes about 0.05 degrees. The strong coupling pulls in a frequency difference, and the direct offsets of the transistors are what remain. The capacitors do not matter at these sizes.
+The transistors dominate. The three classes add in quadrature to 0.54 degrees, against 0.49 for all of them together, which agrees within the sampling error of 40 samples (about 11 %). The frequency path is small at the chosen coupling: the coupling sweep below gives 0.10 degrees for a 1 % difference of the Q core's loads, so the loads' 0.54 % difference between the cores contributes about 0.05 degrees. The strong coupling pulls in a frequency difference, and the direct offsets of the transistors are what remain. The capacitors do not matter at these sizes.
 
 Quad bench
 ~~~~~~~~~~
@@ -207,7 +207,7 @@ slow    -1.29 deg     0.39 deg    -2.46 to -0.12     0.0008
 fast    -0.96 deg     0.47 deg    -2.36 to +0.44     0.0007
 ======  ============  ==========  =================  ========
 
-The quadrature row (3 degrees at 3 sigma) is met at all three corners, the closest at slow with -2.46 degrees. The mean error of about -1 degree is there without mismatch too (the lock runs end 0.9 to 1.4 degrees under 90), and the schematic has none (-0.001 degrees in the coupling sweep), so it comes from the extracted layout. It uses a third of the row's room, and finding its cause in the layout is the first step to more margin. The sigma agrees with the schematic budget's 0.38 degrees.
+The quadrature row (3 degrees at 3 sigma) is met at all three corners, the closest at slow with -2.46 degrees. The mean error of about -1 degree is there without mismatch too (the lock runs end 0.9 to 1.4 degrees under 90), and the schematic has none (-0.001 degrees in the coupling sweep), so it comes from the extracted layout. It uses a third of the row's room, and finding its cause in the layout is the first step to more margin. The sigma agrees with the schematic budget's 0.49 degrees.
 
 Two starts settle within the first cycle: r is under 0.001 after 8 ns, so the correction changes the reading by less than 0.1 %.
 
@@ -231,7 +231,19 @@ Coupling   Error from skew  Frequency
 80 um      dead             
 =========  ===============  =============
 
-The error falls steeply as the coupling grows, about as the width to the power -1.5 below the chosen one, and then flattens, as in the paper. It crosses zero near 1.3 times the chosen width and stays under 0.15 degrees beyond it, where the coupling no longer sets the error. At four times the width the coupling devices take so much of the tail current that the cores do not start. The frequency rises with the coupling, so the plan's code is not the one that would put every point in band. Points on the extracted netlist are not run yet.
+The error falls steeply as the coupling grows, about as the width to the power -1.5 below the chosen one, and then flattens, as in the paper. It crosses zero near 1.3 times the chosen width and stays under 0.15 degrees beyond it, where the coupling no longer sets the error. At four times the width the coupling devices take so much of the tail current that the cores do not start. The frequency rises with the coupling, so the plan's code is not the one that would put every point in band.
+
+Three points were repeated on extracted netlists, each with and without the skew on the Q core's two extracted loads: the sign-off run's qrxo (20 um), the coupling_tenth fault's (2 um), and a qrxo built the same way with half the coupling (10 um, drawn and extracted in ``build/coupling_half`` with ``signoff run --only pex``):
+
+=========  ================  ==================  =====================
+Coupling   Without the skew  Error from skew     Schematic, from skew
+=========  ================  ==================  =====================
+2 um       -5.96 deg         +6.63 deg           +6.40 deg
+10 um      -1.51 deg         +0.60 deg           +0.58 deg
+20 um      -1.08 deg         +0.08 deg           +0.10 deg
+=========  ================  ==================  =====================
+
+The error that the skew adds on the extracted netlist follows the schematic's within 0.25 degrees, so the trend holds after extraction. The error without the skew is the layout's own, and it grows as the coupling weakens.
 
 The fault ``tests/faults/coupling_tenth.patch`` cuts the coupling devices of both cores to a tenth (2 um), as netlisted and drawn, after sizing. ``signoff run`` reruns the quadrature row on the extracted faulty qrxo: the error spreads to a sigma of 4.2, 7.8 and 3.5 degrees at tt, slow and fast (means of -5.9, -10.5 and -4.2 degrees), and the row fails, so the fault is caught. Its r stays under 0.04, so the catch is by the error itself, not by an unsettled reading.
 

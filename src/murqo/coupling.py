@@ -71,8 +71,10 @@ def schematic_cells(qrxo, factor, skew, folder):
 
 
 def skew_extracted(text, skew=SKEW):
-    """An extracted qrxo with the Q core's two loads (the rppd from VDD to QP and QN) widened or narrowed by a skew."""
+    """An extracted qrxo with the Q core's two loads (the rppd from VDD to QP and QN) narrowed by a skew, and the skew
+    in resistance that the grid allows."""
     found = 0
+    applied = math.nan
     lines = []
     for line in text.splitlines():
         fields = line.split()
@@ -81,13 +83,15 @@ def skew_extracted(text, skew=SKEW):
             if "VDD" in nets and nets & {"QP", "QN"}:
                 load = {key: float(value[:-1]) for key, value in (field.split("=") for field in fields if "=" in field
                                                                  and field.split("=")[0] in ("w", "l"))}
-                skewed = skewed_load(Rppd("load", load["w"], load["l"]), skew)
+                original = Rppd("load", load["w"], load["l"])
+                skewed = skewed_load(original, skew)
+                applied = skewed.resistance() / original.resistance() - 1
                 line = re.sub(r"\bw=[\d.]+u", f"w={skewed.w:g}u", line)
                 found += 1
         lines.append(line)
     if found != 2:
         raise ValueError(f"{found} loads of the Q core found in the extracted netlist, not two")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", applied
 
 
 def run_pair(plan, place, header, cells, starts, folder, stop_ns):
@@ -146,14 +150,17 @@ def main(arguments):
             print(f"murqo coupling: extracted, {factor:g} times: no netlist at {source}; not run", flush=True)
             continue
         results = []
+        applied = 0.0
         for skew in (0.0, SKEW):
             run_folder = folder / f"extracted_{factor:g}_{skew:g}"
             run_folder.mkdir(parents=True, exist_ok=True)
             text = Path(source).read_text()
             cells = run_folder / "cells.spice"
-            cells.write_text(skew_extracted(text) if skew else text)
+            if skew:
+                text, applied = skew_extracted(text)
+            cells.write_text(text)
             results.append(run_pair(plan, place, header.resolve(), cells.resolve(), starts, run_folder, arguments.stop))
-        extracted[factor] = results
+        extracted[factor] = (results, applied)
         print(f"murqo coupling: extracted, {factor:g} times: error {results[1][0]:+.3f} degrees (r {results[1][1]:.3g}) "
               f"with the skew, {results[0][0]:+.3f} without", flush=True)
 
@@ -176,8 +183,8 @@ def write(points, extracted, out, arguments):
                              f"{point.skew * 100:.3f}", f"{point.error_deg:.4f}", f"{point.ratio:.4g}",
                              f"{point.baseline_deg:.4f}", f"{point.baseline_ratio:.4g}",
                              f"{point.error_deg - point.baseline_deg:.4f}", f"{point.f_ghz:.4f}"])
-        for factor, ((baseline, baseline_ratio, _), (error, ratio, frequency)) in sorted(extracted.items()):
-            writer.writerow(["extracted", f"{factor:g}", "", "", f"{SKEW * 100:.3f}", f"{error:.4f}", f"{ratio:.4g}",
+        for factor, (((baseline, baseline_ratio, _), (error, ratio, frequency)), applied) in sorted(extracted.items()):
+            writer.writerow(["extracted", f"{factor:g}", "", "", f"{applied * 100:.3f}", f"{error:.4f}", f"{ratio:.4g}",
                              f"{baseline:.4f}", f"{baseline_ratio:.4g}", f"{error - baseline:.4f}", f"{frequency:.4f}"])
     print(f"murqo coupling: wrote {path}")
 
@@ -194,7 +201,7 @@ def write(points, extracted, out, arguments):
               "o-", label="schematic")
     if extracted:
         factors = sorted(extracted)
-        axes.plot(factors, [abs(extracted[factor][1][0] - extracted[factor][0][0]) for factor in factors], "s",
+        axes.plot(factors, [abs(extracted[factor][0][1][0] - extracted[factor][0][0][0]) for factor in factors], "s",
                   label="extracted")
     axes.set_xscale("log")
     axes.set_yscale("log")
@@ -265,7 +272,7 @@ def resistor_mismatch(arguments):
 # quadrature spread of each device class's mismatch
 
 CLASSES = {"all": ("mos", "res", "cap"), "mos": ("mos",), "res": ("res",), "cap": ("cap",)}
-BUDGET_SAMPLES = 20
+BUDGET_SAMPLES = 40
 
 
 def class_header(corner, classes, seed):
