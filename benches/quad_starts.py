@@ -24,7 +24,7 @@ def settled_run(build, folder):
     """A settled run of the schematic qrxo at tt, 1.2 V and 27 C, at the plan's code, saving every start node."""
     plan = lo.read_plan(Path(build) / "qrxo.plan.json")
     corner = specification.load(ROOT / "specs" / "qrxo.toml").corner("tt")
-    place = lo.first_place(plan["predicted_ghz"]["tt_1.2V_27C"], tuple(plan["band_ghz"]))
+    place = lo.best_place(plan, "tt_1.2V_27C")
     cells = Path(folder, "cells.spice")
     cells.parent.mkdir(parents=True, exist_ok=True)
     cells.write_text("\n".join(Path(build, "cells", f"{cell}.spice").read_text()

@@ -110,14 +110,17 @@ def run_pair(plan, place, header, cells, starts, folder, stop_ns):
     return reading.error_deg, reading.ratio, min(frequencies)
 
 
-def main(arguments):
+def setting(arguments):
+    """The band plan, the sized qrxo, the quad bench's starts, the corner and the code of the studies."""
     spec = specification.load(arguments.spec)
     build = Path(arguments.build)
     plan = lo.read_plan(build / "qrxo.plan.json")
-    qrxo = blocks.read(build / "qrxo.sizes.json")
-    starts = quad.read_starts(quad.STARTS)
-    corner = spec.corner(CORNER)
-    place = lo.first_place(plan["predicted_ghz"][CONDITION], tuple(plan["band_ghz"]))
+    return (build, plan, blocks.read(build / "qrxo.sizes.json"), quad.read_starts(quad.STARTS), spec.corner(CORNER),
+            lo.best_place(plan, CONDITION))
+
+
+def main(arguments):
+    build, plan, qrxo, starts, corner, place = setting(arguments)
     folder = build / "coupling"
     header = folder / "header.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
@@ -291,13 +294,7 @@ def budget(arguments):
     """The quadrature error's spread on the schematic qrxo with each device class's mismatch alone and all together."""
     import numpy as np
 
-    spec = specification.load(arguments.spec)
-    build = Path(arguments.build)
-    plan = lo.read_plan(build / "qrxo.plan.json")
-    qrxo = blocks.read(build / "qrxo.sizes.json")
-    starts = quad.read_starts(quad.STARTS)
-    corner = spec.corner(CORNER)
-    place = lo.first_place(plan["predicted_ghz"][CONDITION], tuple(plan["band_ghz"]))
+    build, plan, qrxo, starts, corner, place = setting(arguments)
     folder = build / "budget"
     cells, _ = schematic_cells(qrxo, 1.0, 0.0, folder)
 

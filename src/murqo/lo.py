@@ -190,6 +190,19 @@ def read_plan(path):
     return plan
 
 
+def settings(environment):
+    """The header, netlist and run folder that signoff gives a command bench."""
+    for setting in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not environment.get(setting):
+            raise BenchError(f"the setting {setting} is missing")
+    return environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], environment["SIGNOFF_DIR"]
+
+
+def best_place(plan, name):
+    """The place that the plan predicts nearest the band's centre at one of its conditions."""
+    return first_place(plan["predicted_ghz"][name], tuple(plan["band_ghz"]))
+
+
 def condition(environment):
     try:
         corner = environment["SIGNOFF_CORNER"]
@@ -226,12 +239,10 @@ def main(argv=None):
     try:
         plan = read_plan(arguments.plan)
         name = condition(os.environ)
-        for setting in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(setting):
-                raise BenchError(f"the setting {setting} is missing")
+        header, cells, folder = settings(os.environ)
         band = tuple(plan["band_ghz"])
         predicted = prediction(plan, name)
-        simulate = simulator(plan, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], log)
+        simulate = simulator(plan, header, cells, folder, log)
         chosen, runs = search(predicted, band, simulate)
     except BenchError as error:
         log(f"lo: {error}")

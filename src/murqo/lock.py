@@ -175,17 +175,14 @@ def main(argv=None):
 
     try:
         plan = lo.read_plan(arguments.plan)
-        for setting in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(setting):
-                raise BenchError(f"the setting {setting} is missing")
+        header, cells, run_folder = lo.settings(os.environ)
         name = plan_condition(plan, os.environ)
         label, start = chosen_start(arguments, os.environ)
-        place = lo.first_place(plan["predicted_ghz"][name], tuple(plan["band_ghz"]))
+        place = lo.best_place(plan, name)
 
         # one run at the plan's code
-        folder = Path(os.environ["SIGNOFF_DIR"], "lock")
-        deck = lo.deck(plan, place, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], start,
-                       arguments.stop, name="lock")
+        folder = Path(run_folder, "lock")
+        deck = lo.deck(plan, place, header, cells, start, arguments.stop, name="lock")
         try:
             ngspice.run(deck, folder, name="lock")
         except ngspice.NgspiceError as error:

@@ -127,19 +127,16 @@ def main(argv=None):
 
     try:
         plan = lo.read_plan(arguments.plan)
-        for setting in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(setting):
-                raise BenchError(f"the setting {setting} is missing")
+        header, cells, run_folder = lo.settings(os.environ)
         name = lock.plan_condition(plan, os.environ)
         starts = read_starts(arguments.starts)
-        place = lo.first_place(plan["predicted_ghz"][name], tuple(plan["band_ghz"]))
+        place = lo.best_place(plan, name)
 
         # both starts at the plan's code, with the sample's one mismatch
         finals, frequencies, reasons = [], [], []
         for label, _, start in starts:
-            folder = Path(os.environ["SIGNOFF_DIR"], label)
-            deck = lo.deck(plan, place, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                           lock.initial(start), arguments.stop, name="quad")
+            folder = Path(run_folder, label)
+            deck = lo.deck(plan, place, header, cells, lock.initial(start), arguments.stop, name="quad")
             try:
                 ngspice.run(deck, folder, name="quad")
             except ngspice.NgspiceError as error:

@@ -61,7 +61,7 @@ def main(arguments):
         for corner in spec.corners:
             name = lock.plan_condition(plan, {"SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": str(corner.vdd),
                                               "SIGNOFF_TEMP": str(corner.temp)})
-            place = lo.first_place(plan["predicted_ghz"][name], tuple(plan["band_ghz"]))
+            place = lo.best_place(plan, name)
             for length in lengths:
                 cells = cells_file(build, qrxo, length, folder)
                 for number, start in enumerate(starts, start=1):
