@@ -64,7 +64,7 @@ Findings of *Design review of the plan*
      - The CI budget was several times too small.
      - high
      - Budget in simulated nanoseconds, with the rate measured on the first extracted core.
-     - ``doc/budget.rst`` with the rate of the extracted ``qrxo`` (0.70 ns per CPU second with KLU at a 10 ps step), the step study against a 1 ps run, and the CI time of a whole run held to 2 cores.
+     - ``doc/budget.rst`` with the rate of the extracted ``qrxo`` (1.41 ns per CPU second with KLU at a 10 ps step and only the probed nodes saved), the step study against a 1 ps run, the runs of every row including the lock and quadrature rows and their faults, and the CI time of a whole run held to 2 cores.
 
 Cases from the second reading
 -----------------------------

@@ -245,6 +245,8 @@ Coupling   Without the skew  Error from skew     Schematic, from skew
 
 The error that the skew adds on the extracted netlist follows the schematic's within 0.25 degrees, so the trend holds after extraction. The error without the skew is the layout's own, and it grows as the coupling weakens.
 
+The coupling width is still the one that ``specs/qrxo.toml`` asks for (a quarter of the switch), not one that ``scipy.optimize`` chose from this budget. The budget bounds that choice. At the chosen width the frequency term is about 0.05 degrees of the 0.49 degree sigma, so a wider coupling buys little against that term and takes tail current from the switches (at four times the width the cores do not start). How the transistors' direct offsets change with the width was not measured. A narrower one raises the frequency term and the layout's own error: at 10 um the layout's -1.51 degrees and a sigma of about 0.5 degrees would put the row's 3 sigma bound at its -3 degree limit.
+
 The fault ``tests/faults/coupling_tenth.patch`` cuts the coupling devices of both cores to a tenth (2 um), as netlisted and drawn, after sizing. ``signoff run`` reruns the quadrature row on the extracted faulty qrxo: the error spreads to a sigma of 4.2, 7.8 and 3.5 degrees at tt, slow and fast (means of -5.9, -10.5 and -4.2 degrees), and the row fails, so the fault is caught. Its r stays under 0.04, so the catch is by the error itself, not by an unsettled reading.
 
 Halved tails
