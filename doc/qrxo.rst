@@ -6,7 +6,7 @@ Shunt-coupled QRXO
 Sense of rotation
 -----------------
 
-Without a lag, the coupled cores have two steady modes (*Murqo architecture*, section Shunt coupling). In the intended one I leads Q by a quarter period, as the lock_sense row asks, and in the other Q leads I. With a short lag of 1 um (328 ohm), cores started settled in the wrong sense still stay there at tt on 16.5 and 18 um plates and at fast on 18 um (``specs/qrxo.lag.csv``).
+Without a lag, the coupled cores have two steady modes (*Murqo architecture*, section Shunt coupling). In the intended one I leads Q by a quarter period, as the lock_sense row asks, and in the other Q leads I. With a short lag of 1 um (328 ohm), cores started settled in the wrong sense still stay there at tt and fast on 18 to 22 um plates and at fast_hot on 22 um (``specs/qrxo.lag.csv``).
 
 Each core is pulled by the other's outputs through its coupling pair. Let θ be the phase of Q behind I, and β the phase delay of the coupling path at the oscillation frequency. To first order in the coupling strength K, the phases of the two cores then obey
 
@@ -28,7 +28,7 @@ chosen lag                      1 um by 3.885 um, 1074 ohm at tt and 27 C
 rows that need 2 um or more     tt at 18 to 22 um, fast at 22 um
 ==============================  ===============================================
 
-The slow corner holds the intended sense from the wrong-sense start even at 1 um. The lag costs speed: on the same plates the cores run about 15 % slower (4.20 against 3.58 GHz at tt, 1.2 V and 27 C on 14 um plates), so the plan draws smaller capacitors than before.
+The slow corner holds the intended sense from the wrong-sense start even at 1 um. The lag costs speed: on the same plates the cores run about 17 % slower (4.20 GHz without a lag against 3.49 GHz with it at tt, 1.2 V and 27 C on 14 um plates, ``specs/qrxo.band.csv`` before and after), so the plan draws smaller capacitors than before.
 
 The sense margin study (``make study``, ``doc/results/sense_margin.csv``) runs 64 starts drawn with a fixed seed at each corner on the schematic qrxo at the band plan's code, for the chosen lag and three shorter ones, with the lock bench's judgement over 12 ns. Each cell gives the starts that ended locked with I leading Q, and every other start ended with Q leading I:
 
@@ -96,7 +96,7 @@ After extraction
 
 The lo bench (``murqo.lo``, a command bench of ``signoff run``) runs the extracted qrxo for 8 ns at a 10 ps step, with a 300 uA source into IBIAS, 60 fF bench capacitors on the outputs standing in for the mixer's gates, and both cores started in the intended sense. It first runs the code that the plan predicts nearest the band's centre, and where that run lies outside the band it moves along the code order by the corrected prediction, at most four runs in all. A dead, decaying or wrong-sense run prints ``f_ghz = 0``. It prints the frequency, the current (VDD with the reference), the least output swing of I and Q, the code's place and the plan's error.
 
-In the sign-off run of the final views on this machine (``make signoff``), every condition landed in the band on its first run:
+In the sign-off run of the final views on this machine (``signoff run signoff/qrxo.toml``), every condition landed in the band on its first run:
 
 ======  ======  =====  =====  ==========  ==========  ============  ========  ==========
 Corner  Supply  Temp   Place  Code (K,B)  Frequency   Output swing  Current   Plan error
@@ -262,7 +262,7 @@ Crossings
 Start-up
 --------
 
-The hand start-up margin at fast_hot on the smallest code (499 fF between the timing nodes at bcs, with the 60 fF mixer load and the other core's coupling gate on each drain) is 1.36, against the design target of 1.5. This is a known miss. The lag slows the cores by about 15 % on the same plates, so the plan draws a smaller timing capacitor (2 x 12.5 um against 14.9 um before the lag, when the margin was 1.54), and the smallest code falls under the capacitance at which the hand margin reaches 1.5 (about 635 fF at bcs). The schematic cores with their lag die at fast_hot on 13 um plates and less (``specs/qrxo.band.csv``), so the plan does not predict those codes there and the bench never runs them. Every code that the benches chose started, at all 27 conditions and at the four lock corners. The hand model is of one core and does not hold the coupling or the lag.
+The hand start-up margin at fast_hot on the smallest code (499 fF between the timing nodes at bcs, with the 60 fF mixer load and the other core's coupling gate on each drain) is 1.36, against the design target of 1.5. This is a known miss. The lag slows the cores by about 17 % on the same plates, so the plan draws a smaller timing capacitor (2 x 12.5 um against 14.9 um before the lag, when the margin was 1.54), and the smallest code falls under the capacitance at which the hand margin reaches 1.5 (about 635 fF at bcs). The schematic cores with their lag die at fast_hot on 13 um plates and less (``specs/qrxo.band.csv``), so the plan does not predict those codes there and the bench never runs them. Every code that the benches chose started, at all 27 conditions and at the four lock corners. The hand model is of one core and does not hold the coupling or the lag.
 
 Layout
 ------
