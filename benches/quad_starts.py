@@ -31,10 +31,8 @@ def settled_run(build, folder):
                                for cell in ("rxo_core", "cap_bank", "qrxo")))
     header = Path(folder, "header.spice")
     header.write_text("* tt\n" + ngspice.header(corner))
-    deck = lo.deck(plan, place, header.resolve(), cells.resolve(), stop_ns=STOP_NS, name="quad start")
-    probes = " ".join(f"v({node})" if node in lo.OUTPUTS else f"v(xdut.{node})" for node in NODES)
-    deck = deck.replace(".save v(ip) v(in) v(qp) v(qn) i(vdd)", ".save " + probes + " i(vdd)")
-    deck = deck.replace("wrdata q.txt v(qp)-v(qn)", "wrdata q.txt v(qp)-v(qn)\nwrdata nodes.txt " + probes)
+    probes = [f"v({node})" if node in lo.OUTPUTS else f"v(xdut.{node})" for node in NODES]
+    deck = lo.deck(plan, place, header.resolve(), cells.resolve(), stop_ns=STOP_NS, name="quad start", probes=probes)
     ngspice.run(deck, folder, name="quad_start")
     return place, corner.vdd
 

@@ -176,18 +176,25 @@ class FrequencyTable:
                 writer.writerow([point.name] + [f"{value:.5g}" for value in self.frequencies[point.name]])
 
 
-def read_table(path):
+def read_stamped(path, first, target, error):
+    """The stamp and CSV rows of a table that a make target writes, its header starting with the first column."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
-        raise PlanError(f"{path}: no such file; run 'make band-table'") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlanError(f"{path}: cannot be read ({error})") from None
+        raise error(f"{path}: no such file; run 'make {target}'") from None
+    except (OSError, UnicodeDecodeError) as reason:
+        raise error(f"{path}: cannot be read ({reason})") from None
     stamps = [line.split()[2] for line in lines if line.startswith("# stamp ") and len(line.split()) == 3]
     rows = list(csv.reader(line for line in lines if not line.startswith("#")))
-    if len(stamps) != 1 or not rows or rows[0][:1] != ["condition"]:
-        raise PlanError(f"{path}: not a frequency table of {GENERATOR}")
+    if len(stamps) != 1 or not rows or rows[0][:1] != [first]:
+        raise error(f"{path}: not a table of murqo {target}")
+    return stamps[0], rows
+
+
+def read_table(path):
+    path = Path(path)
+    stamp_found, rows = read_stamped(path, "condition", "band-table", PlanError)
     try:
         sides = tuple(float(value) for value in rows[0][1:])
         frequencies = {}
@@ -202,7 +209,7 @@ def read_table(path):
         raise PlanError(f"{path}: {error}") from None
     if len(sides) < 3 or list(sides) != sorted(set(sides)):
         raise PlanError(f"{path}: the sides {sides} are not three or more rising values")
-    return FrequencyTable(stamps[0], sides, frequencies)
+    return FrequencyTable(stamp_found, sides, frequencies)
 
 
 def make_table(spec, core, diode, reference, load, lag, folder, jobs=2, sides=SIDES, log=print):

@@ -92,16 +92,7 @@ class LagTable:
 
 def read_table(path):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise LagError(f"{path}: no such file; run 'make lag-table'") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LagError(f"{path}: cannot be read ({error})") from None
-    stamps = [line.split()[2] for line in lines if line.startswith("# stamp ") and len(line.split()) == 3]
-    rows = list(csv.reader(line for line in lines if not line.startswith("#")))
-    if len(stamps) != 1 or not rows or rows[0][:1] != ["corner_side"]:
-        raise LagError(f"{path}: not a lag table of {GENERATOR}")
+    stamp_found, rows = band.read_stamped(path, "corner_side", "lag-table", LagError)
     try:
         lengths = tuple(float(value) for value in rows[0][1:])
     except ValueError as error:
@@ -126,7 +117,7 @@ def read_table(path):
         times[row[0]] = values
     if not times:
         raise LagError(f"{path}: no rows")
-    return LagTable(stamps[0], lengths, times)
+    return LagTable(stamp_found, lengths, times)
 
 
 def make_table(spec, core, diode, reference, load, folder, jobs=2, log=print):

@@ -97,8 +97,11 @@ def search(predicted, band, simulate, max_runs=MAX_RUNS):
 
 # one ngspice run
 
-def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo"):
-    """The bench at a code place, from the plan's start in the intended sense unless another is given."""
+def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", probes=()):
+    """The bench at a code place, from the plan's start in the intended sense unless another is given.
+
+    Extra probes are saved besides the outputs and written to nodes.txt.
+    """
     bits = plan["bits"][place]
     lines = [f"* {name} bench at code place {place}",
              f'.include "{header}"',
@@ -117,7 +120,7 @@ def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo"):
     # Only the probed nodes are saved, to keep the extracted runs small.
     lines += [".ic " + " ".join(values),
               ".option klu",
-              ".save v(ip) v(in) v(qp) v(qn) i(vdd)",
+              " ".join([".save v(ip) v(in) v(qp) v(qn)", *probes, "i(vdd)"]),
               f".tran {MAX_STEP_PS}p {stop_ns:g}n 0 {MAX_STEP_PS}p",
               ".control",
               "set num_threads=1",
@@ -129,6 +132,7 @@ def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo"):
               "set wr_vecnames",
               "wrdata i.txt v(ip)-v(in)",
               "wrdata q.txt v(qp)-v(qn)",
+              *(["wrdata nodes.txt " + " ".join(probes)] if probes else []),
               ".endc",
               ".end",
               ""]
