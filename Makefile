@@ -9,7 +9,7 @@ SIGNOFF ?= signoff/qrxo.toml
 # Run the checkout's own sources, also in the copies that the fault runs patch.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup size views update-views signoff lag-table band-table study test clean
+.PHONY: all setup size views update-views signoff coupling-table coupling-half lag-table band-table study test clean
 
 all: views signoff
 
@@ -37,6 +37,22 @@ update-views: views
 signoff: views
 	signoff run $(SIGNOFF) 2>&1 | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# quadrature error of the schematic qrxo against the coupling width, for the coupling's sizing; it runs the qrxo of
+# the last 'make size' and reads the extracted netlists of 'make signoff', its coupling_tenth fault and 'make coupling-half'
+coupling-table: setup
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) coupling-table --jobs $(JOBS)
+
+# the qrxo with its coupling devices at half their sized width in the netlists and the layout, all else as sized,
+# extracted in a copy of the checkout
+HALF := $(BUILD)/coupling_half
+coupling-half: views
+	rm -rf $(HALF) && mkdir -p $(HALF)/build
+	git ls-files -z | xargs -0 cp --parents -t $(HALF)
+	cp $(BUILD)/*.sizes.json $(BUILD)/*.figures.json $(BUILD)/qrxo.plan.json $(HALF)/build/
+	cp -r $(BUILD)/characterisation $(HALF)/build/
+	$(PYTHON) benches/coupling_half.py $(HALF)/build
+	cd $(HALF) && $(PYTHON) -m murqo.cli --build build views && signoff run $(SIGNOFF) --only pex
 
 # lock time of the coupled schematic cores from the wrong sense against the lag, for the lag's sizing
 lag-table: setup

@@ -9,16 +9,16 @@ MACRO cap_bank
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cap_bank 0 0 ;
-  SIZE 53.7 BY 117.4 ;
+  SIZE 53.7 BY 124.8 ;
   SYMMETRY X Y ;
   PIN SP
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 14.61 114.2 21.07 117.4 ;
+        RECT 14.11 121.6 21.07 124.8 ;
       LAYER Metal4 ;
-        RECT 14.61 114.2 21.07 117.4 ;
+        RECT 14.11 121.6 21.07 124.8 ;
     END
   END SP
   PIN SN
@@ -26,9 +26,9 @@ MACRO cap_bank
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 32.63 114.2 39.09 117.4 ;
+        RECT 32.63 121.6 39.59 124.8 ;
       LAYER Metal4 ;
-        RECT 32.63 114.2 39.09 117.4 ;
+        RECT 32.63 121.6 39.59 124.8 ;
     END
   END SN
   PIN B0
@@ -81,458 +81,458 @@ MACRO cap_bank
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 28.375 3.985 29.35 4.01 ;
-      RECT 24.35 4.01 29.35 4.17 ;
-      RECT 28.375 4.17 29.35 4.195 ;
-      RECT 24.35 4.495 25.325 4.52 ;
-      RECT 24.35 4.52 29.35 4.68 ;
-      RECT 24.35 4.68 25.325 4.705 ;
-      RECT 28.375 5.005 29.35 5.03 ;
-      RECT 24.35 5.03 29.35 5.19 ;
-      RECT 28.375 5.19 29.35 5.215 ;
-      RECT 21.64 3.98 23.14 5.22 ;
-      RECT 30.56 3.98 32.06 5.22 ;
-      RECT 23.54 3.09 30.16 3.69 ;
-      RECT 23.54 3.69 24.14 5.51 ;
-      RECT 29.56 3.69 30.16 5.51 ;
-      RECT 23.54 5.51 30.16 6.11 ;
-      RECT 28.375 12.585 29.35 12.61 ;
-      RECT 24.35 12.61 29.35 12.77 ;
-      RECT 28.375 12.77 29.35 12.795 ;
-      RECT 24.35 13.095 25.325 13.12 ;
-      RECT 24.35 13.12 29.35 13.28 ;
-      RECT 24.35 13.28 25.325 13.305 ;
-      RECT 28.375 13.605 29.35 13.63 ;
-      RECT 24.35 13.63 29.35 13.79 ;
-      RECT 28.375 13.79 29.35 13.815 ;
-      RECT 21.64 12.58 23.14 13.82 ;
-      RECT 30.56 12.58 32.06 13.82 ;
-      RECT 23.54 11.69 30.16 12.29 ;
-      RECT 23.54 12.29 24.14 14.11 ;
-      RECT 29.56 12.29 30.16 14.11 ;
-      RECT 23.54 14.11 30.16 14.71 ;
-      RECT 24.35 21.185 25.325 21.21 ;
-      RECT 24.35 21.21 29.35 21.37 ;
-      RECT 24.35 21.37 25.325 21.395 ;
-      RECT 28.375 21.695 29.35 21.72 ;
-      RECT 24.35 21.72 29.35 21.88 ;
-      RECT 28.375 21.88 29.35 21.905 ;
-      RECT 24.35 22.205 25.325 22.23 ;
-      RECT 24.35 22.23 29.35 22.39 ;
-      RECT 24.35 22.39 25.325 22.415 ;
-      RECT 21.64 21.18 23.14 22.42 ;
-      RECT 30.56 21.18 32.06 22.42 ;
-      RECT 23.54 20.29 30.16 20.89 ;
-      RECT 23.54 20.89 24.14 22.71 ;
-      RECT 29.56 20.89 30.16 22.71 ;
-      RECT 23.54 22.71 30.16 23.31 ;
-      RECT 28.375 29.785 29.35 29.81 ;
-      RECT 24.35 29.81 29.35 29.97 ;
-      RECT 28.375 29.97 29.35 29.995 ;
-      RECT 24.35 30.295 25.325 30.32 ;
-      RECT 24.35 30.32 29.35 30.48 ;
-      RECT 24.35 30.48 25.325 30.505 ;
-      RECT 28.375 30.805 29.35 30.83 ;
-      RECT 24.35 30.83 29.35 30.99 ;
-      RECT 28.375 30.99 29.35 31.015 ;
-      RECT 21.64 29.78 23.14 31.02 ;
-      RECT 30.56 29.78 32.06 31.02 ;
-      RECT 23.54 28.89 30.16 29.49 ;
-      RECT 23.54 29.49 24.14 31.31 ;
-      RECT 29.56 29.49 30.16 31.31 ;
-      RECT 23.54 31.31 30.16 31.91 ;
-      RECT 24.35 38.385 25.325 38.41 ;
-      RECT 24.35 38.41 29.35 38.57 ;
-      RECT 24.35 38.57 25.325 38.595 ;
-      RECT 28.375 38.895 29.35 38.92 ;
-      RECT 24.35 38.92 29.35 39.08 ;
-      RECT 28.375 39.08 29.35 39.105 ;
-      RECT 24.35 39.405 25.325 39.43 ;
-      RECT 24.35 39.43 29.35 39.59 ;
-      RECT 24.35 39.59 25.325 39.615 ;
-      RECT 21.64 38.38 23.14 39.62 ;
-      RECT 30.56 38.38 32.06 39.62 ;
-      RECT 23.54 37.49 30.16 38.09 ;
-      RECT 23.54 38.09 24.14 39.91 ;
-      RECT 29.56 38.09 30.16 39.91 ;
-      RECT 23.54 39.91 30.16 40.51 ;
-      RECT 28.375 46.985 29.35 47.01 ;
-      RECT 24.35 47.01 29.35 47.17 ;
-      RECT 28.375 47.17 29.35 47.195 ;
-      RECT 24.35 47.495 25.325 47.52 ;
-      RECT 24.35 47.52 29.35 47.68 ;
-      RECT 24.35 47.68 25.325 47.705 ;
-      RECT 28.375 48.005 29.35 48.03 ;
-      RECT 24.35 48.03 29.35 48.19 ;
-      RECT 28.375 48.19 29.35 48.215 ;
-      RECT 21.64 46.98 23.14 48.22 ;
-      RECT 30.56 46.98 32.06 48.22 ;
-      RECT 23.54 46.09 30.16 46.69 ;
-      RECT 23.54 46.69 24.14 48.51 ;
-      RECT 29.56 46.69 30.16 48.51 ;
-      RECT 23.54 48.51 30.16 49.11 ;
-      RECT 24.35 55.585 25.325 55.61 ;
-      RECT 24.35 55.61 29.35 55.77 ;
-      RECT 24.35 55.77 25.325 55.795 ;
-      RECT 28.375 56.095 29.35 56.12 ;
-      RECT 24.35 56.12 29.35 56.28 ;
-      RECT 28.375 56.28 29.35 56.305 ;
-      RECT 24.35 56.605 25.325 56.63 ;
-      RECT 24.35 56.63 29.35 56.79 ;
-      RECT 24.35 56.79 25.325 56.815 ;
-      RECT 21.64 55.58 23.14 56.82 ;
-      RECT 30.56 55.58 32.06 56.82 ;
-      RECT 23.54 54.69 30.16 55.29 ;
-      RECT 23.54 55.29 24.14 57.11 ;
-      RECT 29.56 55.29 30.16 57.11 ;
-      RECT 23.54 57.11 30.16 57.71 ;
-      RECT 28.375 66.235 29.35 66.26 ;
-      RECT 24.35 66.26 29.35 66.42 ;
-      RECT 28.375 66.42 29.35 66.445 ;
-      RECT 24.35 66.745 25.325 66.77 ;
-      RECT 24.35 66.77 29.35 66.93 ;
-      RECT 24.35 66.93 25.325 66.955 ;
-      RECT 28.375 67.255 29.35 67.28 ;
-      RECT 24.35 67.28 29.35 67.44 ;
-      RECT 28.375 67.44 29.35 67.465 ;
-      RECT 24.35 67.765 25.325 67.79 ;
-      RECT 24.35 67.79 29.35 67.95 ;
-      RECT 24.35 67.95 25.325 67.975 ;
-      RECT 28.375 68.275 29.35 68.3 ;
-      RECT 24.35 68.3 29.35 68.46 ;
-      RECT 28.375 68.46 29.35 68.485 ;
-      RECT 24.35 68.785 25.325 68.81 ;
-      RECT 24.35 68.81 29.35 68.97 ;
-      RECT 24.35 68.97 25.325 68.995 ;
-      RECT 28.375 69.295 29.35 69.32 ;
-      RECT 24.35 69.32 29.35 69.48 ;
-      RECT 28.375 69.48 29.35 69.505 ;
-      RECT 24.35 69.805 25.325 69.83 ;
-      RECT 24.35 69.83 29.35 69.99 ;
-      RECT 24.35 69.99 25.325 70.015 ;
-      RECT 28.375 70.315 29.35 70.34 ;
-      RECT 24.35 70.34 29.35 70.5 ;
-      RECT 28.375 70.5 29.35 70.525 ;
-      RECT 24.35 70.825 25.325 70.85 ;
-      RECT 24.35 70.85 29.35 71.01 ;
-      RECT 24.35 71.01 25.325 71.035 ;
-      RECT 28.375 71.335 29.35 71.36 ;
-      RECT 24.35 71.36 29.35 71.52 ;
-      RECT 28.375 71.52 29.35 71.545 ;
-      RECT 24.35 71.845 25.325 71.87 ;
-      RECT 24.35 71.87 29.35 72.03 ;
-      RECT 24.35 72.03 25.325 72.055 ;
-      RECT 28.375 72.355 29.35 72.38 ;
-      RECT 24.35 72.38 29.35 72.54 ;
-      RECT 28.375 72.54 29.35 72.565 ;
-      RECT 21.64 66.23 23.14 72.57 ;
-      RECT 30.56 66.23 32.06 72.57 ;
-      RECT 23.54 65.34 30.16 65.94 ;
-      RECT 23.54 65.94 24.14 72.86 ;
-      RECT 29.56 65.94 30.16 72.86 ;
-      RECT 23.54 72.86 30.16 73.46 ;
-      RECT 28.375 84.035 29.35 84.06 ;
-      RECT 24.35 84.06 29.35 84.22 ;
-      RECT 28.375 84.22 29.35 84.245 ;
-      RECT 24.35 84.545 25.325 84.57 ;
-      RECT 24.35 84.57 29.35 84.73 ;
-      RECT 24.35 84.73 25.325 84.755 ;
-      RECT 28.375 85.055 29.35 85.08 ;
-      RECT 24.35 85.08 29.35 85.24 ;
-      RECT 28.375 85.24 29.35 85.265 ;
-      RECT 24.35 85.565 25.325 85.59 ;
-      RECT 24.35 85.59 29.35 85.75 ;
-      RECT 24.35 85.75 25.325 85.775 ;
-      RECT 28.375 86.075 29.35 86.1 ;
-      RECT 24.35 86.1 29.35 86.26 ;
-      RECT 28.375 86.26 29.35 86.285 ;
-      RECT 24.35 86.585 25.325 86.61 ;
-      RECT 24.35 86.61 29.35 86.77 ;
-      RECT 24.35 86.77 25.325 86.795 ;
-      RECT 28.375 87.095 29.35 87.12 ;
-      RECT 24.35 87.12 29.35 87.28 ;
-      RECT 28.375 87.28 29.35 87.305 ;
-      RECT 24.35 87.605 25.325 87.63 ;
-      RECT 24.35 87.63 29.35 87.79 ;
-      RECT 24.35 87.79 25.325 87.815 ;
-      RECT 28.375 88.115 29.35 88.14 ;
-      RECT 24.35 88.14 29.35 88.3 ;
-      RECT 28.375 88.3 29.35 88.325 ;
-      RECT 24.35 88.625 25.325 88.65 ;
-      RECT 24.35 88.65 29.35 88.81 ;
-      RECT 24.35 88.81 25.325 88.835 ;
-      RECT 28.375 89.135 29.35 89.16 ;
-      RECT 24.35 89.16 29.35 89.32 ;
-      RECT 28.375 89.32 29.35 89.345 ;
-      RECT 24.35 89.645 25.325 89.67 ;
-      RECT 24.35 89.67 29.35 89.83 ;
-      RECT 24.35 89.83 25.325 89.855 ;
-      RECT 28.375 90.155 29.35 90.18 ;
-      RECT 24.35 90.18 29.35 90.34 ;
-      RECT 28.375 90.34 29.35 90.365 ;
-      RECT 21.64 84.03 23.14 90.37 ;
-      RECT 30.56 84.03 32.06 90.37 ;
-      RECT 23.54 83.14 30.16 83.74 ;
-      RECT 23.54 83.74 24.14 90.66 ;
-      RECT 29.56 83.74 30.16 90.66 ;
-      RECT 23.54 90.66 30.16 91.26 ;
-      RECT 24.35 101.835 25.325 101.86 ;
-      RECT 24.35 101.86 29.35 102.02 ;
-      RECT 24.35 102.02 25.325 102.045 ;
-      RECT 28.375 102.345 29.35 102.37 ;
-      RECT 24.35 102.37 29.35 102.53 ;
-      RECT 28.375 102.53 29.35 102.555 ;
-      RECT 24.35 102.855 25.325 102.88 ;
-      RECT 24.35 102.88 29.35 103.04 ;
-      RECT 24.35 103.04 25.325 103.065 ;
-      RECT 28.375 103.365 29.35 103.39 ;
-      RECT 24.35 103.39 29.35 103.55 ;
-      RECT 28.375 103.55 29.35 103.575 ;
-      RECT 24.35 103.875 25.325 103.9 ;
-      RECT 24.35 103.9 29.35 104.06 ;
-      RECT 24.35 104.06 25.325 104.085 ;
-      RECT 28.375 104.385 29.35 104.41 ;
-      RECT 24.35 104.41 29.35 104.57 ;
-      RECT 28.375 104.57 29.35 104.595 ;
-      RECT 24.35 104.895 25.325 104.92 ;
-      RECT 24.35 104.92 29.35 105.08 ;
-      RECT 24.35 105.08 25.325 105.105 ;
-      RECT 28.375 105.405 29.35 105.43 ;
-      RECT 24.35 105.43 29.35 105.59 ;
-      RECT 28.375 105.59 29.35 105.615 ;
-      RECT 24.35 105.915 25.325 105.94 ;
-      RECT 24.35 105.94 29.35 106.1 ;
-      RECT 24.35 106.1 25.325 106.125 ;
-      RECT 28.375 106.425 29.35 106.45 ;
-      RECT 24.35 106.45 29.35 106.61 ;
-      RECT 28.375 106.61 29.35 106.635 ;
-      RECT 24.35 106.935 25.325 106.96 ;
-      RECT 24.35 106.96 29.35 107.12 ;
-      RECT 24.35 107.12 25.325 107.145 ;
-      RECT 28.375 107.445 29.35 107.47 ;
-      RECT 24.35 107.47 29.35 107.63 ;
-      RECT 28.375 107.63 29.35 107.655 ;
-      RECT 24.35 107.955 25.325 107.98 ;
-      RECT 24.35 107.98 29.35 108.14 ;
-      RECT 24.35 108.14 25.325 108.165 ;
-      RECT 21.64 101.83 23.14 108.17 ;
-      RECT 30.56 101.83 32.06 108.17 ;
-      RECT 23.54 100.94 30.16 101.54 ;
-      RECT 23.54 101.54 24.14 108.46 ;
-      RECT 29.56 101.54 30.16 108.46 ;
-      RECT 23.54 108.46 30.16 109.06 ;
+      RECT 28.375 4.235 29.35 4.26 ;
+      RECT 24.35 4.26 29.35 4.42 ;
+      RECT 28.375 4.42 29.35 4.445 ;
+      RECT 24.35 4.745 25.325 4.77 ;
+      RECT 24.35 4.77 29.35 4.93 ;
+      RECT 24.35 4.93 25.325 4.955 ;
+      RECT 28.375 5.255 29.35 5.28 ;
+      RECT 24.35 5.28 29.35 5.44 ;
+      RECT 28.375 5.44 29.35 5.465 ;
+      RECT 21.64 4.23 23.14 5.47 ;
+      RECT 30.56 4.23 32.06 5.47 ;
+      RECT 23.54 3.34 30.16 3.94 ;
+      RECT 23.54 3.94 24.14 5.76 ;
+      RECT 29.56 3.94 30.16 5.76 ;
+      RECT 23.54 5.76 30.16 6.36 ;
+      RECT 28.375 13.335 29.35 13.36 ;
+      RECT 24.35 13.36 29.35 13.52 ;
+      RECT 28.375 13.52 29.35 13.545 ;
+      RECT 24.35 13.845 25.325 13.87 ;
+      RECT 24.35 13.87 29.35 14.03 ;
+      RECT 24.35 14.03 25.325 14.055 ;
+      RECT 28.375 14.355 29.35 14.38 ;
+      RECT 24.35 14.38 29.35 14.54 ;
+      RECT 28.375 14.54 29.35 14.565 ;
+      RECT 21.64 13.33 23.14 14.57 ;
+      RECT 30.56 13.33 32.06 14.57 ;
+      RECT 23.54 12.44 30.16 13.04 ;
+      RECT 23.54 13.04 24.14 14.86 ;
+      RECT 29.56 13.04 30.16 14.86 ;
+      RECT 23.54 14.86 30.16 15.46 ;
+      RECT 24.35 22.435 25.325 22.46 ;
+      RECT 24.35 22.46 29.35 22.62 ;
+      RECT 24.35 22.62 25.325 22.645 ;
+      RECT 28.375 22.945 29.35 22.97 ;
+      RECT 24.35 22.97 29.35 23.13 ;
+      RECT 28.375 23.13 29.35 23.155 ;
+      RECT 24.35 23.455 25.325 23.48 ;
+      RECT 24.35 23.48 29.35 23.64 ;
+      RECT 24.35 23.64 25.325 23.665 ;
+      RECT 21.64 22.43 23.14 23.67 ;
+      RECT 30.56 22.43 32.06 23.67 ;
+      RECT 23.54 21.54 30.16 22.14 ;
+      RECT 23.54 22.14 24.14 23.96 ;
+      RECT 29.56 22.14 30.16 23.96 ;
+      RECT 23.54 23.96 30.16 24.56 ;
+      RECT 28.375 31.535 29.35 31.56 ;
+      RECT 24.35 31.56 29.35 31.72 ;
+      RECT 28.375 31.72 29.35 31.745 ;
+      RECT 24.35 32.045 25.325 32.07 ;
+      RECT 24.35 32.07 29.35 32.23 ;
+      RECT 24.35 32.23 25.325 32.255 ;
+      RECT 28.375 32.555 29.35 32.58 ;
+      RECT 24.35 32.58 29.35 32.74 ;
+      RECT 28.375 32.74 29.35 32.765 ;
+      RECT 21.64 31.53 23.14 32.77 ;
+      RECT 30.56 31.53 32.06 32.77 ;
+      RECT 23.54 30.64 30.16 31.24 ;
+      RECT 23.54 31.24 24.14 33.06 ;
+      RECT 29.56 31.24 30.16 33.06 ;
+      RECT 23.54 33.06 30.16 33.66 ;
+      RECT 24.35 40.635 25.325 40.66 ;
+      RECT 24.35 40.66 29.35 40.82 ;
+      RECT 24.35 40.82 25.325 40.845 ;
+      RECT 28.375 41.145 29.35 41.17 ;
+      RECT 24.35 41.17 29.35 41.33 ;
+      RECT 28.375 41.33 29.35 41.355 ;
+      RECT 24.35 41.655 25.325 41.68 ;
+      RECT 24.35 41.68 29.35 41.84 ;
+      RECT 24.35 41.84 25.325 41.865 ;
+      RECT 21.64 40.63 23.14 41.87 ;
+      RECT 30.56 40.63 32.06 41.87 ;
+      RECT 23.54 39.74 30.16 40.34 ;
+      RECT 23.54 40.34 24.14 42.16 ;
+      RECT 29.56 40.34 30.16 42.16 ;
+      RECT 23.54 42.16 30.16 42.76 ;
+      RECT 28.375 49.735 29.35 49.76 ;
+      RECT 24.35 49.76 29.35 49.92 ;
+      RECT 28.375 49.92 29.35 49.945 ;
+      RECT 24.35 50.245 25.325 50.27 ;
+      RECT 24.35 50.27 29.35 50.43 ;
+      RECT 24.35 50.43 25.325 50.455 ;
+      RECT 28.375 50.755 29.35 50.78 ;
+      RECT 24.35 50.78 29.35 50.94 ;
+      RECT 28.375 50.94 29.35 50.965 ;
+      RECT 21.64 49.73 23.14 50.97 ;
+      RECT 30.56 49.73 32.06 50.97 ;
+      RECT 23.54 48.84 30.16 49.44 ;
+      RECT 23.54 49.44 24.14 51.26 ;
+      RECT 29.56 49.44 30.16 51.26 ;
+      RECT 23.54 51.26 30.16 51.86 ;
+      RECT 24.35 58.835 25.325 58.86 ;
+      RECT 24.35 58.86 29.35 59.02 ;
+      RECT 24.35 59.02 25.325 59.045 ;
+      RECT 28.375 59.345 29.35 59.37 ;
+      RECT 24.35 59.37 29.35 59.53 ;
+      RECT 28.375 59.53 29.35 59.555 ;
+      RECT 24.35 59.855 25.325 59.88 ;
+      RECT 24.35 59.88 29.35 60.04 ;
+      RECT 24.35 60.04 25.325 60.065 ;
+      RECT 21.64 58.83 23.14 60.07 ;
+      RECT 30.56 58.83 32.06 60.07 ;
+      RECT 23.54 57.94 30.16 58.54 ;
+      RECT 23.54 58.54 24.14 60.36 ;
+      RECT 29.56 58.54 30.16 60.36 ;
+      RECT 23.54 60.36 30.16 60.96 ;
+      RECT 28.375 70.385 29.35 70.41 ;
+      RECT 24.35 70.41 29.35 70.57 ;
+      RECT 28.375 70.57 29.35 70.595 ;
+      RECT 24.35 70.895 25.325 70.92 ;
+      RECT 24.35 70.92 29.35 71.08 ;
+      RECT 24.35 71.08 25.325 71.105 ;
+      RECT 28.375 71.405 29.35 71.43 ;
+      RECT 24.35 71.43 29.35 71.59 ;
+      RECT 28.375 71.59 29.35 71.615 ;
+      RECT 24.35 71.915 25.325 71.94 ;
+      RECT 24.35 71.94 29.35 72.1 ;
+      RECT 24.35 72.1 25.325 72.125 ;
+      RECT 28.375 72.425 29.35 72.45 ;
+      RECT 24.35 72.45 29.35 72.61 ;
+      RECT 28.375 72.61 29.35 72.635 ;
+      RECT 24.35 72.935 25.325 72.96 ;
+      RECT 24.35 72.96 29.35 73.12 ;
+      RECT 24.35 73.12 25.325 73.145 ;
+      RECT 28.375 73.445 29.35 73.47 ;
+      RECT 24.35 73.47 29.35 73.63 ;
+      RECT 28.375 73.63 29.35 73.655 ;
+      RECT 24.35 73.955 25.325 73.98 ;
+      RECT 24.35 73.98 29.35 74.14 ;
+      RECT 24.35 74.14 25.325 74.165 ;
+      RECT 28.375 74.465 29.35 74.49 ;
+      RECT 24.35 74.49 29.35 74.65 ;
+      RECT 28.375 74.65 29.35 74.675 ;
+      RECT 24.35 74.975 25.325 75 ;
+      RECT 24.35 75 29.35 75.16 ;
+      RECT 24.35 75.16 25.325 75.185 ;
+      RECT 28.375 75.485 29.35 75.51 ;
+      RECT 24.35 75.51 29.35 75.67 ;
+      RECT 28.375 75.67 29.35 75.695 ;
+      RECT 24.35 75.995 25.325 76.02 ;
+      RECT 24.35 76.02 29.35 76.18 ;
+      RECT 24.35 76.18 25.325 76.205 ;
+      RECT 28.375 76.505 29.35 76.53 ;
+      RECT 24.35 76.53 29.35 76.69 ;
+      RECT 28.375 76.69 29.35 76.715 ;
+      RECT 21.64 70.38 23.14 76.72 ;
+      RECT 30.56 70.38 32.06 76.72 ;
+      RECT 23.54 69.49 30.16 70.09 ;
+      RECT 23.54 70.09 24.14 77.01 ;
+      RECT 29.56 70.09 30.16 77.01 ;
+      RECT 23.54 77.01 30.16 77.61 ;
+      RECT 28.375 89.485 29.35 89.51 ;
+      RECT 24.35 89.51 29.35 89.67 ;
+      RECT 28.375 89.67 29.35 89.695 ;
+      RECT 24.35 89.995 25.325 90.02 ;
+      RECT 24.35 90.02 29.35 90.18 ;
+      RECT 24.35 90.18 25.325 90.205 ;
+      RECT 28.375 90.505 29.35 90.53 ;
+      RECT 24.35 90.53 29.35 90.69 ;
+      RECT 28.375 90.69 29.35 90.715 ;
+      RECT 24.35 91.015 25.325 91.04 ;
+      RECT 24.35 91.04 29.35 91.2 ;
+      RECT 24.35 91.2 25.325 91.225 ;
+      RECT 28.375 91.525 29.35 91.55 ;
+      RECT 24.35 91.55 29.35 91.71 ;
+      RECT 28.375 91.71 29.35 91.735 ;
+      RECT 24.35 92.035 25.325 92.06 ;
+      RECT 24.35 92.06 29.35 92.22 ;
+      RECT 24.35 92.22 25.325 92.245 ;
+      RECT 28.375 92.545 29.35 92.57 ;
+      RECT 24.35 92.57 29.35 92.73 ;
+      RECT 28.375 92.73 29.35 92.755 ;
+      RECT 24.35 93.055 25.325 93.08 ;
+      RECT 24.35 93.08 29.35 93.24 ;
+      RECT 24.35 93.24 25.325 93.265 ;
+      RECT 28.375 93.565 29.35 93.59 ;
+      RECT 24.35 93.59 29.35 93.75 ;
+      RECT 28.375 93.75 29.35 93.775 ;
+      RECT 24.35 94.075 25.325 94.1 ;
+      RECT 24.35 94.1 29.35 94.26 ;
+      RECT 24.35 94.26 25.325 94.285 ;
+      RECT 28.375 94.585 29.35 94.61 ;
+      RECT 24.35 94.61 29.35 94.77 ;
+      RECT 28.375 94.77 29.35 94.795 ;
+      RECT 24.35 95.095 25.325 95.12 ;
+      RECT 24.35 95.12 29.35 95.28 ;
+      RECT 24.35 95.28 25.325 95.305 ;
+      RECT 28.375 95.605 29.35 95.63 ;
+      RECT 24.35 95.63 29.35 95.79 ;
+      RECT 28.375 95.79 29.35 95.815 ;
+      RECT 21.64 89.48 23.14 95.82 ;
+      RECT 30.56 89.48 32.06 95.82 ;
+      RECT 23.54 88.59 30.16 89.19 ;
+      RECT 23.54 89.19 24.14 96.11 ;
+      RECT 29.56 89.19 30.16 96.11 ;
+      RECT 23.54 96.11 30.16 96.71 ;
+      RECT 24.35 108.585 25.325 108.61 ;
+      RECT 24.35 108.61 29.35 108.77 ;
+      RECT 24.35 108.77 25.325 108.795 ;
+      RECT 28.375 109.095 29.35 109.12 ;
+      RECT 24.35 109.12 29.35 109.28 ;
+      RECT 28.375 109.28 29.35 109.305 ;
+      RECT 24.35 109.605 25.325 109.63 ;
+      RECT 24.35 109.63 29.35 109.79 ;
+      RECT 24.35 109.79 25.325 109.815 ;
+      RECT 28.375 110.115 29.35 110.14 ;
+      RECT 24.35 110.14 29.35 110.3 ;
+      RECT 28.375 110.3 29.35 110.325 ;
+      RECT 24.35 110.625 25.325 110.65 ;
+      RECT 24.35 110.65 29.35 110.81 ;
+      RECT 24.35 110.81 25.325 110.835 ;
+      RECT 28.375 111.135 29.35 111.16 ;
+      RECT 24.35 111.16 29.35 111.32 ;
+      RECT 28.375 111.32 29.35 111.345 ;
+      RECT 24.35 111.645 25.325 111.67 ;
+      RECT 24.35 111.67 29.35 111.83 ;
+      RECT 24.35 111.83 25.325 111.855 ;
+      RECT 28.375 112.155 29.35 112.18 ;
+      RECT 24.35 112.18 29.35 112.34 ;
+      RECT 28.375 112.34 29.35 112.365 ;
+      RECT 24.35 112.665 25.325 112.69 ;
+      RECT 24.35 112.69 29.35 112.85 ;
+      RECT 24.35 112.85 25.325 112.875 ;
+      RECT 28.375 113.175 29.35 113.2 ;
+      RECT 24.35 113.2 29.35 113.36 ;
+      RECT 28.375 113.36 29.35 113.385 ;
+      RECT 24.35 113.685 25.325 113.71 ;
+      RECT 24.35 113.71 29.35 113.87 ;
+      RECT 24.35 113.87 25.325 113.895 ;
+      RECT 28.375 114.195 29.35 114.22 ;
+      RECT 24.35 114.22 29.35 114.38 ;
+      RECT 28.375 114.38 29.35 114.405 ;
+      RECT 24.35 114.705 25.325 114.73 ;
+      RECT 24.35 114.73 29.35 114.89 ;
+      RECT 24.35 114.89 25.325 114.915 ;
+      RECT 21.64 108.58 23.14 114.92 ;
+      RECT 30.56 108.58 32.06 114.92 ;
+      RECT 23.54 107.69 30.16 108.29 ;
+      RECT 23.54 108.29 24.14 115.21 ;
+      RECT 29.56 108.29 30.16 115.21 ;
+      RECT 23.54 115.21 30.16 115.81 ;
       RECT 0 0 25.85 0.6 ;
       RECT 27.85 0 53.7 0.6 ;
-      RECT 1.18 0.6 1.48 4.46 ;
-      RECT 52.22 0.6 52.52 4.46 ;
-      RECT 0 0.6 0.6 8.6 ;
-      RECT 53.1 0.6 53.7 8.6 ;
-      RECT 0 8.6 53.7 9.2 ;
-      RECT 1.18 9.2 1.48 13.06 ;
-      RECT 52.22 9.2 52.52 13.06 ;
-      RECT 0 9.2 0.6 17.2 ;
-      RECT 53.1 9.2 53.7 17.2 ;
-      RECT 0 17.2 53.7 17.8 ;
-      RECT 1.18 17.8 1.48 21.66 ;
-      RECT 52.22 17.8 52.52 21.66 ;
-      RECT 0 17.8 0.6 25.8 ;
-      RECT 53.1 17.8 53.7 25.8 ;
-      RECT 0 25.8 53.7 26.4 ;
-      RECT 1.18 26.4 1.48 30.26 ;
-      RECT 52.22 26.4 52.52 30.26 ;
-      RECT 0 26.4 0.6 34.4 ;
-      RECT 53.1 26.4 53.7 34.4 ;
-      RECT 0 34.4 53.7 35 ;
-      RECT 1.18 35 1.48 38.86 ;
-      RECT 52.22 35 52.52 38.86 ;
-      RECT 0 35 0.6 43 ;
-      RECT 53.1 35 53.7 43 ;
-      RECT 0 43 53.7 43.6 ;
-      RECT 1.18 43.6 1.48 47.46 ;
-      RECT 52.22 43.6 52.52 47.46 ;
-      RECT 0 43.6 0.6 51.6 ;
-      RECT 53.1 43.6 53.7 51.6 ;
-      RECT 0 51.6 53.7 52.2 ;
-      RECT 1.18 52.2 1.48 56.06 ;
-      RECT 52.22 52.2 52.52 56.06 ;
-      RECT 0 52.2 0.6 60.2 ;
-      RECT 53.1 52.2 53.7 60.2 ;
-      RECT 0 60.2 53.7 60.8 ;
-      RECT 1.18 60.8 1.48 66.71 ;
-      RECT 52.22 60.8 52.52 66.71 ;
-      RECT 0 60.8 0.6 78 ;
-      RECT 53.1 60.8 53.7 78 ;
-      RECT 0 78 53.7 78.6 ;
-      RECT 1.18 78.6 1.48 84.51 ;
-      RECT 52.22 78.6 52.52 84.51 ;
-      RECT 0 78.6 0.6 95.8 ;
-      RECT 53.1 78.6 53.7 95.8 ;
-      RECT 0 95.8 53.7 96.4 ;
-      RECT 1.18 96.4 1.48 102.31 ;
-      RECT 52.22 96.4 52.52 102.31 ;
-      RECT 0 96.4 0.6 116.8 ;
-      RECT 53.1 96.4 53.7 116.8 ;
-      RECT 0 116.8 53.7 117.4 ;
+      RECT 1.18 0.6 1.48 4.71 ;
+      RECT 52.22 0.6 52.52 4.71 ;
+      RECT 0 0.6 0.6 9.1 ;
+      RECT 53.1 0.6 53.7 9.1 ;
+      RECT 0 9.1 53.7 9.7 ;
+      RECT 1.18 9.7 1.48 13.81 ;
+      RECT 52.22 9.7 52.52 13.81 ;
+      RECT 0 9.7 0.6 18.2 ;
+      RECT 53.1 9.7 53.7 18.2 ;
+      RECT 0 18.2 53.7 18.8 ;
+      RECT 1.18 18.8 1.48 22.91 ;
+      RECT 52.22 18.8 52.52 22.91 ;
+      RECT 0 18.8 0.6 27.3 ;
+      RECT 53.1 18.8 53.7 27.3 ;
+      RECT 0 27.3 53.7 27.9 ;
+      RECT 1.18 27.9 1.48 32.01 ;
+      RECT 52.22 27.9 52.52 32.01 ;
+      RECT 0 27.9 0.6 36.4 ;
+      RECT 53.1 27.9 53.7 36.4 ;
+      RECT 0 36.4 53.7 37 ;
+      RECT 1.18 37 1.48 41.11 ;
+      RECT 52.22 37 52.52 41.11 ;
+      RECT 0 37 0.6 45.5 ;
+      RECT 53.1 37 53.7 45.5 ;
+      RECT 0 45.5 53.7 46.1 ;
+      RECT 1.18 46.1 1.48 50.21 ;
+      RECT 52.22 46.1 52.52 50.21 ;
+      RECT 0 46.1 0.6 54.6 ;
+      RECT 53.1 46.1 53.7 54.6 ;
+      RECT 0 54.6 53.7 55.2 ;
+      RECT 1.18 55.2 1.48 59.31 ;
+      RECT 52.22 55.2 52.52 59.31 ;
+      RECT 0 55.2 0.6 63.7 ;
+      RECT 53.1 55.2 53.7 63.7 ;
+      RECT 0 63.7 53.7 64.3 ;
+      RECT 1.18 64.3 1.48 70.86 ;
+      RECT 52.22 64.3 52.52 70.86 ;
+      RECT 0 64.3 0.6 82.8 ;
+      RECT 53.1 64.3 53.7 82.8 ;
+      RECT 0 82.8 53.7 83.4 ;
+      RECT 1.18 83.4 1.48 89.96 ;
+      RECT 52.22 83.4 52.52 89.96 ;
+      RECT 0 83.4 0.6 101.9 ;
+      RECT 53.1 83.4 53.7 101.9 ;
+      RECT 0 101.9 53.7 102.5 ;
+      RECT 1.18 102.5 1.48 109.06 ;
+      RECT 52.22 102.5 52.52 109.06 ;
+      RECT 0 102.5 0.6 124.2 ;
+      RECT 53.1 102.5 53.7 124.2 ;
+      RECT 0 124.2 53.7 124.8 ;
     LAYER Metal2 ;
       RECT 26 0.2 26.485 0.5 ;
       RECT 27.215 0.2 27.7 0.5 ;
       RECT 25 0.75 25.985 1.05 ;
       RECT 27.715 0.75 28.7 1.05 ;
-      RECT 25.6 3.09 26.1 3.69 ;
-      RECT 21.64 3.98 25.325 5.22 ;
-      RECT 28.375 3.98 32.06 5.22 ;
-      RECT 27.6 11.69 28.1 12.29 ;
-      RECT 21.64 12.58 25.325 13.82 ;
-      RECT 28.375 12.58 32.06 13.82 ;
-      RECT 27.6 20.29 28.1 20.89 ;
-      RECT 21.64 21.18 25.325 22.42 ;
-      RECT 28.375 21.18 32.06 22.42 ;
-      RECT 26.1 28.89 26.6 29.49 ;
-      RECT 21.64 29.78 25.325 31.02 ;
-      RECT 28.375 29.78 32.06 31.02 ;
-      RECT 26.1 37.49 26.6 38.09 ;
-      RECT 21.64 38.38 25.325 39.62 ;
-      RECT 28.375 38.38 32.06 39.62 ;
-      RECT 26.1 46.09 26.6 46.69 ;
-      RECT 21.64 46.98 25.325 48.22 ;
-      RECT 28.375 46.98 32.06 48.22 ;
-      RECT 26.1 54.69 26.6 55.29 ;
-      RECT 21.64 55.58 25.325 56.82 ;
-      RECT 28.375 55.58 32.06 56.82 ;
-      RECT 27.1 65.34 27.6 65.94 ;
-      RECT 21.64 66.23 25.325 72.57 ;
-      RECT 28.375 66.23 32.06 72.57 ;
-      RECT 26.6 83.14 27.1 83.74 ;
-      RECT 21.64 84.03 25.325 90.37 ;
-      RECT 28.375 84.03 32.06 90.37 ;
-      RECT 26.6 100.94 27.1 101.54 ;
-      RECT 21.64 101.83 25.325 108.17 ;
-      RECT 28.375 101.83 32.06 108.17 ;
+      RECT 25.6 3.34 26.1 3.94 ;
+      RECT 21.64 4.23 25.325 5.47 ;
+      RECT 28.375 4.23 32.06 5.47 ;
+      RECT 27.6 12.44 28.1 13.04 ;
+      RECT 21.64 13.33 25.325 14.57 ;
+      RECT 28.375 13.33 32.06 14.57 ;
+      RECT 27.6 21.54 28.1 22.14 ;
+      RECT 21.64 22.43 25.325 23.67 ;
+      RECT 28.375 22.43 32.06 23.67 ;
+      RECT 26.1 30.64 26.6 31.24 ;
+      RECT 21.64 31.53 25.325 32.77 ;
+      RECT 28.375 31.53 32.06 32.77 ;
+      RECT 26.1 39.74 26.6 40.34 ;
+      RECT 21.64 40.63 25.325 41.87 ;
+      RECT 28.375 40.63 32.06 41.87 ;
+      RECT 26.1 48.84 26.6 49.44 ;
+      RECT 21.64 49.73 25.325 50.97 ;
+      RECT 28.375 49.73 32.06 50.97 ;
+      RECT 26.1 57.94 26.6 58.54 ;
+      RECT 21.64 58.83 25.325 60.07 ;
+      RECT 28.375 58.83 32.06 60.07 ;
+      RECT 27.1 69.49 27.6 70.09 ;
+      RECT 21.64 70.38 25.325 76.72 ;
+      RECT 28.375 70.38 32.06 76.72 ;
+      RECT 26.6 88.59 27.1 89.19 ;
+      RECT 21.64 89.48 25.325 95.82 ;
+      RECT 28.375 89.48 32.06 95.82 ;
+      RECT 26.6 107.69 27.1 108.29 ;
+      RECT 21.64 108.58 25.325 114.92 ;
+      RECT 28.375 108.58 32.06 114.92 ;
     LAYER Metal3 ;
-      RECT 25.725 0.7 25.975 3.69 ;
-      RECT 21.64 3.98 23.14 5.22 ;
-      RECT 30.56 3.98 32.06 5.22 ;
-      RECT 21.64 12.58 23.14 13.82 ;
-      RECT 30.56 12.58 32.06 13.82 ;
-      RECT 27.725 0.7 27.975 20.89 ;
-      RECT 21.64 21.18 23.14 22.42 ;
-      RECT 30.56 21.18 32.06 22.42 ;
-      RECT 21.64 29.78 23.14 31.02 ;
-      RECT 30.56 29.78 32.06 31.02 ;
-      RECT 21.64 38.38 23.14 39.62 ;
-      RECT 30.56 38.38 32.06 39.62 ;
-      RECT 21.64 46.98 23.14 48.22 ;
-      RECT 30.56 46.98 32.06 48.22 ;
-      RECT 26.225 0.15 26.475 55.29 ;
-      RECT 21.64 55.58 23.14 56.82 ;
-      RECT 30.56 55.58 32.06 56.82 ;
-      RECT 27.225 0.15 27.475 65.94 ;
-      RECT 21.64 66.23 23.14 72.57 ;
-      RECT 30.56 66.23 32.06 72.57 ;
-      RECT 21.64 84.03 23.14 90.37 ;
-      RECT 30.56 84.03 32.06 90.37 ;
-      RECT 26.725 0.15 26.975 101.54 ;
-      RECT 21.64 101.83 23.14 108.17 ;
-      RECT 30.56 101.83 32.06 108.17 ;
+      RECT 25.725 0.7 25.975 3.94 ;
+      RECT 21.64 4.23 23.14 5.47 ;
+      RECT 30.56 4.23 32.06 5.47 ;
+      RECT 21.64 13.33 23.14 14.57 ;
+      RECT 30.56 13.33 32.06 14.57 ;
+      RECT 27.725 0.7 27.975 22.14 ;
+      RECT 21.64 22.43 23.14 23.67 ;
+      RECT 30.56 22.43 32.06 23.67 ;
+      RECT 21.64 31.53 23.14 32.77 ;
+      RECT 30.56 31.53 32.06 32.77 ;
+      RECT 21.64 40.63 23.14 41.87 ;
+      RECT 30.56 40.63 32.06 41.87 ;
+      RECT 21.64 49.73 23.14 50.97 ;
+      RECT 30.56 49.73 32.06 50.97 ;
+      RECT 26.225 0.15 26.475 58.54 ;
+      RECT 21.64 58.83 23.14 60.07 ;
+      RECT 30.56 58.83 32.06 60.07 ;
+      RECT 27.225 0.15 27.475 70.09 ;
+      RECT 21.64 70.38 23.14 76.72 ;
+      RECT 30.56 70.38 32.06 76.72 ;
+      RECT 21.64 89.48 23.14 95.82 ;
+      RECT 30.56 89.48 32.06 95.82 ;
+      RECT 26.725 0.15 26.975 108.29 ;
+      RECT 21.64 108.58 23.14 114.92 ;
+      RECT 30.56 108.58 32.06 114.92 ;
     LAYER Metal4 ;
-      RECT 21.64 3.98 23.14 5.22 ;
-      RECT 30.56 3.98 32.06 5.22 ;
-      RECT 21.64 12.58 23.14 13.82 ;
-      RECT 30.56 12.58 32.06 13.82 ;
-      RECT 21.64 21.18 23.14 22.42 ;
-      RECT 30.56 21.18 32.06 22.42 ;
-      RECT 21.64 29.78 23.14 31.02 ;
-      RECT 30.56 29.78 32.06 31.02 ;
-      RECT 21.64 38.38 23.14 39.62 ;
-      RECT 30.56 38.38 32.06 39.62 ;
-      RECT 21.64 46.98 23.14 48.22 ;
-      RECT 30.56 46.98 32.06 48.22 ;
-      RECT 21.64 55.58 23.14 56.82 ;
-      RECT 30.56 55.58 32.06 56.82 ;
-      RECT 21.64 66.23 23.14 72.57 ;
-      RECT 30.56 66.23 32.06 72.57 ;
-      RECT 21.64 84.03 23.14 90.37 ;
-      RECT 30.56 84.03 32.06 90.37 ;
-      RECT 21.64 101.83 23.14 108.17 ;
-      RECT 30.56 101.83 32.06 108.17 ;
+      RECT 21.64 4.23 23.14 5.47 ;
+      RECT 30.56 4.23 32.06 5.47 ;
+      RECT 21.64 13.33 23.14 14.57 ;
+      RECT 30.56 13.33 32.06 14.57 ;
+      RECT 21.64 22.43 23.14 23.67 ;
+      RECT 30.56 22.43 32.06 23.67 ;
+      RECT 21.64 31.53 23.14 32.77 ;
+      RECT 30.56 31.53 32.06 32.77 ;
+      RECT 21.64 40.63 23.14 41.87 ;
+      RECT 30.56 40.63 32.06 41.87 ;
+      RECT 21.64 49.73 23.14 50.97 ;
+      RECT 30.56 49.73 32.06 50.97 ;
+      RECT 21.64 58.83 23.14 60.07 ;
+      RECT 30.56 58.83 32.06 60.07 ;
+      RECT 21.64 70.38 23.14 76.72 ;
+      RECT 30.56 70.38 32.06 76.72 ;
+      RECT 21.64 89.48 23.14 95.82 ;
+      RECT 30.56 89.48 32.06 95.82 ;
+      RECT 21.64 108.58 23.14 114.92 ;
+      RECT 30.56 108.58 32.06 114.92 ;
     LAYER Metal5 ;
-      RECT 14.04 0.8 21.64 3.98 ;
-      RECT 14.04 3.98 23.14 5.22 ;
-      RECT 14.04 5.22 21.64 8.4 ;
-      RECT 32.06 0.8 39.66 3.98 ;
-      RECT 30.56 3.98 39.66 5.22 ;
-      RECT 32.06 5.22 39.66 8.4 ;
-      RECT 14.04 9.4 21.64 12.58 ;
-      RECT 14.04 12.58 23.14 13.82 ;
-      RECT 14.04 13.82 21.64 17 ;
-      RECT 32.06 9.4 39.66 12.58 ;
-      RECT 30.56 12.58 39.66 13.82 ;
-      RECT 32.06 13.82 39.66 17 ;
-      RECT 14.04 18 21.64 21.18 ;
-      RECT 14.04 21.18 23.14 22.42 ;
-      RECT 14.04 22.42 21.64 25.6 ;
-      RECT 32.06 18 39.66 21.18 ;
-      RECT 30.56 21.18 39.66 22.42 ;
-      RECT 32.06 22.42 39.66 25.6 ;
-      RECT 14.04 26.6 21.64 29.78 ;
-      RECT 14.04 29.78 23.14 31.02 ;
-      RECT 14.04 31.02 21.64 34.2 ;
-      RECT 32.06 26.6 39.66 29.78 ;
-      RECT 30.56 29.78 39.66 31.02 ;
-      RECT 32.06 31.02 39.66 34.2 ;
-      RECT 14.04 35.2 21.64 38.38 ;
-      RECT 14.04 38.38 23.14 39.62 ;
-      RECT 14.04 39.62 21.64 42.8 ;
-      RECT 32.06 35.2 39.66 38.38 ;
-      RECT 30.56 38.38 39.66 39.62 ;
-      RECT 32.06 39.62 39.66 42.8 ;
-      RECT 14.04 43.8 21.64 46.98 ;
-      RECT 14.04 46.98 23.14 48.22 ;
-      RECT 14.04 48.22 21.64 51.4 ;
-      RECT 32.06 43.8 39.66 46.98 ;
-      RECT 30.56 46.98 39.66 48.22 ;
-      RECT 32.06 48.22 39.66 51.4 ;
-      RECT 14.04 52.4 21.64 55.58 ;
-      RECT 14.04 55.58 23.14 56.82 ;
-      RECT 14.04 56.82 21.64 60 ;
-      RECT 32.06 52.4 39.66 55.58 ;
-      RECT 30.56 55.58 39.66 56.82 ;
-      RECT 32.06 56.82 39.66 60 ;
-      RECT 4.84 61 21.64 66.23 ;
-      RECT 4.84 66.23 23.14 72.57 ;
-      RECT 4.84 72.57 21.64 77.8 ;
-      RECT 32.06 61 48.86 66.23 ;
-      RECT 30.56 66.23 48.86 72.57 ;
-      RECT 32.06 72.57 48.86 77.8 ;
-      RECT 4.84 78.8 21.64 84.03 ;
-      RECT 4.84 84.03 23.14 90.37 ;
-      RECT 4.84 90.37 21.64 95.6 ;
-      RECT 32.06 78.8 48.86 84.03 ;
-      RECT 30.56 84.03 48.86 90.37 ;
-      RECT 32.06 90.37 48.86 95.6 ;
-      RECT 4.84 96.6 21.64 101.83 ;
-      RECT 4.84 101.83 23.14 108.17 ;
-      RECT 4.84 108.17 21.64 113.4 ;
-      RECT 32.06 96.6 48.86 101.83 ;
-      RECT 30.56 101.83 48.86 108.17 ;
-      RECT 32.06 108.17 48.86 113.4 ;
-      RECT 14.61 114.2 21.07 116.4 ;
-      RECT 32.63 114.2 39.09 116.4 ;
+      RECT 13.54 0.8 21.64 4.23 ;
+      RECT 13.54 4.23 23.14 5.47 ;
+      RECT 13.54 5.47 21.64 8.9 ;
+      RECT 32.06 0.8 40.16 4.23 ;
+      RECT 30.56 4.23 40.16 5.47 ;
+      RECT 32.06 5.47 40.16 8.9 ;
+      RECT 13.54 9.9 21.64 13.33 ;
+      RECT 13.54 13.33 23.14 14.57 ;
+      RECT 13.54 14.57 21.64 18 ;
+      RECT 32.06 9.9 40.16 13.33 ;
+      RECT 30.56 13.33 40.16 14.57 ;
+      RECT 32.06 14.57 40.16 18 ;
+      RECT 13.54 19 21.64 22.43 ;
+      RECT 13.54 22.43 23.14 23.67 ;
+      RECT 13.54 23.67 21.64 27.1 ;
+      RECT 32.06 19 40.16 22.43 ;
+      RECT 30.56 22.43 40.16 23.67 ;
+      RECT 32.06 23.67 40.16 27.1 ;
+      RECT 13.54 28.1 21.64 31.53 ;
+      RECT 13.54 31.53 23.14 32.77 ;
+      RECT 13.54 32.77 21.64 36.2 ;
+      RECT 32.06 28.1 40.16 31.53 ;
+      RECT 30.56 31.53 40.16 32.77 ;
+      RECT 32.06 32.77 40.16 36.2 ;
+      RECT 13.54 37.2 21.64 40.63 ;
+      RECT 13.54 40.63 23.14 41.87 ;
+      RECT 13.54 41.87 21.64 45.3 ;
+      RECT 32.06 37.2 40.16 40.63 ;
+      RECT 30.56 40.63 40.16 41.87 ;
+      RECT 32.06 41.87 40.16 45.3 ;
+      RECT 13.54 46.3 21.64 49.73 ;
+      RECT 13.54 49.73 23.14 50.97 ;
+      RECT 13.54 50.97 21.64 54.4 ;
+      RECT 32.06 46.3 40.16 49.73 ;
+      RECT 30.56 49.73 40.16 50.97 ;
+      RECT 32.06 50.97 40.16 54.4 ;
+      RECT 13.54 55.4 21.64 58.83 ;
+      RECT 13.54 58.83 23.14 60.07 ;
+      RECT 13.54 60.07 21.64 63.5 ;
+      RECT 32.06 55.4 40.16 58.83 ;
+      RECT 30.56 58.83 40.16 60.07 ;
+      RECT 32.06 60.07 40.16 63.5 ;
+      RECT 3.54 64.5 21.64 70.38 ;
+      RECT 3.54 70.38 23.14 76.72 ;
+      RECT 3.54 76.72 21.64 82.6 ;
+      RECT 32.06 64.5 50.16 70.38 ;
+      RECT 30.56 70.38 50.16 76.72 ;
+      RECT 32.06 76.72 50.16 82.6 ;
+      RECT 3.54 83.6 21.64 89.48 ;
+      RECT 3.54 89.48 23.14 95.82 ;
+      RECT 3.54 95.82 21.64 101.7 ;
+      RECT 32.06 83.6 50.16 89.48 ;
+      RECT 30.56 89.48 50.16 95.82 ;
+      RECT 32.06 95.82 50.16 101.7 ;
+      RECT 3.54 102.7 21.64 108.58 ;
+      RECT 3.54 108.58 23.14 114.92 ;
+      RECT 3.54 114.92 21.64 120.8 ;
+      RECT 32.06 102.7 50.16 108.58 ;
+      RECT 30.56 108.58 50.16 114.92 ;
+      RECT 32.06 114.92 50.16 120.8 ;
+      RECT 14.11 121.6 21.07 123.8 ;
+      RECT 32.63 121.6 39.59 123.8 ;
     LAYER TopMetal1 ;
-      RECT 14.61 1.37 21.07 61.84 ;
-      RECT 5.68 61.84 21.07 76.96 ;
-      RECT 14.61 76.96 21.07 79.64 ;
-      RECT 5.68 79.64 21.07 94.76 ;
-      RECT 14.61 94.76 21.07 97.44 ;
-      RECT 5.68 97.44 21.07 112.56 ;
-      RECT 14.61 112.56 21.07 116.4 ;
-      RECT 32.63 1.37 39.09 61.84 ;
-      RECT 32.63 61.84 48.02 76.96 ;
-      RECT 32.63 76.96 39.09 79.64 ;
-      RECT 32.63 79.64 48.02 94.76 ;
-      RECT 32.63 94.76 39.09 97.44 ;
-      RECT 32.63 97.44 48.02 112.56 ;
-      RECT 32.63 112.56 39.09 116.4 ;
+      RECT 14.11 1.37 21.07 65.36 ;
+      RECT 4.4 65.36 21.07 81.74 ;
+      RECT 14.11 81.74 21.07 84.46 ;
+      RECT 4.4 84.46 21.07 100.84 ;
+      RECT 14.11 100.84 21.07 103.56 ;
+      RECT 4.4 103.56 21.07 119.94 ;
+      RECT 14.11 119.94 21.07 123.8 ;
+      RECT 32.63 1.37 39.59 65.36 ;
+      RECT 32.63 65.36 49.3 81.74 ;
+      RECT 32.63 81.74 39.59 84.46 ;
+      RECT 32.63 84.46 49.3 100.84 ;
+      RECT 32.63 100.84 39.59 103.56 ;
+      RECT 32.63 103.56 49.3 119.94 ;
+      RECT 32.63 119.94 39.59 123.8 ;
   END
 END cap_bank
 

@@ -5,10 +5,16 @@ from pathlib import Path
 
 import pytest
 
-from murqo import cli
+from murqo import cli, quadrature, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "build" / "characterisation" / "sg13_lv_nmos.json"
+
+
+def sized_core(spec):
+    """The core as murqo size sizes it, its coupling width from the committed coupling table."""
+    budget = quadrature.Budget(quadrature.read_table(ROOT / quadrature.TABLE), spec.coupling.sigma_guard)
+    return sizing.size_core(spec, sizing.load_table(TABLE), budget)
 
 
 @pytest.fixture(scope="session")

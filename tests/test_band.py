@@ -9,7 +9,7 @@ from murqo import band, blocks, netlist, ngspice, spec as specification
 from murqo.band import PlanError
 from murqo.blocks import BlockError
 from murqo.devices import CapCmim, Rppd
-from conftest import ROOT
+from conftest import ROOT, sized_core
 
 SPEC = specification.load(ROOT / "specs" / "qrxo.toml")
 CALIBRATION = band.read_calibration(ROOT / band.CALIBRATION)
@@ -199,8 +199,7 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_stale_table_fails(table):
-    from murqo import sizing
-    result = sizing.size_core(SPEC, sizing.load_table(ROOT / sizing.TABLE))
+    result = sized_core(SPEC)
     wider = dataclasses.replace(result.core, load=dataclasses.replace(result.core.load, l=result.core.load.l + 0.1))
     with pytest.raises(PlanError, match="another core"):
         band.size(SPEC, table, wider, result.diode, result.reference, SPEC.core.output_load_ff * 1e-15, LAG, CALIBRATION)
@@ -222,8 +221,6 @@ def test_plan_meets_its_check(planned):
     assert band.BAND_RATIO[0] <= band_step / fine_step <= band.BAND_RATIO[1]
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: the lag slows the cores, and at the fastest condition even the "
-                                       "largest code stays 0.37 % above the guarded band's bottom")
 def test_plan_reaches_past_both_ends(planned):
     figures = planned.figures()
     assert figures["top_margin_pct"] > 0 and figures["bottom_margin_pct"] > 0

@@ -9,7 +9,7 @@ from murqo.devices import Rppd
 from murqo.kits import ihp_sg13g2 as kit
 from murqo.lag import LagError, LagTable
 from murqo.sizing import SizingError
-from conftest import ROOT
+from conftest import ROOT, sized_core
 
 SPEC = specification.load(ROOT / "specs" / "qrxo.toml")
 NEVER, DEAD = math.inf, math.nan
@@ -97,7 +97,7 @@ def test_dead_entry_after_never_is_not_a_failure():
 @pytest.fixture(scope="module")
 def sized():
     print("lag: sizing the core for the stamp", flush=True)
-    result = sizing.size_core(SPEC, sizing.load_table(ROOT / sizing.TABLE))
+    result = sized_core(SPEC)
     arguments = (result.core, result.diode, result.reference, SPEC.core.output_load_ff * 1e-15)
     return lag.stamp(SPEC, *arguments), arguments
 

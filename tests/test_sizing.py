@@ -7,7 +7,7 @@ import pytest
 
 from murqo import sizing, spec as specification
 from murqo.spec import Targets
-from conftest import ROOT, TABLE
+from conftest import ROOT, TABLE, sized_core
 
 TARGETS = Targets(current_ma=10.0, swing_mvpp=1000.0, startup_margin=1.5, headroom_v=0.05, reference_ua=300.0)
 
@@ -22,7 +22,13 @@ def spec():
 
 @pytest.fixture(scope="module")
 def sized(spec):
-    print("sizing: the core from specs/qrxo.toml", flush=True)
+    print("sizing: the core from specs/qrxo.toml, its coupling from the coupling table", flush=True)
+    return spec, sized_core(spec)
+
+
+@pytest.fixture(scope="module")
+def first(spec):
+    print("sizing: the first search, at the first coupling ratio", flush=True)
     return spec, sizing.size_core(spec, sizing.load_table(TABLE))
 
 
@@ -64,13 +70,12 @@ def test_real_mirror_carries_less_than_its_ratio(sized):
     assert 0.7 * result.i0 < result.figures["i0_typical_ma"] * 1e-3 < result.i0
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: the coupling lag slows the cores, so the band plan draws a "
-                                       "smaller timing capacitor, and the smallest code at fast_hot starts with a "
-                                       "hand margin of 1.36 against 1.5")
+@pytest.mark.xfail(strict=True, reason="known miss: the smallest code at fast_hot starts with a hand margin of "
+                                       "1.41 against 1.5")
 def test_startup_margin_meets_target(sized):
     """The hand start-up margin at fast_hot on the smallest code of the band plan, with the mixer load.
 
-    The core's own search judges start-up on the hand timing capacitor, which peaks at 1.16; the
+    The core's own search judges start-up on the hand timing capacitor, which gives 1.14; the
     band plan draws a larger one, and the smallest code's capacitance is what the core must start on.
     """
     from murqo import band, lag
@@ -91,15 +96,15 @@ def test_startup_margin_meets_target(sized):
 
 
 @pytest.mark.xfail(strict=True, reason="known miss: the tail leaves saturation at the bottom of the ramp at slow, "
-                                       "1.08 V and -40 C, and the point of best start-up has -141 mV of headroom "
+                                       "1.08 V and -40 C, and the point of best start-up has -147 mV of headroom "
                                        "against +50 mV")
 def test_headroom_meets_target(sized):
     spec, result = sized
     assert result.figures["headroom_mv"] >= spec.targets.headroom_v * 1e3
 
 
-def test_chosen_point_is_one_searched(sized):
-    spec, result = sized
+def test_chosen_point_is_one_searched(first):
+    spec, result = first
     chosen, misses = sizing.choose(spec.targets, result.searched, result.figures["startup_corner"],
                                    result.figures["headroom_corner"])
     assert chosen["switch_fingers"] == result.core.switch.ng
@@ -108,8 +113,18 @@ def test_chosen_point_is_one_searched(sized):
     assert len(result.searched) <= result.figures["points_tried"]
 
 
-def test_choice_is_no_worse_than_a_coarse_grid(sized):
-    spec, result = sized
+def test_coupling_keeps_the_first_switch_and_mirror(first, sized):
+    _, before = first
+    _, after = sized
+    print(f"coupling {before.core.coupling.w:g} um at the first ratio, {after.core.coupling.w:g} um from the budget")
+    assert (after.core.switch, after.core.tail, after.diode) == (before.core.switch, before.core.tail, before.diode)
+    assert after.figures["coupling"]["first_w_um"] == before.core.coupling.w
+    assert after.figures["coupling"]["bound_deg"] <= after.figures["coupling"]["limit_deg"]
+    assert before.figures["coupling"] is None
+
+
+def test_choice_is_no_worse_than_a_coarse_grid(first):
+    spec, result = first
     targets, figures = spec.targets, result.figures
 
     # rank the choice and every grid point on the two targets by hand

@@ -13,7 +13,7 @@ ROOT = Path(__file__).parent.parent
 SPEC = ROOT / "specs" / "qrxo.toml"
 LIMITS = ROOT / "signoff" / "qrxo.limits.toml"
 KEYS = [(section, key, bounds) for section, table in (("targets", spec.TARGETS), ("core", spec.CORE), ("bank", spec.BANK), ("plan", spec.PLAN),
-                                                                    ("lag", spec.LAG))
+                                                                    ("lag", spec.LAG), ("coupling", spec.COUPLING))
         for key, bounds in table.items()]
 
 # The locked rows are tighter than these two bounds and are checked on their own below.
@@ -90,7 +90,7 @@ def test_missing_key(tmp_path, section, key):
     refused(path, str(path), f"[{section}]", key)
 
 
-@pytest.mark.parametrize("section", ["targets", "core", "bank", "plan", "lag"])
+@pytest.mark.parametrize("section", ["targets", "core", "bank", "plan", "lag", "coupling"])
 def test_unknown_key(tmp_path, section):
     text = SPEC.read_text().replace(f"[{section}]\n", f"[{section}]\nflicker_corner = 1.0\n")
     refused(copy(tmp_path, text), f"[{section}]", "flicker_corner")
@@ -126,7 +126,7 @@ def test_value_on_bound(tmp_path, key, value):
     loaded = load(path)
     section = {**{name: loaded.targets for name in spec.TARGETS}, **{name: loaded.core for name in spec.CORE},
                **{name: loaded.bank for name in spec.BANK}, **{name: loaded.plan for name in spec.PLAN},
-               **{name: loaded.lag for name in spec.LAG}}[key]
+               **{name: loaded.lag for name in spec.LAG}, **{name: loaded.coupling for name in spec.COUPLING}}[key]
     assert getattr(section, key) == value
 
 
@@ -179,7 +179,7 @@ def test_missing_limits_file(tmp_path):
     refused(path, "absent.limits.toml", "no such file")
 
 
-@pytest.mark.parametrize("section", ["targets", "core", "bank", "plan", "lag"])
+@pytest.mark.parametrize("section", ["targets", "core", "bank", "plan", "lag", "coupling"])
 def test_missing_section(tmp_path, section):
     path = copy(tmp_path, without_section(SPEC.read_text(), section))
     refused(path, str(path), section)

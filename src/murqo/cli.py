@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from murqo import band, blocks, coupling, crossings, lag, lo, netlist, ngspice, sense, sizing, spec as specification
+from murqo import band, blocks, coupling, crossings, lag, lo, netlist, ngspice, quadrature, sense, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -19,10 +19,16 @@ class ViewError(RuntimeError):
     """A view that could not be written."""
 
 
+def sized(arguments, spec, table):
+    """The core of the hand equations, its coupling width from the quadrature budget of the coupling table."""
+    budget = quadrature.Budget(quadrature.read_table(arguments.coupling_table), spec.coupling.sigma_guard)
+    return sizing.size_core(spec, table, budget)
+
+
 def size(arguments):
     spec = specification.load(arguments.spec)
     table = sizing.load_table(arguments.table)
-    result = sizing.size_core(spec, table)
+    result = sized(arguments, spec, table)
     build = Path(arguments.build)
     build.mkdir(parents=True, exist_ok=True)
 
@@ -62,6 +68,11 @@ def size(arguments):
     print(f"murqo size: bank fine {planned.bank.fine.w:g} um, band {planned.bank.band.w:g} um, widest step "
           f"{plan_figures['widest_step_pct']:.2f} %, margins {plan_figures['top_margin_pct']:.2f} % above and "
           f"{plan_figures['bottom_margin_pct']:.2f} % below the band")
+    coupled = result.figures["coupling"]
+    print(f"murqo size: coupling {coupled['w_um']:g} um in {coupled['ng']} fingers, quadrature bound "
+          f"{coupled['bound_deg']:.2f} of {coupled['limit_deg']:g} degrees at {coupled['worst_corner']} (mean "
+          f"{coupled['mean_deg']:+.2f}, sigma {coupled['sigma_deg']:.2f} times {coupled['guard']:g}), start-up "
+          f"{coupled['startup_margin']:.2f} on the hand timing capacitor")
     print(f"murqo size: lag {chosen.lag.w:g} x {chosen.lag.l:g} um, {chosen.resistance_ohm:.0f} ohm, "
           f"{spec.lag.margin:g} times the {chosen.threshold_ohm:.0f} ohm that {chosen.weakest[0]} needs")
     print(f"murqo size: start-up margin {margin:.2f} at {startup.name} on the smallest code ({smallest * 1e15:.0f} fF)")
@@ -133,7 +144,7 @@ def draw(sizes, gds, lef_path):
 
 def band_table(arguments):
     spec = specification.load(arguments.spec)
-    result = sizing.size_core(spec, sizing.load_table(arguments.table))
+    result = sized(arguments, spec, sizing.load_table(arguments.table))
     load = spec.core.output_load_ff * 1e-15
     chosen = lag.size(spec, lag.read_table(arguments.lag_table), result.core, result.diode, result.reference, load)
     table, points = band.make_table(spec, result.core, result.diode, result.reference, load, chosen.lag,
@@ -145,7 +156,7 @@ def band_table(arguments):
 
 def lag_table(arguments):
     spec = specification.load(arguments.spec)
-    result = sizing.size_core(spec, sizing.load_table(arguments.table))
+    result = sized(arguments, spec, sizing.load_table(arguments.table))
     load = spec.core.output_load_ff * 1e-15
     table = lag.make_table(spec, result.core, result.diode, result.reference, load, Path(arguments.build) / "lag",
                            jobs=arguments.jobs)
@@ -177,6 +188,8 @@ def main(argv=None):
     parser.add_argument("--table", default=sizing.TABLE, help=f"characterisation table (default {sizing.TABLE})")
     parser.add_argument("--band-table", default=band.TABLE, help=f"frequency table of the band plan (default {band.TABLE})")
     parser.add_argument("--lag-table", default=lag.TABLE, help=f"lock times against the lag (default {lag.TABLE})")
+    parser.add_argument("--coupling-table", default=quadrature.TABLE,
+                        help=f"quadrature error against coupling width (default {quadrature.TABLE})")
     parser.add_argument("--calibration", default=band.CALIBRATION,
                         help=f"period ratio of the extracted qrxo at each condition (default {band.CALIBRATION})")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -199,12 +212,13 @@ def main(argv=None):
     coupling.register(commands)
     coupling.register_mismatch(commands)
     coupling.register_budget(commands)
+    quadrature.register(commands)
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "calibrate": calibrate}
+    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate}
     try:
         return handlers[arguments.command](arguments)
-    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, ValueError, OSError) as error:
+    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, ValueError, OSError) as error:
         print(f"murqo {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -342,10 +342,11 @@ class Search:
         current = ramp_current(self.table, core, self.diode, corner, self.reference, extra_drain)
         return Core(self.table, core, corner, current, extra_drain)
 
-    def load_for(self, current):
-        """The load that gives the swing target at a tail current."""
+    def load_for(self, current, share=None):
+        """The load that gives the swing target at a tail current, with the coupling's share of the pair's width."""
         choices = self.choices
-        resistance = self.targets.swing_mvpp * 1e-3 / (4 * current * (1 - self.coupling_share) * (1 - choices.edge_loss))
+        share = self.coupling_share if share is None else share
+        resistance = self.targets.swing_mvpp * 1e-3 / (4 * current * (1 - share) * (1 - choices.edge_loss))
         return _load(resistance, choices.load_w_um)
 
     def mirror(self, ratio):
@@ -363,21 +364,27 @@ class Search:
                 self.mirrors[ratio] = None
         return self.mirrors[ratio]
 
-    def point(self, fingers, ratio):
-        """The solved point, or None where the hand equations, the table or the kit rule it out."""
-        if (fingers, ratio) not in self.points:
-            self.points[fingers, ratio] = self._solve(fingers, ratio)
-        return self.points[fingers, ratio]
+    def point(self, fingers, ratio, coupling=None):
+        """The solved point, or None where the hand equations, the table or the kit rule it out.
 
-    def _solve(self, fingers, ratio):
+        Without a coupling device the coupling is the specification's first ratio of the switch.
+        """
+        key = (fingers, ratio) if coupling is None else (fingers, ratio, coupling)
+        if key not in self.points:
+            self.points[key] = self._solve(fingers, ratio, coupling)
+        return self.points[key]
+
+    def _solve(self, fingers, ratio, coupling=None):
         mirror = self.mirror(ratio)
         if mirror is None:
             return None
         choices, corner = self.choices, self.startup_corner
         try:
             # size the load again from the real mirror's typical current
-            current = self.real(self.typical, _core(choices, fingers, mirror.tail, mirror.load)).i0
-            core = _core(choices, fingers, mirror.tail, self.load_for(current))
+            current = self.real(self.typical, _core(choices, fingers, mirror.tail, mirror.load, coupling)).i0
+            first = _core(choices, fingers, mirror.tail, mirror.load, coupling)
+            share = None if coupling is None else coupling.w / (coupling.w + first.switch.w)
+            core = _core(choices, fingers, mirror.tail, self.load_for(current, share), coupling)
             coupling = core.coupling
             extra_drain = choices.output_load_ff * 1e-15 \
                 + self.table.gate_capacitance(corner.process, corner.temp, coupling.l, coupling.w)
@@ -398,7 +405,8 @@ class Search:
                      current)
 
     def solved(self):
-        return sorted((point for point in self.points.values() if point is not None),
+        """The points of the first search, at the specification's first coupling ratio."""
+        return sorted((point for key, point in self.points.items() if point is not None and len(key) == 2),
                       key=lambda point: (point.ratio, point.fingers))
 
 
@@ -441,7 +449,123 @@ def optimise(search):
         here = best
 
 
-def size_core(spec, table):
+# coupling width from the quadrature budget
+
+COUPLING_STEP = 0.5
+COUPLING_POPULATION = 8
+COUPLING_GENERATIONS = 12
+# A mismatch class binds the coupling where its term reaches this share of the budget's sigma.
+BINDING_SHARE = 0.2
+
+
+def coupling_device(choices, width):
+    """The coupling device of at least the width: the fewest even fingers no wider than the switch's, on the grid."""
+    if not (math.isfinite(width) and width > 0):
+        raise SizingError(f"a coupling width of {width!r} um")
+
+    # count in grid steps, so that rounding never takes a finger past the switch's
+    steps = math.ceil(round(width / kit.GRID, 6))
+    widest = math.floor(round(choices.switch_finger_um / kit.GRID, 6))
+    fingers = 2
+    while math.ceil(steps / fingers) > widest:
+        fingers += 2
+    return Nmos("coupling", round(fingers * math.ceil(steps / fingers) * kit.GRID, 4), choices.switch_l_um, fingers)
+
+
+def share(core):
+    """The coupling devices' share of the pair's width, which takes that share of the swing."""
+    return core.coupling.w / (core.coupling.w + core.switch.w)
+
+
+def passive_terms(budget, core, width):
+    """The quadrature error from the loads' and the timing capacitor's mismatch between the cores, in degrees.
+
+    A core's frequency follows the mean of its two loads and of its two timing halves, so the
+    difference between the cores has the sigma of one device. The table's skew reading gives the
+    error of a 1 % difference; a 1 % capacitance difference moves the frequency as much.
+    """
+    per_percent = abs(budget.skew_at(width))
+    load = kit.RPPD_MISMATCH / math.sqrt(core.load.w * core.load.l)
+    timing = kit.CMIM_MISMATCH / math.sqrt(core.timing.w * core.timing.l)
+    return per_percent * load, per_percent * timing
+
+
+def couple(search, point, budget, limit):
+    """The coupling width of the best start-up whose quadrature bound stays within the limit, by differential evolution
+    over the width in steps, then a walk to better neighbours.
+
+    The switch and the mirror stay as the first search chose them at the first coupling ratio; the
+    load is sized again for the swing at the coupling's share, and the timing capacitor for the band.
+    Where no width holds the bound, the width of the least bound is taken and the miss is named.
+    """
+    choices, targets = search.choices, search.targets
+    low = math.ceil(budget.span[0] / COUPLING_STEP - 1e-9)
+    high = math.floor(budget.span[1] / COUPLING_STEP + 1e-9)
+    if high <= low:
+        raise SizingError(f"the coupling table's live span {budget.span[0]:g} to {budget.span[1]:g} um holds no step")
+    devices = {steps: coupling_device(choices, steps * COUPLING_STEP) for steps in range(low, high + 1)}
+    devices = {steps: device for steps, device in devices.items() if device.w <= budget.span[1] + 1e-9}
+
+    def bound(steps):
+        return budget.worst(devices[steps].w).bound_deg
+
+    def cost(steps):
+        solved = search.point(point.fingers, point.ratio, devices[steps])
+        if solved is None:
+            return UNSOLVED
+        entry = solved.entry()
+        margin = max(entry["startup_margin"], 0.0)
+        return (0.0 if meets(targets, entry) else 1.0) - margin / (1 + margin)
+
+    steps_range = (min(devices), max(devices))
+    feasible = [steps for steps in devices if bound(steps) <= limit]
+    misses = []
+    if feasible:
+        result = optimize.differential_evolution(
+            lambda x: cost(int(round(x[0]))), [steps_range], integrality=[True], seed=SEED,
+            popsize=COUPLING_POPULATION, maxiter=COUPLING_GENERATIONS, polish=False,
+            constraints=optimize.NonlinearConstraint(lambda x: bound(int(round(x[0]))), -math.inf, limit))
+        here = int(round(result.x[0]))
+        if here not in feasible or cost(here) >= UNSOLVED:
+            here = min(feasible, key=lambda steps: (cost(steps), steps))
+        for _ in range(len(devices)):
+            around = [steps for steps in (here - 1, here + 1) if steps in feasible]
+            if not around:
+                break
+            best = min(around, key=lambda steps: (cost(steps), steps))
+            if cost(best) >= cost(here):
+                break
+            here = best
+    else:
+        solved = [steps for steps in devices if cost(steps) < UNSOLVED]
+        if not solved:
+            raise SizingError(f"no coupling width from {devices[steps_range[0]].w:g} to {devices[steps_range[1]].w:g} um "
+                              f"leaves the core solved")
+        here = min(solved, key=lambda steps: (bound(steps), steps))
+        misses.append(f"quadrature bound {bound(here):.2f} degrees at its least, {devices[here].w:g} um, exceeds the "
+                      f"limit of {limit:g}")
+    chosen = search.point(point.fingers, point.ratio, devices[here])
+    if chosen is None:
+        raise SizingError(f"the coupling of {devices[here].w:g} um leaves the core unsolved")
+    prediction = budget.worst(devices[here].w)
+    load_term, timing_term = passive_terms(budget, chosen.core, devices[here].w)
+    first = point.core.coupling.w
+    figures = {"w_um": devices[here].w, "ng": devices[here].ng, "first_w_um": first,
+               "first_bound_deg": budget.worst(first).bound_deg if budget.span[0] <= first <= budget.span[1] else None,
+               "bound_deg": prediction.bound_deg, "limit_deg": limit, "worst_corner": prediction.corner,
+               "mean_deg": prediction.mean_deg, "sigma_deg": prediction.sigma_deg, "layout_deg": prediction.layout_deg,
+               "guard": budget.guard, "startup_margin": chosen.startup, "headroom_mv": chosen.headroom * 1e3,
+               "load_term_deg": load_term, "timing_term_deg": timing_term, "widths_solved": len(
+                   [key for key in search.points if len(key) == 3])}
+    for name, term in (("load", load_term), ("timing capacitor", timing_term)):
+        if term >= BINDING_SHARE * prediction.sigma_deg:
+            misses.append(f"the {name}'s mismatch gives {term:.2f} of the {prediction.sigma_deg:.2f} degree sigma at "
+                          f"the chosen coupling, and its size is not set from the budget")
+    return chosen, figures, misses
+
+
+def size_core(spec, table, budget=None):
+    """The core from the hand equations, and with a quadrature budget the coupling width from it too."""
     targets, choices = spec.targets, spec.core
     search = Search(spec, table)
     optimise(search)
@@ -453,6 +577,14 @@ def size_core(spec, table):
     searched = [point.entry() for point in points]
     chosen, misses = choose(targets, searched, search.startup_corner.name, search.headroom_corner.name)
     point = points[searched.index(chosen)]
+    coupled = None
+    if budget is not None:
+        row = spec.row("quadrature")
+        limit = min(value for value in (row.high, -row.low if row.low is not None else None) if value is not None)
+        budget.check(point.core, search.diode, search.reference)
+        point, coupled, coupling_misses = couple(search, point, budget, limit)
+        misses = missed(targets, point.entry(), search.startup_corner.name, search.headroom_corner.name) \
+            + coupling_misses
     mirror, core = search.mirror(point.ratio), point.core
 
     # find the largest timing capacitance at the fastest condition and the bottom of the band
@@ -470,7 +602,7 @@ def size_core(spec, table):
         "mirror_ratio": point.ratio,
         "switch_fingers": point.fingers,
         "load_ohm": resistance,
-        "swing_mvpp": swing(point.current, resistance, search.coupling_share, choices.edge_loss) * 1e3,
+        "swing_mvpp": swing(point.current, resistance, share(core), choices.edge_loss) * 1e3,
         "current_ma": supply_current(point.current, search.reference) * 1e3,
         "startup_margin": point.startup,
         "startup_corner": search.startup_corner.name,
@@ -482,6 +614,7 @@ def size_core(spec, table):
         "timing_max_ff": largest * 1e15,
         "timing_range": largest / point.capacitance,
         "misses": misses,
+        "coupling": coupled,
         "points_tried": len(search.points),
         "searched": [dict(entry, startup_margin=round(entry["startup_margin"], 3), headroom_mv=round(entry["headroom_mv"], 1))
                      for entry in searched],
@@ -501,6 +634,11 @@ def choose(targets, searched, startup_corner="fast_hot", headroom_corner="slow")
     meeting = [entry for entry in searched if meets(targets, entry)]
     chosen = max(meeting or searched,
                  key=lambda entry: (entry["startup_margin"], -entry["switch_fingers"], -entry["mirror_ratio"]))
+    return chosen, missed(targets, chosen, startup_corner, headroom_corner)
+
+
+def missed(targets, chosen, startup_corner, headroom_corner):
+    """The targets that a point's entry misses, in words."""
     misses = []
     if chosen["startup_margin"] < targets.startup_margin:
         misses.append(f"start-up margin {chosen['startup_margin']:.2f} at {startup_corner} is under the target of "
@@ -508,14 +646,15 @@ def choose(targets, searched, startup_corner="fast_hot", headroom_corner="slow")
     if chosen["headroom_mv"] < targets.headroom_v * 1e3:
         misses.append(f"headroom {chosen['headroom_mv']:.0f} mV at {headroom_corner} is under the target of "
                       f"{targets.headroom_v * 1e3:g} mV")
-    return chosen, misses
+    return misses
 
 
-def _core(choices, fingers, tail, load):
+def _core(choices, fingers, tail, load, coupling=None):
     finger = choices.switch_finger_um
     switch = Nmos("switch", round(fingers * finger, 3), choices.switch_l_um, fingers)
-    coupling_fingers = _fingers(fingers * finger * choices.coupling_ratio, finger)
-    coupling = Nmos("coupling", round(coupling_fingers * finger, 3), choices.switch_l_um, coupling_fingers)
+    if coupling is None:
+        coupling_fingers = _fingers(fingers * finger * choices.coupling_ratio, finger)
+        coupling = Nmos("coupling", round(coupling_fingers * finger, 3), choices.switch_l_um, coupling_fingers)
     dummy = Nmos("dummy", round(2 * finger, 3), choices.switch_l_um, 2)
     placeholder = CapCmim("timing", 10.0, 10.0)
     return RelaxationCore(switch=switch, coupling=coupling, tail=tail, dummy=dummy, load=load, timing=placeholder)

@@ -88,6 +88,11 @@ class LagChoices:
 
 
 @dataclasses.dataclass(frozen=True)
+class CouplingChoices:
+    sigma_guard: float
+
+
+@dataclasses.dataclass(frozen=True)
 class Specification:
     path: str
     kit: str
@@ -98,6 +103,7 @@ class Specification:
     bank: BankChoices
     plan: PlanChoices
     lag: LagChoices
+    coupling: CouplingChoices
 
     def corner(self, name):
         for corner in self.corners:
@@ -160,7 +166,10 @@ LAG = {
     "w_um": (float, kit.RPPD_W[0], 10.0),
     "margin": (float, 1.0, 4.0),
 }
-TOP = {"kit", "limits", "targets", "core", "bank", "plan", "lag"}
+COUPLING = {
+    "sigma_guard": (float, 1.0, 2.0),
+}
+TOP = {"kit", "limits", "targets", "core", "bank", "plan", "lag", "coupling"}
 
 
 def _read_toml(path):
@@ -267,7 +276,8 @@ def load(path):
     bank = BankChoices(**_table(path, data, "bank", BANK))
     plan = PlanChoices(**_table(path, data, "plan", PLAN))
     lag = LagChoices(**_table(path, data, "lag", LAG))
-    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank, plan, lag)
+    coupling = CouplingChoices(**_table(path, data, "coupling", COUPLING))
+    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank, plan, lag, coupling)
 
     # targets against the locked limits
     current = spec.row("core_current")

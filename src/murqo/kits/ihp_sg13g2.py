@@ -74,6 +74,10 @@ RPPD_CONTACT_TC1 = -950e-6
 CMIM_AREA = {"typ": 1.5e-15, "bcs": 1.35e-15, "wcs": 1.65e-15}   # F/um2
 CMIM_PERIMETER = 40e-18                                           # F/um
 
+# mismatch: the sigma of one device in % times the root of its area in um
+RPPD_MISMATCH = 1.40    # measured by murqo mismatch (doc/results/rppd_mismatch.csv) at 4 x 1.68 and 8 x 3.36 um
+CMIM_MISMATCH = 1.0     # cap_carea_mm of the kit's capacitors_mod_mismatch.lib: 1 % at 1 um2, over the root of the area
+
 # sg13_lv_nmos drain or source at 0 V with the device off, from the characterisation table at tt and 27 C
 NMOS_JUNCTION_F_PER_UM = 0.65e-15
 

@@ -10,6 +10,5 @@ A case that fails stays in the suite, marked `xfail(strict=True)` with its reaso
 
 | Test | Miss |
 |---|---|
-| `test_sizing.py::test_headroom_meets_target` | The tail leaves saturation at the bottom of the ramp at ss, 1.08 V and -40 C; the hand headroom is -141 mV against +50 mV. |
-| `test_band.py::test_plan_reaches_past_both_ends` | The lag slows the cores, and at the fastest condition even the largest code stays 0.37 % above the bottom of the guarded band, so the plan has no margin below the band. Every condition still has a code inside the guarded band. |
-| `test_sizing.py::test_startup_margin_meets_target` | The lag slows the cores, so the band plan draws a smaller timing capacitor, and the hand start-up margin at fast_hot on the smallest code is 1.36 against 1.5. The plan never chooses that code at fast_hot, where the schematic cores die. |
+| `test_sizing.py::test_headroom_meets_target` | The tail leaves saturation at the bottom of the ramp at ss, 1.08 V and -40 C; the hand headroom is -147 mV against +50 mV. |
+| `test_sizing.py::test_startup_margin_meets_target` | The hand start-up margin at fast_hot on the smallest code is 1.41 against 1.5. The plan never chooses that code at fast_hot, where the schematic cores die. |
