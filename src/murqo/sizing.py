@@ -564,9 +564,9 @@ def couple(search, point, budget, limit):
     return chosen, figures, misses
 
 
-def size_core(spec, table, budget=None):
-    """The core from the hand equations, and with a quadrature budget the coupling width from it too."""
-    targets, choices = spec.targets, spec.core
+def first_search(spec, table):
+    """The switch and mirror of the best point at the specification's first coupling ratio, with the points searched
+    and the targets missed."""
     search = Search(spec, table)
     optimise(search)
     points = search.solved()
@@ -575,13 +575,19 @@ def size_core(spec, table, budget=None):
         raise SizingError(f"no switch width and mirror ratio gives a positive timing capacitance within the table{reasons}")
 
     searched = [point.entry() for point in points]
-    chosen, misses = choose(targets, searched, search.startup_corner.name, search.headroom_corner.name)
-    point = points[searched.index(chosen)]
+    chosen, misses = choose(spec.targets, searched, search.startup_corner.name, search.headroom_corner.name)
+    return search, points[searched.index(chosen)], searched, misses
+
+
+def size_core(spec, table, budget=None):
+    """The core from the hand equations, and with a quadrature budget the coupling width from it too."""
+    targets, choices = spec.targets, spec.core
+    search, point, searched, misses = first_search(spec, table)
     coupled = None
     if budget is not None:
         row = spec.row("quadrature")
         limit = min(value for value in (row.high, -row.low if row.low is not None else None) if value is not None)
-        budget.check(point.core, search.diode, search.reference)
+        budget.check(point.core, search.diode, search.reference, spec)
         point, coupled, coupling_misses = couple(search, point, budget, limit)
         misses = missed(targets, point.entry(), search.startup_corner.name, search.headroom_corner.name) \
             + coupling_misses
