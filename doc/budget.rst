@@ -6,7 +6,7 @@ Every bench is budgeted in nanoseconds of simulated time, so the CI time follows
 Measured rates
 --------------
 
-The extracted ``qrxo`` (two cores, two banks, four lag resistors and the diode, the RC netlist that ``signoff run`` writes) simulates at **1.41 ns per CPU second** on one ngspice thread with the KLU solver, a 10 ps maximum step, and only the four outputs and the supply current saved. Five runs of the lock bench's deck at tt, 1.2 V and 27 C from start 1 (place 13, 12 ns of transient), taken from the sign-off run of the views with 3.14 um lags before the lag was lengthened, started together on an idle 8-core AMD EPYC machine of the chip kind with ngspice 45, took 8.20, 8.48, 8.52, 8.70 and 8.85 s of user and system CPU, and the median sets the rate. Five runs of the lo deck of the same sign-off run (8 ns) took a median of 5.72 s, the same rate.
+The extracted ``qrxo`` (two cores, two banks, four lag resistors and the diode, the RC netlist that ``signoff run`` writes) simulates at **1.41 ns per CPU second** on one ngspice thread with the KLU solver, a 10 ps maximum step, and only the four outputs and the supply current saved. Five runs of the lock bench's deck at tt, 1.2 V and 27 C from start 1 (place 13, 12 ns of transient), taken from the sign-off run of the views with 3.14 um lags before the lag was lengthened, started together on an idle 8-core AMD EPYC machine of the chip kind with ngspice 45, took 8.20, 8.48, 8.52, 8.70 and 8.85 s of user and system CPU, and the median sets the rate. Five runs of the lo deck of the same sign-off run (8 ns) took a median of 5.72 s, the same rate. The rate was not measured again after the coupling widened to 22.5 um, and the CI time below is the check that it still holds.
 
 Saving only the probed nodes is what doubled the rate. The lo deck of the qrxo before the lag, which saved every node, ran at 0.70 ns per CPU second (median of five runs of 10.83 to 12.17 s for 8 ns). The default solver took 66 s for that deck at a 5 ps step, and KLU 15 s, with the same supply current to seven digits. You can repeat the measurement after ``make`` with:
 

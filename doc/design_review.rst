@@ -28,7 +28,7 @@ Findings of *Design review of the plan*
    * - 3
      - Start-up was sized at the slow corner, but gm R is lowest at fast_hot, and the drain capacitance raises the need to gm R > 1 / (1 - Cd / 2C).
      - high
-     - ``murqo.sizing`` computes the start-up margin at fast_hot with the Cd term, in which the gate-drain capacitance that joins the drains counts twice, and ``murqo size`` judges it on the band plan's smallest code with the mixer load. Since the lag resistors slowed the cores, the plan draws a smaller capacitor, and the smallest code (499 fF between the timing nodes at bcs) gives 1.36 against the target of 1.5, a known miss (``doc/qrxo.rst``, Start-up). The schematic cores die there, so the plan never chooses that code at fast_hot. On the schematic without the mixer load the core on its 12.5 um capacitor starts at fast_hot down to 185 uA of its 300 uA reference.
+     - ``murqo.sizing`` computes the start-up margin at fast_hot with the Cd term, in which the gate-drain capacitance that joins the drains counts twice, and ``murqo size`` judges it on the band plan's smallest code with the mixer load. Since the lag resistors slowed the cores, the plan draws a smaller capacitor, and the smallest code (513 fF between the timing nodes at bcs) gives 1.40 against the target of 1.5, a known miss (``doc/qrxo.rst``, Start-up). The schematic cores die there, so the plan never chooses that code at fast_hot. On the schematic without the mixer load the core on its 12.5 um capacitor of an earlier sizing started at fast_hot down to 185 uA of its 300 uA reference.
      - ``tests/test_hand.py::test_startup_current_against_ngspice`` at tt and fast_hot; ``tests/test_sizing.py::test_startup_margin_meets_target`` on the plan's smallest code (known miss); the frequency row of ``signoff run``, whose lo bench reads a dead run as ``f_ghz = 0``, at all 27 conditions including those of fast_hot, and the lock rows at all four corners.
    * - 4
      - The binary bank's first step is its widest, so two neighbouring codes can both miss the band.
@@ -54,12 +54,12 @@ Findings of *Design review of the plan*
      - The quadrature bench read the phase before it settled.
      - high
      - Two starts at 90 + 20 and 90 - 20 degrees, read as the mean error over (1 - r), with r the ratio of their final to their starting difference, and a failing value where |r| exceeds 0.3.
-     - The quad bench (``murqo.quad``) on the extracted qrxo in ``signoff run``, 40 samples at tt, slow and fast, all with r under 0.001 after 8 ns; the coupling_tenth fault, which fails the row with a sigma of 3.5 to 7.8 degrees; ``tests/test_quad.py``, with settling tracks of known error from both starts. The comparison with a long settled run was not made, because r is under 0.001 already.
+     - The quad bench (``murqo.quad``) on the extracted qrxo in ``signoff run``, 40 samples at tt, slow and fast, all with r under 0.001 after 8 ns; the coupling_tenth fault, which fails the row with a sigma of 3.3 to 7.3 degrees; ``tests/test_quad.py``, with settling tracks of known error from both starts. The comparison with a long settled run was not made, because r is under 0.001 already.
    * - 9
      - Both senses of rotation are stable.
      - high
-     - The sense is made by design: an rppd lag in series with each coupling gate, with the gate's capacitance a low-pass that leaves only I leading Q stable. ``murqo size`` draws it at 1.27 times the resistance that the weakest row needs in ``specs/qrxo.lag.csv`` (``make lag-table``): 1074 ohm against 845 ohm at tt on 22 um plates, the most that the band plan holds with this core. The reasoning is in ``doc/qrxo.rst``, Sense of rotation.
-     - The lock bench (``murqo.lock``) on the extracted qrxo in ``signoff run``: the lock_time and lock_sense rows from the eight starts of ``benches/lock_starts.csv`` (start 1 in phase) at all four corners, and the project's wrong_sense row from a start settled with Q leading I at all four corners, all met; the sense margin study of ``make study`` (``doc/results/sense_margin.csv``), 64 starts at each corner for the chosen lag and three shorter ones; ``tests/test_phase.py``, ``tests/test_lock.py`` and ``tests/test_lag.py``.
+     - The sense is made by design: an rppd lag in series with each coupling gate, with the gate's capacitance a low-pass that leaves only I leading Q stable. ``murqo size`` draws it at 1.27 times the resistance that the weakest row needs in ``specs/qrxo.lag.csv`` (``make lag-table``): 746 ohm against 587 ohm at tt on 22 um plates. The coupling width that the quadrature budget sets moves the lag that the sense needs, and under 20 um no lag of up to 6 um holds the sense (``doc/qrxo.rst``, Coupling width). The reasoning is in ``doc/qrxo.rst``, Sense of rotation.
+     - The lock bench (``murqo.lock``) on the extracted qrxo in ``signoff run``: the lock_time and lock_sense rows from the eight starts of ``benches/lock_starts.csv`` (start 1 in phase) at all four corners, and the project's wrong_sense row from a start settled with Q leading I at all four corners, all met; the sense margin study of ``make study`` (``doc/results/sense_margin.csv``), 64 starts at each corner for the chosen lag and two shorter ones; ``tests/test_phase.py``, ``tests/test_lock.py`` and ``tests/test_lag.py``.
    * - 10
      - The CI budget was several times too small.
      - high
@@ -79,7 +79,7 @@ Cases from the second reading
      - Fix or rule
    * - 1
      - Eight fixed starts can all pass while about one start in 20 locks in the wrong sense, because nothing shows that the wrong mode is unstable.
-     - Held for the architecture, by reasoning. With the lag, the wrong sense is no longer a stable state: the sense bench's start settled with Q leading I locks with I leading Q within 1.0 to 2.3 ns at every corner on the extracted qrxo. In the sense margin study, 64 of 64 starts end with I leading Q at every corner for the chosen lag and for the weakest row's threshold (3.0 um), against 58 and 50 of 64 at the fast corner for 2.0 and 1.0 um.
+     - Held for the architecture, by reasoning. With the lag, the wrong sense is no longer a stable state: the sense bench's start settled with Q leading I locks with I leading Q within 1.4 to 2.2 ns at every corner on the extracted qrxo. In the sense margin study, 64 of 64 starts end with I leading Q at every corner for the chosen lag and for the weakest row's threshold (2.0 um), against 53 of 64 at the fast corner for 1.0 um.
      - The wrong_sense row of ``signoff/qrxo.toml`` (the sense bench, ``murqo.lock --wrong-sense``) at every corner, and the sense margin study of ``make study`` (``doc/results/sense_margin.csv``).
    * - 2
      - The mean of the two quadrature starts reads the error too small while the phase is still settling.
@@ -87,5 +87,5 @@ Cases from the second reading
      - The quad bench reports the mean error over (1 - r) and prints 1000 degrees where |r| exceeds 0.3 (``murqo.quad.correct``); ``tests/test_quad.py`` checks the correction on tracks that settle towards 90 + e from both starts, r just below and above 0.3, and both orders.
    * - 3
      - Five code bits can't cover the frequency spread that the architecture's own figures give.
-     - Held for the coupled qrxo in one form. The coupled cores run with I leading Q in a mode whose period follows the timing capacitance weakly (``doc/qrxo.rst``), so the 32 codes tune the frequency by a ratio of only about 1.3 at each condition, against a spread of about 1.35 between the fast and slow corners. With every step bounded near the band only, and the plan calibrated against the extracted qrxo at each condition, the plan covers every condition with a margin of about 1.5 % at both ends.
+     - Held for the coupled qrxo in one form. The coupled cores run with I leading Q in a mode whose period follows the timing capacitance weakly (``doc/qrxo.rst``), so the 32 codes tune the frequency by a ratio of only about 1.3 at each condition, against a spread of about 1.35 between the fast and slow corners. With every step bounded near the band only, and the plan calibrated against the extracted qrxo at each condition, the plan covers every condition with a margin of 0.51 % above the band and 0.33 % below it.
      - ``murqo size`` checks the range over all 27 conditions before layout and stops where a condition has no code in the guarded band (``tests/test_band.py``); the frequency row of ``signoff run`` judges it after extraction.

@@ -6,7 +6,7 @@ Shunt-coupled QRXO
 Sense of rotation
 -----------------
 
-Without a lag, the coupled cores have two steady modes (*Murqo architecture*, section Shunt coupling). In the intended one I leads Q by a quarter period, as the lock_sense row asks, and in the other Q leads I. With a short lag of 1 um (328 ohm), cores started settled in the wrong sense still stay there at tt and fast on 18 to 22 um plates and at fast_hot on 22 um (``specs/qrxo.lag.csv``).
+Without a lag, the coupled cores have two steady modes (*Murqo architecture*, section Shunt coupling). In the intended one I leads Q by a quarter period, as the lock_sense row asks, and in the other Q leads I. With a short lag of 1 um (328 ohm), cores started settled in the wrong sense still stay there at tt on 18 to 22 um plates and at fast and fast_hot on 22 um (``specs/qrxo.lag.csv``).
 
 Each core is pulled by the other's outputs through its coupling pair. Let θ be the phase of Q behind I, and β the phase delay of the coupling path at the oscillation frequency. To first order in the coupling strength K, the phases of the two cores then obey
 
@@ -16,32 +16,32 @@ Each core is pulled by the other's outputs through its coupling pair. Let θ be 
 
 because the I core is pulled towards Q, and the Q core towards the inverted I. The quarter-period states θ = +90 and -90 degrees are the only equilibria. The first is stable where K sin β > 0 and the second where K sin β < 0, so a delay in the coupling path leaves exactly one sense stable. With no delay the first-order term vanishes, and the higher harmonics of the relaxation waveform decide, which is why both senses were stable. In this circuit the sign of K is such that a delay makes I leading Q the stable state, as every run below shows.
 
-The lag is an rppd in series with each coupling gate. With the gate's capacitance of about 28 fF (20 um by 0.13 um at tt and 27 C, from the characterisation table), it forms a low-pass whose delay at 2.44 GHz is arctan(2π f R C): 25 degrees for the chosen 1074 ohm.
+The lag is an rppd in series with each coupling gate. With the gate's capacitance of about 31.5 fF (22.5 um by 0.13 um at tt and 27 C, from the characterisation table), it forms a low-pass whose delay at 2.44 GHz is arctan(2π f R C): 20 degrees for the chosen 746 ohm.
 
-How much lag each corner needs comes from ``specs/qrxo.lag.csv``, written by ``make lag-table``. At each corner and at six timing plates from 12 to 22 um, which hold the capacitances that the band plan uses at its chosen codes (about 14 um at slow, 17.5 um at tt and 20 to 21 um at fast, as plates of equal capacitance), the two coupled schematic cores with 60 fF on each output start settled in the wrong sense: the intended settled state with the Q core's nodes swapped, and the I core's positive output 10 mV lower. The table gives the lock time in 30 ns for lag lengths of 1 to 6 um at a width of 1 um. ``murqo size`` takes, in each row, the shortest length from which no longer one fails to lock (a length at which the cores die says nothing about the sense), and draws the lag at 1.27 times the resistance of the weakest row's length. The margin is the most that the band plan can hold with this core: at 1.5 times (4.64 um) the cores run too slowly for the plan to find a code in band at every condition, and ``murqo size`` stops.
+How much lag each corner needs comes from ``specs/qrxo.lag.csv``, written by ``make lag-table``. At each corner and at six timing plates from 12 to 22 um, which hold the capacitances that the band plan uses at its chosen codes (about 15 um at slow, 17 um at tt and 19 to 20 um at fast, as plates of equal capacitance), the two coupled schematic cores with 60 fF on each output start settled in the wrong sense: the intended settled state with the Q core's nodes swapped, and the I core's positive output 10 mV lower. The table gives the lock time in 30 ns for lag lengths of 1 to 6 um at a width of 1 um. ``murqo size`` takes, in each row, the shortest length from which no longer one fails to lock (a length at which the cores die says nothing about the sense), and draws the lag at 1.27 times the resistance of the weakest row's length. The margin of 1.27 was the most that the band plan could hold with the 20 um coupling of an earlier sizing: at 1.5 times the cores ran too slowly for the plan to find a code in band at every condition. The lag that the sense needs falls steeply as the coupling widens (Coupling width, below), so the lag table is made again after every change of the coupling.
 
 ==============================  ===============================================
 Figure                          Value
 ==============================  ===============================================
-weakest row                     tt, 22 um plates: 3.0 um, 845 ohm, 20 degrees
-chosen lag                      1 um by 3.885 um, 1074 ohm at tt and 27 C
-rows that need 2 um or more     tt at 18 to 22 um, fast at 22 um
+weakest row                     tt, 22 um plates: 2.0 um, 587 ohm, 16 degrees
+chosen lag                      1 um by 2.615 um, 746 ohm at tt and 27 C
+rows that need 1.5 um or more   tt at 18 to 22 um, fast and fast_hot at 22 um
 ==============================  ===============================================
 
-The slow corner holds the intended sense from the wrong-sense start even at 1 um. The lag costs speed: on the same plates the cores run about 17 % slower (4.20 GHz without a lag against 3.49 GHz with it at tt, 1.2 V and 27 C on 14 um plates, ``specs/qrxo.band.csv`` before and after), so the plan draws smaller capacitors than before.
+The slow corner holds the intended sense from the wrong-sense start even at 1 um. The lag costs speed, so the plan draws smaller capacitors than it would without one. On 14 um plates at tt, 1.2 V and 27 C, the cores of an earlier sizing ran 17 % slower with a 3.885 um lag than without a lag (4.20 against 3.49 GHz), and the chosen cores run at 3.59 GHz (``specs/qrxo.band.csv``).
 
-The sense margin study (``make study``, ``doc/results/sense_margin.csv``) runs 64 starts drawn with a fixed seed at each corner on the schematic qrxo at the band plan's code, for the chosen lag and three shorter ones, with the lock bench's judgement over 12 ns. Each cell gives the starts that ended locked with I leading Q, and every other start ended with Q leading I:
+The sense margin study (``make study``, ``doc/results/sense_margin.csv``) runs 64 starts drawn with a fixed seed at each corner on the schematic qrxo at the band plan's code, for the chosen lag, the weakest row's threshold and a shorter one, with the lock bench's judgement over 12 ns. Each cell gives the starts that ended locked with I leading Q, and every other start ended with Q leading I:
 
-=========  ================  ===============  ===============  ===============
-Corner     3.885 um, 1074 Ω  3.0 um, 845 Ω    2.0 um, 587 Ω    1.0 um, 328 Ω
-=========  ================  ===============  ===============  ===============
-tt         64 of 64          64 of 64         64 of 64         63 of 64
-slow       64 of 64          64 of 64         64 of 64         64 of 64
-fast       64 of 64          64 of 64         58 of 64         50 of 64
-fast_hot   64 of 64          64 of 64         64 of 64         64 of 64
-=========  ================  ===============  ===============  ===============
+=========  ================  ===============  ===============
+Corner     2.615 um, 746 Ω   2.0 um, 587 Ω    1.0 um, 328 Ω
+=========  ================  ===============  ===============
+tt         64 of 64          64 of 64         64 of 64
+slow       64 of 64          64 of 64         64 of 64
+fast       64 of 64          64 of 64         53 of 64
+fast_hot   64 of 64          64 of 64         64 of 64
+=========  ================  ===============  ===============
 
-The fast corner (ff, bcs, 1.32 V, -40 C) is where random starts first end in the wrong sense as the lag shrinks: 6 of 64 at about half the chosen lag and 14 at a quarter, none at the weakest row's threshold or above. Its bcs rppd and cold temperature give the lowest resistance, and it runs on the largest codes. The single wrong-sense start of the lag table is milder than random starts there: at 2 um it locked at fast on every plate. The lag's margin over the fast corner's edge for random starts is therefore between 1.27 and 1.83 (1074 ohm against an edge between 587 and 845 ohm). The schematic runs about 1.2 times faster than the extracted qrxo at the same code, so its delay in degrees is larger than in the extracted netlist by that ratio, and the extracted coupling wires add delay of their own.
+The fast corner (ff, bcs, 1.32 V, -40 C) is where random starts first end in the wrong sense as the lag shrinks: 11 of 64 at 1 um, none at the weakest row's threshold or above. Its bcs rppd and cold temperature give the lowest resistance, and it runs on the largest codes. The lag's margin over the fast corner's edge for random starts is therefore more than 1.27 (746 ohm against an edge between 328 and 587 ohm). The schematic runs about 1.2 times faster than the extracted qrxo at the same code, so its delay in degrees is larger than in the extracted netlist by that ratio, and the extracted coupling wires add delay of their own.
 
 Ports
 -----
@@ -79,17 +79,15 @@ The plan scores a sizing by the least margin by which the slowest condition's fa
 ==========================  ========================
 Figure                      Plan
 ==========================  ========================
-core timing plates          2 x 12.5 um x 12.5 um
-fine and band plates        6.4 um and 15.6 um
-widest step near the band   2.69 % (limit 2.71 %)
-margin above the band       0.07 %
-margin below the band       -0.37 %
-calibration                 1.173 to 1.257
+core timing plates          2 x 12.7 um x 12.7 um
+fine and band plates        6.7 um and 16.4 um
+widest step near the band   2.63 % (limit 2.71 %)
+margin above the band       0.51 %
+margin below the band       0.33 %
+calibration                 1.188 to 1.272
 ==========================  ========================
 
-The extracted qrxo ran 10 to 14 % slower than the first plan predicted with a single guessed ratio of 1.10, and the error varied with supply and temperature. The calibration is therefore kept for each condition. It was made in three steps: from the lo runs of the first extracted qrxo (18.9 um timing plates, at a 5 ps step), from those of the second (14.9 um, at the 10 ps step that the bench uses), and, after the lag resistors were added, from those of the first qrxo with them (3.14 um lags on 12.5 um plates), which ran 1.2 to 4.7 % faster than that plan predicted. The lag was then lengthened to 3.885 um, and in the sign-off run of those views the measured frequency differed from the prediction at the code found by -0.10 to +0.66 %, so the calibration was kept.
-
-The negative margin below the band means that at the fastest condition even the largest code does not reach below the guarded band. Every condition still has a code inside the guarded band, which is what ``murqo size`` checks, but the plan has almost no room left at either end, because the lag costs the cores speed.
+The extracted qrxo ran 10 to 14 % slower than the first plan predicted with a single guessed ratio of 1.10, and the error varied with supply and temperature. The calibration is therefore kept for each condition. It was made in four steps, each from the lo runs of a sign-off: of the first extracted qrxo (18.9 um timing plates, at a 5 ps step), of the second (14.9 um, at the 10 ps step that the bench uses), of the first qrxo with lag resistors (3.14 um lags on 12.5 um plates), and of the first qrxo with the 22.5 um coupling (12.8 um plates), which ran 0.90 to 1.51 % slower than its plan predicted. In the sign-off run of the final views the measured frequency differs from the prediction at the code found by -0.19 to +0.15 %.
 
 After extraction
 ----------------
@@ -98,39 +96,39 @@ The lo bench (``murqo.lo``, a command bench of ``signoff run``) runs the extract
 
 In the sign-off run of the final views on this machine (``signoff run signoff/qrxo.toml``), every condition landed in the band on its first run:
 
-======  ======  =====  =====  ==========  ==========  ============  ========  ==========
-Corner  Supply  Temp   Place  Code (K,B)  Frequency   Output swing  Current   Plan error
-======  ======  =====  =====  ==========  ==========  ============  ========  ==========
-tt      1.08 V  -40 C  11     1, 3        2.452 GHz   898 mV        8.35 mA   +0.31 %
-tt      1.08 V  27 C   12     1, 4        2.440 GHz   876 mV        8.42 mA   +0.31 %
-tt      1.08 V  125 C  12     1, 4        2.441 GHz   714 mV        8.36 mA   +0.18 %
-tt      1.2 V   -40 C  12     1, 4        2.463 GHz   982 mV        8.99 mA   +0.66 %
-tt      1.2 V   27 C   13     1, 5        2.456 GHz   971 mV        9.08 mA   +0.47 %
-tt      1.2 V   125 C  13     1, 5        2.468 GHz   868 mV        9.09 mA   +0.52 %
-tt      1.32 V  -40 C  13     1, 5        2.443 GHz   1035 mV       9.38 mA   +0.56 %
-tt      1.32 V  27 C   14     2, 0        2.435 GHz   1026 mV       9.47 mA   +0.13 %
-tt      1.32 V  125 C  15     1, 6        2.461 GHz   947 mV        9.53 mA   +0.39 %
-slow    1.08 V  -40 C  1      0, 1        2.428 GHz   864 mV        7.66 mA   +0.52 %
-slow    1.08 V  27 C   1      0, 1        2.442 GHz   819 mV        7.71 mA   -0.02 %
-slow    1.08 V  125 C  1      0, 1        2.439 GHz   591 mV        7.65 mA   -0.10 %
-slow    1.2 V   -40 C  3      0, 3        2.439 GHz   1009 mV       8.60 mA   +0.35 %
-slow    1.2 V   27 C   3      0, 3        2.452 GHz   990 mV        8.64 mA   +0.28 %
-slow    1.2 V   125 C  3      0, 3        2.447 GHz   886 mV        8.60 mA   +0.13 %
-slow    1.32 V  -40 C  3      0, 3        2.465 GHz   1066 mV       9.08 mA   +0.15 %
-slow    1.32 V  27 C   4      0, 4        2.440 GHz   1067 mV       9.17 mA   +0.37 %
-slow    1.32 V  125 C  4      0, 4        2.448 GHz   1001 mV       9.19 mA   +0.21 %
-fast    1.08 V  -40 C  26     3, 2        2.455 GHz   897 mV        8.89 mA   +0.42 %
-fast    1.08 V  27 C   27     3, 3        2.460 GHz   873 mV        8.96 mA   +0.40 %
-fast    1.08 V  125 C  28     3, 4        2.448 GHz   738 mV        8.94 mA   +0.40 %
-fast    1.2 V   -40 C  27     3, 3        2.450 GHz   953 mV        9.34 mA   +0.52 %
-fast    1.2 V   27 C   28     3, 4        2.460 GHz   934 mV        9.43 mA   +0.49 %
-fast    1.2 V   125 C  29     3, 5        2.460 GHz   832 mV        9.48 mA   +0.36 %
-fast    1.32 V  -40 C  27     3, 3        2.458 GHz   992 mV        9.69 mA   +0.54 %
-fast    1.32 V  27 C   29     3, 5        2.446 GHz   978 mV        9.77 mA   +0.63 %
-fast    1.32 V  125 C  30     3, 6        2.452 GHz   889 mV        9.83 mA   +0.51 %
-======  ======  =====  =====  ==========  ==========  ============  ========  ==========
+======  ======  =====  =====  ==========  =========  ============  =======  ==========
+Corner  Supply  Temp   Place  Code (K,B)  Frequency  Output swing  Current  Plan error
+======  ======  =====  =====  ==========  =========  ============  =======  ==========
+tt      1.08 V  -40 C  11     1, 3        2.437 GHz  903 mV        8.34 mA  -0.05 %
+tt      1.08 V  27 C   11     1, 3        2.454 GHz  870 mV        8.39 mA  -0.04 %
+tt      1.08 V  125 C  11     1, 3        2.451 GHz  703 mV        8.33 mA  -0.03 %
+tt      1.2 V   -40 C  12     1, 4        2.453 GHz  986 mV        8.97 mA  -0.00 %
+tt      1.2 V   27 C   13     1, 5        2.443 GHz  976 mV        9.07 mA  +0.00 %
+tt      1.2 V   125 C  13     1, 5        2.448 GHz  878 mV        9.07 mA  -0.01 %
+tt      1.32 V  -40 C  13     1, 5        2.436 GHz  1040 mV       9.37 mA  +0.01 %
+tt      1.32 V  27 C   14     2, 0        2.423 GHz  1031 mV       9.47 mA  -0.19 %
+tt      1.32 V  125 C  14     2, 0        2.436 GHz  953 mV        9.52 mA  -0.01 %
+slow    1.08 V  -40 C  1      0, 1        2.427 GHz  862 mV        7.64 mA  -0.02 %
+slow    1.08 V  27 C   1      0, 1        2.439 GHz  817 mV        7.68 mA  -0.00 %
+slow    1.08 V  125 C  1      0, 1        2.435 GHz  594 mV        7.60 mA  +0.02 %
+slow    1.2 V   -40 C  3      0, 3        2.445 GHz  1008 mV       8.58 mA  -0.00 %
+slow    1.2 V   27 C   3      0, 3        2.453 GHz  990 mV        8.63 mA  -0.01 %
+slow    1.2 V   125 C  3      0, 3        2.441 GHz  887 mV        8.58 mA  -0.01 %
+slow    1.32 V  -40 C  4      0, 4        2.430 GHz  1077 mV       9.07 mA  +0.00 %
+slow    1.32 V  27 C   4      0, 4        2.444 GHz  1067 mV       9.15 mA  -0.00 %
+slow    1.32 V  125 C  4      0, 4        2.444 GHz  1002 mV       9.18 mA  -0.01 %
+fast    1.08 V  -40 C  26     3, 2        2.431 GHz  905 mV        8.88 mA  -0.17 %
+fast    1.08 V  27 C   27     3, 3        2.433 GHz  882 mV        8.95 mA  +0.14 %
+fast    1.08 V  125 C  27     3, 3        2.439 GHz  743 mV        8.92 mA  +0.15 %
+fast    1.2 V   -40 C  26     3, 2        2.451 GHz  956 mV        9.33 mA  +0.02 %
+fast    1.2 V   27 C   28     3, 4        2.436 GHz  943 mV        9.42 mA  +0.12 %
+fast    1.2 V   125 C  29     3, 5        2.431 GHz  846 mV        9.47 mA  +0.13 %
+fast    1.32 V  -40 C  27     3, 3        2.439 GHz  1000 mV       9.69 mA  -0.04 %
+fast    1.32 V  27 C   28     3, 4        2.447 GHz  982 mV        9.76 mA  +0.03 %
+fast    1.32 V  125 C  29     3, 5        2.446 GHz  894 mV        9.82 mA  +0.03 %
+======  ======  =====  =====  ==========  =========  ============  =======  ==========
 
-The frequency row (2.40 to 2.48 GHz) is met at all 27 conditions, from 2.428 to 2.468 GHz, and the core_current row (12 mA at most, at tt, 1.2 V and 27 C) with 9.08 mA. The least output swing, 591 mV, is at slow, 1.08 V and 125 C. It is no figure of the specification yet: the mixer_swing row is measured at the mixer's gates once the mixer is drawn.
+The frequency row (2.40 to 2.48 GHz) is met at all 27 conditions, from 2.423 to 2.454 GHz, and the core_current row (12 mA at most, at tt, 1.2 V and 27 C) with 9.07 mA. The least output swing, 594 mV, is at slow, 1.08 V and 125 C. It is no figure of the specification yet: the mixer_swing row is measured at the mixer's gates once the mixer is drawn.
 
 The fast corner at its smallest codes lies outside the band plan's table, because the schematic cores die there (plates of 13 um and less at ff and bcs at 125 C). The plan does not predict those codes, and the bench never runs them.
 
@@ -148,13 +146,13 @@ In the same sign-off run, every start locked with I leading Q at every corner:
 ========  ==================  ================  ===========  ============  ===========
 Corner    Frequency           Lock, 8 starts    Wrong sense  Final phase   Code place
 ========  ==================  ================  ===========  ============  ===========
-tt        2.456 GHz           0.64 to 1.44 ns   0.99 ns      88.9 to 89.0  13
-slow      2.439 GHz           1.18 to 3.72 ns   2.24 ns      88.6 to 88.7  1
-fast      2.458 GHz           0.72 to 1.56 ns   1.19 ns      89.0 to 89.1  27
-fast_hot  2.448 GHz           1.15 to 1.99 ns   1.82 ns      88.9         28
+tt        2.443 GHz           0.73 to 2.02 ns   1.59 ns      88.9 to 89.0  13
+slow      2.435 GHz           1.18 to 3.73 ns   2.24 ns      88.7 to 88.8  1
+fast      2.438 GHz           0.92 to 1.78 ns   1.40 ns      89.0 to 89.1  27
+fast_hot  2.439 GHz           1.37 to 2.09 ns   1.81 ns      88.9 to 89.0  27
 ========  ==================  ================  ===========  ============  ===========
 
-The lock_time row (60 ns at most) and the lock_sense row are met at all four corners for each of the eight starts, and the wrong-sense row at all four corners. The final phase, the mean over the last four cycles, sits 0.9 to 1.4 degrees under 90 in every run, with no mismatch in the netlist. This offset comes from the extracted layout and is the quadrature row's business.
+The lock_time row (60 ns at most) and the lock_sense row are met at all four corners for each of the eight starts, and the wrong-sense row at all four corners. The final phase, the mean over the last four cycles, sits 0.9 to 1.3 degrees under 90 in every run, with no mismatch in the netlist. This offset comes from the extracted layout and is the quadrature row's business.
 
 Quadrature
 ----------
@@ -169,11 +167,11 @@ In each core the load resistors and the timing capacitance set the frequency, th
 ====================  ==================  ===========================================
 Devices               Size                Sigma of one device
 ====================  ==================  ===========================================
-loads (rppd)          4 um x 1.68 um      0.54 % of R, measured
-lags (rppd)           1 um x 3.885 um     0.84 % of R, measured
-timing halves (cmim)  12.5 um x 12.5 um   0.08 % of C, from 1 % at 1 um2
+loads (rppd)          4 um x 1.73 um      0.53 % of R, from 1.40 % at 1 um2
+lags (rppd)           1 um x 2.615 um     1.03 % of R, from 1.66 % at 1 um2
+timing halves (cmim)  12.7 um x 12.7 um   0.08 % of C, from 1 % at 1 um2
 switches              80 um / 0.13 um     1.2 mV of threshold, from 3.9 mV at 1 um2
-coupling devices      20 um / 0.13 um     2.4 mV of threshold
+coupling devices      22.5 um / 0.13 um   2.3 mV of threshold
 tails                 80 um / 0.5 um      0.6 mV of threshold
 ====================  ==================  ===========================================
 
@@ -184,13 +182,13 @@ How the kit's rppd mismatch scales with size was not known, so ``murqo mismatch`
 ==================  =====================
 Mismatch            Sigma of the error
 ==================  =====================
-all devices         0.49 degrees
-transistors only    0.52 degrees
+all devices         0.50 degrees
+transistors only    0.50 degrees
 resistors only      0.16 degrees
 capacitors only     0.02 degrees
 ==================  =====================
 
-The transistors dominate. The three classes add in quadrature to 0.54 degrees, against 0.49 for all of them together, which agrees within the sampling error of 40 samples (about 11 %). The frequency path is small at the chosen coupling: the coupling sweep below gives 0.10 degrees for a 1 % difference of the Q core's loads, so the loads' 0.54 % difference between the cores contributes about 0.05 degrees. The strong coupling pulls in a frequency difference, and the direct offsets of the transistors are what remain. The capacitors do not matter at these sizes.
+The transistors dominate. The three classes add in quadrature to 0.52 degrees, against 0.50 for all of them together, which agrees within the sampling error of 40 samples (about 11 %). The frequency path is small at the chosen coupling: ``specs/qrxo.coupling.csv`` gives -0.05 degrees for a 1 % difference of the Q core's loads at 22.5 um, so the loads' 0.53 % difference between the cores contributes about 0.03 degrees. The strong coupling pulls in a frequency difference, and the direct offsets of the transistors are what remain. The loads' frequency term is only a fifth of the resistors' 0.16 degrees. The rest was not split further, and the lags, whose mismatch shifts the phase in the coupling path directly, are its likely source. The capacitors do not matter at these sizes.
 
 Quad bench
 ~~~~~~~~~~
@@ -202,52 +200,79 @@ The quad bench (``murqo.quad``) runs each mismatch sample twice on the extracted
 ======  ============  ==========  =================  ========
 Corner  Mean error    Sigma       Mean +- 3 sigma    Worst r
 ======  ============  ==========  =================  ========
-tt      -1.08 deg     0.42 deg    -2.33 to +0.18     0.0007
-slow    -1.29 deg     0.39 deg    -2.46 to -0.12     0.0008
-fast    -0.96 deg     0.47 deg    -2.36 to +0.44     0.0007
+tt      -0.92 deg     0.45 deg    -2.28 to +0.45     0.0007
+slow    -1.18 deg     0.48 deg    -2.63 to +0.27     0.0008
+fast    -0.81 deg     0.49 deg    -2.27 to +0.64     0.0006
 ======  ============  ==========  =================  ========
 
-The quadrature row (3 degrees at 3 sigma) is met at all three corners, the closest at slow with -2.46 degrees. The mean error of about -1 degree is there without mismatch too (the lock runs end 0.9 to 1.4 degrees under 90), and the schematic has none (-0.001 degrees in the coupling sweep), so it comes from the extracted layout. It uses a third of the row's room, and finding its cause in the layout is the first step to more margin. The sigma agrees with the schematic budget's 0.49 degrees.
+The quadrature row (3 degrees at 3 sigma) is met at all three corners, the closest at slow with -2.63 degrees. The mean error of about -1 degree is there without mismatch too (the lock runs end 0.9 to 1.3 degrees under 90), and the schematic has almost none (under 0.06 degrees in ``specs/qrxo.coupling.csv``), so it comes from the extracted layout. The coupling table splits it into a direct offset of about a degree and a part that acts as a faster Q core (Coupling width, below). It uses a third of the row's room, and finding its cause in the layout is the first step to more margin. The sigma agrees with the schematic budget's within the sampling error of 40 samples.
 
 Two starts settle within the first cycle: r is under 0.001 after 8 ns, so the correction changes the reading by less than 0.1 %.
 
 Coupling width
 ~~~~~~~~~~~~~~
 
-``murqo coupling`` (part of ``make study``) sweeps the width of the coupling devices of both cores on the schematic qrxo at tt, 1.2 V and 27 C at the plan's code, from a tenth to four times the chosen 20 um, with the Q core's loads 1 % higher in resistance (``doc/results/coupling_sweep.csv`` and ``coupling_sweep.svg``). *Quadrature Generation Techniques in CMOS Relaxation Oscillators*, Section III.A, puts its 1 % on the primary active devices. Murqo puts it on the loads, because they set the frequency most directly, so the skew is a known frequency difference. Each point is the quad bench's corrected reading of 40 ns runs, less the same without the skew:
+``murqo size`` sets the width of the coupling devices with ``scipy.optimize.differential_evolution`` (seed 1) over widths in 0.5 um steps, once the switch and the mirror are chosen at a first coupling of a quarter of the switch. A wider coupling takes more of the pair's current and puts more capacitance on the outputs, so it lowers the hand start-up margin at fast_hot and raises the headroom miss. The optimiser takes the width of the best start-up margin whose predicted quadrature bound stays within the row's 3 degrees. At every width the load is sized again for the swing target at the coupling's share of the pair's width, and the lag and the band plan follow as described above.
+
+The prediction comes from ``specs/qrxo.coupling.csv``, written by ``make coupling-table``. For each coupling width from 2 to 40 um the table sizes the qrxo as ``murqo size`` would, with a lag table, lag, band table and plan of its own, and runs it on the schematic at the plan's codes. It gives the lag, the error that a 1 % higher resistance of the Q core's loads adds at tt, 1.2 V and 27 C (the skew reading), and the mean and sigma of the error at tt, slow and fast over the 40 mismatch seeds with the quad bench's two starts. Three extracted netlists give the layout's own error: the sign-off's qrxo, the coupling_tenth fault's and the one that ``make coupling-half`` draws with half the coupling, each without mismatch at the three corners and with the load skew at tt. The layout's error is fitted at each corner as a fixed offset plus a share of the skew reading, by least squares over the three extracted rows. The fit is within 0.05 degrees of each row. At tt the offset is -1.02 degrees and the share -0.66, so the layout acts as a direct phase offset of about a degree plus a Q core 0.66 % faster than the I core. At slow they are -1.34 and -1.35, and at fast -0.95 and -0.41.
+
+The bound at a corner is the magnitude of the schematic mean plus the layout's error, plus 3 times 1.26 times the sigma. The guard of 1.26 covers the sampling error of two 40-sample sigmas, the table's and the sign-off's, at about 95 % on one side (1 + 1.645 x 1.414 / 8.83). Between the table's widths the figures are interpolated in the logarithm of the width.
+
+=======  =========  ===========  ============  ======================  ===========================
+Width    Lag        Plan margin  Skew reading  Sigma, tt / slow / fast  Bound, worst corner
+=======  =========  ===========  ============  ======================  ===========================
+15 um    none       none         none          none                    none
+17.5 um  none       none         none          none                    none
+20 um    3.885 um   -0.37 %      +0.10 deg     0.49 / 0.44 / 0.54      3.20 deg at slow
+22.5 um  2.615 um   +0.82 %      -0.05 deg     0.49 / 0.44 / 0.54      2.95 deg at slow
+25 um    1.345 um   +0.66 %      -0.22 deg     0.52 / 0.46 / 0.57      2.95 deg at fast
+30 um    1.345 um   +0.16 %      -0.30 deg     0.49 / 0.43 / 0.53      2.77 deg at fast
+40 um    none       none         none          none                    none
+=======  =========  ===========  ============  ======================  ===========================
+
+Under 20 um no lag of up to 6 um (the lag table's longest) holds the sense from the wrong-sense start at every corner, and the narrower the coupling the more rows fail. At 17.5 um the lag would be 7.7 um. At 40 um even the 6 um lag leaves the wrong sense standing at fast and slow on 12 um plates and at fast_hot on 14 um plates. The sense of rotation therefore bounds the width on both sides, and the live span of the table is 20 to 30 um.
+
+Within that span the sigma stays between 0.43 and 0.57 degrees. The wider coupling pulls harder, but the lag that the sense needs shrinks as it widens (from 25 degrees of delay at 20 um to 20 degrees at 22.5 um), and at 25 um it reaches the table's shortest length of 1 um. The quadrature's restoring force goes as the coupling times the sine of the lag's delay, so the two changes cancel. The skew reading changes sign near 22 um for the same reason. The layout's own error is what falls with the width, and it sets the bound.
+
+The optimiser chose 22.5 um in six fingers of 3.75 um, the narrowest step whose bound holds: 22.0 um predicts 3.0004 degrees at slow, and 20 um, the first guess, 3.20. The hand start-up margin on the core's own timing capacitor is 1.14 there. The loads' mismatch adds 0.03 degrees and the timing capacitor's 0.004 degrees at this width (the skew reading times the difference between the cores, from the kit's mismatch), far under a fifth of the sigma, so neither binds, and their sizes stay as the swing and the band plan set them.
+
+The table that chose 22.5 um first held the lag of the 20 um sizing at every width, and predicted a sigma falling with the width. The sign-off of that design read a sigma of 0.46 degrees at slow against 0.39 at 20 um. The lag had shrunk from 3.885 to 2.615 um with the wider coupling, and that table did not hold it. The table was then made with each width's own lag and plan, on the extracted netlists of that sign-off, and chose 22.5 um again, so the choice is a fixed point of the table and the sizing. The plan was then calibrated from that sign-off, which moved the timing plates from 12.8 to 12.7 um and the bank's units by up to 0.5 um, and the table was not made again on these final views. Note that 22.0 um misses the guarded bound by only 0.0004 degrees, so a table made again could move the choice by one step. In the sign-off of the final views the quadrature row reads -0.92, -1.18 and -0.81 degrees of mean error at tt, slow and fast against the table's -0.95, -1.30 and -0.87, and sigmas of 0.45, 0.48 and 0.49 degrees against 0.49, 0.44 and 0.54.
+
+Coupling-width study
+~~~~~~~~~~~~~~~~~~~~
+
+``murqo coupling`` (part of ``make study``) sweeps the width of the coupling devices of both cores on the schematic qrxo at tt, 1.2 V and 27 C at the plan's code, from a tenth to four times the chosen 22.5 um, with the Q core's loads 1 % higher in resistance (``doc/results/coupling_sweep.csv`` and ``coupling_sweep.svg``). Unlike the coupling table, the sweep keeps the lag, the timing capacitor and the bank of the chosen design, so that only the coupling changes. *Quadrature Generation Techniques in CMOS Relaxation Oscillators*, Section III.A, puts its 1 % on the primary active devices. Murqo puts it on the loads, because they set the frequency most directly, so the skew is a known frequency difference. Each point is the quad bench's corrected reading of 40 ns runs, less the same without the skew:
 
 =========  ===============  =============
 Coupling   Error from skew  Frequency
 =========  ===============  =============
-2 um       +6.40 deg        2.254 GHz
-4 um       +2.34 deg        2.386 GHz
-7 um       +1.04 deg        2.550 GHz
-10 um      +0.58 deg        2.675 GHz
-15 um      +0.25 deg        2.818 GHz
-20 um      +0.10 deg        2.908 GHz
-30 um      -0.04 deg        3.014 GHz
-40 um      -0.11 deg        3.080 GHz
-60 um      -0.14 deg        3.103 GHz
-80 um      dead             
+2.25 um    +5.26 deg        2.137 GHz
+4.5 um     +1.96 deg        2.284 GHz
+7.86 um    +0.80 deg        2.474 GHz
+11.25 um   +0.39 deg        2.626 GHz
+16.86 um   +0.09 deg        2.809 GHz
+22.5 um    -0.07 deg        2.931 GHz
+33.75 um   -0.16 deg        3.074 GHz
+45 um      -0.22 deg        3.159 GHz
+67.5 um    -0.24 deg        3.166 GHz
+90 um      dead
 =========  ===============  =============
 
-The error falls steeply as the coupling grows, about as the width to the power -1.5 below the chosen one, and then flattens, as in the paper. It crosses zero near 1.3 times the chosen width and stays under 0.15 degrees beyond it, where the coupling no longer sets the error. At four times the width the coupling devices take so much of the tail current that the cores do not start. The frequency rises with the coupling, so the plan's code is not the one that would put every point in band.
+The error falls steeply as the coupling grows, about as the width to the power -1.5 below half the chosen width, and then flattens, as in the paper. Unlike the paper's, it crosses zero near 0.8 times the chosen width and settles at about -0.24 degrees rather than at zero. With the longer lag of the 20 um sizing (3.885 um) the crossing lay near 1.3 times that width and the floor at -0.14 degrees, so the floor depends on the lag. Its mechanism was not studied. At four times the width the coupling devices take so much of the tail current that the cores do not start. The frequency rises with the coupling, so the plan's code is not the one that would put every point in band.
 
-Three points were repeated on extracted netlists, each with and without the skew on the Q core's two extracted loads: the sign-off run's qrxo (20 um), the coupling_tenth fault's (2 um), and a qrxo built the same way with half the coupling (10 um, drawn and extracted in ``build/coupling_half`` with ``signoff run --only pex``):
+Three points were repeated on extracted netlists, each with and without the skew on the Q core's two extracted loads: the sign-off run's qrxo (22.5 um), the coupling_tenth fault's (2.25 um), and the qrxo of ``make coupling-half`` (11.25 um, drawn and extracted in ``build/coupling_half`` with ``signoff run --only pex``):
 
 =========  ================  ==================  =====================
 Coupling   Without the skew  Error from skew     Schematic, from skew
 =========  ================  ==================  =====================
-2 um       -5.96 deg         +6.63 deg           +6.40 deg
-10 um      -1.51 deg         +0.60 deg           +0.58 deg
-20 um      -1.08 deg         +0.08 deg           +0.10 deg
+2.25 um    -4.71 deg         +5.42 deg           +5.26 deg
+11.25 um   -1.34 deg         +0.40 deg           +0.39 deg
+22.5 um    -1.00 deg         -0.04 deg           -0.07 deg
 =========  ================  ==================  =====================
 
-The error that the skew adds on the extracted netlist follows the schematic's within 0.25 degrees, so the trend holds after extraction. The error without the skew is the layout's own, and it grows as the coupling weakens.
+The error that the skew adds on the extracted netlist follows the schematic's within 0.2 degrees, so the trend holds after extraction. The error without the skew is the layout's own, and it grows as the coupling weakens. The coupling table's extracted rows came from the same three netlists of the views before the last calibration, and differ from these by up to 0.16 degrees without the skew and 0.06 degrees from it.
 
-The coupling width is still the one that ``specs/qrxo.toml`` asks for (a quarter of the switch), not one that ``scipy.optimize`` chose from this budget. The budget bounds that choice. At the chosen width the frequency term is about 0.05 degrees of the 0.49 degree sigma, so a wider coupling buys little against that term and takes tail current from the switches (at four times the width the cores do not start). How the transistors' direct offsets change with the width was not measured. A narrower one raises the frequency term and the layout's own error: at 10 um the layout's -1.51 degrees and a sigma of about 0.5 degrees would put the row's 3 sigma bound at its -3 degree limit.
-
-The fault ``tests/faults/coupling_tenth.patch`` cuts the coupling devices of both cores to a tenth (2 um), as netlisted and drawn, after sizing. ``signoff run`` reruns the quadrature row on the extracted faulty qrxo: the error spreads to a sigma of 4.2, 7.8 and 3.5 degrees at tt, slow and fast (means of -5.9, -10.5 and -4.2 degrees), and the row fails, so the fault is caught. Its r stays under 0.04, so the catch is by the error itself, not by an unsettled reading.
+The fault ``tests/faults/coupling_tenth.patch`` cuts the coupling devices of both cores to a tenth (2.25 um), as netlisted and drawn, after sizing. ``signoff run`` reruns the quadrature row on the extracted faulty qrxo: the error spreads to a sigma of 4.0, 7.3 and 3.3 degrees at tt, slow and fast (means of -5.3, -9.4 and -3.8 degrees), and the row fails, so the fault is caught. Its r stays under 0.03, so the catch is by the error itself, not by an unsettled reading.
 
 Halved tails
 ------------
@@ -257,18 +282,18 @@ The fault ``tests/faults/tail_half.patch`` halves the width of both cores' tails
 Crossings
 ---------
 
-``python3 -m murqo.cli crossings`` runs the lo bench's search, with up to eight runs, on the extracted qrxo of a sign-off at the conditions that the specification's ranges allow but its corners do not hold: ss transistors with bcs passives and ff transistors with wcs passives, each at the frequency row's three supplies and three temperatures. It writes ``doc/results/crossings.csv``. On the final views, every one of the 18 conditions found a code in the band (2.402 to 2.476 GHz), in two runs at 15 of them and three at three, because the plan holds no prediction for these corners and the bench starts from the mean of its predictions. The least output swing there is 578 mV, at ss with bcs passives, 1.08 V and 125 C, and the current lies between 8.04 and 9.70 mA. The ss transistors with bcs passives need the largest codes (places 21 to 28), close to the fast corner's. The lock benches were not run at these conditions.
+``python3 -m murqo.cli crossings`` runs the lo bench's search, with up to eight runs, on the extracted qrxo of a sign-off at the conditions that the specification's ranges allow but its corners do not hold: ss transistors with bcs passives and ff transistors with wcs passives, each at the frequency row's three supplies and three temperatures. It writes ``doc/results/crossings.csv``. On the final views, every one of the 18 conditions found a code in the band (2.402 to 2.468 GHz), in two runs at 13 of them and three at five, because the plan holds no prediction for these corners and the bench starts from the mean of its predictions. The least output swing there is 595 mV, at ss with bcs passives, 1.08 V and 125 C, and the current lies between 8.01 and 9.69 mA. The ss transistors with bcs passives need the largest codes (places 20 to 27), close to the fast corner's. The lock and quad benches were not run at these conditions.
 
 Start-up
 --------
 
-The hand start-up margin at fast_hot on the smallest code (499 fF between the timing nodes at bcs, with the 60 fF mixer load and the other core's coupling gate on each drain) is 1.36, against the design target of 1.5. This is a known miss. The lag slows the cores by about 17 % on the same plates, so the plan draws a smaller timing capacitor (2 x 12.5 um against 14.9 um before the lag, when the margin was 1.54), and the smallest code falls under the capacitance at which the hand margin reaches 1.5 (about 635 fF at bcs). The schematic cores with their lag die at fast_hot on 13 um plates and less (``specs/qrxo.band.csv``), so the plan does not predict those codes there and the bench never runs them. Every code that the benches chose started, at all 27 conditions and at the four lock corners. The hand model is of one core and does not hold the coupling or the lag.
+The hand start-up margin at fast_hot on the smallest code (513 fF between the timing nodes at bcs, with the 60 fF mixer load and the other core's coupling gate on each drain) is 1.40, against the design target of 1.5. This is a known miss. The lag slows the cores, so the plan draws a smaller timing capacitor than without it (2 x 12.7 um against 14.9 um before the lag, when the margin was 1.54), and the smallest code falls under the capacitance at which the hand margin reaches 1.5 (about 600 fF at bcs). The schematic cores with their lag die at fast_hot on 13 um plates and less (``specs/qrxo.band.csv``), so the plan does not predict those codes there and the bench never runs them. Every code that the benches chose started, at all 27 conditions and at the four lock corners. The hand model is of one core and does not hold the coupling or the lag.
 
 Layout
 ------
 
 The Q core is the mirror image of the I core about the vertical axis, with a 9.2 um gap between them. The middle 4 um of the gap holds the diode and the IBIAS and VDD risers, and each side holds an inner lag resistor. A bank sits below each core, also mirrored, and its SP and SN pins join the core's timing nodes through 2 um Metal3 jogs.
 
-Each coupling path runs from its output through a Metal5 stub, a TopMetal1 track and a Metal5 column to the lower head of its lag rppd, and from the upper head 6.39 um of Metal5 to the coupling gate's pad. The four paths are equal: 38.905 um of Metal5 and 40.89 um of TopMetal1 before the resistor. The four rppd stand upright beside their cores, at one height and in one orientation, in mirror pairs about the cell's axis, and the gate nets IGP, IGN, QGP and QGN are labelled in the top cell. The tracks do not pass over the leads after the resistors, which keeps the gate nodes' extracted loads within about 0.14 fF of each other. The bits of both banks join at the bottom edge, and a closed ptap ring tied to VSS surrounds the whole cell, with every subcell's ring strapped to it.
+Each coupling path runs from its output through a Metal5 stub, a TopMetal1 track and a Metal5 column to the lower head of its lag rppd, and from the upper head 6.9 um of Metal5 to the coupling gate's pad. The four paths are equal: 41.255 um of Metal5 and 42.93 um of TopMetal1 before the resistor. The four rppd stand upright beside their cores, at one height and in one orientation, in mirror pairs about the cell's axis, and the gate nets IGP, IGN, QGP and QGN are labelled in the top cell. The tracks do not pass over the leads after the resistors, which keeps the gate nodes' extracted wiring capacitance within 0.17 fF of each other (3.54 to 3.71 fF in the final sign-off's extraction). The bits of both banks join at the bottom edge, and a closed ptap ring tied to VSS surrounds the whole cell, with every subcell's ring strapped to it.
 
-The cell is 109.6 um by 186.37 um, 20,444 um2 by the signoff figure, and it passes DRC, LVS (with the cores and banks flattened against ``cells/qrxo.spice``), extraction and the LEF check in ``signoff run``.
+The cell is 109.6 um by 191.32 um, 20,987 um2 by the signoff figure, and it passes DRC, LVS (with the cores and banks flattened against ``cells/qrxo.spice``), extraction and the LEF check in ``signoff run``.

@@ -23,17 +23,17 @@ NB    gate of both tails, from the mirror's diode outside the cell
 Sizes
 -----
 
-You get the sizes with ``make views``, which runs ``murqo size`` on ``specs/qrxo.toml`` and writes ``build/rxo_core.sizes.json`` and ``build/rxo_core.figures.json``. ``scipy.optimize.differential_evolution`` chooses the switch fingers and the mirror ratio over the hand equations, and the load follows from the swing target; a check of every point of the grid gave the same choice. The band plan of the QRXO sets the timing capacitor (``doc/qrxo.rst``). The tails mirror a diode of one 10 um finger at a ratio of 8 from the 300 uA reference. The mirror ratio sets 2.4 mA in each tail, and the real mirror carries 2.23 mA at tt because the tails sit at a lower drain voltage than the diode.
+You get the sizes with ``make views``, which runs ``murqo size`` on ``specs/qrxo.toml`` and writes ``build/rxo_core.sizes.json`` and ``build/rxo_core.figures.json``. ``scipy.optimize.differential_evolution`` chooses the switch fingers and the mirror ratio over the hand equations with a first coupling of a quarter of the switch, and a check of every point of the grid gave the same choice. It then chooses the coupling width from the quadrature budget (``doc/qrxo.rst``, Coupling width), and the load follows from the swing target at the coupling's share of the pair's width. The band plan of the QRXO sets the timing capacitor (``doc/qrxo.rst``). The tails mirror a diode of one 10 um finger at a ratio of 8 from the 300 uA reference. The mirror ratio sets 2.4 mA in each tail, and the real mirror carries 2.23 mA at tt because the tails sit at a lower drain voltage than the diode.
 
 ========  =============  ===========================  =====
 Device    Model          Size                         Count
 ========  =============  ===========================  =====
 M1, M2    sg13_lv_nmos   80 um / 0.13 um, 16 fingers  2
-MC1, MC2  sg13_lv_nmos   20 um / 0.13 um, 4 fingers   2
+MC1, MC2  sg13_lv_nmos   22.5 um / 0.13 um, 6 fingers 2
 MT1, MT2  sg13_lv_nmos   80 um / 0.5 um, 8 fingers    2
 MD1, MD2  sg13_lv_nmos   10 um / 0.13 um, 2 fingers   2
-R1, R2    rppd           4 um x 1.68 um, 127 ohm      2
-C1, C2    cap_cmim       12.5 um x 12.5 um            2
+R1, R2    rppd           4 um x 1.73 um, 130 ohm      2
+C1, C2    cap_cmim       12.7 um x 12.7 um            2
 ========  =============  ===========================  =====
 
 Every sizing check runs with the real mirror. The hand model takes the tail current as the mean over the ramp of the tail's current at its drain voltage, with the diode carrying the reference.
@@ -41,7 +41,7 @@ Every sizing check runs with the real mirror. The hand model takes the tail curr
 Start-up and headroom
 ---------------------
 
-The hand start-up margin at fast_hot is judged on the smallest code of the band plan, 680 fF between the timing nodes, with 60 fF of mixer load and the other core's coupling gate on each drain. It is 1.54, which meets the design target of 1.5. On the timing capacitor of the core's own hand frequency equation (414 fF), which the band plan replaced, the best margin over every switch width and mirror ratio was 1.16. The drain carries about 390 fF, of which 230 fF come from the switches: the other switch's gate and the gate-drain capacitance that joins the two drains, which counts twice because the drains move in opposite senses. The following attempts were made on the 414 fF capacitor, each sized by ``murqo size``:
+The hand start-up margin at fast_hot is judged on the smallest code of the band plan, 513 fF between the timing nodes, with 60 fF of mixer load and the other core's coupling gate on each drain. It is 1.40, a known miss against the design target of 1.5 (``doc/qrxo.rst``, Start-up). On the timing capacitor of the core's own hand frequency equation, which the band plan replaced, the best margin over every switch width and mirror ratio was 1.16 with the first coupling of 20 um (414 fF), and it is 1.14 with the chosen 22.5 um. The drain carries about 390 fF, of which 230 fF come from the switches: the other switch's gate and the gate-drain capacitance that joins the two drains, which counts twice because the drains move in opposite senses. The following attempts were made on the 414 fF capacitor with the 20 um coupling, each sized by ``murqo size``:
 
 =====================================  ====================  ===============
 Change                                 Start-up at fast_hot  Headroom (mV)
@@ -54,11 +54,11 @@ swing target 1100 mV                   0.96                  -192
 current target 11.5 mA, 900 mV         1.12                  -167
 =====================================  ====================  ===============
 
-On the schematic without the mixer load, the core on its 12.5 um capacitor starts at fast_hot from near balance down to 185 uA of its 300 uA reference (155 uA on the 14.9 um capacitor and 203 uA on the 11.7 um capacitor of earlier sizings).
+On the schematic without the mixer load, the core on its 12.7 um capacitor starts at fast_hot from near balance down to 175 uA of its 300 uA reference (185 uA on the 12.5 um capacitor, 155 uA on the 14.9 um capacitor and 203 uA on the 11.7 um capacitor of earlier sizings).
 
-One design target of ``specs/qrxo.toml`` is missed, and it is a known miss of the tests (``tests/test_sizing.py``).
+Two design targets of ``specs/qrxo.toml`` are missed, the start-up margin and the headroom (-147 mV against +50 mV at ss, 1.08 V and -40 C), and both are known misses of the tests (``tests/test_sizing.py``).
 
-The headroom at ss, 1.08 V and -40 C is -141 mV against the target of +50 mV. The tail leaves saturation at the bottom of the ramp there, and the core draws 4.03 mA where the hand model of an ideal tail would give 5.1 mA. Wider tails were tried in ngspice on the schematic at that condition with an earlier sizing (switch of 16 fingers, 4 um x 1.74 um loads): the core's current rose only from 3.96 mA (80 um tails) to 4.07 mA (160 um) and 4.11 mA (240 um), so the tail width is not the lever. The drop 2 I0 R and the switch's Vgs leave too little of 1.08 V at -40 C on the ss models.
+The headroom at ss, 1.08 V and -40 C is -147 mV against the target of +50 mV (-141 mV with the first coupling of 20 um). The tail leaves saturation at the bottom of the ramp there, and the core draws 4.04 mA where the hand model of an ideal tail would give 5.1 mA. Wider tails were tried in ngspice on the schematic at that condition with an earlier sizing (switch of 16 fingers, 4 um x 1.74 um loads): the core's current rose only from 3.96 mA (80 um tails) to 4.07 mA (160 um) and 4.11 mA (240 um), so the tail width is not the lever. The drop 2 I0 R and the switch's Vgs leave too little of 1.08 V at -40 C on the ss models.
 
 Hand equations against ngspice
 ------------------------------
@@ -68,21 +68,21 @@ Hand equations against ngspice
 =================  =================  ======  =======  =====
 Condition          Figure             Hand    ngspice  Ratio
 =================  =================  ======  =======  =====
-tt                 frequency (GHz)    2.766   3.231    1.17
-tt                 swing (mVpp)       1116    1116     1.00
-tt                 current (mA)       4.71    4.72     1.00
-tt                 lowest source (V)  0.243   0.181    0.74
-ss, 1.08 V, -40 C  frequency (GHz)    2.168   2.683    1.24
-ss, 1.08 V, -40 C  swing (mVpp)       1032    1126     1.09
-ss, 1.08 V, -40 C  current (mA)       4.06    4.07     1.00
-ss, 1.08 V, -40 C  lowest source (V)  0.090   0.068    0.76
-tt                 critical IBIAS     108 uA  122 uA   1.13
-fast_hot           critical IBIAS     159 uA  185 uA   1.17
+tt                 frequency (GHz)    2.615   3.073    1.18
+tt                 swing (mVpp)       1141    1147     1.01
+tt                 current (mA)       4.70    4.71     1.00
+tt                 lowest source (V)  0.234   0.174    0.74
+ss, 1.08 V, -40 C  frequency (GHz)    2.044   2.554    1.25
+ss, 1.08 V, -40 C  swing (mVpp)       1049    1155     1.10
+ss, 1.08 V, -40 C  current (mA)       4.03    4.04     1.00
+ss, 1.08 V, -40 C  lowest source (V)  0.084   0.065    0.77
+tt                 critical IBIAS     103 uA  116 uA   1.13
+fast_hot           critical IBIAS     150 uA  175 uA   1.17
 =================  =================  ======  =======  =====
 
-The table comes from ``make study`` on the 12.5 um capacitor (``doc/results/hand_equations.csv``). The hand frequency reads 14 to 19 % low, on the 14.9 um capacitor of the sizing before the lag it read 21 to 26 % low, and on the 11.7 um capacitor of the first sizing 14 to 19 % low. The QRXO's frequency is not sized with it: the band plan uses ngspice runs of the coupled cores. The hand lowest source voltage is about 50 mV high, because the ramp runs on past the point of unity loop gain while the pair switches. In a study run made before the doubled gate-drain capacitance was added, the hand critical reference read up to 1.7 times low. The tests in ``tests/test_hand.py`` hold every figure at tt, and the critical reference at tt and fast_hot, within 0.7 to 1.4 times ngspice.
+The table comes from ``make study`` on the 12.7 um capacitor with the 22.5 um coupling (``doc/results/hand_equations.csv``). The hand frequency reads 15 to 20 % low, on the 12.5 um capacitor with the 20 um coupling it read 14 to 19 % low, on the 14.9 um capacitor of the sizing before the lag it read 21 to 26 % low, and on the 11.7 um capacitor of the first sizing 14 to 19 % low. The QRXO's frequency is not sized with it: the band plan uses ngspice runs of the coupled cores. The hand lowest source voltage is about 50 mV high, because the ramp runs on past the point of unity loop gain while the pair switches. In a study run made before the doubled gate-drain capacitance was added, the hand critical reference read up to 1.7 times low. The tests in ``tests/test_hand.py`` hold every figure at tt, and the critical reference at tt and fast_hot, within 0.7 to 1.4 times ngspice.
 
-Over the 27 conditions of the frequency row the schematic core on its fixed capacitor spans 2.66 to 3.98 GHz, a ratio of 1.49 (``doc/results/frequency_spread.csv``).
+Over the 27 conditions of the frequency row the schematic core on its fixed capacitor spans 2.53 to 3.80 GHz, a ratio of 1.50 (``doc/results/frequency_spread.csv``).
 
 After extraction
 ----------------
@@ -92,12 +92,12 @@ The core bench (``benches/core.sp``) feeds one core from a 300 uA IBIAS source t
 ======  ===============  ============  ============
 Corner  Frequency (GHz)  Swing (mVpp)  IDD (mA)
 ======  ===============  ============  ============
-tt      2.66 to 2.85     881 to 1096   4.09 to 4.74
-slow    2.26 to 2.43     977 to 1191   3.83 to 4.59
-fast    3.12 to 3.32     715 to 1001   4.34 to 4.88
+tt      2.61 to 2.80     903 to 1118   4.07 to 4.73
+slow    2.22 to 2.38     996 to 1216   3.81 to 4.57
+fast    3.07 to 3.27     743 to 1021   4.32 to 4.87
 ======  ===============  ============  ============
 
-A lone core on the 12.5 um capacitor runs above the band at most conditions. In the QRXO the banks add their capacitance, and the coupling with its lag sets the mode that ``doc/qrxo.rst`` describes. With the 11.7 um capacitor of the first sizing, extraction lowered the frequency by 13 % at tt, 1.2 V and 27 C (3.53 GHz on the schematic, 3.08 GHz extracted).
+A lone core on the 12.7 um capacitor runs above the band at most conditions. In the QRXO the banks add their capacitance, and the coupling with its lag sets the mode that ``doc/qrxo.rst`` describes. With the 11.7 um capacitor of the first sizing, extraction lowered the frequency by 13 % at tt, 1.2 V and 27 C (3.53 GHz on the schematic, 3.08 GHz extracted).
 
 Layout
 ------

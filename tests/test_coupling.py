@@ -1,5 +1,7 @@
 """Coupling-width and mismatch study tests"""
 
+import dataclasses
+
 import pytest
 
 from murqo import blocks, coupling, spec as specification
@@ -22,6 +24,16 @@ def test_coupling_keeps_its_fingers_within_the_kit(factor, width, fingers):
     device = coupling.coupling_at(CORE, factor)
     assert (device.w, device.ng) == (pytest.approx(width), fingers)
     assert device.finger <= kit.NMOS_FINGER_W[1]
+
+
+@pytest.mark.parametrize("factor", coupling.FACTORS)
+def test_coupling_of_six_fingers_stays_on_the_grid(factor):
+    core = dataclasses.replace(CORE, coupling=Nmos("coupling", 22.5, 0.13, 6))
+    device = coupling.coupling_at(core, factor)
+    steps = device.finger / kit.GRID
+    print(f"{factor:g} times 22.5 um: {device.ng} x {device.finger:g} um")
+    assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert device.w == pytest.approx(22.5 * factor, abs=device.ng * kit.GRID / 2 + 1e-9)
 
 
 # skewed load

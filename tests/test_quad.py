@@ -99,7 +99,7 @@ def test_bad_arguments_raise(starts, phases, limit):
 def test_committed_starts():
     starts = quad.read_starts(ROOT / quad.STARTS)
     assert [(name, phase) for name, phase, _ in starts] == [("late", 110.0), ("early", 70.0)]
-    assert starts[0][2]["qp"] == 0.5089
+    assert starts[0][2]["qp"] == 0.5202
 
 
 def test_starts_just_inside_range(tmp_path):

@@ -36,12 +36,14 @@ class Point:
 
 
 def coupling_at(core, factor):
-    """The coupling device at a multiple of its width, with enough fingers to stay within the kit's finger width."""
-    width = round(core.coupling.w * factor / kit.GRID) * kit.GRID
+    """The coupling device at a multiple of its width, with enough fingers to stay within the kit's finger width and
+    each finger on the grid."""
+    width = core.coupling.w * factor
     fingers = core.coupling.ng
     while width / fingers > kit.NMOS_FINGER_W[1]:
         fingers *= 2
-    return Nmos(core.coupling.name, round(width, 4), core.coupling.l, fingers)
+    finger = round(width / fingers / kit.GRID) * kit.GRID
+    return Nmos(core.coupling.name, round(finger * fingers, 4), core.coupling.l, fingers)
 
 
 def skewed_load(load, skew=SKEW):
@@ -208,7 +210,8 @@ def write(points, extracted, out, arguments):
                   label="extracted")
     axes.set_xscale("log")
     axes.set_yscale("log")
-    axes.set_xlabel("coupling width / chosen width (20 um)")
+    chosen = next(point.coupling.w for point in points if point.factor == 1.0)
+    axes.set_xlabel(f"coupling width / chosen width ({chosen:g} um)")
     axes.set_ylabel(f"|quadrature error| from a {SKEW * 100:g} % load skew (degrees)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()

@@ -13,19 +13,19 @@ On a fresh machine, from the checkout's root:
 | `make` | installs Murqo, sizes the core and plans the band from `specs/qrxo.toml`, writes the netlists, GDS and LEF under `build/`, and runs `signoff run signoff/qrxo.toml` |
 | `make test` | installs Murqo with pytest, runs the tests, then the whole of `make` |
 
-`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. Both tables are refused when they were made for another core, so you rerun them, the lag table first, after every change of the core's sizing. `make study` compares the hand equations with ngspice runs of the schematic core, runs 64 random starts at every corner for the chosen lag and three shorter ones, measures the kit's rppd mismatch at three sizes, splits the quadrature error's spread by device class, and sweeps the coupling width under a 1 % load skew, and writes `doc/results/`. It needs Murqo's study extra (`pip install -e ".[study]"`, for the plot), and the sweep's points on the extracted netlist need a `make signoff` first. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `qrxo` at slow transistors with fast passives and the reverse, after `make`.
+`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make coupling-table` sizes and simulates the schematic qrxo at coupling widths from 2 to 40 um, each with its own lag and band plan and 40 mismatch samples at tt, slow and fast, adds the layout's own error from extracted netlists, and writes `specs/qrxo.coupling.csv`, from which `murqo size` chooses the coupling width. It runs on the qrxo of the last `make size` and reads the extracted netlists of `make signoff` and `make coupling-half`, which draws and extracts the qrxo with half the coupling in a copy of the checkout. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. The three tables are refused when they were made for another core, so you rerun them after every change of the core's sizing, the coupling table first and the lag table before the band table. `make study` compares the hand equations with ngspice runs of the schematic core, runs 64 random starts at every corner for the chosen lag and two shorter ones, measures the kit's rppd mismatch at three sizes, splits the quadrature error's spread by device class, and sweeps the coupling width under a 1 % load skew, and writes `doc/results/`. It needs Murqo's study extra (`pip install -e ".[study]"`, for the plot), and the sweep's points on the extracted netlist need a `make signoff` first. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `qrxo` at slow transistors with fast passives and the reverse, after `make`.
 
 ## Tools
 
 Murqo needs the tools of the machine's chip kind: ngspice with the kit's models, KLayout with the kit's PCells (`PDK_ROOT` must hold ihp-sg13g2), and `signoff`, the sign-off command that judges DRC, LVS, extraction, the LEF, the committed views and the specification's rows. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the block is not signed off yet.
 
-The Python packages are NumPy and SciPy, with pytest for the tests. SciPy sizes the core (`scipy.optimize.differential_evolution` over the switch fingers and the mirror ratio) and plans the band (the same over the fixed timing capacitor and the bank's unit sides), and interpolates the frequency table.
+The Python packages are NumPy and SciPy, with pytest for the tests. SciPy sizes the core (`scipy.optimize.differential_evolution` over the switch fingers and the mirror ratio, and then over the coupling width) and plans the band (the same over the fixed timing capacitor and the bank's unit sides), and interpolates the frequency and coupling tables.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `specs/` | design targets, sizing choices, the lag table, and the band plan's frequency table and calibration; the limits and corners are the locked ones in `signoff/qrxo.limits.toml` |
+| `specs/` | design targets, sizing choices, the coupling and lag tables, and the band plan's frequency table and calibration; the limits and corners are the locked ones in `signoff/qrxo.limits.toml` |
 | `src/murqo/` | devices, blocks, netlist, layout and LEF writers, characterisation, sizing, measurement and study |
 | `cells/`, `lef/` | committed netlists and LEF, written by `make update-views` |
 | `benches/` | ngspice decks that sign-off runs at every corner, and the lock and quad benches' starts with the scripts that wrote them; the lo, lock and quad benches are `murqo.lo`, `murqo.lock` and `murqo.quad`, which run ngspice themselves |

@@ -11,4 +11,4 @@ A case that fails stays in the suite, marked `xfail(strict=True)` with its reaso
 | Test | Miss |
 |---|---|
 | `test_sizing.py::test_headroom_meets_target` | The tail leaves saturation at the bottom of the ramp at ss, 1.08 V and -40 C; the hand headroom is -147 mV against +50 mV. |
-| `test_sizing.py::test_startup_margin_meets_target` | The hand start-up margin at fast_hot on the smallest code is 1.41 against 1.5. The plan never chooses that code at fast_hot, where the schematic cores die. |
+| `test_sizing.py::test_startup_margin_meets_target` | The hand start-up margin at fast_hot on the smallest code is 1.40 against 1.5. The plan never chooses that code at fast_hot, where the schematic cores die. |
