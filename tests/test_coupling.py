@@ -96,3 +96,34 @@ def test_class_header_switches_only_its_classes(name):
                 (part == "mos" and "cornerMOSlv" in line)][0]
         assert line.endswith("_mismatch") == (part in coupling.CLASSES[name]), line
     assert ".option seed=7" in header
+
+
+# the half-coupling build's sizes
+
+def test_coupling_half_script_halves_both_sizes(tmp_path):
+    import subprocess
+    import sys
+
+    qrxo = blocks.read(ROOT / "tests" / "cases" / "coupling" / "qrxo.sizes.json")
+    qrxo = dataclasses.replace(qrxo, core=dataclasses.replace(qrxo.core, coupling=Nmos("coupling", 22.5, 0.13, 6)))
+    blocks.write(qrxo, tmp_path / "qrxo.sizes.json")
+    blocks.write(qrxo.core, tmp_path / "rxo_core.sizes.json")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "coupling_half.py"), str(tmp_path)],
+                          capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    for name in ("qrxo", "rxo_core"):
+        block = blocks.read(tmp_path / f"{name}.sizes.json")
+        core = block if isinstance(block, blocks.RelaxationCore) else block.core
+        assert (core.coupling.w, core.coupling.ng) == (11.25, 6)
+        assert dataclasses.replace(core, coupling=qrxo.core.coupling) == qrxo.core
+
+
+def test_coupling_half_script_without_sizes_fails(tmp_path):
+    import subprocess
+    import sys
+
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "coupling_half.py"), str(tmp_path)],
+                          capture_output=True, text=True)
+    print(done.stderr.splitlines()[-1:])
+    assert done.returncode != 0

@@ -10,7 +10,7 @@ from murqo import devices, quadrature, sizing, spec as specification
 from murqo.blocks import RelaxationCore
 from murqo.devices import CapCmim, Nmos, Rppd
 from murqo.kits import ihp_sg13g2 as kit
-from murqo.quadrature import CORNERS, WIDTHS, CouplingError, CouplingTable
+from murqo.quadrature import CORNERS, WIDTHS, CouplingError, CouplingTable, Prediction
 from murqo.sizing import SizingError
 from conftest import ROOT
 
@@ -404,15 +404,6 @@ def test_share_is_the_coupling_part_of_the_pair():
 
 # choosing the coupling width
 
-@dataclasses.dataclass(frozen=True)
-class Prediction:
-    corner: str
-    mean_deg: float
-    sigma_deg: float
-    layout_deg: float
-    bound_deg: float
-
-
 class Budget:
     """A budget whose bound at a width is given directly."""
 
@@ -545,3 +536,30 @@ def test_extracted_skews_just_within_a_hundredth_fail(spread, refused):
             quadrature.Budget(flat, GUARD)
     else:
         quadrature.Budget(flat, GUARD)
+
+
+# one sample's reading on the quad bench's terms
+
+@pytest.mark.parametrize("error, ratio, expected", [
+    (-1.2, 0.299, -1.2),
+    (-1.2, -0.299, -1.2),
+    (-1.2, 0.301, math.inf),
+    (-1.2, -0.301, math.inf),
+    (math.nan, 0.0, math.inf),
+], ids=["r under", "negative r under", "r over", "negative r over", "dead"])
+def test_sample_reading_fails_past_the_ratio_limit(monkeypatch, error, ratio, expected):
+    monkeypatch.setattr(quadrature.coupling, "run_pair", lambda *arguments: (error, ratio, 2.44))
+    reading, read_ratio = quadrature._reading({}, 13, "header", "cells", [], "folder")
+    print(f"error {error}, r {ratio}: reading {reading}")
+    assert reading == expected
+    assert read_ratio == ratio or math.isnan(ratio)
+
+
+# the plan's condition of a corner
+
+def test_condition_of_each_quadrature_corner():
+    plan = {"conditions": {point.name: {"process": point.process, "vdd": point.vdd, "temp": point.temp}
+                           for point in SPEC.grid("frequency")}}
+    names = {corner: quadrature._condition(plan, SPEC.corner(corner)) for corner in CORNERS}
+    print(names)
+    assert names == {"tt": "tt_1.2V_27C", "slow": "slow_1.08V_125C", "fast": "fast_1.32V_-40C"}

@@ -1,7 +1,6 @@
 """Murqo command line"""
 
 import argparse
-import dataclasses
 import json
 import os
 import subprocess
@@ -34,11 +33,10 @@ def size(arguments):
 
     # lag of the coupling path, then the band plan over the sized core
     load = spec.core.output_load_ff * 1e-15
-    chosen = lag.size(spec, lag.read_table(arguments.lag_table), result.core, result.diode, result.reference, load)
-    planned = band.size(spec, band.read_table(arguments.band_table), result.core, result.diode, result.reference, load,
-                        chosen.lag, band.read_calibration(arguments.calibration))
-    core = dataclasses.replace(result.core, timing=planned.timing)
-    qrxo = blocks.Qrxo(core=core, bank=planned.bank, diode=result.diode, lag=chosen.lag)
+    chosen, planned, qrxo = lag.plan_qrxo(spec, lag.read_table(arguments.lag_table), band.read_table(arguments.band_table),
+                                          result.core, result.diode, result.reference, load,
+                                          band.read_calibration(arguments.calibration))
+    core = qrxo.core
     for block in (core, planned.bank, qrxo):
         blocks.write(block, build / f"{block.cell}.sizes.json")
     (build / "qrxo.plan.json").write_text(json.dumps(planned.record(result.reference, load, spec.grid("frequency")), indent=1) + "\n")

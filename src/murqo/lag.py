@@ -6,7 +6,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from murqo import band, measure, ngspice
+from murqo import band, blocks, measure, ngspice
 from murqo.devices import CapCmim, DeviceError, Rppd
 from murqo.kits import ihp_sg13g2 as kit
 from murqo.sizing import SizingError
@@ -190,3 +190,12 @@ def size(spec, table, core, diode, reference, load):
     if lag.l > table.lengths[-1]:
         raise LagError(f"the lag of {lag.l:g} um lies beyond the table's longest of {table.lengths[-1]:g} um")
     return Choice(lag, threshold, threshold_ohm, (weakest, threshold), lag.resistance())
+
+
+def plan_qrxo(spec, lag_table, band_table, core, diode, reference, load, calibration):
+    """The lag from its table, the band plan over the core with that lag, and the qrxo that they make."""
+    chosen = size(spec, lag_table, core, diode, reference, load)
+    planned = band.size(spec, band_table, core, diode, reference, load, chosen.lag, calibration)
+    qrxo = blocks.Qrxo(core=dataclasses.replace(core, timing=planned.timing), bank=planned.bank, diode=diode,
+                       lag=chosen.lag)
+    return chosen, planned, qrxo

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate
 
-from murqo import coupling, lo, lock, ngspice, quad, spec as specification
+from murqo import band, coupling, lag, lo, lock, ngspice, quad, sizing, spec as specification
 
 GENERATOR = "murqo coupling-table"
 TABLE = "specs/qrxo.coupling.csv"
@@ -111,8 +111,6 @@ def _field(path, number, field, allow_failed=True):
 
 
 def read_table(path):
-    from murqo import band
-
     path = Path(path)
     stamp_found, rows = band.read_stamped(path, "netlist", "coupling-table", CouplingError)
     if tuple(rows[0]) != FIELDS:
@@ -278,8 +276,6 @@ def design_at(spec, search, point, width, calibration, folder, jobs):
     The switch and the mirror are the first search's; the load follows the coupling's share of the
     swing, and the lag and the plan are sized from tables made for this core.
     """
-    from murqo import band, blocks, lag, sizing
-
     solved = search.point(point.fingers, point.ratio, sizing.coupling_device(spec.core, width))
     if solved is None:
         raise CouplingError(f"the core with {width:g} um of coupling is not solved by the hand equations")
@@ -291,12 +287,10 @@ def design_at(spec, search, point, width, calibration, folder, jobs):
 
     # lag, then band plan
     lag_table = lag.make_table(spec, core, diode, reference, load, Path(folder, "lag"), jobs=jobs, log=quiet)
-    chosen = lag.size(spec, lag_table, core, diode, reference, load)
-    band_table, _ = band.make_table(spec, core, diode, reference, load, chosen.lag, Path(folder, "band"), jobs=jobs,
+    threshold = lag.size(spec, lag_table, core, diode, reference, load)
+    band_table, _ = band.make_table(spec, core, diode, reference, load, threshold.lag, Path(folder, "band"), jobs=jobs,
                                     log=quiet)
-    planned = band.size(spec, band_table, core, diode, reference, load, chosen.lag, calibration)
-    qrxo = blocks.Qrxo(core=dataclasses.replace(core, timing=planned.timing), bank=planned.bank, diode=diode,
-                       lag=chosen.lag)
+    chosen, planned, qrxo = lag.plan_qrxo(spec, lag_table, band_table, core, diode, reference, load, calibration)
     plan_path = Path(folder, "qrxo.plan.json")
     plan_path.write_text(json.dumps(planned.record(reference, load, spec.grid("frequency"))))
     figures = planned.figures()
@@ -304,8 +298,6 @@ def design_at(spec, search, point, width, calibration, folder, jobs):
 
 
 def make_table(arguments, log=print):
-    from murqo import band, lag, sizing
-
     spec = specification.load(arguments.spec)
     corners = {name: spec.corner(name) for name in CORNERS}
     build = Path(arguments.build)

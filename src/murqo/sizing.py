@@ -381,10 +381,10 @@ class Search:
         choices, corner = self.choices, self.startup_corner
         try:
             # size the load again from the real mirror's typical current
-            current = self.real(self.typical, _core(choices, fingers, mirror.tail, mirror.load, coupling)).i0
             first = _core(choices, fingers, mirror.tail, mirror.load, coupling)
-            share = None if coupling is None else coupling.w / (coupling.w + first.switch.w)
-            core = _core(choices, fingers, mirror.tail, self.load_for(current, share), coupling)
+            current = self.real(self.typical, first).i0
+            coupling_share = None if coupling is None else share(first)
+            core = _core(choices, fingers, mirror.tail, self.load_for(current, coupling_share), coupling)
             coupling = core.coupling
             extra_drain = choices.output_load_ff * 1e-15 \
                 + self.table.gate_capacitance(corner.process, corner.temp, coupling.l, coupling.w)
@@ -410,24 +410,25 @@ class Search:
                       key=lambda point: (point.ratio, point.fingers))
 
 
+def _cost(targets, point):
+    """An unsolved point costs more than any solved one, and solved points cost in the order that choose ranks them."""
+    if point is None:
+        return UNSOLVED
+    entry = point.entry()
+    margin = max(entry["startup_margin"], 0.0)
+    return (0.0 if meets(targets, entry) else 1.0) - margin / (1 + margin)
+
+
 def optimise(search):
     """Differential evolution over half the switch fingers and half the mirror ratio, then a walk over the neighbours.
 
-    Both variables are whole numbers of pairs, so every point tried is drawable. An unsolved point
-    costs more than any solved one, and solved points cost in the order that choose ranks them.
-    Each mirror ratio has its own best switch at the edge of the solved points, and a plain walk
+    Both variables are whole numbers of pairs, so every point tried is drawable. Each mirror ratio has its own best switch at the edge of the solved points, and a plain walk
     from one ratio's best stalls on the unsolved switch widths at the next ratio. The walk
     therefore steps the ratio at the same switch fingers per tail finger.
     """
-    targets = search.targets
 
     def cost(pair):
-        point = search.point(*pair)
-        if point is None:
-            return UNSOLVED
-        entry = point.entry()
-        margin = max(entry["startup_margin"], 0.0)
-        return (0.0 if meets(targets, entry) else 1.0) - margin / (1 + margin)
+        return _cost(search.targets, search.point(*pair))
 
     bounds = [(search.fingers[0] // 2, search.fingers[-1] // 2), (search.ratios[0] // 2, search.ratios[-1] // 2)]
     result = optimize.differential_evolution(lambda halves: cost((2 * round(halves[0]), 2 * round(halves[1]))),
@@ -510,12 +511,7 @@ def couple(search, point, budget, limit):
         return budget.worst(devices[steps].w).bound_deg
 
     def cost(steps):
-        solved = search.point(point.fingers, point.ratio, devices[steps])
-        if solved is None:
-            return UNSOLVED
-        entry = solved.entry()
-        margin = max(entry["startup_margin"], 0.0)
-        return (0.0 if meets(targets, entry) else 1.0) - margin / (1 + margin)
+        return _cost(targets, search.point(point.fingers, point.ratio, devices[steps]))
 
     steps_range = (min(devices), max(devices))
     feasible = [steps for steps in devices if bound(steps) <= limit]
