@@ -57,6 +57,6 @@ core stretch rows (core bench on rxo_core)  27    270 ns          2.9
 total                                             4998 ns         58.8
 ==========================================  ====  ==============  ===========
 
-A whole run of ``.ci/run`` on a clean clone with an empty HOME, held to 2 cores of this machine with ``taskset -c 0,1``, took 2593 s (43.2 minutes) with every row of the table, and ended in SIGNOFF OPEN. Of that, pytest took 186 s (717 passed, 3 known misses), and in the sign-off run extraction took 66 s, the spec check 1074 s and the faults check 1281 s. That leaves about 17 minutes under the 60-minute limit on 2 cores. Before the quadrature row and its fault were added, the same run took 790 s.
+A whole run of ``.ci/run`` on a clean clone of commit 276ff89 with an empty HOME, held to 2 cores of this machine with ``taskset -c 0,1``, took 2716 s (45.3 minutes) with every row of the table, and ended in SIGNOFF OPEN. A second run of ``.ci/run`` used two other cores of the machine at the same time. Of that, pytest took 197 s (845 passed, 2 known misses), and in the sign-off run extraction took 105 s, the spec check 1106 s and the faults check 1370 s. That leaves about 15 minutes under the 60-minute limit on 2 cores. The same run took 2593 s with the 20 um coupling, and 790 s before the quadrature row and its fault were added.
 
 The quadrature row and its fault are the largest part. The quad bench's two starts settle within the first cycle (r under 0.001), so 8 ns a run is set by the final phase's slow drift, not by r. In a run of the extracted qrxo at tt the final phase drifted by about 0.02 degrees per ns between 4 and 8 ns. The levers used are that run length, the 10 ps step and saving only the probed nodes. Every sample, corner and row is run.

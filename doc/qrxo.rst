@@ -232,7 +232,7 @@ Width    Lag        Plan margin  Skew reading  Sigma, tt / slow / fast  Bound, w
 
 Under 20 um no lag of up to 6 um (the lag table's longest) holds the sense from the wrong-sense start at every corner, and the narrower the coupling the more rows fail. At 17.5 um the lag would be 7.7 um. At 40 um even the 6 um lag leaves the wrong sense standing at fast and slow on 12 um plates and at fast_hot on 14 um plates. The sense of rotation therefore bounds the width on both sides, and the live span of the table is 20 to 30 um.
 
-Within that span the sigma stays between 0.43 and 0.57 degrees. The wider coupling pulls harder, but the lag that the sense needs shrinks as it widens (from 25 degrees of delay at 20 um to 20 degrees at 22.5 um), and at 25 um it reaches the table's shortest length of 1 um. The quadrature's restoring force goes as the coupling times the sine of the lag's delay, so the two changes cancel. The skew reading changes sign near 22 um for the same reason. The layout's own error is what falls with the width, and it sets the bound.
+Within that span the sigma stays between 0.43 and 0.57 degrees. The wider coupling pulls harder, but the lag that the sense needs shrinks as it widens (from 25 degrees of delay at 20 um to 20 degrees at 22.5 um), and at 25 um it reaches the table's shortest length of 1 um. The quadrature's restoring force goes as the coupling times the sine of the lag's delay, so the two changes roughly cancel. The skew reading changes sign near 22 um, and the coupling-width study below shows that where it crosses zero depends on the lag. The layout's own error is what falls with the width, and it sets the bound.
 
 The optimiser chose 22.5 um in six fingers of 3.75 um, the narrowest step whose bound holds: 22.0 um predicts 3.0004 degrees at slow, and 20 um, the first guess, 3.20. The hand start-up margin on the core's own timing capacitor is 1.14 there. The loads' mismatch adds 0.03 degrees and the timing capacitor's 0.004 degrees at this width (the skew reading times the difference between the cores, from the kit's mismatch), far under a fifth of the sigma, so neither binds, and their sizes stay as the swing and the band plan set them.
 
