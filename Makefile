@@ -38,8 +38,8 @@ signoff: views
 	signoff run $(SIGNOFF) 2>&1 | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# quadrature error of the schematic qrxo against the coupling width, for the coupling's sizing; it runs the qrxo of
-# the last 'make size' and reads the extracted netlists of 'make signoff', its coupling_tenth fault and 'make coupling-half'
+# quadrature error of the schematic qrxo against the coupling width, for the coupling's sizing; it reads the band plan
+# of the last 'make size' and the extracted netlists of 'make signoff', its coupling_tenth fault and 'make coupling-half'
 coupling-table: setup
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) coupling-table --jobs $(JOBS)
 
@@ -64,6 +64,7 @@ band-table: setup
 
 # hand equations against ngspice runs of the schematic core, the lag's sense margin over random starts, the kit's
 # rppd mismatch, the quadrature budget and the coupling-width sweep; the sweep's extracted points need 'make signoff'
+# and 'make coupling-half'
 study: views
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) study
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) sense --jobs $(JOBS)

@@ -13,7 +13,7 @@ On a fresh machine, from the checkout's root:
 | `make` | installs Murqo, sizes the core and plans the band from `specs/qrxo.toml`, writes the netlists, GDS and LEF under `build/`, and runs `signoff run signoff/qrxo.toml` |
 | `make test` | installs Murqo with pytest, runs the tests, then the whole of `make` |
 
-`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make coupling-table` sizes and simulates the schematic qrxo at coupling widths from 2 to 40 um, each with its own lag and band plan and 40 mismatch samples at tt, slow and fast, adds the layout's own error from extracted netlists, and writes `specs/qrxo.coupling.csv`, from which `murqo size` chooses the coupling width. It runs on the qrxo of the last `make size` and reads the extracted netlists of `make signoff` and `make coupling-half`, which draws and extracts the qrxo with half the coupling in a copy of the checkout. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. The three tables are refused when they were made for another core, so you rerun them after every change of the core's sizing, the coupling table first and the lag table before the band table. `make study` compares the hand equations with ngspice runs of the schematic core, runs 64 random starts at every corner for the chosen lag and two shorter ones, measures the kit's rppd mismatch at three sizes, splits the quadrature error's spread by device class, and sweeps the coupling width under a 1 % load skew, and writes `doc/results/`. It needs Murqo's study extra (`pip install -e ".[study]"`, for the plot), and the sweep's points on the extracted netlist need a `make signoff` first. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `qrxo` at slow transistors with fast passives and the reverse, after `make`.
+`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make coupling-table` sizes and simulates the schematic qrxo at coupling widths from 2 to 40 um, each with its own lag and band plan and 40 mismatch samples at tt, slow and fast, adds the layout's own error from extracted netlists, and writes `specs/qrxo.coupling.csv`, from which `murqo size` chooses the coupling width. It reads the band plan of the last `make size` and the extracted netlists of `make signoff` and `make coupling-half`, which draws and extracts the qrxo with half the coupling in a copy of the checkout. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. The three tables are refused when they were made for another core, so you rerun them after every change of the core's sizing, the coupling table first and the lag table before the band table. `make study` compares the hand equations with ngspice runs of the schematic core, runs 64 random starts at every corner for the chosen lag and two shorter ones, measures the kit's rppd mismatch at three sizes, splits the quadrature error's spread by device class, and sweeps the coupling width under a 1 % load skew, and writes `doc/results/`. It needs Murqo's study extra (`pip install -e ".[study]"`, for the plot), and the sweep's points on the extracted netlist need a `make signoff` and a `make coupling-half` first. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `qrxo` at slow transistors with fast passives and the reverse, after `make`.
 
 ## Tools
 
