@@ -33,9 +33,9 @@ def size(arguments):
 
     # lag of the coupling path, then the band plan over the sized core
     load = spec.core.output_load_ff * 1e-15
-    chosen, planned, qrxo = lag.plan_qrxo(spec, lag.read_table(arguments.lag_table), band.read_table(arguments.band_table),
-                                          result.core, result.diode, result.reference, load,
-                                          band.read_calibration(arguments.calibration))
+    chosen = lag.size(spec, lag.read_table(arguments.lag_table), result.core, result.diode, result.reference, load)
+    planned, qrxo = lag.plan_qrxo(spec, chosen.lag, band.read_table(arguments.band_table), result.core, result.diode,
+                                  result.reference, load, band.read_calibration(arguments.calibration))
     core = qrxo.core
     for block in (core, planned.bank, qrxo):
         blocks.write(block, build / f"{block.cell}.sizes.json")

@@ -192,10 +192,8 @@ def size(spec, table, core, diode, reference, load):
     return Choice(lag, threshold, threshold_ohm, (weakest, threshold), lag.resistance())
 
 
-def plan_qrxo(spec, lag_table, band_table, core, diode, reference, load, calibration):
-    """The lag from its table, the band plan over the core with that lag, and the qrxo that they make."""
-    chosen = size(spec, lag_table, core, diode, reference, load)
-    planned = band.size(spec, band_table, core, diode, reference, load, chosen.lag, calibration)
-    qrxo = blocks.Qrxo(core=dataclasses.replace(core, timing=planned.timing), bank=planned.bank, diode=diode,
-                       lag=chosen.lag)
-    return chosen, planned, qrxo
+def plan_qrxo(spec, lag, band_table, core, diode, reference, load, calibration):
+    """The band plan over the core with its lag, and the qrxo that they make."""
+    planned = band.size(spec, band_table, core, diode, reference, load, lag, calibration)
+    qrxo = blocks.Qrxo(core=dataclasses.replace(core, timing=planned.timing), bank=planned.bank, diode=diode, lag=lag)
+    return planned, qrxo

@@ -287,10 +287,10 @@ def design_at(spec, search, point, width, calibration, folder, jobs):
 
     # lag, then band plan
     lag_table = lag.make_table(spec, core, diode, reference, load, Path(folder, "lag"), jobs=jobs, log=quiet)
-    threshold = lag.size(spec, lag_table, core, diode, reference, load)
-    band_table, _ = band.make_table(spec, core, diode, reference, load, threshold.lag, Path(folder, "band"), jobs=jobs,
+    chosen = lag.size(spec, lag_table, core, diode, reference, load)
+    band_table, _ = band.make_table(spec, core, diode, reference, load, chosen.lag, Path(folder, "band"), jobs=jobs,
                                     log=quiet)
-    chosen, planned, qrxo = lag.plan_qrxo(spec, lag_table, band_table, core, diode, reference, load, calibration)
+    planned, qrxo = lag.plan_qrxo(spec, chosen.lag, band_table, core, diode, reference, load, calibration)
     plan_path = Path(folder, "qrxo.plan.json")
     plan_path.write_text(json.dumps(planned.record(reference, load, spec.grid("frequency"))))
     figures = planned.figures()
