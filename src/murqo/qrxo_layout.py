@@ -1,7 +1,5 @@
 """Layout of the QRXO"""
 
-import itertools
-
 import pya
 
 from murqo import lef
@@ -25,6 +23,7 @@ BITS = FINE_BITS + BAND_BITS
 STRAP = 1.0
 STRAP_PITCH = 15.0
 LAG_CLEARANCE = 0.6
+SHIELD_TIE = 1.5
 
 
 class Placed:
@@ -231,55 +230,66 @@ class Lag:
         return abs(self.pad.center().x - self.column)
 
 
-class Wire:
-    """One coupling wire: a Metal5 stub from the driving core's line to a TopMetal1 track, the track across,
-    and Metal5 from the track to the far head of a lag resistor, bent at a height that evens out the length."""
+class Route:
+    """One coupling wire as a centre line from a core's output line to the far head of a lag resistor: points joined
+    by Metal5 or TopMetal1 segments, with TopVia1 wherever the metal changes."""
 
-    def __init__(self, name, out, column, lag, line_half):
-        self.name = name
-        self.out = out
-        self.column = column
-        self.lag = lag
-        self.pad = (lag.column, lag.far.center().y)
-        self.line_half = line_half
-        self.track = None
-        self.bend = None
+    def __init__(self, name, lag, start, line_half):
+        self.name, self.lag, self.line_half = name, lag, line_half
+        self.points, self.metals = [(snap(start[0]), snap(start[1]))], []
 
-    def base(self, track):
-        """Least Metal5 length with the track at this height."""
-        return abs(track - self.out[1]) + abs(self.column - self.pad[0]) + abs(track - self.pad[1])
+    def to(self, metal, x=None, y=None):
+        last = self.points[-1]
+        point = (snap(last[0] if x is None else x), snap(last[1] if y is None else y))
+        if point != last:
+            self.points.append(point)
+            self.metals.append(metal)
+        return self
 
-    def metal5(self):
-        return (abs(self.track - self.out[1]) + abs(self.bend - self.pad[1]) + abs(self.column - self.pad[0])
-                + abs(self.track - self.bend))
+    def meander(self, extra, side, top):
+        """Two loops of Metal5 beside the way down, from the height top, that add this length (a whole number of 10 nm)."""
+        if extra < 1e-9:
+            return self
+        half = round(extra / kit.DBU) // 2
+        first = half // 10 * 5
+        widths = (first * kit.DBU, (half - first) * kit.DBU)
+        x, pitch = self.points[-1][0], WIRE + METAL5_SPACE
+        self.to("Metal5", y=top)
+        for index, width in enumerate(widths):
+            self.to("Metal5", x=x + side * width).to("Metal5", y=top - (2 * index + 1) * pitch)
+            self.to("Metal5", x=x).to("Metal5", y=top - (2 * index + 2) * pitch)
+        return self
 
-    def topmetal(self):
-        return abs(self.out[0] - self.column)
+    def segments(self):
+        return zip(self.points, self.points[1:], self.metals)
 
-    def boxes(self):
-        """The wire's Metal5, pads included."""
-        half = WIRE / 2
-        (x, y), (px, py) = self.out, self.pad
-        return [pya.DBox(x - half, y - self.line_half, x + half, y + self.line_half),
-                pya.DBox(x - half, min(y, self.track) - half, x + half, max(y, self.track) + half),
-                pya.DBox(px - half, min(py, self.bend) - half, px + half, max(py, self.bend) + half),
-                pya.DBox(min(px, self.column) - half, self.bend - half, max(px, self.column) + half, self.bend + half),
-                pya.DBox(self.column - half, min(self.bend, self.track) - half, self.column + half, max(self.bend, self.track) + half)]
+    def length(self, metal):
+        return sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b, used in self.segments() if used == metal)
 
-    def footprint(self):
-        """The wire's Metal5 and the far head's, which may be wider than the wire."""
-        return self.boxes() + [self.lag.far]
+    def vias(self):
+        """Points where the wire changes metal."""
+        return [point for point, before, after in zip(self.points[1:], self.metals, self.metals[1:]) if before != after]
+
+    def boxes(self, metal):
+        half = WIRE / 2 if metal == "Metal5" else TRACK / 2
+        found = [pya.DBox(min(a[0], b[0]) - half, min(a[1], b[1]) - half, max(a[0], b[0]) + half, max(a[1], b[1]) + half)
+                 for a, b, used in self.segments() if used == metal]
+        if metal == "Metal5":
+            x, y = self.points[0]
+            found.append(pya.DBox(x - WIRE / 2, y - self.line_half, x + WIRE / 2, y + self.line_half))
+            found += [pya.DBox(x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2) for x, y in self.vias()]
+            found.append(self.lag.far)
+        return found
 
     def draw(self, drawing):
-        x, y = self.out
+        x, y = self.points[0]
         drawing.via("Metal4", pya.DBox(x - WIRE / 2, y - self.line_half, x + WIRE / 2, y + self.line_half))
-        for box in self.boxes():
-            drawing.rect("Metal5", box.left, box.bottom, box.right, box.top)
-        ends = sorted((x, self.column))
-        drawing.rect("TopMetal1", ends[0] - TRACK / 2, self.track - TRACK / 2, ends[1] + TRACK / 2, self.track + TRACK / 2)
-        for end in ends:
+        for metal in ("Metal5", "TopMetal1"):
+            for box in self.boxes(metal):
+                drawing.rect(metal, box.left, box.bottom, box.right, box.top)
+        for x, y in self.vias():
             # TopMetal1's wide enclosure of TopVia1 is met by the track, Metal5 needs only its own
-            pad = pya.DBox(end - WIRE / 2, self.track - WIRE / 2, end + WIRE / 2, self.track + WIRE / 2)
+            pad = pya.DBox(x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
             drawing.cuts("TopVia1", pad, kit.RULES["TopVia1.size"], kit.RULES["TopVia1.space"], kit.RULES["TopVia1.in_metal5"])
 
 
@@ -289,47 +299,107 @@ def apart(first, second, space=METAL5_SPACE):
 
 
 def coupling(drawing, core_i, core_q, resistors, ring):
-    """The four coupling wires, equal in Metal5 and in TopMetal1 length, and the four outputs up to the top edge.
+    """The four coupling wires, equal in Metal5 and in TopMetal1 length, a VSS shield between the I and the Q wires,
+    and the four outputs up to the top edge.
 
-    Every core is tapped on its crossing lines near its axis, the I core on the side of each output's own drain
-    and the Q core on the side where the other line runs. The riser down to each lag resistor stands at the
-    mirror image of its tap, moved toward the driving core to midway between the receiving core's tap there and
-    its output riser. The riser then crosses the lines clear of that tap, and every track spans the distance
-    between the core axes less that move. Each resistor hangs below its gate's pad, and its wire reaches the far
-    head without passing the lead.
+    The I wires run in an upper channel and the Q wires in a lower one, with a TopMetal1 VSS track across the whole
+    cell between them, so that no I wire runs beside a Q wire. Where a wire of one phase must pass the other phase's
+    channel it crosses on Metal5 under both of that channel's wires, so that its coupling to the P wire and to the
+    N wire cancel. Each core is tapped on its crossing lines near its axis. The wires that reach the
+    near lag resistors take a TopMetal1 hairpin over their own core to match the TopMetal1 of the wires that reach
+    the outer resistors; those trade the last part of their run for Metal5, and the I wires take Metal5 loops over
+    their own core, so that every wire holds the same length of each metal.
     """
     line = core_i.box("OP", "Metal4")
     line_half = line.height() / 2
     tap = snap(line.width() / 2 - 0.5)
-    shift = snap((tap + WIRE / 2 - PORT_OFFSET - PORT_WIDTH / 2) / 2)
-    if tap - shift - WIRE / 2 < PORT_OFFSET + PORT_WIDTH / 2 + METAL5_SPACE - 1e-6:
-        raise ValueError("no room for a lag resistor's riser between a core's tap and its output riser")
     heights = {net: core_i.box(net, "Metal4").center().y for net in ("OP", "ON")}
     lags = {output: resistor for (_, output, _), resistor in zip(Qrxo.lags, resistors)}
     left, right = core_i.axis, core_q.axis
-
-    # the Q core is mirrored, so its P side lies to the right of its axis
-    wires = [
-        Wire("QP", (right - tap, heights["OP"]), left - tap + shift, lags["QP"], line_half),
-        Wire("QN", (right + tap, heights["ON"]), left + tap + shift, lags["QN"], line_half),
-        Wire("IN", (left + tap, heights["ON"]), right + tap - shift, lags["IN"], line_half),
-        Wire("IP", (left - tap, heights["OP"]), right - tap - shift, lags["IP"], line_half),
-    ]
     risers = output_paths(core_i, core_q, heights, line_half, ring)
 
-    # keep clear of the cores' own upper metals and of the gate side of each resistor
-    metal5 = [box for core in (core_i, core_q) for box in core.shapes("Metal5")]
+    # five TopMetal1 slots from the least height that clears the cores' own TopMetal1: Q wires, the shield, I wires
     topmetal = [box for core in (core_i, core_q) for box in core.shapes("TopMetal1")]
-    gate_side = [box for resistor in resistors for box in (resistor.near, resistor.lead)]
-    obstacles = metal5 + gate_side + [box for _, boxes in risers.values() for box in boxes]
+    space = TRACK_PITCH - TRACK
+    low = snap(max(box.top for box in topmetal) + space + TRACK / 2)
+    q_low, q_high, shield, i_low, i_high = (snap(low + index * TRACK_PITCH) for index in range(5))
+    heads = {net: (lags[net].column, lags[net].far.center().y) for net in lags}
+    if i_high + TRACK / 2 > min(y for _, y in heads.values()) - WIRE / 2 - 1e-6:
+        raise ValueError("qrxo: no room for the coupling channels under the lag resistors")
+    top = snap(heights["OP"] - line_half - METAL5_SPACE - WIRE / 2)
+    starts = {"IP": (left - tap, heights["OP"]), "IN": (left + tap, heights["ON"]),
+              "QP": (right - tap, heights["OP"]), "QN": (right + tap, heights["ON"])}
 
-    # Keep the tracks off the gate side as well. The tracks cross over the inner resistors only, and a track
-    # over an inner lead put half a femtofarad more on that gate than on its outer twin.
-    place_tracks(wires, obstacles, topmetal + gate_side, ring.inner.top)
-    for wire in wires:
-        wire.draw(drawing)
-        print(f"qrxo layout: coupling wire from {wire.name}: Metal5 {wire.metal5():.3f} um, TopMetal1 {wire.topmetal():.3f} um "
-              f"to {wire.lag.name}, then Metal5 {wire.lag.length():.3f} um to {wire.lag.gate}")
+    def whole(length, step=2 * kit.GRID):
+        return round(length / kit.DBU) % round(step / kit.DBU) == 0
+
+    def build(trade, dogleg):
+        """The four routes for a trade of TopMetal1 for Metal5 at the outer ends and a Metal5 dogleg on QN's
+        near end, or None where a hairpin or a loop would leave the 5 nm grid."""
+        # QP and IN reach the outer resistors; their TopMetal1 sets the length of every wire
+        qp = Route("QP", lags["QP"], starts["QP"], line_half)
+        qp.to("Metal5", y=q_high).to("TopMetal1", x=heads["QP"][0] + trade).to("Metal5", x=heads["QP"][0])
+        qp.to("Metal5", y=heads["QP"][1])
+        total = qp.length("TopMetal1")
+        # QN: a hairpin over its own core, out on the upper Q slot and back on the lower one
+        hairpin = total + starts["QN"][0] + heads["QN"][0] + dogleg - (q_high - q_low)
+        if not whole(hairpin):
+            return None
+        qn = Route("QN", lags["QN"], starts["QN"], line_half)
+        qn.to("Metal5", y=q_high).to("TopMetal1", x=hairpin / 2).to("TopMetal1", y=q_low)
+        qn.to("TopMetal1", x=heads["QN"][0] + dogleg).to("Metal5", x=heads["QN"][0]).to("Metal5", y=heads["QN"][1])
+        metal5 = qn.length("Metal5")
+        # IP: Metal5 loops, then a hairpin over its own core, out on the lower I slot and back on the upper one
+        hairpin = starts["IP"][0] + heads["IP"][0] + (i_high - i_low) - total
+        loops = metal5 - (starts["IP"][1] - i_low) - (heads["IP"][1] - i_high)
+        if not whole(hairpin) or not whole(loops) or loops < 0:
+            return None
+        ip = Route("IP", lags["IP"], starts["IP"], line_half)
+        ip.meander(loops, +1, top).to("Metal5", y=i_low).to("TopMetal1", x=hairpin / 2).to("TopMetal1", y=i_high)
+        ip.to("TopMetal1", x=heads["IP"][0]).to("Metal5", y=heads["IP"][1])
+        # IN: Metal5 loops, the lower I slot across, and the outer end traded for Metal5
+        loops = metal5 - (starts["IN"][1] - i_low) - trade - (heads["IN"][1] - i_low)
+        if not whole(loops) or loops < 0:
+            return None
+        into = Route("IN", lags["IN"], starts["IN"], line_half)
+        into.meander(loops, +1, top).to("Metal5", y=i_low).to("TopMetal1", x=heads["IN"][0] - trade)
+        into.to("Metal5", x=heads["IN"][0]).to("Metal5", y=heads["IN"][1])
+        return [qp, qn, ip, into]
+
+    # trade as much of the outer runs for Metal5 as QP lacks against QN, stepping QN's dogleg until all is on the grid
+    need = (starts["QN"][1] - q_high) + (heads["QN"][1] - q_low) - (starts["QP"][1] - q_high) - (heads["QP"][1] - q_high)
+    routes = None
+    for step in range(40):
+        dogleg = step * kit.GRID
+        if need + dogleg < 0:
+            continue
+        routes = build(snap(need + dogleg), dogleg)
+        if routes and all(len({round(route.length(metal) / kit.DBU) for route in routes}) == 1
+                          for metal in ("Metal5", "TopMetal1")):
+            break
+        routes = None
+    if routes is None:
+        raise ValueError("qrxo: no trade and dogleg give the four coupling wires equal lengths")
+
+    # the shield across the whole cell, and a strip on the lower Q slot from the left edge to short of QN's return,
+    # which keeps QP's run off the I core's timing plate as QN's return keeps it off the Q core's; both are VSS,
+    # tied to the guard ring
+    shields = [pya.DBox(ring.inner.left - Ring.width, shield - TRACK / 2, ring.inner.right + Ring.width, shield + TRACK / 2)]
+    end = min(box.left for box in routes[1].boxes("TopMetal1") if box.bottom < q_low < box.top) - space
+    shields.append(pya.DBox(ring.inner.left - Ring.width, q_low - TRACK / 2, end, q_low + TRACK / 2))
+    check(routes, core_i, core_q, resistors, risers, topmetal + shields)
+    for box in shields:
+        drawing.rect("TopMetal1", box.left, box.bottom, box.right, box.top)
+        middle = box.center().y
+        ends = [box.left] if box.right < ring.inner.right else [box.left, box.right - SHIELD_TIE]
+        for x in ends:
+            drawing.stack("Metal1", "TopMetal1", x, middle - SHIELD_TIE / 2, x + SHIELD_TIE, middle + SHIELD_TIE / 2)
+
+    for route in routes:
+        route.draw(drawing)
+        print(f"qrxo layout: coupling wire from {route.name}: Metal5 {route.length('Metal5'):.3f} um, "
+              f"TopMetal1 {route.length('TopMetal1'):.3f} um to {route.lag.name}, "
+              f"then Metal5 {route.lag.length():.3f} um to {route.lag.gate}")
 
     # outputs to the top edge
     ports = {}
@@ -337,67 +407,24 @@ def coupling(drawing, core_i, core_q, resistors, ring):
         drawing.via("Metal4", tap_box)
         for box in boxes:
             drawing.rect("Metal5", box.left, box.bottom, box.right, box.top)
-        top = boxes[-1]
-        ports[net] = ("Metal5", pya.DBox(top.left, top.top - 1.0, top.right, top.top))
+        top_box = boxes[-1]
+        ports[net] = ("Metal5", pya.DBox(top_box.left, top_box.top - 1.0, top_box.right, top_box.top))
     return ports
 
 
-def place_tracks(wires, obstacles, keep_off, ceiling):
-    """Pick the four track heights and the bends that give every wire the same, least Metal5 length."""
-    lowest = min(min(wire.out[1], wire.pad[1]) for wire in wires) - 4 * TRACK_PITCH
-    highest = ceiling - TRACK / 2 - 0.5
-    best = None
-    for order in itertools.permutations(range(len(wires))):
-        start = lowest
-        while start + 3 * TRACK_PITCH <= highest:
-            tracks = [snap(start + order.index(index) * TRACK_PITCH) for index in range(len(wires))]
-            found = bends(wires, tracks, obstacles) if clear_of(wires, tracks, keep_off) else None
-            if found and (best is None or found[0] < best[0]):
-                best = (found[0], tracks, found[1])
-            start += 10 * kit.GRID
-    if best is None:
-        raise ValueError("no track heights keep the coupling wires apart")
-    _, tracks, chosen = best
-    for wire, track, bend in zip(wires, tracks, chosen):
-        wire.track, wire.bend = track, bend
-
-
-def clear_of(wires, tracks, keep_off):
-    """Whether the TopMetal1 tracks keep a track's spacing from every box to keep off, such as the cores' own TopMetal1."""
-    for wire, track in zip(wires, tracks):
-        ends = sorted((wire.out[0], wire.column))
-        box = pya.DBox(ends[0] - TRACK / 2, track - TRACK / 2, ends[1] + TRACK / 2, track + TRACK / 2)
-        if not all(apart(box, other, TRACK_PITCH - TRACK) for other in keep_off):
-            return False
-    return True
-
-
-def bends(wires, tracks, obstacles):
-    """(common Metal5 length in nm, [bend height]) for the given tracks, or None where no bend keeps the wires apart.
-
-    A bend below or above both of its ends adds twice its overshoot, so every extra length must be a whole
-    number of 10 nm for the bend to stay on the 5 nm grid.
-    """
-    nm = [round(wire.base(track) / kit.DBU) for wire, track in zip(wires, tracks)]
-    step = round(2 * kit.GRID / kit.DBU)
-    if len({value % step for value in nm}) > 1:
-        return None
-    length = max(nm)
-    chosen, done = [], []
-    for wire, track, base in zip(wires, tracks, nm):
-        wire.track = track
-        overshoot = (length - base) * kit.DBU / 2
-        low, high = sorted((wire.pad[1], track))
-        for bend in (snap(low - overshoot), snap(high + overshoot)):
-            wire.bend = bend
-            mine = wire.footprint()
-            if all(apart(box, other) for box in mine for other in obstacles + [box for done_wire in done for box in done_wire]):
-                chosen.append(bend)
-                done.append(mine)
-                break
-        else:
-            return None
-    return length, chosen
+def check(routes, core_i, core_q, resistors, risers, topmetal):
+    """Fail where a coupling wire comes nearer than its metal's spacing to another net's shape."""
+    metal5 = [box for core in (core_i, core_q) for box in core.shapes("Metal5")]
+    metal5 += [box for resistor in resistors for box in (resistor.near, resistor.lead)]
+    metal5 += [box for _, boxes in risers.values() for box in boxes]
+    for index, route in enumerate(routes):
+        others = routes[index + 1:]
+        foreign = [resistor.far for resistor in resistors if resistor is not route.lag]
+        for metal, fixed, space in (("Metal5", metal5 + foreign, METAL5_SPACE), ("TopMetal1", topmetal, TRACK_PITCH - TRACK)):
+            near = fixed + [box for other in others for box in other.boxes(metal)]
+            for box in route.boxes(metal):
+                if not all(apart(box, other, space) for other in near):
+                    raise ValueError(f"qrxo: the coupling wire from {route.name} comes too near another net on {metal}")
 
 
 def output_paths(core_i, core_q, heights, line_half, ring):
