@@ -9,7 +9,7 @@ SIGNOFF ?= signoff/qrxo.toml
 # Run the checkout's own sources, also in the copies that the fault runs patch.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup size views update-views signoff coupling-table coupling-half lag-table band-table study test clean
+.PHONY: all setup size views redraw update-views signoff coupling-table coupling-extracted coupling-half lag-table band-table study quad-length test clean
 
 all: views signoff
 
@@ -28,6 +28,10 @@ size: setup
 views: size
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) views
 
+# netlists, GDS and LEF again from the sizes already in the build folder, without sizing again; the faults' build
+redraw: setup
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) views
+
 # copy the rebuilt netlists and LEF over the committed ones
 update-views: views
 	cp $(BUILD)/cells/*.spice cells/
@@ -42,6 +46,11 @@ signoff: views
 # of the last 'make size' and the extracted netlists of 'make signoff', its coupling_tenth fault and 'make coupling-half'
 coupling-table: setup
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) coupling-table --jobs $(JOBS)
+
+# the coupling table's extracted rows again, its schematic rows kept, after a layout change that leaves the schematic
+# as it is; it reads the same netlists as coupling-table
+coupling-extracted: setup
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) coupling-table --jobs $(JOBS) --schematic-from specs/qrxo.coupling.csv
 
 # the qrxo with its coupling devices at half their sized width in the netlists and the layout, all else as sized,
 # extracted in a copy of the checkout
@@ -63,14 +72,19 @@ band-table: setup
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) band-table --jobs $(JOBS)
 
 # hand equations against ngspice runs of the schematic core, the lag's sense margin over random starts, the kit's
-# rppd mismatch, the quadrature budget and the coupling-width sweep; the sweep's extracted points need 'make signoff'
-# and 'make coupling-half'
+# rppd mismatch, the quadrature budget, the coupling-width sweep and the I-to-Q crosstalk; the sweep's extracted points
+# need 'make signoff' and 'make coupling-half', the crosstalk study the netlist of 'make signoff'
 study: views
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) study
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) sense --jobs $(JOBS)
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) mismatch --jobs $(JOBS)
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) budget --jobs $(JOBS)
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) coupling --jobs $(JOBS)
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) crosstalk --jobs $(JOBS)
+
+# the quad bench's readings of the last 'make signoff' cut at shorter run lengths, against its full runs
+quad-length: setup
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) quad-length
 
 test: setup
 	$(PYTHON) -m pytest -v

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from murqo import band, blocks, coupling, crossings, crosstalk, lag, lo, netlist, ngspice, quadrature, sense, sizing, spec as specification
+from murqo import band, blocks, coupling, crossings, crosstalk, lag, lo, netlist, ngspice, quadrature, runlength, sense, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -212,12 +212,13 @@ def main(argv=None):
     coupling.register_budget(commands)
     quadrature.register(commands)
     crosstalk.register(commands)
+    runlength.register(commands)
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study}
+    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study, "quad-length": runlength.main}
     try:
         return handlers[arguments.command](arguments)
-    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, crosstalk.CrosstalkError, ValueError, OSError) as error:
+    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, crosstalk.CrosstalkError, runlength.RunLengthError, ValueError, OSError) as error:
         print(f"murqo {arguments.command}: {error}", file=sys.stderr)
         return 1
 

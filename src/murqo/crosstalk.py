@@ -169,7 +169,7 @@ def study(arguments):
     if absent:
         raise CrosstalkError(f"{source}: no capacitor names {', '.join(absent)}")
     found = pairs(cards)
-    folder = build / "crosstalk"
+    folder = build / arguments.name
     folder.mkdir(parents=True, exist_ok=True)
     netlists = {"as extracted": text, "I-Q to ground": grounded(text)[0]}
     for label, body in netlists.items():
@@ -198,7 +198,7 @@ def study(arguments):
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    path = out / "crosstalk_pairs.csv"
+    path = out / f"{arguments.name}_pairs.csv"
     with open(path, "w", newline="") as stream:
         stream.write(f"# written by murqo crosstalk (make study) from {arguments.netlist}: capacitance between every I net "
                      f"and every Q net, with the sign that it takes in iq_ff; {arguments.source}\n")
@@ -209,7 +209,7 @@ def study(arguments):
         writer.writerow(["iq_ff", "", "", f"{net_coupling(found):.4f}"])
         writer.writerow(["all", "", "", f"{sum(found.values()) * 1e15:.4f}"])
     print(f"murqo crosstalk: wrote {path}")
-    path = out / "crosstalk_quad.csv"
+    path = out / f"{arguments.name}_quad.csv"
     with open(path, "w", newline="") as stream:
         stream.write(f"# written by murqo crosstalk (make study) from {arguments.netlist}: quadrature error without "
                      f"mismatch, the quad bench's two starts of {arguments.stop:g} ns corrected by 1 - r, on the netlist "
@@ -233,6 +233,7 @@ def register(commands):
                         help="words that name the netlist's layout, written into the tables")
     parser.add_argument("--stop", type=float, default=quad.STOP_NS, help=f"length of each run in ns (default {quad.STOP_NS:g})")
     parser.add_argument("--out", default="doc/results", help="folder of the tables (default doc/results)")
+    parser.add_argument("--name", default="crosstalk", help="first part of the tables' names (default crosstalk)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
 
 

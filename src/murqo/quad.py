@@ -96,11 +96,16 @@ def read_starts(path):
     return starts
 
 
-def final_phase(folder, samples=FINAL_SAMPLES):
-    """The mean phase of Q behind I over the last samples of a run, or the reason it has none."""
+def final_phase(folder, samples=FINAL_SAMPLES, until_ns=None):
+    """The mean phase of Q behind I over the last samples of a run, or of its first until_ns, or the reason it has none."""
     try:
         times_i, values_i = measure.read_waveform(Path(folder, "i.txt"))
         times_q, values_q = measure.read_waveform(Path(folder, "q.txt"))
+        if until_ns is not None:
+            if times_i[-1] < until_ns * 1e-9 * (1 - 1e-6) or times_q[-1] < until_ns * 1e-9 * (1 - 1e-6):
+                raise BenchError(f"{folder}: the run ends before {until_ns:g} ns")
+            times_i, values_i = times_i[times_i <= until_ns * 1e-9], values_i[times_i <= until_ns * 1e-9]
+            times_q, values_q = times_q[times_q <= until_ns * 1e-9], values_q[times_q <= until_ns * 1e-9]
         oscillation_i = measure.oscillation(times_i, values_i)
         oscillation_q = measure.oscillation(times_q, values_q)
         track = measure.phase_track(times_i, values_i, times_q, values_q)

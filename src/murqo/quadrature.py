@@ -304,12 +304,14 @@ def make_table(arguments, log=print):
     folder = build / "coupling_table"
     starts = quad.read_starts(quad.STARTS)
     calibration = band.read_calibration(arguments.calibration)
-    search, point, _, _ = sizing.first_search(spec, sizing.load_table(arguments.table))
+    kept = read_table(arguments.schematic_from) if arguments.schematic_from else None
+    if kept is None:
+        search, point, _, _ = sizing.first_search(spec, sizing.load_table(arguments.table))
     all_classes = ("mos", "res", "cap")
 
     # each width's qrxo, one width at a time with every job on its tables
     designs = {}
-    for width in WIDTHS:
+    for width in () if kept else WIDTHS:
         try:
             designs[width] = design_at(spec, search, point, width, calibration, folder / f"design_{width:g}",
                                        arguments.jobs)
@@ -393,13 +395,16 @@ def make_table(arguments, log=print):
                 + "; ".join(f"{name} {extracted[width][name]:+.3f}" for name in CORNERS))
             if not all(math.isfinite(value) for value in (*extracted[width].values(), extracted_skew[width])):
                 raise CouplingError(f"the extracted qrxo at {width:g} um failed without mismatch or with the skew")
+    if kept:
+        return CouplingTable(kept.stamp, kept.lag, kept.margin, kept.skew, kept.mean, kept.sigma, extracted, extracted_skew)
     return CouplingTable(stamp(point.core, search.diode, search.reference, spec), lags, margins, skew, mean, sigma,
                          extracted, extracted_skew)
 
 
 def main(arguments):
     table = make_table(arguments)
-    table.write(arguments.out, f"the first search of murqo size and the extracted netlists of {', '.join(arguments.extracted)}")
+    schematic = f"the schematic rows of {arguments.schematic_from}" if arguments.schematic_from else "the first search of murqo size"
+    table.write(arguments.out, f"{schematic} and the extracted netlists of {', '.join(arguments.extracted)}")
     print(f"murqo coupling-table: wrote {arguments.out}")
     return 0
 
@@ -409,6 +414,8 @@ def register(commands):
                                                         "the coupling's sizing")
     parser.add_argument("--out", default=TABLE, help=f"table to write (default {TABLE})")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
+    parser.add_argument("--schematic-from", help="take the schematic rows from this table and run the extracted rows only, "
+                                                 "for a layout change that leaves the schematic as it is")
     parser.add_argument("--extracted", nargs="*", default=list(EXTRACTED),
                         help="extracted qrxo netlists as WIDTH=PATH (default: the sign-off run's, the coupling_tenth "
                              "fault run's, and build/coupling_half's)")

@@ -1,0 +1,101 @@
+"""Quad bench run length"""
+
+import csv
+import math
+from pathlib import Path
+
+import numpy as np
+
+from murqo import quad
+
+RUNS = "build/signoff/qrxo/spec/quad"
+STOPS_NS = (3.0, 4.0, 5.0, 6.0, 8.0)
+
+
+class RunLengthError(RuntimeError):
+    """Sign-off runs of the quad bench that cannot be read at every length."""
+
+
+def sample_folders(runs, labels):
+    """Every folder under runs that holds the waveforms of both starts."""
+    found = sorted({path.parent.parent for path in Path(runs).rglob("i.txt") if path.parent.name in labels})
+    return [folder for folder in found if all((folder / label / "q.txt").is_file() for label in labels)]
+
+
+def reading(folder, starts, stop_ns):
+    """(corrected error, r) of one sample with both starts cut at stop_ns; NaN where a start has no settled phase."""
+    finals = []
+    for label, _, _ in starts:
+        phase, _, _ = quad.final_phase(Path(folder, label), until_ns=stop_ns)
+        if not math.isfinite(phase):
+            return math.nan, math.nan
+        finals.append(phase)
+    result = quad.correct([phase for _, phase, _ in starts], finals, limit=0.999)
+    return result.error_deg, result.ratio
+
+
+def compare(folders, starts, stops=STOPS_NS):
+    """{folder: {stop: (error, r)}} and, for each stop, (largest |error - error at the longest stop|, largest |r|,
+    samples whose r exceeds the quad bench's limit, samples that the bench cannot read at that length).
+
+    A sample that the bench cannot read at the longest stop leaves nothing to compare with, so it fails.
+    """
+    readings = {folder: {stop: reading(folder, starts, stop) for stop in stops} for folder in folders}
+    longest = max(stops)
+    if any(not math.isfinite(readings[folder][longest][0]) for folder in folders):
+        raise RunLengthError(f"a sample has no settled phase at {longest:g} ns")
+    summary = {}
+    for stop in stops:
+        read = [folder for folder in folders if math.isfinite(readings[folder][stop][0])]
+        differences = np.array([readings[folder][stop][0] - readings[folder][longest][0] for folder in read])
+        ratios = np.array([readings[folder][stop][1] for folder in read])
+        summary[stop] = (float(np.max(np.abs(differences))) if read else math.nan,
+                         float(np.max(np.abs(ratios))) if read else math.nan,
+                         int(np.sum(np.abs(ratios) > quad.RATIO_LIMIT)), len(folders) - len(read))
+    return readings, summary
+
+
+def main(arguments):
+    starts = quad.read_starts(quad.STARTS)
+    labels = [label for label, _, _ in starts]
+    runs = Path(arguments.runs)
+    folders = sample_folders(runs, labels)
+    if not folders:
+        raise RunLengthError(f"no quad bench runs with both starts under {runs}; run 'make signoff'")
+    print(f"murqo quad-length: {len(folders)} samples under {runs}", flush=True)
+    try:
+        readings, summary = compare(folders, starts)
+    except quad.BenchError as error:
+        raise RunLengthError(str(error)) from None
+    for stop, (difference, ratio, failed, unread) in summary.items():
+        print(f"murqo quad-length: {stop:g} ns: largest difference from {max(STOPS_NS):g} ns {difference:.4f} degrees, "
+              f"largest r {ratio:.4f}, {failed} samples past r = {quad.RATIO_LIMIT:g}, {unread} that the bench cannot "
+              f"read", flush=True)
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "quad_length.csv"
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# written by murqo quad-length from the quad bench's waveforms under {runs}, {arguments.source}: "
+                     f"the corrected error of each sample with both starts cut at each length, and its r; the summary "
+                     f"rows give the largest difference from the {max(STOPS_NS):g} ns reading, the largest r, the samples past the "
+                     f"bench's limit of r = {quad.RATIO_LIMIT:g}, and those that the bench cannot read (nan: fewer "
+                     f"rising crossings than it needs)\n")
+        writer = csv.writer(stream)
+        writer.writerow(["sample"] + [f"{name}_{stop:g}ns" for stop in STOPS_NS for name in ("error_deg", "ratio")])
+        for folder in folders:
+            writer.writerow([folder.relative_to(runs).as_posix()]
+                            + [f"{value:.4f}" for stop in STOPS_NS for value in readings[folder][stop]])
+        writer.writerow(["largest_difference_deg"] + [field for stop in STOPS_NS for field in (f"{summary[stop][0]:.4f}", "")])
+        writer.writerow(["largest_ratio"] + [field for stop in STOPS_NS for field in ("", f"{summary[stop][1]:.4f}")])
+        writer.writerow(["past_ratio_limit"] + [field for stop in STOPS_NS for field in ("", summary[stop][2])])
+        writer.writerow(["unread"] + [field for stop in STOPS_NS for field in (summary[stop][3], "")])
+    print(f"murqo quad-length: wrote {path}")
+    return 0
+
+
+def register(commands):
+    parser = commands.add_parser("quad-length", help="quad bench readings of a sign-off run cut at shorter lengths")
+    parser.add_argument("--runs", default=RUNS, help=f"the quad bench's runs of a sign-off (default {RUNS})")
+    parser.add_argument("--source", default="the sign-off run of this checkout", help="words that name the run")
+    parser.add_argument("--out", default="doc/results", help="folder of the table (default doc/results)")
