@@ -324,7 +324,8 @@ def coupling(drawing, core_i, core_q, resistors, ring):
     low = snap(max(box.top for box in topmetal) + space + TRACK / 2)
     q_low, q_high, shield, i_low, i_high = (snap(low + index * TRACK_PITCH) for index in range(5))
     heads = {net: (lags[net].column, lags[net].far.center().y) for net in lags}
-    if i_high + TRACK / 2 > min(y for _, y in heads.values()) - WIRE / 2 - 1e-6:
+    # QN rises to its head through both I slots; a head inside the upper one leaves that crossing partial
+    if i_low + TRACK / 2 > min(y for _, y in heads.values()) - WIRE / 2 - 1e-6:
         raise ValueError("qrxo: no room for the coupling channels under the lag resistors")
     top = snap(heights["OP"] - line_half - METAL5_SPACE - WIRE / 2)
     starts = {"IP": (left - tap, heights["OP"]), "IN": (left + tap, heights["ON"]),
@@ -351,7 +352,7 @@ def coupling(drawing, core_i, core_q, resistors, ring):
         metal5 = qn.length("Metal5")
         # IP: Metal5 loops, then a hairpin over its own core, out on the lower I slot and back on the upper one
         hairpin = starts["IP"][0] + heads["IP"][0] + (i_high - i_low) - total
-        loops = metal5 - (starts["IP"][1] - i_low) - (heads["IP"][1] - i_high)
+        loops = metal5 - (starts["IP"][1] - i_low) - abs(heads["IP"][1] - i_high)
         if not whole(hairpin) or not whole(loops) or loops < 0:
             return None
         ip = Route("IP", lags["IP"], starts["IP"], line_half)

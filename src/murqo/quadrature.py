@@ -19,6 +19,8 @@ TABLE = "specs/qrxo.coupling.csv"
 WIDTHS = (2.0, 5.0, 7.5, 10.0, 12.5, 15.0, 17.5, 20.0, 22.5, 25.0, 30.0, 40.0)
 CORNERS = ("tt", "slow", "fast")
 SEEDS = tuple(range(1, 41))
+# The table's own run length, kept when the quad bench's changes, so that its stamp and rows still hold.
+STOP_NS = 8.0
 # The extracted qrxo netlists whose error without mismatch gives the layout's own error, as WIDTH=PATH.
 EXTRACTED = ("22.5=build/signoff/qrxo/netlists/qrxo.spice",
              "2.25=build/signoff/qrxo/faults/coupling_tenth/run/netlists/qrxo.spice",
@@ -43,7 +45,7 @@ def stamp(core, diode, reference, spec=None):
         choices = {name: dataclasses.asdict(getattr(spec, name)) for name in ("targets", "core", "bank", "plan", "lag")}
         choices.update(corners=[dataclasses.asdict(corner) for corner in spec.corners], band=list(spec.band))
     text = json.dumps({"core": record, "diode": dataclasses.asdict(diode), "reference": reference, "widths": WIDTHS,
-                       "corners": CORNERS, "seeds": SEEDS, "stop_ns": quad.STOP_NS, "skew": coupling.SKEW,
+                       "corners": CORNERS, "seeds": SEEDS, "stop_ns": STOP_NS, "skew": coupling.SKEW,
                        "skew_stop_ns": coupling.STOP_NS, "choices": choices}, sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
@@ -75,7 +77,7 @@ class CouplingTable:
                          f"plan_margin_pct the plan's least margin beyond the band; skew_deg is the error that the Q "
                          f"core's loads {coupling.SKEW * 100:g} % higher add at tt ({coupling.STOP_NS:g} ns runs); the "
                          f"corners' mean and sigma are over the kit's mismatch at seeds {SEEDS[0]} to {SEEDS[-1]} "
-                         f"({quad.STOP_NS:g} ns runs, the quad bench's two starts), '{FAILED}' where no lag or plan "
+                         f"({STOP_NS:g} ns runs, the quad bench's two starts), '{FAILED}' where no lag or plan "
                          f"was found, or a sample was dead or its r exceeded {quad.RATIO_LIMIT:g}; the extracted rows "
                          f"hold the error without mismatch and the skew's at tt\n")
             stream.write(f"# stamp {self.stamp}\n")
@@ -262,7 +264,7 @@ def _condition(plan, corner):
                                       "SIGNOFF_TEMP": str(corner.temp)})
 
 
-def _reading(plan, place, header, cells, starts, folder, stop_ns=quad.STOP_NS):
+def _reading(plan, place, header, cells, starts, folder, stop_ns=STOP_NS):
     """The corrected error of one sample on the quad bench's terms, infinite where it would fail the row, and r."""
     error, ratio, _ = coupling.run_pair(plan, place, header, cells, starts, folder, stop_ns)
     if not math.isfinite(error) or not abs(ratio) <= quad.RATIO_LIMIT:
@@ -327,7 +329,7 @@ def make_table(arguments, log=print):
                         f"* {corner.name}\n" + ngspice.header(corner))
         return path.resolve()
 
-    def sample(cells, plan, place, name, seed, run_folder, stop_ns=quad.STOP_NS):
+    def sample(cells, plan, place, name, seed, run_folder, stop_ns=STOP_NS):
         return _reading(plan, place, header_for(corners[name], seed, run_folder), cells, starts, run_folder, stop_ns)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -364,7 +366,7 @@ def make_table(arguments, log=print):
                 run_folder.mkdir(parents=True, exist_ok=True)
                 cells = run_folder / "cells.spice"
                 cells.write_text(coupling.skew_extracted(text)[0] if skew else text)
-                stop_ns = coupling.STOP_NS if name == "tt" else quad.STOP_NS
+                stop_ns = coupling.STOP_NS if name == "tt" else STOP_NS
                 extracted_runs[width, name, skew] = pool.submit(sample, cells.resolve(), built_plan, built_places[name],
                                                                 name, 0, run_folder, stop_ns)
 
