@@ -179,3 +179,17 @@ def test_grounded_keeps_each_load(tmp_path):
 def test_grounded_refuses_a_garbled_card():
     with pytest.raises(ValueError):
         crosstalk.grounded("Cx1 IP__a QP__b 1.5x\n")
+
+
+# the study's table against its own figure
+
+@pytest.mark.parametrize("name", ["crosstalk_pairs.csv", "crosstalk_bccb2a9_pairs.csv"])
+def test_study_table_sums_to_its_figure(name):
+    rows = [line.split(",") for line in (ROOT / "doc" / "results" / name).read_text().splitlines()
+            if line and not line.startswith("#")][1:]
+    pairs = [row for row in rows if row[0] in crosstalk.NETS]
+    figure = next(float(row[3]) for row in rows if row[0] == "iq_ff")
+    summed = sum((1 if sign == "+" else -1) * float(value) for _, _, sign, value in pairs)
+    print(f"{name}: {len(pairs)} pairs sum to {summed:.4f} fF, the table gives {figure:.4f} fF")
+    assert summed == pytest.approx(figure, abs=5e-4)
+    assert all(crosstalk.NETS[i_net][0] == "I" and crosstalk.NETS[q_net][0] == "Q" for i_net, q_net, _, _ in pairs)

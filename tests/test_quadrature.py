@@ -563,3 +563,22 @@ def test_condition_of_each_quadrature_corner():
     names = {corner: quadrature._condition(plan, SPEC.corner(corner)) for corner in CORNERS}
     print(names)
     assert names == {"tt": "tt_1.2V_27C", "slow": "slow_1.08V_125C", "fast": "fast_1.32V_-40C"}
+
+
+# a plan that does not reach past both ends of the band
+
+@pytest.mark.parametrize("value, span", [(1e-4, (2.0, 40.0)), (0.0, (5.0, 40.0)), (-1e-4, (5.0, 40.0))],
+                         ids=["just above zero", "zero", "just below zero"])
+def test_plan_margin_at_the_narrow_end(value, span):
+    shorter = table()
+    shorter.margin[2.0] = value
+    budget = quadrature.Budget(shorter, GUARD)
+    print(f"margin {value:+g} % at 2 um: live span {budget.span}")
+    assert budget.span == span
+
+
+def test_plan_margin_under_zero_inside_the_span_fails():
+    shorter = table()
+    shorter.margin[20.0] = -0.37
+    with pytest.raises(CouplingError, match="inside the live span"):
+        quadrature.Budget(shorter, GUARD)

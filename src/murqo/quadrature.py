@@ -201,11 +201,12 @@ class Budget:
             values = np.array([table.extracted[width][corner] for width in known])
             self.fits[corner] = tuple(float(value) for value in np.linalg.lstsq(design, values, rcond=None)[0])
 
-        # The live span: the widths between which a lag and a plan were found and every sample stood.
+        # The live span: the widths between which a lag and a plan were found, the plan reaches past both ends of
+        # the band, and every sample stood.
         def alive(width):
             figures = [table.lag[width], table.margin[width], table.skew[width]]
             figures += [table.sigma[corner][width] for corner in CORNERS] + [table.mean[corner][width] for corner in CORNERS]
-            return all(math.isfinite(value) for value in figures)
+            return all(math.isfinite(value) for value in figures) and table.margin[width] > 0
 
         live = [width for width in table.widths if alive(width)]
         if len(live) < 2:
