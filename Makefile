@@ -82,9 +82,10 @@ study: views
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) coupling --jobs $(JOBS)
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) crosstalk --jobs $(JOBS)
 
-# the quad bench's readings of the last 'make signoff' cut at shorter run lengths, against its full runs
+# the quad bench's two starts on the extracted qrxo of the last 'make signoff' at tt over 40 seeds, read again cut at
+# shorter run lengths against the full runs
 quad-length: setup
-	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) quad-length
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) quad-length --jobs $(JOBS)
 
 test: setup
 	$(PYTHON) -m pytest -v

@@ -11,10 +11,19 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "build" / "characterisation" / "sg13_lv_nmos.json"
 
 
+SIZED = {}
+
+
 def sized_core(spec):
-    """The core as murqo size sizes it, its coupling width from the committed coupling table."""
-    budget = quadrature.Budget(quadrature.read_table(ROOT / quadrature.TABLE), spec.coupling.sigma_guard)
-    return sizing.size_core(spec, sizing.load_table(TABLE), budget)
+    """The core as murqo size sizes it, its coupling width from the committed coupling table.
+
+    The search takes most of a minute, so each specification is sized once for the whole session.
+    """
+    key = repr(spec)
+    if key not in SIZED:
+        budget = quadrature.Budget(quadrature.read_table(ROOT / quadrature.TABLE), spec.coupling.sigma_guard)
+        SIZED[key] = sizing.size_core(spec, sizing.load_table(TABLE), budget)
+    return SIZED[key]
 
 
 @pytest.fixture(scope="session")

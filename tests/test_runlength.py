@@ -6,8 +6,9 @@ import math
 import numpy as np
 import pytest
 
-from murqo import quad, runlength
+from murqo import lo, quad, runlength
 from murqo.runlength import RunLengthError
+from conftest import ROOT
 
 STARTS = [("late", 110.0, {}), ("early", 70.0, {})]
 
@@ -99,4 +100,11 @@ def test_unsettled_full_run_fails(readings):
 def test_no_runs_fail(tmp_path):
     arguments = argparse.Namespace(runs=str(tmp_path), out=str(tmp_path / "out"), source="a test")
     with pytest.raises(RunLengthError, match="no quad bench runs"):
+        runlength.main(arguments)
+
+
+def test_missing_netlist_fails(tmp_path):
+    arguments = argparse.Namespace(runs=None, netlist=str(tmp_path / "qrxo.spice"), spec=str(ROOT / "specs" / "qrxo.toml"),
+                                   build=str(ROOT / "build"), out=str(tmp_path / "out"), source="a test", jobs=1)
+    with pytest.raises((RunLengthError, lo.BenchError), match="qrxo"):
         runlength.main(arguments)

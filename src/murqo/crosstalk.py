@@ -198,9 +198,12 @@ def study(arguments):
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
+    command = f"murqo crosstalk (make study) from {arguments.netlist}"
+    if arguments.name != "crosstalk" or arguments.netlist != NETLIST:
+        command = f"murqo crosstalk --netlist {arguments.netlist} --name {arguments.name}"
     path = out / f"{arguments.name}_pairs.csv"
     with open(path, "w", newline="") as stream:
-        stream.write(f"# written by murqo crosstalk (make study) from {arguments.netlist}: capacitance between every I net "
+        stream.write(f"# written by {command}: capacitance between every I net "
                      f"and every Q net, with the sign that it takes in iq_ff; {arguments.source}\n")
         writer = csv.writer(stream)
         writer.writerow(["i_net", "q_net", "sign", "c_ff"])
@@ -211,7 +214,7 @@ def study(arguments):
     print(f"murqo crosstalk: wrote {path}")
     path = out / f"{arguments.name}_quad.csv"
     with open(path, "w", newline="") as stream:
-        stream.write(f"# written by murqo crosstalk (make study) from {arguments.netlist}: quadrature error without "
+        stream.write(f"# written by {command}: quadrature error without "
                      f"mismatch, the quad bench's two starts of {arguments.stop:g} ns corrected by 1 - r, on the netlist "
                      f"as extracted and with every I-to-Q capacitor moved to ground on both nets; {arguments.source}\n")
         writer = csv.writer(stream)

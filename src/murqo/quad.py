@@ -13,7 +13,7 @@ import numpy as np
 from murqo import lo, lock, measure, ngspice
 
 STARTS = "benches/quad_starts.csv"
-STOP_NS = 5.0
+STOP_NS = 6.5
 TARGET_DEG = 90.0
 # The part of the starting difference that may remain at the end for the reading to stand.
 RATIO_LIMIT = 0.3

@@ -1,15 +1,19 @@
 """Quad bench run length"""
 
+import concurrent.futures
 import csv
 import math
+import os
 from pathlib import Path
 
 import numpy as np
 
 from murqo import quad
 
-RUNS = "build/signoff/qrxo/spec/quad"
-STOPS_NS = (3.0, 4.0, 5.0, 6.0, 8.0)
+NETLIST = "build/signoff/qrxo/netlists/qrxo.spice"
+CORNER = "tt"
+SEEDS = tuple(range(1, 41))
+STOPS_NS = (3.0, 4.0, 5.0, 6.0, 6.5, 8.0)
 
 
 class RunLengthError(RuntimeError):
@@ -55,13 +59,44 @@ def compare(folders, starts, stops=STOPS_NS):
     return readings, summary
 
 
+def simulate(arguments):
+    """The quad bench's two starts, each run for the longest length, at the corner's code for every seed."""
+    from murqo import coupling, lo, lock, ngspice, spec as specification
+
+    spec = specification.load(arguments.spec)
+    plan = lo.read_plan(Path(arguments.build) / "qrxo.plan.json")
+    corner = spec.corner(CORNER)
+    condition = lock.plan_condition(plan, {"SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{corner.vdd:g}",
+                                           "SIGNOFF_TEMP": f"{corner.temp:g}"})
+    place = lo.best_place(plan, condition)
+    starts = quad.read_starts(quad.STARTS)
+    netlist = Path(arguments.netlist)
+    if not netlist.is_file():
+        raise RunLengthError(f"no extracted qrxo at {netlist}; run 'make signoff'")
+    folder = Path(arguments.build) / "quad_length"
+
+    def run(seed):
+        sample = folder / f"{CORNER}_sample_{seed}"
+        header = sample / "header.spice"
+        header.parent.mkdir(parents=True, exist_ok=True)
+        header.write_text(coupling.class_header(corner, ("mos", "res", "cap"), seed))
+        for label, _, start in starts:
+            deck = lo.deck(plan, place, header.resolve(), netlist.resolve(), lock.initial(start), max(STOPS_NS), name="quad")
+            ngspice.run(deck, sample / label, name="quad")
+        print(f"murqo quad-length: seed {seed} run", flush=True)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        list(pool.map(run, SEEDS))
+    return folder
+
+
 def main(arguments):
     starts = quad.read_starts(quad.STARTS)
     labels = [label for label, _, _ in starts]
-    runs = Path(arguments.runs)
+    runs = Path(arguments.runs) if arguments.runs else simulate(arguments)
     folders = sample_folders(runs, labels)
     if not folders:
-        raise RunLengthError(f"no quad bench runs with both starts under {runs}; run 'make signoff'")
+        raise RunLengthError(f"no quad bench runs with both starts under {runs}")
     print(f"murqo quad-length: {len(folders)} samples under {runs}", flush=True)
     try:
         readings, summary = compare(folders, starts)
@@ -76,7 +111,10 @@ def main(arguments):
     out.mkdir(parents=True, exist_ok=True)
     path = out / "quad_length.csv"
     with open(path, "w", newline="") as stream:
-        stream.write(f"# written by murqo quad-length from the quad bench's waveforms under {runs}, {arguments.source}: "
+        origin = (f"the quad bench's waveforms under {runs}" if arguments.runs else
+                  f"its own {max(STOPS_NS):g} ns runs of the quad bench's two starts on {arguments.netlist} at {CORNER} and "
+                  f"the plan's code, with the kit's mismatch at seeds {SEEDS[0]} to {SEEDS[-1]}")
+        stream.write(f"# written by murqo quad-length from {origin}, {arguments.source}: "
                      f"the corrected error of each sample with both starts cut at each length, and its r; the summary "
                      f"rows give the largest difference from the {max(STOPS_NS):g} ns reading, the largest r, the samples past the "
                      f"bench's limit of r = {quad.RATIO_LIMIT:g}, and those that the bench cannot read (nan: fewer "
@@ -95,7 +133,9 @@ def main(arguments):
 
 
 def register(commands):
-    parser = commands.add_parser("quad-length", help="quad bench readings of a sign-off run cut at shorter lengths")
-    parser.add_argument("--runs", default=RUNS, help=f"the quad bench's runs of a sign-off (default {RUNS})")
-    parser.add_argument("--source", default="the sign-off run of this checkout", help="words that name the run")
+    parser = commands.add_parser("quad-length", help="quad bench readings cut at shorter lengths against full runs")
+    parser.add_argument("--netlist", default=NETLIST, help=f"extracted qrxo to run (default {NETLIST}, of 'make signoff')")
+    parser.add_argument("--runs", help="read these runs of the quad bench instead, such as a sign-off's, and run nothing")
+    parser.add_argument("--source", default="the sign-off run of this checkout", help="words that name the netlist or runs")
     parser.add_argument("--out", default="doc/results", help="folder of the table (default doc/results)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
