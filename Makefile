@@ -9,7 +9,7 @@ SIGNOFF ?= signoff/qrxo.toml
 # Run the checkout's own sources, also in the copies that the fault runs patch.
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup size views redraw update-views signoff coupling-table coupling-extracted coupling-half lag-table band-table study quad-length test clean
+.PHONY: all setup size views redraw update-views signoff signoff-run pytest coupling-table coupling-extracted coupling-half lag-table band-table study quad-length test clean
 
 all: views signoff
 
@@ -39,6 +39,10 @@ update-views: views
 
 # the project's sign-off; only a last line of SIGNOFF PASS is signed off
 signoff: views
+	$(MAKE) signoff-run
+
+# the sign-off of the views already in the build folder
+signoff-run:
 	signoff run $(SIGNOFF) 2>&1 | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
@@ -87,9 +91,13 @@ study: views
 quad-length: setup
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) quad-length --jobs $(JOBS)
 
-test: setup
+# The tests run beside the sign-off once the views are built, so that neither leaves a core idle for long. The tests
+# write only to their own temporary folders.
+test: views
+	$(MAKE) -j2 pytest signoff-run
+
+pytest: setup
 	$(PYTHON) -m pytest -v
-	$(MAKE) signoff
 
 clean:
 	rm -rf $(BUILD)

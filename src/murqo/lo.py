@@ -97,8 +97,9 @@ def search(predicted, band, simulate, max_runs=MAX_RUNS):
 
 # one ngspice run
 
-def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", probes=()):
-    """The bench at a code place, from the plan's start in the intended sense unless another is given.
+def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", probes=(), step_ps=MAX_STEP_PS):
+    """The bench at a code place, from the plan's start in the intended sense unless another is given, with a maximum
+    time step of step_ps.
 
     Extra probes are saved besides the outputs and written to nodes.txt.
     """
@@ -121,7 +122,7 @@ def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", pro
     lines += [".ic " + " ".join(values),
               ".option klu",
               " ".join([".save v(ip) v(in) v(qp) v(qn)", *probes, "i(vdd)"]),
-              f".tran {MAX_STEP_PS}p {stop_ns:g}n 0 {MAX_STEP_PS}p",
+              f".tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p",
               ".control",
               "set num_threads=1",
               "run",

@@ -14,6 +14,9 @@ from murqo import lo, lock, measure, ngspice
 
 STARTS = "benches/quad_starts.csv"
 STOP_NS = 6.5
+# The phase of Q behind I moves by hundredths of a degree between a 10 ps and a 20 ps step, where the frequency
+# moves by about half a percent, because both cores take the same steps; the reading costs a third less at 20 ps.
+STEP_PS = 20
 TARGET_DEG = 90.0
 # The part of the starting difference that may remain at the end for the reading to stand.
 RATIO_LIMIT = 0.3
@@ -141,7 +144,7 @@ def main(argv=None):
         finals, frequencies, reasons = [], [], []
         for label, _, start in starts:
             folder = Path(run_folder, label)
-            deck = lo.deck(plan, place, header, cells, lock.initial(start), arguments.stop, name="quad")
+            deck = lo.deck(plan, place, header, cells, lock.initial(start), arguments.stop, name="quad", step_ps=STEP_PS)
             try:
                 ngspice.run(deck, folder, name="quad")
             except ngspice.NgspiceError as error:

@@ -8,12 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from murqo import quad
+from murqo import lo, quad
 
 NETLIST = "build/signoff/qrxo/netlists/qrxo.spice"
 CORNER = "tt"
 SEEDS = tuple(range(1, 41))
 STOPS_NS = (3.0, 4.0, 5.0, 6.0, 6.5, 8.0)
+# The folder of the runs at the quad bench's own length and step, beside the longer runs at the lo bench's step.
+BENCH = "bench"
 
 
 class RunLengthError(RuntimeError):
@@ -83,6 +85,11 @@ def simulate(arguments):
         for label, _, start in starts:
             deck = lo.deck(plan, place, header.resolve(), netlist.resolve(), lock.initial(start), max(STOPS_NS), name="quad")
             ngspice.run(deck, sample / label, name="quad")
+
+            # the bench's own length and step, to be read whole
+            deck = lo.deck(plan, place, header.resolve(), netlist.resolve(), lock.initial(start), quad.STOP_NS, name="quad",
+                           step_ps=quad.STEP_PS)
+            ngspice.run(deck, folder / BENCH / sample.name / label, name="quad")
         print(f"murqo quad-length: seed {seed} run", flush=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -94,7 +101,7 @@ def main(arguments):
     starts = quad.read_starts(quad.STARTS)
     labels = [label for label, _, _ in starts]
     runs = Path(arguments.runs) if arguments.runs else simulate(arguments)
-    folders = sample_folders(runs, labels)
+    folders = [folder for folder in sample_folders(runs, labels) if BENCH not in folder.relative_to(runs).parts]
     if not folders:
         raise RunLengthError(f"no quad bench runs with both starts under {runs}")
     print(f"murqo quad-length: {len(folders)} samples under {runs}", flush=True)
@@ -102,6 +109,17 @@ def main(arguments):
         readings, summary = compare(folders, starts)
     except quad.BenchError as error:
         raise RunLengthError(str(error)) from None
+    # the bench's own runs against the longest runs at the finer step
+    bench = {}
+    if not arguments.runs:
+        for folder in folders:
+            error, ratio = reading(runs / BENCH / folder.name, starts, None)
+            if not math.isfinite(error):
+                raise RunLengthError(f"the bench's own run of {folder.name} has no settled phase")
+            bench[folder] = (error, ratio)
+        largest = max(abs(bench[folder][0] - readings[folder][max(STOPS_NS)][0]) for folder in folders)
+        print(f"murqo quad-length: the bench's {quad.STOP_NS:g} ns at {quad.STEP_PS:g} ps: largest difference from "
+              f"{max(STOPS_NS):g} ns at {lo.MAX_STEP_PS:g} ps {largest:.4f} degrees", flush=True)
     for stop, (difference, ratio, failed, unread) in summary.items():
         print(f"murqo quad-length: {stop:g} ns: largest difference from {max(STOPS_NS):g} ns {difference:.4f} degrees, "
               f"largest r {ratio:.4f}, {failed} samples past r = {quad.RATIO_LIMIT:g}, {unread} that the bench cannot "
@@ -112,18 +130,22 @@ def main(arguments):
     path = out / "quad_length.csv"
     with open(path, "w", newline="") as stream:
         origin = (f"the quad bench's waveforms under {runs}" if arguments.runs else
-                  f"its own {max(STOPS_NS):g} ns runs of the quad bench's two starts on {arguments.netlist} at {CORNER} and "
-                  f"the plan's code, with the kit's mismatch at seeds {SEEDS[0]} to {SEEDS[-1]}")
+                  f"its own {max(STOPS_NS):g} ns runs of the quad bench's two starts at the lo bench's {lo.MAX_STEP_PS:g} ps step "
+                  f"on {arguments.netlist} at {CORNER} and the plan's code, with the kit's mismatch at seeds {SEEDS[0]} to "
+                  f"{SEEDS[-1]}, and runs of the bench's own {quad.STOP_NS:g} ns at its {quad.STEP_PS:g} ps step (bench_)")
         stream.write(f"# written by murqo quad-length from {origin}, {arguments.source}: "
                      f"the corrected error of each sample with both starts cut at each length, and its r; the summary "
                      f"rows give the largest difference from the {max(STOPS_NS):g} ns reading, the largest r, the samples past the "
                      f"bench's limit of r = {quad.RATIO_LIMIT:g}, and those that the bench cannot read (nan: fewer "
                      f"rising crossings than it needs)\n")
         writer = csv.writer(stream)
-        writer.writerow(["sample"] + [f"{name}_{stop:g}ns" for stop in STOPS_NS for name in ("error_deg", "ratio")])
+        bench_fields = [f"bench_{name}" for name in ("error_deg", "ratio")] if bench else []
+        writer.writerow(["sample"] + [f"{name}_{stop:g}ns" for stop in STOPS_NS for name in ("error_deg", "ratio")]
+                        + bench_fields)
         for folder in folders:
             writer.writerow([folder.relative_to(runs).as_posix()]
-                            + [f"{value:.4f}" for stop in STOPS_NS for value in readings[folder][stop]])
+                            + [f"{value:.4f}" for stop in STOPS_NS for value in readings[folder][stop]]
+                            + [f"{value:.4f}" for value in bench.get(folder, ())])
         writer.writerow(["largest_difference_deg"] + [field for stop in STOPS_NS for field in (f"{summary[stop][0]:.4f}", "")])
         writer.writerow(["largest_ratio"] + [field for stop in STOPS_NS for field in ("", f"{summary[stop][1]:.4f}")])
         writer.writerow(["past_ratio_limit"] + [field for stop in STOPS_NS for field in ("", summary[stop][2])])
