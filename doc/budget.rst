@@ -39,10 +39,31 @@ Max step   Frequency (GHz)  Error against 1 ps      Swing (mV)  CPU (s)
 
 The largest step whose frequency and swing stay within 0.2 % of the 1 ps run is 10 ps, and the lo bench uses it. It reads the frequency about 0.19 % low, which the band plan's calibration takes up, because the calibration was made from runs at the same step. The six runs ran at once, so their CPU times are a little higher than alone.
 
+Quad run length and step
+------------------------
+
+The quad bench's two starts settle within the first cycle (r about 0.001), so its run length is set by the slow drift of the final phase and by the cycles that its measurement needs. ``make quad-length`` runs the bench's two starts for 8 ns at the lo bench's 10 ps step on the extracted qrxo of a sign-off, at tt and the plan's code, with the kit's mismatch at seeds 1 to 40, and reads each sample again with both starts cut at 3, 4, 5, 6 and 6.5 ns. It also runs each sample as the bench does, for 6.5 ns at a 20 ps step. This is the second simulation against which the bench is compared (``doc/results/quad_length.csv``, on the netlist of the sign-off of commit 0c8eee4):
+
+=========================  ===================================  =========  ===================
+Run                        Largest difference from 8 ns         Largest r  Samples not read
+=========================  ===================================  =========  ===================
+3 ns at 10 ps              none                                 none       40
+4 ns at 10 ps              none                                 none       40
+5 ns at 10 ps              0.019 degrees                        0.0012     0
+6 ns at 10 ps              0.018 degrees                        0.0010     0
+6.5 ns at 10 ps            0.014 degrees                        0.0009     0
+6.5 ns at 20 ps (bench)    0.014 degrees                        0.0010     0
+8 ns at 10 ps              0                                    0.0007     0
+=========================  ===================================  =========  ===================
+
+No run of 3 or 4 ns can be read, because the bench's measurement of the outputs needs 11 rising crossings (finding 1 of the design review), which take about 4.6 ns at 2.4 GHz. A first cut to 5 ns lost the coupling_tenth fault: its qrxo runs at 1.75 to 1.84 GHz, and 5 ns holds only 8 or 9 rising crossings there, so every sample printed the failing value of 1000 degrees. ``signoff run`` does not count a row in which all 40 samples give the same figure as a catch, because nothing then shows that the mismatch acts. At 6.5 ns the faulty qrxo is read at every corner, with r under 0.06, within 0.16 degrees of a 7 ns run (four samples at tt and fast and one at slow, run by hand outside the project's commands), so the quad bench runs for 6.5 ns.
+
+A 20 ps step moves the frequency by about half a percent (Time step, above), but both cores take the same steps, so the phase between them hardly moves. On 8 seeds at each of tt, slow and fast, two 6.5 ns runs at 20 ps read within 0.022 degrees of the same at 10 ps, and took 180 CPU seconds against 291 for the 48 runs (run by hand outside the project's commands, four at a time). The quad bench uses 20 ps, and the lo, lock and sense benches keep 10 ps, because they read the frequency and the lock time.
+
 CI time
 -------
 
-In the sign-off run of the final views, the lo bench found a code in band on its first run at every one of the 27 conditions, so the frequency and current rows cost 27 runs of 8 ns. The lock rows cost one run of 12 ns for each of the eight starts at each of the four corners, and the wrong-sense row one run of 12 ns at each corner. The longest lock in those runs took 3.7 ns, so 12 ns leaves room for the last four cycles that must lie in the window, and a longer lock fails the row instead of passing it. The tail_half fault reruns the frequency row on the halved qrxo, where most conditions die on the first run and the three at slow and -40 C take two.
+In the sign-off run of commit a8c1315, the lo bench found a code in band on its first run at every one of the 27 conditions, so the frequency and current rows cost 27 runs of 8 ns. The lock rows cost one run of 12 ns for each of the eight starts at each of the four corners, and the wrong-sense row one run of 12 ns at each corner. The longest lock in those runs took 2.5 ns, so 12 ns leaves room for the last four cycles that must lie in the window, and a longer lock fails the row instead of passing it. The crosstalk bench only reads the extracted netlist. The tail_half fault reruns the frequency row on the halved qrxo, where 24 of the 27 conditions give no frequency in band, 23 conditions take one run and four take two.
 
 ==========================================  ====  ==============  ===========
 Row or step                                 Runs  Simulated time  CPU minutes
@@ -50,13 +71,23 @@ Row or step                                 Runs  Simulated time  CPU minutes
 frequency and current (lo on qrxo)          27    216 ns          2.6
 lock_time and lock_sense (lock on qrxo)     32    384 ns          4.5
 wrong_sense (sense on qrxo)                 4     48 ns           0.6
-quadrature (quad on qrxo, 2 runs a sample)  240   1920 ns         22.7
-tail_half fault, rerunning frequency        30    240 ns          2.8
-coupling_tenth fault, rerunning quadrature  240   1920 ns         22.7
+quadrature (quad on qrxo, 2 runs a sample)  240   1560 ns         11.4
+iq_coupling (crosstalk on qrxo)             0     0               0
+tail_half fault, rerunning frequency        31    248 ns          2.9
+coupling_tenth fault, rerunning quadrature  240   1560 ns         11.4
 core stretch rows (core bench on rxo_core)  27    270 ns          2.9
-total                                             4998 ns         58.8
+total                                             4286 ns         36.3
 ==========================================  ====  ==============  ===========
 
-A whole run of ``.ci/run`` on a clean clone of commit 276ff89 with an empty HOME, held to 2 cores of this machine with ``taskset -c 0,1``, took 2716 s (45.3 minutes) with every row of the table, and ended in SIGNOFF OPEN. A second run of ``.ci/run`` used two other cores of the machine at the same time. Of that, pytest took 197 s (845 passed, 2 known misses), and in the sign-off run extraction took 105 s, the spec check 1106 s and the faults check 1370 s. That leaves about 15 minutes under the 60-minute limit on 2 cores. The same run took 2593 s with the 20 um coupling, and 790 s before the quadrature row and its fault were added.
+The CPU minutes follow from the rate above, and for the quad runs from a rate 1.6 times higher at their 20 ps step (2.28 ns per CPU second, from the 291 against 180 CPU seconds in Quad run length and step). Against the table of commit bccb2a9 (4998 ns, 58.8 minutes), the quad runs at 6.5 ns save 720 ns, and their step saves another 14 CPU minutes. The rest of a run is not simulation: Magic extracts the qrxo once for the sign-off and once for each fault, from scratch in a clean clone, because each fault changes the core, and it runs on one core.
 
-The quadrature row and its fault are the largest part. The quad bench's two starts settle within the first cycle (r under 0.001), so 8 ns a run is set by the final phase's slow drift, not by r. In a run of the extracted qrxo at tt the final phase drifted by about 0.02 degrees per ns between 4 and 8 ns. The levers used are that run length, the 10 ps step and saving only the probed nodes. Every sample, corner and row is run.
+Two whole runs of ``.ci/run`` on clean clones of commit a8c1315 with an empty HOME, each held to 2 cores of this 8-core machine with ``taskset`` (cores 4 and 5, and 6 and 7, at the same time, while other runs used cores 0 to 3), took 2211 s (36.9 minutes) and 2176 s (36.3 minutes), and both ended in SIGNOFF OPEN with only the pending rows open. The worse is 3.1 minutes under the issue's 40 minutes and 8.1 under the design figure of 45. In the first, pytest took 327 s beside the sign-off (935 passed, 2 known misses), and in the sign-off run extraction took 60 s, the spec check 1118 s and the faults check 1009 s. In the second they took 334, 55, 1086 and 1013 s.
+
+Two runs of commit 0c8eee4 in the same way (cores 0 and 1, and 2 and 3, with studies on the other cores), with the quad runs at 6.5 ns but still at a 10 ps step and pytest before the sign-off, took 2959 s (49.3 minutes) and 3041 s (50.7 minutes): pytest 240 and 220 s, spec 1086 and 1121 s, faults 1567 and 1642 s. Each faulty quad run of 6.5 ns took 7.1 CPU seconds against 5.3 for the sized qrxo, so the coupling_tenth fault is the largest single part. The levers used beyond the run length are:
+
+- the quad bench's 20 ps step (Quad run length and step, above), which took the faults check from about 1600 s to 1010 s;
+- pytest beside the sign-off in ``make test``, on the views that ``make views`` built first, so that neither leaves a core idle for long;
+- ``make redraw`` as the faults' build, which writes the views again from the copied sizes without ``murqo size`` (7 s against about a minute);
+- each specification sized once for the whole pytest session (``tests/conftest.py``), in place of once in each of three test modules.
+
+Every sample, corner, row and fault is still run.

@@ -54,7 +54,7 @@ Findings of *Design review of the plan*
      - The quadrature bench read the phase before it settled.
      - high
      - Two starts at 90 + 20 and 90 - 20 degrees, read as the mean error over (1 - r), with r the ratio of their final to their starting difference, and a failing value where |r| exceeds 0.3.
-     - The quad bench (``murqo.quad``) on the extracted qrxo in ``signoff run``, 40 samples at tt, slow and fast, all with r under 0.001 after 8 ns; the coupling_tenth fault, which fails the row with a sigma of 3.3 to 7.3 degrees; ``tests/test_quad.py``, with settling tracks of known error from both starts. The comparison with a long settled run was not made, because r is under 0.001 already.
+     - The quad bench (``murqo.quad``) on the extracted qrxo in ``signoff run``, 40 samples at tt, slow and fast, all with r under 0.001 after 6.5 ns; the coupling_tenth fault, which fails the row with a sigma of 2.8 to 5.7 degrees; ``tests/test_quad.py``, with settling tracks of known error from both starts; ``make quad-length``, which compares the bench's own 6.5 ns runs at its 20 ps step, and readings cut at 5 to 6.5 ns, with 8 ns runs at 10 ps over 40 seeds at tt (within 0.019 degrees, ``doc/budget.rst``), and ``tests/test_runlength.py``.
    * - 9
      - Both senses of rotation are stable.
      - high
@@ -65,6 +65,49 @@ Findings of *Design review of the plan*
      - high
      - Budget in simulated nanoseconds, with the rate measured on the first extracted core.
      - ``doc/budget.rst`` with the rate of the extracted ``qrxo`` (1.41 ns per CPU second with KLU at a 10 ps step and only the probed nodes saved), the step study against a 1 ps run, the runs of every row including the lock and quadrature rows and their faults, and the CI time of a whole run held to 2 cores.
+
+Findings of the review of the mixer plan
+----------------------------------------
+
+*Design review of the plan* also holds a review of the mixer plan (findings 11 to 14). The rows below are those that the QRXO alone can already meet. Findings 11 and 13 belong to the mixer and are added with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - Capacitance between I and Q nets has no limit. About 2 fF on each same-sign pair of gate nets moved the quadrature error by half a degree or more.
+     - medium-high
+     - The net I-to-Q coupling (IP-QP + IN-QN) - (IP-QN + IN-QP), summed over the output, timing and coupling-gate nets, is read from every extracted netlist by the ``crosstalk`` command bench (``murqo.crosstalk``) and held by the project's iq_coupling row (-0.5 to 0.5 fF). The mixer's gate nets GIP, GIN, GQP and GQN join the sum (``--mixer``) once lo_mixer is drawn.
+     - The iq_coupling row in ``signoff run`` on qrxo (0.044 fF in the sign-off of commit a8c1315); ``tests/test_crosstalk.py`` (a pair named in both orders, each sign, unequal values in both orders, a value just past the row's limits, a missing net and garbled cards); the crosstalk study of ``make study`` (``doc/results/crosstalk_pairs.csv``). The row on lo_mixer is not built yet.
+   * - 14
+     - CI time was judged on single runs, while the same table took 45 to 54 minutes in three runs on 2 cores.
+     - medium
+     - Each issue records two whole runs of ``.ci/run`` on clean clones with an empty HOME, each held to 2 cores, and holds the worse of the two to the design figure.
+     - ``doc/budget.rst``, CI time, with both runs.
+
+Cases found in sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The extracted qrxo read about -1 degree of quadrature error without mismatch, which the schematic does not have: means of -0.92, -1.18 and -0.81 degrees at tt, slow and fast in the sign-off of commit bccb2a9, a third of the quadrature row's room.
+     - medium
+     - The crosstalk study found 5.13 fF of net I-to-Q capacitance in that layout, most of it between the coupling tracks, which ran side by side in the order IP, IN, QN, QP (IN-QN 4.51 fF, IP-QP 2.07 fF). With every I-to-Q capacitor moved to ground the error without mismatch fell from -1.03 to -0.23 degrees at tt. The coupling wires now run in an I channel and a Q channel with a VSS track between them, and every crossing of a channel passes under both of its wires (``doc/qrxo.rst``, Layout).
+     - The crosstalk study of ``make study`` (``doc/results/crosstalk_bccb2a9_quad.csv`` for the old layout, ``crosstalk_quad.csv`` for the new); the iq_coupling row; the quadrature row in ``signoff run``, whose means in the sign-off of commit a8c1315 are given in ``doc/qrxo.rst`` (Quad bench). About -0.25 degrees without mismatch remains, in the old layout and the new, and its cause is not found (``doc/qrxo.rst``, I-to-Q coupling).
 
 Cases from the second reading
 -----------------------------
@@ -83,7 +126,7 @@ Cases from the second reading
      - The wrong_sense row of ``signoff/qrxo.toml`` (the sense bench, ``murqo.lock --wrong-sense``) at every corner, and the sense margin study of ``make study`` (``doc/results/sense_margin.csv``).
    * - 2
      - The mean of the two quadrature starts reads the error too small while the phase is still settling.
-     - Held for the architecture, by reasoning. In the built qrxo the two starts settle within the first cycle (r under 0.001 after 8 ns at every sample), so the correction changes the reading by less than 0.1 %.
+     - Held for the architecture, by reasoning. In the built qrxo the two starts settle within the first cycle (r under 0.001 after 6.5 ns at every sample), so the correction changes the reading by less than 0.1 %.
      - The quad bench reports the mean error over (1 - r) and prints 1000 degrees where |r| exceeds 0.3 (``murqo.quad.correct``); ``tests/test_quad.py`` checks the correction on tracks that settle towards 90 + e from both starts, r just below and above 0.3, and both orders.
    * - 3
      - Five code bits can't cover the frequency spread that the architecture's own figures give.
