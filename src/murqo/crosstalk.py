@@ -163,18 +163,14 @@ def study(arguments):
     plan = lo.read_plan(build / "qrxo.plan.json")
     starts = quad.read_starts(quad.STARTS)
     source = Path(arguments.netlist)
+    coupling_ff, found = measure(source, list(OUTPUTS) + list(TIMING) + list(GATES))
     text = source.read_text()
-    cards = capacitors(source)
-    absent = missing(cards, list(OUTPUTS) + list(TIMING) + list(GATES))
-    if absent:
-        raise CrosstalkError(f"{source}: no capacitor names {', '.join(absent)}")
-    found = pairs(cards)
     folder = build / arguments.name
     folder.mkdir(parents=True, exist_ok=True)
     netlists = {"as extracted": text, "I-Q to ground": grounded(text)[0]}
     for label, body in netlists.items():
         (folder / f"{label.replace(' ', '_')}.spice").write_text(body)
-    print(f"murqo crosstalk: {source}: net I-to-Q coupling {net_coupling(found):+.3f} fF, "
+    print(f"murqo crosstalk: {source}: net I-to-Q coupling {coupling_ff:+.3f} fF, "
           f"{sum(found.values()) * 1e15:.3f} fF in all", flush=True)
 
     # both netlists at each corner, without mismatch
@@ -209,7 +205,7 @@ def study(arguments):
         writer.writerow(["i_net", "q_net", "sign", "c_ff"])
         for (i_net, q_net), farads in sorted(found.items(), key=lambda item: -item[1]):
             writer.writerow([i_net, q_net, "+" if NETS[i_net][1] * NETS[q_net][1] > 0 else "-", f"{farads * 1e15:.4f}"])
-        writer.writerow(["iq_ff", "", "", f"{net_coupling(found):.4f}"])
+        writer.writerow(["iq_ff", "", "", f"{coupling_ff:.4f}"])
         writer.writerow(["all", "", "", f"{sum(found.values()) * 1e15:.4f}"])
     print(f"murqo crosstalk: wrote {path}")
     path = out / f"{arguments.name}_quad.csv"

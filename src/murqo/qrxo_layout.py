@@ -365,7 +365,7 @@ def coupling(drawing, core_i, core_q, resistors, ring):
         into = Route("IN", lags["IN"], starts["IN"], line_half)
         into.meander(loops, +1, top).to("Metal5", y=i_low).to("TopMetal1", x=heads["IN"][0] - trade)
         into.to("Metal5", x=heads["IN"][0]).to("Metal5", y=heads["IN"][1])
-        return [qp, qn, ip, into]
+        return {route.name: route for route in (qp, qn, ip, into)}
 
     # trade as much of the outer runs for Metal5 as QP lacks against QN, stepping QN's dogleg until all is on the grid
     need = (starts["QN"][1] - q_high) + (heads["QN"][1] - q_low) - (starts["QP"][1] - q_high) - (heads["QP"][1] - q_high)
@@ -375,7 +375,7 @@ def coupling(drawing, core_i, core_q, resistors, ring):
         if need + dogleg < 0:
             continue
         routes = build(snap(need + dogleg), dogleg)
-        if routes and all(len({round(route.length(metal) / kit.DBU) for route in routes}) == 1
+        if routes and all(len({round(route.length(metal) / kit.DBU) for route in routes.values()}) == 1
                           for metal in ("Metal5", "TopMetal1")):
             break
         routes = None
@@ -386,9 +386,9 @@ def coupling(drawing, core_i, core_q, resistors, ring):
     # which keeps QP's run off the I core's timing plate as QN's return keeps it off the Q core's; both are VSS,
     # tied to the guard ring
     shields = [pya.DBox(ring.inner.left - Ring.width, shield - TRACK / 2, ring.inner.right + Ring.width, shield + TRACK / 2)]
-    end = min(box.left for box in routes[1].boxes("TopMetal1") if box.bottom < q_low < box.top) - space
+    end = min(box.left for box in routes["QN"].boxes("TopMetal1") if box.bottom < q_low < box.top) - space
     shields.append(pya.DBox(ring.inner.left - Ring.width, q_low - TRACK / 2, end, q_low + TRACK / 2))
-    check(routes, core_i, core_q, resistors, risers, topmetal + shields)
+    check(list(routes.values()), core_i, core_q, resistors, risers, topmetal + shields)
     for box in shields:
         drawing.rect("TopMetal1", box.left, box.bottom, box.right, box.top)
         middle = box.center().y
@@ -396,7 +396,7 @@ def coupling(drawing, core_i, core_q, resistors, ring):
         for x in ends:
             drawing.stack("Metal1", "TopMetal1", x, middle - SHIELD_TIE / 2, x + SHIELD_TIE, middle + SHIELD_TIE / 2)
 
-    for route in routes:
+    for route in routes.values():
         route.draw(drawing)
         print(f"qrxo layout: coupling wire from {route.name}: Metal5 {route.length('Metal5'):.3f} um, "
               f"TopMetal1 {route.length('TopMetal1'):.3f} um to {route.lag.name}, "

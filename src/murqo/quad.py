@@ -105,10 +105,11 @@ def final_phase(folder, samples=FINAL_SAMPLES, until_ns=None):
         times_i, values_i = measure.read_waveform(Path(folder, "i.txt"))
         times_q, values_q = measure.read_waveform(Path(folder, "q.txt"))
         if until_ns is not None:
-            if times_i[-1] < until_ns * 1e-9 * (1 - 1e-6) or times_q[-1] < until_ns * 1e-9 * (1 - 1e-6):
+            until = until_ns * 1e-9
+            if min(times_i[-1], times_q[-1]) < until * (1 - 1e-6):
                 raise BenchError(f"{folder}: the run ends before {until_ns:g} ns")
-            times_i, values_i = times_i[times_i <= until_ns * 1e-9], values_i[times_i <= until_ns * 1e-9]
-            times_q, values_q = times_q[times_q <= until_ns * 1e-9], values_q[times_q <= until_ns * 1e-9]
+            values_i, times_i = values_i[times_i <= until], times_i[times_i <= until]
+            values_q, times_q = values_q[times_q <= until], times_q[times_q <= until]
         oscillation_i = measure.oscillation(times_i, values_i)
         oscillation_q = measure.oscillation(times_q, values_q)
         track = measure.phase_track(times_i, values_i, times_q, values_q)

@@ -63,7 +63,7 @@ def compare(folders, starts, stops=STOPS_NS):
 
 def simulate(arguments):
     """The quad bench's two starts, each run for the longest length, at the corner's code for every seed."""
-    from murqo import coupling, lo, lock, ngspice, spec as specification
+    from murqo import coupling, lock, ngspice, spec as specification
 
     spec = specification.load(arguments.spec)
     plan = lo.read_plan(Path(arguments.build) / "qrxo.plan.json")
