@@ -227,7 +227,51 @@ class Qrxo:
         return [self.core, self.bank]
 
 
-BLOCKS = {kind.cell: kind for kind in (RelaxationCore, CapBank, Qrxo)}
+MIXER_PHASES = (("IP", "LOIP", "GIP", "IFIP"), ("IN", "LOIN", "GIN", "IFIN"),
+                 ("QP", "LOQP", "GQP", "IFQP"), ("QN", "LOQN", "GQN", "IFQN"))
+
+
+@dataclasses.dataclass(frozen=True)
+class QuadMixer:
+    """Four-switch passive quadrature mixer with AC-coupled gates biased from a replica switch.
+
+    Each sg13_lv_nmos switch joins RF to one IF port. Its gate takes one LO phase through a cap_cmim,
+    whose Metal5 plate lies on the gate side, and is held at VLO through an rppd. VLO is the ILO
+    port: a diode-connected replica of the switches' fingers, fed from ILO, so that the gate level
+    follows the switches' threshold. Two dummies end each row of switches.
+    """
+
+    switch: Nmos
+    dummy: Nmos
+    coupling: CapCmim
+    bias: Rppd
+    replica: Nmos
+    cell = "qmixer"
+    ports = ("RF", "IFIP", "IFIN", "IFQP", "IFQN", "LOIP", "LOIN", "LOQP", "LOQN", "ILO", "VSS")
+    gates = tuple(gate for _, _, gate, _ in MIXER_PHASES)
+
+    def __post_init__(self):
+        expected = {"switch": Nmos, "dummy": Nmos, "coupling": CapCmim, "bias": Rppd, "replica": Nmos}
+        for field, kind in expected.items():
+            if not isinstance(getattr(self, field), kind):
+                raise BlockError(f"{self.cell}: {field} must be a {kind.__name__}")
+        for field in ("dummy", "replica"):
+            device = getattr(self, field)
+            if device.l != self.switch.l or device.finger != self.switch.finger:
+                raise BlockError(f"{self.cell}: the {field} must have the switch's l and finger width")
+
+    def instances(self):
+        found = []
+        for phase, lo_port, gate, if_port in MIXER_PHASES:
+            found += [Instance(f"M{phase}", self.switch, ("RF", gate, if_port, "VSS")),
+                      Instance(f"C{phase}", self.coupling, (lo_port, gate)),
+                      Instance(f"R{phase}", self.bias, (gate, "ILO", "VSS"))]
+        found.append(Instance("MR", self.replica, ("ILO", "ILO", "VSS", "VSS")))
+        found += [Instance(f"MD{index}", self.dummy, ("VSS", "VSS", "VSS", "VSS")) for index in range(1, 5)]
+        return found
+
+
+BLOCKS = {kind.cell: kind for kind in (RelaxationCore, CapBank, Qrxo, QuadMixer)}
 
 
 def _is_block(value):

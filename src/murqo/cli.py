@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from murqo import band, blocks, coupling, crossings, crosstalk, lag, lo, netlist, ngspice, quadrature, runlength, sense, sizing, spec as specification
+from murqo import band, blocks, coupling, crossings, crosstalk, lag, lo, mixer, netlist, ngspice, quadrature, runlength, sense, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -75,6 +75,21 @@ def size(arguments):
           f"{spec.lag.margin:g} times the {chosen.threshold_ohm:.0f} ohm that {chosen.weakest[0]} needs")
     print(f"murqo size: start-up margin {margin:.2f} at {startup.name} on the smallest code ({smallest * 1e15:.0f} fF)")
     for miss in misses:
+        print(f"murqo size: miss: {miss}")
+
+    # the mixer, from the qrxo's output swing of the last sign-off
+    swings = mixer.read_swing_table(arguments.swing_table, spec.grid("frequency"))
+    sized_mixer = mixer.size(spec, table, swings)
+    blocks.write(sized_mixer.block, build / "qmixer.sizes.json")
+    (build / "qmixer.figures.json").write_text(json.dumps(sized_mixer.figures, indent=2) + "\n")
+    block, found = sized_mixer.block, sized_mixer.figures
+    print(f"murqo size: mixer switch {block.switch.w:g}u in {block.switch.ng} fingers, coupling {block.coupling.w:g} um "
+          f"square, bias {found['bias_ohm_typ']:.0f} ohm ({found['bias_tau_ns']:.2f} ns, {found['bias_loss_pct']:.2f} % "
+          f"of the swing), replica {block.replica.w:g}u at {found['ilo_ua']:.1f} uA")
+    print(f"murqo size: mixer ratio {found['least_ratio']:.1f} (needs {found['ratio_needed']:g}) and on-resistance "
+          f"{found['worst_on_ohm']:.1f} ohm at {', '.join(str(part) for part in found['worst_on_at'])}, gate swing "
+          f"{found['least_gate_mvpp']:.0f} mV peak-to-peak, {found['largest_load_ff']:.1f} fF on each LO output")
+    for miss in found["misses"]:
         print(f"murqo size: miss: {miss}")
     return 0
 
@@ -188,6 +203,8 @@ def main(argv=None):
     parser.add_argument("--lag-table", default=lag.TABLE, help=f"lock times against the lag (default {lag.TABLE})")
     parser.add_argument("--coupling-table", default=quadrature.TABLE,
                         help=f"quadrature error against coupling width (default {quadrature.TABLE})")
+    parser.add_argument("--swing-table", default=mixer.SWING_TABLE,
+                        help=f"the qrxo's output swing at each condition, for the mixer (default {mixer.SWING_TABLE})")
     parser.add_argument("--calibration", default=band.CALIBRATION,
                         help=f"period ratio of the extracted qrxo at each condition (default {band.CALIBRATION})")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -213,12 +230,13 @@ def main(argv=None):
     quadrature.register(commands)
     crosstalk.register(commands)
     runlength.register(commands)
+    mixer.register(commands)
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study, "quad-length": runlength.main}
+    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study, "quad-length": runlength.main, "swing-table": mixer.swing_table}
     try:
         return handlers[arguments.command](arguments)
-    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, crosstalk.CrosstalkError, runlength.RunLengthError, ValueError, OSError) as error:
+    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, crosstalk.CrosstalkError, runlength.RunLengthError, mixer.MixerError, ValueError, OSError) as error:
         print(f"murqo {arguments.command}: {error}", file=sys.stderr)
         return 1
 

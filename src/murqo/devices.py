@@ -149,6 +149,11 @@ class CapCmim:
     def capacitance(self, corner="typ"):
         return kit.CMIM_AREA[corner] * self.w * self.l + kit.CMIM_PERIMETER * 2 * (self.w + self.l)
 
+    def bottom_plate(self):
+        """The Metal5 plate's capacitance to the substrate, which the cap_cmim model leaves out."""
+        width, height = self.drawn_size()
+        return kit.METAL5_SUBSTRATE_AREA * width * height + kit.METAL5_SUBSTRATE_PERIMETER * 2 * (width + height)
+
     def spice(self, instance, plus, minus):
         return f"X{instance} {plus} {minus} {kit.CMIM_MODEL} w={um(self.w)} l={um(self.l)}"
 

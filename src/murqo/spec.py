@@ -93,6 +93,20 @@ class CouplingChoices:
 
 
 @dataclasses.dataclass(frozen=True)
+class MixerChoices:
+    l_um: float
+    finger_um: float
+    replica_fingers: int
+    if_level_v: float
+    gate_wiring_ff: float
+    coupling_max_um: float
+    ratio_guard: float
+    resistor_w_um: float
+    loss_max: float
+    settle_ns: float
+
+
+@dataclasses.dataclass(frozen=True)
 class Specification:
     path: str
     kit: str
@@ -104,6 +118,7 @@ class Specification:
     plan: PlanChoices
     lag: LagChoices
     coupling: CouplingChoices
+    mixer: MixerChoices
 
     def corner(self, name):
         for corner in self.corners:
@@ -169,7 +184,19 @@ LAG = {
 COUPLING = {
     "sigma_guard": (float, 1.0, 2.0),
 }
-TOP = {"kit", "limits", "targets", "core", "bank", "plan", "lag", "coupling"}
+MIXER = {
+    "l_um": (float, *kit.NMOS_L),
+    "finger_um": (float, *kit.NMOS_FINGER_W),
+    "replica_fingers": (int, 1, 20),
+    "if_level_v": (float, 0.0, 0.6),
+    "gate_wiring_ff": (float, 0.0, 100.0),
+    "coupling_max_um": (float, kit.CMIM_SIDE[0], 100.0),
+    "ratio_guard": (float, 1.0, 3.0),
+    "resistor_w_um": (float, kit.RPPD_W[0], 10.0),
+    "loss_max": (float, 0.001, 0.1),
+    "settle_ns": (float, 0.1, 10.0),
+}
+TOP = {"kit", "limits", "targets", "core", "bank", "plan", "lag", "coupling", "mixer"}
 
 
 def _read_toml(path):
@@ -199,6 +226,8 @@ def _table(path, data, section, keys):
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SpecError(f"{path}: {section}.{key} = {value!r} is not a number")
+        if kind is int and not isinstance(value, int):
+            raise SpecError(f"{path}: {section}.{key} = {value!r} is not a whole number")
         if not low <= value <= high:
             raise SpecError(f"{path}: {section}.{key} = {value:g} lies outside {low:g} to {high:g}")
         values[key] = kind(value)
@@ -267,7 +296,7 @@ def load(path):
         raise SpecError(f"{limits_path}: kit {limits.get('kit')!r} differs from {data['kit']!r} of {path}")
     corners = _corners(limits_path, limits)
     rows = _rows(limits_path, limits, corners)
-    for needed in ("frequency", "mixer_swing", "core_current"):
+    for needed in ("frequency", "mixer_swing", "core_current", "switch_ratio"):
         if needed not in [row.name for row in rows]:
             raise SpecError(f"{limits_path}: no row {needed}")
 
@@ -277,7 +306,8 @@ def load(path):
     plan = PlanChoices(**_table(path, data, "plan", PLAN))
     lag = LagChoices(**_table(path, data, "lag", LAG))
     coupling = CouplingChoices(**_table(path, data, "coupling", COUPLING))
-    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank, plan, lag, coupling)
+    mixer = MixerChoices(**_table(path, data, "mixer", MIXER))
+    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank, plan, lag, coupling, mixer)
 
     # targets against the locked limits
     current = spec.row("core_current")

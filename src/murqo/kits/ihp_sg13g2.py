@@ -73,6 +73,9 @@ RPPD_TC1 = 170e-6
 RPPD_CONTACT_TC1 = -950e-6
 CMIM_AREA = {"typ": 1.5e-15, "bcs": 1.35e-15, "wcs": 1.65e-15}   # F/um2
 CMIM_PERIMETER = 40e-18                                           # F/um
+# Metal5 to substrate, from the defaultareacap and defaultperimeter of the kit's Magic extraction rules
+METAL5_SUBSTRATE_AREA = 7.136e-18                                 # F/um2
+METAL5_SUBSTRATE_PERIMETER = 27.527e-18                           # F/um
 
 # mismatch: the sigma of one device in % times the root of its area in um
 RPPD_MISMATCH = 1.40    # measured by murqo mismatch (doc/results/rppd_mismatch.csv) at 4 x 1.68 and 8 x 3.36 um
