@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from murqo import band, blocks, coupling, crossings, crosstalk, lag, lo, mixer, netlist, ngspice, quadrature, runlength, sense, sizing, spec as specification
+from murqo import band, blocks, coupling, crossings, crosstalk, drive, lag, lo, mixer, netlist, ngspice, qmixer, quadrature, runlength, sense, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -111,7 +111,7 @@ def bias_netlist(cell, figures, generator="murqo.cli views"):
     ])
 
 
-CELLS = ("rxo_core", "cap_bank", "qrxo")
+CELLS = ("rxo_core", "cap_bank", "qrxo", "qmixer")
 
 
 def views(arguments):
@@ -231,12 +231,14 @@ def main(argv=None):
     crosstalk.register(commands)
     runlength.register(commands)
     mixer.register(commands)
+    qmixer.register(commands)
+    drive.register(commands)
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study, "quad-length": runlength.main, "swing-table": mixer.swing_table}
+    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study, "quad-length": runlength.main, "swing-table": mixer.swing_table, "qmixer-check": qmixer.check, "drive-study": drive.main}
     try:
         return handlers[arguments.command](arguments)
-    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, crosstalk.CrosstalkError, runlength.RunLengthError, mixer.MixerError, ValueError, OSError) as error:
+    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, crosstalk.CrosstalkError, runlength.RunLengthError, mixer.MixerError, qmixer.BenchError, drive.DriveError, ValueError, OSError) as error:
         print(f"murqo {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -309,8 +309,11 @@ def size(spec, table, swings):
     if loss > choices.loss_max:
         misses.append(f"the bias resistor takes {loss * 100:.2f} % of the gate swing, over {choices.loss_max * 100:g} %")
     weakest = max(gates, key=lambda gate: gate.on_ohm)
+    weakest_lo = min(swings, key=swings.get)
     figures = {
         "ilo_ua": current * 1e6,
+        "lo_least_mvpp": swings[weakest_lo] * 1e3,
+        "lo_least_at": list(weakest_lo),
         "if_level_v": choices.if_level_v,
         "lo_ghz": model.lo_hz * 1e-9,
         "ratio_needed": need,

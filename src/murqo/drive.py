@@ -1,0 +1,354 @@
+"""LO drive study: the qrxo driving the mixer's gates directly against a buffer for each LO phase"""
+
+import concurrent.futures
+import csv
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from murqo import blocks, coupling, lo, lock, measure, mixer, ngspice, qmixer, quad, spec as specification
+from murqo.devices import um
+from murqo.kits import ihp_sg13g2 as kit
+
+OPTIONS = ("direct", "buffer")
+QRXO = "build/signoff/qrxo/netlists/qrxo.spice"
+STOP_NS = 8.0
+STEP_PS = 10
+QUAD_STOP_NS = quad.STOP_NS
+QUAD_CORNERS = ("tt", "slow", "fast")
+SEEDS = tuple(range(1, 41))
+# the levels and swing are read over the last LO periods, the means over the second half of the run
+LEVEL_PERIODS = 2
+PMOS_MODEL = "sg13_lv_pmos"
+OUTPUTS = ("ip", "in", "qp", "qn")
+LO_PORTS = ("loip", "loin", "loqp", "loqn")
+
+# The buffer: a cap_cmim into an inverter that an rppd from its output biases at its own trip point. The feedback
+# resistor's time constant with the input capacitor is a few nanoseconds, long against the LO period.
+BUFFER_INPUT_UM = 8.0
+BUFFER_FEEDBACK_L_UM = 40.0
+BUFFER_NMOS_UM = (2.0, 4.0, 6.0, 8.0)
+BUFFER_FINGER_UM = 1.0
+BUFFER_P_OVER_N = 2
+
+
+class DriveError(RuntimeError):
+    """A drive study that cannot run or read its runs."""
+
+
+def buffer_cell(nmos_um):
+    """The subcircuit lobuf IN OUT VDD VSS with an nmos of the given width and a pmos twice as wide."""
+    fingers = max(1, round(nmos_um / BUFFER_FINGER_UM))
+    pmos_um = BUFFER_P_OVER_N * nmos_um
+    return "\n".join([
+        f"* LO buffer of the drive study, nmos {nmos_um:g} um, written by murqo drive-study",
+        ".subckt lobuf IN OUT VDD VSS",
+        f"XC IN X {kit.CMIM_MODEL} w={um(BUFFER_INPUT_UM)} l={um(BUFFER_INPUT_UM)}",
+        f"XR OUT X VSS {kit.RPPD_MODEL} w=0.5u l={um(BUFFER_FEEDBACK_L_UM)} b=0 ps=0.18u",
+        f"XMN OUT X VSS VSS {kit.NMOS_MODEL} w={um(nmos_um)} l=0.13u ng={fingers}",
+        f"XMP OUT X VDD VDD {PMOS_MODEL} w={um(pmos_um)} l=0.13u ng={fingers}",
+        ".ends lobuf",
+        ""])
+
+
+def cells_file(qrxo, build, folder, nmos_um=None):
+    """The extracted qrxo, the schematic qmixer, and the buffer when one is sized, in one file."""
+    parts = []
+    for path in (Path(qrxo), Path(build, "cells", "qmixer.spice")):
+        if not path.is_file():
+            raise DriveError(f"{path}: no such file; run 'make views' and 'make signoff'")
+        parts.append(path.read_text())
+    if nmos_um is not None:
+        parts.append(buffer_cell(nmos_um))
+    path = Path(folder, "cells.spice")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(parts))
+    return path.resolve()
+
+
+def drop(value):
+    """The drop below vdd of a start's output, from a number or the plan's '{vdd-0.1}'."""
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return float(value)
+    found = re.fullmatch(r"\{vdd-([0-9.]+)\}", str(value))
+    if not found:
+        raise DriveError(f"the start {value!r} is not a drop below vdd")
+    return float(found.group(1))
+
+
+def gate_starts(option, start, vlo, divider, offset):
+    """Each gate where its settled waveform passes at the start: VLO plus the divided step of its LO node from the
+    node's mean, which lies about I0 R below vdd at a qrxo output and at the trip point of a buffer."""
+    found = {}
+    for phase, _, gate, _ in blocks.MIXER_PHASES:
+        step = offset - drop(start[phase.lower()]) if option == "direct" else 0.0
+        found[gate] = vlo + divider * step
+    return found
+
+
+def deck(plan, place, header, cells, option, figures, start, gates, stop_ns=STOP_NS, step_ps=STEP_PS):
+    bits = plan["bits"][place]
+    held = figures["if_level_v"]
+    lines = [f"* drive study, {option} drive, at code place {place}",
+             f'.include "{header}"',
+             f'.include "{cells}"',
+             "vdd vdd 0 {vdd}",
+             f"iref vdd ibias {plan['reference_a']:.6g}"]
+    lines += [f"v{bit.lower()} {bit.lower()} 0 {{vdd*{int(bits[bit])}}}" for bit in ("B0", "B1", "B2", "K0", "K1")]
+    lines.append("xdut vdd 0 ibias ip in qp qn b0 b1 b2 k0 k1 qrxo")
+    if option == "buffer":
+        lines += [f"xbuf{output} {output} {port} vdd 0 lobuf" for output, port in zip(OUTPUTS, LO_PORTS)]
+        drive = LO_PORTS
+    else:
+        drive = OUTPUTS
+    lines += [f"vrf rf 0 {held:g}", *(f"v{port} {port} 0 {held:g}" for port in ("ifip", "ifin", "ifqp", "ifqn")),
+              f"iilo 0 ilo {figures['ilo_ua'] * 1e-6:.6g}",
+              f"xmix rf ifip ifin ifqp ifqn {' '.join(drive)} ilo 0 qmixer"]
+    values = [f"v({net})={start[net]}" for net in OUTPUTS] + \
+             [f"v(xdut.{net})={start[net]}" for net in start if net not in OUTPUTS] + \
+             [f"v(xmix.{gate.lower()})={level:.6f}" for gate, level in gates.items()]
+    probes = [f"v(xmix.{gate.lower()})" for _, _, gate, _ in blocks.MIXER_PHASES]
+    lines += [".ic " + " ".join(values),
+              ".option klu",
+              " ".join([".save", *probes, "i(vdd)"]),
+              f".tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p",
+              ".control",
+              "set num_threads=1",
+              "run",
+              f"meas tran idd_avg avg i(vdd) from={stop_ns / 2:g}n to={stop_ns:g}n",
+              "let idd_ma = -1000 * idd_avg",
+              "print idd_ma",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata i.txt v(xmix.gip)-v(xmix.gin)",
+              "wrdata q.txt v(xmix.gqp)-v(xmix.gqn)",
+              *(f"wrdata {gate.lower()}.txt v(xmix.{gate.lower()})" for _, _, gate, _ in blocks.MIXER_PHASES),
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def read_gates(folder, f_ghz):
+    """{gate: (mean, high, low)} over the run's second half and its last periods, and the least differential swing."""
+    found = {}
+    try:
+        for _, _, gate, _ in blocks.MIXER_PHASES:
+            times, values = measure.read_waveform(Path(folder, f"{gate.lower()}.txt"))
+            period = 1e-9 / f_ghz
+            last = times >= times[-1] - LEVEL_PERIODS * period
+            half = times >= times[-1] / 2
+            found[gate] = (float(np.trapezoid(values[half], times[half]) / (times[half][-1] - times[half][0])),
+                           float(values[last].max()), float(values[last].min()))
+        swings = []
+        for name in ("i", "q"):
+            times, values = measure.read_waveform(Path(folder, f"{name}.txt"))
+            last = times >= times[-1] - LEVEL_PERIODS * 1e-9 / f_ghz
+            swings.append(float(np.ptp(values[last])))
+    except measure.MeasureError as error:
+        raise DriveError(str(error)) from None
+    return found, min(swings)
+
+
+def condition_run(plan, header, cells, mixer_cells, folder, option, figures, offset, name):
+    """Frequency, current, gate swing, gate levels and the switches' ratio at one condition, without mismatch."""
+    folder = Path(folder)
+    vlo, divider = qmixer.settled(header, mixer_cells, folder / "settled", figures)
+    place = lo.best_place(plan, name)
+    start = {key: value for key, value in plan["start"].items()}
+    gates = gate_starts(option, start, vlo, divider, offset)
+    try:
+        printed = ngspice.values(ngspice.run(deck(plan, place, header, cells, option, figures, start, gates),
+                                             folder / "tran", name="drive"))
+    except ngspice.NgspiceError as error:
+        raise DriveError(str(error)) from None
+    try:
+        times, values = measure.read_waveform(folder / "tran" / "i.txt")
+    except measure.MeasureError as error:
+        raise DriveError(str(error)) from None
+    oscillation = measure.oscillation(times, values)
+    if not oscillation.alive:
+        return {"f_ghz": 0.0, "reason": oscillation.reason}
+    levels, swing = read_gates(folder / "tran", oscillation.f_ghz)
+
+    # the switches' resistances at the levels reached, on the schematic qmixer at the same corner
+    flat = [level for _, _, gate, _ in blocks.MIXER_PHASES for level in levels[gate][1:]]
+    try:
+        dc = ngspice.values(ngspice.run(qmixer.dc_deck(header, mixer_cells, figures, flat), folder / "dc",
+                                        name="resistance"))
+    except ngspice.NgspiceError as error:
+        raise DriveError(str(error)) from None
+    on, off, ratio, weakest = qmixer.judge(qmixer.resistances(dc, len(flat)))
+    return {"f_ghz": oscillation.f_ghz, "idd_ma": printed["idd_ma"] + figures["ilo_ua"] * 1e-3,
+            "swing_mvpp": swing * 1e3, "ratio": ratio, "weakest": weakest, "on_ohm": on, "off_ohm": off,
+            "vlo_v": vlo, "gate_offset_mv": max(abs(levels[gate][0] - vlo) for gate in levels) * 1e3,
+            "place": place, "reason": "alive"}
+
+
+def quad_sample(plan, place, header, cells, option, figures, starts, gates_for, folder, stop_ns=QUAD_STOP_NS):
+    """The quadrature error at the gates of one mismatch sample, from the quad bench's two starts."""
+    finals = []
+    for label, _, start in starts:
+        run_folder = Path(folder, label)
+        initial = lock.initial(start)
+        try:
+            ngspice.run(deck(plan, place, header, cells, option, figures, initial, gates_for(start), stop_ns,
+                             quad.STEP_PS), run_folder, name="quad")
+        except ngspice.NgspiceError as error:
+            raise DriveError(str(error)) from None
+        phase, _, _ = quad.final_phase(run_folder)
+        finals.append(phase)
+    if not all(math.isfinite(phase) for phase in finals):
+        return quad.FAILED_DEG
+    return quad.correct([phase for _, phase, _ in starts], finals).error_deg
+
+
+def choose_buffer(results, need):
+    """The narrowest buffer whose weakest switch reaches the ratio needed, else the widest tried."""
+    for width in sorted(results):
+        if results[width].get("ratio", 0.0) >= need:
+            return width
+    return max(results)
+
+
+FIELDS = ("option", "buffer_nmos_um", "corner", "vdd", "temp", "place", "f_ghz", "idd_ma", "swing_mvpp", "ratio",
+          "weakest", "on_ohm", "off_ohm", "vlo_v", "gate_offset_mv")
+QUAD_FIELDS = ("option", "corner", "mean_deg", "sigma_deg", "bound_deg", "failed")
+
+
+def main(arguments):
+    spec = specification.load(arguments.spec)
+    build = Path(arguments.build)
+    plan = lo.read_plan(build / "qrxo.plan.json")
+    figures = qmixer.read_figures(build / "qmixer.figures.json")
+    core = json.loads((build / "rxo_core.figures.json").read_text())
+    offset = core["i0_ma"] * 1e-3 * core["load_ohm"]
+    need = spec.row("switch_ratio").low * spec.mixer.ratio_guard
+    folder = (build / "drive").resolve()
+    starts = quad.read_starts(quad.STARTS)
+    mixer_cells = (build / "cells" / "qmixer.spice").resolve()
+    grid = spec.grid("frequency")
+
+    def header_for(point, run_folder, seed=None):
+        path = Path(run_folder, "header.spice")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(coupling.class_header(point, ("mos", "res", "cap"), seed) if seed else
+                        f"* {point.name}\n" + ngspice.header(point))
+        return path.resolve()
+
+    def at(point, option, width, run_folder):
+        cells = cells_file(arguments.qrxo, build, run_folder, width if option == "buffer" else None)
+        result = condition_run(plan, header_for(point, run_folder), cells, mixer_cells, run_folder, option, figures,
+                               offset, lo.condition({"SIGNOFF_CORNER": point.name.split("_")[0],
+                                                     "SIGNOFF_VDD": str(point.vdd), "SIGNOFF_TEMP": str(point.temp)}))
+        return result
+
+    weakest_key = tuple(figures["lo_least_at"])
+    weakest = next(point for point in grid if mixer.condition_key(point) == (weakest_key[0], weakest_key[1],
+                                                                               weakest_key[2]))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        # the narrowest buffer that reaches the ratio at the weakest swing
+        trials = {width: pool.submit(at, weakest, "buffer", width, folder / f"size_{width:g}") for width in BUFFER_NMOS_UM}
+        tried = {width: future.result() for width, future in trials.items()}
+        for width, result in sorted(tried.items()):
+            print(f"murqo drive-study: buffer nmos {width:g} um at {weakest.name}: ratio {result.get('ratio', 0):.1f}, "
+                  f"swing {result.get('swing_mvpp', 0):.0f} mV, {result.get('idd_ma', 0):.2f} mA", flush=True)
+        width = choose_buffer(tried, need)
+        print(f"murqo drive-study: buffer nmos {width:g} um chosen", flush=True)
+
+        # every condition of the frequency row, both options
+        futures = {(option, point.name): pool.submit(at, point, option, width, folder / option / point.name)
+                   for option in OPTIONS for point in grid}
+        rows = []
+        for (option, name), future in futures.items():
+            result = future.result()
+            point = next(point for point in grid if point.name == name)
+            rows.append((option, point, result))
+            print(f"murqo drive-study: {option} at {name}: {result.get('f_ghz', 0):.3f} GHz, ratio "
+                  f"{result.get('ratio', 0):.1f}, swing {result.get('swing_mvpp', 0):.0f} mV, "
+                  f"{result.get('idd_ma', 0):.2f} mA", flush=True)
+
+        # the quadrature at the gates under the quadrature row's mismatch samples
+        samples = {}
+        for option in OPTIONS:
+            cells = cells_file(arguments.qrxo, build, folder / f"quad_{option}", width if option == "buffer" else None)
+            for corner_name in QUAD_CORNERS:
+                point = spec.corner(corner_name)
+                name = lo.condition({"SIGNOFF_CORNER": corner_name, "SIGNOFF_VDD": str(point.vdd),
+                                     "SIGNOFF_TEMP": str(point.temp)})
+                place = lo.best_place(plan, name)
+                vlo, divider = qmixer.settled(header_for(point, folder / f"quad_{option}" / corner_name), mixer_cells,
+                                              folder / f"quad_{option}" / corner_name / "settled", figures)
+
+                def gates_for(start, option=option, vlo=vlo, divider=divider):
+                    return gate_starts(option, {key: start[key] for key in OUTPUTS}, vlo, divider, offset)
+
+                for seed in SEEDS:
+                    run_folder = folder / f"quad_{option}" / f"{corner_name}_{seed}"
+                    samples[option, corner_name, seed] = pool.submit(
+                        quad_sample, plan, place, header_for(point, run_folder, seed), cells, option, figures, starts,
+                        gates_for, run_folder)
+        quad_rows = []
+        for option in OPTIONS:
+            for corner_name in QUAD_CORNERS:
+                errors = np.array([samples[option, corner_name, seed].result() for seed in SEEDS])
+                good = errors[np.abs(errors) < quad.FAILED_DEG]
+                mean, sigma = (float(np.mean(good)), float(np.std(good, ddof=1))) if len(good) > 1 else (math.nan,) * 2
+                quad_rows.append((option, corner_name, mean, sigma, abs(mean) + 3 * sigma, len(errors) - len(good)))
+                print(f"murqo drive-study: {option} quadrature at {corner_name}: mean {mean:+.3f}, sigma {sigma:.3f} "
+                      f"degrees, {len(errors) - len(good)} failed", flush=True)
+
+    write(arguments.out, rows, quad_rows, width, figures, arguments.source)
+    return 0
+
+
+def _number(value, digits=4):
+    return f"{value:.{digits}g}" if isinstance(value, (int, float)) and math.isfinite(value) else "failed"
+
+
+def write(out, rows, quad_rows, width, figures, source):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "drive_study.csv"
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# written by murqo drive-study: the extracted qrxo of {source} at the plan's code driving the schematic "
+                     f"qmixer directly or through an AC-coupled, self-biased inverter for each LO phase (nmos "
+                     f"{width:g} um, pmos {BUFFER_P_OVER_N * width:g} um, the narrowest of {list(BUFFER_NMOS_UM)} whose "
+                     f"ratio held at the weakest swing); {STOP_NS:g} ns runs without mismatch; idd_ma is VDD with the "
+                     f"reference and the mixer's {figures['ilo_ua']:.1f} uA replica current; swing_mvpp is the least "
+                     f"differential peak-to-peak of the two gate pairs; ratio is the least off- over on-resistance of "
+                     f"the four switches at the gate levels reached\n")
+        writer = csv.writer(stream)
+        writer.writerow(FIELDS)
+        for option, point, result in rows:
+            writer.writerow([option, f"{width:g}" if option == "buffer" else "", point.name.split("_")[0],
+                             f"{point.vdd:g}", f"{point.temp:g}", result.get("place", ""),
+                             *(_number(result.get(key, math.nan), 5) for key in ("f_ghz", "idd_ma", "swing_mvpp",
+                                                                                 "ratio")),
+                             result.get("weakest", ""),
+                             *(_number(result.get(key, math.nan), 5) for key in ("on_ohm", "off_ohm", "vlo_v",
+                                                                                 "gate_offset_mv"))])
+    print(f"murqo drive-study: wrote {path}")
+    path = out / "drive_quadrature.csv"
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# written by murqo drive-study: the extracted qrxo of {source} with the schematic qmixer, directly or "
+                     f"through the buffers; the quadrature error at the mixer's gates (phase of GQP-GQN "
+                     f"behind GIP-GIN minus 90 degrees) under the kit's mismatch at seeds {SEEDS[0]} to {SEEDS[-1]}, "
+                     f"from the quad bench's two starts ({QUAD_STOP_NS:g} ns runs), at each corner's own supply and "
+                     f"temperature; bound_deg is |mean| + 3 sigma; failed counts samples that were dead or unsettled\n")
+        writer = csv.writer(stream)
+        writer.writerow(QUAD_FIELDS)
+        for option, corner_name, mean, sigma, bound, failed in quad_rows:
+            writer.writerow([option, corner_name, _number(mean), _number(sigma), _number(bound), failed])
+    print(f"murqo drive-study: wrote {path}")
+
+
+def register(commands):
+    parser = commands.add_parser("drive-study", help="compare direct drive of the mixer's gates with an LO buffer")
+    parser.add_argument("--out", default="doc/results", help="folder of the study's tables (default doc/results)")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each (default 2)")
+    parser.add_argument("--qrxo", default=QRXO, help=f"the extracted qrxo of a sign-off (default {QRXO})")
+    parser.add_argument("--source", required=True, help="words that name the sign-off run of the qrxo, for the tables")

@@ -1,0 +1,316 @@
+"""Cell bench of the quadrature mixer and its hand check"""
+
+import argparse
+import csv
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from murqo import blocks, lo, measure, mixer, ngspice, sizing, spec as specification
+from murqo.blocks import MIXER_PHASES
+
+FIGURES = "build/qmixer.figures.json"
+STOP_NS = 5.0
+STEP_PS = 5
+SETTLE_NS = 1.0
+# the gate levels are read over the last LO periods of the run
+LEVEL_PERIODS = 2
+PHASES = {"IP": 0.0, "IN": 180.0, "QP": -90.0, "QN": 90.0}
+GATES = tuple(gate for _, _, gate, _ in MIXER_PHASES)
+SWITCHES = tuple(phase for phase, _, _, _ in MIXER_PHASES)
+PORTS = "rf ifip ifin ifqp ifqn loip loin loqp loqn ilo 0"
+
+
+class BenchError(RuntimeError):
+    """A mixer bench that cannot run or read its runs."""
+
+
+def read_figures(path=FIGURES):
+    path = Path(path)
+    try:
+        figures = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such file; run 'murqo size'") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BenchError(f"{path}: cannot be read ({error})") from None
+    needed = ("ilo_ua", "if_level_v", "lo_ghz", "lo_least_mvpp")
+    if not isinstance(figures, dict) or any(not isinstance(figures.get(key), (int, float)) for key in needed):
+        raise BenchError(f"{path}: not the mixer figures of murqo size")
+    if figures["ilo_ua"] <= 0 or figures["lo_ghz"] <= 0 or figures["lo_least_mvpp"] <= 0:
+        raise BenchError(f"{path}: the replica current, LO frequency and LO swing must be positive")
+    return figures
+
+
+def sources(figures, level="vdd"):
+    """The bench's RF and IF levels, the replica's current and the four LO phases at the weakest swing."""
+    held = figures["if_level_v"]
+    amplitude = figures["lo_least_mvpp"] * 1e-3 / 4
+    lines = [f"vrf rf 0 {held:g}"]
+    lines += [f"v{port} {port} 0 {held:g}" for port in ("ifip", "ifin", "ifqp", "ifqn")]
+    lines.append(f"iilo 0 ilo {figures['ilo_ua'] * 1e-6:.6g}")
+    for phase, port, _, _ in MIXER_PHASES:
+        lines.append(f"v{port.lower()} {port.lower()} 0 sin({{{level}}} {amplitude:.6g} {figures['lo_ghz']:g}g 0 0 "
+                     f"{PHASES[phase]:g})")
+    return lines
+
+
+def starts(figures, vlo, divider):
+    """Each gate where its settled waveform passes at the first step: VLO plus its share of its source's start."""
+    amplitude = figures["lo_least_mvpp"] * 1e-3 / 4 * divider
+    return {gate: vlo + amplitude * math.sin(math.radians(PHASES[phase])) for phase, _, gate, _ in MIXER_PHASES}
+
+
+def transient_deck(header, cells, figures, start, stop_ns=STOP_NS):
+    """The run from the gates' starts; the transient's operating point takes each LO source at its start, so the
+    coupling capacitors begin charged as they are in the settled run."""
+    lo_level = f"vdd-{figures['lo_least_mvpp'] * 1e-3 / 4:.6g}"
+    lines = ["* qmixer bench: LO at the qrxo's weakest output swing",
+             f'.include "{header}"',
+             f'.include "{cells}"',
+             *sources(figures, lo_level),
+             f"xdut {PORTS} qmixer",
+             ".ic " + " ".join(f"v(xdut.{gate.lower()})={start[gate]:.6f}" for gate in GATES),
+             ".option klu",
+             ".save " + " ".join(f"v(xdut.{gate.lower()})" for gate in GATES) + " v(ilo)",
+             f".tran {STEP_PS}p {stop_ns:g}n 0 {STEP_PS}p",
+             ".control",
+             "set num_threads=1",
+             "run",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             *(f"wrdata {gate.lower()}.txt v(xdut.{gate.lower()})" for gate in GATES),
+             "wrdata vlo.txt v(ilo)",
+             ".endc",
+             ".end",
+             ""]
+    return "\n".join(lines)
+
+
+def levels(times, values, lo_ghz, settle_ns=SETTLE_NS, periods=LEVEL_PERIODS):
+    """The mean over whole LO periods after settle_ns, and the high and low level over the last periods, of one gate's
+    waveform; both windows end at the end of the run."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    period = 1e-9 / lo_ghz
+    span = times[-1] - settle_ns * 1e-9
+    if span < periods * period:
+        raise BenchError(f"the run ends at {times[-1] * 1e9:.2f} ns, before {settle_ns:g} ns and {periods} periods")
+    start = times[-1] - math.floor(span / period + 1e-9) * period
+    grid = np.linspace(start, times[-1], 64 * round((times[-1] - start) / period) + 1)
+    mean = float(np.mean(np.interp(grid[:-1], times, values)))
+    last = times >= times[-1] - periods * period
+    return mean, float(values[last].max()), float(values[last].min())
+
+
+def dc_deck(header, cells, figures, gate_levels):
+    """One operating point for each gate level, with the replica's node held there, reading every switch's current."""
+    held = figures["if_level_v"]
+    lines = ["* qmixer switch resistance at the gate levels reached",
+             f'.include "{header}"',
+             f'.include "{cells}"',
+             f"vrf rf 0 {held + mixer.RESISTANCE_VDS:g}",
+             *(f"v{port} {port} 0 {held:g}" for port in ("ifip", "ifin", "ifqp", "ifqn")),
+             "vilo ilo 0 0",
+             *(f"v{port.lower()} {port.lower()} 0 0" for _, port, _, _ in MIXER_PHASES),
+             f"xdut {PORTS} qmixer",
+             ".option klu",
+             ".control",
+             "set num_threads=1"]
+    for index, level in enumerate(gate_levels):
+        lines += [f"alter vilo dc = {level:.6f}", "op"]
+        for phase, _, _, port in MIXER_PHASES:
+            lines.append(f"let i{index}_{phase.lower()} = i(v{port.lower()})")
+        lines.append("print " + " ".join(f"i{index}_{phase.lower()}" for phase in SWITCHES))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def resistances(printed, count):
+    """{(level index, switch): ohm} from the currents that dc_deck printed."""
+    found = {}
+    for index in range(count):
+        for phase in SWITCHES:
+            name = f"i{index}_{phase.lower()}"
+            if name not in printed:
+                raise BenchError(f"the resistance run printed no {name}")
+            current = printed[name]
+            if not current > 0:
+                raise BenchError(f"{name} = {current:g} A does not flow from RF to the IF port")
+            found[index, phase] = mixer.RESISTANCE_VDS / current
+    return found
+
+
+def judge(found):
+    """The largest on-resistance, the least off-resistance, the least ratio of the four switches and its switch.
+
+    found is keyed by the level's index in the list [high, low] of each switch in turn, as dc_deck ran them."""
+    on, off = {}, {}
+    for number, phase in enumerate(SWITCHES):
+        on[phase] = found[2 * number, phase]
+        off[phase] = found[2 * number + 1, phase]
+    ratios = {phase: off[phase] / on[phase] for phase in SWITCHES}
+    return max(on.values()), min(off.values()), min(ratios.values()), min(ratios, key=ratios.get)
+
+
+def settled(header, cells, folder, figures):
+    """VLO and the divider from LOIP to GIP at the LO frequency."""
+    try:
+        printed = ngspice.values(ngspice.run(ac_deck(header, cells, figures), folder, name="ac"))
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
+    for figure in ("divider", "vlo"):
+        if figure not in printed:
+            raise BenchError(f"the divider run printed no {figure}")
+    if not 0 < printed["divider"] < 1:
+        raise BenchError(f"the divider run gave {printed['divider']:g}, not a share between 0 and 1")
+    return printed["vlo"], printed["divider"]
+
+
+def run_bench(header, cells, folder, figures, stop_ns=STOP_NS):
+    folder = Path(folder)
+    vlo, divider = settled(header, cells, folder / "ac", figures)
+    try:
+        ngspice.run(transient_deck(header, cells, figures, starts(figures, vlo, divider), stop_ns), folder / "tran",
+                    name="qmixer")
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
+    read = {}
+    try:
+        for gate in GATES:
+            read[gate] = levels(*measure.read_waveform(folder / "tran" / f"{gate.lower()}.txt"), figures["lo_ghz"])
+        vlo = levels(*measure.read_waveform(folder / "tran" / "vlo.txt"), figures["lo_ghz"])[0]
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+
+    flat = [level for gate in GATES for level in read[gate][1:]]
+    try:
+        printed = ngspice.values(ngspice.run(dc_deck(header, cells, figures, flat), folder / "dc", name="resistance"))
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
+    on, off, ratio, weakest = judge(resistances(printed, len(flat)))
+    return read, vlo, on, off, ratio, weakest
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m murqo.qmixer", description="Cell bench of the extracted qmixer.")
+    parser.add_argument("--figures", default=FIGURES, help=f"mixer figures of murqo size (default {FIGURES})")
+    parser.add_argument("--stop", type=float, default=STOP_NS, help=f"length of the run in ns (default {STOP_NS:g})")
+    arguments = parser.parse_args(argv)
+    try:
+        figures = read_figures(arguments.figures)
+        header, cells, folder = lo.settings(os.environ)
+        read, vlo, on, off, ratio, weakest = run_bench(header, cells, folder, figures, arguments.stop)
+    except (BenchError, lo.BenchError) as error:
+        print(f"qmixer: {error}", file=sys.stderr)
+        return 1
+
+    print(f"on_ohm = {on:.6g}")
+    print(f"off_ohm = {off:.6g}")
+    print(f"ratio = {ratio:.6g}")
+    for gate in GATES:
+        print(f"{gate.lower()}_mean_v = {read[gate][0]:.6g}")
+    print(f"vlo_v = {vlo:.6g}")
+    print(f"gate_offset_mv = {max(abs(read[gate][0] - vlo) for gate in GATES) * 1e3:.6g}")
+    swing = min(read[gate][1] - read[gate][2] for gate in GATES)
+    print(f"gate_mvpp = {swing * 1e3:.6g}")
+    print(f"qmixer: weakest switch {weakest}, levels " + ", ".join(
+        f"{gate} {read[gate][2]:.3f} to {read[gate][1]:.3f} V" for gate in GATES), file=sys.stderr)
+    return 0
+
+
+# the hand model against ngspice on the schematic
+
+CHECK_CONDITIONS = (("tt", 1.2, 27.0), ("slow", 1.08, 125.0))
+CHECK_FIELDS = ("corner", "vdd", "temp", "figure", "hand", "ngspice", "ngspice_over_hand")
+
+
+def ac_deck(header, cells, figures):
+    """The divider from one LO port to its gate at the LO frequency, the others held."""
+    lines = ["* qmixer divider from LOIP to GIP",
+             f'.include "{header}"',
+             f'.include "{cells}"',
+             *(line for line in sources(figures, "0") if not line.startswith("vlo")),
+             "vloip loip 0 dc 0 ac 1",
+             *(f"v{port} {port} 0 0" for port in ("loin", "loqp", "loqn")),
+             f"xdut {PORTS} qmixer",
+             ".option klu",
+             f".ac lin 1 {figures['lo_ghz']:g}g {figures['lo_ghz']:g}g",
+             ".control",
+             "set num_threads=1",
+             "run",
+             "let divider = abs(v(xdut.gip))",
+             "print divider",
+             "op",
+             "let vlo = v(ilo)",
+             "print vlo",
+             ".endc",
+             ".end",
+             ""]
+    return "\n".join(lines)
+
+
+def check(arguments):
+    """Compare the hand divider, replica level and switch resistances with ngspice runs of the schematic qmixer."""
+    spec = specification.load(arguments.spec)
+    table = sizing.load_table(arguments.table)
+    block = blocks.read(Path(arguments.build) / "qmixer.sizes.json")
+    figures = read_figures(Path(arguments.build) / "qmixer.figures.json")
+    swings = mixer.read_swing_table(arguments.swing_table, spec.grid("frequency"))
+    model = mixer.Model(spec, table, swings)
+    cells = (Path(arguments.build) / "cells" / "qmixer.spice").resolve()
+    if not cells.is_file():
+        raise BenchError(f"{cells}: no such file; run 'make views'")
+    folder = (Path(arguments.build) / "qmixer_check").resolve()
+    rows = []
+    for name, vdd, temp in CHECK_CONDITIONS:
+        point = next(point for point in spec.grid("frequency") if mixer.condition_key(point) == (name, vdd, temp))
+        replica, current = block.replica, figures["ilo_ua"] * 1e-6
+        gate = model.gate(point, block.switch, block.coupling, replica, current)
+        header = folder / f"{name}_{vdd:g}_{temp:g}.lib"
+        header.parent.mkdir(parents=True, exist_ok=True)
+        header.write_text(ngspice.header(point))
+
+        # divider of the schematic's own parts: Cc, Cg and the bias resistor, no bottom plate or wiring
+        cc, cg = gate.coupling_f, gate.gate_f
+        resistor = block.bias.resistance(point.res, point.temp)
+        total = cc + cg
+        hand_divider = cc / total * (1 - mixer.bias_loss(resistor, total, model.lo_hz))
+        vlo, divider = settled(header, cells, folder / f"{point.name}_ac", figures)
+        rows.append((name, vdd, temp, "divider", hand_divider, divider))
+        rows.append((name, vdd, temp, "vlo_v", gate.vlo_v, vlo))
+
+        # switch resistance at the hand model's two gate levels
+        dc = ngspice.run(dc_deck(header, cells, figures, [gate.high_v, gate.low_v]), folder / f"{point.name}_dc",
+                         name="resistance")
+        found = resistances(ngspice.values(dc), 2)
+        rows.append((name, vdd, temp, "on_ohm", gate.on_ohm, found[0, "IP"]))
+        rows.append((name, vdd, temp, "off_ohm", gate.off_ohm, found[1, "IP"]))
+
+    out = Path(arguments.out)
+    with open(out, "w", newline="") as stream:
+        stream.write(f"# written by murqo qmixer-check: the mixer's hand model against ngspice runs of the schematic "
+                     f"qmixer of {Path(arguments.build) / 'qmixer.sizes.json'}; the divider from LOIP to GIP at "
+                     f"{figures['lo_ghz']:g} GHz with the coupling capacitor, the switch's gate and the bias resistor "
+                     f"only, the replica's level at {figures['ilo_ua']:.1f} uA, and the IP switch's resistance at "
+                     f"{mixer.RESISTANCE_VDS * 1e3:g} mV at the hand model's two gate levels\n")
+        writer = csv.writer(stream)
+        writer.writerow(CHECK_FIELDS)
+        for name, vdd, temp, figure, hand, simulated in rows:
+            writer.writerow([name, f"{vdd:g}", f"{temp:g}", figure, f"{hand:.5g}", f"{simulated:.5g}",
+                             f"{simulated / hand:.4f}"])
+            print(f"murqo qmixer-check: {name}, {vdd:g} V, {temp:g} C: {figure} hand {hand:.4g}, ngspice "
+                  f"{simulated:.4g} ({simulated / hand:.3f})")
+    print(f"murqo qmixer-check: wrote {out}")
+    return 0
+
+
+def register(commands):
+    parser = commands.add_parser("qmixer-check", help="compare the mixer's hand model with ngspice on the schematic")
+    parser.add_argument("--out", default="doc/results/qmixer_hand.csv", help="table to write")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
