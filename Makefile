@@ -75,9 +75,11 @@ lag-table: setup
 band-table: setup
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) band-table --jobs $(JOBS)
 
-# hand equations against ngspice runs of the schematic core, the lag's sense margin over random starts, the kit's
-# rppd mismatch, the quadrature budget, the coupling-width sweep and the I-to-Q crosstalk; the sweep's extracted points
-# need 'make signoff' and 'make coupling-half', the crosstalk study the netlist of 'make signoff'
+# hand equations against ngspice runs of the schematic core and mixer, the lag's sense margin over random starts, the
+# kit's rppd mismatch, the quadrature budget, the coupling-width sweep, the I-to-Q crosstalk and the LO drive study;
+# the sweep's extracted points need 'make signoff' and 'make coupling-half', the crosstalk and drive studies the
+# netlist of 'make signoff', whose run SOURCE names
+SOURCE ?= the last sign-off in the build folder
 study: views
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) study
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) sense --jobs $(JOBS)
@@ -85,6 +87,8 @@ study: views
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) budget --jobs $(JOBS)
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) coupling --jobs $(JOBS)
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) crosstalk --jobs $(JOBS)
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) qmixer-check
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) drive-study --jobs $(JOBS) --source "$(SOURCE)"
 
 # the quad bench's two starts on the extracted qrxo of the last 'make signoff' at tt over 40 seeds, read again cut at
 # shorter run lengths against the full runs

@@ -139,3 +139,23 @@ def test_dummy_with_other_finger_count(core):
 def test_wrong_device_type(core):
     with pytest.raises(BlockError, match="timing"):
         dataclasses.replace(core, timing=Rppd("timing", 4.0, 12.5))
+
+
+# the LO buffer
+
+def test_lo_buffer_netlist_and_record(tmp_path):
+    from murqo.devices import Pmos
+    buffer = blocks.LoBuffer(input=CapCmim("input", 8.0, 8.0), feedback=Rppd("feedback", 0.5, 40.0),
+                             nmos=Nmos("nmos", 6.0, 0.13, 6), pmos=Pmos("pmos", 12.0, 0.13, 6))
+    lines = [instance.spice() for instance in buffer.instances()]
+    assert "XMP OUT X VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6" in lines
+    assert "XMN OUT X VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6" in lines
+    path = tmp_path / "lo_buffer.sizes.json"
+    blocks.write(buffer, path)
+    assert blocks.read(path) == buffer
+
+
+def test_lo_buffer_refuses_an_nmos_for_its_pmos():
+    with pytest.raises(blocks.BlockError, match="pmos must be a Pmos"):
+        blocks.LoBuffer(input=CapCmim("input", 8.0, 8.0), feedback=Rppd("feedback", 0.5, 40.0),
+                        nmos=Nmos("nmos", 6.0, 0.13, 6), pmos=Nmos("pmos", 12.0, 0.13, 6))

@@ -177,8 +177,8 @@ def test_record_round_trip(device):
 
 
 def test_record_kind_unknown():
-    record = {**to_dict(Nmos("M1", 1.0, 0.13)), "kind": "pmos"}
-    with pytest.raises(DeviceError, match="M1.*pmos"):
+    record = {**to_dict(Nmos("M1", 1.0, 0.13)), "kind": "nokind"}
+    with pytest.raises(DeviceError, match="M1.*nokind"):
         from_dict(record)
 
 

@@ -50,16 +50,58 @@ def test_no_buffer_reaches_the_ratio():
 
 def test_buffer_cell_has_a_pmos_twice_the_nmos():
     text = drive.buffer_cell(6.0)
+    assert ".subckt lo_buffer IN OUT VDD VSS" in text
     assert "XMN OUT X VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6" in text
     assert "XMP OUT X VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6" in text
+    assert "XR OUT X VSS rppd w=0.5u l=40u b=0 ps=0.18u" in text
 
 
 @pytest.mark.parametrize("option, buffered", [("direct", False), ("buffer", True)])
 def test_deck_drives_the_mixer(option, buffered):
     gates = {"GIP": 0.5, "GIN": 0.51, "GQP": 0.52, "GQN": 0.53}
     text = drive.deck(PLAN, 0, "header.spice", "cells.spice", option, FIGURES, START, gates)
-    assert ("xbufip ip loip vdd 0 lobuf" in text) == buffered
+    assert ("xbufip ip loip vdd 0 lo_buffer" in text) == buffered
     mixer = "xmix rf ifip ifin ifqp ifqn " + ("loip loin loqp loqn" if buffered else "ip in qp qn") + " ilo 0 qmixer"
     assert mixer in text
     assert "v(xmix.gqn)=0.530000" in text
     assert "iilo 0 ilo 6.85e-05" in text
+
+
+# the replica current for a weaker swing
+
+@pytest.fixture(scope="module")
+def model():
+    from murqo import mixer, sizing, spec as specification
+    from conftest import ROOT, TABLE
+    spec = specification.load(ROOT / "specs" / "qrxo.toml")
+    swings = mixer.read_swing_table(ROOT / mixer.SWING_TABLE, spec.grid("frequency"))
+    return mixer.Model(spec, sizing.load_table(TABLE), swings), mixer.size(spec, sizing.load_table(TABLE), swings)
+
+
+def least(model, block, current, scale):
+    saved = model.swings
+    model.swings = {key: value * scale for key, value in saved.items()}
+    try:
+        return min(gate.ratio for gate in model.gates(block.switch, block.coupling, block.replica, current))
+    finally:
+        model.swings = saved
+
+
+def test_rebias_keeps_the_sized_current_where_the_ratio_holds(model):
+    hand, sized = model
+    assert drive.rebias(hand, sized.block, hand.swings, 1.0, 30.0, sized.ilo_a) == sized.ilo_a
+
+
+def test_rebias_lowers_the_current_for_a_weaker_swing(model):
+    hand, sized = model
+    current = drive.rebias(hand, sized.block, hand.swings, 0.85, 39.0, sized.ilo_a)
+    assert current < sized.ilo_a
+    assert least(hand, sized.block, current, 0.85) == pytest.approx(39.0, rel=1e-3)
+    assert least(hand, sized.block, current * 1.05, 0.85) < 39.0
+    assert hand.swings == model[0].swings
+
+
+def test_rebias_out_of_reach_fails(model):
+    hand, sized = model
+    with pytest.raises(DriveError, match="tenth"):
+        drive.rebias(hand, sized.block, hand.swings, 0.2, 39.0, sized.ilo_a)

@@ -130,3 +130,18 @@ def test_bench_on_the_schematic(tmp_path):
     assert on < off
     assert ratio >= off / on * (1 - 1e-9)
     assert ratio > 30
+
+
+# the committed hand check
+
+def test_hand_model_agrees_with_ngspice_within_a_factor_below_two():
+    """Every figure of murqo qmixer-check lies within 1.6 of ngspice, close enough to catch a factor of 2."""
+    path = ROOT / "doc" / "results" / "qmixer_hand.csv"
+    rows = [line.split(",") for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    assert tuple(rows[0]) == qmixer.CHECK_FIELDS
+    figures = {row[3] for row in rows[1:]}
+    assert figures == {"divider", "vlo_v", "on_ohm", "off_ohm"}
+    for row in rows[1:]:
+        hand, simulated = float(row[4]), float(row[5])
+        print(f"qmixer: {row[0]} {row[3]}: hand {hand:g}, ngspice {simulated:g}")
+        assert 1 / 1.6 < simulated / hand < 1.6

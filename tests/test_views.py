@@ -15,10 +15,34 @@ from murqo.kits import ihp_sg13g2 as kit
 
 PCELLS = Path(__file__).with_name("pcells.py")
 SIZES = {"sg13_lv_nmos": ("w", "l", "ng"), "rppd": ("w", "l", "b", "ps"), "cap_cmim": ("w", "l")}
-CELLS = {"rxo_core": blocks.RelaxationCore, "cap_bank": blocks.CapBank}
+CELLS = {"rxo_core": blocks.RelaxationCore, "cap_bank": blocks.CapBank, "qmixer": blocks.QuadMixer}
 
 # the switch that each resize test widens, and by how many fingers
-RESIZED = {"rxo_core": ("switch", 2), "cap_bank": ("band_switch", 1)}
+RESIZED = {"rxo_core": ("switch", 2), "cap_bank": ("band_switch", 1), "qmixer": ("switch", 2)}
+
+# each I port of the mixer and the Q port that mirrors it about the cell's axis
+MIRRORED = (("IFIP", "IFQP"), ("IFIN", "IFQN"), ("LOIP", "LOQP"), ("LOIN", "LOQN"))
+
+# Lists the texts of a GDS's top cell and the boxes on its pin layers.
+TEXTS = '''
+import json
+import pya
+
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cell()
+found = {"texts": [], "pins": []}
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            found["texts"].append({"text": shape.text_string, "layer": [info.layer, info.datatype],
+                                   "x": shape.dtext.x, "y": shape.dtext.y})
+        elif info.datatype == 2:
+            box = shape.dbbox()
+            found["pins"].append([box.left, box.bottom, box.right, box.top])
+print(json.dumps(found))
+'''
 
 
 def netlist_devices(path):
@@ -138,3 +162,56 @@ def test_cap_bank_timing_pins_mirror_each_other(built):
     width, _, pins = lef_pins(built / "lef" / "cap_bank.lef")
     mirrored = sorted((layer, (round(width - x2, 3), y1, round(width - x1, 3), y2)) for layer, (x1, y1, x2, y2) in pins["SP"])
     assert mirrored == sorted(pins["SN"])
+
+
+def klayout_run(script, tmp_path, **values):
+    """The JSON that a script prints on its last line when KLayout runs it with the given values."""
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.NAME, "libs.tech", "klayout")))
+    path = tmp_path / "script.py"
+    path.write_text(script)
+    command = ["klayout", "-zz", "-r", str(path)] + [part for name, value in values.items() for part in ("-rd", f"{name}={value}")]
+    result = subprocess.run(command, env=environment, capture_output=True, text=True, check=True)
+    return json.loads(result.stdout.strip().splitlines()[-1])
+
+
+@pytest.mark.parametrize("port", blocks.QuadMixer.ports)
+def test_qmixer_pin_reaches_its_edge(built, port):
+    print(f"checking: qmixer pin {port} at its edge", flush=True)
+    width, height, pins = lef_pins(built / "lef" / "qmixer.lef")
+    shapes = pins[port]
+    if port.startswith("LO"):
+        assert all(layer == "TopMetal1" and abs(box[3] - height) < 1e-6 for layer, box in shapes)
+        half = [(box[0] + box[2]) / 2 < width / 2 for _, box in shapes]
+        assert half == [port[2] == "I"] * len(shapes), f"{port} lies in the wrong half"
+    elif port == "VSS":
+        assert any(layer == "Metal1" for layer, _ in shapes)
+    else:
+        assert all(layer in ("Metal2", "Metal3") and abs(box[1]) < 1e-6 for layer, box in shapes)
+
+
+def test_qmixer_rf_pin_lies_on_the_axis(built):
+    print("checking: qmixer RF pin in the middle of the bottom edge", flush=True)
+    width, _, pins = lef_pins(built / "lef" / "qmixer.lef")
+    _, box = pins["RF"][0]
+    assert abs((box[0] + box[2]) / 2 - width / 2) < 1e-6
+
+
+@pytest.mark.parametrize("i_port, q_port", MIRRORED)
+def test_qmixer_q_pins_mirror_the_i_pins(built, i_port, q_port):
+    print(f"checking: qmixer {q_port} mirrors {i_port}", flush=True)
+    width, _, pins = lef_pins(built / "lef" / "qmixer.lef")
+    mirrored = sorted((layer, (round(width - x2, 3), y1, round(width - x1, 3), y2)) for layer, (x1, y1, x2, y2) in pins[i_port])
+    assert mirrored == sorted(pins[q_port])
+
+
+def test_qmixer_labels_the_gates_without_pins(built, tmp_path):
+    print("checking: qmixer gate nets labelled in the top cell, without pin shapes", flush=True)
+    found = klayout_run(TEXTS, tmp_path, gds=built / "gds" / "qmixer.gds")
+    label_layers = {kit.LAYERS[f"{metal}.label"] for metal in kit.METALS}
+    for gate in blocks.QuadMixer.gates:
+        labels = [text for text in found["texts"] if text["text"] == gate and tuple(text["layer"]) in label_layers]
+        assert len(labels) == 1, f"{gate} is labelled {len(labels)} times"
+        x, y = labels[0]["x"], labels[0]["y"]
+        assert not any(x1 <= x <= x2 and y1 <= y <= y2 for x1, y1, x2, y2 in found["pins"]), f"{gate} has a pin shape"
+    pins = re.findall(r"(?m)^\s*PIN (\S+)\s*$", (built / "lef" / "qmixer.lef").read_text())
+    assert sorted(pins) == sorted(blocks.QuadMixer.ports)

@@ -4,7 +4,7 @@ import dataclasses
 import json
 
 from murqo import devices
-from murqo.devices import CapCmim, Nmos, Rppd
+from murqo.devices import CapCmim, Nmos, Pmos, Rppd
 from murqo.kits import ihp_sg13g2 as kit
 
 
@@ -271,7 +271,35 @@ class QuadMixer:
         return found
 
 
-BLOCKS = {kind.cell: kind for kind in (RelaxationCore, CapBank, Qrxo, QuadMixer)}
+@dataclasses.dataclass(frozen=True)
+class LoBuffer:
+    """AC-coupled, self-biased inverter that drives one LO port of the mixer from one qrxo output.
+
+    The input capacitor takes the output's swing to the inverter's gates, and the feedback rppd
+    holds them at the inverter's own trip point.
+    """
+
+    input: CapCmim
+    feedback: Rppd
+    nmos: Nmos
+    pmos: Pmos
+    cell = "lo_buffer"
+    ports = ("IN", "OUT", "VDD", "VSS")
+
+    def __post_init__(self):
+        expected = {"input": CapCmim, "feedback": Rppd, "nmos": Nmos, "pmos": Pmos}
+        for field, kind in expected.items():
+            if not isinstance(getattr(self, field), kind):
+                raise BlockError(f"{self.cell}: {field} must be a {kind.__name__}")
+
+    def instances(self):
+        return [Instance("C", self.input, ("IN", "X")),
+                Instance("R", self.feedback, ("OUT", "X", "VSS")),
+                Instance("MN", self.nmos, ("OUT", "X", "VSS", "VSS")),
+                Instance("MP", self.pmos, ("OUT", "X", "VDD", "VDD"))]
+
+
+BLOCKS = {kind.cell: kind for kind in (RelaxationCore, CapBank, Qrxo, QuadMixer, LoBuffer)}
 
 
 def _is_block(value):

@@ -33,17 +33,16 @@ def _check_grid(device, field, value, step=kit.GRID):
 
 
 @dataclasses.dataclass(frozen=True)
-class Nmos:
-    """sg13_lv_nmos; w is the total width over all fingers."""
+class Mos:
+    """A MOSFET of the kit; w is the total width over all fingers."""
 
     name: str
     w: float
     l: float
     ng: int = 1
-    kind = "nmos"
 
     def __post_init__(self):
-        who = f"{kit.NMOS_MODEL} {self.name}"
+        who = f"{self.model} {self.name}"
         if not isinstance(self.ng, int) or isinstance(self.ng, bool):
             raise DeviceError(f"{who}: ng = {self.ng!r} is not a whole number")
         _check_range(who, "ng", self.ng, kit.NMOS_FINGERS, unit="fingers")
@@ -67,10 +66,10 @@ class Nmos:
         return self.l + 0.38
 
     def spice(self, instance, drain, gate, source, bulk):
-        return f"X{instance} {drain} {gate} {source} {bulk} {kit.NMOS_MODEL} w={um(self.w)} l={um(self.l)} ng={self.ng}"
+        return f"X{instance} {drain} {gate} {source} {bulk} {self.model} w={um(self.w)} l={um(self.l)} ng={self.ng}"
 
     def pcell(self):
-        return kit.PCELLS[kit.NMOS_MODEL], {"w": um(self.w), "l": um(self.l), "ng": str(self.ng)}
+        return kit.PCELLS[self.model], {"w": um(self.w), "l": um(self.l), "ng": str(self.ng)}
 
     def drawn_size(self):
         """Width and height of the PCell's bounding box, poly ends included."""
@@ -83,6 +82,22 @@ class Nmos:
     def gates(self):
         """x of the left edge of each poly finger."""
         return [round(0.34 + index * self.gate_pitch, 4) for index in range(self.ng)]
+
+
+@dataclasses.dataclass(frozen=True)
+class Nmos(Mos):
+    """sg13_lv_nmos."""
+
+    kind = "nmos"
+    model = kit.NMOS_MODEL
+
+
+@dataclasses.dataclass(frozen=True)
+class Pmos(Mos):
+    """sg13_lv_pmos, sized as the nmos; its bulk is the n-well."""
+
+    kind = "pmos"
+    model = kit.PMOS_MODEL
 
 
 @dataclasses.dataclass(frozen=True)
@@ -165,7 +180,7 @@ class CapCmim:
         return round(self.w + 1.2, 4), round(self.l + 1.2, 4)
 
 
-KINDS = {cls.kind: cls for cls in (Nmos, Rppd, CapCmim)}
+KINDS = {cls.kind: cls for cls in (Nmos, Pmos, Rppd, CapCmim)}
 
 
 def to_dict(device):

@@ -9,11 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from murqo import blocks, coupling, lo, lock, measure, mixer, ngspice, qmixer, quad, spec as specification
-from murqo.devices import um
-from murqo.kits import ihp_sg13g2 as kit
+from scipy import optimize
 
-OPTIONS = ("direct", "buffer")
+from murqo import blocks, coupling, lo, lock, measure, mixer, netlist, ngspice, qmixer, quad, sizing, spec as specification
+from murqo.devices import CapCmim, Nmos, Pmos, Rppd
+
+OPTIONS = ("direct", "rebiased", "buffer")
 QRXO = "build/signoff/qrxo/netlists/qrxo.spice"
 STOP_NS = 8.0
 STEP_PS = 10
@@ -22,7 +23,6 @@ QUAD_CORNERS = ("tt", "slow", "fast")
 SEEDS = tuple(range(1, 41))
 # the levels and swing are read over the last LO periods, the means over the second half of the run
 LEVEL_PERIODS = 2
-PMOS_MODEL = "sg13_lv_pmos"
 OUTPUTS = ("ip", "in", "qp", "qn")
 LO_PORTS = ("loip", "loin", "loqp", "loqn")
 
@@ -39,19 +39,18 @@ class DriveError(RuntimeError):
     """A drive study that cannot run or read its runs."""
 
 
-def buffer_cell(nmos_um):
-    """The subcircuit lobuf IN OUT VDD VSS with an nmos of the given width and a pmos twice as wide."""
+def buffer(nmos_um):
+    """The LO buffer with an nmos of the given width in fingers of BUFFER_FINGER_UM and a pmos twice as wide."""
     fingers = max(1, round(nmos_um / BUFFER_FINGER_UM))
-    pmos_um = BUFFER_P_OVER_N * nmos_um
-    return "\n".join([
-        f"* LO buffer of the drive study, nmos {nmos_um:g} um, written by murqo drive-study",
-        ".subckt lobuf IN OUT VDD VSS",
-        f"XC IN X {kit.CMIM_MODEL} w={um(BUFFER_INPUT_UM)} l={um(BUFFER_INPUT_UM)}",
-        f"XR OUT X VSS {kit.RPPD_MODEL} w=0.5u l={um(BUFFER_FEEDBACK_L_UM)} b=0 ps=0.18u",
-        f"XMN OUT X VSS VSS {kit.NMOS_MODEL} w={um(nmos_um)} l=0.13u ng={fingers}",
-        f"XMP OUT X VDD VDD {PMOS_MODEL} w={um(pmos_um)} l=0.13u ng={fingers}",
-        ".ends lobuf",
-        ""])
+    return blocks.LoBuffer(input=CapCmim("input", BUFFER_INPUT_UM, BUFFER_INPUT_UM),
+                           feedback=Rppd("feedback", 0.5, BUFFER_FEEDBACK_L_UM),
+                           nmos=Nmos("nmos", nmos_um, 0.13, fingers),
+                           pmos=Pmos("pmos", BUFFER_P_OVER_N * nmos_um, 0.13, fingers))
+
+
+def buffer_cell(nmos_um):
+    """The lo_buffer subcircuit of that width, as the study runs it."""
+    return netlist.subcircuit(buffer(nmos_um), generator="murqo drive-study")
 
 
 def cells_file(qrxo, build, folder, nmos_um=None):
@@ -100,7 +99,7 @@ def deck(plan, place, header, cells, option, figures, start, gates, stop_ns=STOP
     lines += [f"v{bit.lower()} {bit.lower()} 0 {{vdd*{int(bits[bit])}}}" for bit in ("B0", "B1", "B2", "K0", "K1")]
     lines.append("xdut vdd 0 ibias ip in qp qn b0 b1 b2 k0 k1 qrxo")
     if option == "buffer":
-        lines += [f"xbuf{output} {output} {port} vdd 0 lobuf" for output, port in zip(OUTPUTS, LO_PORTS)]
+        lines += [f"xbuf{output} {output} {port} vdd 0 lo_buffer" for output, port in zip(OUTPUTS, LO_PORTS)]
         drive = LO_PORTS
     else:
         drive = OUTPUTS
@@ -132,23 +131,20 @@ def deck(plan, place, header, cells, option, figures, start, gates, stop_ns=STOP
     return "\n".join(lines)
 
 
-def read_gates(folder, f_ghz):
-    """{gate: (mean, high, low)} over the run's second half and its last periods, and the least differential swing."""
+def read_gates(folder, f_ghz, stop_ns):
+    """{gate: (mean, high, low)} over the whole periods of the run's second half and its last periods, and the least
+    differential swing of the two gate pairs."""
     found = {}
     try:
         for _, _, gate, _ in blocks.MIXER_PHASES:
             times, values = measure.read_waveform(Path(folder, f"{gate.lower()}.txt"))
-            period = 1e-9 / f_ghz
-            last = times >= times[-1] - LEVEL_PERIODS * period
-            half = times >= times[-1] / 2
-            found[gate] = (float(np.trapezoid(values[half], times[half]) / (times[half][-1] - times[half][0])),
-                           float(values[last].max()), float(values[last].min()))
+            found[gate] = qmixer.levels(times, values, f_ghz, settle_ns=stop_ns / 2, periods=LEVEL_PERIODS)
         swings = []
         for name in ("i", "q"):
             times, values = measure.read_waveform(Path(folder, f"{name}.txt"))
             last = times >= times[-1] - LEVEL_PERIODS * 1e-9 / f_ghz
             swings.append(float(np.ptp(values[last])))
-    except measure.MeasureError as error:
+    except (measure.MeasureError, qmixer.BenchError) as error:
         raise DriveError(str(error)) from None
     return found, min(swings)
 
@@ -172,7 +168,7 @@ def condition_run(plan, header, cells, mixer_cells, folder, option, figures, off
     oscillation = measure.oscillation(times, values)
     if not oscillation.alive:
         return {"f_ghz": 0.0, "reason": oscillation.reason}
-    levels, swing = read_gates(folder / "tran", oscillation.f_ghz)
+    levels, swing = read_gates(folder / "tran", oscillation.f_ghz, STOP_NS)
 
     # the switches' resistances at the levels reached, on the schematic qmixer at the same corner
     flat = [level for _, _, gate, _ in blocks.MIXER_PHASES for level in levels[gate][1:]]
@@ -214,9 +210,30 @@ def choose_buffer(results, need):
     return max(results)
 
 
-FIELDS = ("option", "buffer_nmos_um", "corner", "vdd", "temp", "place", "f_ghz", "idd_ma", "swing_mvpp", "ratio",
+FIELDS = ("option", "buffer_nmos_um", "ilo_ua", "corner", "vdd", "temp", "place", "f_ghz", "idd_ma", "swing_mvpp", "ratio",
           "weakest", "on_ohm", "off_ohm", "vlo_v", "gate_offset_mv")
 QUAD_FIELDS = ("option", "corner", "mean_deg", "sigma_deg", "bound_deg", "failed")
+
+
+def rebias(model, block, swings, scale, need, current):
+    """The replica current, below the sized one, at which the hand model's least ratio over the frequency row reaches
+    the need with every swing scaled, or the sized current where it already does."""
+    scaled = dict(model.swings)
+    model.swings = {key: value * scale for key, value in swings.items()}
+    try:
+        def margin(log_current):
+            gates = model.gates(block.switch, block.coupling, block.replica, 10 ** log_current)
+            return min(gate.ratio for gate in gates) - need
+
+        high = math.log10(current)
+        if margin(high) >= 0:
+            return current
+        low = high - 1
+        if margin(low) < 0:
+            raise DriveError(f"no replica current down to a tenth of {current * 1e6:.1f} uA reaches a ratio of {need:g}")
+        return 10 ** optimize.brentq(margin, low, high, xtol=1e-4)
+    finally:
+        model.swings = scaled
 
 
 def main(arguments):
@@ -224,6 +241,7 @@ def main(arguments):
     build = Path(arguments.build)
     plan = lo.read_plan(build / "qrxo.plan.json")
     figures = qmixer.read_figures(build / "qmixer.figures.json")
+    block = blocks.read(build / "qmixer.sizes.json")
     core = json.loads((build / "rxo_core.figures.json").read_text())
     offset = core["i0_ma"] * 1e-3 * core["load_ohm"]
     need = spec.row("switch_ratio").low * spec.mixer.ratio_guard
@@ -231,6 +249,8 @@ def main(arguments):
     starts = quad.read_starts(quad.STARTS)
     mixer_cells = (build / "cells" / "qmixer.spice").resolve()
     grid = spec.grid("frequency")
+    swings = mixer.read_swing_table(arguments.swing_table, grid)
+    model = mixer.Model(spec, sizing.load_table(arguments.table), swings)
 
     def header_for(point, run_folder, seed=None):
         path = Path(run_folder, "header.spice")
@@ -239,19 +259,23 @@ def main(arguments):
                         f"* {point.name}\n" + ngspice.header(point))
         return path.resolve()
 
-    def at(point, option, width, run_folder):
+    def name_of(point):
+        return lo.condition({"SIGNOFF_CORNER": point.name.split("_")[0], "SIGNOFF_VDD": str(point.vdd),
+                             "SIGNOFF_TEMP": str(point.temp)})
+
+    def at(point, option, width, run_folder, biased):
         cells = cells_file(arguments.qrxo, build, run_folder, width if option == "buffer" else None)
-        result = condition_run(plan, header_for(point, run_folder), cells, mixer_cells, run_folder, option, figures,
-                               offset, lo.condition({"SIGNOFF_CORNER": point.name.split("_")[0],
-                                                     "SIGNOFF_VDD": str(point.vdd), "SIGNOFF_TEMP": str(point.temp)}))
-        return result
+        return condition_run(plan, header_for(point, run_folder), cells, mixer_cells, run_folder,
+                             "buffer" if option == "buffer" else "direct", biased, offset, name_of(point))
 
     weakest_key = tuple(figures["lo_least_at"])
     weakest = next(point for point in grid if mixer.condition_key(point) == (weakest_key[0], weakest_key[1],
                                                                                weakest_key[2]))
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        # the narrowest buffer that reaches the ratio at the weakest swing
-        trials = {width: pool.submit(at, weakest, "buffer", width, folder / f"size_{width:g}") for width in BUFFER_NMOS_UM}
+        # the narrowest buffer that reaches the ratio at the weakest swing, and direct drive there
+        trials = {width: pool.submit(at, weakest, "buffer", width, folder / f"size_{width:g}", figures)
+                  for width in BUFFER_NMOS_UM}
+        first = pool.submit(at, weakest, "direct", None, folder / "first_direct", figures).result()
         tried = {width: future.result() for width, future in trials.items()}
         for width, result in sorted(tried.items()):
             print(f"murqo drive-study: buffer nmos {width:g} um at {weakest.name}: ratio {result.get('ratio', 0):.1f}, "
@@ -259,8 +283,18 @@ def main(arguments):
         width = choose_buffer(tried, need)
         print(f"murqo drive-study: buffer nmos {width:g} um chosen", flush=True)
 
-        # every condition of the frequency row, both options
-        futures = {(option, point.name): pool.submit(at, point, option, width, folder / option / point.name)
+        # the replica current for the swing that direct drive gives with the mixer's own load
+        hand = model.gate(weakest, block.switch, block.coupling, block.replica, figures["ilo_ua"] * 1e-6)
+        scale = first["swing_mvpp"] * 1e-3 / (2 * hand.swing_v)
+        current = rebias(model, block, swings, scale, need, figures["ilo_ua"] * 1e-6)
+        print(f"murqo drive-study: direct drive at {weakest.name} gives {first['swing_mvpp']:.0f} mV at the gates, "
+              f"{scale:.3f} of the hand model's; the replica current for a ratio of {need:g} is {current * 1e6:.1f} uA",
+              flush=True)
+        options = {"direct": figures, "rebiased": dict(figures, ilo_ua=current * 1e6), "buffer": figures}
+
+        # every condition of the frequency row, every option
+        futures = {(option, point.name): pool.submit(at, point, option, width, folder / option / point.name,
+                                                     options[option])
                    for option in OPTIONS for point in grid}
         rows = []
         for (option, name), future in futures.items():
@@ -274,23 +308,22 @@ def main(arguments):
         # the quadrature at the gates under the quadrature row's mismatch samples
         samples = {}
         for option in OPTIONS:
-            cells = cells_file(arguments.qrxo, build, folder / f"quad_{option}", width if option == "buffer" else None)
+            kind = "buffer" if option == "buffer" else "direct"
+            cells = cells_file(arguments.qrxo, build, folder / f"quad_{option}", width if kind == "buffer" else None)
             for corner_name in QUAD_CORNERS:
                 point = spec.corner(corner_name)
-                name = lo.condition({"SIGNOFF_CORNER": corner_name, "SIGNOFF_VDD": str(point.vdd),
-                                     "SIGNOFF_TEMP": str(point.temp)})
-                place = lo.best_place(plan, name)
+                place = lo.best_place(plan, name_of(point))
                 vlo, divider = qmixer.settled(header_for(point, folder / f"quad_{option}" / corner_name), mixer_cells,
-                                              folder / f"quad_{option}" / corner_name / "settled", figures)
+                                              folder / f"quad_{option}" / corner_name / "settled", options[option])
 
-                def gates_for(start, option=option, vlo=vlo, divider=divider):
-                    return gate_starts(option, {key: start[key] for key in OUTPUTS}, vlo, divider, offset)
+                def gates_for(start, kind=kind, vlo=vlo, divider=divider):
+                    return gate_starts(kind, {key: start[key] for key in OUTPUTS}, vlo, divider, offset)
 
                 for seed in SEEDS:
                     run_folder = folder / f"quad_{option}" / f"{corner_name}_{seed}"
                     samples[option, corner_name, seed] = pool.submit(
-                        quad_sample, plan, place, header_for(point, run_folder, seed), cells, option, figures, starts,
-                        gates_for, run_folder)
+                        quad_sample, plan, place, header_for(point, run_folder, seed), cells, kind, options[option],
+                        starts, gates_for, run_folder)
         quad_rows = []
         for option in OPTIONS:
             for corner_name in QUAD_CORNERS:
@@ -301,7 +334,7 @@ def main(arguments):
                 print(f"murqo drive-study: {option} quadrature at {corner_name}: mean {mean:+.3f}, sigma {sigma:.3f} "
                       f"degrees, {len(errors) - len(good)} failed", flush=True)
 
-    write(arguments.out, rows, quad_rows, width, figures, arguments.source)
+    write(arguments.out, rows, quad_rows, width, options, arguments.source)
     return 0
 
 
@@ -309,22 +342,25 @@ def _number(value, digits=4):
     return f"{value:.{digits}g}" if isinstance(value, (int, float)) and math.isfinite(value) else "failed"
 
 
-def write(out, rows, quad_rows, width, figures, source):
+def write(out, rows, quad_rows, width, options, source):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / "drive_study.csv"
     with open(path, "w", newline="") as stream:
-        stream.write(f"# written by murqo drive-study: the extracted qrxo of {source} at the plan's code driving the schematic "
-                     f"qmixer directly or through an AC-coupled, self-biased inverter for each LO phase (nmos "
-                     f"{width:g} um, pmos {BUFFER_P_OVER_N * width:g} um, the narrowest of {list(BUFFER_NMOS_UM)} whose "
-                     f"ratio held at the weakest swing); {STOP_NS:g} ns runs without mismatch; idd_ma is VDD with the "
-                     f"reference and the mixer's {figures['ilo_ua']:.1f} uA replica current; swing_mvpp is the least "
-                     f"differential peak-to-peak of the two gate pairs; ratio is the least off- over on-resistance of "
-                     f"the four switches at the gate levels reached\n")
+        stream.write(f"# written by murqo drive-study: the extracted qrxo of {source} at the plan's code driving the "
+                     f"schematic qmixer directly (direct: the sized replica current; rebiased: the current at which "
+                     f"the hand model's ratio holds with the swing that direct drive gave at the weakest condition) or "
+                     f"through an AC-coupled, self-biased inverter for each LO phase (buffer: nmos {width:g} um, pmos "
+                     f"{BUFFER_P_OVER_N * width:g} um, the narrowest of {list(BUFFER_NMOS_UM)} whose ratio held at the "
+                     f"weakest swing); {STOP_NS:g} ns runs without mismatch; idd_ma is VDD with the reference and the "
+                     f"replica current ilo_ua; swing_mvpp is the least differential peak-to-peak of the two gate pairs; "
+                     f"ratio is the least off- over on-resistance of the four switches at the gate levels reached, and "
+                     f"weakest its switch; gate_offset_mv is the largest distance of a gate's mean from VLO\n")
         writer = csv.writer(stream)
         writer.writerow(FIELDS)
         for option, point, result in rows:
-            writer.writerow([option, f"{width:g}" if option == "buffer" else "", point.name.split("_")[0],
+            writer.writerow([option, f"{width:g}" if option == "buffer" else "", f"{options[option]['ilo_ua']:.4g}",
+                             point.name.split("_")[0],
                              f"{point.vdd:g}", f"{point.temp:g}", result.get("place", ""),
                              *(_number(result.get(key, math.nan), 5) for key in ("f_ghz", "idd_ma", "swing_mvpp",
                                                                                  "ratio")),

@@ -23,6 +23,8 @@ def drawer(cell):
         from murqo import bank_layout as module
     elif cell == "qrxo":
         from murqo import qrxo_layout as module
+    elif cell == "qmixer":
+        from murqo import qmixer_layout as module
     else:
         raise ValueError(f"no layout for {cell}")
     return module.draw

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import dataclasses
 import json
 import math
 import os
@@ -225,6 +226,8 @@ def main(argv=None):
 
 CHECK_CONDITIONS = (("tt", 1.2, 27.0), ("slow", 1.08, 125.0))
 CHECK_FIELDS = ("corner", "vdd", "temp", "figure", "hand", "ngspice", "ngspice_over_hand")
+LEVELS = (0.0, 0.1, 0.2, 0.3)
+LEVEL_FIELDS = ("if_level_v", "switch_um", "coupling_um", "ilo_ua", "worst_on_ohm", "least_ratio", "misses")
 
 
 def ac_deck(header, cells, figures):
@@ -304,6 +307,30 @@ def check(arguments):
             print(f"murqo qmixer-check: {name}, {vdd:g} V, {temp:g} C: {figure} hand {hand:.4g}, ngspice "
                   f"{simulated:.4g} ({simulated / hand:.3f})")
     print(f"murqo qmixer-check: wrote {out}")
+
+    # the sizing again with RF and IF held above the replica's source
+    path = out.with_name("qmixer_levels.csv")
+    with open(path, "w", newline="") as stream:
+        stream.write("# written by murqo qmixer-check: murqo size's mixer sizing with RF and the IF ports held at each "
+                     "level, all else as specified; worst_on_ohm is the largest on-resistance over the frequency row's "
+                     "conditions, least_ratio the least ratio\n")
+        writer = csv.writer(stream)
+        writer.writerow(LEVEL_FIELDS)
+        for level in LEVELS:
+            changed = dataclasses.replace(spec, mixer=dataclasses.replace(spec.mixer, if_level_v=level))
+            try:
+                found = mixer.size(changed, table, swings)
+            except mixer.MixerError as error:
+                print(f"murqo qmixer-check: {level:g} V: {error}")
+                writer.writerow([f"{level:g}", "", "", "", "", "", "failed"])
+                continue
+            block, figures = found.block, found.figures
+            writer.writerow([f"{level:g}", block.switch.w, f"{block.coupling.w:g}", f"{figures['ilo_ua']:.4g}",
+                             f"{figures['worst_on_ohm']:.4g}", f"{figures['least_ratio']:.4g}",
+                             "; ".join(figures["misses"]) or "none"])
+            print(f"murqo qmixer-check: {level:g} V: switch {block.switch.w:g} um, on {figures['worst_on_ohm']:.1f} "
+                  f"ohm, ratio {figures['least_ratio']:.1f}, replica {figures['ilo_ua']:.1f} uA")
+    print(f"murqo qmixer-check: wrote {path}")
     return 0
 
 

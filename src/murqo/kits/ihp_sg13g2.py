@@ -47,9 +47,10 @@ VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", 
 
 # device models and their PCells
 NMOS_MODEL = "sg13_lv_nmos"
+PMOS_MODEL = "sg13_lv_pmos"
 RPPD_MODEL = "rppd"
 CMIM_MODEL = "cap_cmim"
-PCELLS = {NMOS_MODEL: "nmos", RPPD_MODEL: "rppd", CMIM_MODEL: "cmim", "ptap1": "ptap1", "via_stack": "via_stack"}
+PCELLS = {NMOS_MODEL: "nmos", PMOS_MODEL: "pmos", RPPD_MODEL: "rppd", CMIM_MODEL: "cmim", "ptap1": "ptap1", "via_stack": "via_stack"}
 
 # sizes that the PCells and the models cover, in um
 NMOS_L = (0.13, 10.0)
