@@ -103,7 +103,7 @@ def test_divider_by_hand(table, swings, sized):
     gate = model.gate(point, block.switch, block.coupling, block.replica, sized.ilo_a)
     other = gate.gate_f + SPEC.mixer.gate_wiring_ff * 1e-15 + block.coupling.bottom_plate()
     assert gate.divider == pytest.approx(gate.coupling_f / (gate.coupling_f + other))
-    assert gate.swing_v == pytest.approx(gate.divider * swings[mixer.condition_key(point)] / 2)
+    assert gate.swing_v == pytest.approx(gate.divider * swings[mixer.condition_key(point)] * SPEC.mixer.loaded_swing / 2)
 
 
 def test_bottom_plate_by_hand():

@@ -181,7 +181,7 @@ class Model:
         other = cg + self.choices.gate_wiring_ff * 1e-15 + coupling.bottom_plate()
         divider = cc / (cc + other)
         load = cc * other / (cc + other)
-        swing = divider * self.swings[key] / 2
+        swing = divider * self.swings[key] * self.choices.loaded_swing / 2
         vlo = self.replica_level(point, replica, current)
         high, low = vlo + swing / 2, vlo - swing / 2
         return Gate(key, cc, cg, divider, load, swing, vlo, high, low, self.resistance(point, switch, high),

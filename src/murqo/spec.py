@@ -99,6 +99,7 @@ class MixerChoices:
     replica_fingers: int
     if_level_v: float
     gate_wiring_ff: float
+    loaded_swing: float
     coupling_max_um: float
     ratio_guard: float
     resistor_w_um: float
@@ -190,6 +191,7 @@ MIXER = {
     "replica_fingers": (int, 1, 20),
     "if_level_v": (float, 0.0, 0.6),
     "gate_wiring_ff": (float, 0.0, 100.0),
+    "loaded_swing": (float, 0.5, 1.0),
     "coupling_max_um": (float, kit.CMIM_SIDE[0], 100.0),
     "ratio_guard": (float, 1.0, 3.0),
     "resistor_w_um": (float, kit.RPPD_W[0], 10.0),
