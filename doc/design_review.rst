@@ -69,7 +69,7 @@ Findings of *Design review of the plan*
 Findings of the review of the mixer plan
 ----------------------------------------
 
-*Design review of the plan* also holds a review of the mixer plan (findings 11 to 14). The rows below are those that the QRXO alone can already meet. Findings 11 and 13 belong to the mixer and are added with it.
+*Design review of the plan* also holds a review of the mixer plan (findings 11 to 14). Findings 11 and 13 belong to the mixer. Their rows below give what ``qmixer`` covers now, and the rows of the specification that only lo_mixer can judge.
 
 .. list-table::
    :header-rows: 1
@@ -80,11 +80,21 @@ Findings of the review of the mixer plan
      - Severity
      - Fix
      - Test or run
+   * - 11
+     - The AC-coupled gates do not turn the switches off at the weak corners. At slow, 1.08 V and 125 C the QRXO gave 594 mV differential, about 250 mV peak-to-peak on each gate, and a 20 um switch set for 100 ohm on read a ratio of 5.
+     - high
+     - The switch ratio is the project's own row (at least 30 at every condition of the frequency row) and a constraint of the mixer's sizing, with a guard of 1.3. VLO comes from a replica switch inside qmixer, at the switches' own source level, so that the gate levels follow the threshold. The drive study compared direct drive with an LO buffer on each phase before lo_mixer is drawn, and chose direct drive with the replica current set for the swing that the QRXO gives with the mixer as its load (``doc/qmixer.rst``, LO drive study).
+     - ``tests/test_mixer.py`` (the sizing holds the ratio with its guard at every condition, a weaker swing lowers the gate level); the drive study (``doc/results/drive_study.csv``, ``drive_quadrature.csv`` and its first run in ``drive_first/``) and its review below; the mixer_ratio stretch row of the qmixer cell bench on the extracted qmixer at every corner. The switch_ratio row itself is judged on lo_mixer, which is not built yet, so it stays in ``signoff/pending``.
    * - 12
      - Capacitance between I and Q nets has no limit. About 2 fF on each same-sign pair of gate nets moved the quadrature error by half a degree or more.
      - medium-high
      - The net I-to-Q coupling (IP-QP + IN-QN) - (IP-QN + IN-QP), summed over the output, timing and coupling-gate nets, is read from every extracted netlist by the ``crosstalk`` command bench (``murqo.crosstalk``) and held by the project's iq_coupling row (-0.5 to 0.5 fF). The mixer's gate nets GIP, GIN, GQP and GQN join the sum (``--mixer``) once lo_mixer is drawn.
      - The iq_coupling row in ``signoff run`` on qrxo (0.044 fF in the sign-off of commit a8c1315); ``tests/test_crosstalk.py`` (a pair named in both orders, each sign, unequal values in both orders, a value just past the row's limits, a missing net and garbled cards); the crosstalk study of ``make study`` (``doc/results/crosstalk_pairs.csv``). The row on lo_mixer is not built yet.
+   * - 13
+     - The bias resistor had only lower bounds, and no bench set the gate nets. With a 13 ns time constant the gate means of a quad run at slow were still up to 137 mV from VLO at 8 ns, and the switch ratios read 5 to 113 against 13 when settled.
+     - medium
+     - ``murqo size`` draws the longest bias rppd whose time constant with the gate's capacitance stays within 1 ns at every condition (about 2 kohm), and checks that it takes under 1 % of the swing at the LO frequency. The qmixer cell bench starts each gate where its settled waveform passes at the first step and prints the gate means and their largest distance from VLO.
+     - ``tests/test_mixer.py`` (a bias resistor 0.05 um longer exceeds the time constant, the loss by hand at 1 %); ``tests/test_qmixer.py`` (the bench on the schematic settles within 2 mV); the mixer_gate_offset stretch row of the qmixer cell bench. The lo, quad and mixer benches on lo_mixer, with ``.ic`` on the gate nets and the 10 mV check, are not built yet.
    * - 14
      - CI time was judged on single runs, while the same table took 45 to 54 minutes in three runs on 2 cores.
      - medium

@@ -118,6 +118,22 @@ def test_mixer_counts_its_gate_nets(tmp_path, capsys):
     assert main(["--mixer", str(path)]) == 0 and printed(capsys) == pytest.approx(-0.75)
 
 
+QMIXER = [*crosstalk.MIXER_GATES, *crosstalk.MIXER_PORTS]
+
+
+@pytest.mark.parametrize("absent", crosstalk.MIXER_PORTS)
+def test_qmixer_needs_its_ports(tmp_path, capsys, absent):
+    path = netlist(tmp_path, nets=[net for net in QMIXER if net != absent], name="qmixer.spice")
+    refused(["--qmixer", str(path)], capsys)
+
+
+def test_qmixer_counts_its_ports_in_both_senses(tmp_path, capsys):
+    path = netlist(tmp_path, "C1 LOIP__a GQP__b 1f", "C2 IFIN__a LOQP__b 0.25f", nets=QMIXER, name="qmixer.spice")
+    assert main(["--qmixer", str(path)]) == 0 and printed(capsys) == pytest.approx(0.75)
+    path = netlist(tmp_path, "C1 LOIP__a GQP__b 0.25f", "C2 IFIN__a LOQP__b 1f", nets=QMIXER, name="qmixer.spice")
+    assert main(["--qmixer", str(path)]) == 0 and printed(capsys) == pytest.approx(-0.75)
+
+
 # garbled and missing netlists
 
 @pytest.mark.parametrize("case", ["no_value.spice", "unreadable_value.spice", "nan_value.spice",

@@ -5,7 +5,7 @@ import pytest
 from murqo import drive
 from murqo.drive import DriveError
 
-FIGURES = {"ilo_ua": 68.5, "if_level_v": 0.0, "lo_ghz": 2.44, "lo_least_mvpp": 605.8}
+FIGURES = {"ilo_ua": 68.5, "if_level_v": 0.0, "lo_ghz": 2.44, "lo_loaded_mvpp": 530.1}
 PLAN = {"bits": [{"B0": 1, "B1": 0, "B2": 1, "K0": 0, "K1": 1}], "reference_a": 300e-6}
 START = {"ip": "{vdd-0.1}", "in": "{vdd-0.5}", "qp": "{vdd-0.48}", "qn": "{vdd-0.07}", "isp": "0.37"}
 

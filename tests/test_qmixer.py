@@ -11,7 +11,7 @@ from murqo import blocks, mixer, netlist, ngspice, qmixer, spec as specification
 from murqo.qmixer import BenchError
 from conftest import ROOT
 
-FIGURES = {"ilo_ua": 68.5, "if_level_v": 0.0, "lo_ghz": 2.44, "lo_least_mvpp": 605.8}
+FIGURES = {"ilo_ua": 68.5, "if_level_v": 0.0, "lo_ghz": 2.44, "lo_loaded_mvpp": 530.1}
 
 
 def sine(mean, amplitude, f_ghz=2.44, stop_ns=5.0, step_ps=5.0):
@@ -35,7 +35,7 @@ def test_levels_of_a_run_too_short_fail():
 
 def test_starts_follow_each_phase():
     found = qmixer.starts(FIGURES, 0.5, 0.8)
-    amplitude = 0.6058 / 4 * 0.8
+    amplitude = 0.5301 / 4 * 0.8
     assert found["GIP"] == pytest.approx(0.5) and found["GIN"] == pytest.approx(0.5)
     assert found["GQP"] == pytest.approx(0.5 - amplitude)
     assert found["GQN"] == pytest.approx(0.5 + amplitude)

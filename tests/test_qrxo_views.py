@@ -2,9 +2,7 @@
 
 import collections
 import json
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -91,11 +89,10 @@ def flattened(netlists, cell):
 
 
 def hierarchy(gds):
-    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.NAME, "libs.tech", "klayout")))
     script = Path(gds).with_suffix(".hierarchy.py")
     script.write_text(HIERARCHY)
-    result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}"], env=environment,
-                            capture_output=True, text=True, check=True)
+    result = cli.klayout(["-zz", "-r", str(script), "-rd", f"gds={gds}"])
+    assert result.returncode == 0, result.stderr
     return json.loads(result.stdout.strip().splitlines()[-1])
 
 

@@ -2,14 +2,12 @@
 
 import collections
 import json
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from murqo import blocks
+from murqo import blocks, cli
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -62,9 +60,8 @@ def netlist_devices(path):
 
 
 def layout_devices(gds):
-    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.NAME, "libs.tech", "klayout")))
-    result = subprocess.run(["klayout", "-zz", "-r", str(PCELLS), "-rd", f"gds={gds}"], env=environment,
-                            capture_output=True, text=True, check=True)
+    result = cli.klayout(["-zz", "-r", str(PCELLS), "-rd", f"gds={gds}"])
+    assert result.returncode == 0, result.stderr
     instances = json.loads(result.stdout.strip().splitlines()[-1])
     return [(item["pcell"], item["parameters"]) for item in instances if "pcell" in item]
 
@@ -166,11 +163,11 @@ def test_cap_bank_timing_pins_mirror_each_other(built):
 
 def klayout_run(script, tmp_path, **values):
     """The JSON that a script prints on its last line when KLayout runs it with the given values."""
-    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.NAME, "libs.tech", "klayout")))
     path = tmp_path / "script.py"
     path.write_text(script)
-    command = ["klayout", "-zz", "-r", str(path)] + [part for name, value in values.items() for part in ("-rd", f"{name}={value}")]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True, check=True)
+    command = ["-zz", "-r", str(path)] + [part for name, value in values.items() for part in ("-rd", f"{name}={value}")]
+    result = cli.klayout(command)
+    assert result.returncode == 0, result.stderr
     return json.loads(result.stdout.strip().splitlines()[-1])
 
 

@@ -5,6 +5,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from murqo import band, blocks, coupling, crossings, crosstalk, drive, lag, lo, mixer, netlist, ngspice, qmixer, quadrature, runlength, sense, sizing, spec as specification
@@ -143,12 +144,22 @@ def views(arguments):
     return 0
 
 
-def draw(sizes, gds, lef_path):
+def klayout(command):
+    """Run KLayout with the kit's PCells, in a temporary folder of its own.
+
+    The kit's PCell library writes preprocessed modules into the temporary folder under fixed names and deletes
+    them after loading, so two KLayout runs that start together in one folder can lose each other's files.
+    """
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    environment = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root, kit.NAME, "libs.tech", "klayout")))
-    command = ["klayout", "-zz", "-r", str(LAYOUT), "-rd", f"sizes={sizes}", "-rd", f"gds_out={gds}",
-               "-rd", f"lef_out={lef_path}"]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    with tempfile.TemporaryDirectory(prefix="murqo-klayout-") as private:
+        environment = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root, kit.NAME, "libs.tech", "klayout")),
+                           TMPDIR=private)
+        return subprocess.run(["klayout", *command], env=environment, capture_output=True, text=True)
+
+
+def draw(sizes, gds, lef_path):
+    result = klayout(["-zz", "-r", str(LAYOUT), "-rd", f"sizes={sizes}", "-rd", f"gds_out={gds}", "-rd",
+                      f"lef_out={lef_path}"])
     sys.stdout.write(result.stdout)
     if result.returncode != 0 or not Path(gds).is_file() or not Path(lef_path).is_file():
         sys.stderr.write(result.stderr)

@@ -15,7 +15,9 @@ OUTPUTS = {"IP": ("I", +1), "IN": ("I", -1), "QP": ("Q", +1), "QN": ("Q", -1)}
 TIMING = {"ISP": ("I", +1), "ISN": ("I", -1), "QSP": ("Q", +1), "QSN": ("Q", -1)}
 GATES = {"IGP": ("Q", +1), "IGN": ("Q", -1), "QGP": ("I", -1), "QGN": ("I", +1)}
 MIXER_GATES = {"GIP": ("I", +1), "GIN": ("I", -1), "GQP": ("Q", +1), "GQN": ("Q", -1)}
-NETS = {**OUTPUTS, **TIMING, **GATES, **MIXER_GATES}
+MIXER_PORTS = {"LOIP": ("I", +1), "LOIN": ("I", -1), "LOQP": ("Q", +1), "LOQN": ("Q", -1),
+               "IFIP": ("I", +1), "IFIN": ("I", -1), "IFQP": ("Q", +1), "IFQN": ("Q", -1)}
+NETS = {**OUTPUTS, **TIMING, **GATES, **MIXER_GATES, **MIXER_PORTS}
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?f?$", re.IGNORECASE)
@@ -108,6 +110,8 @@ def main(argv=None):
                                      description="Net I-to-Q coupling of the extracted netlist that signoff gives.")
     parser.add_argument("netlist", nargs="?", help="extracted netlist (default $SIGNOFF_NETLIST)")
     parser.add_argument("--mixer", action="store_true", help="count the mixer's gate nets GIP, GIN, GQP and GQN too")
+    parser.add_argument("--qmixer", action="store_true",
+                        help="read the qmixer cell alone: its gate nets and its LO and IF ports")
     arguments = parser.parse_args(argv)
 
     def log(text):
@@ -117,7 +121,10 @@ def main(argv=None):
     if not path:
         log("crosstalk: no netlist given and the setting SIGNOFF_NETLIST is missing")
         return 1
-    needed = list(OUTPUTS) + list(TIMING) + list(GATES) + (list(MIXER_GATES) if arguments.mixer else [])
+    if arguments.qmixer:
+        needed = list(MIXER_GATES) + list(MIXER_PORTS)
+    else:
+        needed = list(OUTPUTS) + list(TIMING) + list(GATES) + (list(MIXER_GATES) if arguments.mixer else [])
     try:
         coupling, found = measure(path, needed)
     except CrosstalkError as error:

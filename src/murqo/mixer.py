@@ -313,6 +313,7 @@ def size(spec, table, swings):
     figures = {
         "ilo_ua": current * 1e6,
         "lo_least_mvpp": swings[weakest_lo] * 1e3,
+        "lo_loaded_mvpp": swings[weakest_lo] * choices.loaded_swing * 1e3,
         "lo_least_at": list(weakest_lo),
         "if_level_v": choices.if_level_v,
         "lo_ghz": model.lo_hz * 1e-9,

@@ -38,18 +38,19 @@ def read_figures(path=FIGURES):
         raise BenchError(f"{path}: no such file; run 'murqo size'") from None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise BenchError(f"{path}: cannot be read ({error})") from None
-    needed = ("ilo_ua", "if_level_v", "lo_ghz", "lo_least_mvpp")
+    needed = ("ilo_ua", "if_level_v", "lo_ghz", "lo_loaded_mvpp")
     if not isinstance(figures, dict) or any(not isinstance(figures.get(key), (int, float)) for key in needed):
         raise BenchError(f"{path}: not the mixer figures of murqo size")
-    if figures["ilo_ua"] <= 0 or figures["lo_ghz"] <= 0 or figures["lo_least_mvpp"] <= 0:
+    if figures["ilo_ua"] <= 0 or figures["lo_ghz"] <= 0 or figures["lo_loaded_mvpp"] <= 0:
         raise BenchError(f"{path}: the replica current, LO frequency and LO swing must be positive")
     return figures
 
 
 def sources(figures, level="vdd"):
-    """The bench's RF and IF levels, the replica's current and the four LO phases at the weakest swing."""
+    """The bench's RF and IF levels, the replica's current and the four LO phases at the qrxo's weakest swing with the
+    mixer as its load."""
     held = figures["if_level_v"]
-    amplitude = figures["lo_least_mvpp"] * 1e-3 / 4
+    amplitude = figures["lo_loaded_mvpp"] * 1e-3 / 4
     lines = [f"vrf rf 0 {held:g}"]
     lines += [f"v{port} {port} 0 {held:g}" for port in ("ifip", "ifin", "ifqp", "ifqn")]
     lines.append(f"iilo 0 ilo {figures['ilo_ua'] * 1e-6:.6g}")
@@ -61,15 +62,15 @@ def sources(figures, level="vdd"):
 
 def starts(figures, vlo, divider):
     """Each gate where its settled waveform passes at the first step: VLO plus its share of its source's start."""
-    amplitude = figures["lo_least_mvpp"] * 1e-3 / 4 * divider
+    amplitude = figures["lo_loaded_mvpp"] * 1e-3 / 4 * divider
     return {gate: vlo + amplitude * math.sin(math.radians(PHASES[phase])) for phase, _, gate, _ in MIXER_PHASES}
 
 
 def transient_deck(header, cells, figures, start, stop_ns=STOP_NS):
     """The run from the gates' starts; the transient's operating point takes each LO source at its start, so the
     coupling capacitors begin charged as they are in the settled run."""
-    lo_level = f"vdd-{figures['lo_least_mvpp'] * 1e-3 / 4:.6g}"
-    lines = ["* qmixer bench: LO at the qrxo's weakest output swing",
+    lo_level = f"vdd-{figures['lo_loaded_mvpp'] * 1e-3 / 4:.6g}"
+    lines = ["* qmixer bench: LO at the qrxo's weakest output swing with the mixer as its load",
              f'.include "{header}"',
              f'.include "{cells}"',
              *sources(figures, lo_level),

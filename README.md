@@ -2,7 +2,7 @@
 
 Murqo turns a written specification into sized, drawn and signed-off analog blocks on IHP SG13G2. Each block is a typed Python object over the kit's devices (sg13_lv_nmos, rppd and cap_cmim), and the same object writes the ngspice netlist, the GDS (drawn with the kit's SG13_dev PCells in KLayout) and the LEF, so a resized device reaches every view on the next `make`.
 
-The first product is the shunt-coupled quadrature relaxation oscillator (QRXO) for 2.40 to 2.48 GHz from 1.08 to 1.32 V and -40 to 125 C, with a four-switch passive quadrature mixer as its load. Three cells are sized, drawn and taken through DRC, LVS and RC extraction: the relaxation core `rxo_core`, the capacitor bank `cap_bank` and the whole oscillator `qrxo`, which holds two cores, a bank on each, four lag resistors on the coupling gates that set the sense of rotation, and the bias mirror's diode. The frequency, current, lock_time, lock_sense and quadrature rows of the specification, and the project's own wrong_sense row, are judged on the extracted `qrxo`, the quadrature row over 40 mismatch samples at each of its corners. Whatever is not built or not met yet is listed in `signoff/pending`.
+The first product is the shunt-coupled quadrature relaxation oscillator (QRXO) for 2.40 to 2.48 GHz from 1.08 to 1.32 V and -40 to 125 C, with a four-switch passive quadrature mixer as its load. Four cells are sized, drawn and taken through DRC, LVS and RC extraction: the relaxation core `rxo_core`, the capacitor bank `cap_bank`, the whole oscillator `qrxo`, which holds two cores, a bank on each, four lag resistors on the coupling gates that set the sense of rotation, and the bias mirror's diode, and the quadrature mixer `qmixer`, four switches whose AC-coupled gates a replica switch biases (`doc/qmixer.rst`). The oscillator and the mixer are not yet drawn together. The frequency, current, lock_time, lock_sense and quadrature rows of the specification, and the project's own wrong_sense row, are judged on the extracted `qrxo`, the quadrature row over 40 mismatch samples at each of its corners. Whatever is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -13,13 +13,13 @@ On a fresh machine, from the checkout's root:
 | `make` | installs Murqo, sizes the core and plans the band from `specs/qrxo.toml`, writes the netlists, GDS and LEF under `build/`, and runs `signoff run signoff/qrxo.toml` |
 | `make test` | installs Murqo with pytest, sizes and draws as `make` does, then runs the tests and `signoff run signoff/qrxo.toml` side by side |
 
-`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make coupling-table` sizes and simulates the schematic qrxo at coupling widths from 2 to 40 um, each with its own lag and band plan and 40 mismatch samples at tt, slow and fast, adds the layout's own error from extracted netlists, and writes `specs/qrxo.coupling.csv`, from which `murqo size` chooses the coupling width. It reads the band plan of the last `make size` and the extracted netlists of `make signoff` and `make coupling-half`, which draws and extracts the qrxo with half the coupling in a copy of the checkout. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. The three tables are refused when they were made for another core, so you rerun them after every change of the core's sizing, the coupling table first and the lag table before the band table. After a change of the layout alone, `make coupling-extracted` runs the coupling table's extracted rows again and keeps its schematic rows. `make study` compares the hand equations with ngspice runs of the schematic core, runs 64 random starts at every corner for the chosen lag and two shorter ones, measures the kit's rppd mismatch at three sizes, splits the quadrature error's spread by device class, sweeps the coupling width under a 1 % load skew, lists the capacitance between the I and Q nets of the extracted qrxo and runs the quad bench with and without it, and writes `doc/results/`. It needs Murqo's study extra (`pip install -e ".[study]"`, for the plot), and the sweep's points on the extracted netlist need a `make signoff` and a `make coupling-half` first, the crosstalk study a `make signoff`. `make quad-length` runs the quad bench's two starts for 8 ns on the extracted qrxo at tt over 40 seeds and reads them again cut at shorter lengths, for the bench's run length. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `qrxo` at slow transistors with fast passives and the reverse, after `make`.
+`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make coupling-table` sizes and simulates the schematic qrxo at coupling widths from 2 to 40 um, each with its own lag and band plan and 40 mismatch samples at tt, slow and fast, adds the layout's own error from extracted netlists, and writes `specs/qrxo.coupling.csv`, from which `murqo size` chooses the coupling width. It reads the band plan of the last `make size` and the extracted netlists of `make signoff` and `make coupling-half`, which draws and extracts the qrxo with half the coupling in a copy of the checkout. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. The three tables are refused when they were made for another core, so you rerun them after every change of the core's sizing, the coupling table first and the lag table before the band table. After a change of the layout alone, `make coupling-extracted` runs the coupling table's extracted rows again and keeps its schematic rows. `make study` compares the hand equations with ngspice runs of the schematic core, runs 64 random starts at every corner for the chosen lag and two shorter ones, measures the kit's rppd mismatch at three sizes, splits the quadrature error's spread by device class, sweeps the coupling width under a 1 % load skew, lists the capacitance between the I and Q nets of the extracted qrxo and runs the quad bench with and without it, and writes `doc/results/`. It needs Murqo's study extra (`pip install -e ".[study]"`, for the plot), and the sweep's points on the extracted netlist need a `make signoff` and a `make coupling-half` first, the crosstalk study a `make signoff`. `make quad-length` runs the quad bench's two starts for 8 ns on the extracted qrxo at tt over 40 seeds and reads them again cut at shorter lengths, for the bench's run length. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `qrxo` at slow transistors with fast passives and the reverse, after `make`. `murqo size` also sizes the mixer from `specs/qrxo.swing.csv`, the qrxo's output swing at every condition of the frequency row, which `python3 -m murqo.cli swing-table --source WORDS` writes from the last sign-off. `make study` also compares the mixer's hand model with ngspice (`qmixer-check`) and runs the LO drive study (`drive-study`), which needs the extracted qrxo of a `make signoff`; give the sign-off's name as `SOURCE=...`.
 
 ## Tools
 
 Murqo needs the tools of the machine's chip kind: ngspice with the kit's models, KLayout with the kit's PCells (`PDK_ROOT` must hold ihp-sg13g2), and `signoff`, the sign-off command that judges DRC, LVS, extraction, the LEF, the committed views and the specification's rows. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the block is not signed off yet.
 
-The Python packages are NumPy and SciPy, with pytest for the tests. SciPy sizes the core (`scipy.optimize.differential_evolution` over the switch fingers and the mirror ratio, and then over the coupling width) and plans the band (the same over the fixed timing capacitor and the bank's unit sides), and interpolates the frequency and coupling tables.
+The Python packages are NumPy and SciPy, with pytest for the tests. SciPy sizes the core (`scipy.optimize.differential_evolution` over the switch fingers and the mirror ratio, and then over the coupling width), plans the band (the same over the fixed timing capacitor and the bank's unit sides), sizes the mixer (the same over the switch fingers, the coupling capacitor and the replica's current, then `brentq` for the bias resistor), and interpolates the frequency and coupling tables.
 
 ## Layout of the repository
 
@@ -28,6 +28,6 @@ The Python packages are NumPy and SciPy, with pytest for the tests. SciPy sizes 
 | `specs/` | design targets, sizing choices, the coupling and lag tables, and the band plan's frequency table and calibration; the limits and corners are the locked ones in `signoff/qrxo.limits.toml` |
 | `src/murqo/` | devices, blocks, netlist, layout and LEF writers, characterisation, sizing, measurement and study |
 | `cells/`, `lef/` | committed netlists and LEF, written by `make update-views` |
-| `benches/` | ngspice decks that sign-off runs at every corner, and the lock and quad benches' starts with the scripts that wrote them; the lo, lock and quad benches are `murqo.lo`, `murqo.lock` and `murqo.quad`, which run ngspice themselves |
+| `benches/` | ngspice decks that sign-off runs at every corner, and the lock and quad benches' starts with the scripts that wrote them; the lo, lock and quad benches are `murqo.lo`, `murqo.lock` and `murqo.quad`, and the mixer's cell bench `murqo.qmixer`, which run ngspice themselves |
 | `doc/` | the design review table, the simulation budget and the study's results |
 | `tests/` | pytest tests; `tests/cases/` holds the inputs that the project wrote, `tests/faults/` the planted faults |
