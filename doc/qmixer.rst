@@ -80,3 +80,47 @@ off-resistance  61 kohm, 87 kohm         7.0 kohm, 9.7 kohm
 ==============  =======================  =======================
 
 The divider agrees within 2 %, VLO within 14 mV, and the resistances within 18 % (on) and 41 % (off), both high in ngspice. The table's 10 um reference device stands for a 17-finger switch here. Because both resistances read high, the ratio holds better than by hand at the same levels, but VLO also sits 14 mV higher in ngspice, which lowers it. The cell bench and the drive study read the ratio from ngspice alone.
+
+LO drive study
+--------------
+
+The drive study (``murqo drive-study``, part of ``make study``) decides how the QRXO's outputs reach the mixer's LO ports. It runs the extracted qrxo of a sign-off at the band plan's code, with the schematic qmixer on its outputs, at every condition of the frequency row for 8 ns without mismatch. RF and the IF ports are held at 0 V and ILO is fed from a current source of the bench. Each gate starts at VLO plus its share of its output's step from the output's mean, so that the gate means start close to settled. The study reads the frequency, the supply current with the reference and ILO, the least differential peak-to-peak of the two gate pairs over the last two periods, and each gate's high and low level. An operating point of the schematic qmixer with ILO held at each level then gives the four switches' resistances at 50 mV, and the least ratio is reported. The quadrature at the gates (the phase of GQP-GQN behind GIP-GIN) comes from the quad bench's two starts over the quadrature row's 40 mismatch samples at tt, slow and fast, for 6.5 ns each. The options are:
+
+- direct: the qrxo's outputs drive LOIP, LOIN, LOQP and LOQN, with the replica current that ``murqo size`` chose.
+- rebiased: the same, with the replica current solved again by the hand model for the swing that direct drive gave at the weakest condition.
+- buffer: an AC-coupled, self-biased inverter (``LoBuffer``: an 8 um cap_cmim into an sg13_lv_nmos and an sg13_lv_pmos twice as wide, with a 40 um rppd from output to input) between each output and its LO port. The study takes the narrowest of 2, 4, 6 and 8 um whose ratio holds with the guard at the weakest condition.
+
+The first run (``doc/results/drive_first/``, made with the study of commit a6cf08f on the mixer sized at commit 01d09ca, before its sizing took the mixer's own load into account: 45 um switches and a 68.5 uA replica current, on the extracted qrxo of the sign-off run of commit 8bef0a3) found that direct drive reached a ratio of only 24.3 at slow, 1.08 V and 125 C. The gates saw 451 mV there, not the 516 mV of the hand model, because the QRXO swings less into the mixer than into the 60 fF bench capacitors. With the replica current lowered to 39.6 uA the ratio was 41.3. The sizing now scales the swing table by that loss (Sizing, above), and the final run (``doc/results/drive_study.csv`` and ``drive_quadrature.csv``, on the extracted qrxo of the sign-off run of commit b37364b) gives:
+
+=================================  ===============================  ===============================
+Figure over the 27 conditions      Direct drive, 40.5 uA replica    Buffer, 4 um nmos
+=================================  ===============================  ===============================
+least ratio                        42.0 (slow, 1.08 V, 125 C)       76.0 (slow, 1.08 V, 125 C)
+least differential gate swing      466 mV (slow, 1.08 V, 125 C)     399 mV (slow, 1.08 V, -40 C)
+current at tt, 1.2 V, 27 C         9.09 mA                          9.69 mA
+largest current                    9.85 mA (fast, 1.32 V, 125 C)    11.13 mA (fast, 1.32 V, 125 C)
+largest on-resistance              180 ohm (slow, 1.08 V, 125 C)    168 ohm (slow, 1.08 V, -40 C)
+frequency at the plan's code       2.533 to 2.582 GHz               2.587 to 2.623 GHz
+quadrature at tt (mean, sigma)     -0.15, 0.48 degrees              -0.02, 0.91 degrees
+quadrature at slow                 -0.21, 0.44 degrees              +0.79, 0.90 degrees
+quadrature at fast                 -0.14, 0.52 degrees              -0.14, 0.94 degrees
+quadrature bound, worst corner     1.70 degrees (fast)              3.48 degrees (slow)
+=================================  ===============================  ===============================
+
+In the final run the rebiased current came out equal to the sized one (the gates saw 1.03 times the hand model's swing), so its rows equal those of direct drive. Every figure is within its row for direct drive. The buffer passes its own mismatch to the gates, which doubles the quadrature's sigma and takes the bound at slow past the row's 3 degrees. Its swing falls under the mixer_swing row's 400 mV at slow, 1.08 V and -40 C, and it costs 0.6 mA at tt. A wider buffer swings more but costs more current, and it does not remove its own mismatch. The QRXO was not sized for more swing. Its weakest condition is held by the headroom at 1.08 V, which the core's sizing already misses at slow, 1.08 V and -40 C, so more swing there would cost current. Setting the mixer's gate level from the swing that the QRXO really gives meets the ratio without it.
+
+The mixer is therefore driven directly by the QRXO, with no buffer. The cost is the on-resistance at the weakest condition, 180 ohm against 166 ohm with the buffer at slow, 1.08 V and 125 C. Finding 11 of the design review (``doc/design_review.rst``) records the choice and its review. The ``LoBuffer`` class stays in ``murqo.blocks`` for the study.
+
+Layout
+------
+
+The cell is 86.8 um by 31.8 um inside a closed ptap guard ring (``src/murqo/qmixer_layout.py``). The I half lies on the left and the Q half on the right, as mirror images about a VSS strip on the axis. The strip is a ptap rung on Metal1 under a grounded shield on Metal2 to TopMetal1, and it is broken only for the replica, which sits on the axis. The same strip and shield run against the ring on both outer sides, so that the P and the N gate of each half see the same surroundings. In each half the row of switches reads dummy, P switch, N switch, dummy, the two switches mirrored about the half's centre. Sources run on a lower Metal2 bar and drains on an upper one. Each gate rises on its own stack into the Metal5 plate of its coupling capacitor, and each bias rppd stands beside its gate with its far head on a Metal2 bias line to ILO.
+
+RF enters at the middle of the bottom edge and feeds a line across the cell, with a riser at each half's centre to the drain bar that both switches of that half share, so the four switches see the same RF wiring. The LO pins are the capacitors' TopMetal1 plates, carried over the ring at the top edge. The IF pins lie on Metal2 at the bottom edge under their switches, and ILO on Metal2 1.6 um right of RF. The drawer checks the distance from every active area to a substrate tie against the kit's 20 um (6.5 um at most here).
+
+In the extraction of the sign-off run of commit b37364b, no capacitance at all joins an I net (LOIP, LOIN, GIP, GIN, IFIP, IFIN) to a Q net, so the ``qmixer_crosstalk`` bench reads 0 fF of net I-to-Q coupling. Without the axis shield, a trial extraction had read 0.13 fF, nearly all between GIN and GQN. Every gate net carries 10.83 fF, every LO net 4.22 fF, and the IF nets 8.62 to 8.70 fF. DRC, LVS, extraction and the LEF check are clean.
+
+Cell bench
+----------
+
+The ``qmixer`` bench (``murqo.qmixer``) runs the extracted qmixer at every corner with sources of the bench: RF and the IF ports at 0 V, ILO at the sized current, and the four LO phases at 2.44 GHz with the QRXO's weakest swing under the mixer's load (530 mV differential, the swing table's 606 mV at slow, 1.08 V and 125 C times 0.875). An AC run and an operating point first give the divider and VLO, and the transient starts each gate where its settled waveform passes at the first step, then runs 5 ns at a 5 ps step. The gate means are taken over whole LO periods after the first nanosecond, and the gate levels over the last two periods. An operating point with ILO held at each switch's high and then its low level gives the on- and off-resistance at 50 mV from RF to IF. The bench prints them, the least ratio of the four switches, the gate means, VLO, the largest distance of a gate's mean from VLO and the least gate swing. All are stretch rows.

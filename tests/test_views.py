@@ -212,3 +212,31 @@ def test_qmixer_labels_the_gates_without_pins(built, tmp_path):
         assert not any(x1 <= x <= x2 and y1 <= y <= y2 for x1, y1, x2, y2 in found["pins"]), f"{gate} has a pin shape"
     pins = re.findall(r"(?m)^\s*PIN (\S+)\s*$", (built / "lef" / "qmixer.lef").read_text())
     assert sorted(pins) == sorted(blocks.QuadMixer.ports)
+
+
+# Draws a guard ring whose sides hold contact rows that start between grid points, and lists its contacts.
+RING = '''
+import json
+import sys
+import pya
+
+sys.path.insert(0, source)
+from murqo.drawing import Drawing, Ring
+
+layout = pya.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("ring")
+Ring(Drawing(layout, cell), 0.0, 0.0, float(width), float(height))
+contacts = layout.find_layer(6, 0)
+print(json.dumps([[box.left, box.bottom, box.right, box.top] for box in
+                  (shape.dbbox() for shape in cell.shapes(contacts).each())]))
+'''
+
+
+@pytest.mark.parametrize("width, height", [(10.0, 10.0), (10.005, 31.235), (20.005, 7.005)])
+def test_ring_contacts_are_square(tmp_path, width, height):
+    print(f"views: a {width:g} by {height:g} um ring", flush=True)
+    boxes = klayout_run(RING, tmp_path, source=Path(__file__).resolve().parents[1] / "src", width=width, height=height)
+    assert boxes
+    sizes = {(round(right - left, 4), round(top - bottom, 4)) for left, bottom, right, top in boxes}
+    assert sizes == {(0.16, 0.16)}

@@ -175,6 +175,9 @@ class Ring:
                 cx, cy = x1 + along + 0.08, (y1 + y2) / 2
             else:
                 cx, cy = (x1 + x2) / 2, y1 + along + 0.08
+
+            # snap the centre first, because a centre between grid points rounds its two edges apart
+            cx, cy = snap(cx), snap(cy)
             drawing.rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
 
 
