@@ -79,6 +79,8 @@ core stretch rows (core bench on rxo_core)  27    270 ns          2.9
 total                                             4286 ns         36.3
 ==========================================  ====  ==============  ===========
 
+The mixer's cell bench adds four runs, one at each corner, on the extracted qmixer: an AC run, 5 ns of transient at a 5 ps step and eight operating points. The three decks of the tt run of the sign-off of commit 8a81467, run again by hand outside the project's commands, took 0.63, 1.58 and 0.33 CPU seconds, so the bench costs about 10 CPU seconds in all. The qmixer_crosstalk bench only reads the netlist. ``murqo size`` now also sizes the mixer, which adds about 15 s to every sizing.
+
 The CPU minutes follow from the rate above, and for the quad runs from a rate 1.6 times higher at their 20 ps step (2.28 ns per CPU second, from the 291 against 180 CPU seconds in Quad run length and step). Against the table of commit bccb2a9 (4998 ns, 58.8 minutes), the quad runs at 6.5 ns save 720 ns, and their step saves another 14 CPU minutes. The rest of a run is not simulation: Magic extracts the qrxo once for the sign-off and once for each fault, from scratch in a clean clone, because each fault changes the core, and it runs on one core.
 
 Two whole runs of ``.ci/run`` on clean clones of commit a8c1315 with an empty HOME, each held to 2 cores of this 8-core machine with ``taskset`` (cores 4 and 5, and 6 and 7, at the same time, while other runs used cores 0 to 3), took 2211 s (36.9 minutes) and 2176 s (36.3 minutes), and both ended in SIGNOFF OPEN with only the pending rows open. The worse is 3.1 minutes under the issue's 40 minutes and 8.1 under the design figure of 45. In the first, pytest took 327 s beside the sign-off (935 passed, 2 known misses), and in the sign-off run extraction took 60 s, the spec check 1118 s and the faults check 1009 s. In the second they took 334, 55, 1086 and 1013 s.

@@ -53,7 +53,7 @@ Findings of *Design review of the plan*
    * - 8
      - The quadrature bench read the phase before it settled.
      - high
-     - Two starts at 90 + 20 and 90 - 20 degrees, read as the mean error over (1 - r), with r the ratio of their final to their starting difference, and a failing value where |r| exceeds 0.3.
+     - Two starts at 90 + 20 and 90 - 20 degrees, read as the mean error over (1 - r), with r the ratio of their final to their starting difference, and a failing value where ``|r|`` exceeds 0.3.
      - The quad bench (``murqo.quad``) on the extracted qrxo in ``signoff run``, 40 samples at tt, slow and fast, all with r under 0.001 after 6.5 ns; the coupling_tenth fault, which fails the row with a sigma of 2.8 to 5.7 degrees; ``tests/test_quad.py``, with settling tracks of known error from both starts; ``make quad-length``, which compares the bench's own 6.5 ns runs at its 20 ps step, and readings cut at 5 to 6.5 ns, with 8 ns runs at 10 ps over 40 seeds at tt (within 0.019 degrees, ``doc/budget.rst``), and ``tests/test_runlength.py``.
    * - 9
      - Both senses of rotation are stable.
@@ -101,6 +101,51 @@ Findings of the review of the mixer plan
      - Each issue records two whole runs of ``.ci/run`` on clean clones with an empty HOME, each held to 2 cores, and holds the worse of the two to the design figure.
      - ``doc/budget.rst``, CI time, with both runs.
 
+Review of the LO drive choice
+-----------------------------
+
+The choice of direct drive (``doc/qmixer.rst``, LO drive study) was reviewed by one reviewer who had no part in the study. The reviewer was given the specification's rows, the architecture's and the task's words on the two ways to drive the mixer, and the study (its tables, their first run and the study's code). The verdict was that the requirements and the study support direct drive, on three conditions: judge the weakest condition first and again on lo_mixer, say that the QRXO sized for more swing was not simulated, and state the buffer's results and the on-resistance cost as what they are. The reviewer's findings were made on the study of commit b37364b, with a guard of 1.3 on the ratio. The replies are those of commit 8a81467 and later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding
+     - Severity
+     - Reply
+     - Test or run
+   * - 1
+     - The ratio at slow, 1.08 V and 125 C was 42.0 against a sizing target of 39. Held on the schematic qmixer at that run's gate levels, it falls to 34.9 with 5 % less gate swing and to 29.0 with 10 % less, and a 10 mV rise of VLO costs about 5. The schematic mixer lacks the bottom plate and gate wiring, and lo_mixer adds LO routing, so the swing will fall.
+     - high
+     - The guard on the ratio is now 1.5 (a hand target of 45), which the sizing meets with 40 um switches, a 16 um coupling capacitor and a 36.3 uA replica current, at 200 ohm on by hand. The drive study was run again on that mixer.
+     - The drive study (``doc/results/drive_study.csv``); the qmixer cell bench's mixer_ratio row. The switch_ratio and mixer_swing rows on the extracted lo_mixer, at slow, 1.08 V and 125 C first and again after the band plan is sized with the mixer's load, are the next issue's; the replica current is the fallback, traded against on-resistance.
+   * - 2
+     - The plan's first way, the QRXO sized for more swing, was not simulated, and the headroom figure given for dropping it is at -40 C, not at the weakest condition (125 C). The current row leaves about 2.9 mA of room at tt.
+     - medium
+     - Agreed. ``doc/qmixer.rst`` now says that the option was replaced by placing the mixer's gate level for the swing that the QRXO gives, and that it was not simulated. It stays a fallback if the ratio falls short on lo_mixer.
+     - None yet.
+   * - 3
+     - The buffer's width was chosen at the weakest swing condition only, against the ratio alone. The 4 um buffer's swing is least at slow, 1.08 V and -40 C (399 mV), which the choice never looked at, and the 6 um buffer of the first run held both the swing and the quadrature rows.
+     - medium
+     - Agreed. ``doc/qmixer.rst`` gives the reasons as fewer parts, less current and half the quadrature sigma, and gives the buffer's misses as a result of the width rule, not of buffers as such.
+     - The drive study's buffer rows; a buffer, if ever reconsidered, is to be sized at its own weakest conditions against the swing and quadrature rows too.
+   * - 4
+     - The buffer's quadrature runs had not settled: each buffer's own input network starts away from its settled level, the gate pairs' differential means decay until about 6 ns of the 6.5 ns run, and the two starts decay differently, which the quad bench's correction assumes they do not.
+     - medium
+     - Agreed. The buffer's quadrature figures are given as indicative only. Direct drive's runs stay within about 15 mV and are not affected.
+     - None. The study does not start the buffers' inner nodes settled.
+   * - 5
+     - The stated on-resistance cost mixed the first and the final run.
+     - low
+     - ``doc/qmixer.rst`` gives the cost from the final run alone.
+     - The drive study's on_ohm column.
+   * - 6
+     - The rebiased rows repeat the direct rows, because the rebias searches only below the sized current and returns it where the hand model holds, and the direct swing still grew by about 18 mV from 4 to 8 ns.
+     - low
+     - ``doc/qmixer.rst`` says that the rebias returned the sized current. The benches on lo_mixer run for 8 ns or more with the gates started settled.
+     - The lo bench on lo_mixer (next issue).
+
 Cases found in sign-off
 -----------------------
 
@@ -137,7 +182,7 @@ Cases from the second reading
    * - 2
      - The mean of the two quadrature starts reads the error too small while the phase is still settling.
      - Held for the architecture, by reasoning. In the built qrxo the two starts settle within the first cycle (r under 0.001 after 6.5 ns at every sample), so the correction changes the reading by less than 0.1 %.
-     - The quad bench reports the mean error over (1 - r) and prints 1000 degrees where |r| exceeds 0.3 (``murqo.quad.correct``); ``tests/test_quad.py`` checks the correction on tracks that settle towards 90 + e from both starts, r just below and above 0.3, and both orders.
+     - The quad bench reports the mean error over (1 - r) and prints 1000 degrees where ``|r|`` exceeds 0.3 (``murqo.quad.correct``); ``tests/test_quad.py`` checks the correction on tracks that settle towards 90 + e from both starts, r just below and above 0.3, and both orders.
    * - 3
      - Five code bits can't cover the frequency spread that the architecture's own figures give.
      - Held for the coupled qrxo in one form. The coupled cores run with I leading Q in a mode whose period follows the timing capacitance weakly (``doc/qrxo.rst``), so the 32 codes tune the frequency by a ratio of only about 1.3 at each condition, against a spread of about 1.35 between the fast and slow corners. With every step bounded near the band only, and the plan calibrated against the extracted qrxo at each condition, the plan covers every condition with a margin of 0.51 % above the band and 0.33 % below it.

@@ -12,7 +12,7 @@ Port                       Function
 RF                         common drain of the four switches, held at 0 V by the bench
 IFIP, IFIN, IFQP, IFQN     the switches' sources, held at 0 V by the bench
 LOIP, LOIN, LOQP, LOQN     the LO phases, from the qrxo's outputs IP, IN, QP and QN
-ILO                        the replica's current, 40.5 uA, and the gates' bias level VLO
+ILO                        the replica's current, 36.3 uA, and the gates' bias level VLO
 VSS                        substrate and the guard ring
 =========================  ==========================================================================
 
@@ -21,14 +21,14 @@ The gate nets GIP, GIN, GQP and GQN are labelled in the layout, so that the benc
 Sizes
 -----
 
-``murqo size`` sizes the mixer after the QRXO, from the ``[mixer]`` section of ``specs/qrxo.toml``. The sizes below are those of commit b37364b.
+``murqo size`` sizes the mixer after the QRXO, from the ``[mixer]`` section of ``specs/qrxo.toml``. The sizes below are those of commit 8a81467.
 
 =====================  ==========================================  ===================================
 Device                 Size                                        Role
 =====================  ==========================================  ===================================
-MIP, MIN, MQP, MQN     42.5 um in 17 fingers of 2.5 um, L 0.13 um  switches
-CIP, CIN, CQP, CQN     cap_cmim 15.4 um by 15.4 um (359 fF)        LO coupling, Metal5 on the gate
-RIP, RIN, RQP, RQN     rppd 0.5 um by 3.56 um (1.97 kohm)          gate bias from VLO
+MIP, MIN, MQP, MQN     40 um in 16 fingers of 2.5 um, L 0.13 um    switches
+CIP, CIN, CQP, CQN     cap_cmim 16 um by 16 um (387 fF)            LO coupling, Metal5 on the gate
+RIP, RIN, RQP, RQN     rppd 0.5 um by 3.345 um (1.86 kohm)         gate bias from VLO
 MR                     10 um in 4 fingers, L 0.13 um               replica, drain and gate on ILO
 MD1 to MD4             5 um in 2 fingers, L 0.13 um                dummies, every terminal on VSS
 =====================  ==========================================  ===================================
@@ -36,18 +36,18 @@ MD1 to MD4             5 um in 2 fingers, L 0.13 um                dummies, ever
 Divider and bias
 ----------------
 
-Each gate sees its LO phase through the divider Cc / (Cc + Cg + Cp), where Cg is the switch's gate capacitance from the characterisation table and Cp is the coupling capacitor's Metal5 plate to the substrate (from the kit's Magic extraction rules, 3.7 fF) and 6 fF of wiring and bias resistor. The divider lies between 0.81 at fast and 0.86 at slow, and each LO output carries 56 to 60 fF, the series load of the coupling capacitor and the gate. That keeps the QRXO's load within the 60 fF of the bench capacitors that stood in for the mixer. The extracted qmixer holds 10.8 fF on each gate net besides the coupling capacitor, of which 1.4 fF goes straight to its own LO net, against the 9.7 fF that the hand model takes for Cp.
+Each gate sees its LO phase through the divider Cc / (Cc + Cg + Cp), where Cg is the switch's gate capacitance from the characterisation table and Cp is the coupling capacitor's Metal5 plate to the substrate (from the kit's Magic extraction rules, 4.0 fF) and 6 fF of wiring and bias resistor. The divider lies between 0.83 at fast and 0.87 at slow, and each LO output carries 55 to 58 fF, the series load of the coupling capacitor and the gate. That keeps the QRXO's load within the 60 fF of the bench capacitors that stood in for the mixer. The extracted qmixer holds 10.6 fF on each gate net besides the coupling capacitor, of which 1.2 fF goes straight to its own LO net, against the 10.0 fF that the hand model takes for Cp.
 
-The bias resistor is the longest straight rppd whose time constant with everything on the gate stays within 1 ns at every condition of the frequency row, so that the gate means settle within a few nanoseconds from any start. That gives 1.97 kohm at typ and 27 C, a worst time constant of 1.00 ns, and a loss of 0.43 % of the gate swing at 2.44 GHz, under the 1 % that the specification allows.
+The bias resistor is the longest straight rppd whose time constant with everything on the gate stays within 1 ns at every condition of the frequency row, so that the gate means settle within a few nanoseconds from any start. That gives 1.86 kohm at typ and 27 C, a worst time constant of 1.00 ns, and a loss of 0.43 % of the gate swing at 2.44 GHz, under the 1 % that the specification allows.
 
-The RF and IF ports sit at 0 V, the replica's own source level, so that the replica works at the switches' own gate-source voltage. Held higher, the switches' gate-source voltage lies below the replica's by that level and the body effect, and the replica needs much more current to reach it. The mixer sized again at other levels (``doc/results/qmixer_levels.csv``, from ``make study``) needs 184 uA at 0.1 V, 458 uA at 0.2 V and 907 uA at 0.3 V, for about the same on-resistance.
+The RF and IF ports sit at 0 V, the replica's own source level, so that the replica works at the switches' own gate-source voltage. Held higher, the switches' gate-source voltage lies below the replica's by that level and the body effect, and the replica needs much more current to reach it. The mixer sized again at other levels (``doc/results/qmixer_levels.csv``, from ``make study``) needs 154 uA at 0.1 V, 442 uA at 0.2 V and 880 uA at 0.3 V against 36 uA at 0 V, for about the same on-resistance.
 
 Sizing
 ------
 
 ``murqo size`` runs ``scipy.optimize.differential_evolution`` (seed 1) over the switch's fingers, the coupling capacitor's side (up to the 16 um that the layout allows) and the replica's current density. At every one of the frequency row's 27 conditions, the hand model takes the qrxo's least output swing from ``specs/qrxo.swing.csv``, scales it by the mixer's own load, divides it onto the gate, places the two gate levels about VLO, and reads the switch's resistance at 50 mV from the characterisation table at both. It takes the mixer of the least on-resistance at its weakest condition for which
 
-- the ratio of off- to on-resistance is at least 39 (the row's 30 times a guard of 1.3) at every condition,
+- the ratio of off- to on-resistance is at least 45 (the row's 30 times a guard of 1.5) at every condition,
 - the load on each LO output stays within 60 fF, and
 - the differential gate swing meets the mixer_swing row's 400 mV.
 
@@ -56,14 +56,14 @@ Sizing
 =====================================  ===================
 Figure at slow, 1.08 V, 125 C          Hand model
 =====================================  ===================
-gate swing, each gate                  227 mV peak-to-peak
-VLO                                    0.457 V
-on-resistance at the high level        180 ohm
-off-resistance at the low level        7.0 kohm
-ratio                                  39.0
+gate swing, each gate                  231 mV peak-to-peak
+VLO                                    0.450 V
+on-resistance at the high level        200 ohm
+off-resistance at the low level        9.0 kohm
+ratio                                  45.0
 =====================================  ===================
 
-At tt, 1.2 V and 27 C the hand model gives 84 ohm on and a ratio of 731.
+At tt, 1.2 V and 27 C the hand model gives 91 ohm on and a ratio of 920. The guard was 1.3 when the drive study was first reviewed. It is 1.5 because the review found that the ratio at the weakest condition falls by about a third when the gate swing falls by a tenth, and lo_mixer's LO routing and extraction will cost some swing (``doc/design_review.rst``, Review of the LO drive choice).
 
 Hand model against ngspice
 --------------------------
@@ -73,13 +73,13 @@ Hand model against ngspice
 ==============  =======================  =======================
 Figure          tt, 1.2 V, 27 C          slow, 1.08 V, 125 C
 ==============  =======================  =======================
-divider         0.855 hand, 0.869 sim    0.873 hand, 0.887 sim
-VLO             0.463 V, 0.475 V         0.457 V, 0.471 V
-on-resistance   84 ohm, 96 ohm           180 ohm, 213 ohm
-off-resistance  61 kohm, 87 kohm         7.0 kohm, 9.7 kohm
+divider         0.871 hand, 0.884 sim    0.887 hand, 0.901 sim
+VLO             0.457 V, 0.469 V         0.450 V, 0.464 V
+on-resistance   91 ohm, 104 ohm          200 ohm, 238 ohm
+off-resistance  84 kohm, 120 kohm        9.0 kohm, 12.5 kohm
 ==============  =======================  =======================
 
-The divider agrees within 2 %, VLO within 14 mV, and the resistances within 18 % (on) and 41 % (off), both high in ngspice. The table's 10 um reference device stands for a 17-finger switch here. Because both resistances read high, the ratio holds better than by hand at the same levels, but VLO also sits 14 mV higher in ngspice, which lowers it. The cell bench and the drive study read the ratio from ngspice alone.
+The divider agrees within 2 %, VLO within 14 mV, and the resistances within 19 % (on) and 43 % (off), both high in ngspice. The table's 10 um reference device stands for a 16-finger switch here. Because both resistances read high, the ratio holds better than by hand at the same levels, but VLO also sits 14 mV higher in ngspice, which lowers it. The cell bench and the drive study read the ratio from ngspice alone.
 
 LO drive study
 --------------
@@ -90,37 +90,57 @@ The drive study (``murqo drive-study``, part of ``make study``) decides how the 
 - rebiased: the same, with the replica current solved again by the hand model for the swing that direct drive gave at the weakest condition.
 - buffer: an AC-coupled, self-biased inverter (``LoBuffer``: an 8 um cap_cmim into an sg13_lv_nmos and an sg13_lv_pmos twice as wide, with a 40 um rppd from output to input) between each output and its LO port. The study takes the narrowest of 2, 4, 6 and 8 um whose ratio holds with the guard at the weakest condition.
 
-The first run (``doc/results/drive_first/``, made with the study of commit a6cf08f on the mixer sized at commit 01d09ca, before its sizing took the mixer's own load into account: 45 um switches and a 68.5 uA replica current, on the extracted qrxo of the sign-off run of commit 8bef0a3) found that direct drive reached a ratio of only 24.3 at slow, 1.08 V and 125 C. The gates saw 451 mV there, not the 516 mV of the hand model, because the QRXO swings less into the mixer than into the 60 fF bench capacitors. With the replica current lowered to 39.6 uA the ratio was 41.3. The sizing now scales the swing table by that loss (Sizing, above), and the final run (``doc/results/drive_study.csv`` and ``drive_quadrature.csv``, on the extracted qrxo of the sign-off run of commit b37364b) gives:
+The first run (``doc/results/drive_first/``, made with the study of commit a6cf08f on the mixer sized at commit 01d09ca, before its sizing took the mixer's own load into account: 45 um switches and a 68.5 uA replica current, on the extracted qrxo of the sign-off run of commit 8bef0a3) found that direct drive reached a ratio of only 24.3 at slow, 1.08 V and 125 C. The gates saw 451 mV there, not the 516 mV of the hand model, because the QRXO swings less into the mixer than into the 60 fF bench capacitors. With the replica current lowered to 39.6 uA the ratio was 41.3. The sizing now scales the swing table by that loss (Sizing, above). The final run (``doc/results/drive_study.csv`` and ``drive_quadrature.csv``) is that of the mixer of commit 8a81467, on the extracted qrxo of the sign-off run of commit b37364b, whose qrxo is the same:
 
 =================================  ===============================  ===============================
-Figure over the 27 conditions      Direct drive, 40.5 uA replica    Buffer, 4 um nmos
+Figure over the 27 conditions      Direct drive, 36.3 uA replica    Buffer, 4 um nmos
 =================================  ===============================  ===============================
-least ratio                        42.0 (slow, 1.08 V, 125 C)       76.0 (slow, 1.08 V, 125 C)
-least differential gate swing      466 mV (slow, 1.08 V, 125 C)     399 mV (slow, 1.08 V, -40 C)
-current at tt, 1.2 V, 27 C         9.09 mA                          9.69 mA
+least ratio                        46.7 (slow, 1.08 V, 125 C)       92.6 (slow, 1.08 V, 125 C)
+least differential gate swing      470 mV (slow, 1.08 V, 125 C)     415 mV (slow, 1.08 V, -40 C)
+current at tt, 1.2 V, 27 C         9.09 mA                          9.68 mA
 largest current                    9.85 mA (fast, 1.32 V, 125 C)    11.13 mA (fast, 1.32 V, 125 C)
-largest on-resistance              180 ohm (slow, 1.08 V, 125 C)    168 ohm (slow, 1.08 V, -40 C)
-frequency at the plan's code       2.533 to 2.582 GHz               2.587 to 2.623 GHz
-quadrature at tt (mean, sigma)     -0.15, 0.48 degrees              -0.02, 0.91 degrees
-quadrature at slow                 -0.21, 0.44 degrees              +0.79, 0.90 degrees
-quadrature at fast                 -0.14, 0.52 degrees              -0.14, 0.94 degrees
-quadrature bound, worst corner     1.70 degrees (fast)              3.48 degrees (slow)
+on-resistance, weakest condition   200 ohm                          182 ohm
+frequency at the plan's code       2.547 to 2.597 GHz               2.586 to 2.621 GHz
+quadrature at tt (mean, sigma)     -0.16, 0.47 degrees              -0.02, 0.82 degrees
+quadrature at slow                 -0.21, 0.44 degrees              +0.76, 0.80 degrees
+quadrature at fast                 -0.15, 0.51 degrees              -0.15, 0.86 degrees
+quadrature bound, worst corner     1.69 degrees (fast)              3.15 degrees (slow)
 =================================  ===============================  ===============================
 
-In the final run the rebiased current came out equal to the sized one (the gates saw 1.03 times the hand model's swing), so its rows equal those of direct drive. Every figure is within its row for direct drive. The buffer passes its own mismatch to the gates, which doubles the quadrature's sigma and takes the bound at slow past the row's 3 degrees. Its swing falls under the mixer_swing row's 400 mV at slow, 1.08 V and -40 C, and it costs 0.6 mA at tt. A wider buffer swings more but costs more current, and it does not remove its own mismatch. The QRXO was not sized for more swing. Its weakest condition is held by the headroom at 1.08 V, which the core's sizing already misses at slow, 1.08 V and -40 C, so more swing there would cost current. Setting the mixer's gate level from the swing that the QRXO really gives meets the ratio without it.
+The rebias returned the sized current in the final run (the gates saw 1.02 times the hand model's swing), so its rows equal those of direct drive. Every figure of direct drive is within its row, with the ratio 56 % above 30. The buffer of the study was chosen by one rule, the narrowest width whose ratio holds at the weakest swing, and that rule did not look at its swing or its quadrature. The 4 um buffer that it chose swings least at slow, 1.08 V and -40 C, and the 6 um buffer of the first run met both the swing and the quadrature rows there at about 0.8 mA more than direct drive. The buffer's quadrature runs had also not settled (the review's finding 4), so its quadrature figures are only indicative. What decides is that direct drive needs no further devices and no further current, and that its quadrature sigma is about half the buffer's, which passes its own mismatch to the gates.
 
-The mixer is therefore driven directly by the QRXO, with no buffer. The cost is the on-resistance at the weakest condition, 180 ohm against 166 ohm with the buffer at slow, 1.08 V and 125 C. Finding 11 of the design review (``doc/design_review.rst``) records the choice and its review. The ``LoBuffer`` class stays in ``murqo.blocks`` for the study.
+The plan's way to direct drive, the QRXO sized for more swing at its weakest conditions, was not simulated. Placing the mixer's gate level for the swing that the QRXO really gives met the ratio without it, and it stays the fallback if the ratio falls short on lo_mixer, as does a lower replica current, which trades on-resistance for ratio.
+
+The mixer is therefore driven directly by the QRXO, with no buffer. The cost is the on-resistance at the weakest condition, 200 ohm against 182 ohm with the 4 um buffer at the same replica current, and an 8 um buffer gave 108 ohm on the mixer of commit b37364b (the review's finding 5). The review of the choice is recorded in ``doc/design_review.rst`` (Review of the LO drive choice). The ``LoBuffer`` class stays in ``murqo.blocks`` for the study.
 
 Layout
 ------
 
-The cell is 86.8 um by 31.8 um inside a closed ptap guard ring (``src/murqo/qmixer_layout.py``). The I half lies on the left and the Q half on the right, as mirror images about a VSS strip on the axis. The strip is a ptap rung on Metal1 under a grounded shield on Metal2 to TopMetal1, and it is broken only for the replica, which sits on the axis. The same strip and shield run against the ring on both outer sides, so that the P and the N gate of each half see the same surroundings. In each half the row of switches reads dummy, P switch, N switch, dummy, the two switches mirrored about the half's centre. Sources run on a lower Metal2 bar and drains on an upper one. Each gate rises on its own stack into the Metal5 plate of its coupling capacitor, and each bias rppd stands beside its gate with its far head on a Metal2 bias line to ILO.
+The cell is 89.2 um by 32.2 um inside a closed ptap guard ring (``src/murqo/qmixer_layout.py``). The I half lies on the left and the Q half on the right, as mirror images about a VSS strip on the axis. The strip is a ptap rung on Metal1 under a grounded shield on Metal2 to TopMetal1, and it is broken only for the replica, which sits on the axis. The same strip and shield run against the ring on both outer sides, so that the P and the N gate of each half see the same surroundings. In each half the row of switches reads dummy, P switch, N switch, dummy, the two switches mirrored about the half's centre. Sources run on a lower Metal2 bar and drains on an upper one. Each gate rises on its own stack into the Metal5 plate of its coupling capacitor, and each bias rppd stands beside its gate with its far head on a Metal2 bias line to ILO.
 
 RF enters at the middle of the bottom edge and feeds a line across the cell, with a riser at each half's centre to the drain bar that both switches of that half share, so the four switches see the same RF wiring. The LO pins are the capacitors' TopMetal1 plates, carried over the ring at the top edge. The IF pins lie on Metal2 at the bottom edge under their switches, and ILO on Metal2 1.6 um right of RF. The drawer checks the distance from every active area to a substrate tie against the kit's 20 um (6.5 um at most here).
 
-In the extraction of the sign-off run of commit b37364b, no capacitance at all joins an I net (LOIP, LOIN, GIP, GIN, IFIP, IFIN) to a Q net, so the ``qmixer_crosstalk`` bench reads 0 fF of net I-to-Q coupling. Without the axis shield, a trial extraction had read 0.13 fF, nearly all between GIN and GQN. Every gate net carries 10.83 fF, every LO net 4.22 fF, and the IF nets 8.62 to 8.70 fF. DRC, LVS, extraction and the LEF check are clean.
+In the extraction of the sign-off run of commit 8a81467, no capacitance at all joins an I net (LOIP, LOIN, GIP, GIN, IFIP, IFIN) to a Q net, so the ``qmixer_crosstalk`` bench reads 0 fF of net I-to-Q coupling. Without the axis shield, a trial extraction had read 0.13 fF, nearly all between GIN and GQN. Every gate net carries 10.63 fF, every LO net 3.93 fF and every IF net 8.38 fF. DRC, LVS, extraction and the LEF check are clean.
 
 Cell bench
 ----------
 
 The ``qmixer`` bench (``murqo.qmixer``) runs the extracted qmixer at every corner with sources of the bench: RF and the IF ports at 0 V, ILO at the sized current, and the four LO phases at 2.44 GHz with the QRXO's weakest swing under the mixer's load (530 mV differential, the swing table's 606 mV at slow, 1.08 V and 125 C times 0.875). An AC run and an operating point first give the divider and VLO, and the transient starts each gate where its settled waveform passes at the first step, then runs 5 ns at a 5 ps step. The gate means are taken over whole LO periods after the first nanosecond, and the gate levels over the last two periods. An operating point with ILO held at each switch's high and then its low level gives the on- and off-resistance at 50 mV from RF to IF. The bench prints them, the least ratio of the four switches, the gate means, VLO, the largest distance of a gate's mean from VLO and the least gate swing. All are stretch rows.
+
+In the sign-off run of commit 8a81467 on this machine, the bench gave:
+
+==========================  =========  =========  =========  =========
+Figure                      tt         slow       fast       fast_hot
+==========================  =========  =========  =========  =========
+on-resistance (largest)     181 ohm    214 ohm    162 ohm    213 ohm
+off-resistance (least)      13.3 kohm  9.49 kohm  16.7 kohm  6.15 kohm
+ratio (least)               73.4       44.4       103        28.8
+gate swing (least)          230 mV     234 mV     225 mV     226 mV
+VLO                         0.469 V    0.464 V    0.456 V    0.352 V
+gate means, spread          0.469 to   0.463 to   0.456 to   0.352 to
+                            0.470 V    0.464 V    0.456 V    0.352 V
+largest gate offset         0.46 mV    0.59 mV    0.34 mV    0.34 mV
+==========================  =========  =========  =========  =========
+
+The gates sit within 0.6 mV of VLO at every corner. The bench applies the weakest swing, that of slow at 1.08 V and 125 C, at every corner. At fast_hot (ff transistors at 1.08 V and 125 C) the ratio is 28.8 with that swing, because VLO sits lower there and the off-resistance is lowest. With its own swing at the same condition (the fast corner at 1.08 V and 125 C of the frequency row, 590 mV at the gates) the drive study read 80.8, and the hand model gives 62. The switch_ratio row is judged on lo_mixer with each condition's own swing, so it stays listed in ``signoff/pending`` until lo_mixer is drawn, and so does mixer_swing.
+

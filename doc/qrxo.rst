@@ -193,7 +193,7 @@ The transistors dominate. The three classes add in quadrature to 0.52 degrees, a
 Quad bench
 ~~~~~~~~~~
 
-The quad bench (``murqo.quad``) runs each mismatch sample twice on the extracted qrxo, at the code that the band plan gives for the corner, for 6.5 ns each at a 20 ps step, from two starts built from a settled schematic run at tt (``benches/quad_starts.py`` writes ``benches/quad_starts.csv``): both cores at one moment, with the Q core's nodes taken 20 degrees of a period later and earlier, so that Q starts 110 and 70 degrees behind I. Both runs approach 90 + e along the same decay, so the mean of their final errors (the mean phase over the last four cycles of each) is e (1 - r), where r is the ratio of the final to the starting difference of the two. The bench prints the mean error over (1 - r), and prints 1000 degrees where |r| exceeds 0.3 or where an output is dead or decaying, so that such a sample fails the row.
+The quad bench (``murqo.quad``) runs each mismatch sample twice on the extracted qrxo, at the code that the band plan gives for the corner, for 6.5 ns each at a 20 ps step, from two starts built from a settled schematic run at tt (``benches/quad_starts.py`` writes ``benches/quad_starts.csv``): both cores at one moment, with the Q core's nodes taken 20 degrees of a period later and earlier, so that Q starts 110 and 70 degrees behind I. Both runs approach 90 + e along the same decay, so the mean of their final errors (the mean phase over the last four cycles of each) is e (1 - r), where r is the ratio of the final to the starting difference of the two. The bench prints the mean error over (1 - r), and prints 1000 degrees where ``|r|`` exceeds 0.3 or where an output is dead or decaying, so that such a sample fails the row.
 
 ``signoff run`` judges the row over 40 samples with fixed seeds at each corner. In the sign-off run of commit a8c1315:
 
@@ -239,17 +239,17 @@ The prediction comes from ``specs/qrxo.coupling.csv``, written by ``make couplin
 
 The bound at a corner is the magnitude of the schematic mean plus the layout's error, plus 3 times 1.26 times the sigma. The guard of 1.26 covers the sampling error of two 40-sample sigmas, the table's and the sign-off's, at about 95 % on one side (1 + 1.645 x 1.414 / 8.83). Between the table's widths the figures are interpolated in the logarithm of the width.
 
-=======  =========  ===========  ============  ======================  ===========================
-Width    Lag        Plan margin  Skew reading  Sigma, tt / slow / fast  Bound, worst corner
-=======  =========  ===========  ============  ======================  ===========================
-15 um    none       none         none          none                    none
-17.5 um  none       none         none          none                    none
-20 um    3.885 um   -0.37 %      +0.10 deg     0.49 / 0.44 / 0.54      not live
-22.5 um  2.615 um   +0.82 %      -0.05 deg     0.49 / 0.44 / 0.54      2.21 deg at fast
-25 um    1.345 um   +0.66 %      -0.22 deg     0.52 / 0.46 / 0.57      2.34 deg at fast
-30 um    1.345 um   +0.16 %      -0.30 deg     0.49 / 0.43 / 0.53      2.20 deg at fast
-40 um    none       none         none          none                    none
-=======  =========  ===========  ============  ======================  ===========================
+=======  ========  ===========  ============  =======================  ===================
+Width    Lag       Plan margin  Skew reading  Sigma, tt / slow / fast  Bound, worst corner
+=======  ========  ===========  ============  =======================  ===================
+15 um    none      none         none          none                     none
+17.5 um  none      none         none          none                     none
+20 um    3.885 um  -0.37 %      +0.10 deg     0.49 / 0.44 / 0.54       not live
+22.5 um  2.615 um  +0.82 %      -0.05 deg     0.49 / 0.44 / 0.54       2.21 deg at fast
+25 um    1.345 um  +0.66 %      -0.22 deg     0.52 / 0.46 / 0.57       2.34 deg at fast
+30 um    1.345 um  +0.16 %      -0.30 deg     0.49 / 0.43 / 0.53       2.20 deg at fast
+40 um    none      none         none          none                     none
+=======  ========  ===========  ============  =======================  ===================
 
 Under 20 um no lag of up to 6 um (the lag table's longest) holds the sense from the wrong-sense start at every corner, and the narrower the coupling the more rows fail. At 17.5 um the lag would be 7.7 um. At 40 um even the 6 um lag leaves the wrong sense standing at fast and slow on 12 um plates and at fast_hot on 14 um plates. The sense of rotation therefore bounds the width on both sides. A width also counts as live only where its own plan reaches past both ends of the band, as the band plan's test asks of the sized plan (``tests/test_band.py``), so 20 um, whose plan falls 0.37 % short, is not, and the live span of the table is 22.5 to 30 um.
 

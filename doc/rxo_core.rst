@@ -25,16 +25,16 @@ Sizes
 
 You get the sizes with ``make views``, which runs ``murqo size`` on ``specs/qrxo.toml`` and writes ``build/rxo_core.sizes.json`` and ``build/rxo_core.figures.json``. ``scipy.optimize.differential_evolution`` chooses the switch fingers and the mirror ratio over the hand equations with a first coupling of a quarter of the switch, and a check of every point of the grid gave the same choice. It then chooses the coupling width from the quadrature budget (``doc/qrxo.rst``, Coupling width), and the load follows from the swing target at the coupling's share of the pair's width. The band plan of the QRXO sets the timing capacitor (``doc/qrxo.rst``). The tails mirror a diode of one 10 um finger at a ratio of 8 from the 300 uA reference. The mirror ratio sets 2.4 mA in each tail, and the real mirror carries 2.23 mA at tt because the tails sit at a lower drain voltage than the diode.
 
-========  =============  ===========================  =====
-Device    Model          Size                         Count
-========  =============  ===========================  =====
-M1, M2    sg13_lv_nmos   80 um / 0.13 um, 16 fingers  2
-MC1, MC2  sg13_lv_nmos   22.5 um / 0.13 um, 6 fingers 2
-MT1, MT2  sg13_lv_nmos   80 um / 0.5 um, 8 fingers    2
-MD1, MD2  sg13_lv_nmos   10 um / 0.13 um, 2 fingers   2
-R1, R2    rppd           4 um x 1.73 um, 130 ohm      2
-C1, C2    cap_cmim       12.7 um x 12.7 um            2
-========  =============  ===========================  =====
+========  ============  ==============================  =====
+Device    Model         Size                            Count
+========  ============  ==============================  =====
+M1, M2    sg13_lv_nmos  80 um / 0.13 um, 16 fingers     2
+MC1, MC2  sg13_lv_nmos  22.5 um / 0.13 um, 6 fingers    2
+MT1, MT2  sg13_lv_nmos  80 um / 0.5 um, 8 fingers       2
+MD1, MD2  sg13_lv_nmos  10 um / 0.13 um, 2 fingers      2
+R1, R2    rppd          4 um x 1.73 um, 130 ohm         2
+C1, C2    cap_cmim      12.7 um x 12.7 um               2
+========  ============  ==============================  =====
 
 Every sizing check runs with the real mirror. The hand model takes the tail current as the mean over the ramp of the tail's current at its drain voltage, with the diode carrying the reference.
 

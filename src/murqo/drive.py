@@ -110,24 +110,9 @@ def deck(plan, place, header, cells, option, figures, start, gates, stop_ns=STOP
              [f"v(xdut.{net})={start[net]}" for net in start if net not in OUTPUTS] + \
              [f"v(xmix.{gate.lower()})={level:.6f}" for gate, level in gates.items()]
     probes = [f"v(xmix.{gate.lower()})" for _, _, gate, _ in blocks.MIXER_PHASES]
-    lines += [".ic " + " ".join(values),
-              ".option klu",
-              " ".join([".save", *probes, "i(vdd)"]),
-              f".tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p",
-              ".control",
-              "set num_threads=1",
-              "run",
-              f"meas tran idd_avg avg i(vdd) from={stop_ns / 2:g}n to={stop_ns:g}n",
-              "let idd_ma = -1000 * idd_avg",
-              "print idd_ma",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "wrdata i.txt v(xmix.gip)-v(xmix.gin)",
-              "wrdata q.txt v(xmix.gqp)-v(xmix.gqn)",
-              *(f"wrdata {gate.lower()}.txt v(xmix.{gate.lower()})" for _, _, gate, _ in blocks.MIXER_PHASES),
-              ".endc",
-              ".end",
-              ""]
+    written = {"i.txt": "v(xmix.gip)-v(xmix.gin)", "q.txt": "v(xmix.gqp)-v(xmix.gqn)"}
+    written.update((f"{gate.lower()}.txt", f"v(xmix.{gate.lower()})") for _, _, gate, _ in blocks.MIXER_PHASES)
+    lines += [".ic " + " ".join(values), *lo.transient(probes, stop_ns, step_ps, written)]
     return "\n".join(lines)
 
 

@@ -119,25 +119,30 @@ def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", pro
              [f"v(xdut.{net})={start[net]}" for net in start if net not in OUTPUTS]
     # KLU solves the extracted netlist about four times faster than the default solver, with the same result.
     # Only the probed nodes are saved, to keep the extracted runs small.
-    lines += [".ic " + " ".join(values),
-              ".option klu",
-              " ".join([".save v(ip) v(in) v(qp) v(qn)", *probes, "i(vdd)"]),
-              f".tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p",
-              ".control",
-              "set num_threads=1",
-              "run",
-              f"meas tran idd_avg avg i(vdd) from={stop_ns / 2:g}n to={stop_ns:g}n",
-              "let idd_ma = -1000 * idd_avg",
-              "print idd_ma",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "wrdata i.txt v(ip)-v(in)",
-              "wrdata q.txt v(qp)-v(qn)",
-              *(["wrdata nodes.txt " + " ".join(probes)] if probes else []),
-              ".endc",
-              ".end",
-              ""]
+    lines += [".ic " + " ".join(values), *transient(["v(ip)", "v(in)", "v(qp)", "v(qn)", *probes], stop_ns, step_ps,
+                                                    {"i.txt": "v(ip)-v(in)", "q.txt": "v(qp)-v(qn)",
+                                                     **({"nodes.txt": " ".join(probes)} if probes else {})})]
     return "\n".join(lines)
+
+
+def transient(saved, stop_ns, step_ps, written):
+    """The transient and its control block: the supply's mean current over the second half as idd_ma, and each file
+    of written {name: vectors}."""
+    return [".option klu",
+            " ".join([".save", *saved, "i(vdd)"]),
+            f".tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p",
+            ".control",
+            "set num_threads=1",
+            "run",
+            f"meas tran idd_avg avg i(vdd) from={stop_ns / 2:g}n to={stop_ns:g}n",
+            "let idd_ma = -1000 * idd_avg",
+            "print idd_ma",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            *(f"wrdata {name} {vectors}" for name, vectors in written.items()),
+            ".endc",
+            ".end",
+            ""]
 
 
 def read_run(folder, place, printed):
