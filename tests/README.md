@@ -1,6 +1,6 @@
 # Tests
 
-You run the tests with `make test`, which runs pytest and then the whole of `make`, sign-off included. The tests that run ngspice or KLayout take about two and a half minutes in all on one core.
+You run the tests with `make test`, which sizes and draws the views and then runs pytest beside the whole sign-off. In the 2-core CI runs of commit a8c1315 pytest took about five and a half minutes.
 
 Test inputs that the project wrote are in `tests/cases/`, and the planted faults that `signoff run` applies are in `tests/faults/`. Files taken from elsewhere would go in `tests/fixtures/`, which holds none yet.
 
