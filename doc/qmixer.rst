@@ -144,3 +144,8 @@ largest gate offset         0.46 mV    0.59 mV    0.34 mV    0.34 mV
 
 The gates sit within 0.6 mV of VLO at every corner. The bench applies the weakest swing, that of slow at 1.08 V and 125 C, at every corner. At fast_hot (ff transistors at 1.08 V and 125 C) the ratio is 28.8 with that swing, because VLO sits lower there and the off-resistance is lowest. With its own swing at the same condition (the fast corner at 1.08 V and 125 C of the frequency row, 590 mV at the gates) the drive study read 80.8, and the hand model gives 62. The switch_ratio row is judged on lo_mixer with each condition's own swing, so it stays listed in ``signoff/pending`` until lo_mixer is drawn, and so does mixer_swing.
 
+Crossing corners
+----------------
+
+``python3 -m murqo.cli crossings --qmixer`` runs the cell bench on the extracted qmixer of a sign-off at the conditions that the specification's ranges allow but its corners do not hold: ss transistors with bcs passives and ff transistors with wcs passives, at the frequency row's supplies and temperatures (``doc/results/crossings_qmixer.csv``, on the netlist of the sign-off run of commit 8a81467). The mixer has no supply, so the supply does not move its figures. The least ratio is 40.3 at ss with bcs passives and 125 C, and 31.6 at ff with wcs passives and 125 C, with the weakest swing at every condition as in the sign-off, and the on-resistance is 220 ohm at most. The gate means lie within 0.6 mV of VLO.
+

@@ -5,10 +5,11 @@ import csv
 import os
 from pathlib import Path
 
-from murqo import lo, ngspice, spec as specification
+from murqo import lo, ngspice, qmixer, spec as specification
 from murqo.spec import Corner
 
 NETLIST = "build/signoff/qrxo/spec/lo/tt_temp_27_vdd_1.2/cells.spice"
+MIXER_NETLIST = "build/signoff/qrxo/spec/qmixer/tt/cells.spice"
 
 # Slow transistors with fast passives and the reverse, which no corner of the specification holds.
 CROSSINGS = (Corner("ss_bcs", "ss", 1.2, 27.0, "bcs", "bcs"), Corner("ff_wcs", "ff", 1.2, 27.0, "wcs", "wcs"))
@@ -26,10 +27,57 @@ def run(point, plan, cells, folder, max_runs):
     return chosen, runs, lines
 
 
+def mixer_run(point, figures, cells, folder):
+    """The qmixer cell bench at one crossing condition."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {point.name}\n" + ngspice.header(point))
+    return qmixer.run_bench(header.resolve(), Path(cells).resolve(), folder, figures)
+
+
+def mixer(arguments, points):
+    """The qmixer cell bench at every crossing condition, into crossings_qmixer.csv."""
+    figures = qmixer.read_figures(Path(arguments.build) / "qmixer.figures.json")
+    cells = Path(arguments.netlist or MIXER_NETLIST)
+    if not cells.is_file():
+        raise lo.BenchError(f"{cells}: no extracted qmixer; run 'make' first")
+    runs_folder = Path(arguments.build) / "crossings_qmixer"
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {point.name: pool.submit(mixer_run, point, figures, cells, runs_folder / point.name)
+                   for point in points}
+        results = {name: future.result() for name, future in futures.items()}
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "crossings_qmixer.csv"
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# written by murqo crossings --qmixer: the qmixer cell bench on {cells}, its LO at the qrxo's "
+                     f"weakest swing with the mixer's load ({figures['lo_loaded_mvpp']:.1f} mV) at every condition\n")
+        writer = csv.writer(stream)
+        writer.writerow(["condition", "process", "res", "cap", "vdd", "temp", "on_ohm", "off_ohm", "ratio", "weakest",
+                         "gate_mvpp", "vlo_v", "gate_offset_mv"])
+        for point in points:
+            read, vlo, on, off, ratio, weakest = results[point.name]
+            swing = min(high - low for _, high, low in read.values())
+            offset = max(abs(mean - vlo) for mean, _, _ in read.values())
+            writer.writerow([point.name, point.process, point.res, point.cap, f"{point.vdd:g}", f"{point.temp:g}",
+                             f"{on:.1f}", f"{off:.0f}", f"{ratio:.1f}", weakest, f"{swing * 1e3:.1f}", f"{vlo:.4f}",
+                             f"{offset * 1e3:.2f}"])
+            print(f"murqo crossings: {point.name}: ratio {ratio:.1f}, on {on:.0f} ohm, gate offset "
+                  f"{offset * 1e3:.2f} mV", flush=True)
+    print(f"murqo crossings: wrote {path}")
+    return 0
+
+
 def main(arguments):
     spec = specification.load(arguments.spec)
+    if arguments.qmixer:
+        points = [crossing.at(vdd, temp) for crossing in CROSSINGS for vdd in spec.row("frequency").vdd
+                  for temp in spec.row("frequency").temp]
+        return mixer(arguments, points)
     plan = lo.read_plan(Path(arguments.build) / "qrxo.plan.json")
-    cells = Path(arguments.netlist)
+    cells = Path(arguments.netlist or NETLIST)
     if not cells.is_file():
         raise lo.BenchError(f"{cells}: no extracted qrxo; run 'make' first")
     supplies = spec.row("frequency").vdd
@@ -65,7 +113,8 @@ def main(arguments):
 
 def register(commands):
     parser = commands.add_parser("crossings", help="run the lo bench at slow transistors with fast passives and the reverse")
-    parser.add_argument("--netlist", default=NETLIST, help=f"extracted qrxo netlist (default {NETLIST})")
+    parser.add_argument("--netlist", help=f"extracted netlist (default {NETLIST}, with --qmixer {MIXER_NETLIST})")
+    parser.add_argument("--qmixer", action="store_true", help="run the qmixer cell bench in place of the lo bench")
     parser.add_argument("--out", default="doc/results", help="folder of the table (default doc/results)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
     parser.add_argument("--max-runs", type=int, default=8, help="most codes tried at a condition (default 8)")
