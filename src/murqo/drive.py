@@ -89,15 +89,8 @@ def gate_starts(option, start, vlo, divider, offset):
 
 
 def deck(plan, place, header, cells, option, figures, start, gates, stop_ns=STOP_NS, step_ps=STEP_PS):
-    bits = plan["bits"][place]
     held = figures["if_level_v"]
-    lines = [f"* drive study, {option} drive, at code place {place}",
-             f'.include "{header}"',
-             f'.include "{cells}"',
-             "vdd vdd 0 {vdd}",
-             f"iref vdd ibias {plan['reference_a']:.6g}"]
-    lines += [f"v{bit.lower()} {bit.lower()} 0 {{vdd*{int(bits[bit])}}}" for bit in ("B0", "B1", "B2", "K0", "K1")]
-    lines.append("xdut vdd 0 ibias ip in qp qn b0 b1 b2 k0 k1 qrxo")
+    lines = lo.qrxo_lines(plan, place, f"* drive study, {option} drive, at code place {place}", header, cells)
     if option == "buffer":
         lines += [f"xbuf{output} {output} {port} vdd 0 lo_buffer" for output, port in zip(OUTPUTS, LO_PORTS)]
         drive = LO_PORTS

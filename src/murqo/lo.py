@@ -103,15 +103,8 @@ def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", pro
 
     Extra probes are saved besides the outputs and written to nodes.txt.
     """
-    bits = plan["bits"][place]
-    lines = [f"* {name} bench at code place {place}",
-             f'.include "{header}"',
-             f'.include "{cells}"',
-             "vdd vdd 0 {vdd}",
-             f"iref vdd ibias {plan['reference_a']:.6g}"]
-    lines += [f"v{bit.lower()} {bit.lower()} 0 {{vdd*{int(bits[bit])}}}" for bit in ("B0", "B1", "B2", "K0", "K1")]
-    lines += ["xdut vdd 0 ibias ip in qp qn b0 b1 b2 k0 k1 qrxo",
-              "* bench capacitors standing in for the mixer's gate load"]
+    lines = qrxo_lines(plan, place, f"* {name} bench at code place {place}", header, cells)
+    lines.append("* bench capacitors standing in for the mixer's gate load")
     lines += [f"cmixer_{net} {net} 0 {plan['load_f']:.6g}" for net in OUTPUTS]
 
     start = start or plan["start"]
@@ -123,6 +116,19 @@ def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", pro
                                                     {"i.txt": "v(ip)-v(in)", "q.txt": "v(qp)-v(qn)",
                                                      **({"nodes.txt": " ".join(probes)} if probes else {})})]
     return "\n".join(lines)
+
+
+def qrxo_lines(plan, place, title, header, cells):
+    """The deck's title and includes, the supply, the reference, the code's bits and the qrxo."""
+    bits = plan["bits"][place]
+    lines = [title,
+             f'.include "{header}"',
+             f'.include "{cells}"',
+             "vdd vdd 0 {vdd}",
+             f"iref vdd ibias {plan['reference_a']:.6g}"]
+    lines += [f"v{bit.lower()} {bit.lower()} 0 {{vdd*{int(bits[bit])}}}" for bit in ("B0", "B1", "B2", "K0", "K1")]
+    lines.append("xdut vdd 0 ibias ip in qp qn b0 b1 b2 k0 k1 qrxo")
+    return lines
 
 
 def transient(saved, stop_ns, step_ps, written):
