@@ -159,3 +159,47 @@ def test_lo_buffer_refuses_an_nmos_for_its_pmos():
     with pytest.raises(blocks.BlockError, match="pmos must be a Pmos"):
         blocks.LoBuffer(input=CapCmim("input", 8.0, 8.0), feedback=Rppd("feedback", 0.5, 40.0),
                         nmos=Nmos("nmos", 6.0, 0.13, 6), pmos=Nmos("pmos", 12.0, 0.13, 6))
+
+
+# the qrxo and mixer together
+
+@pytest.fixture
+def lo_mixer(core):
+    switch = Nmos("switch", 2.5, 0.13, 1)
+    bank = blocks.CapBank(fine=CapCmim("fine", 6.8, 6.8), fine_switch=Nmos("fine_switch", 5.0, 0.13, 1),
+                          band=CapCmim("band", 16.6, 16.6), band_switch=Nmos("band_switch", 5.0, 0.13, 1),
+                          bias=Rppd("bias", 0.5, 20.0))
+    qrxo = blocks.Qrxo(core=core, bank=bank, diode=Nmos("diode", 10.0, 0.5, 2), lag=Rppd("lag", 0.5, 10.0))
+    mixer = blocks.QuadMixer(switch=switch, dummy=Nmos("dummy", 2.5, 0.13, 1), coupling=CapCmim("coupling", 8.0, 8.0),
+                             bias=Rppd("bias", 0.5, 3.0), replica=Nmos("replica", 2.5, 0.13, 1))
+    return blocks.LoMixer(qrxo=qrxo, mixer=mixer)
+
+
+def test_lo_mixer_netlist_lines(lo_mixer):
+    text = netlist.subcircuit(lo_mixer)
+    print(text)
+    assert text.splitlines()[1:] == [
+        ".subckt lo_mixer VDD VSS IBIAS IP IN QP QN B0 B1 B2 K0 K1 RF IFIP IFIN IFQP IFQN ILO",
+        "XQRXO VDD VSS IBIAS IP IN QP QN B0 B1 B2 K0 K1 qrxo",
+        "XMIXER RF IFIP IFIN IFQP IFQN IP IN QP QN ILO VSS qmixer",
+        ".ends lo_mixer",
+    ]
+    assert [block.cell for block in lo_mixer.subcells()] == ["rxo_core", "cap_bank", "qrxo", "qmixer"]
+
+
+def test_lo_mixer_record_round_trip(lo_mixer, tmp_path):
+    record = blocks.to_record(lo_mixer)
+    assert record["qrxo"]["cell"] == "qrxo" and record["mixer"]["cell"] == "qmixer"
+    assert blocks.from_record(record) == lo_mixer
+    path = tmp_path / "lo_mixer.sizes.json"
+    blocks.write(lo_mixer, path)
+    assert blocks.read(path) == lo_mixer
+
+
+def test_lo_mixer_refuses_a_wrong_field(lo_mixer):
+    with pytest.raises(BlockError, match="mixer must be a QuadMixer"):
+        dataclasses.replace(lo_mixer, mixer=lo_mixer.qrxo)
+    record = blocks.to_record(lo_mixer)
+    record["qrxo"] = record["mixer"]
+    with pytest.raises(BlockError, match="qrxo must be a Qrxo"):
+        blocks.from_record(record)

@@ -240,3 +240,92 @@ def test_ring_contacts_are_square(tmp_path, width, height):
     assert boxes
     sizes = {(round(right - left, 4), round(top - bottom, 4)) for left, bottom, right, top in boxes}
     assert sizes == {(0.16, 0.16)}
+
+
+# Lists every PCell under a GDS's top cell, once for each time the hierarchy places it.
+DEVICES = '''
+import json
+import pya
+
+layout = pya.Layout()
+layout.read(gds)
+found = []
+
+
+def walk(cell, count):
+    for instance in cell.each_inst():
+        child = instance.cell
+        times = count * instance.size()
+        if child.is_pcell_variant():
+            parameters = child.pcell_parameters_by_name()
+            found.extend([{"pcell": child.pcell_declaration().name(), "parameters": {name: str(parameters[name])
+                           for name in ("w", "l", "ng", "b", "ps") if name in parameters}}] * times)
+        else:
+            walk(child, times)
+
+
+walk(layout.top_cell(), 1)
+print(json.dumps(found))
+'''
+
+
+def flattened_devices(folder, cell):
+    """(PCell, sizes) of every device under a cell, through the subcircuits of the netlists in a folder."""
+    bodies = {}
+    for path in Path(folder).glob("*.spice"):
+        name = None
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                name = fields[1]
+                bodies[name] = []
+            elif fields and fields[0][0] in "Xx" and name:
+                bodies[name].append(fields)
+    found = []
+    for fields in bodies[cell]:
+        model = next((field for field in fields if field in SIZES), None)
+        if model is None:
+            found += flattened_devices(folder, fields[-1])
+        else:
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            found.append((kit.PCELLS[model], tuple((name, values[name]) for name in SIZES[model])))
+    return found
+
+
+def test_lo_mixer_layout_has_the_netlist_devices(built, tmp_path):
+    print("checking: lo_mixer PCells under both cells against the netlists", flush=True)
+    text = (built / "cells" / "lo_mixer.spice").read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == list(blocks.LoMixer.ports)
+    assert not re.search(r"(?i)\bm\s*=", text)
+    wanted = flattened_devices(built / "cells", "lo_mixer")
+    drawn = sized((item["pcell"], item["parameters"]) for item in klayout_run(DEVICES, tmp_path, gds=built / "gds" / "lo_mixer.gds"))
+    print(f"checking: {len(wanted)} devices in the netlists, {len(drawn)} in the layout", flush=True)
+    assert collections.Counter(drawn) == collections.Counter(wanted)
+
+
+@pytest.mark.parametrize("port", blocks.LoMixer.ports)
+def test_lo_mixer_pin(built, port):
+    print(f"checking: lo_mixer pin {port}", flush=True)
+    width, height, pins = lef_pins(built / "lef" / "lo_mixer.lef")
+    assert sorted(pins) == sorted(blocks.LoMixer.ports)
+    shapes = pins[port]
+    if port in ("IP", "IN", "QP", "QN"):
+        half = [(box[0] + box[2]) / 2 < width / 2 for _, box in shapes]
+        assert all(layer == "Metal5" for layer, _ in shapes)
+        assert half == [port[0] == "I"] * len(shapes), f"{port} lies in the wrong half"
+        return
+    if port == "VSS":
+        assert any(layer == "Metal1" for layer, _ in shapes)
+    edge = [box[0] < 1e-6 or box[1] < 1e-6 or abs(box[2] - width) < 1e-6 or abs(box[3] - height) < 1e-6 for _, box in shapes]
+    assert all(edge), f"{port} does not reach the outer edge"
+
+
+def test_lo_mixer_labels_the_gates_without_pins(built, tmp_path):
+    print("checking: lo_mixer gate nets labelled in the top cell, without pin shapes", flush=True)
+    found = klayout_run(TEXTS, tmp_path, gds=built / "gds" / "lo_mixer.gds")
+    for gate in blocks.QuadMixer.gates:
+        labels = [text for text in found["texts"] if text["text"] == gate and tuple(text["layer"]) == kit.LAYERS["Metal5.label"]]
+        assert len(labels) == 1, f"{gate} is labelled {len(labels)} times"
+        x, y = labels[0]["x"], labels[0]["y"]
+        assert not any(x1 <= x <= x2 and y1 <= y <= y2 for x1, y1, x2, y2 in found["pins"]), f"{gate} has a pin shape"

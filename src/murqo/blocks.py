@@ -299,7 +299,36 @@ class LoBuffer:
                 Instance("MP", self.pmos, ("OUT", "X", "VDD", "VDD"))]
 
 
-BLOCKS = {kind.cell: kind for kind in (RelaxationCore, CapBank, Qrxo, QuadMixer, LoBuffer)}
+@dataclasses.dataclass(frozen=True)
+class LoMixer:
+    """The qrxo above the quadrature mixer, its outputs driving the mixer's LO ports.
+
+    IP, IN, QP and QN stay ports so that benches can probe the outputs, and the mixer's LO ports join them inside.
+    """
+
+    qrxo: Qrxo
+    mixer: QuadMixer
+    cell = "lo_mixer"
+    ports = Qrxo.ports + tuple(port for port in QuadMixer.ports
+                               if port not in Qrxo.ports and not port.startswith("LO"))
+
+    def __post_init__(self):
+        expected = {"qrxo": Qrxo, "mixer": QuadMixer}
+        for field, kind in expected.items():
+            if not isinstance(getattr(self, field), kind):
+                raise BlockError(f"{self.cell}: {field} must be a {kind.__name__}")
+
+    def instances(self):
+        lo = {lo_port: output for output, lo_port, _, _ in MIXER_PHASES}
+        return [Subcell("QRXO", self.qrxo, self.qrxo.ports),
+                Subcell("MIXER", self.mixer, tuple(lo.get(port, port) for port in self.mixer.ports))]
+
+    def subcells(self):
+        """Each block that the cell instantiates, with those inside them, once."""
+        return self.qrxo.subcells() + [self.qrxo, self.mixer]
+
+
+BLOCKS = {kind.cell: kind for kind in (RelaxationCore, CapBank, Qrxo, QuadMixer, LoBuffer, LoMixer)}
 
 
 def _is_block(value):

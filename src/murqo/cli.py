@@ -92,6 +92,11 @@ def size(arguments):
           f"{found['least_gate_mvpp']:.0f} mV peak-to-peak, {found['largest_load_ff']:.1f} fF on each LO output")
     for miss in found["misses"]:
         print(f"murqo size: miss: {miss}")
+
+    # join the qrxo and the mixer in one block
+    joined = blocks.LoMixer(qrxo=qrxo, mixer=block)
+    blocks.write(joined, build / f"{joined.cell}.sizes.json")
+    print(f"murqo size: wrote {build / f'{joined.cell}.sizes.json'}")
     return 0
 
 
@@ -112,7 +117,7 @@ def bias_netlist(cell, figures, generator="murqo.cli views"):
     ])
 
 
-CELLS = ("rxo_core", "cap_bank", "qrxo", "qmixer")
+CELLS = ("rxo_core", "cap_bank", "qrxo", "qmixer", "lo_mixer")
 
 
 def views(arguments):

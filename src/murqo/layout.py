@@ -25,6 +25,8 @@ def drawer(cell):
         from murqo import qrxo_layout as module
     elif cell == "qmixer":
         from murqo import qmixer_layout as module
+    elif cell == "lo_mixer":
+        from murqo import lo_mixer_layout as module
     else:
         raise ValueError(f"no layout for {cell}")
     return module.draw

@@ -2,7 +2,7 @@
 
 Murqo turns a written specification into sized, drawn and signed-off analog blocks on IHP SG13G2. Each block is a typed Python object over the kit's devices (sg13_lv_nmos, rppd and cap_cmim), and the same object writes the ngspice netlist, the GDS (drawn with the kit's SG13_dev PCells in KLayout) and the LEF, so a resized device reaches every view on the next `make`.
 
-The first product is the shunt-coupled quadrature relaxation oscillator (QRXO) for 2.40 to 2.48 GHz from 1.08 to 1.32 V and -40 to 125 C, with a four-switch passive quadrature mixer as its load. Four cells are sized, drawn and taken through DRC, LVS and RC extraction: the relaxation core `rxo_core`, the capacitor bank `cap_bank`, the whole oscillator `qrxo`, which holds two cores, a bank on each, four lag resistors on the coupling gates that set the sense of rotation, and the bias mirror's diode, and the quadrature mixer `qmixer`, four switches whose AC-coupled gates a replica switch biases (`doc/qmixer.rst`). The oscillator and the mixer are not yet drawn together. The frequency, current, lock_time, lock_sense and quadrature rows of the specification, and the project's own wrong_sense row, are judged on the extracted `qrxo`, the quadrature row over 40 mismatch samples at each of its corners. Whatever is not built or not met yet is listed in `signoff/pending`.
+The first product is the shunt-coupled quadrature relaxation oscillator (QRXO) for 2.40 to 2.48 GHz from 1.08 to 1.32 V and -40 to 125 C, with a four-switch passive quadrature mixer as its load. Five cells are sized, drawn and taken through DRC, LVS and RC extraction: the relaxation core `rxo_core`, the capacitor bank `cap_bank`, the whole oscillator `qrxo`, which holds two cores, a bank on each, four lag resistors on the coupling gates that set the sense of rotation, and the bias mirror's diode, and the quadrature mixer `qmixer`, four switches whose AC-coupled gates a replica switch biases (`doc/qmixer.rst`). `lo_mixer` draws the oscillator and the mixer together with their LO routes (`doc/lo_mixer.rst`), and no bench runs on it yet. The frequency, current, lock_time, lock_sense and quadrature rows of the specification, and the project's own wrong_sense row, are judged on the extracted `qrxo`, the quadrature row over 40 mismatch samples at each of its corners. Whatever is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
