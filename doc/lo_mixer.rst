@@ -26,7 +26,7 @@ DRC, LVS (146 devices, 18 ports), extraction and the LEF check are clean in ``si
 Sign-off
 --------
 
-SIGNOFF_PLACEHOLDER
+In the sign-off run of commit 086ea8c on this machine, lo_mixer was drawn and extracted with the other four cells, and its DRC, LVS (146 devices and 18 ports), extraction and LEF check passed, as did the rebuilt check of its committed netlist and LEF. The run ended in SIGNOFF OPEN, with only the rows of ``signoff/pending`` open.
 
 Open
 ----
