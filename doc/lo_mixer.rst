@@ -21,7 +21,7 @@ Layout
 
 The cell is 109.6 um by 238.8 um (``src/murqo/lo_mixer_layout.py``). The qmixer sits at the bottom and the qrxo 14 um above it, mirrored top to bottom so that its outputs face the mixer's LO pins, both on one axis with I on the left and Q on the right. The four LO routes are 22.56 um long each (20.76 um of Metal5 and 1.8 um of TopMetal1 at the LO pin), and a VSS track runs up the axis between the I and the Q routes, continuing the mixer's shield and tied to both cells' rings. The gate nets GIP, GIN, GQP and GQN are labelled in the top cell, without pins.
 
-DRC, LVS (146 devices, 18 ports), extraction and the LEF check are clean in ``signoff run`` (Sign-off, below). The extraction names the inner nets after the flattened schematic (``xmixer_gip``, ``xqrxo_isp``), so ``murqo.crosstalk --mixer`` cannot read the extracted lo_mixer yet. On a copy with those twelve names stripped to their plain form, the net I-to-Q coupling read +0.044 fF (7.39 fF summed over the I-to-Q pairs), the same as the qrxo alone, so the LO routes and the mixer add no I-to-Q capacitance that the extraction reports.
+DRC, LVS (146 devices, 18 ports), extraction and the LEF check are clean in ``signoff run`` (Sign-off, below). The extraction names the inner nets after the subcell that holds them (``xmixer_gip``, ``xqrxo_isp``), and ``murqo.crosstalk --lo-mixer`` reads them so, with the mixer's gate nets in the sum. The ``lo_mixer_crosstalk`` bench prints that figure as the stretch row lo_mixer_iq. On the extraction of the sign-off run of commit 086ea8c it reads +0.044 fF (7.39 fF summed over the I-to-Q pairs), the same as the qrxo alone, so the LO routes and the mixer add no I-to-Q capacitance that the extraction reports.
 
 Sign-off
 --------

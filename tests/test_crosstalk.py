@@ -134,6 +134,39 @@ def test_qmixer_counts_its_ports_in_both_senses(tmp_path, capsys):
     assert main(["--qmixer", str(path)]) == 0 and printed(capsys) == pytest.approx(-0.75)
 
 
+INNER = {**{net: f"xqrxo_{net.lower()}" for net in (*crosstalk.TIMING, *crosstalk.GATES)},
+         **{net: f"xmixer_{net.lower()}" for net in crosstalk.MIXER_GATES}}
+
+
+def lo_mixer_netlist(tmp_path, *cards):
+    nets = [INNER.get(net, net) for net in MIXER]
+    return netlist(tmp_path, *cards, nets=nets, name="lo_mixer.spice")
+
+
+def test_lo_mixer_reads_the_inner_nets_by_their_subcell(tmp_path, capsys):
+    path = lo_mixer_netlist(tmp_path, "C1 xmixer_gip__a xmixer_gqp__b 1f", "C2 IN__a xqrxo_qsp__b 0.25f")
+    assert main(["--lo-mixer", str(path)]) == 0 and printed(capsys) == pytest.approx(0.75)
+    refused(["--mixer", str(path)], capsys)
+
+
+def test_lo_mixer_in_the_other_sense(tmp_path, capsys):
+    path = lo_mixer_netlist(tmp_path, "C1 xmixer_gip__a xmixer_gqp__b 0.25f", "C2 IN__a xqrxo_qsp__b 1f")
+    assert main(["--lo-mixer", str(path)]) == 0 and printed(capsys) == pytest.approx(-0.75)
+
+
+@pytest.mark.parametrize("absent", ["ISP", "GQN"])
+def test_lo_mixer_needs_every_inner_net(tmp_path, capsys, absent):
+    nets = [INNER.get(net, net) for net in MIXER if net != absent]
+    path = netlist(tmp_path, nets=nets, name="lo_mixer.spice")
+    refused(["--lo-mixer", str(path)], capsys)
+
+
+def test_a_prefix_outside_lo_mixer_is_kept():
+    assert crosstalk.net("xqrxo_isp__label3xt0") == "XQRXO_ISP"
+    assert crosstalk.net("xqrxo_isp__label3xt0", inner=True) == "ISP"
+    assert crosstalk.net("xbank_isp", inner=True) == "XBANK_ISP"
+
+
 # garbled and missing netlists
 
 @pytest.mark.parametrize("case", ["no_value.spice", "unreadable_value.spice", "nan_value.spice",

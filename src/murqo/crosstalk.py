@@ -40,12 +40,22 @@ def value(text):
     return number
 
 
-def net(node):
-    """The net of an extracted node: Magic names a net's pieces NET__something."""
-    return node.split("__", 1)[0].upper()
+# Magic names the inner nets of lo_mixer after the subcell that holds them.
+SUBCELLS = ("XQRXO_", "XMIXER_")
 
 
-def capacitors(path):
+def net(node, inner=False):
+    """The net of an extracted node: Magic names a net's pieces NET__something, and with inner the subcell's prefix
+    of a net inside lo_mixer is dropped."""
+    name = node.split("__", 1)[0].upper()
+    if inner:
+        for prefix in SUBCELLS:
+            if name.startswith(prefix):
+                return name[len(prefix):]
+    return name
+
+
+def capacitors(path, inner=False):
     """[(net, net, farads)] of every two-terminal capacitor card; a garbled card fails."""
     path = Path(path)
     try:
@@ -66,7 +76,7 @@ def capacitors(path):
             farads = value(fields[3])
         except ValueError:
             raise CrosstalkError(f"{path}: capacitor card {number} has no value that can be read: {line.strip()!r}") from None
-        found.append((net(fields[1]), net(fields[2]), farads))
+        found.append((net(fields[1], inner), net(fields[2], inner), farads))
     if not found:
         raise CrosstalkError(f"{path}: no capacitor cards; is it an extracted netlist?")
     return found
@@ -94,9 +104,9 @@ def missing(cards, needed):
     return [name for name in needed if name not in seen]
 
 
-def measure(path, needed):
+def measure(path, needed, inner=False):
     """(net coupling in fF, {pair: farads}) of a netlist that names every needed net."""
-    cards = capacitors(path)
+    cards = capacitors(path, inner)
     absent = missing(cards, needed)
     if absent:
         raise CrosstalkError(f"{path}: no capacitor names the net{'s' if len(absent) > 1 else ''} {', '.join(absent)}")
@@ -110,6 +120,8 @@ def main(argv=None):
                                      description="Net I-to-Q coupling of the extracted netlist that signoff gives.")
     parser.add_argument("netlist", nargs="?", help="extracted netlist (default $SIGNOFF_NETLIST)")
     parser.add_argument("--mixer", action="store_true", help="count the mixer's gate nets GIP, GIN, GQP and GQN too")
+    parser.add_argument("--lo-mixer", action="store_true",
+                        help="read the extracted lo_mixer, whose inner nets carry their subcell's name; implies --mixer")
     parser.add_argument("--qmixer", action="store_true",
                         help="read the qmixer cell alone: its gate nets and its LO and IF ports")
     arguments = parser.parse_args(argv)
@@ -124,9 +136,10 @@ def main(argv=None):
     if arguments.qmixer:
         needed = list(MIXER_GATES) + list(MIXER_PORTS)
     else:
-        needed = list(OUTPUTS) + list(TIMING) + list(GATES) + (list(MIXER_GATES) if arguments.mixer else [])
+        mixer = arguments.mixer or arguments.lo_mixer
+        needed = list(OUTPUTS) + list(TIMING) + list(GATES) + (list(MIXER_GATES) if mixer else [])
     try:
-        coupling, found = measure(path, needed)
+        coupling, found = measure(path, needed, inner=arguments.lo_mixer)
     except CrosstalkError as error:
         log(f"crosstalk: {error}")
         return 1
