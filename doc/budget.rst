@@ -83,7 +83,9 @@ The mixer's cell bench adds four runs, one at each corner, on the extracted qmix
 
 The CPU minutes follow from the rate above, and for the quad runs from a rate 1.6 times higher at their 20 ps step (2.28 ns per CPU second, from the 291 against 180 CPU seconds in Quad run length and step). Against the table of commit bccb2a9 (4998 ns, 58.8 minutes), the quad runs at 6.5 ns save 720 ns, and their step saves another 14 CPU minutes. The rest of a run is not simulation: Magic extracts the qrxo once for the sign-off and once for each fault, from scratch in a clean clone, because each fault changes the core, and it runs on one core.
 
-With the mixer (its sizing, views, extraction, cell bench and tests), two whole runs of ``.ci/run`` on clean clones of commit 2118dcc with an empty HOME, each held to 2 cores with ``taskset`` (cores 0 and 1, and 2 and 3, at the same time, while a third run used cores 4 to 7), took 2040 s (34.0 minutes) and 2030 s (33.8 minutes). Both ended in SIGNOFF OPEN with only the pending rows open. The worse is 11 minutes under the design figure of 45. pytest took 445 and 451 s beside the sign-off (1034 passed, 2 known misses), the spec check 1059 and 1050 s, and the faults check 898 and 897 s. The second run was started again a minute after the first, because two ``pip install -e`` into the machine's one Python environment at the same moment collided on the ``murqo`` script, which the first attempt reported. The third run, of commit 3031dd8 on cores 4 to 7, took 1108 s and ended the same way.
+With lo_mixer drawn and extracted as well (no bench runs on it yet but the crosstalk reading), two whole runs of ``.ci/run`` on clean clones of commit 2cf5cc1 with an empty HOME, held to cores 0 and 1 and to cores 2 and 3 at the same time, took 2055 s (34.2 minutes) and 2061 s (34.4 minutes), both SIGNOFF OPEN with only the pending rows open. pytest took 447 and 476 s (1057 passed, 2 known misses), the spec check 1040 s in both and the faults check 929 and 936 s. The second run started 45 s after the first, so that their ``pip install`` steps did not meet. A third run, of commit d1484f0 (which adds the lo_mixer crosstalk reading and its tests) on cores 4 to 7 at the same time, took 1085 s and ended the same way.
+
+Before lo_mixer, with the mixer (its sizing, views, extraction, cell bench and tests), two whole runs of ``.ci/run`` on clean clones of commit 2118dcc with an empty HOME, each held to 2 cores with ``taskset`` (cores 0 and 1, and 2 and 3, at the same time, while a third run used cores 4 to 7), took 2040 s (34.0 minutes) and 2030 s (33.8 minutes). Both ended in SIGNOFF OPEN with only the pending rows open. The worse is 11 minutes under the design figure of 45. pytest took 445 and 451 s beside the sign-off (1034 passed, 2 known misses), the spec check 1059 and 1050 s, and the faults check 898 and 897 s. The second run was started again a minute after the first, because two ``pip install -e`` into the machine's one Python environment at the same moment collided on the ``murqo`` script, which the first attempt reported. The third run, of commit 3031dd8 on cores 4 to 7, took 1108 s and ended the same way.
 
 Before the mixer, two whole runs of ``.ci/run`` on clean clones of commit a8c1315 with an empty HOME, each held to 2 cores of this 8-core machine with ``taskset`` (cores 4 and 5, and 6 and 7, at the same time, while other runs used cores 0 to 3), took 2211 s (36.9 minutes) and 2176 s (36.3 minutes), and both ended in SIGNOFF OPEN with only the pending rows open. The worse is 3.1 minutes under the issue's 40 minutes and 8.1 under the design figure of 45. In the first, pytest took 327 s beside the sign-off (935 passed, 2 known misses), and in the sign-off run extraction took 60 s, the spec check 1118 s and the faults check 1009 s. In the second they took 334, 55, 1086 and 1013 s.
 
