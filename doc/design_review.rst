@@ -104,7 +104,7 @@ Findings of the review of the mixer plan
 Review of the LO drive choice
 -----------------------------
 
-The choice of direct drive (``doc/qmixer.rst``, LO drive study) was reviewed by one reviewer who had no part in the study. The reviewer was given the specification's rows, the architecture's and the task's words on the two ways to drive the mixer, and the study (its tables, their first run and the study's code). The verdict was that the requirements and the study support direct drive, on three conditions: judge the weakest condition first and again on lo_mixer, say that the QRXO sized for more swing was not simulated, and state the buffer's results and the on-resistance cost as what they are. The reviewer's findings were made on the study of commit b37364b, with a guard of 1.3 on the ratio. The replies are those of commit 8a81467 and later.
+A reviewer who had no part in the study read the choice of direct drive (``doc/qmixer.rst``, LO drive study) against the specification's rows and the architecture's and the task's words on the two ways to drive the mixer, which it was given in its brief. It read both runs' tables and the study's code (``murqo.drive``, ``murqo.mixer`` and ``murqo.qmixer`` in full), read the saved runs of the study, and ran one ngspice run of the schematic qmixer at the gate levels of the weakest condition (finding 1). It did not read the architecture document itself, this page or ``doc/qmixer.rst``, did not rerun the study, and simulated no extracted netlist. Its verdict was that the requirements and the study support direct drive, on three conditions: judge the weakest condition first and again on lo_mixer, say that the QRXO sized for more swing was not simulated, and state the buffer's results and the on-resistance cost as what they are. The findings were made on the study of commit b37364b, with a guard of 1.3 on the ratio. The replies are those of commit 8a81467 and later.
 
 .. list-table::
    :header-rows: 1

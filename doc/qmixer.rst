@@ -63,7 +63,7 @@ off-resistance at the low level        9.0 kohm
 ratio                                  45.0
 =====================================  ===================
 
-At tt, 1.2 V and 27 C the hand model gives 91 ohm on and a ratio of 920. The guard was 1.3 when the drive study was first reviewed. It is 1.5 because the review found that the ratio at the weakest condition falls by about a third when the gate swing falls by a tenth, and lo_mixer's LO routing and extraction will cost some swing (``doc/design_review.rst``, Review of the LO drive choice).
+At tt, 1.2 V and 27 C the hand model gives 91 ohm on and a ratio of 920. The guard was 1.3 in the study that the reviewer read. It is 1.5 because the reviewer found that the ratio at the weakest condition falls by about a third when the gate swing falls by a tenth, and lo_mixer's LO routing and extraction will cost some swing (``doc/design_review.rst``, Review of the LO drive choice).
 
 Hand model against ngspice
 --------------------------

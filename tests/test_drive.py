@@ -79,29 +79,25 @@ def model():
 
 
 def least(model, block, current, scale):
-    saved = model.swings
-    model.swings = {key: value * scale for key, value in saved.items()}
-    try:
-        return min(gate.ratio for gate in model.gates(block.switch, block.coupling, block.replica, current))
-    finally:
-        model.swings = saved
+    from murqo import mixer
+    scaled = mixer.Model(model.spec, model.table, {key: value * scale for key, value in model.swings.items()})
+    return min(gate.ratio for gate in scaled.gates(block.switch, block.coupling, block.replica, current))
 
 
 def test_rebias_keeps_the_sized_current_where_the_ratio_holds(model):
     hand, sized = model
-    assert drive.rebias(hand, sized.block, hand.swings, 1.0, 30.0, sized.ilo_a) == sized.ilo_a
+    assert drive.rebias(hand, sized.block, 1.0, 30.0, sized.ilo_a) == sized.ilo_a
 
 
 def test_rebias_lowers_the_current_for_a_weaker_swing(model):
     hand, sized = model
-    current = drive.rebias(hand, sized.block, hand.swings, 0.85, 39.0, sized.ilo_a)
+    current = drive.rebias(hand, sized.block, 0.85, 39.0, sized.ilo_a)
     assert current < sized.ilo_a
     assert least(hand, sized.block, current, 0.85) == pytest.approx(39.0, rel=1e-3)
     assert least(hand, sized.block, current * 1.05, 0.85) < 39.0
-    assert hand.swings == model[0].swings
 
 
 def test_rebias_out_of_reach_fails(model):
     hand, sized = model
     with pytest.raises(DriveError, match="tenth"):
-        drive.rebias(hand, sized.block, hand.swings, 0.2, 39.0, sized.ilo_a)
+        drive.rebias(hand, sized.block, 0.2, 39.0, sized.ilo_a)

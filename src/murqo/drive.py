@@ -89,15 +89,13 @@ def gate_starts(option, start, vlo, divider, offset):
 
 
 def deck(plan, place, header, cells, option, figures, start, gates, stop_ns=STOP_NS, step_ps=STEP_PS):
-    held = figures["if_level_v"]
     lines = lo.qrxo_lines(plan, place, f"* drive study, {option} drive, at code place {place}", header, cells)
     if option == "buffer":
         lines += [f"xbuf{output} {output} {port} vdd 0 lo_buffer" for output, port in zip(OUTPUTS, LO_PORTS)]
         drive = LO_PORTS
     else:
         drive = OUTPUTS
-    lines += [f"vrf rf 0 {held:g}", *(f"v{port} {port} 0 {held:g}" for port in ("ifip", "ifin", "ifqp", "ifqn")),
-              f"iilo 0 ilo {figures['ilo_ua'] * 1e-6:.6g}",
+    lines += [*qmixer.held(figures), qmixer.replica_current(figures),
               f"xmix rf ifip ifin ifqp ifqn {' '.join(drive)} ilo 0 qmixer"]
     values = [f"v({net})={start[net]}" for net in OUTPUTS] + \
              [f"v(xdut.{net})={start[net]}" for net in start if net not in OUTPUTS] + \
@@ -193,25 +191,22 @@ FIELDS = ("option", "buffer_nmos_um", "ilo_ua", "corner", "vdd", "temp", "place"
 QUAD_FIELDS = ("option", "corner", "mean_deg", "sigma_deg", "bound_deg", "failed")
 
 
-def rebias(model, block, swings, scale, need, current):
+def rebias(model, block, scale, need, current):
     """The replica current, below the sized one, at which the hand model's least ratio over the frequency row reaches
     the need with every swing scaled, or the sized current where it already does."""
-    scaled = dict(model.swings)
-    model.swings = {key: value * scale for key, value in swings.items()}
-    try:
-        def margin(log_current):
-            gates = model.gates(block.switch, block.coupling, block.replica, 10 ** log_current)
-            return min(gate.ratio for gate in gates) - need
+    scaled = mixer.Model(model.spec, model.table, {key: value * scale for key, value in model.swings.items()})
 
-        high = math.log10(current)
-        if margin(high) >= 0:
-            return current
-        low = high - 1
-        if margin(low) < 0:
-            raise DriveError(f"no replica current down to a tenth of {current * 1e6:.1f} uA reaches a ratio of {need:g}")
-        return 10 ** optimize.brentq(margin, low, high, xtol=1e-4)
-    finally:
-        model.swings = scaled
+    def margin(log_current):
+        gates = scaled.gates(block.switch, block.coupling, block.replica, 10 ** log_current)
+        return min(gate.ratio for gate in gates) - need
+
+    high = math.log10(current)
+    if margin(high) >= 0:
+        return current
+    low = high - 1
+    if margin(low) < 0:
+        raise DriveError(f"no replica current down to a tenth of {current * 1e6:.1f} uA reaches a ratio of {need:g}")
+    return 10 ** optimize.brentq(margin, low, high, xtol=1e-4)
 
 
 def main(arguments):
@@ -237,14 +232,10 @@ def main(arguments):
                         f"* {point.name}\n" + ngspice.header(point))
         return path.resolve()
 
-    def name_of(point):
-        return lo.condition({"SIGNOFF_CORNER": point.name.split("_")[0], "SIGNOFF_VDD": str(point.vdd),
-                             "SIGNOFF_TEMP": str(point.temp)})
-
     def at(point, option, width, run_folder, biased):
         cells = cells_file(arguments.qrxo, build, run_folder, width if option == "buffer" else None)
         return condition_run(plan, header_for(point, run_folder), cells, mixer_cells, run_folder,
-                             "buffer" if option == "buffer" else "direct", biased, offset, name_of(point))
+                             "buffer" if option == "buffer" else "direct", biased, offset, point.name)
 
     weakest_key = tuple(figures["lo_least_at"])
     weakest = next(point for point in grid if mixer.condition_key(point) == (weakest_key[0], weakest_key[1],
@@ -264,7 +255,7 @@ def main(arguments):
         # the replica current for the swing that direct drive gives with the mixer's own load
         hand = model.gate(weakest, block.switch, block.coupling, block.replica, figures["ilo_ua"] * 1e-6)
         scale = first["swing_mvpp"] * 1e-3 / (2 * hand.swing_v)
-        current = rebias(model, block, swings, scale, need, figures["ilo_ua"] * 1e-6)
+        current = rebias(model, block, scale, need, figures["ilo_ua"] * 1e-6)
         print(f"murqo drive-study: direct drive at {weakest.name} gives {first['swing_mvpp']:.0f} mV at the gates, "
               f"{scale:.3f} of the hand model's; the replica current for a ratio of {need:g} is {current * 1e6:.1f} uA",
               flush=True)
@@ -290,7 +281,7 @@ def main(arguments):
             cells = cells_file(arguments.qrxo, build, folder / f"quad_{option}", width if kind == "buffer" else None)
             for corner_name in QUAD_CORNERS:
                 point = spec.corner(corner_name)
-                place = lo.best_place(plan, name_of(point))
+                place = lo.best_place(plan, point.at().name)
                 vlo, divider = qmixer.settled(header_for(point, folder / f"quad_{option}" / corner_name), mixer_cells,
                                               folder / f"quad_{option}" / corner_name / "settled", options[option])
 

@@ -24,6 +24,7 @@ PHASES = {"IP": 0.0, "IN": 180.0, "QP": -90.0, "QN": 90.0}
 GATES = tuple(gate for _, _, gate, _ in MIXER_PHASES)
 SWITCHES = tuple(phase for phase, _, _, _ in MIXER_PHASES)
 PORTS = "rf ifip ifin ifqp ifqn loip loin loqp loqn ilo 0"
+IF_PORTS = tuple(port.lower() for _, _, _, port in MIXER_PHASES)
 
 
 class BenchError(RuntimeError):
@@ -46,14 +47,21 @@ def read_figures(path=FIGURES):
     return figures
 
 
+def held(figures, rf_above=0.0):
+    """The bench's sources that hold RF, rf_above the IF level, and the IF ports at the IF level."""
+    level = figures["if_level_v"]
+    return [f"vrf rf 0 {level + rf_above:g}", *(f"v{port} {port} 0 {level:g}" for port in IF_PORTS)]
+
+
+def replica_current(figures):
+    return f"iilo 0 ilo {figures['ilo_ua'] * 1e-6:.6g}"
+
+
 def sources(figures, level="vdd"):
     """The bench's RF and IF levels, the replica's current and the four LO phases at the qrxo's weakest swing with the
     mixer as its load."""
-    held = figures["if_level_v"]
     amplitude = figures["lo_loaded_mvpp"] * 1e-3 / 4
-    lines = [f"vrf rf 0 {held:g}"]
-    lines += [f"v{port} {port} 0 {held:g}" for port in ("ifip", "ifin", "ifqp", "ifqn")]
-    lines.append(f"iilo 0 ilo {figures['ilo_ua'] * 1e-6:.6g}")
+    lines = [*held(figures), replica_current(figures)]
     for phase, port, _, _ in MIXER_PHASES:
         lines.append(f"v{port.lower()} {port.lower()} 0 sin({{{level}}} {amplitude:.6g} {figures['lo_ghz']:g}g 0 0 "
                      f"{PHASES[phase]:g})")
@@ -109,12 +117,10 @@ def levels(times, values, lo_ghz, settle_ns=SETTLE_NS, periods=LEVEL_PERIODS):
 
 def dc_deck(header, cells, figures, gate_levels):
     """One operating point for each gate level, with the replica's node held there, reading every switch's current."""
-    held = figures["if_level_v"]
     lines = ["* qmixer switch resistance at the gate levels reached",
              f'.include "{header}"',
              f'.include "{cells}"',
-             f"vrf rf 0 {held + mixer.RESISTANCE_VDS:g}",
-             *(f"v{port} {port} 0 {held:g}" for port in ("ifip", "ifin", "ifqp", "ifqn")),
+             *held(figures, mixer.RESISTANCE_VDS),
              "vilo ilo 0 0",
              *(f"v{port.lower()} {port.lower()} 0 0" for _, port, _, _ in MIXER_PHASES),
              f"xdut {PORTS} qmixer",
