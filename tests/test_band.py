@@ -1,6 +1,7 @@
 """Band plan and cap_bank tests"""
 
 import dataclasses
+import json
 import math
 
 import pytest
@@ -292,3 +293,59 @@ def test_recalibrate_refuses(tmp_path, logs, message):
 def test_recalibrate_without_runs_fails(tmp_path):
     with pytest.raises(PlanError, match="no such folder"):
         band.recalibrate({"tt_1.2V_27C": 1.1}, tmp_path / "lo")
+
+
+# the mixer as the load of the tables
+
+def mixer_load(levels=(("tt_1.2V_27C", 0.46, 0.85), ("slow_1.08V_125C", 0.50, 0.80)), ilo_a=36.3e-6):
+    from test_lo import MIXER_RECORD
+    return band.MixerLoad(mixer=blocks.from_record(MIXER_RECORD["mixer"]), ilo_a=ilo_a, if_level_v=0.0,
+                          offset_v=0.3, levels=levels)
+
+
+def test_gate_starts_against_a_hand_calculation():
+    """Each gate at VLO plus the divider times its output's step from the outputs' mean drop: GIP's output starts
+    0.1 V below VDD, 0.2 V above the 0.3 V mean drop, so GIP starts 0.85 x 0.2 V above 0.46 V."""
+    starts = mixer_load().gate_starts("tt_1.2V_27C", band.START)
+    assert starts["GIP"] == pytest.approx(0.46 + 0.17)
+    assert starts["GIN"] == pytest.approx(0.46 - 0.17)
+    assert starts["GQP"] == pytest.approx(0.46 - 0.85 * 0.18)
+    assert starts["GQN"] == pytest.approx(0.46 + 0.85 * 0.23)
+
+
+def test_gate_level_of_an_unheld_condition_is_the_mean():
+    assert mixer_load().level("slow_1.2V_27C") == pytest.approx((0.48, 0.825))
+    assert mixer_load().level("slow_1.08V_125C") == (0.50, 0.80)
+    with pytest.raises(PlanError, match="no gate levels"):
+        mixer_load(levels=()).level("tt_1.2V_27C")
+
+
+@pytest.mark.parametrize("start", ["{vdd+0.1}", "vdd-0.1", "{vdd-abc}"])
+def test_garbled_output_start_fails(start):
+    with pytest.raises(PlanError, match="not a drop below vdd"):
+        mixer_load().gate_starts("tt_1.2V_27C", dict(band.START, ip=start))
+
+
+def test_mixer_deck_puts_the_mixer_in_place_of_the_capacitors():
+    result = sized_core(SPEC)
+    deck = band.coupled_deck(result.core, result.diode, result.reference, mixer_load(), LAG, name="tt_1.2V_27C")
+    capacitors = band.coupled_deck(result.core, result.diode, result.reference, 60e-15, LAG)
+    assert "cmixer_ip ip 0 6e-14" in capacitors and "qmixer" not in capacitors
+    assert "cmixer" not in deck and ".subckt qmixer" in deck
+    assert "xmix rf ifip ifin ifqp ifqn ip in qp qn ilo 0 qmixer" in deck and "iilo vdd ilo 3.63e-05" in deck
+    assert "v(xmix.gip)=0.630000" in deck
+
+
+def test_stamp_follows_the_load():
+    """A table made with the capacitors, or with another replica current, is refused for the mixer's load."""
+    result = sized_core(SPEC)
+    stamps = {band.stamp(result.core, result.diode, result.reference, load, LAG)
+              for load in (60e-15, mixer_load(), mixer_load(ilo_a=40e-6))}
+    assert len(stamps) == 3
+
+
+def test_plan_record_round_trips_the_mixer():
+    from murqo import lo
+    load = mixer_load()
+    record = {"mixer": json.loads(json.dumps(load.record()))}
+    assert lo.mixer_load(record) == load

@@ -209,3 +209,162 @@ def test_prediction_of_an_unknown_condition_is_the_mean():
     plan = {"predicted_ghz": {"a": [2.0] * 31 + [None], "b": [3.0] * 31 + [None]}}
     means = lo.prediction(plan, "ss_bcs_1.2V_27C")
     assert means[0] == pytest.approx(2.5) and means[31] is None
+
+
+# the mixer's gates on lo_mixer
+
+F_GHZ = 2.44
+VLO = 0.46
+
+
+def write_wave(path, name, values, times):
+    lines = [f"time {name}"] + [f"{time:.6e} {value:.9e}" for time, value in zip(times, values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def gate_folder(tmp_path, offsets_mv, swings_mv=(400.0, 400.0, 400.0, 400.0), stop_ns=8.0, f_ghz=F_GHZ):
+    """Gate waveforms of a steady run: each gate a sine of its peak-to-peak swing about VLO plus its offset, the
+    pairs in antiphase and Q a quarter period behind I, and VLO flat."""
+    folder = tmp_path / "gates"
+    folder.mkdir()
+    times = np.arange(0, stop_ns * 1e-9 + 1e-15, 10e-12)
+    phases = {"GIP": 0.0, "GIN": np.pi, "GQP": -np.pi / 2, "GQN": np.pi / 2}
+    waves = {}
+    for (gate, phase), offset, swing in zip(phases.items(), offsets_mv, swings_mv):
+        waves[gate] = VLO + offset * 1e-3 + swing * 1e-3 / 2 * np.sin(2 * np.pi * f_ghz * 1e9 * times + phase)
+        write_wave(folder / f"{gate.lower()}.txt", gate, waves[gate], times)
+    write_wave(folder / "ilo.txt", "v(ilo)", np.full_like(times, VLO), times)
+    write_wave(folder / "gi.txt", "gi", waves["GIP"] - waves["GIN"], times)
+    write_wave(folder / "gq.txt", "gq", waves["GQP"] - waves["GQN"], times)
+    return folder
+
+
+@pytest.mark.parametrize("offsets, settled", [
+    ((9.5, 0, 0, 0), True),
+    ((10.5, 0, 0, 0), False),
+    ((0, 0, 0, -10.5), False),
+    ((0, -9.5, 9.5, 0), True),
+], ids=["GIP 9.5 mV high", "GIP 10.5 mV high", "GQN 10.5 mV low", "two at 9.5 mV"])
+def test_gate_means_within_10_mv_of_vlo(tmp_path, offsets, settled):
+    gates = lo.read_gates(gate_folder(tmp_path, offsets), F_GHZ, 8.0)
+    print(gates.offset_v, lo.unsettled(gates))
+    assert gates.offset_v == pytest.approx(max(abs(value) for value in offsets) * 1e-3, abs=2e-4)
+    assert gates.settled() is settled and (lo.unsettled(gates) is None) is settled
+
+
+@pytest.mark.parametrize("offsets, worst", [((4.0, 12.0, 0, 0), "GIN"), ((12.0, 4.0, 0, 0), "GIP")])
+def test_unsettled_names_the_farthest_gate(tmp_path, offsets, worst):
+    reason = lo.unsettled(lo.read_gates(gate_folder(tmp_path, offsets), F_GHZ, 8.0))
+    assert reason.startswith(f"the gates have not settled: {worst}'s mean")
+
+
+@pytest.mark.parametrize("swings, least", [((400, 400, 300, 300), 600.0), ((300, 300, 400, 400), 600.0)],
+                         ids=["Q pair smaller", "I pair smaller"])
+def test_gate_swing_is_the_least_pair(tmp_path, swings, least):
+    gates = lo.read_gates(gate_folder(tmp_path, (0, 0, 0, 0), swings), F_GHZ, 8.0)
+    assert gates.swing_mvpp == pytest.approx(least, rel=0.01)
+    high, low = gates.levels["GIP"][1:]
+    assert high - low == pytest.approx(swings[0] * 1e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_damaged_gate_file_fails(tmp_path, damage):
+    folder = gate_folder(tmp_path, (0, 0, 0, 0))
+    if damage == "missing":
+        (folder / "ilo.txt").unlink()
+    else:
+        (folder / "gqp.txt").write_text("time gqp\n0 0.4\n1e-11 oops\n")
+    with pytest.raises(BenchError):
+        lo.read_gates(folder, F_GHZ, 8.0)
+
+
+def steady_ghz(folder):
+    from murqo import measure
+    return measure.oscillation(*measure.read_waveform(folder / "i.txt")).f_ghz
+
+
+def test_unsettled_gates_fail_the_reading(tmp_path):
+    """A steady run whose gates lie 10.5 mV off reads as failed, with the offset kept."""
+    folder = case_folder(tmp_path, "steady")
+    for path in gate_folder(tmp_path, (0, 10.5, 0, 0), f_ghz=steady_ghz(folder)).iterdir():
+        shutil.copy(path, folder / path.name)
+    run = lo.read_run(folder, 5, {"idd_ma": 9.3}, cell="lo_mixer")
+    print(run.reason)
+    assert not run.alive and run.f_ghz == 0.0 and "not settled" in run.reason
+    assert run.gates.offset_v == pytest.approx(0.0105, abs=2e-4)
+
+
+def test_settled_gates_keep_the_reading(tmp_path):
+    folder = case_folder(tmp_path, "steady")
+    for path in gate_folder(tmp_path, (0, 9.5, 0, 0), f_ghz=steady_ghz(folder)).iterdir():
+        shutil.copy(path, folder / path.name)
+    run = lo.read_run(folder, 5, {"idd_ma": 9.3}, cell="lo_mixer")
+    assert run.alive and run.gates.swing_mvpp == pytest.approx(800.0, rel=0.01)
+
+
+MIXER_RECORD = {
+    "mixer": {"cell": "qmixer",
+              "switch": {"kind": "nmos", "name": "switch", "w": 40.0, "l": 0.13, "ng": 16},
+              "dummy": {"kind": "nmos", "name": "dummy", "w": 5.0, "l": 0.13, "ng": 2},
+              "coupling": {"kind": "cmim", "name": "coupling", "w": 16.0, "l": 16.0},
+              "bias": {"kind": "rppd", "name": "bias", "w": 0.5, "l": 3.345, "b": 0, "ps": 0.18},
+              "replica": {"kind": "nmos", "name": "replica", "w": 10.0, "l": 0.13, "ng": 4}},
+    "ilo_a": 36.3e-6, "if_level_v": 0.0, "offset_v": 0.3,
+    "levels": {"tt_1.2V_27C": [0.46, 0.85], "slow_1.08V_125C": [0.5, 0.8]},
+}
+
+
+def mixer_plan():
+    return {"band_ghz": [2.4, 2.48], "reference_a": 3e-4, "load_f": 6e-14, "codes": [[0, 0]] * lo.PLACES,
+            "bits": [{"B0": 0, "B1": 1, "B2": 0, "K0": 1, "K1": 0}] * lo.PLACES, "predicted_ghz": {},
+            "start": {"ip": "{vdd-0.1}", "in": "{vdd-0.5}", "qp": "{vdd-0.48}", "qn": "{vdd-0.07}", "isp": "0.37",
+                      "isn": "0.37", "qsp": "0.43", "qsn": "0.25"},
+            "mixer": json.loads(json.dumps(MIXER_RECORD))}
+
+
+def test_lo_mixer_deck_holds_the_mixer_and_its_gate_starts():
+    text = lo.deck(mixer_plan(), 3, "/h.lib", "/c.spice", cell="lo_mixer", condition="tt_1.2V_27C")
+    print(text)
+    assert "cmixer" not in text
+    assert "xdut vdd 0 ibias ip in qp qn b0 b1 b2 k0 k1 rf ifip ifin ifqp ifqn ilo lo_mixer" in text
+    assert "iilo vdd ilo 3.63e-05" in text and "vrf rf 0 0" in text and "vifqn ifqn 0 0" in text
+    ic = next(line for line in text.splitlines() if line.startswith(".ic "))
+    # each gate at VLO plus the divider times its output's step from the mean drop I0 R
+    assert "v(xdut.xmixer_gip)=0.630000" in ic and "v(xdut.xmixer_gin)=0.290000" in ic
+    assert "v(xdut.xmixer_gqp)=0.307000" in ic and "v(xdut.xmixer_gqn)=0.655500" in ic
+    assert "v(xdut.xqrxo_isp)=0.37" in ic and "v(xdut.isp)" not in ic
+
+
+def test_qrxo_deck_keeps_the_bench_capacitors():
+    text = lo.deck(mixer_plan(), 3, "/h.lib", "/c.spice", cell="qrxo")
+    assert "cmixer_ip ip 0 6e-14" in text and "xmixer" not in text and "v(xdut.isp)=0.37" in text
+
+
+def test_lo_mixer_deck_needs_a_condition_and_a_mixer():
+    with pytest.raises(BenchError, match="condition"):
+        lo.deck(mixer_plan(), 3, "/h.lib", "/c.spice", cell="lo_mixer")
+    plan = mixer_plan()
+    plan["mixer"] = None
+    with pytest.raises(BenchError, match="no mixer"):
+        lo.deck(plan, 3, "/h.lib", "/c.spice", cell="lo_mixer", condition="tt_1.2V_27C")
+    plan = mixer_plan()
+    del plan["mixer"]["levels"]["tt_1.2V_27C"][1]
+    with pytest.raises(BenchError, match="no mixer"):
+        lo.deck(plan, 3, "/h.lib", "/c.spice", cell="lo_mixer", condition="tt_1.2V_27C")
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(BenchError, match="nokit_cell"):
+        lo.deck(mixer_plan(), 3, "/h.lib", "/c.spice", cell="nokit_cell", condition="tt_1.2V_27C")
+
+
+def test_netlist_without_a_probed_net_fails(tmp_path):
+    netlist = tmp_path / "lo_mixer.spice"
+    names = lo.inner_nodes("lo_mixer", mixer_plan()["start"])
+    netlist.write_text(".subckt lo_mixer VDD\n" + "\n".join(f"R{i} {name} 0 1" for i, name in enumerate(names)) + "\n")
+    lo.check_nodes(netlist, names)
+    netlist.write_text(netlist.read_text().replace("xmixer_gqn", "xmixer_gqn2"))
+    with pytest.raises(BenchError, match="xmixer_gqn"):
+        lo.check_nodes(netlist, names)
+    with pytest.raises(BenchError, match="cannot be read"):
+        lo.check_nodes(tmp_path / "none.spice", names)

@@ -65,20 +65,93 @@ def size_bank(spec, fine_side, band_side):
 
 # frequency table of the coupled cores
 
+# the load on the four outputs
+
+def drop(value):
+    """The drop below vdd of a start's output, from a number or a start such as '{vdd-0.1}'."""
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return float(value)
+    found = re.fullmatch(r"\{vdd-([0-9.]+)\}", str(value))
+    if not found:
+        raise PlanError(f"the start {value!r} is not a drop below vdd")
+    return float(found.group(1))
+
+
+@dataclasses.dataclass(frozen=True)
+class MixerLoad:
+    """The schematic qmixer on the four outputs, as lo_mixer joins them, with RF and the IF ports held at the IF
+    level and ILO fed from VDD by sources of the bench.
+
+    levels holds (condition, VLO, divider) of the mixer's hand model at each condition that a table or bench runs,
+    and offset_v the outputs' mean drop below VDD, I0 R: each gate starts at VLO plus the divided step of its output
+    from that mean, which is where its settled waveform passes.
+    """
+
+    mixer: blocks.QuadMixer
+    ilo_a: float
+    if_level_v: float
+    offset_v: float
+    levels: tuple
+
+    def level(self, name):
+        """VLO and the divider at a condition; for one the load does not hold, the mean of those it does."""
+        for condition, vlo, divider in self.levels:
+            if condition == name:
+                return vlo, divider
+        if not self.levels:
+            raise PlanError("the mixer load holds no gate levels")
+        return (sum(vlo for _, vlo, _ in self.levels) / len(self.levels),
+                sum(divider for _, _, divider in self.levels) / len(self.levels))
+
+    def gate_starts(self, name, start):
+        """{gate: start in V} for a start of the outputs at a condition."""
+        vlo, divider = self.level(name)
+        return {gate: vlo + divider * (self.offset_v - drop(start[phase.lower()]))
+                for phase, _, gate, _ in blocks.MIXER_PHASES}
+
+    def sources(self):
+        """The bench's sources that hold RF and the IF ports and feed the replica from VDD."""
+        return [f"vrf rf 0 {self.if_level_v:g}",
+                *(f"v{port.lower()} {port.lower()} 0 {self.if_level_v:g}" for *_, port in blocks.MIXER_PHASES),
+                f"iilo vdd ilo {self.ilo_a:.6g}"]
+
+    def record(self):
+        return {"mixer": blocks.to_record(self.mixer), "ilo_a": self.ilo_a, "if_level_v": self.if_level_v,
+                "offset_v": round(self.offset_v, 6),
+                "levels": {name: [round(vlo, 6), round(divider, 6)] for name, vlo, divider in self.levels}}
+
+
+def load_record(load):
+    """The load as the tables' stamps and the plan hold it: a capacitance in F, or the mixer's record."""
+    return load.record() if isinstance(load, MixerLoad) else load
+
+
+def load_lines(load, name, start):
+    """The deck's load on ip, in, qp and qn, and the .ic values of the mixer's gates at a condition."""
+    if isinstance(load, MixerLoad):
+        lines = [netlist.subcircuit(load.mixer), *load.sources(),
+                 "xmix rf ifip ifin ifqp ifqn ip in qp qn ilo 0 qmixer"]
+        gates = [f"v(xmix.{gate.lower()})={value:.6f}" for gate, value in load.gate_starts(name, start).items()]
+        return lines, gates
+    # bench capacitors standing in for the mixer's gate load
+    return [f"cmixer_{net} {net} 0 {load:.6g}" for net in ("ip", "in", "qp", "qn")], []
+
+
 def stamp(core, diode, reference, load, lag, **more):
     """A digest of everything the table depends on but the timing capacitor."""
     record = blocks.to_record(core)
     record.pop("timing")
     text = json.dumps({"core": record, "diode": dataclasses.asdict(diode), "reference": reference,
-                       "load": load, "lag": dataclasses.asdict(lag) if lag else None, "stop_ns": STOP_NS,
+                       "load": load_record(load), "lag": dataclasses.asdict(lag) if lag else None, "stop_ns": STOP_NS,
                        "start": START, **more}, sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
-def coupled_deck(core, diode, reference, load, lag, start=None, stop_ns=STOP_NS):
+def coupled_deck(core, diode, reference, load, lag, start=None, stop_ns=STOP_NS, name=None):
     """Two coupled cores without banks, the timing capacitor of each core from the deck's own netlist.
 
-    With a lag rppd, each coupling gate is driven through it as in the qrxo; without one, directly.
+    With a lag rppd, each coupling gate is driven through it as in the qrxo; without one, directly. The load is a
+    capacitance on each output or the schematic mixer, whose gates start at the condition's levels.
     """
     lines = [netlist.subcircuit(core),
              f".param ibias_run={reference:.6g}",
@@ -92,9 +165,10 @@ def coupled_deck(core, diode, reference, load, lag, start=None, stop_ns=STOP_NS)
     else:
         lines += ["xi vdd 0 ip in qp qn isp isn ibias rxo_core",
                   "xq vdd 0 qp qn in ip qsp qsn ibias rxo_core"]
-    # bench capacitors standing in for the mixer's gate load
-    lines += [f"cmixer_{net} {net} 0 {load:.6g}" for net in ("ip", "in", "qp", "qn")]
-    lines += [".ic " + " ".join(f"v({net})={value}" for net, value in (start or START).items()),
+    start = start or START
+    loaded, gates = load_lines(load, name, start)
+    lines += loaded
+    lines += [".ic " + " ".join([*(f"v({net})={value}" for net, value in start.items()), *gates]),
               f".tran 5p {stop_ns:g}n",
               ".control",
               "run",
@@ -108,7 +182,8 @@ def coupled_deck(core, diode, reference, load, lag, start=None, stop_ns=STOP_NS)
 
 def run_coupled(corner, core, diode, reference, load, lag, folder, start=None):
     """Frequency of the coupled cores in one run, 0 where they are dead, decaying or in the other sense."""
-    ngspice.simulate(corner, coupled_deck(core, diode, reference, load, lag, start), folder, name="coupled")
+    ngspice.simulate(corner, coupled_deck(core, diode, reference, load, lag, start, name=corner.name), folder,
+                     name="coupled")
     times, values = measure.read_waveform(Path(folder, "i.txt"))
     result = measure.oscillation(times, values)
     if not result.alive:
@@ -291,15 +366,19 @@ class Plan:
             "bottom_margin_pct": 100 * min(1 - np.nanmin(self.predicted[name]) / low for name in self.conditions),
         }
 
-    def record(self, reference, load, points):
-        """What the benches need: the code order, the prediction at each condition and the bench's sources."""
+    def record(self, reference, load, points, stand_in=None):
+        """What the benches need: the code order, the prediction at each condition and the bench's sources.
+
+        With the mixer as the load, load_f is the stand-in capacitance that the studies of the qrxo alone put on each
+        output, and mixer the sources and gate levels of the benches on lo_mixer."""
         return {
             "generator": "murqo size",
             "band_ghz": list(self.band),
             "calibration": self.calibration,
             "guard": self.guard,
             "reference_a": reference,
-            "load_f": load,
+            "load_f": stand_in if isinstance(load, MixerLoad) else load,
+            "mixer": load.record() if isinstance(load, MixerLoad) else None,
             "codes": [list(code) for code in self.bank.codes()],
             "bits": [self.bank.bits_at(place) for place in range(PLACES)],
             "predicted_ghz": {name: [None if math.isnan(value) else round(value, 5) for value in self.predicted[name]]
@@ -379,7 +458,7 @@ def optimise(spec, table, points, calibration, seed=1, iterations=40):
         fine_step = bank.capacitance((0, 1)) - bank.capacitance((0, 0))
         band_step = bank.capacitance((1, 0)) - bank.capacitance((0, 0))
         ratio = band_step / fine_step
-        penalty = 10 * max(0.0, widest - STEP_SHARE * allowed) + 10 * max(0.0, ratio - BAND_RATIO[1], BAND_RATIO[0] - ratio) / 6
+        penalty = 1000 * max(0.0, widest - STEP_SHARE * allowed) + 10 * max(0.0, ratio - BAND_RATIO[1], BAND_RATIO[0] - ratio) / 6
         return -min(top, bottom) + penalty
 
     bounds = [(200.0, 1500.0), (kit.CMIM_SIDE[0] + 1, 20.0), (kit.CMIM_SIDE[0] + 1, 45.0)]

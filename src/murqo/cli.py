@@ -25,6 +25,14 @@ def sized(arguments, spec, table):
     return sizing.size_core(spec, table, budget)
 
 
+def mixer_load(arguments, spec, table, result):
+    """The mixer sized from the swing table, and the load that it puts on the sized core's outputs."""
+    swings = mixer.read_swing_table(arguments.swing_table, spec.grid("frequency"))
+    found = mixer.size(spec, table, swings)
+    offset = result.i0 * result.figures["load_ohm"]
+    return found, mixer.as_load(spec, table, swings, found, offset)
+
+
 def size(arguments):
     spec = specification.load(arguments.spec)
     table = sizing.load_table(arguments.table)
@@ -32,15 +40,18 @@ def size(arguments):
     build = Path(arguments.build)
     build.mkdir(parents=True, exist_ok=True)
 
-    # lag of the coupling path, then the band plan over the sized core
-    load = spec.core.output_load_ff * 1e-15
+    # the mixer, from the qrxo's output swing of a sign-off; it sizes nothing of the qrxo but the load below
+    sized_mixer, load = mixer_load(arguments, spec, table, result)
+
+    # lag of the coupling path, then the band plan over the sized core, both from tables made with the mixer's load
     chosen = lag.size(spec, lag.read_table(arguments.lag_table), result.core, result.diode, result.reference, load)
     planned, qrxo = lag.plan_qrxo(spec, chosen.lag, band.read_table(arguments.band_table), result.core, result.diode,
                                   result.reference, load, band.read_calibration(arguments.calibration))
     core = qrxo.core
     for block in (core, planned.bank, qrxo):
         blocks.write(block, build / f"{block.cell}.sizes.json")
-    (build / "qrxo.plan.json").write_text(json.dumps(planned.record(result.reference, load, spec.grid("frequency")), indent=1) + "\n")
+    record = planned.record(result.reference, load, spec.grid("frequency"), stand_in=spec.core.output_load_ff * 1e-15)
+    (build / "qrxo.plan.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # start-up at fast_hot on the smallest code
     startup = spec.corner("fast_hot")
@@ -78,9 +89,6 @@ def size(arguments):
     for miss in misses:
         print(f"murqo size: miss: {miss}")
 
-    # the mixer, from the qrxo's output swing of the last sign-off
-    swings = mixer.read_swing_table(arguments.swing_table, spec.grid("frequency"))
-    sized_mixer = mixer.size(spec, table, swings)
     blocks.write(sized_mixer.block, build / "qmixer.sizes.json")
     (build / "qmixer.figures.json").write_text(json.dumps(sized_mixer.figures, indent=2) + "\n")
     block, found = sized_mixer.block, sized_mixer.figures
@@ -173,8 +181,9 @@ def draw(sizes, gds, lef_path):
 
 def band_table(arguments):
     spec = specification.load(arguments.spec)
-    result = sized(arguments, spec, sizing.load_table(arguments.table))
-    load = spec.core.output_load_ff * 1e-15
+    table = sizing.load_table(arguments.table)
+    result = sized(arguments, spec, table)
+    _, load = mixer_load(arguments, spec, table, result)
     chosen = lag.size(spec, lag.read_table(arguments.lag_table), result.core, result.diode, result.reference, load)
     table, points = band.make_table(spec, result.core, result.diode, result.reference, load, chosen.lag,
                                     Path(arguments.build) / "band", jobs=arguments.jobs)
@@ -185,11 +194,12 @@ def band_table(arguments):
 
 def lag_table(arguments):
     spec = specification.load(arguments.spec)
-    result = sized(arguments, spec, sizing.load_table(arguments.table))
-    load = spec.core.output_load_ff * 1e-15
-    table = lag.make_table(spec, result.core, result.diode, result.reference, load, Path(arguments.build) / "lag",
+    table = sizing.load_table(arguments.table)
+    result = sized(arguments, spec, table)
+    _, load = mixer_load(arguments, spec, table, result)
+    found = lag.make_table(spec, result.core, result.diode, result.reference, load, Path(arguments.build) / "lag",
                            jobs=arguments.jobs)
-    table.write(arguments.out)
+    found.write(arguments.out)
     print(f"murqo lag-table: wrote {arguments.out}")
     return 0
 
@@ -251,7 +261,7 @@ def main(argv=None):
     drive.register(commands)
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study, "quad-length": runlength.main, "swing-table": mixer.swing_table, "qmixer-check": qmixer.check, "drive-study": drive.main}
+    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study, "quad-length": runlength.main, "swing-table": mixer.swing_table, "qmixer-check": qmixer.check, "ratio-check": qmixer.ratio_check, "drive-study": drive.main}
     try:
         return handlers[arguments.command](arguments)
     except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, crosstalk.CrosstalkError, runlength.RunLengthError, mixer.MixerError, qmixer.BenchError, drive.DriveError, ValueError, OSError) as error:

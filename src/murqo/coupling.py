@@ -101,7 +101,7 @@ def run_pair(plan, place, header, cells, starts, folder, stop_ns):
     finals, frequencies = [], []
     for label, _, start in starts:
         run_folder = Path(folder, label)
-        deck = lo.deck(plan, place, header, cells, lock.initial(start), stop_ns, name="coupling")
+        deck = lo.deck(plan, place, header, cells, lock.initial(start), stop_ns, name="coupling", cell="qrxo")
         ngspice.run(deck, run_folder, name="coupling")
         phase, frequency, reason = quad.final_phase(run_folder)
         if not math.isfinite(phase):

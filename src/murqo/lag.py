@@ -38,7 +38,7 @@ def resistor(spec, length):
 def run_wrong(corner, core, diode, reference, load, lag, folder, stop_ns=STOP_NS):
     """Lock time in ns of the coupled cores from the wrong-sense start, inf where they oscillate but do not lock
     in the run, and NaN where either core is dead or decaying."""
-    deck = band.coupled_deck(core, diode, reference, load, lag, WRONG, stop_ns)
+    deck = band.coupled_deck(core, diode, reference, load, lag, WRONG, stop_ns, name=corner.name)
     ngspice.simulate(corner, deck, folder, name="wrong")
     times_i, values_i = measure.read_waveform(Path(folder, "i.txt"))
     times_q, values_q = measure.read_waveform(Path(folder, "q.txt"))

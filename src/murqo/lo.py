@@ -8,19 +8,46 @@ import os
 import sys
 from pathlib import Path
 
-from murqo import measure, ngspice
+import numpy as np
+
+from murqo import band, blocks, measure, ngspice
 
 PLAN = "build/qrxo.plan.json"
+# the schematic qmixer, on which the switches' resistances are read at the gate levels that a run reached
+MIXER_CELLS = "build/cells/qmixer.spice"
 STOP_NS = 8.0
 # The largest step whose frequency and swing stay within 0.2 % of a 1 ps run on the extracted qrxo.
 MAX_STEP_PS = 10
 MAX_RUNS = 4
 PLACES = 32
 OUTPUTS = ("ip", "in", "qp", "qn")
+CELLS = ("lo_mixer", "qrxo")
+# The extracted lo_mixer names the inner nets of its qrxo and its qmixer after the subcells' instances.
+INNER = {"lo_mixer": "xqrxo_", "qrxo": ""}
+GATE_INNER = "xmixer_"
+GATES = tuple(gate for _, _, gate, _ in blocks.MIXER_PHASES)
+# A reading whose gate means lie further than this from VLO, the replica's level, has not settled (finding 13).
+GATE_TOLERANCE_V = 0.010
+# the gates' levels and swing are read over the last LO periods of a run, their means over its second half
+LEVEL_PERIODS = 2
 
 
 class BenchError(RuntimeError):
     """A bench that cannot run: a missing or garbled plan or setting, or a simulation that failed."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Gates:
+    """The mixer's gates in one run: {gate: (mean, high, low)}, VLO, the largest distance of a mean from VLO and the
+    least differential peak-to-peak of the two gate pairs."""
+
+    levels: dict
+    vlo_v: float
+    offset_v: float
+    swing_mvpp: float
+
+    def settled(self):
+        return self.offset_v <= GATE_TOLERANCE_V
 
 
 @dataclasses.dataclass(frozen=True)
@@ -31,6 +58,7 @@ class Run:
     swing_mvpp: float
     idd_ma: float
     reason: str
+    gates: Gates = None
 
 
 # search
@@ -97,29 +125,92 @@ def search(predicted, band, simulate, max_runs=MAX_RUNS):
 
 # one ngspice run
 
-def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", probes=(), step_ps=MAX_STEP_PS):
+def mixer_load(plan):
+    """The mixer's sources and gate levels of a plan, as band.MixerLoad."""
+    record = plan.get("mixer")
+    try:
+        return band.MixerLoad(mixer=blocks.from_record(record["mixer"]), ilo_a=float(record["ilo_a"]),
+                              if_level_v=float(record["if_level_v"]), offset_v=float(record["offset_v"]),
+                              levels=tuple((name, float(vlo), float(divider))
+                                           for name, (vlo, divider) in record["levels"].items()))
+    except (TypeError, KeyError, ValueError, blocks.BlockError) as error:
+        raise BenchError(f"the plan holds no mixer for lo_mixer's benches ({error!r}); run 'murqo size'") from None
+
+
+def gate_node(gate):
+    return f"xdut.{GATE_INNER}{gate.lower()}"
+
+
+def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", probes=(), step_ps=MAX_STEP_PS,
+         cell="lo_mixer", condition=None):
     """The bench at a code place, from the plan's start in the intended sense unless another is given, with a maximum
     time step of step_ps.
 
-    Extra probes are saved besides the outputs and written to nodes.txt.
+    On lo_mixer, the mixer is the load: RF and the IF ports are held and ILO is fed by the bench, and each gate starts
+    where its settled waveform passes at the condition (band.MixerLoad.gate_starts). On the qrxo alone, a bench
+    capacitor on each output stands in for the mixer's gates. Extra probes are saved besides the outputs and written
+    to nodes.txt.
     """
-    lines = qrxo_lines(plan, place, f"* {name} bench at code place {place}", header, cells)
-    lines.append("* bench capacitors standing in for the mixer's gate load")
-    lines += [f"cmixer_{net} {net} 0 {plan['load_f']:.6g}" for net in OUTPUTS]
-
+    if cell not in CELLS:
+        raise BenchError(f"the bench runs on {' or '.join(CELLS)}, not {cell}")
     start = start or plan["start"]
+    title = f"* {name} bench on {cell} at code place {place}"
     values = [f"v({net})={start[net]}" for net in OUTPUTS] + \
-             [f"v(xdut.{net})={start[net]}" for net in start if net not in OUTPUTS]
+             [f"v(xdut.{INNER[cell]}{net})={start[net]}" for net in start if net not in OUTPUTS]
+    written = {"i.txt": "v(ip)-v(in)", "q.txt": "v(qp)-v(qn)"}
+    saved = ["v(ip)", "v(in)", "v(qp)", "v(qn)", *probes]
+    if cell == "qrxo":
+        lines = qrxo_lines(plan, place, title, header, cells)
+        lines.append("* bench capacitors standing in for the mixer's gate load")
+        lines += [f"cmixer_{net} {net} 0 {plan['load_f']:.6g}" for net in OUTPUTS]
+    else:
+        if condition is None:
+            raise BenchError("a bench on lo_mixer needs the condition of its gate levels")
+        load = mixer_load(plan)
+        lines = qrxo_lines(plan, place, title, header, cells, cell)
+        lines += ["* RF and the IF ports held, and the replica fed from VDD, at the levels that the sizing chose",
+                  *load.sources()]
+        try:
+            gates = load.gate_starts(condition, start)
+        except band.PlanError as error:
+            raise BenchError(str(error)) from None
+        values += [f"v({gate_node(gate)})={value:.6f}" for gate, value in gates.items()]
+        saved += [f"v({gate_node(gate)})" for gate in GATES] + ["v(ilo)"]
+        written.update((f"{gate.lower()}.txt", f"v({gate_node(gate)})") for gate in GATES)
+        written.update({"ilo.txt": "v(ilo)", "gi.txt": f"v({gate_node('GIP')})-v({gate_node('GIN')})",
+                        "gq.txt": f"v({gate_node('GQP')})-v({gate_node('GQN')})"})
+    if probes:
+        written["nodes.txt"] = " ".join(probes)
     # KLU solves the extracted netlist about four times faster than the default solver, with the same result.
     # Only the probed nodes are saved, to keep the extracted runs small.
-    lines += [".ic " + " ".join(values), *transient(["v(ip)", "v(in)", "v(qp)", "v(qn)", *probes], stop_ns, step_ps,
-                                                    {"i.txt": "v(ip)-v(in)", "q.txt": "v(qp)-v(qn)",
-                                                     **({"nodes.txt": " ".join(probes)} if probes else {})})]
+    lines += [".ic " + " ".join(values), *transient(saved, stop_ns, step_ps, written)]
     return "\n".join(lines)
 
 
-def qrxo_lines(plan, place, title, header, cells):
-    """The deck's title and includes, the supply, the reference, the code's bits and the qrxo."""
+def inner_nodes(cell, start):
+    """The inner nets that a deck on the cell names, as the extracted netlist spells them."""
+    found = [f"{INNER[cell]}{net}" for net in start if net not in OUTPUTS]
+    if cell == "lo_mixer":
+        found += [f"{GATE_INNER}{gate.lower()}" for gate in GATES]
+    return found
+
+
+def check_nodes(cells, names):
+    """Fail unless the extracted netlist holds every inner net that the deck sets or probes, so that a renamed net
+    cannot leave a start or a probe on nothing."""
+    path = Path(cells)
+    try:
+        text = path.read_text(errors="replace").lower()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot be read ({error})") from None
+    tokens = set(text.split())
+    missing = [name for name in names if name.lower() not in tokens]
+    if missing:
+        raise BenchError(f"{path}: no net {', '.join(missing)}")
+
+
+def qrxo_lines(plan, place, title, header, cells, cell="qrxo"):
+    """The deck's title and includes, the supply, the reference, the code's bits and the qrxo or lo_mixer."""
     bits = plan["bits"][place]
     lines = [title,
              f'.include "{header}"',
@@ -127,7 +218,10 @@ def qrxo_lines(plan, place, title, header, cells):
              "vdd vdd 0 {vdd}",
              f"iref vdd ibias {plan['reference_a']:.6g}"]
     lines += [f"v{bit.lower()} {bit.lower()} 0 {{vdd*{int(bits[bit])}}}" for bit in ("B0", "B1", "B2", "K0", "K1")]
-    lines.append("xdut vdd 0 ibias ip in qp qn b0 b1 b2 k0 k1 qrxo")
+    if cell == "lo_mixer":
+        lines.append("xdut vdd 0 ibias ip in qp qn b0 b1 b2 k0 k1 rf ifip ifin ifqp ifqn ilo lo_mixer")
+    else:
+        lines.append("xdut vdd 0 ibias ip in qp qn b0 b1 b2 k0 k1 qrxo")
     return lines
 
 
@@ -151,8 +245,43 @@ def transient(saved, stop_ns, step_ps, written):
             ""]
 
 
-def read_run(folder, place, printed):
-    """The run's figures from its waveforms and printed measures; dead where it decays, stops or turns."""
+def read_gates(folder, f_ghz, stop_ns):
+    """The mixer's gates in a finished run on lo_mixer: each gate's mean over the whole LO periods of the run's second
+    half and its high and low level over the last periods, VLO over the same whole periods, and the least
+    differential peak-to-peak of the two gate pairs over the last periods."""
+    from murqo import qmixer
+
+    folder = Path(folder)
+    try:
+        levels = {gate: qmixer.levels(*measure.read_waveform(folder / f"{gate.lower()}.txt"), f_ghz,
+                                      settle_ns=stop_ns / 2, periods=LEVEL_PERIODS) for gate in GATES}
+        vlo = qmixer.levels(*measure.read_waveform(folder / "ilo.txt"), f_ghz, settle_ns=stop_ns / 2,
+                            periods=LEVEL_PERIODS)[0]
+        swings = []
+        for name in ("gi", "gq"):
+            times, values = measure.read_waveform(folder / f"{name}.txt")
+            last = times >= times[-1] - LEVEL_PERIODS * 1e-9 / f_ghz
+            swings.append(float(np.ptp(values[last])))
+    except (measure.MeasureError, qmixer.BenchError) as error:
+        raise BenchError(str(error)) from None
+    offset = max(abs(mean - vlo) for mean, _, _ in levels.values())
+    if not all(math.isfinite(value) for value in (vlo, offset, *swings)):
+        raise BenchError(f"{folder}: a gate level is not a number")
+    return Gates(levels, vlo, offset, min(swings) * 1e3)
+
+
+def unsettled(gates):
+    """The reason a run's gates fail the settling check, or None where they pass."""
+    if gates.settled():
+        return None
+    worst = max(gates.levels, key=lambda gate: abs(gates.levels[gate][0] - gates.vlo_v))
+    return (f"the gates have not settled: {worst}'s mean lies {(gates.levels[worst][0] - gates.vlo_v) * 1e3:+.1f} mV "
+            f"from VLO ({gates.vlo_v:.4f} V), more than {GATE_TOLERANCE_V * 1e3:g} mV")
+
+
+def read_run(folder, place, printed, cell="qrxo", stop_ns=STOP_NS):
+    """The run's figures from its waveforms and printed measures; dead where it decays, stops or turns, or where the
+    mixer's gates have not settled."""
     if "idd_ma" not in printed:
         raise BenchError(f"{folder}: the run printed no idd_ma")
     try:
@@ -170,18 +299,42 @@ def read_run(folder, place, printed):
     if not sense:
         return Run(place, False, 0.0, 0.0, printed["idd_ma"],
                    f"the run ended with Q leading I at {in_phase.f_ghz:.4g} GHz")
+    gates = read_gates(folder, in_phase.f_ghz, stop_ns) if cell == "lo_mixer" else None
+    if gates is not None and unsettled(gates):
+        return Run(place, False, 0.0, 0.0, printed["idd_ma"], unsettled(gates), gates)
     return Run(place, True, in_phase.f_ghz, min(in_phase.swing_mvpp, in_quadrature.swing_mvpp), printed["idd_ma"],
-               in_phase.reason)
+               in_phase.reason, gates)
 
 
-def simulator(plan, header, cells, folder, log):
+def switch_ratio(header, mixer_cells, folder, plan, gates):
+    """{switch: (on, off)} in ohm of the schematic qmixer's four switches at the high and low gate levels that a run
+    reached, at the run's corner, and the largest on-resistance, least off-resistance, least ratio and its switch."""
+    from murqo import qmixer
+
+    if not Path(mixer_cells).is_file():
+        raise BenchError(f"{mixer_cells}: no such file; run 'make views'")
+    load = mixer_load(plan)
+    flat = [level for gate in GATES for level in gates.levels[gate][1:]]
+    try:
+        printed = ngspice.values(ngspice.run(qmixer.dc_deck(header, Path(mixer_cells).resolve(),
+                                                            {"if_level_v": load.if_level_v}, flat),
+                                             Path(folder), name="resistance"))
+        found = qmixer.resistances(printed, len(flat))
+    except (ngspice.NgspiceError, qmixer.BenchError) as error:
+        raise BenchError(str(error)) from None
+    switches = {phase: (found[2 * number, phase], found[2 * number + 1, phase])
+                for number, phase in enumerate(qmixer.SWITCHES)}
+    return switches, qmixer.judge(found)
+
+
+def simulator(plan, header, cells, folder, log, cell="qrxo", condition=None):
     def simulate(place):
         run_folder = Path(folder, f"code{place:02d}")
         try:
-            text = ngspice.run(deck(plan, place, header, cells), run_folder, name="lo")
+            text = ngspice.run(deck(plan, place, header, cells, cell=cell, condition=condition), run_folder, name="lo")
         except ngspice.NgspiceError as error:
             raise BenchError(str(error)) from None
-        run = read_run(run_folder, place, ngspice.values(text))
+        run = read_run(run_folder, place, ngspice.values(text), cell)
         state = f"{run.f_ghz:.4f} GHz, {run.swing_mvpp:.0f} mVpp" if run.alive else f"dead ({run.reason})"
         log(f"lo: code place {place} {plan['codes'][place]}: {state}")
         return run
@@ -245,21 +398,32 @@ def prediction(plan, name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m murqo.lo", description="LO bench of the extracted qrxo.")
+    parser = argparse.ArgumentParser(prog="python3 -m murqo.lo", description="LO bench of the extracted lo_mixer.")
     parser.add_argument("--plan", default=PLAN, help=f"band plan of murqo size (default {PLAN})")
+    parser.add_argument("--cell", choices=CELLS, default="lo_mixer",
+                        help="the extracted cell: lo_mixer, or the qrxo alone with bench capacitors (default lo_mixer)")
+    parser.add_argument("--mixer-cells", default=MIXER_CELLS,
+                        help=f"the schematic qmixer for the switches' resistances (default {MIXER_CELLS})")
     arguments = parser.parse_args(argv)
 
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
+    mixed = arguments.cell == "lo_mixer"
     try:
         plan = read_plan(arguments.plan)
         name = condition(os.environ)
         header, cells, folder = settings(os.environ)
-        band = tuple(plan["band_ghz"])
+        if mixed:
+            check_nodes(cells, inner_nodes(arguments.cell, plan["start"]))
+        band_ghz = tuple(plan["band_ghz"])
         predicted = prediction(plan, name)
-        simulate = simulator(plan, header, cells, folder, log)
-        chosen, runs = search(predicted, band, simulate)
+        simulate = simulator(plan, header, cells, folder, log, arguments.cell, name)
+        chosen, runs = search(predicted, band_ghz, simulate)
+        if mixed and chosen.alive:
+            switches, (on, off, ratio, weakest) = switch_ratio(header, arguments.mixer_cells,
+                                                               Path(folder, "resistance"), plan, chosen.gates)
+            write_levels(Path(folder, "levels.json"), name, chosen, switches, ratio)
     except BenchError as error:
         log(f"lo: {error}")
         return 1
@@ -268,12 +432,32 @@ def main(argv=None):
     print(f"f_ghz = {chosen.f_ghz:.6g}")
     print(f"idd_ma = {chosen.idd_ma:.6g}")
     print(f"out_swing_mvpp = {chosen.swing_mvpp:.6g}")
+    if mixed:
+        print(f"swing_mvpp = {chosen.gates.swing_mvpp if chosen.alive else 0.0:.6g}")
+        print(f"switch_ratio = {ratio if chosen.alive else 0.0:.6g}")
+        print(f"gate_offset_mv = {chosen.gates.offset_v * 1e3 if chosen.gates else 0.0:.6g}")
     print(f"code_place = {chosen.place}")
     print(f"plan_error_pct = {error_pct:.4g}")
     print(f"runs = {len(runs)}")
     log(f"lo: {name}: reported code place {chosen.place} {plan['codes'][chosen.place]} after {len(runs)} run(s); "
-        f"{'in band' if chosen.alive and inside(chosen.f_ghz, band) else chosen.reason if not chosen.alive else 'out of band'}")
+        f"{'in band' if chosen.alive and inside(chosen.f_ghz, band_ghz) else chosen.reason if not chosen.alive else 'out of band'}")
+    if mixed and chosen.alive:
+        log(f"lo: weakest switch {weakest}, ratio {ratio:.1f} ({on:.0f} ohm on, {off:.0f} ohm off); gates " +
+            ", ".join(f"{gate} {low:.3f} to {high:.3f} V" for gate, (_, high, low) in chosen.gates.levels.items()))
     return 0
+
+
+def write_levels(path, name, run, switches, ratio):
+    """The gate levels of the reported run and the switches' resistances read at them, for the hand check of the
+    ratio."""
+    gates = run.gates
+    record = {"generator": "murqo.lo", "condition": name, "place": run.place, "f_ghz": run.f_ghz,
+              "vlo_v": gates.vlo_v,
+              "gates": {gate: {"mean_v": mean, "high_v": high, "low_v": low}
+                        for gate, (mean, high, low) in gates.levels.items()},
+              "switches": {phase: {"on_ohm": on, "off_ohm": off} for phase, (on, off) in switches.items()},
+              "swing_mvpp": gates.swing_mvpp, "switch_ratio": ratio}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -168,6 +168,8 @@ def main(argv=None):
     parser.add_argument("--starts", default=STARTS, help=f"numbered starts (default {STARTS})")
     parser.add_argument("--wrong-sense", action="store_true", help="start settled with Q leading I instead")
     parser.add_argument("--stop", type=float, default=STOP_NS, help=f"length of the run in ns (default {STOP_NS:g})")
+    parser.add_argument("--cell", choices=lo.CELLS, default="lo_mixer",
+                        help="the extracted cell: lo_mixer, or the qrxo alone with bench capacitors (default lo_mixer)")
     arguments = parser.parse_args(argv)
 
     def log(text):
@@ -179,25 +181,33 @@ def main(argv=None):
         name = plan_condition(plan, os.environ)
         label, start = chosen_start(arguments, os.environ)
         place = lo.best_place(plan, name)
+        if arguments.cell == "lo_mixer":
+            lo.check_nodes(cells, lo.inner_nodes(arguments.cell, start))
 
         # one run at the plan's code
         folder = Path(run_folder, "lock")
-        deck = lo.deck(plan, place, header, cells, start, arguments.stop, name="lock")
+        deck = lo.deck(plan, place, header, cells, start, arguments.stop, name="lock", cell=arguments.cell,
+                       condition=name)
         try:
             ngspice.run(deck, folder, name="lock")
         except ngspice.NgspiceError as error:
             raise BenchError(str(error)) from None
         locked, oscillation = judge(folder)
+        # a lock read while the mixer's gates still move fails
+        unsettled = None
+        if arguments.cell == "lo_mixer" and oscillation.alive:
+            unsettled = lo.unsettled(lo.read_gates(folder, oscillation.f_ghz, arguments.stop))
     except (BenchError, lo.BenchError) as error:
         log(f"lock: {error}")
         return 1
 
-    print(f"lock_ns = {locked.lock_ns if locked.locked else UNSETTLED_NS:.6g}")
-    print(f"i_leads_q = {int(locked.locked)}")
+    held = locked.locked and unsettled is None
+    print(f"lock_ns = {locked.lock_ns if held else UNSETTLED_NS:.6g}")
+    print(f"i_leads_q = {int(held)}")
     print(f"f_ghz = {oscillation.f_ghz:.6g}")
     print(f"code_place = {place}")
     log(f"lock: {name}, {label}, code place {place} {plan['codes'][place]}, {arguments.stop:g} ns: {locked.reason}; "
-        f"final phase {locked.phase_deg:.2f} degrees")
+        f"final phase {locked.phase_deg:.2f} degrees" + (f"; {unsettled}" if unsettled else ""))
     return 0
 
 

@@ -333,6 +333,21 @@ def size(spec, table, swings):
     return Sized(block, current, figures)
 
 
+def as_load(spec, table, swings, sized, offset_v):
+    """The sized mixer as the qrxo's load in the lag and band tables and the benches on lo_mixer: its sources, and VLO
+    and the divider of the hand model at every condition of the frequency row and at every corner."""
+    from murqo import band
+
+    model = Model(spec, table, swings)
+    block = sized.block
+    levels = []
+    for point in (*spec.grid("frequency"), *spec.corners):
+        gate = model.gate(point, block.switch, block.coupling, block.replica, sized.ilo_a)
+        levels.append((point.name, gate.vlo_v, gate.divider))
+    return band.MixerLoad(mixer=block, ilo_a=sized.ilo_a, if_level_v=spec.mixer.if_level_v, offset_v=offset_v,
+                          levels=tuple(levels))
+
+
 def swing_table(arguments):
     swings = swing_rows(arguments.values)
     write_swing_table(arguments.out, swings, arguments.source)

@@ -344,6 +344,78 @@ def check(arguments):
 def register(commands):
     parser = commands.add_parser("qmixer-check", help="compare the mixer's hand model with ngspice on the schematic")
     parser.add_argument("--out", default="doc/results/qmixer_hand.csv", help="table to write")
+    parser = commands.add_parser("ratio-check", help="compare the lo bench's switch ratio on lo_mixer with the hand "
+                                                     "model's at the same run's gate levels")
+    parser.add_argument("--levels", required=True, help="levels.json of one lo run of a sign-off")
+    parser.add_argument("--source", required=True, help="words that name the sign-off, written into the table")
+    parser.add_argument("--out", default="doc/results/lo_mixer_ratio.csv", help="table to write")
+
+
+# the lo bench's switch ratio on lo_mixer against the hand model
+
+RATIO_FIELDS = ("switch", "gate", "high_v", "low_v", "hand_on_ohm", "bench_on_ohm", "hand_off_ohm", "bench_off_ohm",
+                "hand_ratio", "bench_ratio")
+
+
+def read_levels(path):
+    """The condition, gate levels and switch resistances that the lo bench wrote for its reported run."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such file; run 'make signoff'") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BenchError(f"{path}: cannot be read ({error})") from None
+    try:
+        condition = str(record["condition"])
+        levels = {gate: (float(record["gates"][gate]["high_v"]), float(record["gates"][gate]["low_v"]))
+                  for gate in GATES}
+        switches = {phase: (float(record["switches"][phase]["on_ohm"]), float(record["switches"][phase]["off_ohm"]))
+                    for phase in SWITCHES}
+        ratio = float(record["switch_ratio"])
+    except (TypeError, KeyError, ValueError):
+        raise BenchError(f"{path}: not the gate levels of the lo bench") from None
+    numbers = [ratio, *(value for pair in (*levels.values(), *switches.values()) for value in pair)]
+    if not all(math.isfinite(value) for value in numbers) or any(high <= low for high, low in levels.values()) \
+            or not all(on > 0 and off > 0 for on, off in switches.values()):
+        raise BenchError(f"{path}: a level or resistance is not a number, or a high level is not above its low")
+    return condition, levels, switches, ratio
+
+
+def hand_ratios(model, point, switch, levels):
+    """{switch: (on, off)} of the hand model at each gate's high and low level."""
+    return {phase: (model.resistance(point, switch, levels[gate][0]), model.resistance(point, switch, levels[gate][1]))
+            for phase, _, gate, _ in MIXER_PHASES}
+
+
+def ratio_check(arguments):
+    spec = specification.load(arguments.spec)
+    model = mixer.Model(spec, sizing.load_table(arguments.table),
+                        mixer.read_swing_table(arguments.swing_table, spec.grid("frequency")))
+    block = blocks.read(Path(arguments.build) / "qmixer.sizes.json")
+    condition, levels, switches, ratio = read_levels(arguments.levels)
+    points = [point for point in spec.grid("frequency") if point.name == condition]
+    if not points:
+        raise BenchError(f"{arguments.levels}: {condition} is no condition of the frequency row")
+    hand = hand_ratios(model, points[0], block.switch, levels)
+    out = Path(arguments.out)
+    with open(out, "w", newline="") as stream:
+        stream.write(f"# written by murqo ratio-check: the lo bench's switch resistances on the extracted lo_mixer at "
+                     f"{condition} in {arguments.source} (the schematic qmixer's switches at the gate levels that the "
+                     f"run reached, {mixer.RESISTANCE_VDS * 1e3:g} mV from RF to IF), against the hand model's at the "
+                     f"same levels; the bench printed a least ratio of {ratio:.4g}\n")
+        writer = csv.writer(stream)
+        writer.writerow(RATIO_FIELDS)
+        for phase, _, gate, _ in MIXER_PHASES:
+            (hand_on, hand_off), (on, off) = hand[phase], switches[phase]
+            writer.writerow([phase, gate, f"{levels[gate][0]:.5g}", f"{levels[gate][1]:.5g}", f"{hand_on:.5g}",
+                             f"{on:.5g}", f"{hand_off:.5g}", f"{off:.5g}", f"{hand_off / hand_on:.5g}",
+                             f"{off / on:.5g}"])
+            print(f"murqo ratio-check: {phase}: hand {hand_off / hand_on:.1f} ({hand_on:.0f} / {hand_off:.0f} ohm), "
+                  f"bench {off / on:.1f} ({on:.0f} / {off:.0f} ohm)")
+    least = min(off / on for on, off in hand.values())
+    print(f"murqo ratio-check: least ratio {least:.1f} by hand against {ratio:.1f} from the bench; wrote {out}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -129,6 +129,8 @@ def main(argv=None):
     parser.add_argument("--plan", default=lo.PLAN, help=f"band plan of murqo size (default {lo.PLAN})")
     parser.add_argument("--starts", default=STARTS, help=f"the two starts (default {STARTS})")
     parser.add_argument("--stop", type=float, default=STOP_NS, help=f"length of each run in ns (default {STOP_NS:g})")
+    parser.add_argument("--cell", choices=lo.CELLS, default="lo_mixer",
+                        help="the extracted cell: lo_mixer, or the qrxo alone with bench capacitors (default lo_mixer)")
     arguments = parser.parse_args(argv)
 
     def log(text):
@@ -140,17 +142,25 @@ def main(argv=None):
         name = lock.plan_condition(plan, os.environ)
         starts = read_starts(arguments.starts)
         place = lo.best_place(plan, name)
+        if arguments.cell == "lo_mixer":
+            lo.check_nodes(cells, lo.inner_nodes(arguments.cell, lock.initial(starts[0][2])))
 
         # both starts at the plan's code, with the sample's one mismatch
         finals, frequencies, reasons = [], [], []
         for label, _, start in starts:
             folder = Path(run_folder, label)
-            deck = lo.deck(plan, place, header, cells, lock.initial(start), arguments.stop, name="quad", step_ps=STEP_PS)
+            deck = lo.deck(plan, place, header, cells, lock.initial(start), arguments.stop, name="quad", step_ps=STEP_PS,
+                           cell=arguments.cell, condition=name)
             try:
                 ngspice.run(deck, folder, name="quad")
             except ngspice.NgspiceError as error:
                 raise BenchError(str(error)) from None
             phase, frequency, reason = final_phase(folder)
+            # a phase read while the mixer's gates still move fails
+            if arguments.cell == "lo_mixer" and math.isfinite(phase):
+                unsettled = lo.unsettled(lo.read_gates(folder, frequency, arguments.stop))
+                if unsettled:
+                    phase, reason = math.nan, unsettled
             finals.append(phase)
             frequencies.append(frequency)
             reasons.append(f"{label}: {reason}")

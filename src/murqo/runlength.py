@@ -83,12 +83,13 @@ def simulate(arguments):
         header.parent.mkdir(parents=True, exist_ok=True)
         header.write_text(coupling.class_header(corner, ("mos", "res", "cap"), seed))
         for label, _, start in starts:
-            deck = lo.deck(plan, place, header.resolve(), netlist.resolve(), lock.initial(start), max(STOPS_NS), name="quad")
+            deck = lo.deck(plan, place, header.resolve(), netlist.resolve(), lock.initial(start), max(STOPS_NS), name="quad",
+                           cell="qrxo")
             ngspice.run(deck, sample / label, name="quad")
 
             # the bench's own length and step, to be read whole
             deck = lo.deck(plan, place, header.resolve(), netlist.resolve(), lock.initial(start), quad.STOP_NS, name="quad",
-                           step_ps=quad.STEP_PS)
+                           step_ps=quad.STEP_PS, cell="qrxo")
             ngspice.run(deck, folder / BENCH / sample.name / label, name="quad")
         print(f"murqo quad-length: seed {seed} run", flush=True)
 

@@ -39,7 +39,7 @@ def run(corner, plan, place, cells, start, folder, stop_ns):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f"* {corner.name}\n" + ngspice.header(corner))
-    deck = lo.deck(plan, place, header.resolve(), cells, lock.initial(start), stop_ns, name="sense")
+    deck = lo.deck(plan, place, header.resolve(), cells, lock.initial(start), stop_ns, name="sense", cell="qrxo")
     ngspice.run(deck, folder, name="sense")
     locked, _ = lock.judge(folder)
     return Outcome(locked.locked, locked.lock_ns, locked.phase_deg)
