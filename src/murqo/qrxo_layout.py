@@ -8,7 +8,6 @@ from murqo.drawing import VIA_SPACE, Mos, Ring, snap
 from murqo.kits import ihp_sg13g2 as kit
 
 CORE_GAP = 4.0
-BANK_GAP = 1.0
 JOIN_MARGIN = 0.3
 WIRE = 0.8
 TRACK = 1.64
@@ -77,11 +76,12 @@ def draw(drawing, qrxo, subcell):
     bank_pins = lef.pins(bank_cell)
 
     # columns: cores about the axis with a lag resistor beside each inner edge, each bank centred
-    # under its core unless the two would meet
+    # under its core unless the two banks would come closer than the cores: the banks' timing nodes
+    # face each other across the axis, and 1 um between them gave 1.1 fF from ISN to QSN
     lag_width, _ = qrxo.lag.drawn_size()
     gap = CORE_GAP + 2 * (lag_width + 2 * LAG_CLEARANCE)
     core_axis = gap / 2 + core_box.width() / 2
-    bank_axis = max(core_axis, bank_box.width() / 2 + BANK_GAP / 2)
+    bank_axis = max(core_axis, bank_box.width() / 2 + gap / 2)
 
     # rows from the bottom: bit channel, banks, the timing node joins, cores
     channel = BIT_PITCH * (len(BITS) + 1)
