@@ -145,3 +145,66 @@ def test_hand_model_agrees_with_ngspice_within_a_factor_below_two():
         hand, simulated = float(row[4]), float(row[5])
         print(f"qmixer: {row[0]} {row[3]}: hand {hand:g}, ngspice {simulated:g}")
         assert 1 / 1.6 < simulated / hand < 1.6
+
+
+# the lo bench's switch ratio on lo_mixer against the hand model
+
+LEVELS = {"generator": "murqo.lo", "condition": "slow_1.08V_125C", "place": 3, "f_ghz": 2.41, "vlo_v": 0.35,
+          "gates": {gate: {"mean_v": 0.35, "high_v": 0.47, "low_v": 0.23} for gate in qmixer.GATES},
+          "switches": {phase: {"on_ohm": 200.0, "off_ohm": 12000.0} for phase in qmixer.SWITCHES},
+          "swing_mvpp": 480.0, "switch_ratio": 60.0}
+
+
+def write_levels(tmp_path, record):
+    path = tmp_path / "levels.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_levels_of_the_bench_read(tmp_path):
+    condition, levels, switches, ratio = qmixer.read_levels(write_levels(tmp_path, LEVELS))
+    assert condition == "slow_1.08V_125C" and ratio == 60.0
+    assert levels["GQN"] == (0.47, 0.23) and switches["QN"] == (200.0, 12000.0)
+
+
+def garbled(change):
+    record = json.loads(json.dumps(LEVELS))
+    change(record)
+    return record
+
+
+@pytest.mark.parametrize("record", [
+    garbled(lambda record: record.pop("condition")),
+    garbled(lambda record: record["gates"].pop("GIN")),
+    garbled(lambda record: record["switches"]["IP"].update(on_ohm="low")),
+    garbled(lambda record: record["gates"]["GQP"].update(high_v=0.23)),
+    garbled(lambda record: record["switches"]["QP"].update(off_ohm=-1.0)),
+    garbled(lambda record: record.update(switch_ratio=float("nan"))),
+], ids=["no condition", "a gate missing", "not a number", "high at low", "negative resistance", "ratio not a number"])
+def test_garbled_levels_fail(tmp_path, record):
+    with pytest.raises(BenchError):
+        qmixer.read_levels(write_levels(tmp_path, record))
+
+
+def test_missing_or_unreadable_levels_fail(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        qmixer.read_levels(tmp_path / "levels.json")
+    (tmp_path / "levels.json").write_text("{ not json")
+    with pytest.raises(BenchError, match="cannot be read"):
+        qmixer.read_levels(tmp_path / "levels.json")
+
+
+def test_lo_bench_ratio_agrees_with_the_hand_model_within_a_factor_below_two():
+    """The switch resistances and ratio that the lo bench read on lo_mixer lie within 1.6 of the hand model's at the
+    same run's gate levels, close enough to catch a factor of 2; a swapped on and off would give a ratio under 1."""
+    path = ROOT / "doc" / "results" / "lo_mixer_ratio.csv"
+    rows = [line.split(",") for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    assert tuple(rows[0]) == qmixer.RATIO_FIELDS
+    assert {row[0] for row in rows[1:]} == set(qmixer.SWITCHES)
+    for row in rows[1:]:
+        hand_on, bench_on, hand_off, bench_off, hand_ratio, bench_ratio = (float(value) for value in row[4:])
+        print(f"{row[0]}: on {hand_on:g} / {bench_on:g}, off {hand_off:g} / {bench_off:g}, "
+              f"ratio {hand_ratio:g} / {bench_ratio:g}")
+        assert hand_ratio > 1 and bench_ratio > 1
+        for hand, bench in ((hand_on, bench_on), (hand_off, bench_off), (hand_ratio, bench_ratio)):
+            assert 1 / 1.6 < bench / hand < 1.6

@@ -13,18 +13,30 @@ MIXER_NETLIST = "build/signoff/qrxo/spec/qmixer/tt/cells.spice"
 
 # Slow transistors with fast passives and the reverse, which no corner of the specification holds.
 CROSSINGS = (Corner("ss_bcs", "ss", 1.2, 27.0, "bcs", "bcs"), Corner("ff_wcs", "ff", 1.2, 27.0, "wcs", "wcs"))
+# the plan's corner of the same transistors, whose gate levels start the mixer's gates
+SAME_TRANSISTORS = {"ss": "slow", "ff": "fast", "tt": "tt"}
 
 
-def run(point, plan, cells, folder, max_runs):
-    """The lo bench's search at one crossing condition, as signoff would run it."""
+def gate_condition(point):
+    """The plan's condition of the same transistors, supply and temperature, for the gate levels."""
+    return f"{SAME_TRANSISTORS[point.process]}_{point.vdd:g}V_{point.temp:g}C"
+
+
+def run(point, plan, cells, folder, max_runs, mixer_cells):
+    """The lo bench's search on lo_mixer at one crossing condition, as signoff would run it, and the switches' ratio
+    at the gate levels of the run it reports."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f"* {point.name}\n" + ngspice.header(point))
     lines = []
-    simulate = lo.simulator(plan, header.resolve(), Path(cells).resolve(), folder, lines.append)
+    simulate = lo.simulator(plan, header.resolve(), Path(cells).resolve(), folder, lines.append, "lo_mixer",
+                            gate_condition(point))
     chosen, runs = lo.search(lo.prediction(plan, point.name), tuple(plan["band_ghz"]), simulate, max_runs)
-    return chosen, runs, lines
+    ratio = 0.0
+    if chosen.alive:
+        _, (_, _, ratio, _) = lo.switch_ratio(header.resolve(), mixer_cells, folder / "resistance", plan, chosen.gates)
+    return chosen, runs, lines, ratio
 
 
 def mixer_run(point, figures, cells, folder):
@@ -79,40 +91,53 @@ def main(arguments):
     plan = lo.read_plan(Path(arguments.build) / "qrxo.plan.json")
     cells = Path(arguments.netlist or NETLIST)
     if not cells.is_file():
-        raise lo.BenchError(f"{cells}: no extracted qrxo; run 'make' first")
+        raise lo.BenchError(f"{cells}: no extracted lo_mixer; run 'make' first")
+    lo.check_nodes(cells, lo.inner_nodes("lo_mixer", plan["start"]))
+    mixer_cells = Path(arguments.build) / "cells" / "qmixer.spice"
     supplies = spec.row("frequency").vdd
     temperatures = spec.row("frequency").temp
     points = [crossing.at(vdd, temp) for crossing in CROSSINGS for vdd in supplies for temp in temperatures]
     runs_folder = Path(arguments.build) / "crossings"
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {point.name: pool.submit(run, point, plan, cells, runs_folder / point.name, arguments.max_runs)
+        futures = {point.name: pool.submit(run, point, plan, cells, runs_folder / point.name, arguments.max_runs,
+                                           mixer_cells)
                    for point in points}
         results = {name: future.result() for name, future in futures.items()}
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     band = tuple(plan["band_ghz"])
+    swing_row, ratio_row = spec.row("mixer_swing").low, spec.row("switch_ratio").low
+    missed = []
     with open(out / "crossings.csv", "w", newline="") as stream:
-        stream.write(f"# written by murqo crossings: the lo bench's search on {cells}\n")
+        stream.write(f"# written by murqo crossings: the lo bench's search on the extracted lo_mixer {cells}; swing_mvpp "
+                     f"is the least differential peak-to-peak of the mixer's two gate pairs and switch_ratio the least "
+                     f"off- over on-resistance of its four switches at the gate levels reached, as the lo bench prints "
+                     f"them; meets is 1 where the frequency, mixer_swing and switch_ratio rows are met\n")
         writer = csv.writer(stream)
         writer.writerow(["condition", "process", "res", "cap", "vdd", "temp", "code_place", "f_ghz", "in_band",
-                         "out_swing_mvpp", "idd_ma", "runs"])
+                         "out_swing_mvpp", "swing_mvpp", "switch_ratio", "gate_offset_mv", "idd_ma", "runs", "meets"])
         for point in points:
-            chosen, runs, lines = results[point.name]
+            chosen, runs, lines, ratio = results[point.name]
             print(f"murqo crossings: {point.name}: " + "; ".join(lines), flush=True)
+            in_band = chosen.alive and lo.inside(chosen.f_ghz, band)
+            swing = chosen.gates.swing_mvpp if chosen.alive else 0.0
+            meets = in_band and swing >= swing_row and ratio >= ratio_row
+            if not meets:
+                missed.append(point.name)
             writer.writerow([point.name, point.process, point.res, point.cap, f"{point.vdd:g}", f"{point.temp:g}",
-                             chosen.place, f"{chosen.f_ghz:.4f}", int(chosen.alive and lo.inside(chosen.f_ghz, band)),
-                             f"{chosen.swing_mvpp:.0f}", f"{chosen.idd_ma:.3f}", len(runs)])
-    missed = [point.name for point in points
-              if not (results[point.name][0].alive and lo.inside(results[point.name][0].f_ghz, band))]
-    print(f"murqo crossings: wrote {out / 'crossings.csv'}; {len(points) - len(missed)} of {len(points)} in band"
+                             chosen.place, f"{chosen.f_ghz:.4f}", int(in_band), f"{chosen.swing_mvpp:.0f}",
+                             f"{swing:.0f}", f"{ratio:.1f}",
+                             f"{chosen.gates.offset_v * 1e3:.2f}" if chosen.gates else "", f"{chosen.idd_ma:.3f}",
+                             len(runs), int(meets)])
+    print(f"murqo crossings: wrote {out / 'crossings.csv'}; {len(points) - len(missed)} of {len(points)} meet the rows"
           + (f", missed at {', '.join(missed)}" if missed else ""))
     return 0
 
 
 def register(commands):
-    parser = commands.add_parser("crossings", help="run the lo bench at slow transistors with fast passives and the reverse")
+    parser = commands.add_parser("crossings", help="run the lo bench on lo_mixer at slow transistors with fast passives and the reverse")
     parser.add_argument("--netlist", help=f"extracted netlist (default {NETLIST}, with --qmixer {MIXER_NETLIST})")
     parser.add_argument("--qmixer", action="store_true", help="run the qmixer cell bench in place of the lo bench")
     parser.add_argument("--out", default="doc/results", help="folder of the table (default doc/results)")
