@@ -10,6 +10,6 @@ XMD1 VSS VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMD2 VSS VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XR1 VDD OP VSS rppd w=4u l=1.73u b=0 ps=0.18u
 XR2 VDD ON VSS rppd w=4u l=1.73u b=0 ps=0.18u
-XC1 SP SN cap_cmim w=13.2u l=13.2u
-XC2 SN SP cap_cmim w=13.2u l=13.2u
+XC1 SP SN cap_cmim w=13.3u l=13.3u
+XC2 SN SP cap_cmim w=13.3u l=13.3u
 .ends rxo_core

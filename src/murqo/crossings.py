@@ -1,8 +1,10 @@
 """LO bench at the crossings of the specification's ranges"""
 
+import argparse
 import concurrent.futures
 import csv
 import os
+import sys
 from pathlib import Path
 
 from murqo import lo, ngspice, qmixer, spec as specification
@@ -17,6 +19,11 @@ CROSSINGS = (Corner("ss_bcs", "ss", 1.2, 27.0, "bcs", "bcs"), Corner("ff_wcs", "
 SAME_TRANSISTORS = {"ss": "slow", "ff": "fast", "tt": "tt"}
 
 
+# The crossing that missed the switch_ratio row before the mixer's ratio guard went from 1.5 to 2.0, which the
+# crossing bench of signoff/qrxo.toml runs on every sign-off.
+BENCH_CROSSING = CROSSINGS[0].at(1.08, 125.0)
+
+
 def gate_condition(point):
     """The plan's condition of the same transistors, supply and temperature, for the gate levels."""
     return f"{SAME_TRANSISTORS[point.process]}_{point.vdd:g}V_{point.temp:g}C"
@@ -27,7 +34,8 @@ def run(point, plan, cells, folder, max_runs, mixer_cells):
     at the gate levels of the run it reports."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
+    # a name of its own, beside the header that signoff writes into a bench's folder
+    header = folder / "crossing_header.spice"
     header.write_text(f"* {point.name}\n" + ngspice.header(point))
     lines = []
     simulate = lo.simulator(plan, header.resolve(), Path(cells).resolve(), folder, lines.append, "lo_mixer",
@@ -143,3 +151,36 @@ def register(commands):
     parser.add_argument("--out", default="doc/results", help="folder of the table (default doc/results)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
     parser.add_argument("--max-runs", type=int, default=8, help="most codes tried at a condition (default 8)")
+
+
+def bench(argv=None):
+    """The crossing bench of signoff run: the lo bench's search on the extracted lo_mixer at BENCH_CROSSING, with a
+    header of the kit's models at that crossing, which no corner of the specification holds."""
+    parser = argparse.ArgumentParser(prog="python3 -m murqo.crossings",
+                                     description="The lo bench on the extracted lo_mixer at one crossing.")
+    parser.add_argument("--plan", default=lo.PLAN, help=f"band plan of murqo size (default {lo.PLAN})")
+    parser.add_argument("--mixer-cells", default=lo.MIXER_CELLS,
+                        help=f"the schematic qmixer for the switches' resistances (default {lo.MIXER_CELLS})")
+    arguments = parser.parse_args(argv)
+    point = BENCH_CROSSING
+    try:
+        plan = lo.read_plan(arguments.plan)
+        _, cells, folder = lo.settings(os.environ)
+        lo.check_nodes(cells, lo.inner_nodes("lo_mixer", plan["start"]))
+        chosen, runs, lines, ratio = run(point, plan, cells, folder, lo.MAX_RUNS, Path(arguments.mixer_cells))
+    except lo.BenchError as error:
+        print(f"crossing: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(f"crossing: {line}", file=sys.stderr)
+    print(f"f_ghz = {chosen.f_ghz:.6g}")
+    print(f"swing_mvpp = {chosen.gates.swing_mvpp if chosen.alive else 0.0:.6g}")
+    print(f"switch_ratio = {ratio:.6g}")
+    print(f"runs = {len(runs)}")
+    print(f"crossing: {point.name} ({point.process}, {point.res} resistors, {point.cap} capacitors): code place "
+          f"{chosen.place} after {len(runs)} run(s); {chosen.reason}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(bench())

@@ -12,7 +12,11 @@ import numpy as np
 from murqo import lag, lo, measure, ngspice
 
 STARTS = "benches/lock_starts.csv"
-STOP_NS = 12.0
+# The longest lock on lo_mixer took 3.3 ns (slow, start 7), and a lock needs its last four cycles, about 1.7 ns, in
+# the window, so 8 ns reads every lock up to about 6 ns; a later one reads as not locked, stricter than the row's
+# 60 ns. The 36 lock and sense runs of 12 ns at tt, slow, fast and fast_hot, with the mixer's ratio guard at 2.0,
+# read the same lock times to 0.1 ps when cut at 8 ns and at 6 ns (doc/budget.rst).
+STOP_NS = 8.0
 # Printed for a start that has not locked by the end of its run: longer than any run or lock-time limit.
 UNSETTLED_NS = 1000.0
 OUTPUTS = ("ip", "in", "qp", "qn")

@@ -16,7 +16,9 @@ STARTS = "benches/quad_starts.csv"
 STOP_NS = 6.5
 # The phase of Q behind I moves by hundredths of a degree between a 10 ps and a 20 ps step, where the frequency
 # moves by about half a percent, because both cores take the same steps; the reading costs a third less at 20 ps.
-STEP_PS = 20
+# On lo_mixer, 24 samples at 25 ps read within 0.019 degrees of the same at 20 ps, and cost a fifth less; at 30 ps
+# they moved by up to 0.17 degrees (doc/budget.rst).
+STEP_PS = 25
 TARGET_DEG = 90.0
 # The part of the starting difference that may remain at the end for the reading to stand.
 RATIO_LIMIT = 0.3
