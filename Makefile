@@ -95,13 +95,15 @@ study: views
 quad-length: setup
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) quad-length --jobs $(JOBS)
 
-# The tests run beside the sign-off once the views are built, so that neither leaves a core idle for long. The tests
-# write only to their own temporary folders.
+# The tests run beside the sign-off once the views are built, so that neither leaves a core idle for long. They run at
+# the lowest priority, so that they take the time that the sign-off leaves idle (its single-threaded extraction, and
+# the fault runs, where one fault outlasts the other) rather than slowing its benches. The tests write only to their
+# own temporary folders.
 test: views
-	$(MAKE) -j2 pytest signoff-run
+	$(MAKE) -j2 pytest signoff-run PYTEST_PREFIX="nice -n 19"
 
 pytest: setup
-	$(PYTHON) -m pytest -v
+	$(PYTEST_PREFIX) $(PYTHON) -m pytest -v
 
 clean:
 	rm -rf $(BUILD)

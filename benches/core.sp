@@ -9,6 +9,8 @@ xdut vdd 0 op on 0 0 sp sn nb rxo_core
 * start off balance, with OP high
 .ic v(op)={vdd} v(on)={vdd-0.3}
 
+* KLU, as in the lo bench
+.option klu
 .tran 5p 10n
 .meas tran idd_ma avg par('-1000*i(vdd)') from=5n to=10n
 

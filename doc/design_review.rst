@@ -44,12 +44,12 @@ Findings of *Design review of the plan*
      - The swing equation missed the coupling share and the drain capacitance, and the swing was measured at a code out of band.
      - high
      - The swing equation holds the coupling share. The swing row is measured with the frequency at the code found.
-     - ``tests/test_hand.py`` compares the swing with ngspice. The mixer_swing row is judged by the lo bench on the extracted lo_mixer at all 27 conditions of the frequency row, in the same run as the frequency and at the code found (least 478 mV at slow, 1.08 V and 125 C in the sign-off run of commit 8d57974, ``doc/lo_mixer.rst``); ``tests/test_lo.py`` reads the least of the two gate pairs in both orders.
+     - ``tests/test_hand.py`` compares the swing with ngspice. The mixer_swing row is judged by the lo bench on the extracted lo_mixer at all 27 conditions of the frequency row, in the same run as the frequency and at the code found (least 441 mV at slow, 1.08 V and 125 C in the sign-off run of commit b98a9e9, and 418 mV at the crossing of ss transistors with bcs passives there, a row of its own; ``doc/lo_mixer.rst``); ``tests/test_lo.py`` reads the least of the two gate pairs in both orders.
    * - 7
      - With a DC-coupled LO the mixer switches never turn off.
      - high
      - AC-coupled LO with its gates biased from VLO.
-     - The switch_ratio row, judged by the lo bench on the extracted lo_mixer at all 27 conditions at the gate levels reached (least 51.4 at slow, 1.08 V and 125 C in the sign-off run of commit 8d57974), compared once with the hand model at the same run's gate levels (``murqo ratio-check``, ``doc/results/lo_mixer_ratio.csv``, 43.7 by hand; ``tests/test_qmixer.py`` holds every figure within 1.6); the qmixer cell bench's mixer_ratio stretch row.
+     - The switch_ratio row, judged by the lo bench on the extracted lo_mixer at all 27 conditions at the gate levels reached (least 50.6 at slow, 1.08 V and 125 C in the sign-off run of commit b98a9e9, and 40.2 at the crossing of ss transistors with bcs passives, a row of its own), compared once with the hand model at the same run's gate levels (``murqo ratio-check``, ``doc/results/lo_mixer_ratio.csv``, 43.5 by hand; ``tests/test_qmixer.py`` holds every figure within 1.6); the qmixer cell bench's mixer_ratio stretch row.
    * - 8
      - The quadrature bench read the phase before it settled.
      - high
@@ -84,17 +84,17 @@ Findings of the review of the mixer plan
      - The AC-coupled gates do not turn the switches off at the weak corners. At slow, 1.08 V and 125 C the QRXO gave 594 mV differential, about 250 mV peak-to-peak on each gate, and a 20 um switch set for 100 ohm on read a ratio of 5.
      - high
      - The switch ratio is the project's own row (at least 30 at every condition of the frequency row) and a constraint of the mixer's sizing, with a guard of 1.5 (1.3 until the review of the LO drive choice, below). VLO comes from a replica switch inside qmixer, at the switches' own source level, so that the gate levels follow the threshold. The drive study compared direct drive with an LO buffer on each phase before lo_mixer is drawn, and chose direct drive with the replica current set for the swing that the QRXO gives with the mixer as its load (``doc/qmixer.rst``, LO drive study).
-     - ``tests/test_mixer.py`` (the sizing holds the ratio with its guard at every condition, a weaker swing lowers the gate level); the drive study (``doc/results/drive_study.csv``, ``drive_quadrature.csv`` and its first run in ``drive_first/``) and its review below; the mixer_ratio stretch row of the qmixer cell bench on the extracted qmixer at every corner. The switch_ratio row is judged by the lo bench on the extracted lo_mixer: it is met at every condition, least 51.4 at slow, 1.08 V and 125 C in the sign-off run of commit 8d57974, which the review's finding 1 named the one to watch (``doc/lo_mixer.rst``).
+     - ``tests/test_mixer.py`` (the sizing holds the ratio with its guard at every condition, a weaker swing lowers the gate level); the drive study (``doc/results/drive_study.csv``, ``drive_quadrature.csv`` and its first run in ``drive_first/``) and its review below; the mixer_ratio stretch row of the qmixer cell bench on the extracted qmixer at every corner. The switch_ratio row is judged by the lo bench on the extracted lo_mixer: it is met at every condition, least 50.6 at slow, 1.08 V and 125 C in the sign-off run of commit b98a9e9, which the review's finding 1 named the one to watch. The crossing of ss transistors with bcs passives at the same supply and temperature read 29.1 with the guard at 1.5; the guard is now 2.0, the crossing reads 40.2 and is a row of its own (``doc/lo_mixer.rst``, Crossings).
    * - 12
      - Capacitance between I and Q nets has no limit. About 2 fF on each same-sign pair of gate nets moved the quadrature error by half a degree or more.
      - medium-high
      - The net I-to-Q coupling (IP-QP + IN-QN) - (IP-QN + IN-QP), summed over the output, timing and coupling-gate nets, is read from every extracted netlist by the ``crosstalk`` command bench (``murqo.crosstalk``) and held by the project's iq_coupling row (-0.5 to 0.5 fF). The mixer's gate nets GIP, GIN, GQP and GQN join the sum on lo_mixer, where the row is judged.
-     - The iq_coupling row in ``signoff run`` on the extracted lo_mixer with the mixer's gate nets (0.035 fF in the sign-off run of commit 8d57974; it read 1.10 fF in the run before, when the larger bank units brought the two banks within 1 um, and caught it); the qrxo_iq and mixer_iq stretch rows on qrxo and qmixer alone; ``tests/test_crosstalk.py`` (a pair named in both orders, each sign, unequal values in both orders, a value just past the row's limits, a missing net and garbled cards); the crosstalk study of ``make study`` (``doc/results/crosstalk_pairs.csv``, on the qrxo of an earlier sign-off).
+     - The iq_coupling row in ``signoff run`` on the extracted lo_mixer with the mixer's gate nets (+0.033 fF in the sign-off run of commit b98a9e9; it read 1.10 fF in the first run with the mixer's load, when the larger bank units brought the two banks within 1 um, and caught it); the qrxo_iq and mixer_iq stretch rows on qrxo and qmixer alone; ``tests/test_crosstalk.py`` (a pair named in both orders, each sign, unequal values in both orders, a value just past the row's limits, a missing net and garbled cards); the crosstalk study of ``make study`` (``doc/results/crosstalk_pairs.csv``, on the qrxo of an earlier sign-off).
    * - 13
      - The bias resistor had only lower bounds, and no bench set the gate nets. With a 13 ns time constant the gate means of a quad run at slow were still up to 137 mV from VLO at 8 ns, and the switch ratios read 5 to 113 against 13 when settled.
      - medium
      - ``murqo size`` draws the longest bias rppd whose time constant with the gate's capacitance stays within 1 ns at every condition (about 2 kohm), and checks that it takes under 1 % of the swing at the LO frequency. The qmixer cell bench starts each gate where its settled waveform passes at the first step and prints the gate means and their largest distance from VLO.
-     - ``tests/test_mixer.py`` (a bias resistor 0.05 um longer exceeds the time constant, the loss by hand at 1 %); ``tests/test_qmixer.py`` (the bench on the schematic settles within 2 mV); the mixer_gate_offset stretch row of the qmixer cell bench. On lo_mixer the lo, lock, sense and quad benches set ``.ic`` on the four gate nets (VLO plus the divided step of each output from the outputs' mean), and a run whose gate means over its second half lie more than 10 mV from VLO fails: the lo bench reads it as dead, the quad bench as a failed sample, the lock bench as not locked. ``tests/test_lo.py`` holds gates 9.5 mV and 10.5 mV off, high and low, on one gate and on two, the farthest gate named in both orders, a missing or garbled gate file, and the gate starts against a hand calculation; ``tests/test_band.py`` the same starts in the tables' decks. The gate_offset stretch row of the lo bench read 0.30 to 3.85 mV at the 27 conditions of the sign-off run of commit 8d57974.
+     - ``tests/test_mixer.py`` (a bias resistor 0.05 um longer exceeds the time constant, the loss by hand at 1 %); ``tests/test_qmixer.py`` (the bench on the schematic settles within 2 mV); the mixer_gate_offset stretch row of the qmixer cell bench. On lo_mixer the lo, lock, sense and quad benches set ``.ic`` on the four gate nets (VLO plus the divided step of each output from the outputs' mean), and a run whose gate means over its second half lie more than 10 mV from VLO fails: the lo bench reads it as dead, the quad bench as a failed sample, the lock bench as not locked. ``tests/test_lo.py`` holds gates 9.5 mV and 10.5 mV off, high and low, on one gate and on two, the farthest gate named in both orders, a missing or garbled gate file, and the gate starts against a hand calculation; ``tests/test_band.py`` the same starts in the tables' decks. The gate_offset stretch row of the lo bench read 0.26 to 3.94 mV at the 27 conditions of the sign-off run of commit b98a9e9.
    * - 14
      - CI time was judged on single runs, while the same table took 45 to 54 minutes in three runs on 2 cores.
      - medium
@@ -144,7 +144,7 @@ A reviewer who had no part in the study read the choice of direct drive (``doc/q
      - The rebiased rows repeat the direct rows, because the rebias searches only below the sized current and returns it where the hand model holds, and the direct swing still grew by about 18 mV from 4 to 8 ns.
      - low
      - ``doc/qmixer.rst`` says that the rebias returned the sized current. The benches on lo_mixer run for 8 ns or more with the gates started settled.
-     - The lo bench on lo_mixer runs 8 ns with the gates started settled; its gate_offset row stays within 3.85 mV (sign-off run of commit 8d57974).
+     - The lo bench on lo_mixer runs 8 ns with the gates started settled; its gate_offset row stays within 3.94 mV (sign-off run of commit b98a9e9).
 
 Cases found in sign-off
 -----------------------

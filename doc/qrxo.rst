@@ -18,7 +18,7 @@ because the I core is pulled towards Q, and the Q core towards the inverted I. T
 
 The lag is an rppd in series with each coupling gate. With the gate's capacitance of about 31.5 fF (22.5 um by 0.13 um at tt and 27 C, from the characterisation table), it forms a low-pass whose delay at 2.44 GHz is arctan(2π f R C): 20 degrees for the chosen 746 ohm.
 
-How much lag each corner needs comes from ``specs/qrxo.lag.csv``, written by ``make lag-table``. At each corner and at six timing plates from 12 to 22 um, which hold the capacitances that the band plan uses at its chosen codes (14.5 to 21.6 um as plates of equal capacitance in the plan of commit 8d57974), the two coupled schematic cores with the schematic qmixer as their load start settled in the wrong sense: the intended settled state with the Q core's nodes swapped, and the I core's positive output 10 mV lower. The table gives the lock time in 30 ns for lag lengths of 1 to 6 um at a width of 1 um. ``murqo size`` takes, in each row, the shortest length from which no longer one fails to lock (a length at which the cores die says nothing about the sense), and draws the lag at 1.27 times the resistance of the weakest row's length. The margin of 1.27 was the most that the band plan could hold with the 20 um coupling of an earlier sizing: at 1.5 times the cores ran too slowly for the plan to find a code in band at every condition. The lag that the sense needs falls steeply as the coupling widens (Coupling width, below), so the lag table is made again after every change of the coupling.
+How much lag each corner needs comes from ``specs/qrxo.lag.csv``, written by ``make lag-table``. At each corner and at six timing plates from 12 to 22 um, which hold the capacitances that the band plan uses at its chosen codes (14.5 to 21.7 um as plates of equal capacitance in the plan of commit b98a9e9), the two coupled schematic cores with the schematic qmixer as their load start settled in the wrong sense: the intended settled state with the Q core's nodes swapped, and the I core's positive output 10 mV lower. The table gives the lock time in 30 ns for lag lengths of 1 to 6 um at a width of 1 um. ``murqo size`` takes, in each row, the shortest length from which no longer one fails to lock (a length at which the cores die says nothing about the sense), and draws the lag at 1.27 times the resistance of the weakest row's length. The margin of 1.27 was the most that the band plan could hold with the 20 um coupling of an earlier sizing: at 1.5 times the cores ran too slowly for the plan to find a code in band at every condition. The lag that the sense needs falls steeply as the coupling widens (Coupling width, below), so the lag table is made again after every change of the coupling.
 
 ==============================  ===============================================
 Figure                          Value
@@ -79,30 +79,30 @@ The plan scores a sizing by the least margin by which the slowest condition's fa
 ==========================  ========================  ========================
 Figure                      Plan with 60 fF           Plan with the mixer
 ==========================  ========================  ========================
-core timing plates          2 x 12.7 um x 12.7 um     2 x 13.2 um x 13.2 um
+core timing plates          2 x 12.7 um x 12.7 um     2 x 13.3 um x 13.3 um
 fine and band plates        6.8 um and 16.6 um        7.1 um and 17.4 um
-widest step near the band   2.709 % (limit 2.71 %)    2.641 % (limit 2.72 %)
-margin above the band       0.86 %                    0.72 %
-margin below the band       0.59 %                    0.43 %
+widest step near the band   2.709 % (limit 2.71 %)    2.606 % (limit 2.72 %)
+margin above the band       0.86 %                    0.30 %
+margin below the band       0.59 %                    0.45 %
 calibration                 1.184 to 1.267            1.201 to 1.296
 ==========================  ========================  ========================
 
 Load of the tables
 ~~~~~~~~~~~~~~~~~~
 
-Up to commit 01ef818 the lag and band tables were made with 60 fF on each output standing in for the mixer's gates, and the benches ran the qrxo alone with the same bench capacitors. The mixer's real load raised the schematic frequency by about 5.6 % over that stand-in (*Design review of the plan*, the checks after finding 14; 3.164 against 2.996 GHz at tt, 1.2 V and 27 C on 17 um plates, in two runs of the tables' deck made by hand outside the project's commands), more than the slowest code at the fastest condition can absorb. Since commit 55a1ba3 both tables are made with the schematic qmixer of ``murqo size`` on the four outputs, as lo_mixer joins them, with RF and the IF ports held at 0 V, a current source of 36.3 uA from VDD into ILO, and each gate started at VLO plus the divided step of its output from the outputs' mean (``murqo.band.MixerLoad``; VLO and the divider from the mixer's hand model at each condition, the outputs' mean drop I0 R from the core's sizing). The tables' stamps hold the mixer's record, so a table made with the capacitors or with another mixer is refused. The 60 fF stays the hand model's output load in the core's own sizing and in its start-up margin, where it is the larger load, and the coupling table was not made again (below).
+Up to commit 01ef818 the lag and band tables were made with 60 fF on each output standing in for the mixer's gates, and the benches ran the qrxo alone with the same bench capacitors. The mixer's real load raised the schematic frequency by about 5.6 % over that stand-in (*Design review of the plan*, the checks after finding 14; 3.164 against 2.996 GHz at tt, 1.2 V and 27 C on 17 um plates, in two runs of the tables' deck made by hand outside the project's commands), more than the slowest code at the fastest condition can absorb. Since commit 55a1ba3 both tables are made with the schematic qmixer of ``murqo size`` on the four outputs, as lo_mixer joins them, with RF and the IF ports held at 0 V, a current source from VDD into ILO at the replica's sized current (23.6 uA since the mixer's ratio guard went to 2.0, ``doc/lo_mixer.rst``, Crossings), and each gate started at VLO plus the divided step of its output from the outputs' mean (``murqo.band.MixerLoad``; VLO and the divider from the mixer's hand model at each condition, the outputs' mean drop I0 R from the core's sizing). The tables' stamps hold the mixer's record, so a table made with the capacitors or with another mixer is refused. The 60 fF stays the hand model's output load in the core's own sizing and in its start-up margin, where it is the larger load, and the coupling table was not made again (below).
 
-What moved, in the sizing of commit 55a1ba3 and the calibration of commit 8d57974:
+What moved, in the sizing of commit 55a1ba3, the calibration of commit 8d57974 and the mixer's guard of commit b98a9e9 (the plan with the mixer in the table above is that of b98a9e9):
 
 - the lag table moved by a few per cent in its lock times, but its weakest row (tt on 22 um plates, 2.0 um, 587 ohm) and so the lag (2.615 um, 746 ohm) did not move;
-- the band plan drew larger timing plates and bank units (table above);
+- the band plan drew larger timing plates and bank units (table above); with the calibration from the first lo runs on lo_mixer its margin above the band is 0.30 %, and every condition of the sign-off run of commit b98a9e9 landed in band on its first run;
 - the band plan's optimiser let a step 0.01 % wider than the guarded band through with the new table, because its penalty for a step over 0.99 of the guarded band was weighted 10; it is now weighted 1000, and the plan of commit 55a1ba3 keeps its widest step at 2.62 %;
-- the hand start-up margin at fast_hot on the smallest code rose from 1.40 to 1.45 (549 fF), still under the target of 1.5;
-- the core, its coupling width, the lag and the mixer did not move.
+- the hand start-up margin at fast_hot on the smallest code rose from 1.40 to 1.45 (556 fF), still under the target of 1.5;
+- the core, its coupling width and the lag did not move, and of the mixer only the replica's current, by its own guard.
 
-The coupling table's schematic rows (``make coupling-table``) were made with the 60 fF stand-in and were not made again: each width sizes its own lag and band plan and runs 40 mismatch samples at three corners, hours of this machine, and the coupling width is judged by the quadrature row on the extracted lo_mixer itself, which reads a bound of 2.00 degrees at fast against the budget's 2.21 (``doc/lo_mixer.rst``).
+The coupling table's schematic rows (``make coupling-table``) were made with the 60 fF stand-in and were not made again: each width sizes its own lag and band plan and runs 40 mismatch samples at three corners, hours of this machine, and the coupling width is judged by the quadrature row on the extracted lo_mixer itself, which reads a bound of 1.37 degrees at fast against the budget's 2.21 (``doc/lo_mixer.rst``).
 
-The larger bank units put the two banks 1 um apart across the axis, and the extracted qrxo then read 1.10 fF from ISN to QSN, which failed the iq_coupling row in the first sign-off with the mixer's load. The banks now keep at least the cores' gap between them (``src/murqo/qrxo_layout.py``), and the row reads 0.035 fF.
+The larger bank units put the two banks 1 um apart across the axis, and the extracted qrxo then read 1.10 fF from ISN to QSN, which failed the iq_coupling row in the first sign-off with the mixer's load. The banks now keep at least the cores' gap between them (``src/murqo/qrxo_layout.py``), and the row reads 0.033 fF.
 
 The extracted qrxo ran 10 to 14 % slower than the first plan predicted with a single guessed ratio of 1.10, and the error varied with supply and temperature. The calibration is therefore kept for each condition. It was made in five steps, each from the lo runs of a sign-off: of the first extracted qrxo (18.9 um timing plates, at a 5 ps step), of the second (14.9 um, at the 10 ps step that the bench uses), of the first qrxo with lag resistors (3.14 um lags on 12.5 um plates), of the first qrxo with the 22.5 um coupling (12.8 um plates), which ran 0.90 to 1.51 % slower than its plan predicted, and of the first qrxo with shielded coupling channels (commit 820688d), which ran 0.15 to 0.51 % faster, because its outputs carry less wiring capacitance. In the sign-off run of commit a8c1315 the measured frequency differs from the prediction at the code found by -0.12 to +0.19 %.
 
