@@ -19,6 +19,8 @@ Saving only the probed nodes is what doubled the rate. The lo deck of the qrxo b
 
 The deck includes its header and netlist from the run folder by absolute path, so keep the run folder while you time it.
 
+The extracted ``lo_mixer`` (the qrxo, the qmixer and the LO routes) simulates at **RATE_LM ns per CPU second** at the lo and lock benches' 10 ps step, RATE_TEXT Its extraction holds 305 sg13_lv_nmos against the qrxo's 229, and 6309 resistors against 3809, of which 4524 join pieces of VSS (2105 in the qrxo alone): the RC extraction makes the ground net a dense mesh between its 359 nodes. A run of one quad deck with those resistors removed and the pieces of VSS joined, made by hand outside the project's commands only to find where the time goes, took 2.88 against 5.05 CPU seconds, so the ground mesh costs about two fifths of every run. The extraction is the sign-off's, and the mesh is what it reports, so the benches run it as it is.
+
 The extracted ``rxo_core`` on its fixed capacitor simulated at 1.55 ns per CPU second with the default solver at a 5 ps step, in an earlier measurement on the 11.7 um capacitor (the median of five runs of the core bench at tt). The core bench still runs that way.
 
 Time step
@@ -62,6 +64,47 @@ A 20 ps step moves the frequency by about half a percent (Time step, above), but
 
 CI time
 -------
+
+On lo_mixer
+~~~~~~~~~~~
+
+Since commit 55a1ba3 the lo, lock, sense, quad and crosstalk benches run on the extracted lo_mixer. In the sign-off run of commit b98a9e9 the lo bench found a code in band on its first run at all 27 conditions, and the tail_half fault took 29 runs for its 27 conditions. The costs, with the rate above for the 10 ps benches and a rate a fifth higher for the quad bench at 25 ps (Quad step on lo_mixer, below):
+
+============================================================  ====  ==============  ===========
+Row or step                                                   Runs  Simulated time  CPU minutes
+============================================================  ====  ==============  ===========
+frequency, core_current, mixer_swing, switch_ratio (lo)       27    216 ns          LO_MIN
+lock_time and lock_sense (lock)                               32    256 ns          LOCK_MIN
+wrong_sense (sense)                                           4     32 ns           SENSE_MIN
+quadrature (quad, 2 runs a sample, 25 ps)                     240   1560 ns         QUAD_MIN
+crossing rows (the lo bench's search at the crossing)         2     16 ns           CROSS_MIN
+iq_coupling (crosstalk)                                       0     0               0
+tail_half fault, rerunning frequency                          29    232 ns          TAIL_MIN
+coupling_tenth fault, rerunning quadrature                    240   1560 ns         QUAD_MIN
+core stretch rows (core bench on rxo_core, KLU)               27    270 ns          2.3
+total                                                                 4142 ns         TOTAL_MIN
+============================================================  ====  ==============  ===========
+
+The lo bench also runs eight operating points of the schematic qmixer for the switch ratio at each condition, and the qmixer cell bench four short runs; together under a CPU minute.
+
+Two whole runs of ``.ci/run`` on clean clones of commit 463bcd5 (the benches on lo_mixer, 12 ns lock runs, the quad bench at 20 ps), held to cores 0 and 1 and to cores 2 and 3 at the same time, took 2854 s and 2891 s (47.6 and 48.2 minutes), over the design figure of 45 minutes, while sign-off runs and step studies of this issue ran on cores 4 to 7. Both ended SIGNOFF PASS with every row met. The spec check took 1380 and 1393 s and the faults check 1396 and 1419 s, with pytest beside the spec check (464 and 480 s). A second pair, of commit b98a9e9 (the lock runs at 8 ns and the quad bench at 25 ps, the crossing bench added), took 2846 s and 2859 s in the same way, with a sign-off run of the checkout and the crossing study on cores 4 to 7 for most of it: spec 1463 and 1467 s, faults 1301 and 1304 s, pytest 530 and 529 s.
+
+Two things set the time. The faults check runs its two faults side by side on one core each, and coupling_tenth's 240 quad runs on the faulty lo_mixer take about 1300 s alone, while tail_half ends after a third of that, so one core idled for about 850 s. And pytest took half a core from the spec check for its whole length. Since commit dd497c8 ``make test`` runs pytest at the lowest priority (``nice -n 19``), so that it takes the time that the sign-off leaves idle (the single-threaded extraction and that idle core) instead of slowing the benches, and the core bench solves with KLU (4.5 against 5.7 CPU seconds for a run, with the same figures to five digits at tt, slow and fast). The lock runs went from 12 to 8 ns and the quad bench's step from 20 to 25 ps, each after the comparison below.
+
+CI_FINAL
+
+Lock run length on lo_mixer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 36 lock and sense runs of 12 ns at tt, slow, fast and fast_hot on lo_mixer, with the mixer's ratio guard at 2.0 (a sign-off run of the tree after commit 463bcd5), read again with their waveforms cut at 8 ns and at 6 ns by a short script made by hand outside the project's commands, gave the same lock time to 0.1 ps in every run. The longest was 3.31 ns (slow, start 7). A lock needs its last four cycles, about 1.7 ns, inside the window, so an 8 ns run reads every lock up to about 6 ns and reads a later one as not locked, which is stricter than the row's 60 ns.
+
+Quad step on lo_mixer
+~~~~~~~~~~~~~~~~~~~~~
+
+Samples 1 to 8 at each of tt, slow and fast of the quad bench's sign-off runs at 20 ps on lo_mixer were run again at 25 ps and at 30 ps, both starts of each, by a short script made by hand outside the project's commands. At 25 ps every sample read within 0.019 degrees of its 20 ps reading (largest at tt, sample 6), about as close as 20 ps was to 10 ps on the qrxo (0.022 degrees). At 30 ps the readings moved by up to 0.17 degrees at tt and fast, a third of a sigma, so the bench steps at 25 ps. A 25 ps run of the quad deck took 4.46 CPU seconds against 5.3 to 5.9 at 20 ps.
+
+On the qrxo
+~~~~~~~~~~~
 
 In the sign-off run of commit a8c1315, the lo bench found a code in band on its first run at every one of the 27 conditions, so the frequency and current rows cost 27 runs of 8 ns. The lock rows cost one run of 12 ns for each of the eight starts at each of the four corners, and the wrong-sense row one run of 12 ns at each corner. The longest lock in those runs took 2.5 ns, so 12 ns leaves room for the last four cycles that must lie in the window, and a longer lock fails the row instead of passing it. The crosstalk bench only reads the extracted netlist. The tail_half fault reruns the frequency row on the halved qrxo, where 24 of the 27 conditions give no frequency in band, 23 conditions take one run and four take two.
 

@@ -329,7 +329,7 @@ Crossings
 Start-up
 --------
 
-The hand start-up margin at fast_hot on the smallest code (513 fF between the timing nodes at bcs, with the 60 fF mixer load and the other core's coupling gate on each drain) is 1.40, against the design target of 1.5. This is a known miss. The lag slows the cores, so the plan draws a smaller timing capacitor than without it (2 x 12.7 um against 14.9 um before the lag, when the margin was 1.54), and the smallest code falls under the capacitance at which the hand margin reaches 1.5 (about 600 fF at bcs). The schematic cores with their lag die at fast_hot on 13 um plates and less (``specs/qrxo.band.csv``), so the plan does not predict those codes there and the bench never runs them. Every code that the benches chose started, at all 27 conditions and at the four lock corners. The hand model is of one core and does not hold the coupling or the lag.
+The hand start-up margin at fast_hot on the smallest code (556 fF between the timing nodes at bcs in the plan of commit b98a9e9, with the 60 fF mixer load and the other core's coupling gate on each drain) is 1.45, against the design target of 1.5 (1.40 on 513 fF before the plates were sized with the mixer's load). This is a known miss. The lag slows the cores, so the plan draws a smaller timing capacitor than without it (2 x 12.7 um against 14.9 um before the lag, when the margin was 1.54), and the smallest code falls under the capacitance at which the hand margin reaches 1.5 (about 600 fF at bcs). The schematic cores with their lag die at fast_hot on 13 um plates and less (``specs/qrxo.band.csv``), so the plan does not predict those codes there and the bench never runs them. Every code that the benches chose started, at all 27 conditions and at the four lock corners. The hand model is of one core and does not hold the coupling or the lag.
 
 Layout
 ------

@@ -41,7 +41,7 @@ Every sizing check runs with the real mirror. The hand model takes the tail curr
 Start-up and headroom
 ---------------------
 
-The hand start-up margin at fast_hot is judged on the smallest code of the band plan, 513 fF between the timing nodes, with 60 fF of mixer load and the other core's coupling gate on each drain. It is 1.40, a known miss against the design target of 1.5 (``doc/qrxo.rst``, Start-up). On the timing capacitor of the core's own hand frequency equation, which the band plan replaced, the best margin over every switch width and mirror ratio was 1.16 with the first coupling of 20 um (414 fF), and it is 1.14 with the chosen 22.5 um. The drain carries about 390 fF, of which 230 fF come from the switches: the other switch's gate and the gate-drain capacitance that joins the two drains, which counts twice because the drains move in opposite senses. The following attempts were made on the 414 fF capacitor with the 20 um coupling, each sized by ``murqo size``:
+The hand start-up margin at fast_hot is judged on the smallest code of the band plan, 556 fF between the timing nodes in the plan of commit b98a9e9, with 60 fF of mixer load and the other core's coupling gate on each drain. It is 1.45, a known miss against the design target of 1.5 (``doc/qrxo.rst``, Start-up). On the timing capacitor of the core's own hand frequency equation, which the band plan replaced, the best margin over every switch width and mirror ratio was 1.16 with the first coupling of 20 um (414 fF), and it is 1.14 with the chosen 22.5 um. The drain carries about 390 fF, of which 230 fF come from the switches: the other switch's gate and the gate-drain capacitance that joins the two drains, which counts twice because the drains move in opposite senses. The following attempts were made on the 414 fF capacitor with the 20 um coupling, each sized by ``murqo size``:
 
 =====================================  ====================  ===============
 Change                                 Start-up at fast_hot  Headroom (mV)

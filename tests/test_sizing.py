@@ -71,7 +71,7 @@ def test_real_mirror_carries_less_than_its_ratio(sized):
 
 
 @pytest.mark.xfail(strict=True, reason="known miss: the smallest code at fast_hot starts with a hand margin of "
-                                       "1.40 against 1.5")
+                                       "1.45 against 1.5")
 def test_startup_margin_meets_target(sized):
     """The hand start-up margin at fast_hot on the smallest code of the band plan, with the mixer load.
 

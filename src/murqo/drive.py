@@ -4,14 +4,13 @@ import concurrent.futures
 import csv
 import json
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
 from scipy import optimize
 
-from murqo import blocks, coupling, lo, lock, measure, mixer, netlist, ngspice, qmixer, quad, sizing, spec as specification
+from murqo import band, blocks, coupling, lo, lock, measure, mixer, netlist, ngspice, qmixer, quad, sizing, spec as specification
 from murqo.devices import CapCmim, Nmos, Pmos, Rppd
 
 OPTIONS = ("direct", "rebiased", "buffer")
@@ -70,12 +69,10 @@ def cells_file(qrxo, build, folder, nmos_um=None):
 
 def drop(value):
     """The drop below vdd of a start's output, from a number or the plan's '{vdd-0.1}'."""
-    if isinstance(value, (int, float)) and not isinstance(value, bool):
-        return float(value)
-    found = re.fullmatch(r"\{vdd-([0-9.]+)\}", str(value))
-    if not found:
-        raise DriveError(f"the start {value!r} is not a drop below vdd")
-    return float(found.group(1))
+    try:
+        return band.drop(value)
+    except band.PlanError as error:
+        raise DriveError(str(error)) from None
 
 
 def gate_starts(option, start, vlo, divider, offset):

@@ -343,14 +343,21 @@ def simulator(plan, header, cells, folder, log, cell="qrxo", condition=None):
 
 # plan and settings
 
-def read_plan(path):
+def read_json(path, error=None, hint="run 'murqo size'"):
+    """A JSON file that a step of the flow writes; a missing one names the step in the hint."""
+    error = error or BenchError
     path = Path(path)
     try:
-        plan = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except FileNotFoundError:
-        raise BenchError(f"{path}: no such file; run 'murqo size'") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BenchError(f"{path}: cannot be read ({error})") from None
+        raise error(f"{path}: no such file; {hint}") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as reason:
+        raise error(f"{path}: cannot be read ({reason})") from None
+
+
+def read_plan(path):
+    path = Path(path)
+    plan = read_json(path)
     needed = ("band_ghz", "reference_a", "load_f", "codes", "bits", "predicted_ghz", "start")
     if not isinstance(plan, dict) or any(key not in plan for key in needed):
         raise BenchError(f"{path}: not a band plan of murqo size")

@@ -3,7 +3,6 @@
 import argparse
 import csv
 import dataclasses
-import json
 import math
 import os
 import sys
@@ -33,12 +32,7 @@ class BenchError(RuntimeError):
 
 def read_figures(path=FIGURES):
     path = Path(path)
-    try:
-        figures = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no such file; run 'murqo size'") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BenchError(f"{path}: cannot be read ({error})") from None
+    figures = lo.read_json(path, BenchError)
     needed = ("ilo_ua", "if_level_v", "lo_ghz", "lo_loaded_mvpp")
     if not isinstance(figures, dict) or any(not isinstance(figures.get(key), (int, float)) for key in needed):
         raise BenchError(f"{path}: not the mixer figures of murqo size")
@@ -360,12 +354,7 @@ RATIO_FIELDS = ("switch", "gate", "high_v", "low_v", "hand_on_ohm", "bench_on_oh
 def read_levels(path):
     """The condition, gate levels and switch resistances that the lo bench wrote for its reported run."""
     path = Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no such file; run 'make signoff'") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BenchError(f"{path}: cannot be read ({error})") from None
+    record = lo.read_json(path, BenchError, "run 'make signoff'")
     try:
         condition = str(record["condition"])
         levels = {gate: (float(record["gates"][gate]["high_v"]), float(record["gates"][gate]["low_v"]))
