@@ -119,7 +119,7 @@ A reviewer who had no part in the study read the choice of direct drive (``doc/q
      - The ratio at slow, 1.08 V and 125 C was 42.0 against a sizing target of 39. Held on the schematic qmixer at that run's gate levels, it falls to 34.9 with 5 % less gate swing and to 29.0 with 10 % less, and a 10 mV rise of VLO costs about 5. The schematic mixer lacks the bottom plate and gate wiring, and lo_mixer adds LO routing, so the swing will fall.
      - high
      - The guard on the ratio is now 1.5 (a hand target of 45), which the sizing meets with 40 um switches, a 16 um coupling capacitor and a 36.3 uA replica current, at 200 ohm on by hand. The drive study was run again on that mixer.
-     - The drive study (``doc/results/drive_study.csv``); the qmixer cell bench's mixer_ratio row. The switch_ratio and mixer_swing rows on the extracted lo_mixer, at slow, 1.08 V and 125 C first and again after the band plan is sized with the mixer's load, are the next issue's; the replica current is the fallback, traded against on-resistance.
+     - The drive study (``doc/results/drive_study.csv``); the qmixer cell bench's mixer_ratio row. The switch_ratio and mixer_swing rows on the extracted lo_mixer after the band plan was sized with the mixer's load: 51.4 and 478 mV at slow, 1.08 V and 125 C with the guard at 1.5 (sign-off run of commit 8d57974). The crossing of ss transistors with bcs passives there read 29.1, and the fallback was taken: the guard is 2.0, the replica's current 23.6 uA, and the rows read 50.6 and 441 mV, the crossing 40.2 and 418 mV (sign-off run of commit b98a9e9, ``doc/lo_mixer.rst``).
    * - 2
      - The plan's first way, the QRXO sized for more swing, was not simulated, and the headroom figure given for dropping it is at -40 C, not at the weakest condition (125 C). The current row leaves about 2.9 mA of room at tt.
      - medium

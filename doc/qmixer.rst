@@ -12,7 +12,7 @@ Port                       Function
 RF                         common drain of the four switches, held at 0 V by the bench
 IFIP, IFIN, IFQP, IFQN     the switches' sources, held at 0 V by the bench
 LOIP, LOIN, LOQP, LOQN     the LO phases, from the qrxo's outputs IP, IN, QP and QN
-ILO                        the replica's current, 36.3 uA, and the gates' bias level VLO
+ILO                        the replica's current, 23.6 uA, and the gates' bias level VLO
 VSS                        substrate and the guard ring
 =========================  ==========================================================================
 
@@ -47,7 +47,7 @@ Sizing
 
 ``murqo size`` runs ``scipy.optimize.differential_evolution`` (seed 1) over the switch's fingers, the coupling capacitor's side (up to the 16 um that the layout allows) and the replica's current density. At every one of the frequency row's 27 conditions, the hand model takes the qrxo's least output swing from ``specs/qrxo.swing.csv``, scales it by the mixer's own load, divides it onto the gate, places the two gate levels about VLO, and reads the switch's resistance at 50 mV from the characterisation table at both. It takes the mixer of the least on-resistance at its weakest condition for which
 
-- the ratio of off- to on-resistance is at least 45 (the row's 30 times a guard of 1.5) at every condition,
+- the ratio of off- to on-resistance is at least 60 (the row's 30 times a guard of 2.0) at every condition,
 - the load on each LO output stays within 60 fF, and
 - the differential gate swing meets the mixer_swing row's 400 mV.
 
@@ -63,7 +63,7 @@ off-resistance at the low level        9.0 kohm
 ratio                                  45.0
 =====================================  ===================
 
-At tt, 1.2 V and 27 C the hand model gives 91 ohm on and a ratio of 920. The guard was 1.3 in the study that the reviewer read. It is 1.5 because the reviewer found that the ratio at the weakest condition falls by about a third when the gate swing falls by a tenth, and lo_mixer's LO routing and extraction will cost some swing (``doc/design_review.rst``, Review of the LO drive choice).
+At tt, 1.2 V and 27 C the hand model gives 91 ohm on and a ratio of 920. The guard was 1.3 in the study that the reviewer read. It is 1.5 because the reviewer found that the ratio at the weakest condition falls by about a third when the gate swing falls by a tenth, and lo_mixer's LO routing and extraction will cost some swing (``doc/design_review.rst``, Review of the LO drive choice). Since commit b98a9e9 the guard is 2.0, after the lo bench on the extracted lo_mixer read 29.1 at the crossing of ss transistors with bcs passives at 1.08 V and 125 C with the guard at 1.5 (``doc/lo_mixer.rst``, Crossings). With the same switches and coupling capacitor, the sizing then takes 23.6 uA into the replica, and the largest on-resistance by hand rises from 200 to 257 ohm. The drive study's tables below were made with the mixer of the 1.5 guard and were not run again.
 
 Hand model against ngspice
 --------------------------
