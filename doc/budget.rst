@@ -19,7 +19,7 @@ Saving only the probed nodes is what doubled the rate. The lo deck of the qrxo b
 
 The deck includes its header and netlist from the run folder by absolute path, so keep the run folder while you time it.
 
-The extracted ``lo_mixer`` (the qrxo, the qmixer and the LO routes) simulates at **RATE_LM ns per CPU second** at the lo and lock benches' 10 ps step, RATE_TEXT Its extraction holds 305 sg13_lv_nmos against the qrxo's 229, and 6309 resistors against 3809, of which 4524 join pieces of VSS (2105 in the qrxo alone): the RC extraction makes the ground net a dense mesh between its 359 nodes. A run of one quad deck with those resistors removed and the pieces of VSS joined, made by hand outside the project's commands only to find where the time goes, took 2.88 against 5.05 CPU seconds, so the ground mesh costs about two fifths of every run. The extraction is the sign-off's, and the mesh is what it reports, so the benches run it as it is.
+The extracted ``lo_mixer`` (the qrxo, the qmixer and the LO routes) simulates at **0.58 ns per CPU second** at the lo and lock benches' 10 ps step: five runs of the lock bench's deck at tt, 1.2 V and 27 C from start 1 (8 ns, place 13), from the sign-off run of commit b98a9e9, started together on cores 3 to 7 of this machine with nothing else running, took 12.09, 13.25, 13.87, 15.35 and 15.81 CPU seconds, and the median sets the rate. This machine was not equally fast through the session: the lo deck of the first lo_mixer, which took 9.2 CPU seconds at 23:05, took 13.7 at 02:15, when the five runs were made, so at the earlier speed lo_mixer ran at about 0.87 ns per CPU second. In the same minute at that earlier speed, the lo deck of the extracted qrxo took 6.3 CPU seconds and that of lo_mixer 8.8, 1.4 times as long. Its extraction holds 305 sg13_lv_nmos against the qrxo's 229, and 6309 resistors against 3809, of which 4524 join pieces of VSS (2105 in the qrxo alone): the RC extraction makes the ground net a dense mesh between its 359 nodes. A run of one quad deck with those resistors removed and the pieces of VSS joined, made by hand outside the project's commands only to find where the time goes, took 2.88 against 5.05 CPU seconds, so the ground mesh costs about two fifths of every run. The extraction is the sign-off's, and the mesh is what it reports, so the benches run it as it is.
 
 The extracted ``rxo_core`` on its fixed capacitor simulated at 1.55 ns per CPU second with the default solver at a 5 ps step, in an earlier measurement on the 11.7 um capacitor (the median of five runs of the core bench at tt). The core bench still runs that way.
 
@@ -68,21 +68,21 @@ CI time
 On lo_mixer
 ~~~~~~~~~~~
 
-Since commit 55a1ba3 the lo, lock, sense, quad and crosstalk benches run on the extracted lo_mixer. In the sign-off run of commit b98a9e9 the lo bench found a code in band on its first run at all 27 conditions, and the tail_half fault took 29 runs for its 27 conditions. The costs, with the rate above for the 10 ps benches and a rate a fifth higher for the quad bench at 25 ps (Quad step on lo_mixer, below):
+Since commit 55a1ba3 the lo, lock, sense, quad and crosstalk benches run on the extracted lo_mixer. In the sign-off run of commit b98a9e9 the lo bench found a code in band on its first run at all 27 conditions, and the tail_half fault took 29 runs for its 27 conditions. The costs, with the rate above for the 10 ps benches and 1.16 ns per CPU second for the quad bench at 25 ps (1.6 times the 10 ps rate at 20 ps, Quad run length and step, and 1.25 times that at 25 ps, Quad step on lo_mixer, below); the core bench's row is at the earlier speed of the machine:
 
 ============================================================  ====  ==============  ===========
 Row or step                                                   Runs  Simulated time  CPU minutes
 ============================================================  ====  ==============  ===========
-frequency, core_current, mixer_swing, switch_ratio (lo)       27    216 ns          LO_MIN
-lock_time and lock_sense (lock)                               32    256 ns          LOCK_MIN
-wrong_sense (sense)                                           4     32 ns           SENSE_MIN
-quadrature (quad, 2 runs a sample, 25 ps)                     240   1560 ns         QUAD_MIN
-crossing rows (the lo bench's search at the crossing)         2     16 ns           CROSS_MIN
+frequency, core_current, mixer_swing, switch_ratio (lo)       27    216 ns          6.2
+lock_time and lock_sense (lock)                               32    256 ns          7.4
+wrong_sense (sense)                                           4     32 ns           0.9
+quadrature (quad, 2 runs a sample, 25 ps)                     240   1560 ns         22.4
+crossing rows (the lo bench's search at the crossing)         2     16 ns           0.5
 iq_coupling (crosstalk)                                       0     0               0
-tail_half fault, rerunning frequency                          29    232 ns          TAIL_MIN
-coupling_tenth fault, rerunning quadrature                    240   1560 ns         QUAD_MIN
+tail_half fault, rerunning frequency                          29    232 ns          6.7
+coupling_tenth fault, rerunning quadrature                    240   1560 ns         22.4
 core stretch rows (core bench on rxo_core, KLU)               27    270 ns          2.3
-total                                                                 4142 ns         TOTAL_MIN
+total                                                                 4142 ns         68.8
 ============================================================  ====  ==============  ===========
 
 The lo bench also runs eight operating points of the schematic qmixer for the switch ratio at each condition, and the qmixer cell bench four short runs; together under a CPU minute.
@@ -91,7 +91,7 @@ Two whole runs of ``.ci/run`` on clean clones of commit 463bcd5 (the benches on 
 
 Two things set the time. The faults check runs its two faults side by side on one core each, and coupling_tenth's 240 quad runs on the faulty lo_mixer take about 1300 s alone, while tail_half ends after a third of that, so one core idled for about 850 s. And pytest took half a core from the spec check for its whole length. Since commit dd497c8 ``make test`` runs pytest at the lowest priority (``nice -n 19``), so that it takes the time that the sign-off leaves idle (the single-threaded extraction and that idle core) instead of slowing the benches, and the core bench solves with KLU (4.5 against 5.7 CPU seconds for a run, with the same figures to five digits at tt, slow and fast). The lock runs went from 12 to 8 ns and the quad bench's step from 20 to 25 ps, each after the comparison below.
 
-CI_FINAL
+The pair of commit dd497c8, held to cores 0 and 1 and to cores 2 and 3 with nothing else running on the machine (the second started 50 s after the first, so that their ``pip install`` steps did not meet), took **2665 s (44.4 minutes) and 2673 s (44.6 minutes)**, both SIGNOFF PASS with every row met: spec 1210 and 1198 s, faults 1364 and 1380 s, and pytest, at the lowest priority beside them, ended after 1653 and 1643 s with 1100 passed and the 2 known misses. The worse is 0.4 minutes under the design figure of 45, a thin margin. The faults check is now the larger part: coupling_tenth's quad runs on one core make it, and the ground mesh of the extraction (Measured rates, above) makes those runs about two fifths slower than the circuit alone would. Commits e0ebfcc and 4387a04 after it change two file readers, the drive study's start reader and the docs, and were not timed again on two cores.
 
 Lock run length on lo_mixer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
