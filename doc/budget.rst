@@ -19,7 +19,7 @@ Saving only the probed nodes is what doubled the rate. The lo deck of the qrxo b
 
 The deck includes its header and netlist from the run folder by absolute path, so keep the run folder while you time it.
 
-The extracted ``lo_mixer`` (the qrxo, the qmixer and the LO routes) simulates at **0.58 ns per CPU second** at the lo and lock benches' 10 ps step: five runs of the lock bench's deck at tt, 1.2 V and 27 C from start 1 (8 ns, place 13), from the sign-off run of commit b98a9e9, started together on cores 3 to 7 of this machine with nothing else running, took 12.09, 13.25, 13.87, 15.35 and 15.81 CPU seconds, and the median sets the rate. This machine was not equally fast through the session: the lo deck of the first lo_mixer, which took 9.2 CPU seconds at 23:05, took 13.7 at 02:15, when the five runs were made, so at the earlier speed lo_mixer ran at about 0.87 ns per CPU second. In the same minute at that earlier speed, the lo deck of the extracted qrxo took 6.3 CPU seconds and that of lo_mixer 8.8, 1.4 times as long. Its extraction holds 305 sg13_lv_nmos against the qrxo's 229, and 6309 resistors against 3809, of which 4524 join pieces of VSS (2105 in the qrxo alone): the RC extraction makes the ground net a dense mesh between its 359 nodes. A run of one quad deck with those resistors removed and the pieces of VSS joined, made by hand outside the project's commands only to find where the time goes, took 2.88 against 5.05 CPU seconds, so the ground mesh costs about two fifths of every run. The extraction is the sign-off's, and the mesh is what it reports, so the benches run it as it is.
+The extracted ``lo_mixer`` (the qrxo, the qmixer and the LO routes) simulates at **0.58 ns per CPU second** at the lo and lock benches' 10 ps step: five runs of the lock bench's deck at tt, 1.2 V and 27 C from start 1 (8 ns, place 13), from the sign-off run of commit b98a9e9, started together on cores 3 to 7 of this machine with nothing else running, took 12.09, 13.25, 13.87, 15.35 and 15.81 CPU seconds, and the median sets the rate. This machine was not equally fast through the session: the lo deck of the first lo_mixer, which took 9.2 CPU seconds at 23:05, took 13.7 at 02:15, when the five runs were made, so at the earlier speed lo_mixer ran at about 0.87 ns per CPU second. In the same minute at that earlier speed, the lo deck of the extracted qrxo took 6.3 CPU seconds and that of lo_mixer 8.8, 1.4 times as long. Its extraction holds 305 sg13_lv_nmos against the qrxo's 229, and 6309 resistors against 3809, of which 4524 join pieces of VSS (2105 in the qrxo alone): the RC extraction makes the ground net a dense mesh between its 359 nodes. A run of one quad deck with those resistors removed and the pieces of VSS joined, run outside the project's commands only to find where the time goes, took 2.88 against 5.05 CPU seconds, so the ground mesh costs about two fifths of every run. The extraction is the sign-off's, and the mesh is what it reports, so the benches run it as it is.
 
 The extracted ``rxo_core`` on its fixed capacitor simulated at 1.55 ns per CPU second with the default solver at a 5 ps step, in an earlier measurement on the 11.7 um capacitor (the median of five runs of the core bench at tt). The core bench still runs that way.
 
@@ -58,9 +58,9 @@ Run                        Largest difference from 8 ns         Largest r  Sampl
 8 ns at 10 ps              0                                    0.0007     0
 =========================  ===================================  =========  ===================
 
-No run of 3 or 4 ns can be read, because the bench's measurement of the outputs needs 11 rising crossings (finding 1 of the design review), which take about 4.6 ns at 2.4 GHz. A first cut to 5 ns lost the coupling_tenth fault: its qrxo runs at 1.75 to 1.84 GHz, and 5 ns holds only 8 or 9 rising crossings there, so every sample printed the failing value of 1000 degrees. ``signoff run`` does not count a row in which all 40 samples give the same figure as a catch, because nothing then shows that the mismatch acts. At 6.5 ns the faulty qrxo is read at every corner, with r under 0.06, within 0.16 degrees of a 7 ns run (four samples at tt and fast and one at slow, run by hand outside the project's commands), so the quad bench runs for 6.5 ns.
+No run of 3 or 4 ns can be read, because the bench's measurement of the outputs needs 11 rising crossings (finding 1 of the design review), which take about 4.6 ns at 2.4 GHz. A first cut to 5 ns lost the coupling_tenth fault: its qrxo runs at 1.75 to 1.84 GHz, and 5 ns holds only 8 or 9 rising crossings there, so every sample printed the failing value of 1000 degrees. ``signoff run`` does not count a row in which all 40 samples give the same figure as a catch, because nothing then shows that the mismatch acts. At 6.5 ns the faulty qrxo is read at every corner, with r under 0.06, within 0.16 degrees of a 7 ns run (four samples at tt and fast and one at slow, run outside the project's commands), so the quad bench runs for 6.5 ns.
 
-A 20 ps step moves the frequency by about half a percent (Time step, above), but both cores take the same steps, so the phase between them hardly moves. On 8 seeds at each of tt, slow and fast, two 6.5 ns runs at 20 ps read within 0.022 degrees of the same at 10 ps, and took 180 CPU seconds against 291 for the 48 runs (run by hand outside the project's commands, four at a time). The quad bench uses 20 ps, and the lo, lock and sense benches keep 10 ps, because they read the frequency and the lock time.
+A 20 ps step moves the frequency by about half a percent (Time step, above), but both cores take the same steps, so the phase between them hardly moves. On 8 seeds at each of tt, slow and fast, two 6.5 ns runs at 20 ps read within 0.022 degrees of the same at 10 ps, and took 180 CPU seconds against 291 for the 48 runs (run outside the project's commands, four at a time). The quad bench uses 20 ps, and the lo, lock and sense benches keep 10 ps, because they read the frequency and the lock time.
 
 CI time
 -------
@@ -96,12 +96,12 @@ The pair of commit dd497c8, held to cores 0 and 1 and to cores 2 and 3 with noth
 Lock run length on lo_mixer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 36 lock and sense runs of 12 ns at tt, slow, fast and fast_hot on lo_mixer, with the mixer's ratio guard at 2.0 (a sign-off run of the tree after commit 463bcd5), read again with their waveforms cut at 8 ns and at 6 ns by a short script made by hand outside the project's commands, gave the same lock time to 0.1 ps in every run. The longest was 3.31 ns (slow, start 7). A lock needs its last four cycles, about 1.7 ns, inside the window, so an 8 ns run reads every lock up to about 6 ns and reads a later one as not locked, which is stricter than the row's 60 ns.
+The 36 lock and sense runs of 12 ns at tt, slow, fast and fast_hot on lo_mixer, with the mixer's ratio guard at 2.0 (a sign-off run of the tree after commit 463bcd5), read again with their waveforms cut at 8 ns and at 6 ns by a short script outside the project's commands, gave the same lock time to 0.1 ps in every run. The longest was 3.31 ns (slow, start 7). A lock needs its last four cycles, about 1.7 ns, inside the window, so an 8 ns run reads every lock up to about 6 ns and reads a later one as not locked, which is stricter than the row's 60 ns.
 
 Quad step on lo_mixer
 ~~~~~~~~~~~~~~~~~~~~~
 
-Samples 1 to 8 at each of tt, slow and fast of the quad bench's sign-off runs at 20 ps on lo_mixer were run again at 25 ps and at 30 ps, both starts of each, by a short script made by hand outside the project's commands. At 25 ps every sample read within 0.019 degrees of its 20 ps reading (largest at tt, sample 6), about as close as 20 ps was to 10 ps on the qrxo (0.022 degrees). At 30 ps the readings moved by up to 0.17 degrees at tt and fast, a third of a sigma, so the bench steps at 25 ps. A 25 ps run of the quad deck took 4.46 CPU seconds against 5.3 to 5.9 at 20 ps.
+Samples 1 to 8 at each of tt, slow and fast of the quad bench's sign-off runs at 20 ps on lo_mixer were run again at 25 ps and at 30 ps, both starts of each, by a short script outside the project's commands. At 25 ps every sample read within 0.019 degrees of its 20 ps reading (largest at tt, sample 6), about as close as 20 ps was to 10 ps on the qrxo (0.022 degrees). At 30 ps the readings moved by up to 0.17 degrees at tt and fast, a third of a sigma, so the bench steps at 25 ps. A 25 ps run of the quad deck took 4.46 CPU seconds against 5.3 to 5.9 at 20 ps.
 
 On the qrxo
 ~~~~~~~~~~~
@@ -122,7 +122,7 @@ core stretch rows (core bench on rxo_core)  27    270 ns          2.9
 total                                             4286 ns         36.3
 ==========================================  ====  ==============  ===========
 
-The mixer's cell bench adds four runs, one at each corner, on the extracted qmixer: an AC run, 5 ns of transient at a 5 ps step and eight operating points. The three decks of the tt run of the sign-off of commit 8a81467, run again by hand outside the project's commands, took 0.63, 1.58 and 0.33 CPU seconds, so the bench costs about 10 CPU seconds in all. The qmixer_crosstalk bench only reads the netlist. ``murqo size`` now also sizes the mixer, which adds about 15 s to every sizing.
+The mixer's cell bench adds four runs, one at each corner, on the extracted qmixer: an AC run, 5 ns of transient at a 5 ps step and eight operating points. The three decks of the tt run of the sign-off of commit 8a81467, run again outside the project's commands, took 0.63, 1.58 and 0.33 CPU seconds, so the bench costs about 10 CPU seconds in all. The qmixer_crosstalk bench only reads the netlist. ``murqo size`` now also sizes the mixer, which adds about 15 s to every sizing.
 
 The CPU minutes follow from the rate above, and for the quad runs from a rate 1.6 times higher at their 20 ps step (2.28 ns per CPU second, from the 291 against 180 CPU seconds in Quad run length and step). Against the table of commit bccb2a9 (4998 ns, 58.8 minutes), the quad runs at 6.5 ns save 720 ns, and their step saves another 14 CPU minutes. The rest of a run is not simulation: Magic extracts the qrxo once for the sign-off and once for each fault, from scratch in a clean clone, because each fault changes the core, and it runs on one core.
 

@@ -120,7 +120,7 @@ Crossings
 
 ``python3 -m murqo.cli crossings`` runs the lo bench's search on the extracted lo_mixer of a sign-off at slow transistors with fast passives (ss with bcs) and at fast transistors with slow passives (ff with wcs), each at the frequency row's nine supplies and temperatures, with the gates started at the levels of the plan's condition of the same transistors, and reads the swing and ratio as the lo bench does (``doc/results/crossings.csv``).
 
-On the sign-off of commit 8d57974, with the mixer's ratio guard at 1.5 and 36.3 uA into ILO, 17 of the 18 conditions met the frequency, mixer_swing and switch_ratio rows. At ss with bcs, 1.08 V and 125 C the switch ratio was 29.1 (gate swing 411 mV): the bcs rppd give the cores about 12 % less swing than wcs at the same supply and temperature. Runs of that condition's deck with less current into ILO, made by hand outside the project's commands, read 36.4 at 25 uA, 42.1 at 18 uA and 48.0 at 12 uA, and at slow, 1.08 V and 125 C 65.2, 76.6 and 88.6, with the frequency within 0.2 %. The mend is a guard of 2.0 on the ratio in the mixer's sizing (``specs/qrxo.toml``), which lowers ILO to 23.6 uA and raises the largest on-resistance by hand from 200 to 257 ohm. The lag and band tables, whose stamps hold the mixer's current, were made again, and the plan moved its timing plates from 13.2 to 13.3 um.
+On the sign-off of commit 8d57974, with the mixer's ratio guard at 1.5 and 36.3 uA into ILO, 17 of the 18 conditions met the frequency, mixer_swing and switch_ratio rows. At ss with bcs, 1.08 V and 125 C the switch ratio was 29.1 (gate swing 411 mV): the bcs rppd give the cores about 12 % less swing than wcs at the same supply and temperature. Runs of that condition's deck with less current into ILO, run outside the project's commands, read 36.4 at 25 uA, 42.1 at 18 uA and 48.0 at 12 uA, and at slow, 1.08 V and 125 C 65.2, 76.6 and 88.6, with the frequency within 0.2 %. The mend is a guard of 2.0 on the ratio in the mixer's sizing (``specs/qrxo.toml``), which lowers ILO to 23.6 uA and raises the largest on-resistance by hand from 200 to 257 ohm. The lag and band tables, whose stamps hold the mixer's current, were made again, and the plan moved its timing plates from 13.2 to 13.3 um.
 
 The case became three rows of the project's own (crossing_frequency, crossing_mixer_swing and crossing_switch_ratio), read by the crossing bench (``python3 -m murqo.crossings``), which runs the lo bench's search at that crossing with a header of the kit's models that it writes itself. A corner in ``signoff/qrxo.toml`` would run every row there, and the lock, sense and quad benches take their code from the band plan, which holds no crossing: a first try with such a corner read every lock start there as not locked, because the lock bench took the slow corner's code, at which the cores with bcs passives do not run.
 

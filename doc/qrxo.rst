@@ -90,7 +90,7 @@ calibration                 1.184 to 1.267            1.201 to 1.296
 Load of the tables
 ~~~~~~~~~~~~~~~~~~
 
-Up to commit 01ef818 the lag and band tables were made with 60 fF on each output standing in for the mixer's gates, and the benches ran the qrxo alone with the same bench capacitors. The mixer's real load raised the schematic frequency by about 5.6 % over that stand-in (*Design review of the plan*, the checks after finding 14; 3.164 against 2.996 GHz at tt, 1.2 V and 27 C on 17 um plates, in two runs of the tables' deck made by hand outside the project's commands), more than the slowest code at the fastest condition can absorb. Since commit 55a1ba3 both tables are made with the schematic qmixer of ``murqo size`` on the four outputs, as lo_mixer joins them, with RF and the IF ports held at 0 V, a current source from VDD into ILO at the replica's sized current (23.6 uA since the mixer's ratio guard went to 2.0, ``doc/lo_mixer.rst``, Crossings), and each gate started at VLO plus the divided step of its output from the outputs' mean (``murqo.band.MixerLoad``; VLO and the divider from the mixer's hand model at each condition, the outputs' mean drop I0 R from the core's sizing). The tables' stamps hold the mixer's record, so a table made with the capacitors or with another mixer is refused. The 60 fF stays the hand model's output load in the core's own sizing and in its start-up margin, where it is the larger load, and the coupling table was not made again (below).
+Up to commit 01ef818 the lag and band tables were made with 60 fF on each output standing in for the mixer's gates, and the benches ran the qrxo alone with the same bench capacitors. The mixer's real load raised the schematic frequency by about 5.6 % over that stand-in (*Design review of the plan*, the checks after finding 14; 3.164 against 2.996 GHz at tt, 1.2 V and 27 C on 17 um plates, in two runs of the tables' deck run outside the project's commands), more than the slowest code at the fastest condition can absorb. Since commit 55a1ba3 both tables are made with the schematic qmixer of ``murqo size`` on the four outputs, as lo_mixer joins them, with RF and the IF ports held at 0 V, a current source from VDD into ILO at the replica's sized current (23.6 uA since the mixer's ratio guard went to 2.0, ``doc/lo_mixer.rst``, Crossings), and each gate started at VLO plus the divided step of its output from the outputs' mean (``murqo.band.MixerLoad``; VLO and the divider from the mixer's hand model at each condition, the outputs' mean drop I0 R from the core's sizing). The tables' stamps hold the mixer's record, so a table made with the capacitors or with another mixer is refused. The 60 fF stays the hand model's output load in the core's own sizing and in its start-up margin, where it is the larger load, and the coupling table was not made again (below).
 
 What moved, in the sizing of commit 55a1ba3, the calibration of commit 8d57974 and the mixer's guard of commit b98a9e9 (the plan with the mixer in the table above is that of b98a9e9):
 
@@ -247,7 +247,7 @@ fast    -0.94 deg                  -0.24 deg                  -0.24 deg         
 
 Each figure is the quad bench's corrected reading of two 6.5 ns runs without mismatch at the corner's code (``doc/results/crosstalk_bccb2a9_quad.csv`` with that commit's band plan, and ``crosstalk_quad.csv`` on the netlist of the sign-off of commit 0c8eee4). On the old layout the I-to-Q capacitance accounted for 0.7 to 1.0 degrees. On the new one the crosstalk bench reads 0.044 fF (7.39 fF in all), the signed sum of the study's table to within its rounding (``tests/test_crosstalk.py`` sums it again). Moving what is left to ground changes the reading by at most 0.014 degrees. The largest pairs between wires now are IN-QN, IN-QP and IP-QN (0.57, 0.33 and 0.25 fF), mostly where the Q wires pass under the I channel, and they nearly cancel. Then come IN-QSP and IN-QSN (0.53 and 0.50 fF, from IN's run over the Q core, which cancel), and the gate-drain capacitance inside each core (IP-IGP 0.83 fF, IN-IGN 0.80 fF, QGN-QN and QGP-QP 0.78 fF each), which the two cores cancel between them.
 
-About -0.25 degrees (-0.32 at slow) remains without mismatch, in the old layout and the new, and it does not come from I-to-Q capacitance. Nor does it come from the outputs' wiring capacitance, which differs between the nets (36.8, 41.3, 42.9 and 39.9 fF on IP, IN, QP and QN in the extraction of commit 820688d): a run of the quad bench's two starts at tt, 1.2 V and 27 C on that netlist with 6.12 fF added from IP and 1.41 fF from QN to ground, which evens them out, read -0.32 degrees against -0.25 as extracted (run by hand outside the project's commands). Its cause was not found. It leaves the quadrature row's mean within the goal of 0.3 degrees at every corner, and at 0.32 degrees without mismatch at slow.
+About -0.25 degrees (-0.32 at slow) remains without mismatch, in the old layout and the new, and it does not come from I-to-Q capacitance. Nor does it come from the outputs' wiring capacitance, which differs between the nets (36.8, 41.3, 42.9 and 39.9 fF on IP, IN, QP and QN in the extraction of commit 820688d): a run of the quad bench's two starts at tt, 1.2 V and 27 C on that netlist with 6.12 fF added from IP and 1.41 fF from QN to ground, which evens them out, read -0.32 degrees against -0.25 as extracted (run outside the project's commands). Its cause was not found. It leaves the quadrature row's mean within the goal of 0.3 degrees at every corner, and at 0.32 degrees without mismatch at slow.
 
 Coupling width
 ~~~~~~~~~~~~~~

@@ -300,8 +300,9 @@ def read_run(folder, place, printed, cell="qrxo", stop_ns=STOP_NS):
         return Run(place, False, 0.0, 0.0, printed["idd_ma"],
                    f"the run ended with Q leading I at {in_phase.f_ghz:.4g} GHz")
     gates = read_gates(folder, in_phase.f_ghz, stop_ns) if cell == "lo_mixer" else None
-    if gates is not None and unsettled(gates):
-        return Run(place, False, 0.0, 0.0, printed["idd_ma"], unsettled(gates), gates)
+    reason = unsettled(gates) if gates is not None else None
+    if reason:
+        return Run(place, False, 0.0, 0.0, printed["idd_ma"], reason, gates)
     return Run(place, True, in_phase.f_ghz, min(in_phase.swing_mvpp, in_quadrature.swing_mvpp), printed["idd_ma"],
                in_phase.reason, gates)
 
@@ -322,9 +323,7 @@ def switch_ratio(header, mixer_cells, folder, plan, gates):
         found = qmixer.resistances(printed, len(flat))
     except (ngspice.NgspiceError, qmixer.BenchError) as error:
         raise BenchError(str(error)) from None
-    switches = {phase: (found[2 * number, phase], found[2 * number + 1, phase])
-                for number, phase in enumerate(qmixer.SWITCHES)}
-    return switches, qmixer.judge(found)
+    return qmixer.per_switch(found), qmixer.judge(found)
 
 
 def simulator(plan, header, cells, folder, log, cell="qrxo", condition=None):

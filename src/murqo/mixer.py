@@ -12,7 +12,7 @@ from pathlib import Path
 
 from scipy import optimize
 
-from murqo import characterise
+from murqo import band, characterise
 from murqo.blocks import QuadMixer
 from murqo.devices import CapCmim, DeviceError, Nmos, Rppd
 from murqo.kits import ihp_sg13g2 as kit
@@ -336,8 +336,6 @@ def size(spec, table, swings):
 def as_load(spec, table, swings, sized, offset_v):
     """The sized mixer as the qrxo's load in the lag and band tables and the benches on lo_mixer: its sources, and VLO
     and the divider of the hand model at every condition of the frequency row and at every corner."""
-    from murqo import band
-
     model = Model(spec, table, swings)
     block = sized.block
     levels = []

@@ -145,16 +145,19 @@ def resistances(printed, count):
     return found
 
 
-def judge(found):
-    """The largest on-resistance, the least off-resistance, the least ratio of the four switches and its switch.
+def per_switch(found):
+    """{switch: (on, off)} from resistances keyed by the level's index in the list [high, low] of each switch in turn,
+    as dc_deck ran them."""
+    return {phase: (found[2 * number, phase], found[2 * number + 1, phase]) for number, phase in enumerate(SWITCHES)}
 
-    found is keyed by the level's index in the list [high, low] of each switch in turn, as dc_deck ran them."""
-    on, off = {}, {}
-    for number, phase in enumerate(SWITCHES):
-        on[phase] = found[2 * number, phase]
-        off[phase] = found[2 * number + 1, phase]
-    ratios = {phase: off[phase] / on[phase] for phase in SWITCHES}
-    return max(on.values()), min(off.values()), min(ratios.values()), min(ratios, key=ratios.get)
+
+def judge(found):
+    """The largest on-resistance, the least off-resistance, the least ratio of the four switches and its switch, from
+    resistances keyed as per_switch takes them."""
+    switches = per_switch(found)
+    ratios = {phase: off / on for phase, (on, off) in switches.items()}
+    return (max(on for on, _ in switches.values()), min(off for _, off in switches.values()), min(ratios.values()),
+            min(ratios, key=ratios.get))
 
 
 def settled(header, cells, folder, figures):
