@@ -1,6 +1,9 @@
 """Shared drawing helpers for KLayout"""
 
-import pya
+try:
+    import pya
+except ImportError:
+    import klayout.db as pya
 
 from murqo.kits import ihp_sg13g2 as kit
 

@@ -42,6 +42,13 @@ LAYERS = {
     "prBoundary": (189, 0),
 }
 
+# layers that Murqo never draws but its own rules read, as the kit's deck derives the wells from them
+RULE_LAYERS = {
+    "NWell": (31, 0),
+    "nSD.block": (7, 21),
+    "PWell.block": (46, 21),
+}
+
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
