@@ -341,3 +341,54 @@ def test_other_top_cell_fails(tmp_path, capsys):
     sketch.write()
     assert rules.main(["--cell", "qrxo", "--gds", str(sketch.path)]) == 1
     assert "has no top cell qrxo" in capsys.readouterr().err
+
+
+# the GDS against the extracted netlist
+
+def extracted(folder, cards, cell="cell", ends=True):
+    path = folder / "cells.spice"
+    lines = ["* cell, extracted by Magic", f".subckt {cell} A B VSS", *cards]
+    path.write_text("\n".join(lines + ([".ends"] if ends else [])) + "\n")
+    return path
+
+
+def two_gates(tmp_path):
+    sketch = Sketch(tmp_path, "cell")
+    sketch.ring(0, 0, 10, 10)
+    sketch.label("VSS", "Metal1", 5, -WIDTH / 2)
+    sketch.gate(3, 4)
+    sketch.gate(6, 4)
+    sketch.write()
+    return sketch.path
+
+
+MOS = "X{0} A B A VSS sg13_lv_nmos w=1u l=0.13u"
+
+
+def test_netlist_with_the_gates_of_the_gds(tmp_path, capsys):
+    gds = two_gates(tmp_path)
+    netlist = extracted(tmp_path, [MOS.format(0), "X1 A B VSS", "+ sg13_lv_nmos w=1u l=0.13u", "R0 A B 10"])
+    found = figures(capsys, "--cell", "cell", "--gds", str(gds), "--ring", "--netlist", str(netlist))
+    assert found["open_devices"] == 0
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_netlist_with_other_gates_fails(tmp_path, capsys, count):
+    gds = two_gates(tmp_path)
+    netlist = extracted(tmp_path, [MOS.format(index) for index in range(count)])
+    assert rules.main(["--cell", "cell", "--gds", str(gds), "--ring", "--netlist", str(netlist)]) == 1
+    captured = capsys.readouterr()
+    assert f"holds 2 transistors and {netlist} {count}" in captured.err
+    assert "open_devices" not in captured.out
+
+
+@pytest.mark.parametrize("case, message", [("missing", "no netlist at"), ("other", "holds no subcircuit cell"),
+                                           ("open", "has no .ends")])
+def test_missing_or_garbled_netlist_fails(tmp_path, capsys, case, message):
+    gds = two_gates(tmp_path)
+    cards = [MOS.format(0), MOS.format(1)]
+    netlist = {"missing": lambda: tmp_path / "cells.spice",
+               "other": lambda: extracted(tmp_path, cards, cell="qrxo"),
+               "open": lambda: extracted(tmp_path, cards, ends=False)}[case]()
+    assert rules.main(["--cell", "cell", "--gds", str(gds), "--netlist", str(netlist)]) == 1
+    assert message in capsys.readouterr().err

@@ -186,6 +186,34 @@ def far_nplus(cell, distance=None):
     return nplus(cell) - grown(ties(cell), cell.um(distance))
 
 
+def netlist_devices(path, cell):
+    """Transistors of the cell's subcircuit in a netlist, a card each, with its continuation lines joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"no netlist at {path}")
+    cards = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    inside, count = False, 0
+    for card in cards:
+        words = card.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, count = True, 0
+        elif keyword == ".ends" and inside:
+            return count
+        elif inside and keyword[0] in "xm" and (kit.NMOS_MODEL in words or kit.PMOS_MODEL in words):
+            count += 1
+    if inside:
+        raise RuleError(f"{path}: the subcircuit {cell} has no .ends")
+    raise RuleError(f"{path} holds no subcircuit {cell}")
+
+
 def where(region, dbu, count=3):
     return ", ".join(f"({box.left * dbu:g}, {box.bottom * dbu:g}) to ({box.right * dbu:g}, {box.top * dbu:g})"
                      for box in (polygon.bbox() for polygon in list(region.each())[:count]))
@@ -196,10 +224,19 @@ def main(argv=None):
     parser.add_argument("--cell", required=True, help="the cell, drawn at build/gds/CELL.gds unless --gds names it")
     parser.add_argument("--gds", help="the GDS to read")
     parser.add_argument("--ring", action="store_true", help="count the transistors outside every closed VSS ring too")
+    parser.add_argument("--netlist", help="the cell's extracted netlist, whose transistors the GDS must hold")
     arguments = parser.parse_args(argv)
     gds = arguments.gds or f"build/gds/{arguments.cell}.gds"
     try:
         cell = Cell(gds, arguments.cell)
+
+        # the GDS must be the layout that the netlist was extracted from
+        if arguments.netlist is not None:
+            drawn, extracted = gates(cell).count(), netlist_devices(arguments.netlist, cell.name)
+            if drawn != extracted:
+                raise RuleError(f"{gds} holds {drawn} transistors and {arguments.netlist} {extracted}, so the GDS is "
+                                f"not the layout of the extracted netlist")
+            print(f"rules: {cell.name}: {drawn} transistors in the GDS and in the extracted netlist")
 
         # the guard ring
         if arguments.ring:
