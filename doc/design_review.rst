@@ -101,6 +101,36 @@ Findings of the review of the mixer plan
      - Each issue records two whole runs of ``.ci/run`` on clean clones with an empty HOME, each held to 2 cores, and holds the worse of the two to the design figure.
      - ``doc/budget.rst``, CI time, with both runs.
 
+Findings of the review of the rules, ground net, mixer bench and phase noise plan
+---------------------------------------------------------------------------------
+
+*Design review of the plan* also holds a review of the plan for the own layout rules, the ground net, the mixer bench and the phase noise bench (findings 15 to 19). The rows below cover finding 16 and the spacing rules that it left to the kit's deck. The other findings belong to the parts that later issues build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The kit's LU.b, which ``signoff``'s DRC runs, grows the ties by 20 um and flags only N+ areas that touch none of them, so an N+ strip 30 um long that starts 15 um from a tie passes although 25 um of it lies beyond the rule.
+     - high
+     - ``murqo.rules`` measures the area of N+ Activ in PWell that lies farther than 20 um from every ptap tie, with the ties grown by a disk, and a latchup row of the project's own holds it at 0 in every drawn cell (``doc/rules.rst``). The item ``murqo:rule:latchup`` stays in ``signoff/pending`` with a reason that starts with 'tool:'.
+     - ``tests/test_rules.py``: the strip of the finding (25 um2 beyond the line, while it touches the tie grown as the kit's rule grows it), strips that end one grid step inside and outside the line, a strip between two ties in both orders, and an area off the axes against the circle integrated by SciPy; the five latchup rows in ``signoff run``, all 0 (RUN).
+   * - 16, spacing
+     - The wide-metal spacing rules depend on the lines' width and parallel run, and an own spacing rule could have been needed if the deck left them out.
+     - medium
+     - None needed. The logs of a sign-off run show the deck, with its precheck switched off, executing M1.e, M1.f, M2.e to M5.f and TM2.bR with their width and parallel-run conditions, so the project writes no spacing rule of its own.
+     - The drc check of ``signoff run`` on all five cells; ``build/signoff/qrxo/drc/back.log`` of each run lists the rules it executed.
+   * - Own
+     - No rule checked the guard ring that the specification asks for around the transistors of qrxo, qmixer and lo_mixer, and the kit's deck has none.
+     - medium
+     - ``murqo.rules`` counts the transistors that lie inside the hole of no closed, contacted ring of ptap and Metal1 joined to VSS on metal, and the rows guard_ring_qrxo, guard_ring_qmixer and guard_ring_lo_mixer hold the count at 0 (``doc/rules.rst``). The planted fault ``ring_gap`` cuts a gap in the qrxo's ring.
+     - ``tests/test_rules.py`` (a closed ring, a gap of one grid step, devices one grid step inside and outside the hole, a ring on another net, two devices in both orders, a missing or garbled GDS or netlist); the three guard ring rows in ``signoff run``, all 0, and the ring_gap fault, which fails guard_ring_qrxo with the bias diode outside every ring (RUN).
+
 Review of the LO drive choice
 -----------------------------
 

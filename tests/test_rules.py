@@ -241,8 +241,11 @@ def test_strip_across_the_line_that_the_kit_passes(tmp_path):
     sketch.nplus(16, 4, 46, 5)
     cell = sketch.write()
 
-    # the kit's LU.b flags only N+ that touches no tie grown by 20 um, and this strip touches it
-    grown = rules.grown(rules.ties(cell), cell.um(20))
+    # the kit's LU.b grows the ties in forty steps of 0.5 um with octagonal corners (mode 1) and flags only N+ that
+    # touches none of them, and this strip touches them
+    grown = rules.ties(cell)
+    for _ in range(40):
+        grown = grown.sized(cell.um(0.5), 1)
     assert rules.nplus(cell).not_interacting(grown).is_empty()
     assert far_area(cell) == pytest.approx((46 - 21) * 1, abs=1e-6)
 
