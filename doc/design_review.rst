@@ -119,7 +119,7 @@ Findings of the review of the rules, ground net, mixer bench and phase noise pla
      - The kit's LU.b, which ``signoff``'s DRC runs, grows the ties by 20 um and flags only N+ areas that touch none of them, so an N+ strip 30 um long that starts 15 um from a tie passes although 25 um of it lies beyond the rule.
      - high
      - ``murqo.rules`` measures the area of N+ Activ in PWell that lies farther than 20 um from every ptap tie, with the ties grown by a disk, and a latchup row of the project's own holds it at 0 in every drawn cell (``doc/rules.rst``). The item ``murqo:rule:latchup`` stays in ``signoff/pending`` with a reason that starts with 'tool:'.
-     - ``tests/test_rules.py``: the strip of the finding (25 um2 beyond the line, while it touches the tie grown as the kit's rule grows it), strips that end one grid step inside and outside the line, a strip between two ties in both orders, and an area off the axes against the circle integrated by SciPy; the five latchup rows in ``signoff run``, all 0 (RUN).
+     - ``tests/test_rules.py``: the strip of the finding (25 um2 beyond the line, while it touches the tie grown as the kit's rule grows it), strips that end one grid step inside and outside the line, a strip between two ties in both orders, and an area off the axes against the circle integrated by SciPy; the five latchup rows in ``signoff run``, all 0 at every corner in the sign-off of both clean-clone CI runs of commit 500ad2c.
    * - 16, spacing
      - The wide-metal spacing rules depend on the lines' width and parallel run, and an own spacing rule could have been needed if the deck left them out.
      - medium
@@ -129,7 +129,7 @@ Findings of the review of the rules, ground net, mixer bench and phase noise pla
      - No rule checked the guard ring that the specification asks for around the transistors of qrxo, qmixer and lo_mixer, and the kit's deck has none.
      - medium
      - ``murqo.rules`` counts the transistors that lie inside the hole of no closed, contacted ring of ptap and Metal1 joined to VSS on metal, and the rows guard_ring_qrxo, guard_ring_qmixer and guard_ring_lo_mixer hold the count at 0 (``doc/rules.rst``). The planted fault ``ring_gap`` cuts a gap in the qrxo's ring.
-     - ``tests/test_rules.py`` (a closed ring, a gap of one grid step, devices one grid step inside and outside the hole, a ring on another net, two devices in both orders, a missing or garbled GDS or netlist); the three guard ring rows in ``signoff run``, all 0, and the ring_gap fault, which fails guard_ring_qrxo with the bias diode outside every ring (RUN).
+     - ``tests/test_rules.py`` (a closed ring, a gap of one grid step, devices one grid step inside and outside the hole, a ring on another net, two devices in both orders, a missing or garbled GDS or netlist); the three guard ring rows in ``signoff run``, all 0, and the ring_gap fault, which failed guard_ring_qrxo in both of those runs with one gate outside every ring, the bias diode's.
 
 Review of the LO drive choice
 -----------------------------

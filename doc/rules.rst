@@ -70,4 +70,16 @@ The drawers keep their own early stops: the qmixer drawer samples every active a
 Results
 -------
 
-RESULTS
+The sign-off inside each of two clean-clone runs of ``.ci/run`` of commit 500ad2c met all eight rows, at each of the four corners at which ``signoff`` runs a command bench:
+
+==========  ========================  =================================  =====================================
+Cell        Gates (GDS and netlist)   open_devices (guard ring row)      far_nplus_um2 (latchup row)
+==========  ========================  =================================  =====================================
+rxo_core    64                        no row                             0 of 269.80 um2 of N+
+cap_bank    50                        no row                             0 of 142.50 um2
+qrxo        229                       0                                  0 of 836.40 um2
+qmixer      76                        0                                  0 of 103.65 um2
+lo_mixer    305                       0                                  0 of 940.05 um2
+==========  ========================  =================================  =====================================
+
+The areas of N+ are those that the command printed on the views of the same commit. In both runs the ring_gap fault failed guard_ring_qrxo with 1 at every corner: the bench printed one gate outside every ring, from (58.65, 165.19) to (59.15, 175.19), which is the 10 um by 0.5 um gate of the bias mirror's diode in the column between the cores, whose compartment the cut opens to the outside. The fault's run judges only that row. A run of the command on a patched copy of the tree before the commit, outside the project's commands, counted the same gate in lo_mixer and 0 in qmixer, which has a ring of its own.
