@@ -104,7 +104,7 @@ Findings of the review of the mixer plan
 Findings of the review of the rules, ground net, mixer bench and phase noise plan
 ---------------------------------------------------------------------------------
 
-*Design review of the plan* also holds a review of the plan for the own layout rules, the ground net, the mixer bench and the phase noise bench (findings 15 to 19). The rows below cover finding 16 and the spacing rules that it left to the kit's deck. The other findings belong to the parts that later issues build.
+*Design review of the plan* also holds a review of the plan for the own layout rules, the ground net, the mixer bench and the phase noise bench (findings 15 to 19). The rows below cover findings 15 and 16, the spacing rules that finding 16 left to the kit's deck, and what the redrawn ground net changed. Findings 17 to 19 belong to the parts that later issues build.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,16 @@ Findings of the review of the rules, ground net, mixer bench and phase noise pla
      - Severity
      - Fix
      - Test or run
+   * - 15
+     - The mixer bench and the phase noise bench break the budget: at 0.58 ns of lo_mixer per CPU second they would take CI to 58 to 66 minutes on 2 cores against the design figure of 45.
+     - high
+     - The ground net is redrawn, landed and timed on two clean-clone runs before either bench is added (``doc/ground.rst``); the mixer bench's own levers (the LO frequency read in its tone runs, the trnoise rate and NT) belong to those benches.
+     - ``doc/budget.rst``, Ground net: the lock deck of both extractions side by side, and the 2-core CI times of the redrawn ground net against commit cb3683c.
+   * - Ground
+     - The substrate, which Magic extracts as part of VSS at 3 kohm per square, joined every transistor's body to the rings, taps, straps and shields of every subcell, and the extraction wrote 4,524 VSS resistors for lo_mixer, 2,105 for the qrxo.
+     - high
+     - Each cell draws the kit's PWell block over the substrate that lies on no straight path of 20 um or less from an N+ area to a tie, clear of Activ, poly and MIM; one 2 um strap a side from each core's ring to the guard ring in place of five; the shields tied at one end. The rings, their contacts and the shields stay.
+     - ``tests/test_substrate.py`` (corridors that end one step past the reach on both sides, every straight path within the reach on a grid, the clearances, the subcells left out, the least width and space); the VSS counts and the lock deck's rate before and after in ``doc/ground.rst``; DRC, LVS and every row in ``signoff run``.
    * - 16
      - The kit's LU.b, which ``signoff``'s DRC runs, grows the ties by 20 um and flags only N+ areas that touch none of them, so an N+ strip 30 um long that starts 15 um from a tie passes although 25 um of it lies beyond the rule.
      - high

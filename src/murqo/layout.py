@@ -10,7 +10,7 @@ import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from murqo import blocks, lef  # noqa: E402
+from murqo import blocks, lef, substrate  # noqa: E402
 from murqo.drawing import Drawing, snap  # noqa: E402
 from murqo.kits import ihp_sg13g2 as kit  # noqa: E402
 
@@ -46,10 +46,22 @@ class Cells:
                 raise ValueError(f"two different blocks for the cell {block.cell}")
             return cell
         cell = self.layout.create_cell(block.cell)
-        outline = drawer(block.cell)(Drawing(self.layout, cell), block, self)
+        drawing = Drawing(self.layout, cell)
+        outline = drawer(block.cell)(drawing, block, self)
+        substrate.draw(drawing, outline, self.inner(cell))
         cell.transform(pya.DTrans(-snap(outline.left), -snap(outline.bottom)))
         self.drawn[block.cell] = (cell, block)
         return cell
+
+    def inner(self, cell):
+        """Outlines of the drawn subcells placed in a cell, in its coordinates (um); the kit's PCells have none."""
+        boundary = self.layout.find_layer(*kit.LAYERS["prBoundary"])
+        boxes = []
+        for instance in cell.each_inst() if boundary is not None else []:
+            box = instance.cell.dbbox_per_layer(boundary)
+            if not box.empty():
+                boxes.append(box.transformed(instance.dcplx_trans))
+        return boxes
 
 
 def build(sizes, gds, lef_path=None):

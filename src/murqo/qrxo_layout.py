@@ -19,8 +19,7 @@ BIT_WIDTH = 0.5
 BIT_PITCH = 1.0
 RISER = 0.8
 BITS = FINE_BITS + BAND_BITS
-STRAP = 1.0
-STRAP_PITCH = 15.0
+STRAP = 2.0
 LAG_CLEARANCE = 0.6
 SHIELD_TIE = 1.5
 
@@ -169,9 +168,12 @@ def join_node(drawing, core, bank, net, name):
 
 
 def tie_to_ring(drawing, parts, ring, keep_out=()):
-    """Metal1 straps from each subcell's own ring out to the guard ring, on its outer side where the two do not meet.
+    """One wide Metal1 strap from each subcell's own ring out to the guard ring, at the middle of its outer side where
+    the two do not meet.
 
-    A strap that would cross a lag resistor is left out, because it would load that resistor alone.
+    The rings already meet above and below each core, so one strap a side is enough, and each more strap closed one
+    more loop of the ground net, which the extraction writes as more resistors (``doc/ground.rst``). A strap that would
+    cross a lag resistor is left out, because it would load that resistor alone.
     """
     for part in parts:
         box = part.outline
@@ -181,13 +183,11 @@ def tie_to_ring(drawing, parts, ring, keep_out=()):
             x1, x2 = box.right - Ring.width / 2, ring.inner.right
         else:
             continue
-        count = max(2, int(box.height() // STRAP_PITCH) + 1)
-        for index in range(count):
-            y = box.bottom + Ring.width / 2 + index * (box.height() - Ring.width) / (count - 1)
-            strap = pya.DBox(x1, y - STRAP / 2, x2, y + STRAP / 2)
-            if any(strap.overlaps(other.enlarged(LAG_CLEARANCE, LAG_CLEARANCE)) for other in keep_out):
-                continue
-            drawing.rect("Metal1", x1, y - STRAP / 2, x2, y + STRAP / 2)
+        y = snap(box.center().y)
+        strap = pya.DBox(x1, y - STRAP / 2, x2, y + STRAP / 2)
+        if any(strap.overlaps(other.enlarged(LAG_CLEARANCE, LAG_CLEARANCE)) for other in keep_out):
+            continue
+        drawing.rect("Metal1", x1, y - STRAP / 2, x2, y + STRAP / 2)
 
 
 class Lag:
@@ -384,7 +384,8 @@ def coupling(drawing, core_i, core_q, resistors, ring):
 
     # the shield across the whole cell, and a strip on the lower Q slot from the left edge to short of QN's return,
     # which keeps QP's run off the I core's timing plate as QN's return keeps it off the Q core's; both are VSS,
-    # tied to the guard ring
+    # tied to the guard ring at their left ends only, since a tie at each end closed a loop of the ground net through
+    # the ring
     shields = [pya.DBox(ring.inner.left - Ring.width, shield - TRACK / 2, ring.inner.right + Ring.width, shield + TRACK / 2)]
     end = min(box.left for box in routes["QN"].boxes("TopMetal1") if box.bottom < q_low < box.top) - space
     shields.append(pya.DBox(ring.inner.left - Ring.width, q_low - TRACK / 2, end, q_low + TRACK / 2))
@@ -392,9 +393,7 @@ def coupling(drawing, core_i, core_q, resistors, ring):
     for box in shields:
         drawing.rect("TopMetal1", box.left, box.bottom, box.right, box.top)
         middle = box.center().y
-        ends = [box.left] if box.right < ring.inner.right else [box.left, box.right - SHIELD_TIE]
-        for x in ends:
-            drawing.stack("Metal1", "TopMetal1", x, middle - SHIELD_TIE / 2, x + SHIELD_TIE, middle + SHIELD_TIE / 2)
+        drawing.stack("Metal1", "TopMetal1", box.left, middle - SHIELD_TIE / 2, box.left + SHIELD_TIE, middle + SHIELD_TIE / 2)
 
     for route in routes.values():
         route.draw(drawing)

@@ -46,9 +46,21 @@ class Cell:
             if not found:
                 raise RuleError(f"{path} has no top cell {name}")
             self.top = found[0]
-        self.name = self.top.name
+        self._set(self.top)
+
+    @classmethod
+    def of(cls, top):
+        """The same view of a cell that is open in a layout, such as one being drawn."""
+        cell = cls.__new__(cls)
+        cell.layout = top.layout()
+        cell.top = top
+        cell._set(top)
+        return cell
+
+    def _set(self, top):
+        self.name = top.name
         self.dbu = self.layout.dbu
-        self.extent = pya.Region(self.top.bbox())
+        self.extent = pya.Region(top.bbox())
 
     def region(self, layer):
         number = kit.LAYERS.get(layer) or kit.RULE_LAYERS[layer]

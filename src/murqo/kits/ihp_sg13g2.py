@@ -40,13 +40,13 @@ LAYERS = {
     "TopMetal1.label": (126, 25),
     "Vmim": (129, 0),
     "prBoundary": (189, 0),
+    "PWell.block": (46, 21),
 }
 
 # layers that Murqo never draws but its own rules read, as the kit's deck derives the wells from them
 RULE_LAYERS = {
     "NWell": (31, 0),
     "nSD.block": (7, 21),
-    "PWell.block": (46, 21),
 }
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
