@@ -19,7 +19,7 @@ Saving only the probed nodes is what doubled the rate. The lo deck of the qrxo b
 
 The deck includes its header and netlist from the run folder by absolute path, so keep the run folder while you time it.
 
-The extracted ``lo_mixer`` (the qrxo, the qmixer and the LO routes) simulates at **0.58 ns per CPU second** at the lo and lock benches' 10 ps step: five runs of the lock bench's deck at tt, 1.2 V and 27 C from start 1 (8 ns, place 13), from the sign-off run of commit b98a9e9, started together on cores 3 to 7 of this machine with nothing else running, took 12.09, 13.25, 13.87, 15.35 and 15.81 CPU seconds, and the median sets the rate. This machine was not equally fast through the session: the lo deck of the first lo_mixer, which took 9.2 CPU seconds at 23:05, took 13.7 at 02:15, when the five runs were made, so at the earlier speed lo_mixer ran at about 0.87 ns per CPU second. In the same minute at that earlier speed, the lo deck of the extracted qrxo took 6.3 CPU seconds and that of lo_mixer 8.8, 1.4 times as long. Its extraction holds 305 sg13_lv_nmos against the qrxo's 229, and 6309 resistors against 3809, of which 4524 join pieces of VSS (2105 in the qrxo alone): the RC extraction makes the ground net a dense mesh between its 359 nodes. A run of one quad deck with those resistors removed and the pieces of VSS joined, run outside the project's commands only to find where the time goes, took 2.88 against 5.05 CPU seconds, so the ground mesh costs about two fifths of every run. The extraction is the sign-off's, and the mesh is what it reports, so the benches run it as it is.
+The extracted ``lo_mixer`` (the qrxo, the qmixer and the LO routes) simulates at **0.58 ns per CPU second** at the lo and lock benches' 10 ps step: five runs of the lock bench's deck at tt, 1.2 V and 27 C from start 1 (8 ns, place 13), from the sign-off run of commit b98a9e9, started together on cores 3 to 7 of this machine with nothing else running, took 12.09, 13.25, 13.87, 15.35 and 15.81 CPU seconds, and the median sets the rate. This machine was not equally fast through the session: the lo deck of the first lo_mixer, which took 9.2 CPU seconds at 23:05, took 13.7 at 02:15, when the five runs were made, so at the earlier speed lo_mixer ran at about 0.87 ns per CPU second. In the same minute at that earlier speed, the lo deck of the extracted qrxo took 6.3 CPU seconds and that of lo_mixer 8.8, 1.4 times as long. Its extraction holds 305 sg13_lv_nmos against the qrxo's 229, and 6309 resistors against 3809, of which 4524 join pieces of VSS (2105 in the qrxo alone): the RC extraction makes the ground net a dense mesh between its 359 nodes. A run of one quad deck with those resistors removed and the pieces of VSS joined, run outside the project's commands only to find where the time goes, took 2.88 against 5.05 CPU seconds, so the ground mesh costs about two fifths of every run. The extraction is the sign-off's, and the mesh is what it reports, so the benches run it as it is. Since the ground net was redrawn the mesh is about half as large and the same deck runs in about 0.7 of the time (Ground net, below).
 
 The extracted ``rxo_core`` on its fixed capacitor simulated at 1.55 ns per CPU second with the default solver at a 5 ps step, in an earlier measurement on the 11.7 um capacitor (the median of five runs of the core bench at tt). The core bench still runs that way.
 
@@ -64,6 +64,25 @@ A 20 ps step moves the frequency by about half a percent (Time step, above), but
 
 CI time
 -------
+
+Ground net
+~~~~~~~~~~
+
+Since commit 67d40ef each cell draws a PWell block over the substrate that no transistor's path to a tie crosses, one strap a side from each core's ring and the shields tied at one end (``doc/ground.rst``). The VSS pieces of the sign-off's netlists, counted by ``murqo.ground``, before (the sign-off in a clean-clone CI run of commit 500ad2c) and after (a sign-off run of commit 67d40ef on this machine's 8 cores):
+
+==========  ==================  ==================  ======================  =====================
+Cell        VSS resistors       VSS nodes           VSS device terminals    All resistors
+==========  ==================  ==================  ======================  =====================
+rxo_core    285 to 223          6 to 6              82 to 82                525 to 463
+cap_bank    135 to 337          9 to 13             23 to 26                652 to 854
+qrxo        2105 to 768         39 to 32            216 to 91               3809 to 2472
+qmixer      394 to 330          8 to 10             95 to 95                598 to 534
+lo_mixer    4524 to 2126        48 to 71            311 to 425              6309 to 3911
+==========  ==================  ==================  ======================  =====================
+
+lo_mixer keeps 47 % of its VSS resistors, under the half that was the goal. Its terminals rose because every transistor's body is now a terminal of its own, where before the 100 bank switches shared two; in the qrxo alone the bodies of its 229 transistors fell to 8 terminals, and lo_mixer does not merge them so, for a reason not found. The cap_bank rose, from 135 to 337: the block splits the substrate between its rows, and the mesh that the star-to-mesh step leaves between the rows' ties and resistor heads grew. No bench runs on the cap_bank alone.
+
+The rate: the lock deck at tt, 1.2 V and 27 C from start 1 (8 ns of lo_mixer at code place 13), copied from the two sign-offs with only the extracted lo_mixer differing, ran five times each, side by side in pairs on cores 4 to 7 of this machine while one fault of a sign-off ran on another core. The old netlist took 8.67, 9.33, 10.67, 11.28 and 11.46 CPU seconds and the new 6.72, 6.74, 7.14, 7.50 and 7.61, medians of 10.67 and 7.14 s: the new lo_mixer runs in 0.67 of the time, 1.12 ns per CPU second against 0.75 in the same minutes. An earlier set of five each, before the sign-off, with the new netlist from ``signoff extract``, gave medians of 12.04 and 9.08 s (0.75). The supply current of the deck moved from 8.942 to 8.911 mA.
 
 Rule benches and the ring_gap fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

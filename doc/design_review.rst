@@ -123,8 +123,8 @@ Findings of the review of the rules, ground net, mixer bench and phase noise pla
    * - Ground
      - The substrate, which Magic extracts as part of VSS at 3 kohm per square, joined every transistor's body to the rings, taps, straps and shields of every subcell, and the extraction wrote 4,524 VSS resistors for lo_mixer, 2,105 for the qrxo.
      - high
-     - Each cell draws the kit's PWell block over the substrate that lies on no straight path of 20 um or less from an N+ area to a tie, clear of Activ, poly and MIM; one 2 um strap a side from each core's ring to the guard ring in place of five; the shields tied at one end. The rings, their contacts and the shields stay.
-     - ``tests/test_substrate.py`` (corridors that end one step past the reach on both sides, every straight path within the reach on a grid, the clearances, the subcells left out, the least width and space); the VSS counts and the lock deck's rate before and after in ``doc/ground.rst``; DRC, LVS and every row in ``signoff run``.
+     - Every cell but the cap_bank draws the kit's PWell block over the substrate that lies on no straight path of 20 um or less from an N+ area to a tie, clear of Activ, poly and MIM; lo_mixer joins the two rings across the whole gap in wide Metal1 pieces beside the LO routes, since with the substrate between the cells blocked the qrxo's ground returns through that metal alone; one 2 um strap a side from each core's ring to the guard ring in place of five; the shields tied at one end. The rings, their contacts and the shields stay.
+     - ``tests/test_substrate.py`` (corridors that end one step past the reach on both sides, every straight path within the reach on a grid, the clearances, the subcells left out, the least width and space) and ``tests/test_joins.py``; the VSS counts, the swing at the mixer_swing row's worst condition for each step of the drawing, and the lock deck's rate before and after, in ``doc/ground.rst`` and ``doc/budget.rst``; DRC, LVS and every row in ``signoff run``.
    * - 16
      - The kit's LU.b, which ``signoff``'s DRC runs, grows the ties by 20 um and flags only N+ areas that touch none of them, so an N+ strip 30 um long that starts 15 um from a tie passes although 25 um of it lies beyond the rule.
      - high

@@ -57,13 +57,36 @@ The straps and the shields' second ties each close loops of the metal, and toget
 The drawing
 -----------
 
-The ground net is now drawn in three changes, all in the views that ``make`` writes:
+The ground net is now drawn in four changes, all in the views that ``make`` writes:
 
-- **PWell block** (``murqo.substrate``). Each cell draws the kit's PWell block (46/21), which takes the p-well implant away and which Magic takes out of the substrate sheet, over the substrate inside its outline and outside its subcells that lies on no straight path of 20 um or less from one of its N+ areas to one of its ties. 20 um is the kit's LU.b tie distance, which the latchup rows hold, so every transistor keeps p-well on every straight path to each tie that the rule counts. The corridors are grown in squares, in steps of 1 um with one step to spare, so they hold every such path and more (``tests/test_substrate.py`` checks a grid of points against the straight paths). The block keeps 1 um from every Activ (PWB.e asks 0.31 um from N+ and PWB.f 0.24 um from P+), 0.5 um from GatPoly, which holds the gates and the rppd bodies, and 1 um from MIM, under which it would make a cap_cmim a cap_rfcmim, and it is opened and closed by half of 0.62 um, PWB.a and PWB.b.
+- **PWell block** (``murqo.substrate``). The rxo_core, the qrxo, the qmixer and lo_mixer each draw the kit's PWell block (46/21), which takes the p-well implant away and which Magic takes out of the substrate sheet, over the substrate inside their outline and outside their subcells that lies on no straight path of 20 um or less from one of their N+ areas to one of their ties. 20 um is the kit's LU.b tie distance, which the latchup rows hold, so every transistor keeps p-well on every straight path to each tie that the rule counts. The corridors are grown in squares, in steps of 1 um with one step to spare, so they hold every such path and more (``tests/test_substrate.py`` checks a grid of points against the straight paths). The block keeps 1 um from every Activ (PWB.e asks 0.31 um from N+ and PWB.f 0.24 um from P+), 0.5 um from GatPoly, which holds the gates and the rppd bodies, and 1 um from MIM, under which it would make a cap_cmim a cap_rfcmim, and it is opened and closed by half of 0.62 um, PWB.a and PWB.b. The cap_bank draws none: there the block lay between the rows of switches and gave each switch's body a terminal of its own, and its VSS resistors rose from 135 to 337.
+- **Joins across the gap** in lo_mixer: the Metal1 between the mixer's ring and the qrxo's is now drawn across the whole gap, in wide pieces that keep 2 um from the LO routes above them, in place of two 1 um straps at the mixer's corners. With the substrate between the cells blocked, the qrxo's ground returns to the port on the mixer's ring through this metal alone, and with the two narrow straps the qrxo's swing at slow, 125 C and 1.08 V fell by 4 % (below).
 - **Straps**: one Metal1 strap 2 um wide from each core's ring to the guard ring, at the middle of its outer side, in place of five 1 um straps at a 15 um pitch. The rings meet above and below each core, so the strap only shortens the path along the side.
 - **Shields**: the TopMetal1 shields between the I and the Q wires are tied to the ring at their left ends only. A shield tied at both ends closed a loop through the ring, and at the shields' width of 1.64 um of TopMetal1 the far end lies a fraction of an ohm from the tie.
 
-The guard rings and their contacts, the rungs and strips, the lo_mixer's joins and the shields themselves are unchanged.
+The guard rings and their contacts, the rungs and strips and the shields themselves are unchanged.
+
+The order of the changes, each extracted with ``signoff extract`` and the lo deck at slow, 125 C and 1.08 V at code place 1 (the worst condition of the mixer_swing row) run on the new lo_mixer in a copy of the sign-off's deck, outside the project's commands:
+
+===============================================================  =========  ==========  ==============  ==============
+Drawing                                                          lo_mixer   Terminals   Swing of Q      Frequency
+                                                                 VSS        of VSS      (mVpp)          (GHz)
+                                                                 resistors
+===============================================================  =========  ==========  ==============  ==============
+commit 500ad2c                                                   4524       311         495.1           2.4570
+straps and shields alone (one 1 um strap a side)                 4281       311         495.0           2.4571
+block in every cell, 2 um straps and shields (commit 67d40ef)    2126       425         474.6           2.4511
+the same without the block of the rxo_core                       2039       425         474.0           2.4510
+the same without the block of the cap_bank                       1950       311         474.1           2.4510
+the same without the block of the qmixer                         2020       425         474.6           2.4512
+the same without the qrxo's own block                            2032       425         473.9           2.4510
+the same without lo_mixer's own block                            2323       425         493.8           2.4565
+commit 67d40ef with 4 um straps at the mixer's corners           2002       425         486.4           2.4545
+commit 67d40ef with the joins across the gap                     2261       425         491.8           2.4559
+the joins across the gap, no block in the cap_bank (drawn now)   2192       311         491.9           2.4560
+===============================================================  =========  ==========  ==============  ==============
+
+Only lo_mixer's own block, the one between the two cells, moved the swing, and the wider the metal between the cells, the more of it came back. The swing is that of the Q output, the lower of the two, as the lo bench reads it.
 
 What the block changes in the silicon: the p-well implant is left out only where no transistor's short path to a tie runs, so the substrate there keeps the wafer's own light p-type doping and a higher resistance. Magic treats it as no conductor, so the extraction leaves out paths of kilohms that lay in parallel with the metal of the ground net. The supply current of the lock deck at tt, 1.2 V and 27 C from start 1 moved from 8.942 to 8.911 mA with the new lo_mixer (a run outside the project's commands, before the sign-off below).
 

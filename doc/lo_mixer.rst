@@ -19,7 +19,7 @@ ILO                         the mixer's replica current and gate level VLO
 Layout
 ------
 
-The qmixer sits at the bottom and the qrxo 14 um above it, mirrored top to bottom so that its outputs face the mixer's LO pins, both on one axis with I on the left and Q on the right (``src/murqo/lo_mixer_layout.py``). The four LO routes are 22.56 um long each (20.76 um of Metal5 and 1.8 um of TopMetal1 at the LO pin), and a VSS track runs up the axis between the I and the Q routes, continuing the mixer's shield and tied to both cells' rings. The gate nets GIP, GIN, GQP and GQN are labelled in the top cell, without pins. The extraction names the inner nets after the subcell that holds them (``xmixer_gip``, ``xqrxo_isp``), and the benches start and probe them by those names; each bench first checks that the extracted netlist holds every net it names, so that a renamed net fails the bench instead of leaving a start on nothing.
+The qmixer sits at the bottom and the qrxo 14 um above it, mirrored top to bottom so that its outputs face the mixer's LO pins, both on one axis with I on the left and Q on the right (``src/murqo/lo_mixer_layout.py``). The four LO routes are 22.56 um long each (20.76 um of Metal5 and 1.8 um of TopMetal1 at the LO pin), and a VSS track runs up the axis between the I and the Q routes, continuing the mixer's shield and tied to both cells' rings. The two rings are also joined across the whole gap on Metal1, in wide pieces that keep 2 um from the LO routes, where two 1 um straps at the mixer's corners joined them before the ground net was redrawn, and the PWell block takes the substrate between the cells out of the extraction (``doc/ground.rst``). The gate nets GIP, GIN, GQP and GQN are labelled in the top cell, without pins. The extraction names the inner nets after the subcell that holds them (``xmixer_gip``, ``xqrxo_isp``), and the benches start and probe them by those names; each bench first checks that the extracted netlist holds every net it names, so that a renamed net fails the bench instead of leaving a start on nothing.
 
 Benches on lo_mixer
 -------------------

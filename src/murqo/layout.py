@@ -15,6 +15,12 @@ from murqo.drawing import Drawing, snap  # noqa: E402
 from murqo.kits import ihp_sg13g2 as kit  # noqa: E402
 
 
+# Cells that draw the PWell block over their unused substrate (murqo.substrate). The cap_bank draws none: there the
+# block lay between the rows of switches, gave each switch's body a terminal of its own, and raised the VSS resistors
+# of the cap_bank from 135 to 337 and of lo_mixer by about 70 (doc/ground.rst).
+BLOCKED = ("rxo_core", "qrxo", "qmixer", "lo_mixer")
+
+
 def drawer(cell):
     """The drawing function of a cell, imported when it is first needed."""
     if cell == "rxo_core":
@@ -48,7 +54,8 @@ class Cells:
         cell = self.layout.create_cell(block.cell)
         drawing = Drawing(self.layout, cell)
         outline = drawer(block.cell)(drawing, block, self)
-        substrate.draw(drawing, outline, self.inner(cell))
+        if block.cell in BLOCKED:
+            substrate.draw(drawing, outline, self.inner(cell))
         cell.transform(pya.DTrans(-snap(outline.left), -snap(outline.bottom)))
         self.drawn[block.cell] = (cell, block)
         return cell

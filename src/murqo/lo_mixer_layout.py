@@ -18,7 +18,9 @@ SHIELD = 2.0
 SHIELD_STRIP = 1.2
 TIE_X = (4.0, 6.0)
 TIE_Y = (3.4, 5.4)
-SIDE_STRAP = 1.0
+# lateral clearance of the Metal1 joins across the gap from the LO routes above them, and their least width
+ROUTE_CLEARANCE = 2.0
+JOIN_WIDTH = 1.0
 EDGE_CLEARANCE = 0.6
 PORT = 1.0
 
@@ -44,6 +46,20 @@ def wire(drawing, points, metal="Metal5", width=WIRE):
         drawing.rect(metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
         length += abs(x2 - x1) + abs(y2 - y1)
     return length
+
+
+def free_spans(left, right, taken, clearance):
+    """The stretches of left to right that lie clearance away from every taken (x1, x2), from left to right."""
+    free, x = [], left
+    for x1, x2 in sorted(taken):
+        if x2 < x1:
+            raise ValueError(f"lo_mixer: a route from x = {x1:g} back to {x2:g}")
+        if x1 - clearance > x:
+            free.append((x, snap(x1 - clearance)))
+        x = max(x, snap(x2 + clearance))
+    if x < right:
+        free.append((x, right))
+    return free
 
 
 def draw(drawing, block, subcell):
@@ -72,7 +88,7 @@ def draw(drawing, block, subcell):
             for output, lo_port, _, _ in MIXER_PHASES}
     longest = max(runs.values())
 
-    lengths = {}
+    lengths, spans = {}, []
     for output, lo_port, _, _ in MIXER_PHASES:
         start, end = qrxo.box(output, "Metal5").center().x, mixer.box(lo_port, "TopMetal1").center().x
         pad_y = snap(bottom + STUB - PAD / 2 - 0.5)
@@ -94,6 +110,8 @@ def draw(drawing, block, subcell):
         drawing.cuts("TopVia1", pad, kit.RULES["TopVia1.size"], kit.RULES["TopVia1.space"], kit.RULES["TopVia1.in_metal5"])
         lo = mixer.box(lo_port, "TopMetal1")
         drawing.rect("TopMetal1", lo.left, lo.top - 0.5, lo.right, bottom + STUB)
+        xs = [x for x, _ in points]
+        spans.append((min(min(xs) - WIRE / 2, end - PAD / 2, lo.left), max(max(xs) + WIRE / 2, end + PAD / 2, lo.right)))
         lengths[output] += pad_y - bottom
 
         # name the output as a pin just outside the qrxo
@@ -130,10 +148,13 @@ def draw(drawing, block, subcell):
         drawing.stack("Metal1", "TopMetal1", x1, tie[0], x2, tie[1])
         drawing.rect("Metal1", x1, tie[0], x2, top + 0.3)
 
-    # join the two rings on Metal1 at the mixer's corners
-    for sign in (-1, +1):
-        x1, x2 = sorted((sign * mixer.outline.right, sign * (mixer.outline.right - SIDE_STRAP)))
-        drawing.rect("Metal1", x1, bottom - 0.3, x2, top + 0.3)
+    # Join the two rings on Metal1 across the gap, in wide pieces beside the LO routes. The qrxo's ground returns to
+    # the port on the mixer's ring through them; with two 1 um straps at the mixer's corners the qrxo's swing at slow,
+    # 125 C and 1.08 V was 4 % lower, once the PWell block had taken the substrate between the cells out of the
+    # extraction (doc/ground.rst).
+    for x1, x2 in free_spans(mixer.outline.left, mixer.outline.right, spans, ROUTE_CLEARANCE):
+        if x2 - x1 >= JOIN_WIDTH:
+            drawing.rect("Metal1", x1, bottom - 0.3, x2, top + 0.3)
 
     # label the mixer's gates in the top cell, without pins
     labels = texts(mixer_cell, "Metal5.label", set(block.mixer.gates), mixer.trans)
