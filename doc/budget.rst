@@ -68,21 +68,45 @@ CI time
 Ground net
 ~~~~~~~~~~
 
-Since commit 67d40ef each cell draws a PWell block over the substrate that no transistor's path to a tie crosses, one strap a side from each core's ring and the shields tied at one end (``doc/ground.rst``). The VSS pieces of the sign-off's netlists, counted by ``murqo.ground``, before (the sign-off in a clean-clone CI run of commit 500ad2c) and after (a sign-off run of commit 67d40ef on this machine's 8 cores):
+Since commit 4591c87 every cell but the cap_bank draws a PWell block over the substrate that no transistor's path to a tie crosses, lo_mixer joins its two rings across the whole gap in wide Metal1 pieces, each core has one strap a side to the guard ring, and the shields are tied at one end (``doc/ground.rst``). Commit 67d40ef before it drew the block in the cap_bank too and joined the rings with two 1 um straps. The VSS pieces of the sign-off's netlists, counted by ``murqo.ground``, in the sign-off of a clean-clone CI run of commit 500ad2c, a sign-off of commit 67d40ef and one of commit 4591c87, both on this machine:
 
-==========  ==================  ==================  ======================  =====================
-Cell        VSS resistors       VSS nodes           VSS device terminals    All resistors
-==========  ==================  ==================  ======================  =====================
-rxo_core    285 to 223          6 to 6              82 to 82                525 to 463
-cap_bank    135 to 337          9 to 13             23 to 26                652 to 854
-qrxo        2105 to 768         39 to 32            216 to 91               3809 to 2472
-qmixer      394 to 330          8 to 10             95 to 95                598 to 534
-lo_mixer    4524 to 2126        48 to 71            311 to 425              6309 to 3911
-==========  ==================  ==================  ======================  =====================
+==========  ==========================  ======================  ======================  ==========================
+Cell        VSS resistors               VSS nodes               VSS device terminals    All resistors
+==========  ==========================  ======================  ======================  ==========================
+rxo_core    285, 223, 223               6, 6, 6                 82, 82, 82              525, 463, 463
+cap_bank    135, 337, 135               9, 13, 9                23, 26, 23              652, 854, 652
+qrxo        2105, 768, 930              39, 32, 34              216, 91, 85             3809, 2472, 2634
+qmixer      394, 330, 330               8, 10, 10               95, 95, 95              598, 534, 534
+lo_mixer    4524, 2126, 2192            48, 71, 63              311, 425, 311           6309, 3911, 3977
+==========  ==========================  ======================  ======================  ==========================
 
-lo_mixer keeps 47 % of its VSS resistors, under the half that was the goal. Its terminals rose because every transistor's body is now a terminal of its own, where before the 100 bank switches shared two; in the qrxo alone the bodies of its 229 transistors fell to 8 terminals, and lo_mixer does not merge them so, for a reason not found. The cap_bank rose, from 135 to 337: the block splits the substrate between its rows, and the mesh that the star-to-mesh step leaves between the rows' ties and resistor heads grew. No bench runs on the cap_bank alone.
+The rate: the lock deck at tt, 1.2 V and 27 C from start 1 (8 ns of lo_mixer at code place 13) was copied from each sign-off, the decks differing only in the extracted lo_mixer, and the copies were run five times each, side by side, a run of each at once on as many cores, the cores turned round between the rounds (CPU seconds, median last):
 
-The rate: the lock deck at tt, 1.2 V and 27 C from start 1 (8 ns of lo_mixer at code place 13), copied from the two sign-offs with only the extracted lo_mixer differing, ran five times each, side by side in pairs on cores 4 to 7 of this machine while one fault of a sign-off ran on another core. The old netlist took 8.67, 9.33, 10.67, 11.28 and 11.46 CPU seconds and the new 6.72, 6.74, 7.14, 7.50 and 7.61, medians of 10.67 and 7.14 s: the new lo_mixer runs in 0.67 of the time, 1.12 ns per CPU second against 0.75 in the same minutes. An earlier set of five each, before the sign-off, with the new netlist from ``signoff extract``, gave medians of 12.04 and 9.08 s (0.75). The supply current of the deck moved from 8.942 to 8.911 mA.
+=============================================  ================================  ================================  ================================
+Set                                            500ad2c                           67d40ef                           4591c87
+=============================================  ================================  ================================  ================================
+cores 4 to 7, a fault of a sign-off beside     8.67 to 11.46, **10.67**          6.72 to 7.61, **7.14**            
+cores 0 to 2, two faults of a sign-off beside  9.01 to 11.12, **10.21**          5.99 to 7.23, **6.75**            6.01 to 8.23, **7.72**
+cores 0 to 3 (with a fourth netlist)           10.21 to 12.61, **12.29**         6.43 to 9.37, **8.33**            7.55 to 9.46, **8.81**
+=============================================  ================================  ================================  ================================
+
+So the lo_mixer of commit 4591c87 runs in 0.72 to 0.76 of the old time, about 1.05 ns per CPU second against 0.75 ns in the same minutes, and that of commit 67d40ef in 0.66 to 0.68. The fourth netlist of the last set, commit 67d40ef with the joins across the gap and the block in the cap_bank, took 9.11 s (0.74). The wide joins cost some of the speed, and they bring back the swing that the block between the cells had taken (``doc/ground.rst``). The spread between the rounds is about a tenth, so each ratio is good to a few hundredths. The deck's supply current was 8.942 mA on the old netlist, 8.911 mA on 67d40ef's and 8.936 mA on 4591c87's.
+
+Two whole runs of ``.ci/run`` on clean clones of commit 67d40ef with an empty HOME, held to cores 0 and 1 and to cores 2 and 3, and one of commit cb3683c held to cores 4 and 5, started 70 s apart, with a sign-off run of commit 67d40ef's tree and the swing studies of ``doc/ground.rst`` on cores 6 and 7, took:
+
+===========  =====  =========  =========  ==========  ==========================
+Commit       Cores  Total (s)  Spec (s)   Faults (s)  pytest (s, beside them)
+===========  =====  =========  =========  ==========  ==========================
+cb3683c      4, 5   2414       1149       1199        1509 (1100 passed)
+67d40ef      0, 1   1950       930        952         1265 (1163 passed)
+67d40ef      2, 3   1952       933        952         1241 (1163 passed)
+===========  =====  =========  =========  ==========  ==========================
+
+All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest. The worse run of commit 67d40ef took 0.809 times cb3683c's, a little over the 0.8 that the issue asks for and well under the design figure of 1.0.
+
+@@CI4591@@
+
+The faults check still runs coupling_tenth alone on one core after tail_half and ring_gap end (the last 690 of its 952 s in the first run above), because ``signoff`` runs each fault's rows on one core; pytest, at the lowest priority, uses the other core until it ends. No other lever was compared.
 
 Rule benches and the ring_gap fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

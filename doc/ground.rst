@@ -93,4 +93,37 @@ What the block changes in the silicon: the p-well implant is left out only where
 Results
 -------
 
-@@RESULTS@@
+A sign-off run of commit 4591c87 on this machine (``signoff run signoff/qrxo.toml`` on cores 6 and 7) ended SIGNOFF PASS: DRC, LVS, the LEF and every row met, and the three faults caught. The VSS pieces of its netlists, against the sign-off of commit 500ad2c:
+
+==========  ==================  ==================  ======================  =====================
+Cell        VSS resistors       VSS nodes           VSS device terminals    All resistors
+==========  ==================  ==================  ======================  =====================
+rxo_core    285 to 223          6 to 6              82 to 82                525 to 463
+cap_bank    135 to 135          9 to 9              23 to 23                652 to 652
+qrxo        2105 to 930         39 to 34            216 to 85               3809 to 2634
+qmixer      394 to 330          8 to 10             95 to 95                598 to 534
+lo_mixer    4524 to 2192        48 to 63            311 to 311              6309 to 3977
+==========  ==================  ==================  ======================  =====================
+
+lo_mixer keeps 48 % of its VSS resistors, under the half that was the goal. In the qrxo alone the bodies of its 229 transistors now share 6 terminals, against 131 before, while lo_mixer keeps 207 body terminals as before (one for each transistor outside the banks, and one for each bank's 50 switches); why Magic merges them in the one and not in the other was not found.
+
+The rows that moved, worst figure of each, from the sign-off of commit 500ad2c to that of commit 4591c87:
+
+=====================  ==================================  ==================================
+Row                    Before                              After
+=====================  ==================================  ==================================
+frequency              2.41718 GHz (slow, 27 C, 1.2 V)     2.41651 GHz
+core_current           8.96473 mA (tt)                     8.95876 mA
+quadrature             -1.3741 degrees (fast)              -1.3813 degrees
+lock_time              3.3055 ns (slow, start 7)           3.3072 ns
+mixer_swing            441.16 mV (slow, 125 C, 1.08 V)     438.09 mV
+switch_ratio           50.64 (slow, 125 C, 1.08 V)         49.17
+crossing_mixer_swing   418.39 mV                           415.97 mV
+crossing_switch_ratio  40.16                               39.42
+crossing_frequency     2.45894 GHz                         2.45816 GHz
+wrong_sense            2.6272 ns (slow)                    2.6286 ns
+=====================  ==================================  ==================================
+
+The frequency moved by 0.03 % at most, and the lo bench found a code in band on its first run at all 27 conditions, as before, so the band plan was not calibrated again. iq_coupling (0.0329 fF), lock_sense and the rules' rows did not move. The faults were caught as before: tail_half by the frequency row with 25 of 27 conditions outside, ring_gap by guard_ring_qrxo with 1 at every corner, and coupling_tenth by the quadrature row at 22.77 degrees at slow.
+
+The run rate of the new lo_mixer and the CI time are in ``doc/budget.rst`` (Ground net).
