@@ -61,7 +61,7 @@ The ground net is now drawn in four changes, all in the views that ``make`` writ
 
 - **PWell block** (``murqo.substrate``). The rxo_core, the qrxo, the qmixer and lo_mixer each draw the kit's PWell block (46/21), which takes the p-well implant away and which Magic takes out of the substrate sheet, over the substrate inside their outline and outside their subcells that lies on no straight path of 20 um or less from one of their N+ areas to one of their ties. 20 um is the kit's LU.b tie distance, which the latchup rows hold, so every transistor keeps p-well on every straight path to each tie that the rule counts. The corridors are grown in squares, in steps of 1 um with one step to spare, so they hold every such path and more (``tests/test_substrate.py`` checks a grid of points against the straight paths). The block keeps 1 um from every Activ (PWB.e asks 0.31 um from N+ and PWB.f 0.24 um from P+), 0.5 um from GatPoly, which holds the gates and the rppd bodies, and 1 um from MIM, under which it would make a cap_cmim a cap_rfcmim, and it is opened and closed by half of 0.62 um, PWB.a and PWB.b. The cap_bank draws none: there the block lay between the rows of switches and gave each switch's body a terminal of its own, and its VSS resistors rose from 135 to 337.
 - **Joins across the gap** in lo_mixer: the Metal1 between the mixer's ring and the qrxo's is now drawn across the whole gap, in wide pieces that keep 2 um from the LO routes above them, in place of two 1 um straps at the mixer's corners. With the substrate between the cells blocked, the qrxo's ground returns to the port on the mixer's ring through this metal alone, and with the two narrow straps the qrxo's swing at slow, 125 C and 1.08 V fell by 4 % (below).
-- **Straps**: one Metal1 strap 2 um wide from each core's ring to the guard ring, at the middle of its outer side, in place of five 1 um straps at a 15 um pitch. The rings meet above and below each core, so the strap only shortens the path along the side.
+- **Straps**: one Metal1 strap 2 um wide from each core's ring to the guard ring, at the middle of its outer side, in place of five 1 um straps at a 15 um pitch. Each core's ring meets the guard ring along its top side, and the strap adds a second path at the middle of its outer side.
 - **Shields**: the TopMetal1 shields between the I and the Q wires are tied to the ring at their left ends only. A shield tied at both ends closed a loop through the ring, and at the shields' width of 1.64 um of TopMetal1 the far end lies a fraction of an ohm from the tie.
 
 The guard rings and their contacts, the rungs and strips and the shields themselves are unchanged.

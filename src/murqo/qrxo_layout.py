@@ -171,9 +171,9 @@ def tie_to_ring(drawing, parts, ring, keep_out=()):
     """One wide Metal1 strap from each subcell's own ring out to the guard ring, at the middle of its outer side where
     the two do not meet.
 
-    The rings already meet above and below each core, so one strap a side is enough, and each more strap closed one
-    more loop of the ground net, which the extraction writes as more resistors (``doc/ground.rst``). A strap that would
-    cross a lag resistor is left out, because it would load that resistor alone.
+    Each core's ring meets the guard ring along its top side, so the strap adds a second path, and each more strap
+    closed one more loop of the ground net, which the extraction writes as more resistors (``doc/ground.rst``). A strap
+    that would cross a lag resistor is left out, because it would load that resistor alone.
     """
     for part in parts:
         box = part.outline

@@ -3,9 +3,10 @@
 Magic extracts the p-well and the bare substrate as part of the VSS net, a sheet of 3 kohm per square, and each
 transistor's body is a node on it. Within a cell that sheet joins the bodies, the ties and the rings into one mesh,
 which the resistance extraction writes as thousands of resistors of VSS (``doc/ground.rst``). The kit's PWell block
-(46/21) takes the p-well implant away, and Magic takes blocked substrate out of the sheet. Each cell draws it over
-the substrate that lies inside its outline and outside its subcells, on no straight path shorter than the latch-up
-tie distance from one of its N+ areas to one of its ties, and clear of its diffusion, poly and MIM.
+(46/21) takes the p-well implant away, and Magic takes blocked substrate out of the sheet. The cells that
+``murqo.layout`` names in BLOCKED draw it over the substrate that lies inside their outline and outside their
+subcells, on no straight path of at most the latch-up tie distance from one of their N+ areas to one of their ties,
+and clear of their diffusion, poly and MIM.
 """
 
 try:
