@@ -104,7 +104,17 @@ cb3683c      4, 5   2414       1149       1199        1509 (1100 passed)
 
 All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest. The worse run of commit 67d40ef took 0.809 times cb3683c's, a little over the 0.8 that the issue asks for and well under the design figure of 1.0.
 
-@@CI4591@@
+Two whole runs of ``.ci/run`` on clean clones of commit 4591c87, the drawing that lands (the commits after it change the docs and two docstrings), held to cores 0 and 1 and to cores 2 and 3, and one of commit cb3683c held to cores 4 and 5, started 70 s apart, with nothing else on the machine but a few short test runs, took:
+
+===========  =====  =========  =========  ==========  ==========================
+Commit       Cores  Total (s)  Spec (s)   Faults (s)  pytest (s, beside them)
+===========  =====  =========  =========  ==========  ==========================
+cb3683c      4, 5   2435       1128       1246        1538 (1100 passed)
+4591c87      0, 1   1978       923        986         1303 (1170 passed)
+4591c87      2, 3   1949       912        974         1294 (1170 passed)
+===========  =====  =========  =========  ==========  ==========================
+
+All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest. The worse run of commit 4591c87 took 0.812 times cb3683c's and the other 0.800: under the design figure of 1.0 times, but over the 0.8 times that the issue asked for, so that the mixer bench and the phase noise bench would fit. The spec check took 0.81 of cb3683c's and the faults check 0.79; the rest (installing, sizing, drawing, and DRC, LVS and extraction) is about the same in both. The faster netlist of commit 67d40ef gave 0.809 as its worse run, so the wide joins are not what holds the time over 0.8.
 
 The faults check still runs coupling_tenth alone on one core after tail_half and ring_gap end (the last 690 of its 952 s in the first run above), because ``signoff`` runs each fault's rows on one core; pytest, at the lowest priority, uses the other core until it ends. No other lever was compared.
 
@@ -123,7 +133,7 @@ cb3683c      4, 5   2520       1136       1315       1536 (1100 passed)
 500ad2c      2, 3   2542       1188       1284       1637 (1134 passed)
 ===========  =====  =========  =========  =========  ==========================
 
-All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest. The worse of the two runs of the rules' commit is 1.009 times cb3683c's, 22 s over it; the other is equal. The spec check took 24 and 52 s longer, about 11 CPU seconds of it in the rules benches and the rest in how the spec check's runs and pytest shared the two cores, and the faults check 15 and 31 s less. The rules' tests take 1.3 s. The two runs of the same commit differ by 22 s, as much as the excess, but the limit of 1.0 times is not met by the worse run.
+All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest. The worse of the two runs of the rules' commit is 1.009 times cb3683c's, 22 s over it; the other is equal. The spec check took 24 and 52 s longer, about 11 CPU seconds of it in the rules benches and the rest in how the spec check's runs and pytest shared the two cores, and the faults check 15 and 31 s less. The rules' tests take 1.3 s. The two runs of the same commit differ by 22 s, as much as the excess, but the limit of 1.0 times is not met by the worse run. The rules land together with the ground net, whose commit took 0.812 times cb3683c's at worst (Ground net, above).
 
 On lo_mixer
 ~~~~~~~~~~~
