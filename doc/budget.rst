@@ -125,13 +125,13 @@ The five rules benches (``doc/rules.rst``) read a GDS and a netlist and simulate
 
 Two whole runs of ``.ci/run`` on clean clones of commit 500ad2c (the rules, their rows and the fault) with an empty HOME, held to cores 0 and 1 and to cores 2 and 3, and one of commit cb3683c held to cores 4 and 5, started 70 s apart so that their ``pip install`` steps did not meet, with only extraction and simulation studies of the next issue on cores 6 and 7, took:
 
-===========  =====  =========  =========  =========  ==========================
+===========  =====  =========  =========  ==========  ==========================
 Commit       Cores  Total (s)  Spec (s)   Faults (s)  pytest (s, beside them)
-===========  =====  =========  =========  =========  ==========================
-cb3683c      4, 5   2520       1136       1315       1536 (1100 passed)
-500ad2c      0, 1   2520       1160       1300       1628 (1134 passed)
-500ad2c      2, 3   2542       1188       1284       1637 (1134 passed)
-===========  =====  =========  =========  =========  ==========================
+===========  =====  =========  =========  ==========  ==========================
+cb3683c      4, 5   2520       1136       1315        1536 (1100 passed)
+500ad2c      0, 1   2520       1160       1300        1628 (1134 passed)
+500ad2c      2, 3   2542       1188       1284        1637 (1134 passed)
+===========  =====  =========  =========  ==========  ==========================
 
 All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest. The worse of the two runs of the rules' commit is 1.009 times cb3683c's, 22 s over it; the other is equal. The spec check took 24 and 52 s longer, about 11 CPU seconds of it in the rules benches and the rest in how the spec check's runs and pytest shared the two cores, and the faults check 15 and 31 s less. The rules' tests take 1.3 s. The two runs of the same commit differ by 22 s, as much as the excess, but the limit of 1.0 times is not met by the worse run. The rules land together with the ground net, whose commit took 0.812 times cb3683c's at worst (Ground net, above).
 

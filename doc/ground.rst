@@ -31,7 +31,7 @@ lo_mixer    4524       48     311        207 bodies, 40 rppd ends, 48 sources, d
 
 In lo_mixer 3,373 of the resistors ran between a node and a terminal, 561 between two nodes and 555 between two terminals, and 1,194 of them were over 10 kohm, in parallel with paths of a few ohm.
 
-The bodies are the largest part, and they are joined through the substrate. The kit's Magic extraction style takes the p-well and the bare substrate as part of the VSS net with a sheet resistance of 3 kohm per square (``resist (pwell,digisub)/well`` in ``ihp-sg13g2-extract.tech``), and its p-well is every Activ grown by 0.13 um with gaps under 0.84 um closed (``ihp-sg13g2-cifin.tech``). Each transistor's body is a node on that sheet, and the network runs through the sheet's tiles from the body to every tie and ring around it: the body of a qmixer switch at y = 5.85 um was joined by 0.43 ohm to a node of the qrxo's ring at y = 244.2 um in the same column, which is the sheet's 3 kohm over 0.035 um across a tile 245 um high. So the rings, taps, straps and shields of every subcell meet each other through the substrate as well as through their metal, and each join adds links to every body near it.
+The bodies are the largest part, and they are joined through the substrate. The kit's Magic extraction style takes the p-well and the bare substrate as part of the VSS net with a sheet resistance of 3 kohm per square (``resist (pwell,digisub)/well`` in ``ihp-sg13g2-extract.tech``), and its p-well is every Activ grown by 0.13 um with gaps under 0.84 um closed (``ihp-sg13g2-cifin.tech``). Each transistor's body is a node on that sheet, and the network runs through the sheet's tiles from the body to every tie and ring around it: the body of a qmixer switch at y = 5.85 um was joined by 0.43 ohm to a node of the qrxo's guard ring at y = 244.2 um in the same column, which is the sheet's 3 kohm over 0.035 um across a tile 245 um high. So the rings, taps, straps and shields of every subcell meet each other through the substrate as well as through their metal, and each join adds links to every body near it.
 
 To see what each kind of shape adds, each was taken out or changed in a copy of the tree at commit 500ad2c and extracted again with ``signoff extract``, outside the project's commands. A VSS resistor count of each cell so drawn (the base row is the sign-off's):
 
@@ -48,8 +48,7 @@ the rings' contacts at a pitch of 0.72 um instead of 0.36 um             302    
 every ptap contact (rings, rungs and strips) at 0.72 um                  302       418       2112   250     2935
 PWell block over the 14 um between the qmixer's ring and the qrxo's                                         3149
 PWell block beyond the corridors below, on each flattened cell           223       337       843    334     2368
-PWell block everywhere 0.35 um from Activ, cutting the p-well between                                       1111
-transistors and their ties
+PWell block 0.35 um from every Activ, cutting bodies off their ties                                          1111
 =======================================================================  ========  ========  =====  ======  ========
 
 The straps and the shields' second ties each close loops of the metal, and together they add about 250 resistors to lo_mixer. The contacts move the count both ways from cell to cell, because the mesh that stays depends on which nodes the star-to-mesh step may take out, and they are the rings' function, so their pitch is kept. The substrate is the largest maker: blocking it between the two blocks alone takes 1,375 resistors off lo_mixer, and blocking it wherever no transistor needs it takes off about half. The cells draw no VSS plane, so there is no plane to merge.

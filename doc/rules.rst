@@ -22,13 +22,13 @@ A transistor is a polygon of GatPoly over Activ, so a device of 16 fingers count
 
 A device outside every such hole counts, and so does one that overlaps a ring, a device inside a ring with a gap, and one inside a ring on another net. A VSS label that lies on no metal of its layer stops the script with an error.
 
-=====================  ========  ==============================  =====
-Row                    Cell      Figure                          Limit
-=====================  ========  ==============================  =====
-guard_ring_qrxo        qrxo      ``rules_qrxo.open_devices``     0
-guard_ring_qmixer      qmixer    ``rules_qmixer.open_devices``   0
+=====================  ========  ===============================  =====
+Row                    Cell      Figure                           Limit
+=====================  ========  ===============================  =====
+guard_ring_qrxo        qrxo      ``rules_qrxo.open_devices``      0
+guard_ring_qmixer      qmixer    ``rules_qmixer.open_devices``    0
 guard_ring_lo_mixer    lo_mixer  ``rules_lo_mixer.open_devices``  0
-=====================  ========  ==============================  =====
+=====================  ========  ===============================  =====
 
 ``rxo_core`` and ``cap_bank`` have no guard ring row, because neither is ever placed alone. Each is drawn to sit inside the qrxo's ring, and the qrxo's row counts their transistors with the ring that guards them there. Their own rings lie against the qrxo's and merge with it into one polygon of many holes, so the cores' and the banks' devices are enclosed in the qrxo whether their own rings or the outer one close around them. The bias diode between the cores lies only inside the outer ring.
 
