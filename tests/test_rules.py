@@ -303,13 +303,8 @@ def test_pplus_is_not_counted(tmp_path):
 # the command
 
 def test_command_prints_both_figures(tmp_path, capsys):
-    sketch = Sketch(tmp_path, "cell")
-    sketch.ring(0, 0, 10, 10)
-    sketch.label("VSS", "Metal1", 5, -WIDTH / 2)
-    sketch.gate(4, 4)
-    sketch.gate(40, 4)
-    sketch.write()
-    found = figures(capsys, "--cell", "cell", "--gds", str(sketch.path), "--ring")
+    gds = two_gates(tmp_path, 4, 40)
+    found = figures(capsys, "--cell", "cell", "--gds", str(gds), "--ring")
     assert found["open_devices"] == 1
     assert found["far_nplus_um2"] == pytest.approx(1.0 * 0.43, abs=1e-6)
 
@@ -355,12 +350,13 @@ def extracted(folder, cards, cell="cell", ends=True):
     return path
 
 
-def two_gates(tmp_path):
+def two_gates(tmp_path, first=3, second=6):
+    """A ring from 0 to 10 um tied to VSS, and a gate at each x, at y = 4 um."""
     sketch = Sketch(tmp_path, "cell")
     sketch.ring(0, 0, 10, 10)
     sketch.label("VSS", "Metal1", 5, -WIDTH / 2)
-    sketch.gate(3, 4)
-    sketch.gate(6, 4)
+    sketch.gate(first, 4)
+    sketch.gate(second, 4)
     sketch.write()
     return sketch.path
 
