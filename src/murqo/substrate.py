@@ -64,7 +64,6 @@ def draw(drawing, outline, inner=()):
     """Draw the block in the drawing's cell, over its outline and outside the subcells' outlines (pya.DBox in um)."""
     cell = rules.Cell.of(drawing.cell)
     dbu = drawing.layout.dbu
-    to_box = lambda box: box.to_itype(dbu)  # noqa: E731
-    block = field(cell, to_box(outline), [to_box(box) for box in inner])
+    block = field(cell, outline.to_itype(dbu), [box.to_itype(dbu) for box in inner])
     drawing.cell.shapes(drawing.layers["PWell.block"]).insert(block)
     return block
