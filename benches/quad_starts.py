@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from murqo import lo, measure, ngspice, spec as specification  # noqa: E402
+from murqo import bench, lo, measure, ngspice, spec as specification  # noqa: E402
 
 OFFSET_DEG = 20.0
 STOP_NS = 12.0
@@ -22,7 +22,7 @@ CORE_Q = ("qp", "qn", "qsp", "qsn")
 
 def settled_run(build, folder):
     """A settled run of the schematic qrxo at tt, 1.2 V and 27 C, at the plan's code, saving every start node."""
-    plan = lo.read_plan(Path(build) / "qrxo.plan.json")
+    plan = bench.read_plan(Path(build) / "qrxo.plan.json")
     corner = specification.load(ROOT / "specs" / "qrxo.toml").corner("tt")
     place = lo.best_place(plan, "tt_1.2V_27C")
     cells = Path(folder, "cells.spice")

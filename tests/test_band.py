@@ -313,8 +313,10 @@ def test_gate_starts_against_a_hand_calculation():
     assert starts["GQN"] == pytest.approx(0.46 + 0.85 * 0.23)
 
 
-def test_gate_level_of_an_unheld_condition_is_the_mean():
-    assert mixer_load().level("slow_1.2V_27C") == pytest.approx((0.48, 0.825))
+def test_gate_level_of_an_unheld_condition_fails():
+    # a bench never starts its gates from the mean of other conditions' levels (Design review of the plan, finding 19)
+    with pytest.raises(PlanError, match="no gate levels at slow_1.2V_27C"):
+        mixer_load().level("slow_1.2V_27C")
     assert mixer_load().level("slow_1.08V_125C") == (0.50, 0.80)
     with pytest.raises(PlanError, match="no gate levels"):
         mixer_load(levels=()).level("tt_1.2V_27C")

@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from murqo import lo
-from murqo.lo import BenchError, Run
+from murqo import bench, lo
+from murqo.bench import BenchError, Condition
+from murqo.lo import Run
 
 BAND = (2.40, 2.48)
 CASES = Path(__file__).with_name("cases") / "lo"
@@ -168,28 +169,17 @@ def test_run_without_current_fails(tmp_path):
 
 # plan and settings
 
-def test_condition_name():
-    assert lo.condition({"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40"}) == "slow_1.08V_-40C"
-
-
-@pytest.mark.parametrize("environment", [{"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"},
-                                         {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "high", "SIGNOFF_TEMP": "27"}])
-def test_missing_or_garbled_setting_fails(environment):
-    with pytest.raises(BenchError):
-        lo.condition(environment)
-
-
 @pytest.mark.parametrize("content", ["", "{", "[]", json.dumps({"band_ghz": [2.4, 2.48]})])
 def test_garbled_plan_fails(tmp_path, content):
     path = tmp_path / "qrxo.plan.json"
     path.write_text(content)
     with pytest.raises(BenchError):
-        lo.read_plan(path)
+        bench.read_plan(path)
 
 
 def test_missing_plan_fails(tmp_path):
     with pytest.raises(BenchError, match="no such file"):
-        lo.read_plan(tmp_path / "qrxo.plan.json")
+        bench.read_plan(tmp_path / "qrxo.plan.json")
 
 
 def test_unpredicted_places_are_never_run():
@@ -205,10 +195,21 @@ def test_unpredicted_places_are_never_run():
     assert places and all(place >= 20 for place in places)
 
 
-def test_prediction_of_an_unknown_condition_is_the_mean():
+def test_prediction_at_a_listed_crossing_is_the_mean():
     plan = {"predicted_ghz": {"a": [2.0] * 31 + [None], "b": [3.0] * 31 + [None]}}
-    means = lo.prediction(plan, "ss_bcs_1.2V_27C")
+    means = lo.prediction(plan, Condition("ss_bcs_1.2V_27C", "ss", "bcs", "bcs", 1.2, 27.0, crossing=True))
     assert means[0] == pytest.approx(2.5) and means[31] is None
+
+
+def test_prediction_at_a_condition_is_its_own():
+    plan = {"predicted_ghz": {"a": [2.0] * 31 + [None], "b": [3.0] * 31 + [None]}}
+    assert lo.prediction(plan, Condition("b", "ss", "wcs", "wcs", 1.08, 125.0))[0] == 3.0
+
+
+def test_prediction_at_a_condition_that_the_plan_does_not_predict_fails():
+    plan = {"predicted_ghz": {"a": [2.0] * 31 + [None]}}
+    with pytest.raises(BenchError, match="no prediction"):
+        lo.prediction(plan, Condition("b", "ss", "wcs", "wcs", 1.08, 125.0))
 
 
 # the mixer's gates on lo_mixer
@@ -319,7 +320,7 @@ def mixer_plan():
             "bits": [{"B0": 0, "B1": 1, "B2": 0, "K0": 1, "K1": 0}] * lo.PLACES, "predicted_ghz": {},
             "start": {"ip": "{vdd-0.1}", "in": "{vdd-0.5}", "qp": "{vdd-0.48}", "qn": "{vdd-0.07}", "isp": "0.37",
                       "isn": "0.37", "qsp": "0.43", "qsn": "0.25"},
-            "mixer": json.loads(json.dumps(MIXER_RECORD))}
+            "mixer": json.loads(json.dumps(MIXER_RECORD)), "conditions": {}, "crossings": {}}
 
 
 def test_lo_mixer_deck_holds_the_mixer_and_its_gate_starts():

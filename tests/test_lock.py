@@ -93,40 +93,6 @@ def test_initial_values():
                                    "isp": "0.37", "isn": "0.25", "qsp": "0.43", "qsn": "0.2"}
 
 
-# condition of the plan
-
-CONDITIONS = {"fast_1.08V_125C": {"process": "ff", "vdd": 1.08, "temp": 125.0},
-              "fast_1.2V_125C": {"process": "ff", "vdd": 1.2, "temp": 125.0},
-              "fast_1.08V_27C": {"process": "ff", "vdd": 1.08, "temp": 27.0},
-              "slow_1.08V_125C": {"process": "ss", "vdd": 1.08, "temp": 125.0}}
-FAST_HOT = {"SIGNOFF_PROCESS": "ff", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "125"}
-
-
-def test_plan_condition_of_fast_hot():
-    assert lock.plan_condition({"conditions": CONDITIONS}, FAST_HOT) == "fast_1.08V_125C"
-
-
-@pytest.mark.parametrize("conditions, environment", [
-    (CONDITIONS, dict(FAST_HOT, SIGNOFF_VDD="1.09")),
-    (CONDITIONS, dict(FAST_HOT, SIGNOFF_PROCESS="nokit")),
-    (dict(CONDITIONS, copy=CONDITIONS["fast_1.08V_125C"]), FAST_HOT),
-    (CONDITIONS, {"SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "125"}),
-    (CONDITIONS, dict(FAST_HOT, SIGNOFF_VDD="high")),
-    (None, FAST_HOT),
-    (list(CONDITIONS), FAST_HOT),
-], ids=["no supply", "no process", "two", "missing process", "supply not a number", "no conditions", "list"])
-def test_plan_condition_fails(conditions, environment):
-    plan = {} if conditions is None else {"conditions": conditions}
-    with pytest.raises(BenchError):
-        lock.plan_condition(plan, environment)
-
-
-def test_garbled_condition_fails():
-    with pytest.raises(BenchError):
-        lock.plan_condition({"conditions": {"fast_1.08V_125C": {"process": "ff", "vdd": "1.08", "temp": 125.0}}},
-                            FAST_HOT)
-
-
 # start of the run
 
 def starts(wrong_sense=False):

@@ -171,9 +171,9 @@ def test_missing_q_fails(tmp_path):
 # settings of the bench
 
 def test_main_without_header_fails(tmp_path, monkeypatch, capsys):
-    # write a plan that lo.read_plan takes, because build/ is empty in a clean clone
+    # write a plan that bench.read_plan takes, because build/ is empty in a clean clone
     plan = {"band_ghz": [2.4, 2.4835], "reference_a": 1e-4, "load_f": 1e-15, "codes": list(range(lo.PLACES)),
-            "bits": [[0] * 5] * lo.PLACES, "predicted_ghz": {}, "start": {}}
+            "bits": [[0] * 5] * lo.PLACES, "predicted_ghz": {}, "start": {}, "conditions": {}, "crossings": {}}
     path = tmp_path / "qrxo.plan.json"
     path.write_text(json.dumps(plan))
     for setting in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):

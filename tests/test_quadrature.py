@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from murqo import devices, quadrature, sizing, spec as specification
+from murqo import band, devices, quadrature, sizing, spec as specification
 from murqo.blocks import RelaxationCore
 from murqo.devices import CapCmim, Nmos, Rppd
 from murqo.kits import ihp_sg13g2 as kit
@@ -558,8 +558,7 @@ def test_sample_reading_fails_past_the_ratio_limit(monkeypatch, error, ratio, ex
 # the plan's condition of a corner
 
 def test_condition_of_each_quadrature_corner():
-    plan = {"conditions": {point.name: {"process": point.process, "vdd": point.vdd, "temp": point.temp}
-                           for point in SPEC.grid("frequency")}}
+    plan = {"conditions": {point.name: band.content(point) for point in SPEC.grid("frequency")}, "crossings": {}}
     names = {corner: quadrature._condition(plan, SPEC.corner(corner)) for corner in CORNERS}
     print(names)
     assert names == {"tt": "tt_1.2V_27C", "slow": "slow_1.08V_125C", "fast": "fast_1.32V_-40C"}

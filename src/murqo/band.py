@@ -94,14 +94,11 @@ class MixerLoad:
     levels: tuple
 
     def level(self, name):
-        """VLO and the divider at a condition; for one the load does not hold, the mean of those it does."""
+        """VLO and the divider at a condition; one that the load does not hold fails."""
         for condition, vlo, divider in self.levels:
             if condition == name:
                 return vlo, divider
-        if not self.levels:
-            raise PlanError("the mixer load holds no gate levels")
-        return (sum(vlo for _, vlo, _ in self.levels) / len(self.levels),
-                sum(divider for _, _, divider in self.levels) / len(self.levels))
+        raise PlanError(f"the mixer load holds no gate levels at {name}")
 
     def gate_starts(self, name, start):
         """{gate: start in V} for a start of the outputs at a condition."""
@@ -366,8 +363,9 @@ class Plan:
             "bottom_margin_pct": 100 * min(1 - np.nanmin(self.predicted[name]) / low for name in self.conditions),
         }
 
-    def record(self, reference, load, points, stand_in=None):
-        """What the benches need: the code order, the prediction at each condition and the bench's sources.
+    def record(self, reference, load, points, stand_in=None, crossings=()):
+        """What the benches need: the code order, the prediction at each condition, the content of each condition and
+        of each listed crossing, by which a bench finds its code, and the bench's sources.
 
         With the mixer as the load, load_f is the stand-in capacitance that the studies of the qrxo alone put on each
         output, and mixer the sources and gate levels of the benches on lo_mixer."""
@@ -384,9 +382,14 @@ class Plan:
             "predicted_ghz": {name: [None if math.isnan(value) else round(value, 5) for value in self.predicted[name]]
                               for name in self.conditions},
             "start": START,
-            "conditions": {point.name: {"process": point.process, "vdd": point.vdd, "temp": point.temp}
-                           for point in points if point.name in self.conditions},
+            "conditions": {point.name: content(point) for point in points if point.name in self.conditions},
+            "crossings": {point.name: content(point) for point in crossings},
         }
+
+
+def content(point):
+    """The models, supply and temperature of a condition, by which a bench matches a sign-off corner to it."""
+    return {"process": point.process, "res": point.res, "cap": point.cap, "vdd": point.vdd, "temp": point.temp}
 
 
 def near_steps(values, band):

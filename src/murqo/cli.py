@@ -1,6 +1,7 @@
 """Murqo command line"""
 
 import argparse
+import dataclasses
 import json
 import os
 import subprocess
@@ -8,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from murqo import band, blocks, coupling, crossings, crosstalk, drive, lag, lo, mixer, netlist, ngspice, qmixer, quadrature, runlength, sense, sizing, spec as specification
+from murqo import band, bench, blocks, coupling, crossings, crosstalk, drive, lag, lo, mixer, netlist, ngspice, qmixer, quadrature, runlength, sense, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -26,11 +27,14 @@ def sized(arguments, spec, table):
 
 
 def mixer_load(arguments, spec, table, result):
-    """The mixer sized from the swing table, and the load that it puts on the sized core's outputs."""
+    """The mixer sized from the swing table, the load that it puts on the sized core's outputs, and the same load with
+    the gate levels at the listed crossings as well, for the plan."""
     swings = mixer.read_swing_table(arguments.swing_table, spec.grid("frequency"))
     found = mixer.size(spec, table, swings)
     offset = result.i0 * result.figures["load_ohm"]
-    return found, mixer.as_load(spec, table, swings, found, offset)
+    load = mixer.as_load(spec, table, swings, found, offset)
+    at_crossings = mixer.as_load(spec, table, swings, found, offset, spec.crossing_grid())
+    return found, load, dataclasses.replace(load, levels=load.levels + at_crossings.levels)
 
 
 def size(arguments):
@@ -41,7 +45,7 @@ def size(arguments):
     build.mkdir(parents=True, exist_ok=True)
 
     # the mixer, from the qrxo's output swing of a sign-off; it sizes nothing of the qrxo but the load below
-    sized_mixer, load = mixer_load(arguments, spec, table, result)
+    sized_mixer, load, planned_load = mixer_load(arguments, spec, table, result)
 
     # lag of the coupling path, then the band plan over the sized core, both from tables made with the mixer's load
     chosen = lag.size(spec, lag.read_table(arguments.lag_table), result.core, result.diode, result.reference, load)
@@ -50,7 +54,9 @@ def size(arguments):
     core = qrxo.core
     for block in (core, planned.bank, qrxo):
         blocks.write(block, build / f"{block.cell}.sizes.json")
-    record = planned.record(result.reference, load, spec.grid("frequency"), stand_in=spec.core.output_load_ff * 1e-15)
+    # The tables' stamps hold the load without the crossings' levels; the plan holds them for the benches.
+    record = planned.record(result.reference, planned_load, spec.grid("frequency"),
+                            stand_in=spec.core.output_load_ff * 1e-15, crossings=spec.crossing_grid())
     (build / "qrxo.plan.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # start-up at fast_hot on the smallest code
@@ -183,7 +189,7 @@ def band_table(arguments):
     spec = specification.load(arguments.spec)
     table = sizing.load_table(arguments.table)
     result = sized(arguments, spec, table)
-    _, load = mixer_load(arguments, spec, table, result)
+    _, load, _ = mixer_load(arguments, spec, table, result)
     chosen = lag.size(spec, lag.read_table(arguments.lag_table), result.core, result.diode, result.reference, load)
     table, points = band.make_table(spec, result.core, result.diode, result.reference, load, chosen.lag,
                                     Path(arguments.build) / "band", jobs=arguments.jobs)
@@ -196,7 +202,7 @@ def lag_table(arguments):
     spec = specification.load(arguments.spec)
     table = sizing.load_table(arguments.table)
     result = sized(arguments, spec, table)
-    _, load = mixer_load(arguments, spec, table, result)
+    _, load, _ = mixer_load(arguments, spec, table, result)
     found = lag.make_table(spec, result.core, result.diode, result.reference, load, Path(arguments.build) / "lag",
                            jobs=arguments.jobs)
     found.write(arguments.out)
@@ -264,7 +270,7 @@ def main(argv=None):
     handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study, "quad-length": runlength.main, "swing-table": mixer.swing_table, "qmixer-check": qmixer.check, "ratio-check": qmixer.ratio_check, "drive-study": drive.main}
     try:
         return handlers[arguments.command](arguments)
-    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, lo.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, crosstalk.CrosstalkError, runlength.RunLengthError, mixer.MixerError, qmixer.BenchError, drive.DriveError, ValueError, OSError) as error:
+    except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, bench.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, crosstalk.CrosstalkError, runlength.RunLengthError, mixer.MixerError, qmixer.BenchError, drive.DriveError, ValueError, OSError) as error:
         print(f"murqo {arguments.command}: {error}", file=sys.stderr)
         return 1
 

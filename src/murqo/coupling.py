@@ -8,7 +8,7 @@ import os
 import re
 from pathlib import Path
 
-from murqo import blocks, lo, lock, netlist, ngspice, quad, spec as specification
+from murqo import bench, blocks, lo, lock, netlist, ngspice, quad, spec as specification
 from murqo.devices import Nmos, Rppd
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -116,7 +116,7 @@ def setting(arguments):
     """The band plan, the sized qrxo, the quad bench's starts, the corner and the code of the studies."""
     spec = specification.load(arguments.spec)
     build = Path(arguments.build)
-    plan = lo.read_plan(build / "qrxo.plan.json")
+    plan = bench.read_plan(build / "qrxo.plan.json")
     return (build, plan, blocks.read(build / "qrxo.sizes.json"), quad.read_starts(quad.STARTS), spec.corner(CORNER),
             lo.best_place(plan, CONDITION))
 

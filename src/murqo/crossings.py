@@ -7,40 +7,33 @@ import os
 import sys
 from pathlib import Path
 
-from murqo import lo, ngspice, qmixer, spec as specification
+from murqo import bench, lo, ngspice, qmixer, spec as specification
 from murqo.spec import Corner
 
 NETLIST = "build/signoff/qrxo/spec/lo/tt_temp_27_vdd_1.2/cells.spice"
 MIXER_NETLIST = "build/signoff/qrxo/spec/qmixer/tt/cells.spice"
 
-# Slow transistors with fast passives and the reverse, which no corner of the specification holds.
-CROSSINGS = (Corner("ss_bcs", "ss", 1.2, 27.0, "bcs", "bcs"), Corner("ff_wcs", "ff", 1.2, 27.0, "wcs", "wcs"))
-# the plan's corner of the same transistors, whose gate levels start the mixer's gates
-SAME_TRANSISTORS = {"ss": "slow", "ff": "fast", "tt": "tt"}
-
-
 # The crossing that missed the switch_ratio row before the mixer's ratio guard went from 1.5 to 2.0, which the
-# crossing bench of signoff/qrxo.toml runs on every sign-off.
-BENCH_CROSSING = CROSSINGS[0].at(1.08, 125.0)
-
-
-def gate_condition(point):
-    """The plan's condition of the same transistors, supply and temperature, for the gate levels."""
-    return f"{SAME_TRANSISTORS[point.process]}_{point.vdd:g}V_{point.temp:g}C"
+# crossing bench of signoff/qrxo.toml runs on every sign-off: ss transistors with bcs passives, 1.08 V and 125 C.
+# It must be one of the crossings that specs/qrxo.toml lists, which the band plan holds.
+BENCH_CROSSING = Corner("ss_bcs_1.08V_125C", "ss", 1.08, 125.0, "bcs", "bcs")
 
 
 def run(point, plan, cells, folder, max_runs, mixer_cells):
-    """The lo bench's search on lo_mixer at one crossing condition, as signoff would run it, and the switches' ratio
-    at the gate levels of the run it reports."""
+    """The lo bench's search on lo_mixer at one listed crossing, as a bench at a corner of its content would run it,
+    and the switches' ratio at the gate levels of the run it reports."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # a name of its own, beside the header that signoff writes into a bench's folder
     header = folder / "crossing_header.spice"
     header.write_text(f"* {point.name}\n" + ngspice.header(point))
+    condition = bench.plan_condition(plan, point)
+    if not condition.crossing:
+        raise bench.BenchError(f"{point.name} has the content of the plan's condition {condition.name}, not of a crossing")
     lines = []
     simulate = lo.simulator(plan, header.resolve(), Path(cells).resolve(), folder, lines.append, "lo_mixer",
-                            gate_condition(point))
-    chosen, runs = lo.search(lo.prediction(plan, point.name), tuple(plan["band_ghz"]), simulate, max_runs)
+                            condition.name)
+    chosen, runs = lo.search(lo.prediction(plan, condition), tuple(plan["band_ghz"]), simulate, max_runs)
     ratio = 0.0
     if chosen.alive:
         _, (_, _, ratio, _) = lo.switch_ratio(header.resolve(), mixer_cells, folder / "resistance", plan, chosen.gates)
@@ -61,7 +54,7 @@ def mixer(arguments, points):
     figures = qmixer.read_figures(Path(arguments.build) / "qmixer.figures.json")
     cells = Path(arguments.netlist or MIXER_NETLIST)
     if not cells.is_file():
-        raise lo.BenchError(f"{cells}: no extracted qmixer; run 'make' first")
+        raise bench.BenchError(f"{cells}: no extracted qmixer; run 'make' first")
     runs_folder = Path(arguments.build) / "crossings_qmixer"
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {point.name: pool.submit(mixer_run, point, figures, cells, runs_folder / point.name)
@@ -92,19 +85,15 @@ def mixer(arguments, points):
 
 def main(arguments):
     spec = specification.load(arguments.spec)
+    points = spec.crossing_grid()
     if arguments.qmixer:
-        points = [crossing.at(vdd, temp) for crossing in CROSSINGS for vdd in spec.row("frequency").vdd
-                  for temp in spec.row("frequency").temp]
         return mixer(arguments, points)
-    plan = lo.read_plan(Path(arguments.build) / "qrxo.plan.json")
+    plan = bench.read_plan(Path(arguments.build) / "qrxo.plan.json")
     cells = Path(arguments.netlist or NETLIST)
     if not cells.is_file():
-        raise lo.BenchError(f"{cells}: no extracted lo_mixer; run 'make' first")
+        raise bench.BenchError(f"{cells}: no extracted lo_mixer; run 'make' first")
     lo.check_nodes(cells, lo.inner_nodes("lo_mixer", plan["start"]))
     mixer_cells = Path(arguments.build) / "cells" / "qmixer.spice"
-    supplies = spec.row("frequency").vdd
-    temperatures = spec.row("frequency").temp
-    points = [crossing.at(vdd, temp) for crossing in CROSSINGS for vdd in supplies for temp in temperatures]
     runs_folder = Path(arguments.build) / "crossings"
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -145,7 +134,7 @@ def main(arguments):
 
 
 def register(commands):
-    parser = commands.add_parser("crossings", help="run the lo bench on lo_mixer at slow transistors with fast passives and the reverse")
+    parser = commands.add_parser("crossings", help="run the lo bench on lo_mixer at every crossing of transistor and passive corners that specs/qrxo.toml lists")
     parser.add_argument("--netlist", help=f"extracted netlist (default {NETLIST}, with --qmixer {MIXER_NETLIST})")
     parser.add_argument("--qmixer", action="store_true", help="run the qmixer cell bench in place of the lo bench")
     parser.add_argument("--out", default="doc/results", help="folder of the table (default doc/results)")
@@ -153,22 +142,22 @@ def register(commands):
     parser.add_argument("--max-runs", type=int, default=8, help="most codes tried at a condition (default 8)")
 
 
-def bench(argv=None):
+def signoff_bench(argv=None):
     """The crossing bench of signoff run: the lo bench's search on the extracted lo_mixer at BENCH_CROSSING, with a
     header of the kit's models at that crossing, which no corner of the specification holds."""
     parser = argparse.ArgumentParser(prog="python3 -m murqo.crossings",
                                      description="The lo bench on the extracted lo_mixer at one crossing.")
-    parser.add_argument("--plan", default=lo.PLAN, help=f"band plan of murqo size (default {lo.PLAN})")
+    parser.add_argument("--plan", default=bench.PLAN, help=f"band plan of murqo size (default {bench.PLAN})")
     parser.add_argument("--mixer-cells", default=lo.MIXER_CELLS,
                         help=f"the schematic qmixer for the switches' resistances (default {lo.MIXER_CELLS})")
     arguments = parser.parse_args(argv)
     point = BENCH_CROSSING
     try:
-        plan = lo.read_plan(arguments.plan)
-        _, cells, folder = lo.settings(os.environ)
+        plan = bench.read_plan(arguments.plan)
+        _, cells, folder = bench.settings(os.environ)
         lo.check_nodes(cells, lo.inner_nodes("lo_mixer", plan["start"]))
         chosen, runs, lines, ratio = run(point, plan, cells, folder, lo.MAX_RUNS, Path(arguments.mixer_cells))
-    except lo.BenchError as error:
+    except bench.BenchError as error:
         print(f"crossing: {error}", file=sys.stderr)
         return 1
     for line in lines:
@@ -183,4 +172,4 @@ def bench(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(bench())
+    sys.exit(signoff_bench())

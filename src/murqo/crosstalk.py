@@ -176,11 +176,11 @@ def grounded(text, nets=NETS):
 
 
 def study(arguments):
-    from murqo import coupling, lo, lock, ngspice, quad, spec as specification
+    from murqo import bench, coupling, lo, ngspice, quad, spec as specification
 
     spec = specification.load(arguments.spec)
     build = Path(arguments.build)
-    plan = lo.read_plan(build / "qrxo.plan.json")
+    plan = bench.read_plan(build / "qrxo.plan.json")
     starts = quad.read_starts(quad.STARTS)
     source = Path(arguments.netlist)
     coupling_ff, found = measure(source, list(OUTPUTS) + list(TIMING) + list(GATES))
@@ -195,8 +195,7 @@ def study(arguments):
 
     # both netlists at each corner, without mismatch
     def run(corner, label):
-        environment = {"SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}"}
-        condition = lock.plan_condition(plan, environment)
+        condition = bench.plan_condition(plan, corner).name
         place = lo.best_place(plan, condition)
         run_folder = folder / f"{corner.name}_{label.replace(' ', '_')}"
         header = run_folder / "header.spice"

@@ -10,7 +10,7 @@ import numpy as np
 
 from scipy import optimize
 
-from murqo import band, blocks, coupling, lo, lock, measure, mixer, netlist, ngspice, qmixer, quad, sizing, spec as specification
+from murqo import band, bench, blocks, coupling, lo, lock, measure, mixer, netlist, ngspice, qmixer, quad, sizing, spec as specification
 from murqo.devices import CapCmim, Nmos, Pmos, Rppd
 
 OPTIONS = ("direct", "rebiased", "buffer")
@@ -209,7 +209,7 @@ def rebias(model, block, scale, need, current):
 def main(arguments):
     spec = specification.load(arguments.spec)
     build = Path(arguments.build)
-    plan = lo.read_plan(build / "qrxo.plan.json")
+    plan = bench.read_plan(build / "qrxo.plan.json")
     figures = qmixer.read_figures(build / "qmixer.figures.json")
     block = blocks.read(build / "qmixer.sizes.json")
     core = json.loads((build / "rxo_core.figures.json").read_text())

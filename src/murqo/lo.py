@@ -10,16 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
-from murqo import band, blocks, measure, ngspice
+from murqo import band, bench, blocks, measure, ngspice, qmixer
+from murqo.bench import PLAN, PLACES, BenchError
 
-PLAN = "build/qrxo.plan.json"
 # the schematic qmixer, on which the switches' resistances are read at the gate levels that a run reached
 MIXER_CELLS = "build/cells/qmixer.spice"
 STOP_NS = 8.0
 # The largest step whose frequency and swing stay within 0.2 % of a 1 ps run on the extracted qrxo.
 MAX_STEP_PS = 10
 MAX_RUNS = 4
-PLACES = 32
 OUTPUTS = ("ip", "in", "qp", "qn")
 CELLS = ("lo_mixer", "qrxo")
 # The extracted lo_mixer names the inner nets of its qrxo and its qmixer after the subcells' instances.
@@ -30,10 +29,6 @@ GATES = tuple(gate for _, _, gate, _ in blocks.MIXER_PHASES)
 GATE_TOLERANCE_V = 0.010
 # the gates' levels and swing are read over the last LO periods of a run, their means over its second half
 LEVEL_PERIODS = 2
-
-
-class BenchError(RuntimeError):
-    """A bench that cannot run: a missing or garbled plan or setting, or a simulation that failed."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -249,8 +244,6 @@ def read_gates(folder, f_ghz, stop_ns):
     """The mixer's gates in a finished run on lo_mixer: each gate's mean over the whole LO periods of the run's second
     half and its high and low level over the last periods, VLO over the same whole periods, and the least
     differential peak-to-peak of the two gate pairs over the last periods."""
-    from murqo import qmixer
-
     folder = Path(folder)
     try:
         levels = {gate: qmixer.levels(*measure.read_waveform(folder / f"{gate.lower()}.txt"), f_ghz,
@@ -310,8 +303,6 @@ def read_run(folder, place, printed, cell="qrxo", stop_ns=STOP_NS):
 def switch_ratio(header, mixer_cells, folder, plan, gates):
     """{switch: (on, off)} in ohm of the schematic qmixer's four switches at the high and low gate levels that a run
     reached, at the run's corner, and the largest on-resistance, least off-resistance, least ratio and its switch."""
-    from murqo import qmixer
-
     if not Path(mixer_cells).is_file():
         raise BenchError(f"{mixer_cells}: no such file; run 'make views'")
     load = mixer_load(plan)
@@ -340,67 +331,39 @@ def simulator(plan, header, cells, folder, log, cell="qrxo", condition=None):
     return simulate
 
 
-# plan and settings
-
-def read_json(path, error=None, hint="run 'murqo size'"):
-    """A JSON file that a step of the flow writes; a missing one names the step in the hint."""
-    error = error or BenchError
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise error(f"{path}: no such file; {hint}") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as reason:
-        raise error(f"{path}: cannot be read ({reason})") from None
-
-
-def read_plan(path):
-    path = Path(path)
-    plan = read_json(path)
-    needed = ("band_ghz", "reference_a", "load_f", "codes", "bits", "predicted_ghz", "start")
-    if not isinstance(plan, dict) or any(key not in plan for key in needed):
-        raise BenchError(f"{path}: not a band plan of murqo size")
-    if len(plan["codes"]) != PLACES or len(plan["bits"]) != PLACES:
-        raise BenchError(f"{path}: the plan does not hold {PLACES} codes")
-    return plan
-
-
-def settings(environment):
-    """The header, netlist and run folder that signoff gives a command bench."""
-    for setting in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not environment.get(setting):
-            raise BenchError(f"the setting {setting} is missing")
-    return environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], environment["SIGNOFF_DIR"]
-
+# the code for a corner
 
 def best_place(plan, name):
     """The place that the plan predicts nearest the band's centre at one of its conditions."""
     return first_place(plan["predicted_ghz"][name], tuple(plan["band_ghz"]))
 
 
-def condition(environment):
-    try:
-        corner = environment["SIGNOFF_CORNER"]
-        vdd = float(environment["SIGNOFF_VDD"])
-        temp = float(environment["SIGNOFF_TEMP"])
-    except KeyError as error:
-        raise BenchError(f"the setting {error.args[0]} is missing") from None
-    except ValueError as error:
-        raise BenchError(f"a supply or temperature setting is not a number ({error})") from None
-    return f"{corner}_{vdd:g}V_{temp:g}C"
-
-
-def prediction(plan, name):
-    """The plan's prediction at a condition, or, for a condition it does not hold, the mean of those it does."""
+def prediction(plan, condition):
+    """The plan's prediction at one of its conditions, or, at a listed crossing, for which it holds none, the mean of
+    its conditions' predictions, which the search corrects after its first run."""
     predicted = plan["predicted_ghz"]
-    if name in predicted:
-        return predicted[name]
+    if not condition.crossing:
+        if condition.name not in predicted:
+            raise BenchError(f"the plan holds no prediction at its condition {condition.name}")
+        return predicted[condition.name]
     every = list(predicted.values())
     means = []
     for place in range(PLACES):
         given = [values[place] for values in every if values[place] is not None]
         means.append(sum(given) / len(given) if given else None)
     return means
+
+
+def code(plan, condition, header, cells, folder, log, cell="lo_mixer"):
+    """The code place of a bench at a condition: the plan's best place at one of its conditions, and at a listed
+    crossing the place that the lo bench's search finds there, its runs in folder."""
+    if not condition.crossing:
+        return best_place(plan, condition.name)
+    simulate = simulator(plan, header, cells, folder, log, cell, condition.name)
+    chosen, runs = search(prediction(plan, condition), tuple(plan["band_ghz"]), simulate)
+    log(f"lo search at the crossing {condition.name}: code place {chosen.place} after {len(runs)} run(s); "
+        f"{chosen.reason if not chosen.alive else f'{chosen.f_ghz:.4f} GHz'}")
+    return chosen.place
 
 
 def main(argv=None):
@@ -417,13 +380,14 @@ def main(argv=None):
 
     mixed = arguments.cell == "lo_mixer"
     try:
-        plan = read_plan(arguments.plan)
-        name = condition(os.environ)
-        header, cells, folder = settings(os.environ)
+        plan = bench.read_plan(arguments.plan)
+        header, cells, folder = bench.settings(os.environ)
+        found = bench.condition(plan, os.environ)
+        name = found.name
         if mixed:
             check_nodes(cells, inner_nodes(arguments.cell, plan["start"]))
         band_ghz = tuple(plan["band_ghz"])
-        predicted = prediction(plan, name)
+        predicted = prediction(plan, found)
         simulate = simulator(plan, header, cells, folder, log, arguments.cell, name)
         chosen, runs = search(predicted, band_ghz, simulate)
         if mixed and chosen.alive:
@@ -445,7 +409,7 @@ def main(argv=None):
     print(f"code_place = {chosen.place}")
     print(f"plan_error_pct = {error_pct:.4g}")
     print(f"runs = {len(runs)}")
-    log(f"lo: {name}: reported code place {chosen.place} {plan['codes'][chosen.place]} after {len(runs)} run(s); "
+    log(f"lo: {name} ({found.describe()}{', a listed crossing' if found.crossing else ''}): reported code place {chosen.place} {plan['codes'][chosen.place]} after {len(runs)} run(s); "
         f"{'in band' if chosen.alive and inside(chosen.f_ghz, band_ghz) else chosen.reason if not chosen.alive else 'out of band'}")
     if mixed and chosen.alive:
         log(f"lo: weakest switch {weakest}, ratio {ratio:.1f} ({on:.0f} ohm on, {off:.0f} ohm off); gates " +

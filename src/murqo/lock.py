@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from murqo import lag, lo, measure, ngspice
+from murqo import bench, lag, lo, measure, ngspice
 
 STARTS = "benches/lock_starts.csv"
 # The longest lock on lo_mixer took 3.3 ns (slow, start 7), and a lock needs its last four cycles, about 1.7 ns, in
@@ -27,7 +27,7 @@ TIMING_RANGE = (0.15, 0.55)
 LEAST_DIFFERENTIAL = 0.05
 
 
-class BenchError(lo.BenchError):
+class BenchError(bench.BenchError):
     """A lock bench that cannot run."""
 
 
@@ -104,34 +104,6 @@ def initial(start):
     return values
 
 
-# plan
-
-def plan_condition(plan, environment):
-    """The plan's condition of the same process, supply and temperature as the sign-off corner."""
-    try:
-        process = environment["SIGNOFF_PROCESS"]
-        vdd = float(environment["SIGNOFF_VDD"])
-        temp = float(environment["SIGNOFF_TEMP"])
-    except KeyError as error:
-        raise BenchError(f"the setting {error.args[0]} is missing") from None
-    except ValueError as error:
-        raise BenchError(f"a supply or temperature setting is not a number ({error})") from None
-    conditions = plan.get("conditions")
-    if not isinstance(conditions, dict):
-        raise BenchError("the plan has no conditions; run 'murqo size'")
-    found = []
-    for name, setting in conditions.items():
-        numbers = [setting.get(key) if isinstance(setting, dict) else None for key in ("vdd", "temp")]
-        if not isinstance(setting, dict) or not isinstance(setting.get("process"), str) or \
-                not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in numbers):
-            raise BenchError(f"the plan's condition {name} is not a process, supply and temperature")
-        if setting["process"] == process and math.isclose(numbers[0], vdd) and math.isclose(numbers[1], temp):
-            found.append(name)
-    if len(found) != 1:
-        raise BenchError(f"the plan has {len(found)} conditions at {process}, {vdd:g} V and {temp:g} C, not one")
-    return found[0]
-
-
 def chosen_start(arguments, environment):
     """The .ic values of the run: the wrong-sense start, or the numbered start of the sign-off parameter."""
     if arguments.wrong_sense:
@@ -168,7 +140,7 @@ def judge(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m murqo.lock", description="Lock bench of the extracted qrxo.")
-    parser.add_argument("--plan", default=lo.PLAN, help=f"band plan of murqo size (default {lo.PLAN})")
+    parser.add_argument("--plan", default=bench.PLAN, help=f"band plan of murqo size (default {bench.PLAN})")
     parser.add_argument("--starts", default=STARTS, help=f"numbered starts (default {STARTS})")
     parser.add_argument("--wrong-sense", action="store_true", help="start settled with Q leading I instead")
     parser.add_argument("--stop", type=float, default=STOP_NS, help=f"length of the run in ns (default {STOP_NS:g})")
@@ -180,13 +152,14 @@ def main(argv=None):
         print(text, file=sys.stderr, flush=True)
 
     try:
-        plan = lo.read_plan(arguments.plan)
-        header, cells, run_folder = lo.settings(os.environ)
-        name = plan_condition(plan, os.environ)
+        plan = bench.read_plan(arguments.plan)
+        header, cells, run_folder = bench.settings(os.environ)
+        condition = bench.condition(plan, os.environ)
+        name = condition.name
         label, start = chosen_start(arguments, os.environ)
-        place = lo.best_place(plan, name)
         if arguments.cell == "lo_mixer":
             lo.check_nodes(cells, lo.inner_nodes(arguments.cell, start))
+        place = lo.code(plan, condition, header, cells, Path(run_folder, "search"), log, arguments.cell)
 
         # one run at the plan's code
         folder = Path(run_folder, "lock")
@@ -201,7 +174,7 @@ def main(argv=None):
         unsettled = None
         if arguments.cell == "lo_mixer" and oscillation.alive:
             unsettled = lo.unsettled(lo.read_gates(folder, oscillation.f_ghz, arguments.stop))
-    except (BenchError, lo.BenchError) as error:
+    except bench.BenchError as error:
         log(f"lock: {error}")
         return 1
 

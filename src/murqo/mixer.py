@@ -174,12 +174,16 @@ class Model:
             raise MixerError(f"{switch.name} at {point.name}: no current at a gate of {gate_v:.3f} V")
         return RESISTANCE_VDS / current
 
-    def gate(self, point, switch, coupling, replica, current):
-        key = condition_key(point)
+    def divider(self, point, switch, coupling):
+        """The coupling capacitor's share of the LO step on the gate, and the capacitance on each other side."""
         cc = coupling.capacitance(point.cap)
         cg = self.table.gate_capacitance(point.process, point.temp, switch.l, switch.w)
         other = cg + self.choices.gate_wiring_ff * 1e-15 + coupling.bottom_plate()
-        divider = cc / (cc + other)
+        return cc / (cc + other), cc, cg, other
+
+    def gate(self, point, switch, coupling, replica, current):
+        key = condition_key(point)
+        divider, cc, cg, other = self.divider(point, switch, coupling)
         load = cc * other / (cc + other)
         swing = divider * self.swings[key] * self.choices.loaded_swing / 2
         vlo = self.replica_level(point, replica, current)
@@ -333,15 +337,16 @@ def size(spec, table, swings):
     return Sized(block, current, figures)
 
 
-def as_load(spec, table, swings, sized, offset_v):
+def as_load(spec, table, swings, sized, offset_v, points=None):
     """The sized mixer as the qrxo's load in the lag and band tables and the benches on lo_mixer: its sources, and VLO
-    and the divider of the hand model at every condition of the frequency row and at every corner."""
+    and the divider of the hand model at each point, by default every condition of the frequency row and every
+    corner. VLO and the divider need no swing, so they are found at a listed crossing too, at its own models."""
     model = Model(spec, table, swings)
     block = sized.block
     levels = []
-    for point in (*spec.grid("frequency"), *spec.corners):
-        gate = model.gate(point, block.switch, block.coupling, block.replica, sized.ilo_a)
-        levels.append((point.name, gate.vlo_v, gate.divider))
+    for point in (*spec.grid("frequency"), *spec.corners) if points is None else points:
+        divider = model.divider(point, block.switch, block.coupling)[0]
+        levels.append((point.name, model.replica_level(point, block.replica, sized.ilo_a), divider))
     return band.MixerLoad(mixer=block, ilo_a=sized.ilo_a, if_level_v=spec.mixer.if_level_v, offset_v=offset_v,
                           levels=tuple(levels))
 

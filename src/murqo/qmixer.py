@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from murqo import blocks, lo, measure, mixer, ngspice, sizing, spec as specification
+from murqo import bench, blocks, measure, mixer, ngspice, sizing, spec as specification
 from murqo.blocks import MIXER_PHASES
 
 FIGURES = "build/qmixer.figures.json"
@@ -26,13 +26,13 @@ PORTS = "rf ifip ifin ifqp ifqn loip loin loqp loqn ilo 0"
 IF_PORTS = tuple(port.lower() for _, _, _, port in MIXER_PHASES)
 
 
-class BenchError(RuntimeError):
+class BenchError(bench.BenchError):
     """A mixer bench that cannot run or read its runs."""
 
 
 def read_figures(path=FIGURES):
     path = Path(path)
-    figures = lo.read_json(path, BenchError)
+    figures = bench.read_json(path, BenchError)
     needed = ("ilo_ua", "if_level_v", "lo_ghz", "lo_loaded_mvpp")
     if not isinstance(figures, dict) or any(not isinstance(figures.get(key), (int, float)) for key in needed):
         raise BenchError(f"{path}: not the mixer figures of murqo size")
@@ -206,9 +206,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         figures = read_figures(arguments.figures)
-        header, cells, folder = lo.settings(os.environ)
+        header, cells, folder = bench.settings(os.environ)
         read, vlo, on, off, ratio, weakest = run_bench(header, cells, folder, figures, arguments.stop)
-    except (BenchError, lo.BenchError) as error:
+    except bench.BenchError as error:
         print(f"qmixer: {error}", file=sys.stderr)
         return 1
 
@@ -357,7 +357,7 @@ RATIO_FIELDS = ("switch", "gate", "high_v", "low_v", "hand_on_ohm", "bench_on_oh
 def read_levels(path):
     """The condition, gate levels and switch resistances that the lo bench wrote for its reported run."""
     path = Path(path)
-    record = lo.read_json(path, BenchError, "run 'make signoff'")
+    record = bench.read_json(path, BenchError, "run 'make signoff'")
     try:
         condition = str(record["condition"])
         levels = {gate: (float(record["gates"][gate]["high_v"]), float(record["gates"][gate]["low_v"]))

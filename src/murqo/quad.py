@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from murqo import lo, lock, measure, ngspice
+from murqo import bench, lo, lock, measure, ngspice
 
 STARTS = "benches/quad_starts.csv"
 STOP_NS = 6.5
@@ -27,7 +27,7 @@ FAILED_DEG = 1000.0
 FINAL_SAMPLES = 8
 
 
-class BenchError(lo.BenchError):
+class BenchError(bench.BenchError):
     """A quad bench that cannot run."""
 
 
@@ -128,7 +128,7 @@ def final_phase(folder, samples=FINAL_SAMPLES, until_ns=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m murqo.quad", description="Quadrature bench of the extracted qrxo.")
-    parser.add_argument("--plan", default=lo.PLAN, help=f"band plan of murqo size (default {lo.PLAN})")
+    parser.add_argument("--plan", default=bench.PLAN, help=f"band plan of murqo size (default {bench.PLAN})")
     parser.add_argument("--starts", default=STARTS, help=f"the two starts (default {STARTS})")
     parser.add_argument("--stop", type=float, default=STOP_NS, help=f"length of each run in ns (default {STOP_NS:g})")
     parser.add_argument("--cell", choices=lo.CELLS, default="lo_mixer",
@@ -139,13 +139,14 @@ def main(argv=None):
         print(text, file=sys.stderr, flush=True)
 
     try:
-        plan = lo.read_plan(arguments.plan)
-        header, cells, run_folder = lo.settings(os.environ)
-        name = lock.plan_condition(plan, os.environ)
+        plan = bench.read_plan(arguments.plan)
+        header, cells, run_folder = bench.settings(os.environ)
+        condition = bench.condition(plan, os.environ)
+        name = condition.name
         starts = read_starts(arguments.starts)
-        place = lo.best_place(plan, name)
         if arguments.cell == "lo_mixer":
             lo.check_nodes(cells, lo.inner_nodes(arguments.cell, lock.initial(starts[0][2])))
+        place = lo.code(plan, condition, header, cells, Path(run_folder, "search"), log, arguments.cell)
 
         # both starts at the plan's code, with the sample's one mismatch
         finals, frequencies, reasons = [], [], []
@@ -166,7 +167,7 @@ def main(argv=None):
             finals.append(phase)
             frequencies.append(frequency)
             reasons.append(f"{label}: {reason}")
-    except (BenchError, lo.BenchError) as error:
+    except bench.BenchError as error:
         log(f"quad: {error}")
         return 1
 

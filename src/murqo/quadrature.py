@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate
 
-from murqo import band, coupling, lag, lo, lock, ngspice, quad, sizing, spec as specification
+from murqo import band, bench, coupling, lag, lo, ngspice, quad, sizing, spec as specification
 
 GENERATOR = "murqo coupling-table"
 TABLE = "specs/qrxo.coupling.csv"
@@ -261,8 +261,7 @@ class Budget:
 # making the table
 
 def _condition(plan, corner):
-    return lock.plan_condition(plan, {"SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": str(corner.vdd),
-                                      "SIGNOFF_TEMP": str(corner.temp)})
+    return bench.plan_condition(plan, corner).name
 
 
 def _reading(plan, place, header, cells, starts, folder, stop_ns=STOP_NS):
@@ -297,7 +296,7 @@ def design_at(spec, search, point, width, calibration, folder, jobs):
     plan_path = Path(folder, "qrxo.plan.json")
     plan_path.write_text(json.dumps(planned.record(reference, load, spec.grid("frequency"))))
     figures = planned.figures()
-    return qrxo, lo.read_plan(plan_path), chosen.lag.l, min(figures["top_margin_pct"], figures["bottom_margin_pct"])
+    return qrxo, bench.read_plan(plan_path), chosen.lag.l, min(figures["top_margin_pct"], figures["bottom_margin_pct"])
 
 
 def make_table(arguments, log=print):
@@ -352,7 +351,7 @@ def make_table(arguments, log=print):
                                                              folder / f"{name}_{width:g}_{seed}")
 
         # extracted netlists at the built plan's codes, without mismatch, and with the skew at tt
-        built_plan = lo.read_plan(build / "qrxo.plan.json")
+        built_plan = bench.read_plan(build / "qrxo.plan.json")
         built_places = {name: lo.best_place(built_plan, _condition(built_plan, corner)) for name, corner in corners.items()}
         extracted_runs = {}
         for entry in arguments.extracted:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from murqo import lo, quad
+from murqo import bench, lo, quad
 
 NETLIST = "build/signoff/qrxo/netlists/qrxo.spice"
 CORNER = "tt"
@@ -66,10 +66,9 @@ def simulate(arguments):
     from murqo import coupling, lock, ngspice, spec as specification
 
     spec = specification.load(arguments.spec)
-    plan = lo.read_plan(Path(arguments.build) / "qrxo.plan.json")
+    plan = bench.read_plan(Path(arguments.build) / "qrxo.plan.json")
     corner = spec.corner(CORNER)
-    condition = lock.plan_condition(plan, {"SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{corner.vdd:g}",
-                                           "SIGNOFF_TEMP": f"{corner.temp:g}"})
+    condition = bench.plan_condition(plan, corner).name
     place = lo.best_place(plan, condition)
     starts = quad.read_starts(quad.STARTS)
     netlist = Path(arguments.netlist)

@@ -8,7 +8,7 @@ import math
 import os
 from pathlib import Path
 
-from murqo import blocks, lo, lock, netlist, ngspice, spec as specification
+from murqo import bench, blocks, lo, lock, netlist, ngspice, spec as specification
 
 SEED = 64064
 COUNT = 64
@@ -48,7 +48,7 @@ def run(corner, plan, place, cells, start, folder, stop_ns):
 def main(arguments):
     spec = specification.load(arguments.spec)
     build = Path(arguments.build)
-    plan = lo.read_plan(build / "qrxo.plan.json")
+    plan = bench.read_plan(build / "qrxo.plan.json")
     qrxo = blocks.read(build / "qrxo.sizes.json")
     figures = json.loads((build / "rxo_core.figures.json").read_text())
     lengths = sorted({qrxo.lag.l, figures["lag"]["threshold_um"], *SHORTER}, reverse=True)
@@ -59,8 +59,7 @@ def main(arguments):
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         runs = {}
         for corner in spec.corners:
-            name = lock.plan_condition(plan, {"SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": str(corner.vdd),
-                                              "SIGNOFF_TEMP": str(corner.temp)})
+            name = bench.plan_condition(plan, corner).name
             place = lo.best_place(plan, name)
             for length in lengths:
                 cells = cells_file(build, qrxo, length, folder)

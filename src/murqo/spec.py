@@ -120,6 +120,7 @@ class Specification:
     lag: LagChoices
     coupling: CouplingChoices
     mixer: MixerChoices
+    crossings: tuple = ()
 
     def corner(self, name):
         for corner in self.corners:
@@ -143,6 +144,11 @@ class Specification:
                 for temp in row.temp or (corner.temp,):
                     points.append(corner.at(vdd, temp))
         return points
+
+    def crossing_grid(self):
+        """Every listed crossing at every supply and temperature of the frequency row."""
+        row = self.row("frequency")
+        return [crossing.at(vdd, temp) for crossing in self.crossings for vdd in row.vdd for temp in row.temp]
 
     @property
     def band(self):
@@ -198,7 +204,8 @@ MIXER = {
     "loss_max": (float, 0.001, 0.1),
     "settle_ns": (float, 0.1, 10.0),
 }
-TOP = {"kit", "limits", "targets", "core", "bank", "plan", "lag", "coupling", "mixer"}
+TOP = {"kit", "limits", "targets", "core", "bank", "plan", "lag", "coupling", "mixer", "crossing"}
+CROSSING = ("name", "process", "res", "cap")
 
 
 def _read_toml(path):
@@ -252,6 +259,30 @@ def _corners(path, data):
         found.append(corner)
     if not found:
         raise SpecError(f"{path}: no [[corner]]")
+    return tuple(found)
+
+
+def _crossings(path, data, corners):
+    """The crossings of transistor and passive corners that the project lists; each must differ in its passives from
+    every corner of the same transistors, since a crossing is a pairing that no corner holds."""
+    entries = data["crossing"]
+    if not isinstance(entries, list) or not entries:
+        raise SpecError(f"{path}: crossing must be one or more [[crossing]] tables")
+    found = []
+    for entry in entries:
+        if not isinstance(entry, dict) or sorted(entry) != sorted(CROSSING) or \
+                not all(isinstance(entry[key], str) for key in CROSSING):
+            raise SpecError(f"{path}: a [[crossing]] must hold exactly the words {', '.join(CROSSING)}")
+        crossing = Corner(entry["name"], entry["process"], 1.2, 27.0, entry["res"], entry["cap"])
+        if crossing.process not in PROCESSES or crossing.res not in PASSIVE_CORNERS or crossing.cap not in PASSIVE_CORNERS:
+            raise SpecError(f"{path}: crossing {crossing.name} has a process or passive corner that the kit lacks")
+        same = [corner.name for corner in corners if (corner.process, corner.res, corner.cap) ==
+                (crossing.process, crossing.res, crossing.cap)]
+        if same:
+            raise SpecError(f"{path}: crossing {crossing.name} has the models of the corner {same[0]}")
+        if crossing.name in [corner.name for corner in corners] + [other.name for other in found]:
+            raise SpecError(f"{path}: crossing {crossing.name} repeats a name")
+        found.append(crossing)
     return tuple(found)
 
 
@@ -309,7 +340,9 @@ def load(path):
     lag = LagChoices(**_table(path, data, "lag", LAG))
     coupling = CouplingChoices(**_table(path, data, "coupling", COUPLING))
     mixer = MixerChoices(**_table(path, data, "mixer", MIXER))
-    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank, plan, lag, coupling, mixer)
+    crossings = _crossings(path, data, corners)
+    spec = Specification(str(path), data["kit"], corners, rows, targets, core, bank, plan, lag, coupling, mixer,
+                         crossings)
 
     # targets against the locked limits
     current = spec.row("core_current")
