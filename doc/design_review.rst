@@ -104,7 +104,7 @@ Findings of the review of the mixer plan
 Findings of the review of the rules, ground net, mixer bench and phase noise plan
 ---------------------------------------------------------------------------------
 
-*Design review of the plan* also holds a review of the plan for the own layout rules, the ground net, the mixer bench and the phase noise bench (findings 15 to 19). The rows below cover findings 15 and 16, the spacing rules that finding 16 left to the kit's deck, and what the redrawn ground net changed. Findings 17 to 19 belong to the parts that later issues build.
+*Design review of the plan* also holds a review of the plan for the own layout rules, the ground net, the mixer bench and the phase noise bench (findings 15 to 19). The rows below cover findings 15, 16 and 19, the spacing rules that finding 16 left to the kit's deck, what the redrawn ground net changed, and the benches' matching of a corner by its name, which finding 19's fix also mends. Findings 17 and 18 belong to the phase noise bench, which a later issue builds.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +140,16 @@ Findings of the review of the rules, ground net, mixer bench and phase noise pla
      - medium
      - ``murqo.rules`` counts the transistors that lie inside the hole of no closed, contacted ring of ptap and Metal1 joined to VSS on metal, and the rows guard_ring_qrxo, guard_ring_qmixer and guard_ring_lo_mixer hold the count at 0 (``doc/rules.rst``). The planted fault ``ring_gap`` cuts a gap in the qrxo's ring.
      - ``tests/test_rules.py`` (a closed ring, a gap of one grid step, devices one grid step inside and outside the hole, a ring on another net, two devices in both orders, a missing or garbled GDS or netlist); the three guard ring rows in ``signoff run``, all 0, and the ring_gap fault, which failed guard_ring_qrxo in both of those runs with one gate outside every ring, the bias diode's.
+   * - 19
+     - A Monte Carlo sample's header names ``mos_tt_mismatch``, ``res_typ_mismatch`` and ``cap_typ_mismatch``. A bench that matched these against the band plan would treat every sample as a crossing and search, adding up to 3,840 ns to the quad row and as much to the coupling_tenth fault, with every figure still right; a mistyped corner would be hidden the same way.
+     - medium
+     - ``murqo.bench`` reads the transistor, resistor and capacitor corners from the ``.lib`` lines of ``$SIGNOFF_HEADER`` with the ``_mismatch`` suffix removed, and takes the plan's condition of the same models, supply and temperature. Only the crossings that ``specs/qrxo.toml`` lists are searched; any other header fails the bench with a message (``doc/lo_mixer.rst``, The code for a corner).
+     - ``tests/test_bench.py``: a mismatch header at each of the four corners, a listed crossing (it searches, while a plan condition never does), an unlisted corner whose passives differ, an unknown section, a header without a resistor or capacitor line and a garbled one (each fails), and two plan conditions in both orders; the quad row's 120 mismatch samples in ``signoff run``, each at its corner's code without a search. In the sign-off run of commit f3d1842 (``make`` in a clone, on 8 cores: SIGNOFF PASS with every row met and every fault caught), each of the 120 quad samples read its corner's condition from a ``_mismatch`` header and ran its two starts at the plan's code, with no search.
+   * - Name
+     - The lo bench found its condition by the corner's name, and the lock, sense and quad benches by the transistor corner, supply and temperature alone. A corner of another name with the slow corner's models was treated as a crossing, predicted from the mean of the plan's conditions, started its gates more than 10 mV off VLO and read as dead at -40 C and 1.32 V, where the same condition under the name slow read 2.437 GHz; a corner with other passives would silently have taken another condition's code.
+     - high
+     - Every bench matches by content through ``murqo.bench``, which also holds the benches' error, settings and JSON reading, so that ``murqo.lo`` and ``murqo.qmixer`` no longer import each other; the mixer's gate levels of a condition that the plan does not hold fail instead of taking the mean of the others (``murqo.band.MixerLoad.level``).
+     - ``tests/test_bench.py``: the same corner under another name, and no import circle among the package's modules; the lo, lock, sense and quad benches at a corner of a new name with the slow corner's content, run with ``signoff sim`` in a scratch copy (``doc/lo_mixer.rst``, The code for a corner). Every figure at the new name equalled the one at slow (``doc/results/renamed_corner.txt``).
 
 Review of the LO drive choice
 -----------------------------

@@ -41,6 +41,15 @@ It also writes the reported run's gate levels and resistances to ``levels.json``
 
 The crosstalk bench reads the iq_coupling row from the extracted lo_mixer, with the mixer's gate nets in the sum. The qrxo_iq and mixer_iq stretch rows read the same sum on the qrxo and the qmixer alone.
 
+The code for a corner
+---------------------
+
+Every command bench on lo_mixer (lo, lock, sense, quad, the crossing bench, and the mixer bench that follows) takes its code and its gate starts from the band plan's condition whose transistor, resistor and capacitor corners, supply and temperature are those of the sign-off corner, never from the corner's name (``murqo.bench``). The models come from the ``.lib`` lines of ``$SIGNOFF_HEADER`` that load the kit's ``cornerMOSlv.lib``, ``cornerRES.lib`` and ``cornerCAP.lib``, with the kit's ``_mismatch`` suffix of a Monte Carlo sample removed, and the supply and temperature from ``SIGNOFF_VDD`` and ``SIGNOFF_TEMP``; a ``SIGNOFF_PROCESS`` that differs from the header's transistors fails. ``murqo size`` writes each condition's five parts into the plan. fast_hot has the content of the plan's condition fast, 1.08 V and 125 C, and takes its code.
+
+The project lists two crossings in ``specs/qrxo.toml``, each at the frequency row's nine supplies and temperatures: ss transistors with bcs resistors and capacitors, and ff transistors with wcs ones. The specification's corners pair slow transistors with slow passives and fast with fast, while a die can pair them the other way. ss with bcs gives the cores their least swing, because the bcs rppd loads are the smallest, and with it the weakest switch ratio (Crossings, below); ff with wcs is the other pairing, and it asks for the bank's smallest codes where ss with bcs asks for the largest. The band plan holds no prediction for a crossing, so the plan lists them with the mixer's hand-model VLO and divider at each, and a bench at a listed crossing first runs the lo bench's search there (up to four runs) and then runs at the code it found, with its gates started from the hand model at the crossing's own models. A header whose models, supply and temperature are neither a plan condition nor a listed crossing fails the bench with a message that names them, and no bench takes the code of a condition whose passives differ (*Design review of the plan*, finding 19).
+
+Up to commit 88e577b the lock, sense and quad benches matched a corner to a plan condition by its transistor corner, supply and temperature only, and the lo bench by the corner's name: a corner of another name with the slow corner's models, supply and temperature was treated as a crossing, predicted from the mean of the plan's conditions and started its gates from the mean of the plan's levels, more than 10 mV off VLO, and at -40 C and 1.32 V it read as dead after one run, where the same condition under the name slow read 2.437 GHz. With commit f3d1842, ``signoff sim`` ran the lo, lock, sense and quad benches in a scratch copy whose limits file held one more corner, renamed, with the slow corner's models, supply and temperature, beside the slow corner itself, with two mismatch samples for the rows that have samples (``doc/results/renamed_corner.txt``). Every figure that the benches printed at renamed equals the one at slow: the lo bench at all nine supplies and temperatures (2.4365 GHz at -40 C and 1.32 V, each in band on its first run at the same code), the lock bench's eight starts (1.18 to 3.31 ns), the sense bench (2.63 ns), and the quad bench and the lo bench on the two mismatch samples, whose headers load the ``_mismatch`` sections.
+
 Sign-off
 --------
 
@@ -118,11 +127,11 @@ Earlier runs on the way: the first sign-off with the benches on lo_mixer (commit
 Crossings
 ---------
 
-``python3 -m murqo.cli crossings`` runs the lo bench's search on the extracted lo_mixer of a sign-off at slow transistors with fast passives (ss with bcs) and at fast transistors with slow passives (ff with wcs), each at the frequency row's nine supplies and temperatures, with the gates started at the levels of the plan's condition of the same transistors, and reads the swing and ratio as the lo bench does (``doc/results/crossings.csv``).
+``python3 -m murqo.cli crossings`` runs the lo bench's search on the extracted lo_mixer of a sign-off at every crossing that ``specs/qrxo.toml`` lists (The code for a corner, above): slow transistors with fast passives (ss with bcs) and fast transistors with slow passives (ff with wcs), each at the frequency row's nine supplies and temperatures, and reads the swing and ratio as the lo bench does (``doc/results/crossings.csv``). Up to commit 88e577b the gates started at the levels of the plan's condition of the same transistors; since then they start at the mixer's hand model at the crossing's own models, which the plan holds for each listed crossing.
 
 On the sign-off of commit 8d57974, with the mixer's ratio guard at 1.5 and 36.3 uA into ILO, 17 of the 18 conditions met the frequency, mixer_swing and switch_ratio rows. At ss with bcs, 1.08 V and 125 C the switch ratio was 29.1 (gate swing 411 mV): the bcs rppd give the cores about 12 % less swing than wcs at the same supply and temperature. Runs of that condition's deck with less current into ILO, run outside the project's commands, read 36.4 at 25 uA, 42.1 at 18 uA and 48.0 at 12 uA, and at slow, 1.08 V and 125 C 65.2, 76.6 and 88.6, with the frequency within 0.2 %. The mend is a guard of 2.0 on the ratio in the mixer's sizing (``specs/qrxo.toml``), which lowers ILO to 23.6 uA and raises the largest on-resistance by hand from 200 to 257 ohm. The lag and band tables, whose stamps hold the mixer's current, were made again, and the plan moved its timing plates from 13.2 to 13.3 um.
 
-The case became three rows of the project's own (crossing_frequency, crossing_mixer_swing and crossing_switch_ratio), read by the crossing bench (``python3 -m murqo.crossings``), which runs the lo bench's search at that crossing with a header of the kit's models that it writes itself. A corner in ``signoff/qrxo.toml`` would run every row there, and the lock, sense and quad benches take their code from the band plan, which holds no crossing: a first try with such a corner read every lock start there as not locked, because the lock bench took the slow corner's code, at which the cores with bcs passives do not run.
+The case became three rows of the project's own (crossing_frequency, crossing_mixer_swing and crossing_switch_ratio), read by the crossing bench (``python3 -m murqo.crossings``), which runs the lo bench's search at that crossing with a header of the kit's models that it writes itself. A corner in ``signoff/qrxo.toml`` would run every row there. At the time the lock, sense and quad benches took their code from the plan's condition of the same transistors, supply and temperature, and a first try with such a corner read every lock start there as not locked, because the lock bench took the slow corner's code, at which the cores with bcs passives do not run. Since commit f3d1842 a bench at a listed crossing searches for its code there first (The code for a corner, above), but the crossing stays a bench of its own, so that the rows of the specification run at its own corners only.
 
 On the sign-off of commit b98a9e9 all 18 conditions meet the three rows: the least ratio is 40.2 and the least gate swing 418 mV, both at ss with bcs, 1.08 V and 125 C, and every frequency lies in band after two or three runs. The lo bench took two to three runs there because the plan holds no crossing and predicts it by the mean of its conditions.
 

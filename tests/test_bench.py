@@ -235,17 +235,17 @@ def test_a_listed_crossing_searches(monkeypatch):
 
     monkeypatch.setattr(lo, "simulator", simulator)
     crossing = Condition("ss_bcs_1.08V_125C", "ss", "bcs", "bcs", 1.08, 125.0, crossing=True)
-    place = lo.code(plan, crossing, "h", "c", "f", print)
-    print(simulated, place)
-    assert simulated and simulated[-1] == place
+    place, f_ghz = lo.code(plan, crossing, "h", "c", "f", print)
+    print(simulated, place, f_ghz)
+    assert simulated and simulated[-1] == place and f_ghz == pytest.approx(1.02 * (2.65 - 0.02 * place))
     assert lo.inside(1.02 * (2.65 - 0.02 * place), (2.4, 2.48))
 
 
 def test_a_plan_condition_takes_its_code_without_a_run(monkeypatch):
     plan = {"band_ghz": [2.4, 2.48], "predicted_ghz": {"a": [2.7 - 0.02 * place for place in range(32)]}}
     monkeypatch.setattr(lo, "simulator", lambda *arguments: pytest.fail("a plan condition must not search"))
-    place = lo.code(plan, Condition("a", "tt", "typ", "typ", 1.2, 27.0), "h", "c", "f", print)
-    assert place == lo.best_place(plan, "a") == 13
+    place, f_ghz = lo.code(plan, Condition("a", "tt", "typ", "typ", 1.2, 27.0), "h", "c", "f", print)
+    assert place == lo.best_place(plan, "a") == 13 and f_ghz == plan["predicted_ghz"]["a"][13]
 
 
 # the benches form no import circle

@@ -344,7 +344,7 @@ def register_mismatch(commands):
 
 
 def register(commands):
-    parser = commands.add_parser("coupling", help="quadrature error against coupling width under a 1 % load skew")
+    parser = commands.add_parser("coupling", help="quadrature error against coupling width under a 1 %% load skew")
     parser.add_argument("--out", default="doc/results", help="folder of the table and plot (default doc/results)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
     parser.add_argument("--stop", type=float, default=STOP_NS, help=f"run length in ns (default {STOP_NS:g})")

@@ -137,14 +137,15 @@ def gate_node(gate):
 
 
 def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", probes=(), step_ps=MAX_STEP_PS,
-         cell="lo_mixer", condition=None):
+         cell="lo_mixer", condition=None, ports=None, written_more=None, saved_more=()):
     """The bench at a code place, from the plan's start in the intended sense unless another is given, with a maximum
     time step of step_ps.
 
     On lo_mixer, the mixer is the load: RF and the IF ports are held and ILO is fed by the bench, and each gate starts
-    where its settled waveform passes at the condition (band.MixerLoad.gate_starts). On the qrxo alone, a bench
-    capacitor on each output stands in for the mixer's gates. Extra probes are saved besides the outputs and written
-    to nodes.txt.
+    where its settled waveform passes at the condition (band.MixerLoad.gate_starts). ports, where given, replaces the
+    sources that hold RF and the IF ports and feed ILO with the bench's own lines. On the qrxo alone, a bench capacitor on each
+    output stands in for the mixer's gates. Extra probes are saved besides the outputs and written to nodes.txt, and
+    written_more {file: vectors} writes more files of the vectors that saved_more saves.
     """
     if cell not in CELLS:
         raise BenchError(f"the bench runs on {' or '.join(CELLS)}, not {cell}")
@@ -153,7 +154,7 @@ def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", pro
     values = [f"v({net})={start[net]}" for net in OUTPUTS] + \
              [f"v(xdut.{INNER[cell]}{net})={start[net]}" for net in start if net not in OUTPUTS]
     written = {"i.txt": "v(ip)-v(in)", "q.txt": "v(qp)-v(qn)"}
-    saved = ["v(ip)", "v(in)", "v(qp)", "v(qn)", *probes]
+    saved = ["v(ip)", "v(in)", "v(qp)", "v(qn)", *probes, *saved_more]
     if cell == "qrxo":
         lines = qrxo_lines(plan, place, title, header, cells)
         lines.append("* bench capacitors standing in for the mixer's gate load")
@@ -163,8 +164,11 @@ def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", pro
             raise BenchError("a bench on lo_mixer needs the condition of its gate levels")
         load = mixer_load(plan)
         lines = qrxo_lines(plan, place, title, header, cells, cell)
-        lines += ["* RF and the IF ports held, and the replica fed from VDD, at the levels that the sizing chose",
-                  *load.sources()]
+        if ports is None:
+            lines += ["* RF and the IF ports held, and the replica fed from VDD, at the levels that the sizing chose",
+                      *load.sources()]
+        else:
+            lines += ["* the bench's own sources and loads on RF, the IF ports and ILO", *ports]
         try:
             gates = load.gate_starts(condition, start)
         except band.PlanError as error:
@@ -176,6 +180,7 @@ def deck(plan, place, header, cells, start=None, stop_ns=STOP_NS, name="lo", pro
                         "gq.txt": f"v({gate_node('GQP')})-v({gate_node('GQN')})"})
     if probes:
         written["nodes.txt"] = " ".join(probes)
+    written.update(written_more or {})
     # KLU solves the extracted netlist about four times faster than the default solver, with the same result.
     # Only the probed nodes are saved, to keep the extracted runs small.
     lines += [".ic " + " ".join(values), *transient(saved, stop_ns, step_ps, written)]
@@ -355,15 +360,18 @@ def prediction(plan, condition):
 
 
 def code(plan, condition, header, cells, folder, log, cell="lo_mixer"):
-    """The code place of a bench at a condition: the plan's best place at one of its conditions, and at a listed
-    crossing the place that the lo bench's search finds there, its runs in folder."""
+    """The code place of a bench at a condition and the LO frequency expected there: the plan's best place and its
+    prediction at one of its conditions, and at a listed crossing the place that the lo bench's search finds there, its
+    runs in folder, with the frequency that the search read (the mean prediction where the run was dead)."""
     if not condition.crossing:
-        return best_place(plan, condition.name)
+        place = best_place(plan, condition.name)
+        return place, plan["predicted_ghz"][condition.name][place]
+    predicted = prediction(plan, condition)
     simulate = simulator(plan, header, cells, folder, log, cell, condition.name)
-    chosen, runs = search(prediction(plan, condition), tuple(plan["band_ghz"]), simulate)
+    chosen, runs = search(predicted, tuple(plan["band_ghz"]), simulate)
     log(f"lo search at the crossing {condition.name}: code place {chosen.place} after {len(runs)} run(s); "
         f"{chosen.reason if not chosen.alive else f'{chosen.f_ghz:.4f} GHz'}")
-    return chosen.place
+    return chosen.place, chosen.f_ghz if chosen.alive else predicted[chosen.place]
 
 
 def main(argv=None):

@@ -159,7 +159,7 @@ def main(argv=None):
         label, start = chosen_start(arguments, os.environ)
         if arguments.cell == "lo_mixer":
             lo.check_nodes(cells, lo.inner_nodes(arguments.cell, start))
-        place = lo.code(plan, condition, header, cells, Path(run_folder, "search"), log, arguments.cell)
+        place, _ = lo.code(plan, condition, header, cells, Path(run_folder, "search"), log, arguments.cell)
 
         # one run at the plan's code
         folder = Path(run_folder, "lock")

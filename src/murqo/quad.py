@@ -146,7 +146,7 @@ def main(argv=None):
         starts = read_starts(arguments.starts)
         if arguments.cell == "lo_mixer":
             lo.check_nodes(cells, lo.inner_nodes(arguments.cell, lock.initial(starts[0][2])))
-        place = lo.code(plan, condition, header, cells, Path(run_folder, "search"), log, arguments.cell)
+        place, _ = lo.code(plan, condition, header, cells, Path(run_folder, "search"), log, arguments.cell)
 
         # both starts at the plan's code, with the sample's one mismatch
         finals, frequencies, reasons = [], [], []
