@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from murqo.measure import MeasureError, Oscillation, crossings, main, oscillation, read_waveform
+from murqo.measure import MeasureError, Oscillation, crossings, main, oscillation, read_waveform, tone
 
 CASES = Path(__file__).parent / "cases" / "measure"
 FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$")
@@ -384,3 +384,70 @@ def test_ngspice_dead_is_dead():
     result = oscillation(times, values)
     assert not result.alive
     assert result.f_ghz == 0 and result.swing_mvpp == 0
+
+
+# a tone's amplitude and phase
+
+IF_HZ = 97e6
+LO_HZ = 2.44e9
+
+
+def tone_wave(amplitude=0.012, phase_deg=-37.0, f_hz=IF_HZ, stop_s=30e-9, seed=1):
+    """A tone with a mean, its second harmonic, an LO ripple larger than itself and a settling tail, on the uneven
+    steps that ngspice takes."""
+    steps = np.random.default_rng(seed).uniform(5e-12, 15e-12, int(stop_s / 10e-12) + 200)
+    times = np.cumsum(steps)
+    times = times[times <= stop_s]
+    values = (amplitude * np.cos(2 * np.pi * f_hz * times + math.radians(phase_deg)) + 0.3
+              + 0.04 * np.cos(2 * np.pi * LO_HZ * times) + 0.05 * np.exp(-times / 2e-9)
+              + 0.25 * amplitude * np.cos(2 * np.pi * 2 * f_hz * times))
+    return times, values
+
+
+@pytest.mark.parametrize("amplitude, phase", [(0.012, -37.0), (0.012, 37.0), (0.024, 120.0), (0.006, -150.0)])
+def test_tone_of_known_amplitude_and_phase(amplitude, phase):
+    found = tone(*tone_wave(amplitude, phase), IF_HZ, 8e-9)
+    print(found)
+    assert found.amplitude == pytest.approx(amplitude, rel=2e-3)
+    assert found.phase_deg == pytest.approx(phase, abs=0.3)
+    assert found.periods == 2 and found.start_s >= 8e-9
+    assert abs(found.phasor) == pytest.approx(found.amplitude)
+
+
+def test_tone_phase_keeps_its_sign_between_two_signals():
+    # Q lags I by 90 degrees: the phases differ by -90, never +90
+    i = tone(*tone_wave(0.01, 20.0), IF_HZ, 8e-9)
+    q = tone(*tone_wave(0.01, -70.0), IF_HZ, 8e-9)
+    assert q.phase_deg - i.phase_deg == pytest.approx(-90.0, abs=0.3)
+
+
+def test_tone_takes_every_whole_period_after_the_settling():
+    found = tone(*tone_wave(), IF_HZ, 1e-9)
+    assert found.periods == math.floor(29e-9 * IF_HZ)
+
+
+@pytest.mark.parametrize("settle_ns, passes", [(30.0 - 2.01 / IF_HZ * 1e9, True), (30.0 - 1.99 / IF_HZ * 1e9, False)],
+                         ids=["just over two periods", "just under two periods"])
+def test_tone_needs_two_whole_periods_after_the_settling(settle_ns, passes):
+    times, values = tone_wave()
+    times[-1] = 30e-9
+    if passes:
+        assert tone(times, values, IF_HZ, settle_ns * 1e-9).periods == 2
+    else:
+        with pytest.raises(MeasureError, match="whole period"):
+            tone(times, values, IF_HZ, settle_ns * 1e-9)
+
+
+@pytest.mark.parametrize("f_hz", [0.0, -IF_HZ, math.nan, True, "97e6"])
+def test_tone_at_no_frequency_fails(f_hz):
+    with pytest.raises(MeasureError, match="frequency"):
+        tone(*tone_wave(), f_hz, 8e-9)
+
+
+def test_tone_of_a_garbled_waveform_fails():
+    times, values = tone_wave()
+    values[10] = math.nan
+    with pytest.raises(MeasureError):
+        tone(times, values, IF_HZ, 8e-9)
+    with pytest.raises(MeasureError):
+        tone(times[::-1], values, IF_HZ, 8e-9)

@@ -291,6 +291,60 @@ def lock(times_i, values_i, times_q, values_q, target=TARGET_DEG, window=WINDOW_
                 f"within {window:g} degrees of {target:g} from {track.times[first] * 1e9:.4g} ns")
 
 
+# a tone in a waveform
+
+# points of the uniform grid on which a tone is fitted, for each period of the tone
+TONE_POINTS = 2048
+LEAST_TONE_PERIODS = 2
+
+
+@dataclasses.dataclass(frozen=True)
+class Tone:
+    """A tone A cos(2 pi f t + phase) fitted over whole periods of a waveform, t from the waveform's zero."""
+
+    amplitude: float
+    phase_deg: float
+    f_hz: float
+    start_s: float
+    periods: int
+
+    @property
+    def phasor(self):
+        return self.amplitude * np.exp(1j * math.radians(self.phase_deg))
+
+
+def tone(times, values, f_hz, settle_s, least=LEAST_TONE_PERIODS):
+    """The amplitude and phase of the tone at f_hz over the most whole periods of it that end at the waveform's end and
+    start at or after settle_s, at least least of them.
+
+    The waveform is interpolated by a cubic spline onto a uniform grid (linear interpolation between ngspice's 10 ps
+    points would lower a 2.5 GHz tone by about 0.2 %) and weighted by a Hann window over those periods, so that its
+    mean, its harmonics and its slow settling leak nothing into the tone, and a tone far above it (the LO's ripple)
+    little.
+    """
+    from scipy import interpolate
+
+    times, values = _checked(times, values)
+    if isinstance(f_hz, bool) or not isinstance(f_hz, numbers.Real) or not (math.isfinite(f_hz) and f_hz > 0):
+        raise MeasureError(f"the tone's frequency {f_hz!r} is not a positive number")
+    if not (isinstance(least, int) and least >= 1):
+        raise MeasureError(f"the least number of periods {least!r} is not a whole number of one or more")
+    start = max(float(settle_s), float(times[0]))
+    periods = math.floor((times[-1] - start) * f_hz * (1 + 1e-9))
+    if periods < least:
+        raise MeasureError(f"the waveform holds {(times[-1] - start) * 1e9:.3g} ns after {start * 1e9:.3g} ns, "
+                           f"{periods} whole period(s) of {f_hz / 1e6:.4g} MHz, not {least}")
+    span = periods / f_hz
+    grid = np.linspace(times[-1] - span, times[-1], periods * TONE_POINTS, endpoint=False)
+    sampled = interpolate.CubicSpline(times, values)(grid)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * (grid - grid[0]) / span)
+    angle = 2 * np.pi * f_hz * grid
+    in_phase = 2 * np.sum(window * sampled * np.cos(angle)) / np.sum(window)
+    quadrature = 2 * np.sum(window * sampled * np.sin(angle)) / np.sum(window)
+    return Tone(float(math.hypot(in_phase, quadrature)), math.degrees(math.atan2(-quadrature, in_phase)), float(f_hz),
+                float(grid[0]), periods)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m murqo.measure",
                                      description="Frequency and swing of an oscillator waveform from ngspice wrdata.")
