@@ -135,6 +135,11 @@ cb3683c      4, 5   2520       1136       1315        1536 (1100 passed)
 
 All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest. The worse of the two runs of the rules' commit is 1.009 times cb3683c's, 22 s over it; the other is equal. The spec check took 24 and 52 s longer, about 11 CPU seconds of it in the rules benches and the rest in how the spec check's runs and pytest shared the two cores, and the faults check 15 and 31 s less. The rules' tests take 1.3 s. The two runs of the same commit differ by 22 s, as much as the excess, but the limit of 1.0 times is not met by the worse run. The rules land together with the ground net, whose commit took 0.812 times cb3683c's at worst (Ground net, above).
 
+Mixer bench
+~~~~~~~~~~~
+
+Since commit 951acfe the mixer bench (``doc/qmixer.rst``, Mixer bench) makes two tone runs of 30 ns of the extracted lo_mixer at the 10 ps step at each of the four corners, 240 ns in all, at the code that the corner's content gives and so with no search. No fault reruns its rows. The review of the plan had costed it at 68 ns a corner, 272 ns in all (*Design review of the plan*, finding 15); reading the LO frequency in the tone runs left out the lo run that the estimate held. In the sign-off run of commit 951acfe on 8 cores, beside the other benches, the four commands took 59, 62, 72 and 67 s of wall time, one ngspice thread each, about 4.3 CPU minutes; two runs at tt in a trial before it took 55 s of CPU time together, 1.09 ns of lo_mixer per CPU second on that day. Issue 22, which changed how each bench finds its condition, adds no run at a sign-off corner. CI_TIMES
+
 On lo_mixer
 ~~~~~~~~~~~
 

@@ -104,7 +104,7 @@ Findings of the review of the mixer plan
 Findings of the review of the rules, ground net, mixer bench and phase noise plan
 ---------------------------------------------------------------------------------
 
-*Design review of the plan* also holds a review of the plan for the own layout rules, the ground net, the mixer bench and the phase noise bench (findings 15 to 19). The rows below cover findings 15, 16 and 19, the spacing rules that finding 16 left to the kit's deck, what the redrawn ground net changed, and the benches' matching of a corner by its name, which finding 19's fix also mends. Findings 17 and 18 belong to the phase noise bench, which a later issue builds.
+*Design review of the plan* also holds a review of the plan for the own layout rules, the ground net, the mixer bench and the phase noise bench (findings 15 to 19). The rows below cover findings 15 (for the ground net and the mixer bench), 16 and 19, the spacing rules that finding 16 left to the kit's deck, what the redrawn ground net changed, and the benches' matching of a corner by its name, which finding 19's fix also mends. Findings 17 and 18 belong to the phase noise bench, which a later issue builds.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +120,11 @@ Findings of the review of the rules, ground net, mixer bench and phase noise pla
      - high
      - The ground net is redrawn, landed and timed on two clean-clone runs before either bench is added (``doc/ground.rst``); the mixer bench's own levers (the LO frequency read in its tone runs, the trnoise rate and NT) belong to those benches.
      - ``doc/budget.rst``, Ground net: the lock deck of both extractions side by side, and the 2-core CI times of the redrawn ground net against commit cb3683c.
+   * - 15, mixer
+     - The mixer bench was costed at 68 ns of lo_mixer a corner, with an lo run beside its tone runs.
+     - high
+     - The mixer bench reads the LO frequency from its own I output in each of its two tone runs and fits the IF outputs at the offset that it gives, so it makes no lo run: two runs of 30 ns a corner at the code that the corner's content gives, 240 ns a sign-off, and no fault reruns its rows (``doc/qmixer.rst``, Mixer bench).
+     - ``tests/test_conversion.py::test_the_if_follows_the_lo_read_in_the_run``; ``doc/budget.rst``, Mixer bench, with the 2-core CI times of the commit that adds it against commit cb3683c.
    * - Ground
      - The substrate, which Magic extracts as part of VSS at 3 kohm per square, joined every transistor's body to the rings, taps, straps and shields of every subcell, and the extraction wrote 4,524 VSS resistors for lo_mixer, 2,105 for the qrxo.
      - high

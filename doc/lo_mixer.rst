@@ -39,7 +39,7 @@ The lo bench prints, at the code that its search found:
 
 It also writes the reported run's gate levels and resistances to ``levels.json`` in its folder. ``murqo ratio-check`` reads that file and computes each switch's on- and off-resistance by the mixer's hand model at the same gate levels (``doc/results/lo_mixer_ratio.csv``); ``tests/test_qmixer.py`` holds every figure of the bench within 1.6 of the hand model's. At slow, 1.08 V and 125 C, the weakest condition, in the sign-off run of commit b98a9e9, the bench read 279 to 283 ohm on and 14.3 to 14.8 kohm off, a least ratio of 50.6 (switch QN), and the hand model at the same levels (0.327 to 0.550 V, about VLO of 0.440 V) gave 233 to 235 ohm, 10.2 to 10.6 kohm and 43.5: the bench lies 1.19 times over the hand model on, 1.40 times off and 1.16 times in the ratio.
 
-The crosstalk bench reads the iq_coupling row from the extracted lo_mixer, with the mixer's gate nets in the sum. The qrxo_iq and mixer_iq stretch rows read the same sum on the qrxo and the qmixer alone.
+The crosstalk bench reads the iq_coupling row from the extracted lo_mixer, with the mixer's gate nets in the sum. The mixer bench (``murqo.conversion``) reads the conversion_gain and image_rejection rows from two tone runs of the extracted lo_mixer at each corner (``doc/qmixer.rst``, Mixer bench). The qrxo_iq and mixer_iq stretch rows read the same sum on the qrxo and the qmixer alone.
 
 The code for a corner
 ---------------------

@@ -144,6 +144,54 @@ largest gate offset         0.46 mV    0.59 mV    0.34 mV    0.34 mV
 
 The gates sit within 0.6 mV of VLO at every corner. The bench applies the weakest swing, that of slow at 1.08 V and 125 C, at every corner. At fast_hot (ff transistors at 1.08 V and 125 C) the ratio is 28.8 with that swing, because VLO sits lower there and the off-resistance is lowest. With its own swing at the same condition (the fast corner at 1.08 V and 125 C of the frequency row, 590 mV at the gates) the drive study read 80.8, and the hand model gives 62. The switch_ratio row is judged on lo_mixer with each condition's own swing, so it stays listed in ``signoff/pending`` until lo_mixer is drawn, and so does mixer_swing.
 
+Mixer bench
+-----------
+
+The ``mixer`` bench (``murqo.conversion``) measures what the mixer delivers on the QRXO's own LO: the conversion_gain and image_rejection rows, both stretch rows without a limit, on the extracted lo_mixer at every corner. It takes the code that the corner's content gives (``doc/lo_mixer.rst``, The code for a corner), so the LO runs at the frequency that the lo bench finds there, with each gate started where its settled waveform passes. It makes two runs, each with one RF tone: above the plan's predicted LO frequency at that code by the IF offset (the wanted tone) and below it by the same offset (the image). The LO frequency that each run reads from its own I output sets the IF at which its outputs are fitted, so no separate lo run is needed (*Design review of the plan*, finding 15).
+
+The terminations, the level, the offset and the run length, and why:
+
+- RF comes from a source of 50 ohm, a matched port as a lab source or an LNA with a 50 ohm output match would drive it, at 0 V DC, the level at which the mixer's sizing holds RF and IF (``specs/qrxo.toml``, ``if_level_v``, chosen so that the replica runs near the switches' own gate level).
+- Each IF port sees 2 kohm in parallel with 0.5 pF to 0 V, standing in for the input of the next stage: a pole at 159 MHz, above the IF, with a resistance that is large against the switch's on-resistance over its conduction fraction (about 300 ohm), so that the load takes little of the gain.
+- The source's open-circuit amplitude is 20 mV, which gives about 15 mV at the RF port. The switches' drain-source voltage then stays small against their gate overdrive at the high gate level (about 0.2 V). At half that level the gain moved by 0.01 dB and the rejection by 0.01 dB (the study below), so the gain is linear there.
+- The IF offset is 100 MHz. The plan's prediction misses the LO by up to about half a percent, so the real IF lies between about 90 and 110 MHz. The fit starts after 6 ns, when the gates, which start within a few millivolts of their settled level and settle through the bias resistor's 1 ns, and the IF nodes, whose time constant is under 1 ns, have settled, and it takes every whole IF period from there to the end of the run, at least two (a reading of fewer fails). 30 ns holds two whole periods down to an IF of 83 MHz. In the trial runs at tt the two-period fit read 0.08 % less amplitude and 0.07 degrees of phase with the window's start moved from 7.4 to 9.4 ns, so the settling left in the window moves the gain by under 0.01 dB.
+- Both runs use the lo bench's 10 ps step, which holds about 40 points in each RF period.
+
+A reading fits each differential IF pair (IFIP - IFIN and IFQP - IFQN) and the RF port at their own frequencies over the same whole IF periods (``murqo.measure.tone``): the waveform is interpolated by a cubic spline onto a uniform grid and weighted by a Hann window, so that the IF nodes' mean, their settling and the IF harmonics leak nothing into the fit and the LO's ripple on the IF nodes, larger than the tone, very little. The bench prints ``gain_db``, the weaker pair's IF amplitude over the RF port's amplitude, the least over both runs and both pairs, and ``irr_db``: I and Q are joined after the bench with an ideal 90 degree shift, as I - jQ, which passes the tone above the LO when I leads Q at the LO, and the rejection is the wanted tone's joined output over the image tone's, each over its own RF amplitude. It also prints each pair's gain, Q's gain over I's, the IF phase error of the wanted run (the IF phase of Q ahead of I less 90 degrees) and the textbook rejection from those two. A run whose LO is dead, whose gates have not settled (a mean more than 10 mV from VLO, as in the lo bench), or that holds fewer than two whole IF periods prints -1000 dB for both figures, never a gain. ``tests/test_conversion.py`` holds the fit, the weaker pair in both orders, the rejection against the textbook relation, a run too short for the offset, missing and garbled files, and the failing value.
+
+In the sign-off run of commit 951acfe (``make`` in a clone, on 8 cores), the bench gave:
+
+==========================  =========  =========  =========  =========
+Figure                      tt         slow       fast       fast_hot
+==========================  =========  =========  =========  =========
+conversion gain (weaker)    1.78 dB    -0.67 dB   1.83 dB    0.23 dB
+I pair, Q pair (wanted)     1.94,      -0.62,     2.02,      0.33,
+                            1.93 dB    -0.65 dB   2.01 dB    0.31 dB
+image rejection             50.9 dB    49.1 dB    50.4 dB    50.8 dB
+textbook, same run          50.6 dB    48.5 dB    50.2 dB    50.2 dB
+Q gain over I               -0.011 dB  -0.033 dB  -0.011 dB  -0.020 dB
+IF phase error              -0.33 deg  -0.37 deg  -0.35 deg  -0.33 deg
+LO                          2.445 GHz  2.458 GHz  2.453 GHz  2.435 GHz
+IF of the wanted run        97.0 MHz   107.1 MHz  98.8 MHz   95.1 MHz
+RF port amplitude           14.8 mV    15.9 mV    14.4 mV    15.5 mV
+largest gate offset         0.15 mV    0.11 mV    0.07 mV    0.07 mV
+==========================  =========  =========  =========  =========
+
+The gain is lowest at slow (-0.67 dB) and at fast_hot (0.23 dB), the two corners at 1.08 V and 125 C, where the QRXO's swing is least: the switches' peak on-resistance by the hand model is 232 and 172 ohm there against 88 ohm at tt, and the conduction is flatter, above half its peak for 0.34 and 0.32 of the period against 0.29 (``gain-check`` on those runs' levels, run outside ``make``; the hand model gives -0.31 and 0.78 dB there, following the bench's order). The rejection, 49 to 51 dB at every corner, is set by the phase: an IF phase error of a third of a degree alone gives 50.8 dB, and Q's gain over I's, a few hundredths of a dB, adds little. The textbook relation from the same run's gain ratio and phase error lies within 0.7 dB of the two-run rejection at every corner, which is the second calculation that the architecture asks for; the two differ because each run has its own small imbalance, and the relation takes the wanted run's. These are readings without mismatch; the quad bench's 3 sigma bounds of -1.26 to 0.87 degrees at tt (same sign-off) bound what a sample's LO adds (the study below).
+
+The gain at tt against a hand calculation (``python3 -m murqo.cli gain-check``, ``doc/results/mixer_gain_check.csv``): each IF node holds over the LO period, so its IF voltage is the RF tone taken through the switch's conduction window against the load, ``2 |g1| / |g0 + 1/R + j w C|`` for a pair, where g0 is the switch's mean conductance over the period and g1 the amplitude of its fundamental. The conductance comes from the mixer's hand model of the switch (``murqo.mixer``, the characterised device at 50 mV from RF to IF) with each gate a sinusoid between the high and low levels that the same run reached (0.64 to 0.24 V). This gives 2.63 dB at the weakest gate against the bench's 1.78 dB, 1.10 times the bench in amplitude. As a rectangle, conducting for 0.293 of the period (where the conductance is above half its peak) at the peak's 88 ohm, it gives 3.52 dB, 1.22 times. The hand model leaves out that the IF node, with a time constant of about 0.15 ns through the switch, partly follows RF within the LO period instead of holding, that the RF port's voltage dips while the switches conduct, and the gates' coupling into the IF nodes, and each of these lowers the bench's gain against it.
+
+Study
+~~~~~
+
+``python3 -m murqo.cli mixer-study`` (in ``make study``) runs the bench's two tone runs on the extracted lo_mixer of a sign-off at tt: the RF source at 20 and 10 mV, ILO held by a voltage source at the hand model's VLO plus -60 to +60 mV in place of the replica's current, and a capacitor of 5 to 40 fF across the Q core's timing nodes, or the I core's, in a copy of the netlist, which slows one core and sets a quadrature error on purpose. It writes ``doc/results/mixer_linearity.csv``, ``mixer_vlo.csv``, ``mixer_quadrature.csv`` and ``mixer_irr.png``, each naming the run that made it.
+
+On the extracted lo_mixer of the sign-off run of commit 951acfe:
+
+- Level: with the source at 10 mV in place of 20 mV the gain read 1.788 against 1.779 dB and the rejection 50.88 against 50.89 dB, so the bench's level is in the linear range.
+- VLO: the replica holds VLO at 0.449 V in the bench, 15 mV above the hand model's 0.4345 V. Held from 0.375 to 0.495 V, the gain reads 1.75, 1.88, 1.91, 1.86, 1.74, 1.57 and 1.33 dB at -60 to +60 mV from the hand model's VLO: it peaks 20 mV below it, and the bench's own VLO gives up about 0.13 dB of it. A lower VLO shortens the conduction window, which raises the gain (a narrower window gives more, up to 2 sinc(pi d) for a window d), until the higher on-resistance at the high gate level takes it back below -40 mV; a higher VLO widens the window and lowers the gain. The rejection stays between 50.9 and 51.9 dB, because VLO moves the four gates together.
+- Quadrature error: 40 and 20 fF on the I core's timing nodes and 5 to 40 fF on the Q core's move the LO's quadrature error from -1.60 to +1.20 degrees, and the rejection follows the textbook relation at the IF phase error that each run reads, within 1.6 dB (``mixer_irr.png``): 36.6 dB at -1.60 degrees, 41.0 at -0.92, 50.9 at -0.21 (no skew), 62.6 at +0.15 and 40.7 at +1.20. The IF phase error lies 0.08 to 0.17 degrees below the LO's quadrature error, the mixer's own share. At the quad bench's 3 sigma bounds at tt in the same sign-off, -1.26 and +0.87 degrees, the sweep gives about 39 and 42 dB: a sample of the QRXO at its 3 sigma bound still rejects the image by about 39 dB.
+
 Crossing corners
 ----------------
 

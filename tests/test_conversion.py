@@ -238,15 +238,18 @@ r1 a b 1k
 .ends
 .subckt lo_mixer vdd vss
 c1 xqrxo_qsp xqrxo_qsn 1p
+c2 xqrxo_isp xqrxo_isn 1p
 r2 xqrxo_qsp vss 1k
 .ends
 """
 
 
-def test_skew_adds_one_capacitor_inside_lo_mixer():
-    text = conversion.skewed(NETLIST, 5e-15)
+@pytest.mark.parametrize("farad, line", [(5e-15, "cskew_study xqrxo_qsp xqrxo_qsn 5e-15"),
+                                         (-5e-15, "cskew_study xqrxo_isp xqrxo_isn 5e-15")], ids=["Q core", "I core"])
+def test_skew_adds_one_capacitor_inside_lo_mixer(farad, line):
+    text = conversion.skewed(NETLIST, farad)
     lines = text.splitlines()
-    index = lines.index("cskew_study xqrxo_qsp xqrxo_qsn 5e-15")
+    index = lines.index(line)
     assert lines[index + 1] == ".ends" and lines[index - 1].startswith("r2 ")
     assert text.count("cskew_study") == 1
 
@@ -286,3 +289,45 @@ def test_quadrature_bounds_of_garbled_values_fail(tmp_path, text):
         path.write_text(text)
     with pytest.raises(BenchError):
         conversion.quadrature_bounds(path)
+
+
+# the bench's output
+
+def bench_main(monkeypatch, capsys, sides):
+    """The bench's printed figures with its runs replaced by the given (reading, reason) of each side."""
+    from murqo import bench, lo
+    from murqo.bench import Condition
+    answers = iter(sides)
+    monkeypatch.setattr(bench, "read_plan", lambda path: {"start": {}})
+    monkeypatch.setattr(bench, "settings", lambda environment: ("h", "c", "f"))
+    monkeypatch.setattr(bench, "condition", lambda plan, environment: Condition("tt_1.2V_27C", "tt", "typ", "typ",
+                                                                                1.2, 27.0))
+    monkeypatch.setattr(lo, "check_nodes", lambda cells, names: None)
+    monkeypatch.setattr(lo, "code", lambda *arguments: (13, LO_HZ * 1e-9))
+    monkeypatch.setattr(conversion, "run_side", lambda *arguments, **more: next(answers))
+    monkeypatch.setattr(conversion, "write_levels", lambda *arguments: None)
+    code = conversion.main([])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return code, {name: float(value) for name, value in printed.items()}
+
+
+@pytest.mark.parametrize("failed", ["upper", "lower"])
+def test_a_dead_lo_or_unsettled_gates_print_the_failing_value(monkeypatch, capsys, failed):
+    good = reading(1.2, 1.2, 89.0), "read", None
+    dead = None, "the LO's I output is dead", None
+    code, printed = bench_main(monkeypatch, capsys, [dead, good] if failed == "upper" else [good, dead])
+    assert code == 0
+    assert printed["gain_db"] == conversion.FAILED_DB and printed["irr_db"] == conversion.FAILED_DB
+    assert printed["code_place"] == 13
+
+
+def test_a_reading_prints_the_weakest_gain_and_the_rejection(monkeypatch, capsys):
+    class Gates:
+        offset_v = 0.001
+    upper = reading(1.2, 1.1, 89.0), "read", Gates()
+    lower = reading(1.15, 1.2, -89.0, LO_HZ - IF_HZ), "read", Gates()
+    code, printed = bench_main(monkeypatch, capsys, [upper, lower])
+    assert code == 0
+    assert printed["gain_db"] == pytest.approx(20 * math.log10(1.1))
+    assert printed["irr_db"] == pytest.approx(conversion.image_rejection_db(upper[0], lower[0]), rel=1e-5)
+    assert printed["gate_offset_mv"] == pytest.approx(1.0)

@@ -282,23 +282,26 @@ def gain_check(arguments):
 STUDY_NETLIST = "build/signoff/qrxo/spec/lo/tt_temp_27_vdd_1.2/cells.spice"
 STUDY_VALUES = "build/signoff/qrxo/spec/values.csv"
 VLO_STEPS_MV = (-60, -40, -20, 0, 20, 40, 60)
-# capacitors added across the Q core's timing nodes in a copy of the netlist, which slow that core against the I core
-SKEW_FF = (0.0, 5.0, 10.0, 20.0, 40.0)
-TIMING_NODES = ("xqrxo_qsp", "xqrxo_qsn")
+# capacitors added across one core's timing nodes in a copy of the netlist, which slow that core against the other:
+# the Q core's for a positive value, the I core's for a negative one
+SKEW_FF = (-40.0, -20.0, 0.0, 5.0, 10.0, 20.0, 40.0)
+TIMING_NODES = {"Q": ("xqrxo_qsp", "xqrxo_qsn"), "I": ("xqrxo_isp", "xqrxo_isn")}
 
 
 def skewed(text, farad):
-    """The extracted lo_mixer with a capacitor across the Q core's timing nodes, added before the cell's .ends."""
+    """The extracted lo_mixer with a capacitor of |farad| across the Q core's timing nodes where farad is positive and
+    the I core's where it is negative, added before the cell's .ends."""
+    nodes = TIMING_NODES["Q" if farad > 0 else "I"]
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt lo_mixer")]
     if len(starts) != 1:
         raise BenchError("the netlist holds no single .subckt lo_mixer")
     ends = [index for index, line in enumerate(lines) if index > starts[0] and line.lower().startswith(".ends")]
     tokens = set(" ".join(lines[starts[0]:ends[0] if ends else None]).lower().split())
-    missing = [node for node in TIMING_NODES if node not in tokens]
+    missing = [node for node in nodes if node not in tokens]
     if not ends or missing:
         raise BenchError(f"the lo_mixer netlist has no .ends or no net {', '.join(missing)}")
-    lines.insert(ends[0], f"cskew_study {' '.join(TIMING_NODES)} {farad:.6g}")
+    lines.insert(ends[0], f"cskew_study {' '.join(nodes)} {abs(farad):.6g}")
     return "\n".join(lines) + "\n"
 
 
@@ -338,7 +341,8 @@ def study(arguments):
     source = Path(arguments.netlist)
     if not source.is_file():
         raise BenchError(f"{source}: no extracted lo_mixer; run 'make signoff'")
-    lo.check_nodes(source, lo.inner_nodes("lo_mixer", plan["start"]) + list(TIMING_NODES))
+    lo.check_nodes(source, lo.inner_nodes("lo_mixer", plan["start"]) + [node for pair in TIMING_NODES.values()
+                                                                           for node in pair])
     bounds = quadrature_bounds(arguments.values)
     folder = build / "mixer_study"
     folder.mkdir(parents=True, exist_ok=True)
@@ -404,8 +408,10 @@ def study(arguments):
     notes = {"mixer_linearity.csv": f"the RF source at {RF_SOURCE_MV:g} mV and 6 dB below",
              "mixer_vlo.csv": f"ILO held by a voltage source at the hand model's VLO ({vlo_hand:.4f} V) plus the step, "
                               f"in place of the replica's current",
-             "mixer_quadrature.csv": f"a capacitor across the Q core's timing nodes ({', '.join(TIMING_NODES)}) in a copy "
-                                     f"of the netlist; the quad bench's 3 sigma bounds at tt in the same sign-off are "
+             "mixer_quadrature.csv": f"a capacitor across the Q core's timing nodes ({', '.join(TIMING_NODES['Q'])}) for "
+                                     f"a positive skew_ff and the I core's ({', '.join(TIMING_NODES['I'])}) for a "
+                                     f"negative one, in a copy of the netlist; the quad bench's 3 sigma bounds at tt in "
+                                     f"the same sign-off are "
                                      f"{bounds[0]:.3f} and {bounds[1]:.3f} degrees"}
     for name, (first, rows) in tables.items():
         with open(out / name, "w", newline="") as stream:
