@@ -104,7 +104,7 @@ Findings of the review of the mixer plan
 Findings of the review of the rules, ground net, mixer bench and phase noise plan
 ---------------------------------------------------------------------------------
 
-*Design review of the plan* also holds a review of the plan for the own layout rules, the ground net, the mixer bench and the phase noise bench (findings 15 to 19). The rows below cover findings 15 (for the ground net and the mixer bench), 16 and 19, the spacing rules that finding 16 left to the kit's deck, what the redrawn ground net changed, and the benches' matching of a corner by its name, which finding 19's fix also mends. Findings 17 and 18 belong to the phase noise bench, which a later issue builds.
+*Design review of the plan* also holds a review of the plan for the own layout rules, the ground net, the mixer bench and the phase noise bench (findings 15 to 19). The rows below cover findings 15 (for the ground net, the mixer bench and the phase noise bench), 16 to 19, the spacing rules that finding 16 left to the kit's deck, what the redrawn ground net changed, and the benches' matching of a corner by its name, which finding 19's fix also mends.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +130,11 @@ Findings of the review of the rules, ground net, mixer bench and phase noise pla
      - high
      - Every cell but the cap_bank draws the kit's PWell block over the substrate that lies on no straight path of 20 um or less from an N+ area to a tie, clear of Activ, poly and MIM; lo_mixer joins the two rings across the whole gap in wide Metal1 pieces beside the LO routes, since with the substrate between the cells blocked the qrxo's ground returns through that metal alone; one 2 um strap a side from each core's ring to the guard ring in place of five; the shields tied at one end. The rings, their contacts and the shields stay.
      - ``tests/test_substrate.py`` (corridors that end one step past the reach on both sides, every straight path within the reach on a grid, the clearances, the subcells left out, the least width and space) and ``tests/test_joins.py``; the VSS counts, the swing at the mixer_swing row's worst condition for each step of the drawing, and the lock deck's rate before and after, in ``doc/ground.rst`` and ``doc/budget.rst``; DRC, LVS and every row in ``signoff run``.
+   * - 15, phase noise
+     - trnoise places a breakpoint at every NT, after which ngspice cuts the step, so noisy runs cost 2 to 4 times as much, and a phase noise bench with two noisy runs and a quiet one at three corners would cost 11.6 CPU minutes.
+     - high
+     - The run rate with trnoise was measured before the bench was budgeted, and NT is 20 ps, as large as the noise bandwidth allows (``doc/pnoise.rst``). CI runs one noisy run of 48 ns at tt, where the locked row reads it, and the short sensitivity runs; the runs at two K, without noise, at the smaller NT and over five seeds are in the study.
+     - ``doc/pnoise.rst``, Budget, and ``doc/budget.rst``, Phase noise bench, with the 2-core CI times of the commit that adds it against commit cb3683c. PN_15
    * - 16
      - The kit's LU.b, which ``signoff``'s DRC runs, grows the ties by 20 um and flags only N+ areas that touch none of them, so an N+ strip 30 um long that starts 15 um from a tie passes although 25 um of it lies beyond the rule.
      - high
@@ -145,6 +150,16 @@ Findings of the review of the rules, ground net, mixer bench and phase noise pla
      - medium
      - ``murqo.rules`` counts the transistors that lie inside the hole of no closed, contacted ring of ptap and Metal1 joined to VSS on metal, and the rows guard_ring_qrxo, guard_ring_qmixer and guard_ring_lo_mixer hold the count at 0 (``doc/rules.rst``). The planted fault ``ring_gap`` cuts a gap in the qrxo's ring.
      - ``tests/test_rules.py`` (a closed ring, a gap of one grid step, devices one grid step inside and outside the hole, a ring on another net, two devices in both orders, a missing or garbled GDS or netlist); the three guard ring rows in ``signoff run``, all 0, and the ring_gap fault, which failed guard_ring_qrxo in both of those runs with one gate outside every ring, the bias diode's.
+   * - 17
+     - One noise source per extracted device multiplies the noise by the finger count: the extraction keeps every finger as a device, so a 200 um device in 20 fingers would carry 20 times its noise power, and the resistor check cannot see it.
+     - high
+     - Each source carries its finger's width over its schematic device's width of that device's density (``murqo.pnoise.sources``); a resistor, which the extraction keeps whole, carries its own.
+     - ``tests/test_pnoise.py::test_the_fingers_of_one_device_add_up_to_its_density`` (sixteen fingers of the 80 um switch add up to its density) and ``test_sources_carry_each_fingers_share``; the study's ``.noise`` of the 80 um switch in 16 fingers against sixteen times that of one 5 um finger at the same bias (``doc/pnoise.rst``, Checks). PN_17
+   * - 18
+     - The source list had no bias mirror diode, whose noise reaches all four tails together, and the switching devices got always-on sources at their on-state density, about twice their real power.
+     - medium
+     - The mirror's diode and the VLO replica are classes of their own; the switching classes (core pair, coupling devices, mixer switches) carry their on-state density times their conducting fraction, and their 1/f density times its square (``doc/pnoise.rst``, Method).
+     - The class list with each class's fraction and 1/f part in ``doc/results/pnoise_densities.csv``; the hand estimate in ``doc/pnoise.rst``, Checks. PN_18
    * - 19
      - A Monte Carlo sample's header names ``mos_tt_mismatch``, ``res_typ_mismatch`` and ``cap_typ_mismatch``. A bench that matched these against the band plan would treat every sample as a crossing and search, adding up to 3,840 ns to the quad row and as much to the coupling_tenth fault, with every figure still right; a mistyped corner would be hidden the same way.
      - medium

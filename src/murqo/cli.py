@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from murqo import band, bench, blocks, conversion, coupling, crossings, crosstalk, drive, lag, lo, mixer, netlist, ngspice, qmixer, quadrature, runlength, sense, sizing, spec as specification
+from murqo import band, bench, blocks, conversion, coupling, crossings, crosstalk, drive, lag, lo, mixer, netlist, ngspice, pnoise, qmixer, quadrature, runlength, sense, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 
@@ -266,9 +266,10 @@ def main(argv=None):
     qmixer.register(commands)
     drive.register(commands)
     conversion.register(commands)
+    pnoise.register(commands)
     arguments = parser.parse_args(argv)
 
-    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study, "quad-length": runlength.main, "swing-table": mixer.swing_table, "qmixer-check": qmixer.check, "ratio-check": qmixer.ratio_check, "drive-study": drive.main, "gain-check": conversion.gain_check, "mixer-study": conversion.study}
+    handlers = {"size": size, "views": views, "band-table": band_table, "lag-table": lag_table, "study": study, "crossings": crossings.main, "sense": sense.main, "coupling": coupling.main, "mismatch": coupling.resistor_mismatch, "budget": coupling.budget, "coupling-table": quadrature.main, "calibrate": calibrate, "crosstalk": crosstalk.study, "quad-length": runlength.main, "swing-table": mixer.swing_table, "qmixer-check": qmixer.check, "ratio-check": qmixer.ratio_check, "drive-study": drive.main, "gain-check": conversion.gain_check, "mixer-study": conversion.study, "pnoise-study": pnoise.study, "pnoise-split": pnoise.split_study}
     try:
         return handlers[arguments.command](arguments)
     except (specification.SpecError, sizing.SizingError, band.PlanError, lag.LagError, quadrature.CouplingError, bench.BenchError, blocks.BlockError, ViewError, ngspice.NgspiceError, crosstalk.CrosstalkError, runlength.RunLengthError, mixer.MixerError, qmixer.BenchError, drive.DriveError, ValueError, OSError) as error:

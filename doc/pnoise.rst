@@ -1,0 +1,55 @@
+Phase noise
+===========
+
+The phase noise bench (``murqo.pnoise``) estimates L(1 MHz) of the QRXO on the extracted lo_mixer, at the code that the corner's content gives (``doc/lo_mixer.rst``, The code for a corner). It prints ``l1m_dbc``, which the specification's stretch row phase_noise reads at tt (-95 dBc/Hz or better), its white and 1/f parts apart (``l1m_white_dbc`` and ``l1m_flicker_dbc``, stretch rows of the project's own), and the figure of merit ``fom_db`` = -L(1 MHz) + 20 log(f / 1 MHz) - 10 log(P / 1 mW), P being the supply's power with the reference and the replica's current (a stretch row of the project's own). ngspice has no periodic noise analysis, so the bench works from the jitter of a run with noise sources, as *Murqo architecture* (section Phase noise bench) plans. The paper's shunt-coupled QRXO reached -99.4 dBc/Hz at 2.37 GHz from 12 mA at 1.8 V, a figure of merit of 153.5 dB by this formula (*Quadrature Generation Techniques in CMOS Relaxation Oscillators*, Section III.A).
+
+Method
+------
+
+1. **Operating points.** An 8 ns run of the lo bench's deck at the code saves the nets of one instance of each class. For each transistor class the bench reads the drain current over the last four LO periods from the characterised device (the table of ``murqo.characterise``, at the run's gate, drain and source voltages), and takes the share of the period in which the current exceeds half its peak as the class's conducting fraction, and the mean of the voltages over those samples as its bias. A resistor is biased at the mean voltage across it and always conducts. The classes are those of the architecture: the core pair (the switches of the Schmitt triggers), the coupling devices, the tails, the bias mirror's diode, the loads, the lag resistors, the bank switches whose bit is on (plates at VSS, gate at VDD), the mixer switches (RF and IF held at 0 V by the bench) and the VLO replica.
+2. **Densities.** ``.noise`` of each class's schematic device at its bias gives the one-sided density of its drain current (for a resistor the current through it), read through a noiseless current-controlled source: the white part at 1 GHz, and the 1/f part at 1 MHz as the density there less the white part.
+3. **Sources.** The bench copies the extracted netlist and adds a trnoise current source across each device of every class, found by its nets, each carrying its device's share of the class's schematic device: a finger's width over the device's width for a transistor, because the extraction keeps every finger as a device of its own (*Design review of the plan*, finding 17), and the whole density for a resistor, which it keeps whole. The mirror's diode has its own source, whose noise the mirror carries to all four tails (finding 18). The switching classes (core pair, coupling devices, mixer switches) carry their on-state density times their conducting fraction: a stationary source of the same mean power, in place of one that follows the device's conduction (a behavioural current of a unit trnoise signal times the square root of the instantaneous density), which would need a table lookup of each device's density in every step. What the scaling leaves out is when in the cycle the noise arrives: the timing is most sensitive to noise on the ramp before the switching point, and a switch that conducts then weighs more than its mean. Left without a source: the bank switches whose bit is off, the dummies, and the bias resistors of the bank and of the mixer's gates, which lie outside the oscillator's loop.
+4. **Noisy run.** Every source is scaled by K = 10 in amplitude, so that the jitter stands far above the numerical floor, and the run's L is lowered by 20 log K. trnoise draws a sample every NT = 20 ps and places a breakpoint there. The run is 48 ns at the lo bench's 10 ps step, seeded by ``setseed``. The bench reads the period of the I output from its rising and from its falling zero crossings after 6 ns, about 102 periods each, and the cycle jitter sigma_c is the root of the mean of the two variances. For white noise L(df) = f^3 sigma_c^2 / df^2. A run that is dead or holds fewer than 40 periods prints 0 dBc/Hz, which fails the row, never a figure.
+5. **1/f part.** A run of tens of nanoseconds cannot show 1/f noise at 1 MHz. 1/f noise moves the frequency slowly against the period, so for each class with a 1/f part and a current, two 8 ns runs with a DC current of +2 % and -2 % of the device's current across the devices of one instance (split by width, in the sense of its own current) give the sensitivity K_f = df / dI. The classes' 1/f sources are independent and their instances alike, so the frequency noise is S_f = N K_f^2 S_1/f(df) over the class's N instances, with the switching classes' density scaled by the square of their conducting fraction, because a slow fluctuation acts only while the device conducts and its mean over the period is that fraction of it. L(df) = S_f(df) / (2 df^2). Injecting into one instance rather than all of them keeps instances whose sensitivities have opposite signs from cancelling. The two parts are added in power.
+
+RESULTS_TT
+
+Densities
+---------
+
+``python3 -m murqo.cli pnoise-study`` (in ``make study``) runs the bench's first two steps at tt and writes each class's operating point and densities to ``doc/results/pnoise_densities.csv``. On the extracted lo_mixer of the sign-off run of commit 951acfe, at code place 13:
+
+========  =======  ==========  ========  ==============  =====================  =============  ==============
+Class     Devices  Conducting  Current   White (A2/Hz)   1/f at 1 MHz (A2/Hz)   K_f (Hz/A)     1/f part
+========  =======  ==========  ========  ==============  =====================  =============  ==============
+core      64       0.425       3.10 mA   3.59e-22        7.07e-21               -2.26e10       -118.9 dBc/Hz
+coupling  24       0.312       1.46 mA   1.41e-22        3.97e-21               -2.51e10       -123.1 dBc/Hz
+tail      32       1           2.39 mA   2.05e-22        1.26e-21               1.51e10        -122.4 dBc/Hz
+diode     1        1           0.33 mA   2.70e-23        1.98e-22               -2.74e11       -111.3 dBc/Hz
+load      4        1           2.53 mA   1.28e-22        7.75e-23               6.02e9         -142.5 dBc/Hz
+lag       4        1           0         2.23e-23        0
+bank      44       1           0         2.74e-22        0
+mixer     64       0.318       0         1.73e-22        0
+replica   4        1           22 uA     5.23e-24        1.11e-23               1.61e11        -128.4 dBc/Hz
+========  =======  ==========  ========  ==============  =====================  =============  ==============
+
+The densities are those of one schematic device of each class (one 80 um switch, one 22.5 um coupling device, one tail, and so on) at its bias, and the current is that device's current there. The lag resistors, the bank switches and the mixer switches carry no DC current (their ends sit at the same mean level), so they have a white part only. The mirror's diode has the largest 1/f part: its noise reaches all four tails at the mirror's ratio of 8, and the frequency falls by 274 kHz for each microampere added across it. The replica's sensitivity comes from ±0.44 uA, a frequency step of about 140 kHz between its two runs.
+
+
+Checks
+------
+
+The method checks, made once by ``pnoise-study`` on the same netlist (``doc/results/pnoise_checks.csv``):
+
+- **trnoise against .noise.** The load rppd's density from ``.noise`` (1.28e-22 A2/Hz, 4kT/R of its 130 ohm), set as a trnoise source of NT = 20 ps across a noiseless 1 kohm resistor in a 2 us run, read back by Welch's method over 10 MHz to 1 GHz as 1.25e-22 A2/Hz: 0.978 times. A one-sided against two-sided slip would read 0.5 or 2.
+- **The fingers of one device.** ``.noise`` of the 80 um core switch in 16 fingers, and sixteen times that of one 5 um finger at the same bias, as the extraction writes the fingers, are equal (3.59e-22 A2/Hz, 1.0000). The bench gives each finger 5/80 of the device's density, and ``tests/test_pnoise.py`` holds that the sixteen sources add up to the device's.
+- **K and the floor.** The cycle jitter of the noisy run at K = 10 was 1266 fs, at K = 20 2786 fs (2.20 times), and without sources 20 fs, 36 dB under the run at K = 10. The jitter at K = 20 is 10 % over twice that at K = 10, more than the spread of the seeds (below), so at K = 20 the sources begin to move the oscillator beyond the small-signal range; K = 10 is the bench's. HALF_K
+- **NT.** Five seeds at NT = 20 ps read a white part of -96.09 dBc/Hz with a sigma of 0.24 dB, and five at NT = 10 ps -96.09 dBc/Hz with a sigma of 0.57 dB. The noisy run at 20 ps took 113 s against 177 s at 10 ps, each with the machine's other cores busy, so the bench uses 20 ps.
+- **Seeds.** The same seed did not give the same figure twice: 1266 and 1309 fs, 0.3 dB apart, as ``signoff`` says of trnoise across runs. The figure is therefore a draw, and the five seeds above give its spread, a sigma of 0.24 dB at the bench's NT.
+- **Hand estimate.** On each ramp the off side's tail charges the timing capacitor C, so its current noise S, integrated over the half period, gives a noise voltage at the switching point of (S/2)(T/2)/C^2 in power, and over the ramp's slope I0/C a timing error of S T / (4 I0^2); two ramps a period give L = f^2 S / (2 I0^2 df^2). With the tail's 2.05e-22 A2/Hz and 2.39 mA this is -99.69 dBc/Hz against the bench's white part of -96.29 dBc/Hz in that run: the hand estimate is 0.457 times the bench in power, just outside the factor of 2 that the check asks for. The estimate holds the tails alone; the noise of the switching devices and of the loads at the switching point, which the paper finds to be most of the white part, is not in it. This check is a miss, listed under Open.
+
+
+Open
+----
+
+OPEN_ITEMS
