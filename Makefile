@@ -91,6 +91,7 @@ study: views
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) drive-study --jobs $(JOBS) --source "$(SOURCE)"
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) mixer-study --jobs $(JOBS) --source "$(SOURCE)"
 	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) pnoise-study --jobs $(JOBS) --source "$(SOURCE)"
+	$(PYTHON) -m murqo.cli --spec $(SPEC) --build $(BUILD) pnoise-split --jobs $(JOBS) --source "$(SOURCE)"
 
 # the quad bench's two starts on the extracted qrxo of the last 'make signoff' at tt over 40 seeds, read again cut at
 # shorter run lengths against the full runs

@@ -138,7 +138,24 @@ All three ended SIGNOFF PASS with every row met and every fault caught, with the
 Mixer bench
 ~~~~~~~~~~~
 
-Since commit 951acfe the mixer bench (``doc/qmixer.rst``, Mixer bench) makes two tone runs of 30 ns of the extracted lo_mixer at the 10 ps step at each of the four corners, 240 ns in all, at the code that the corner's content gives and so with no search. No fault reruns its rows. The review of the plan had costed it at 68 ns a corner, 272 ns in all (*Design review of the plan*, finding 15); reading the LO frequency in the tone runs left out the lo run that the estimate held. In the sign-off run of commit 951acfe on 8 cores, beside the other benches, the four commands took 59, 62, 72 and 67 s of wall time, one ngspice thread each, about 4.3 CPU minutes; two runs at tt in a trial before it took 55 s of CPU time together, 1.09 ns of lo_mixer per CPU second on that day. Issue 22, which changed how each bench finds its condition, adds no run at a sign-off corner. CI_TIMES
+Since commit 951acfe the mixer bench (``doc/qmixer.rst``, Mixer bench) makes two tone runs of 30 ns of the extracted lo_mixer at the 10 ps step at each of the four corners, 240 ns in all, at the code that the corner's content gives and so with no search. No fault reruns its rows. The review of the plan had costed it at 68 ns a corner, 272 ns in all (*Design review of the plan*, finding 15); reading the LO frequency in the tone runs left out the lo run that the estimate held. In the sign-off run of commit 951acfe on 8 cores, beside the other benches, the four commands took 59, 62, 72 and 67 s of wall time, one ngspice thread each, about 4.3 CPU minutes; two runs at tt in a trial before it took 55 s of CPU time together, 1.09 ns of lo_mixer per CPU second on that day. Issue 22, which changed how each bench finds its condition, adds no run at a sign-off corner.
+
+Two whole runs of ``.ci/run`` on clean clones of commit 56e9b6c (the code for a corner by its content and the mixer bench) with an empty HOME, held to cores 0 and 1 and to cores 2 and 3, and one of commit cb3683c held to cores 4 and 5, started 70 s apart, with the phase noise bench's study on cores 6 and 7 throughout, took:
+
+===========  =====  =========  ========  ==========  =======================
+Commit       Cores  Total (s)  Spec (s)  Faults (s)  pytest (s, beside them)
+===========  =====  =========  ========  ==========  =======================
+56e9b6c      0, 1   2560       1194      1269        1691
+56e9b6c      2, 3   2581       1232      1258        1717
+cb3683c      4, 5   3117       1400      1614        1936
+===========  =====  =========  ========  ==========  =======================
+
+All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest (1276 passed for commit 56e9b6c). The worse run of commit 56e9b6c took 0.828 times cb3683c's, the other 0.821, under the design figure of 1.0. For the last 480 s of cb3683c's run, after both runs of commit 56e9b6c had ended, a sign-off on cores 0 to 3 and a study on cores 6 and 7 ran beside it. How much they slowed it was not measured; had its last 480 s run a fifth faster, it would have taken about 3037 s, and the worse ratio would be 0.850.
+
+Phase noise bench
+~~~~~~~~~~~~~~~~~
+
+The run rate with trnoise was measured before the run length and NT were fixed (``doc/pnoise.rst``): 48 ns of the extracted lo_mixer at tt took 56 s of wall time without sources, 117 s with a trnoise source across every device at NT = 20 ps and 190 s at NT = 10 ps, each run on one core beside another of the study's runs while three CI runs held six of the machine's eight cores. trnoise's breakpoints thus cost 2.1 times at 20 ps and 3.4 times at 10 ps. The bench runs at tt only, where the locked phase_noise row reads it: the 8 ns run of the operating points (10 s), nine ``.noise`` decks (about a second each), the noisy run (about 117 s), and two 8 ns sensitivity runs for each of the six classes with a 1/f part and a current (9 s each, 108 s), about 4 CPU minutes in one command. No fault reruns its rows. The runs at two K, without noise, at the smaller NT and over five seeds are in the study (``make study``), not in CI. PN_CI
 
 On lo_mixer
 ~~~~~~~~~~~

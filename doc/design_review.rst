@@ -134,7 +134,7 @@ Findings of the review of the rules, ground net, mixer bench and phase noise pla
      - trnoise places a breakpoint at every NT, after which ngspice cuts the step, so noisy runs cost 2 to 4 times as much, and a phase noise bench with two noisy runs and a quiet one at three corners would cost 11.6 CPU minutes.
      - high
      - The run rate with trnoise was measured before the bench was budgeted, and NT is 20 ps, as large as the noise bandwidth allows (``doc/pnoise.rst``). CI runs one noisy run of 48 ns at tt, where the locked row reads it, and the short sensitivity runs; the runs at two K, without noise, at the smaller NT and over five seeds are in the study.
-     - ``doc/pnoise.rst``, Budget, and ``doc/budget.rst``, Phase noise bench, with the 2-core CI times of the commit that adds it against commit cb3683c. PN_15
+     - ``doc/pnoise.rst``, Budget, and ``doc/budget.rst``, Phase noise bench, with the 2-core CI times of the commit that adds it against commit cb3683c. The noisy run took 2.1 times a run without sources at NT = 20 ps and 3.4 times at 10 ps.
    * - 16
      - The kit's LU.b, which ``signoff``'s DRC runs, grows the ties by 20 um and flags only N+ areas that touch none of them, so an N+ strip 30 um long that starts 15 um from a tie passes although 25 um of it lies beyond the rule.
      - high
@@ -154,12 +154,12 @@ Findings of the review of the rules, ground net, mixer bench and phase noise pla
      - One noise source per extracted device multiplies the noise by the finger count: the extraction keeps every finger as a device, so a 200 um device in 20 fingers would carry 20 times its noise power, and the resistor check cannot see it.
      - high
      - Each source carries its finger's width over its schematic device's width of that device's density (``murqo.pnoise.sources``); a resistor, which the extraction keeps whole, carries its own.
-     - ``tests/test_pnoise.py::test_the_fingers_of_one_device_add_up_to_its_density`` (sixteen fingers of the 80 um switch add up to its density) and ``test_sources_carry_each_fingers_share``; the study's ``.noise`` of the 80 um switch in 16 fingers against sixteen times that of one 5 um finger at the same bias (``doc/pnoise.rst``, Checks). PN_17
+     - ``tests/test_pnoise.py::test_the_fingers_of_one_device_add_up_to_its_density`` (sixteen fingers of the 80 um switch add up to its density) and ``test_sources_carry_each_fingers_share``; the study's ``.noise`` of the 80 um switch in 16 fingers against sixteen times that of one 5 um finger at the same bias (``doc/pnoise.rst``, Checks). They were equal to four digits.
    * - 18
      - The source list had no bias mirror diode, whose noise reaches all four tails together, and the switching devices got always-on sources at their on-state density, about twice their real power.
      - medium
      - The mirror's diode and the VLO replica are classes of their own; the switching classes (core pair, coupling devices, mixer switches) carry their on-state density times their conducting fraction, and their 1/f density times its square (``doc/pnoise.rst``, Method).
-     - The class list with each class's fraction and 1/f part in ``doc/results/pnoise_densities.csv``; the hand estimate in ``doc/pnoise.rst``, Checks. PN_18
+     - The class list with each class's fraction and 1/f part in ``doc/results/pnoise_densities.csv``; the hand estimate in ``doc/pnoise.rst``, Checks. With the sources so scaled, the class split at tt puts 18 % of the white part in the core pair, 6 % in the coupling devices and 0.3 % in the diode (``doc/pnoise.rst``), and the diode's 1/f part is the largest 1/f term at tt, fast and slow; the hand estimate from the tails alone is 0.457 times the bench in power, just outside a factor of 2.
    * - 19
      - A Monte Carlo sample's header names ``mos_tt_mismatch``, ``res_typ_mismatch`` and ``cap_typ_mismatch``. A bench that matched these against the band plan would treat every sample as a crossing and search, adding up to 3,840 ns to the quad row and as much to the coupling_tenth fault, with every figure still right; a mistyped corner would be hidden the same way.
      - medium

@@ -12,7 +12,33 @@ Method
 4. **Noisy run.** Every source is scaled by K = 10 in amplitude, so that the jitter stands far above the numerical floor, and the run's L is lowered by 20 log K. trnoise draws a sample every NT = 20 ps and places a breakpoint there. The run is 48 ns at the lo bench's 10 ps step, seeded by ``setseed``. The bench reads the period of the I output from its rising and from its falling zero crossings after 6 ns, about 102 periods each, and the cycle jitter sigma_c is the root of the mean of the two variances. For white noise L(df) = f^3 sigma_c^2 / df^2. A run that is dead or holds fewer than 40 periods prints 0 dBc/Hz, which fails the row, never a figure.
 5. **1/f part.** A run of tens of nanoseconds cannot show 1/f noise at 1 MHz. 1/f noise moves the frequency slowly against the period, so for each class with a 1/f part and a current, two 8 ns runs with a DC current of +2 % and -2 % of the device's current across the devices of one instance (split by width, in the sense of its own current) give the sensitivity K_f = df / dI. The classes' 1/f sources are independent and their instances alike, so the frequency noise is S_f = N K_f^2 S_1/f(df) over the class's N instances, with the switching classes' density scaled by the square of their conducting fraction, because a slow fluctuation acts only while the device conducts and its mean over the period is that fraction of it. L(df) = S_f(df) / (2 df^2). Injecting into one instance rather than all of them keeps instances whose sensitivities have opposite signs from cancelling. The two parts are added in power.
 
-RESULTS_TT
+Figures at tt
+-------------
+
+In the sign-off run of commit 3993068 (``make`` in a clone, on 4 cores), the bench at tt, 1.2 V and 27 C, code place 13, read a cycle jitter of 1477 fs at K = 10 over 102 periods of 2.4474 GHz: a white part of -94.95 dBc/Hz and a 1/f part of -110.03 dBc/Hz, so L(1 MHz) = -94.82 dBc/Hz, and with 8.98 mA from 1.2 V (10.8 mW) a figure of merit of 152.27 dB. The phase_noise row asks for -95 dBc/Hz or better, so this run misses it by 0.18 dB; the row is a stretch row, which gates nothing, and the sign-off passed.
+
+That run is one draw of a noisy run whose random sequence does not repeat (Checks, below). Its noisy deck, run again twice outside ``signoff`` with the same netlist and header, read 1296 and 1272 fs (-96.10 and -96.26 dBc/Hz white), and the study's runs of the bench's noisy deck at NT = 20 ps on the netlist of commit 951acfe read 1257 to 1340 fs over seven draws (1257 to 1340 fs; four more runs of the sign-off's deck outside ``signoff`` read 1264 to 1357 fs). So the 1477 fs of the sign-off lies above every other draw, by about three of their sigmas; what made it differ was not found. The white part is the larger: the 1/f part is 15 dB under it at tt, its largest term the mirror's diode.
+
+What sets it (``python3 -m murqo.cli pnoise-split``, in ``make study``, ``doc/results/pnoise_split.csv`` on the netlist of the sign-off run of commit 951acfe): at tt, the white part with each class's sources alone, and each class's 1/f part, as shares of the whole L of that run (-95.45 dBc/Hz):
+
+========  ===========  ===========
+Class     White share  1/f share
+========  ===========  ===========
+lag       0.303
+load      0.194        0.000
+core      0.182        0.005
+tail      0.104        0.002
+coupling  0.061        0.002
+diode     0.003        0.026
+bank      0.002
+replica   0.000        0.001
+mixer     0.000
+========  ===========  ===========
+
+The classes' white parts alone add up to -96.16 dBc/Hz, against -95.60 dBc/Hz for the run with every source, within the spread of a draw. The resistors hold half the white part (the lag resistors 30 %, the loads 19 %), the Schmitt triggers' switches 18 % and the tails 10 %. The paper put 24 % of its spot noise in resistor thermal noise, 18 % in the Schmitt-trigger devices' drain thermal noise and 21 % in the coupling devices' flicker noise (*Quadrature Generation Techniques in CMOS Relaxation Oscillators*, Section III.A). Here the coupling devices' 1/f part is 0.2 %: they conduct for 0.31 of the period, and their sensitivity is about that of the switches. The lag resistors, which the paper's circuit does not have, put their noise straight onto the coupling devices' gates.
+
+At the other corners (``doc/results/pnoise_corners.csv``, same run): at fast (1.32 V, -40 C) L(1 MHz) = -96.17 dBc/Hz (white -97.37, 1/f -102.33, the mirror's diode -102.6 of it), 12.67 mW, a figure of merit of 152.94 dB. At slow (1.08 V, 125 C) the noisy run was read as dead by the lo bench's 2 % check on the swing, which the noise scaled by K moves by 5.2 % there; the bench now reads a noisy run as dead only where its swing falls by a quarter (``NOISY_TOLERANCE``), after the noiseless run of the operating points has held it to 2 %. The slow corner's 1/f part from the same run is about -99.6 dBc/Hz, nearly all from the mirror's diode (-99.73 dBc/Hz, a sensitivity of +1.1 MHz per microampere, of the other sign than at tt). With that change the bench at slow, on the netlist of the sign-off run of commit 3993068 (a run of ``murqo.pnoise`` outside ``signoff``, with that run's header), read a jitter of 2512 fs at K = 10, a white part of -90.29 dBc/Hz, a 1/f part of -99.67 dBc/Hz and L(1 MHz) = -89.81 dBc/Hz from 8.03 mW, a figure of merit of 148.58 dB. The phase_noise row is read at tt only; at slow the QRXO misses -95 dBc/Hz by 5.2 dB, its white part 5.3 dB above tt's.
+
 
 Densities
 ---------
@@ -43,13 +69,22 @@ The method checks, made once by ``pnoise-study`` on the same netlist (``doc/resu
 
 - **trnoise against .noise.** The load rppd's density from ``.noise`` (1.28e-22 A2/Hz, 4kT/R of its 130 ohm), set as a trnoise source of NT = 20 ps across a noiseless 1 kohm resistor in a 2 us run, read back by Welch's method over 10 MHz to 1 GHz as 1.25e-22 A2/Hz: 0.978 times. A one-sided against two-sided slip would read 0.5 or 2.
 - **The fingers of one device.** ``.noise`` of the 80 um core switch in 16 fingers, and sixteen times that of one 5 um finger at the same bias, as the extraction writes the fingers, are equal (3.59e-22 A2/Hz, 1.0000). The bench gives each finger 5/80 of the device's density, and ``tests/test_pnoise.py`` holds that the sixteen sources add up to the device's.
-- **K and the floor.** The cycle jitter of the noisy run at K = 10 was 1266 fs, at K = 20 2786 fs (2.20 times), and without sources 20 fs, 36 dB under the run at K = 10. The jitter at K = 20 is 10 % over twice that at K = 10, more than the spread of the seeds (below), so at K = 20 the sources begin to move the oscillator beyond the small-signal range; K = 10 is the bench's. HALF_K
+- **K and the floor.** The cycle jitter of the noisy run at K = 10 was 1266 fs, at K = 20 2786 fs (2.20 times), and without sources 20 fs, 36 dB under the run at K = 10. The jitter at K = 20 is 10 % over twice that at K = 10, more than the spread of the seeds (below), so at K = 20 the sources begin to move the oscillator beyond the small-signal range; K = 10 is the bench's. Two draws at K = 5, run outside the project's commands with the study's prepared classes, read 619 fs, 124 fs for each unit of K against 127 to 134 at K = 10, so the jitter is linear in K up to 10.
 - **NT.** Five seeds at NT = 20 ps read a white part of -96.09 dBc/Hz with a sigma of 0.24 dB, and five at NT = 10 ps -96.09 dBc/Hz with a sigma of 0.57 dB. The noisy run at 20 ps took 113 s against 177 s at 10 ps, each with the machine's other cores busy, so the bench uses 20 ps.
 - **Seeds.** The same seed did not give the same figure twice: 1266 and 1309 fs, 0.3 dB apart, as ``signoff`` says of trnoise across runs. The figure is therefore a draw, and the five seeds above give its spread, a sigma of 0.24 dB at the bench's NT.
 - **Hand estimate.** On each ramp the off side's tail charges the timing capacitor C, so its current noise S, integrated over the half period, gives a noise voltage at the switching point of (S/2)(T/2)/C^2 in power, and over the ramp's slope I0/C a timing error of S T / (4 I0^2); two ramps a period give L = f^2 S / (2 I0^2 df^2). With the tail's 2.05e-22 A2/Hz and 2.39 mA this is -99.69 dBc/Hz against the bench's white part of -96.29 dBc/Hz in that run: the hand estimate is 0.457 times the bench in power, just outside the factor of 2 that the check asks for. The estimate holds the tails alone; the noise of the switching devices and of the loads at the switching point, which the paper finds to be most of the white part, is not in it. This check is a miss, listed under Open.
 
 
+Budget
+------
+
+The noisy run is the bench's cost: 48 ns of lo_mixer took 117 s with the sources at NT = 20 ps against 56 s without them, and 190 s at NT = 10 ps (``doc/budget.rst``, Phase noise bench). CI runs the bench at tt only, one noisy run and twelve 8 ns sensitivity runs, about 4 CPU minutes.
+
 Open
 ----
 
-OPEN_ITEMS
+- The hand estimate of the white part, from the tails' noise on the ramp alone, is 0.457 times the bench in power, just outside the factor of 2 that the check asks for (Checks). It leaves out the switches' and the resistors' noise at the switching point, which the class split finds to be most of the white part.
+- The bench's figure is a draw: the same seed does not repeat, and five seeds spread by a sigma of 0.24 dB. The sign-off run of commit 3993068 read -94.82 dBc/Hz at tt, 0.18 dB short of the row, while every other draw of the same deck lay between -95.6 and -96.6 dBc/Hz; what made that run differ was not found.
+- At slow the QRXO reads -89.8 dBc/Hz and at fast -96.2 dBc/Hz, and the figure of merit is 152.3 to 152.9 dB at tt against the paper's 153.5 dB. Which class to move, and how, is the next issue's (What sets the phase noise); its sizing step was not made here.
+- The switching classes' sources are stationary at their mean power (Method, step 3); a source that follows each device's conduction was not built, so how much the timing of the noise within the cycle moves L is not known.
+- The 1/f part injects a DC current across one instance while it conducts and while it does not; for the switching classes the slow part of a real fluctuation acts only while they conduct, which the square of the conducting fraction stands in for.

@@ -37,6 +37,10 @@ K = 10.0
 NOISY_NS = 48.0
 SKIP_NS = 6.0
 SEED = 1
+# The sources, scaled by K, move the swing by several percent between groups of five periods (5.2 % at slow, 1.08 V
+# and 125 C), where the lo bench holds a live oscillator to 2 %; the noiseless run of the operating points holds the
+# oscillator to 2 % first, so the noisy run is read as dead only where its swing falls by more than a quarter.
+NOISY_TOLERANCE = 0.25
 # The 1/f sensitivity runs: a DC current of each sign across one instance, this share of its mean current, and the
 # frequency read as the lo bench reads it.
 SENSE_SHARE = 0.02
@@ -512,7 +516,7 @@ def noisy(prepared, folder, k=K, nt_ps=NT_PS, seed=SEED, stop_ns=NOISY_NS, only=
                    condition=prepared.condition.name)
     printed = run(seeded(deck, seed), folder, "pnoise")
     times, values = measure.read_waveform(folder / "i.txt")
-    alive = measure.oscillation(times, values)
+    alive = measure.oscillation(times, values, tolerance=NOISY_TOLERANCE)
     if not alive.alive:
         return None, f"the noisy run is dead ({alive.reason})"
     try:

@@ -13,7 +13,7 @@ On a fresh machine, from the checkout's root:
 | `make` | installs Murqo, sizes the core and plans the band from `specs/qrxo.toml`, writes the netlists, GDS and LEF under `build/`, and runs `signoff run signoff/qrxo.toml` |
 | `make test` | installs Murqo with pytest, sizes and draws as `make` does, then runs the tests and `signoff run signoff/qrxo.toml` side by side |
 
-`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make coupling-table` sizes and simulates the schematic qrxo at coupling widths from 2 to 40 um, each with its own lag and band plan and 40 mismatch samples at tt, slow and fast, adds the layout's own error from extracted netlists, and writes `specs/qrxo.coupling.csv`, from which `murqo size` chooses the coupling width. It reads the band plan of the last `make size` and the extracted netlists of `make signoff` and `make coupling-half`, which draws and extracts the qrxo with half the coupling in a copy of the checkout. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. The lag and band tables are made with the sized mixer on the cores' outputs, as lo_mixer joins them. The three tables are refused when they were made for another core (and the lag and band tables for another mixer), so you rerun them after every change of the core's sizing, the coupling table first and the lag table before the band table. After a change of the layout alone, `make coupling-extracted` runs the coupling table's extracted rows again and keeps its schematic rows. `make study` compares the hand equations with ngspice runs of the schematic core, runs 64 random starts at every corner for the chosen lag and two shorter ones, measures the kit's rppd mismatch at three sizes, splits the quadrature error's spread by device class, sweeps the coupling width under a 1 % load skew, lists the capacitance between the I and Q nets of the extracted qrxo and runs the quad bench with and without it, and writes `doc/results/`. It needs Murqo's study extra (`pip install -e ".[study]"`, for the plot), and the sweep's points on the extracted netlist need a `make signoff` and a `make coupling-half` first, the crosstalk study a `make signoff`. `make quad-length` runs the quad bench's two starts for 8 ns on the extracted qrxo at tt over 40 seeds and reads them again cut at shorter lengths, for the bench's run length. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `lo_mixer` at every crossing of transistor and passive corners that `specs/qrxo.toml` lists (slow transistors with fast passives and the reverse, at each supply and temperature of the frequency row), after `make`, and `crossings --qmixer` the mixer's cell bench on the extracted `qmixer`. `python3 -m murqo.cli ratio-check --levels FILE --source WORDS` compares the switch ratio that one lo run of a sign-off printed with the mixer's hand model at the gate levels of the same run (`levels.json` in the run's folder) and writes `doc/results/lo_mixer_ratio.csv`. `murqo size` also sizes the mixer from `specs/qrxo.swing.csv`, the qrxo's output swing at every condition of the frequency row, which `python3 -m murqo.cli swing-table --source WORDS` writes from the last sign-off. `make study` also compares the mixer's hand model with ngspice (`qmixer-check`), runs the LO drive study (`drive-study`), which needs the extracted qrxo of a `make signoff`, and runs the mixer bench on the extracted lo_mixer at tt against the RF level, the gate bias VLO and a quadrature error set on purpose (`mixer-study`, which needs a `make signoff`); give the sign-off's name as `SOURCE=...`. `make study` also runs the phase noise bench's method checks at tt (`pnoise-study`: trnoise against `.noise`, the fingers of one device against the device, the jitter at two scales of the sources and without them, two sample times, five seeds and a hand estimate), which need a `make signoff`. `python3 -m murqo.cli gain-check --levels FILE --source WORDS` compares the mixer bench's gain of one run (`levels.json` in its folder) with the hand model of the switches at the same gate levels.
+`make update-views` copies the rebuilt netlists and LEF over the committed ones in `cells/` and `lef/`, which sign-off holds equal to the rebuilt views. `make coupling-table` sizes and simulates the schematic qrxo at coupling widths from 2 to 40 um, each with its own lag and band plan and 40 mismatch samples at tt, slow and fast, adds the layout's own error from extracted netlists, and writes `specs/qrxo.coupling.csv`, from which `murqo size` chooses the coupling width. It reads the band plan of the last `make size` and the extracted netlists of `make signoff` and `make coupling-half`, which draws and extracts the qrxo with half the coupling in a copy of the checkout. `make lag-table` simulates the coupled schematic cores from a start in the wrong sense against the lag's length and writes `specs/qrxo.lag.csv`, from which `murqo size` sizes the lag. `make band-table` simulates the coupled schematic cores with that lag against the timing capacitor and writes `specs/qrxo.band.csv`, which the band plan reads. The lag and band tables are made with the sized mixer on the cores' outputs, as lo_mixer joins them. The three tables are refused when they were made for another core (and the lag and band tables for another mixer), so you rerun them after every change of the core's sizing, the coupling table first and the lag table before the band table. After a change of the layout alone, `make coupling-extracted` runs the coupling table's extracted rows again and keeps its schematic rows. `make study` compares the hand equations with ngspice runs of the schematic core, runs 64 random starts at every corner for the chosen lag and two shorter ones, measures the kit's rppd mismatch at three sizes, splits the quadrature error's spread by device class, sweeps the coupling width under a 1 % load skew, lists the capacitance between the I and Q nets of the extracted qrxo and runs the quad bench with and without it, and writes `doc/results/`. It needs Murqo's study extra (`pip install -e ".[study]"`, for the plot), and the sweep's points on the extracted netlist need a `make signoff` and a `make coupling-half` first, the crosstalk study a `make signoff`. `make quad-length` runs the quad bench's two starts for 8 ns on the extracted qrxo at tt over 40 seeds and reads them again cut at shorter lengths, for the bench's run length. `python3 -m murqo.cli crossings` runs the lo bench on the extracted `lo_mixer` at every crossing of transistor and passive corners that `specs/qrxo.toml` lists (slow transistors with fast passives and the reverse, at each supply and temperature of the frequency row), after `make`, and `crossings --qmixer` the mixer's cell bench on the extracted `qmixer`. `python3 -m murqo.cli ratio-check --levels FILE --source WORDS` compares the switch ratio that one lo run of a sign-off printed with the mixer's hand model at the gate levels of the same run (`levels.json` in the run's folder) and writes `doc/results/lo_mixer_ratio.csv`. `murqo size` also sizes the mixer from `specs/qrxo.swing.csv`, the qrxo's output swing at every condition of the frequency row, which `python3 -m murqo.cli swing-table --source WORDS` writes from the last sign-off. `make study` also compares the mixer's hand model with ngspice (`qmixer-check`), runs the LO drive study (`drive-study`), which needs the extracted qrxo of a `make signoff`, and runs the mixer bench on the extracted lo_mixer at tt against the RF level, the gate bias VLO and a quadrature error set on purpose (`mixer-study`, which needs a `make signoff`); give the sign-off's name as `SOURCE=...`. `make study` also runs the phase noise bench's method checks at tt (`pnoise-study`: trnoise against `.noise`, the fingers of one device against the device, the jitter at two scales of the sources and without them, two sample times, five seeds and a hand estimate), which need a `make signoff`, and splits the phase noise at tt by device class and runs the bench at slow and fast (`pnoise-split`). `python3 -m murqo.cli gain-check --levels FILE --source WORDS` compares the mixer bench's gain of one run (`levels.json` in its folder) with the hand model of the switches at the same gate levels.
 
 ## Tools
 
