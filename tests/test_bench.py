@@ -289,3 +289,19 @@ def test_no_module_of_the_package_imports_itself_round_a_circle():
 def test_the_circle_check_finds_a_circle():
     assert circles({"lo": {"qmixer"}, "qmixer": {"bench", "lo"}, "bench": set()}) == ["lo", "qmixer"]
     assert circles({"lo": {"qmixer"}, "qmixer": {"bench"}, "bench": set()}) == []
+
+
+# a study's setting
+
+def test_a_study_without_its_netlist_fails(tmp_path):
+    import argparse
+    from test_lo import mixer_plan
+    (tmp_path / "qrxo.plan.json").write_text(json.dumps(dict(mixer_plan(), **real_plan())))
+    arguments = argparse.Namespace(spec=str(ROOT / "specs" / "qrxo.toml"), build=str(tmp_path),
+                                   netlist=str(tmp_path / "none.spice"))
+    with pytest.raises(BenchError, match="no extracted lo_mixer"):
+        bench.study_setting(arguments)
+    (tmp_path / "cells.spice").write_text("* a netlist\n")
+    arguments.netlist = str(tmp_path / "cells.spice")
+    *_, condition, source = bench.study_setting(arguments)
+    assert condition.name == "tt_1.2V_27C" and source == tmp_path / "cells.spice"

@@ -183,3 +183,20 @@ def plan_condition(plan, content):
 def condition(plan, environment):
     """The plan's condition or listed crossing of the sign-off corner that signoff gives a command bench."""
     return plan_condition(plan, corner(environment))
+
+
+# the studies that run a bench's decks outside signoff
+
+def study_setting(arguments, corner_name="tt"):
+    """The specification, build folder, band plan, a corner of the specification and its plan condition, and the
+    extracted lo_mixer that a study of a bench runs (arguments.spec, arguments.build, arguments.netlist)."""
+    from murqo import spec as specification
+
+    spec = specification.load(arguments.spec)
+    build = Path(arguments.build)
+    plan = read_plan(build / "qrxo.plan.json")
+    corner = spec.corner(corner_name)
+    source = Path(arguments.netlist)
+    if not source.is_file():
+        raise BenchError(f"{source}: no extracted lo_mixer; run 'make signoff'")
+    return spec, build, plan, corner, plan_condition(plan, corner), source

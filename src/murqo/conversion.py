@@ -330,17 +330,10 @@ def study(arguments):
     import concurrent.futures
     import csv
 
-    from murqo import quad, spec as specification
+    from murqo import quad
 
-    spec = specification.load(arguments.spec)
-    build = Path(arguments.build)
-    plan = bench.read_plan(build / "qrxo.plan.json")
-    corner = spec.corner("tt")
-    condition = bench.plan_condition(plan, corner)
+    _, build, plan, corner, condition, source = bench.study_setting(arguments)
     place, f_ghz = lo.code(plan, condition, None, None, None, print)
-    source = Path(arguments.netlist)
-    if not source.is_file():
-        raise BenchError(f"{source}: no extracted lo_mixer; run 'make signoff'")
     lo.check_nodes(source, lo.inner_nodes("lo_mixer", plan["start"]) + [node for pair in TIMING_NODES.values()
                                                                            for node in pair])
     bounds = quadrature_bounds(arguments.values)

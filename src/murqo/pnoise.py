@@ -636,16 +636,7 @@ def study(arguments):
     import concurrent.futures
     import csv
 
-    from murqo import spec as specification
-
-    spec = specification.load(arguments.spec)
-    build = Path(arguments.build)
-    plan = bench.read_plan(build / "qrxo.plan.json")
-    corner = spec.corner("tt")
-    condition = bench.plan_condition(plan, corner)
-    source = Path(arguments.netlist)
-    if not source.is_file():
-        raise BenchError(f"{source}: no extracted lo_mixer; run 'make signoff'")
+    _, build, plan, corner, condition, source = bench.study_setting(arguments)
     folder = build / "pnoise_study"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -737,14 +728,7 @@ def split_study(arguments):
     import concurrent.futures
     import csv
 
-    from murqo import spec as specification
-
-    spec = specification.load(arguments.spec)
-    build = Path(arguments.build)
-    plan = bench.read_plan(build / "qrxo.plan.json")
-    source = Path(arguments.netlist)
-    if not source.is_file():
-        raise BenchError(f"{source}: no extracted lo_mixer; run 'make signoff'")
+    spec, build, plan, _, _, source = bench.study_setting(arguments)
     folder = build / "pnoise_split"
     prepared = {}
     for name in ("tt", "slow", "fast"):
