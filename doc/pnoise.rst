@@ -19,26 +19,35 @@ In the sign-off run of commit 3993068 (``make`` in a clone, on 4 cores), the ben
 
 That run is one draw of a noisy run whose random sequence does not repeat (Checks, below). Its noisy deck, run again twice outside ``signoff`` with the same netlist and header, read 1296 and 1272 fs (-96.10 and -96.26 dBc/Hz white), and the study's runs of the bench's noisy deck at NT = 20 ps on the netlist of commit 951acfe read 1257 to 1340 fs over seven draws (1257 to 1340 fs; four more runs of the sign-off's deck outside ``signoff`` read 1264 to 1357 fs). So the 1477 fs of the sign-off lies above every other draw, by about three of their sigmas; what made it differ was not found. The white part is the larger: the 1/f part is 15 dB under it at tt, its largest term the mirror's diode.
 
-What sets it (``python3 -m murqo.cli pnoise-split``, in ``make study``, ``doc/results/pnoise_split.csv`` on the netlist of the sign-off run of commit 951acfe): at tt, the white part with each class's sources alone, and each class's 1/f part, as shares of the whole L of that run (-95.45 dBc/Hz):
+What sets it (``python3 -m murqo.cli pnoise-split`` of commit 87c3b3a, in ``make study``, ``doc/results/pnoise_split.csv`` on the netlist of the sign-off run of commit 951acfe): at tt, the white part with each class's sources alone, and each class's 1/f part, as shares of the whole L of that run (-96.09 dBc/Hz):
 
 ========  ===========  ===========
 Class     White share  1/f share
 ========  ===========  ===========
-lag       0.303
-load      0.194        0.000
-core      0.182        0.005
-tail      0.104        0.002
-coupling  0.061        0.002
-diode     0.003        0.026
-bank      0.002
+lag       0.359
+core      0.227        0.005
+load      0.216        0.000
+tail      0.124        0.002
+coupling  0.056        0.002
+diode     0.003        0.030
+bank      0.003
 replica   0.000        0.001
 mixer     0.000
 ========  ===========  ===========
 
-The classes' white parts alone add up to -96.16 dBc/Hz, against -95.60 dBc/Hz for the run with every source, within the spread of a draw. The resistors hold half the white part (the lag resistors 30 %, the loads 19 %), the Schmitt triggers' switches 18 % and the tails 10 %. The paper put 24 % of its spot noise in resistor thermal noise, 18 % in the Schmitt-trigger devices' drain thermal noise and 21 % in the coupling devices' flicker noise (*Quadrature Generation Techniques in CMOS Relaxation Oscillators*, Section III.A). Here the coupling devices' 1/f part is 0.2 %: they conduct for 0.31 of the period, and their sensitivity is about that of the switches. The lag resistors, which the paper's circuit does not have, put their noise straight onto the coupling devices' gates.
+The classes' white parts alone add up to -96.14 dBc/Hz, against -96.27 dBc/Hz for the run with every source, within the spread of a draw. The resistors hold more than half the white part (the lag resistors 36 %, the loads 22 %), the Schmitt triggers' switches 23 % and the tails 12 %. The paper put 24 % of its spot noise in resistor thermal noise, 18 % in the Schmitt-trigger devices' drain thermal noise and 21 % in the coupling devices' flicker noise (*Quadrature Generation Techniques in CMOS Relaxation Oscillators*, Section III.A). Here the coupling devices' 1/f part is 0.2 %: they conduct for 0.31 of the period, and their sensitivity is about that of the switches. The lag resistors, which the paper's circuit does not have, put their noise straight onto the coupling devices' gates. An earlier run of the split, before the noisy run's tolerance below, gave the same order (lag 30 %, load 19 %, core 18 %, tail 10 %).
 
-At the other corners (``doc/results/pnoise_corners.csv``, same run): at fast (1.32 V, -40 C) L(1 MHz) = -96.17 dBc/Hz (white -97.37, 1/f -102.33, the mirror's diode -102.6 of it), 12.67 mW, a figure of merit of 152.94 dB. At slow (1.08 V, 125 C) the noisy run was read as dead by the lo bench's 2 % check on the swing, which the noise scaled by K moves by 5.2 % there; the bench now reads a noisy run as dead only where its swing falls by a quarter (``NOISY_TOLERANCE``), after the noiseless run of the operating points has held it to 2 %. The slow corner's 1/f part from the same run is about -99.6 dBc/Hz, nearly all from the mirror's diode (-99.73 dBc/Hz, a sensitivity of +1.1 MHz per microampere, of the other sign than at tt). With that change the bench at slow, on the netlist of the sign-off run of commit 3993068 (a run of ``murqo.pnoise`` outside ``signoff``, with that run's header), read a jitter of 2512 fs at K = 10, a white part of -90.29 dBc/Hz, a 1/f part of -99.67 dBc/Hz and L(1 MHz) = -89.81 dBc/Hz from 8.03 mW, a figure of merit of 148.58 dB. The phase_noise row is read at tt only; at slow the QRXO misses -95 dBc/Hz by 5.2 dB, its white part 5.3 dB above tt's.
+At the other corners (``doc/results/pnoise_corners.csv``, same run):
 
+======  =========  ========  =========  ==========  ======  ========
+Corner  White      1/f       L(1 MHz)   Power       FoM     Code
+======  =========  ========  =========  ==========  ======  ========
+tt      -96.27     -110.03   -96.09     10.77 mW    153.54  13
+slow    -89.56     -99.67    -89.15     8.03 mW     147.92  1
+fast    -97.23     -102.33   -96.06     12.67 mW    152.83  26
+======  =========  ========  =========  ==========  ======  ========
+
+(dBc/Hz at 1 MHz, FoM in dB.) At slow (1.08 V, 125 C) the white part is 6.7 dB above tt's, and the 1/f part, nearly all from the mirror's diode (-99.73 dBc/Hz, a sensitivity of +1.1 MHz per microampere, of the other sign than at tt), is 10 dB above tt's; at fast (1.32 V, -40 C) the diode's 1/f part is -102.6 dBc/Hz. The first run of the split read the noisy run at slow as dead by the lo bench's 2 % check on the swing, which the noise scaled by K moved by 5.2 % there; the bench now reads a noisy run as dead only where its swing falls by a quarter (``NOISY_TOLERANCE``), after the noiseless run of the operating points has held it to 2 %. A separate run of the bench at slow on the netlist of the sign-off run of commit 3993068, outside ``signoff``, read -89.81 dBc/Hz (white -90.29, 1/f -99.67) and a figure of merit of 148.58 dB. The phase_noise row is read at tt only; at slow the QRXO misses -95 dBc/Hz by 5 to 6 dB.
 
 Densities
 ---------
@@ -85,6 +94,6 @@ Open
 
 - The hand estimate of the white part, from the tails' noise on the ramp alone, is 0.457 times the bench in power, just outside the factor of 2 that the check asks for (Checks). It leaves out the switches' and the resistors' noise at the switching point, which the class split finds to be most of the white part.
 - The bench's figure is a draw: the same seed does not repeat, and five seeds spread by a sigma of 0.24 dB. The sign-off run of commit 3993068 read -94.82 dBc/Hz at tt, 0.18 dB short of the row, while every other draw of the same deck lay between -95.6 and -96.6 dBc/Hz; what made that run differ was not found.
-- At slow the QRXO reads -89.8 dBc/Hz and at fast -96.2 dBc/Hz, and the figure of merit is 152.3 to 152.9 dB at tt against the paper's 153.5 dB. Which class to move, and how, is the next issue's (What sets the phase noise); its sizing step was not made here.
+- At slow the QRXO reads -89.2 to -89.8 dBc/Hz and at fast -96.1 to -96.2 dBc/Hz, and the figure of merit at tt is 152.3 to 153.5 dB over the draws against the paper's 153.5 dB, and 147.9 to 148.6 dB at slow. The split points at the resistors' white noise (the lag resistors and the loads, 58 % at tt) and, at slow and fast, at the mirror's diode's 1/f noise. The sizing step of *What sets the phase noise, at every corner, and a sizing that lowers it* was not made in this session: it moves the sizing chain (the lag and band tables, the plan and every view), whose sign-off and 2-core CI time it needs again.
 - The switching classes' sources are stationary at their mean power (Method, step 3); a source that follows each device's conduction was not built, so how much the timing of the noise within the cycle moves L is not known.
 - The 1/f part injects a DC current across one instance while it conducts and while it does not; for the switching classes the slow part of a real fluctuation acts only while they conduct, which the square of the conducting fraction stands in for.
