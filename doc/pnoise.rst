@@ -94,6 +94,6 @@ Open
 
 - The hand estimate of the white part, from the tails' noise on the ramp alone, is 0.457 times the bench in power, just outside the factor of 2 that the check asks for (Checks). It leaves out the switches' and the resistors' noise at the switching point, which the class split finds to be most of the white part.
 - The bench's figure is a draw: the same seed does not repeat, and five seeds spread by a sigma of 0.24 dB. The sign-off run of commit 3993068 read -94.82 dBc/Hz at tt, 0.18 dB short of the row, while every other draw of the same deck lay between -95.6 and -96.6 dBc/Hz; what made that run differ was not found.
-- At slow the QRXO reads -89.2 to -89.8 dBc/Hz and at fast -96.1 to -96.2 dBc/Hz, and the figure of merit at tt is 152.3 to 153.5 dB over the draws against the paper's 153.5 dB, and 147.9 to 148.6 dB at slow. The split points at the resistors' white noise (the lag resistors and the loads, 58 % at tt) and, at slow and fast, at the mirror's diode's 1/f noise. The sizing step of *What sets the phase noise, at every corner, and a sizing that lowers it* was not made in this session: it moves the sizing chain (the lag and band tables, the plan and every view), whose sign-off and 2-core CI time it needs again.
+- At slow the QRXO reads -89.2 to -89.8 dBc/Hz and at fast -96.1 to -96.2 dBc/Hz, and the figure of merit at tt is 152.3 to 153.5 dB over the draws against the paper's 153.5 dB, and 147.9 to 148.6 dB at slow. The split points at the resistors' white noise (the lag resistors and the loads, 58 % at tt) and, at slow and fast, at the mirror's diode's 1/f noise. The sizing step that the next issue asks for was not made in this session: it moves the sizing chain (the lag and band tables, the plan and every view), whose sign-off and 2-core CI time it needs again.
 - The switching classes' sources are stationary at their mean power (Method, step 3); a source that follows each device's conduction was not built, so how much the timing of the noise within the cycle moves L is not known.
 - The 1/f part injects a DC current across one instance while it conducts and while it does not; for the switching classes the slow part of a real fluctuation acts only while they conduct, which the square of the conducting fraction stands in for.
