@@ -264,3 +264,46 @@ def test_hand_estimate_of_the_white_part():
     assert pnoise.hand_dbc(Prepared(), 2.44e9) == pytest.approx(
         10 * math.log10(2.44e9 ** 2 * 2e-22 / (2 * 2.4e-3 ** 2 * 1e12)))
     assert pnoise.hand_dbc(Prepared(), 2.44e9) == pytest.approx(-99.9, abs=0.1)
+
+
+# the bench's printed figures
+
+def bench_figures(monkeypatch, prepared, noisy_result):
+    import argparse
+    from murqo import bench
+    from murqo.bench import Condition
+    monkeypatch.setattr(bench, "read_plan", lambda path: {"start": {}})
+    monkeypatch.setattr(bench, "settings", lambda environment: ("h", "c", "f"))
+    monkeypatch.setattr(bench, "condition", lambda plan, environment: Condition("tt_1.2V_27C", "tt", "typ", "typ",
+                                                                                1.2, 27.0))
+    monkeypatch.setattr(pnoise, "prepare", lambda *arguments: prepared)
+    monkeypatch.setattr(pnoise, "noisy", lambda *arguments: noisy_result)
+    monkeypatch.setattr(pnoise, "sensitivities", lambda *arguments: {"diode": (1e11, 1e-6, -110.0)})
+    arguments = argparse.Namespace(plan="p", build="b", k=10.0, seed=1, stop=48.0, nt=20.0)
+    return pnoise.run_bench(arguments, {}, lambda text: None)
+
+
+class Ready:
+    place = 13
+
+
+def test_a_dead_oscillator_prints_the_failing_value(monkeypatch):
+    found = bench_figures(monkeypatch, None, None)
+    assert found["l1m_dbc"] == pnoise.FAILED_DBC and found["f_ghz"] == 0.0
+    assert found["l1m_dbc"] > -95
+
+
+@pytest.mark.parametrize("reason", ["the noisy run is dead (decaying)", "39 periods after 6 ns, fewer than 40"])
+def test_a_noisy_run_without_a_reading_prints_the_failing_value(monkeypatch, reason):
+    found = bench_figures(monkeypatch, Ready(), (None, reason))
+    assert found["l1m_dbc"] == pnoise.FAILED_DBC and found["code_place"] == 13
+
+
+def test_a_reading_adds_the_parts_and_gives_the_figure_of_merit(monkeypatch):
+    # 1.3 ps at K = 10 and 2.44 GHz: the white part; the diode's 1/f part of -110 dBc/Hz added in power
+    found = bench_figures(monkeypatch, Ready(), ((2.44e9, 1.3e-12, 102, 9.0), "read"))
+    white = pnoise.white_dbc(2.44e9, 1.3e-12, 10.0)
+    assert found["l1m_white_dbc"] == pytest.approx(white) and found["l1m_flicker_dbc"] == -110.0
+    assert found["l1m_dbc"] == pytest.approx(pnoise.added(white, -110.0))
+    assert found["fom_db"] == pytest.approx(pnoise.fom_db(found["l1m_dbc"], 2.44e9, 1.2 * 9.0e-3))
+    assert found["jitter_fs"] == pytest.approx(130.0)
