@@ -49,6 +49,15 @@ fast    -97.23     -102.33   -96.06     12.67 mW    152.83  26
 
 (dBc/Hz at 1 MHz, FoM in dB.) At slow (1.08 V, 125 C) the white part is 6.7 dB above tt's, and the 1/f part, nearly all from the mirror's diode (-99.73 dBc/Hz, a sensitivity of +1.1 MHz per microampere, of the other sign than at tt), is 10 dB above tt's; at fast (1.32 V, -40 C) the diode's 1/f part is -102.6 dBc/Hz. The first run of the split read the noisy run at slow as dead by the lo bench's 2 % check on the swing, which the noise scaled by K moved by 5.2 % there; the bench now reads a noisy run as dead only where its swing falls by a quarter (``NOISY_TOLERANCE``), after the noiseless run of the operating points has held it to 2 %. A separate run of the bench at slow on the netlist of the sign-off run of commit 3993068, outside ``signoff``, read -89.81 dBc/Hz (white -90.29, 1/f -99.67) and a figure of merit of 148.58 dB. The phase_noise row is read at tt only; at slow the QRXO misses -95 dBc/Hz by 5 to 6 dB.
 
+Where a sizing could move it (not made)
+---------------------------------------
+
+These are readings of the split above, not runs of a changed design:
+
+- The lag resistors hold 36 % of the white part at tt. Their thermal noise on the coupling devices' gates scales with their resistance, 746 ohm, drawn at 1.27 times the 587 ohm that the lag table's weakest row needs for the sense (``doc/qrxo.rst``). At 587 ohm their share would fall by about a fifth, about 0.3 dB of L at most, and the sense's margin would be gone; so the lag is not where the bench's figure can be bought.
+- The loads (22 %) and the switches (23 %) are the relaxation core's own noise, which a larger swing or current lowers against the timing ramp; the swing at slow, 1.08 V and 125 C is the least (the mixer_swing row's worst condition), where the white part is 6.7 dB above tt's.
+- At slow and fast the mirror's diode's 1/f part (-99.7 and -102.6 dBc/Hz) is the largest term of the 1/f part, and at slow it is within 10 dB of the white part. The diode is one 10 um by 0.5 um finger; its 1/f density falls with its gate area, but a wider diode at the same mirror ratio needs a larger reference current, and a longer one a longer tail with less headroom.
+
 Densities
 ---------
 
