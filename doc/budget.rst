@@ -155,7 +155,19 @@ All three ended SIGNOFF PASS with every row met and every fault caught, with the
 Phase noise bench
 ~~~~~~~~~~~~~~~~~
 
-The run rate with trnoise was measured before the run length and NT were fixed (``doc/pnoise.rst``): 48 ns of the extracted lo_mixer at tt took 56 s of wall time without sources, 117 s with a trnoise source across every device at NT = 20 ps and 190 s at NT = 10 ps, each run on one core beside another of the study's runs while three CI runs held six of the machine's eight cores. trnoise's breakpoints thus cost 2.1 times at 20 ps and 3.4 times at 10 ps. The bench runs at tt only, where the locked phase_noise row reads it: the 8 ns run of the operating points (10 s), nine ``.noise`` decks (about a second each), the noisy run (about 117 s), and two 8 ns sensitivity runs for each of the six classes with a 1/f part and a current (9 s each, 108 s), about 4 CPU minutes in one command. No fault reruns its rows. The runs at two K, without noise, at the smaller NT and over five seeds are in the study (``make study``), not in CI. PN_CI
+The run rate with trnoise was measured before the run length and NT were fixed (``doc/pnoise.rst``): 48 ns of the extracted lo_mixer at tt took 56 s of wall time without sources, 117 s with a trnoise source across every device at NT = 20 ps and 190 s at NT = 10 ps, each run on one core beside another of the study's runs while three CI runs held six of the machine's eight cores. trnoise's breakpoints thus cost 2.1 times at 20 ps and 3.4 times at 10 ps. The bench runs at tt only, where the locked phase_noise row reads it: the 8 ns run of the operating points (10 s), nine ``.noise`` decks (about a second each), the noisy run (about 117 s), and two 8 ns sensitivity runs for each of the six classes with a 1/f part and a current (9 s each, 108 s), about 4 CPU minutes in one command. No fault reruns its rows. The runs at two K, without noise, at the smaller NT and over five seeds are in the study (``make study``), not in CI.
+
+Two whole runs of ``.ci/run`` on clean clones of commit 7f4f34c (the phase noise bench besides the mixer bench and the code for a corner; the commits after it change docs and tests only) with an empty HOME, held to cores 0 and 1 and to cores 2 and 3, and one of commit cb3683c held to cores 4 and 5, started 70 s apart, with a ``signoff sim`` of the phase noise bench on cores 6 and 7 for 7 of their minutes, took:
+
+===========  =====  =========  ========  ==========  =======================
+Commit       Cores  Total (s)  Spec (s)  Faults (s)  pytest (s, beside them)
+===========  =====  =========  ========  ==========  =======================
+7f4f34c      0, 1   3098       1520      1466        2084
+7f4f34c      2, 3   3104       1507      1485        2050
+cb3683c      4, 5   3517       1526      1861        2124
+===========  =====  =========  ========  ==========  =======================
+
+All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest (1308 passed for commit 7f4f34c). The worse run of commit 7f4f34c took 0.883 times cb3683c's, the other 0.881, under the design figure of 1.0. The machine ran about a tenth slower than in the round before (cb3683c's spec check took 1526 against 1400 s). The spec check now takes as long as cb3683c's, the mixer and phase noise benches having used up what the ground net saved there, and the faults check keeps its saving; cb3683c's run went on alone for its last 413 s.
 
 On lo_mixer
 ~~~~~~~~~~~
