@@ -167,7 +167,7 @@ Commit       Cores  Total (s)  Spec (s)  Faults (s)  pytest (s, beside them)
 cb3683c      4, 5   3517       1526      1861        2124
 ===========  =====  =========  ========  ==========  =======================
 
-All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest (1308 passed for commit 7f4f34c). The worse run of commit 7f4f34c took 0.883 times cb3683c's, the other 0.881, under the design figure of 1.0. The machine ran about a tenth slower than in the round before (cb3683c's spec check took 1526 against 1400 s). The spec check now takes as long as cb3683c's, the mixer and phase noise benches having used up what the ground net saved there, and the faults check keeps its saving; cb3683c's run went on alone for its last 413 s.
+All three ended SIGNOFF PASS with every row met and every fault caught, with the 2 known misses of pytest (1308 passed for commit 7f4f34c). The worse run of commit 7f4f34c took 0.883 times cb3683c's, the other 0.881, under the design figure of 1.0. The machine ran about a tenth slower than in the round before (cb3683c's spec check took 1526 against 1400 s). The spec check now takes as long as cb3683c's, the mixer and phase noise benches having used up what the ground net saved there, and the faults check keeps its saving; cb3683c's run went on alone for its last 273 s, after the second run of commit 7f4f34c ended.
 
 On lo_mixer
 ~~~~~~~~~~~
