@@ -17,7 +17,7 @@ Figures at tt
 
 In the sign-off run of commit 3993068 (``make`` in a clone, on 4 cores), the bench at tt, 1.2 V and 27 C, code place 13, read a cycle jitter of 1477 fs at K = 10 over 102 periods of 2.4474 GHz: a white part of -94.95 dBc/Hz and a 1/f part of -110.03 dBc/Hz, so L(1 MHz) = -94.82 dBc/Hz, and with 8.98 mA from 1.2 V (10.8 mW) a figure of merit of 152.27 dB. The phase_noise row asks for -95 dBc/Hz or better, so this run misses it by 0.18 dB; the row is a stretch row, which gates nothing, and the sign-off passed.
 
-That run is one draw of a noisy run whose random sequence does not repeat (Checks, below). Its noisy deck, run again twice outside ``signoff`` with the same netlist and header, read 1296 and 1272 fs (-96.10 and -96.26 dBc/Hz white), and the study's runs of the bench's noisy deck at NT = 20 ps on the netlist of commit 951acfe read 1257 to 1340 fs over seven draws (1257 to 1340 fs; four more runs of the sign-off's deck outside ``signoff`` read 1264 to 1357 fs). So the 1477 fs of the sign-off lies above every other draw, by about three of their sigmas. ``signoff sim signoff/qrxo.toml pnoise`` in the same clone afterwards read -96.15 dBc/Hz (white -96.33 dBc/Hz, a figure of merit of 153.60 dB), so the sign-off's environment does not shift the figure; what made that one run differ was not found. The white part is the larger: the 1/f part is 15 dB under it at tt, its largest term the mirror's diode.
+That run is one draw of a noisy run whose random sequence does not repeat (Checks, below). Its noisy deck, run again twice outside ``signoff`` with the same netlist and header, read 1296 and 1272 fs (-96.10 and -96.26 dBc/Hz white), the study's six runs of the bench's noisy deck at NT = 20 ps on the netlist of commit 951acfe read 1257 to 1336 fs (and a trial run of the bench before the study 1340 fs), and four more runs of the sign-off's deck outside ``signoff`` read 1264 to 1357 fs. So the 1477 fs of the sign-off lies above every other draw, by about three of their sigmas. ``signoff sim signoff/qrxo.toml pnoise`` in the same clone afterwards read -96.15 dBc/Hz (white -96.33 dBc/Hz, a figure of merit of 153.60 dB), so the sign-off's environment does not shift the figure; what made that one run differ was not found. The white part is the larger: the 1/f part is 15 dB under it at tt, its largest term the mirror's diode.
 
 What sets it (``python3 -m murqo.cli pnoise-split`` of commit 87c3b3a, in ``make study``, ``doc/results/pnoise_split.csv`` on the netlist of the sign-off run of commit 951acfe): at tt, the white part with each class's sources alone, and each class's 1/f part, as shares of the whole L of that run (-96.09 dBc/Hz):
 
