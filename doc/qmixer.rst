@@ -179,6 +179,8 @@ largest gate offset         0.15 mV    0.11 mV    0.07 mV    0.07 mV
 
 The gain is lowest at slow (-0.67 dB) and at fast_hot (0.23 dB), the two corners at 1.08 V and 125 C, where the QRXO's swing is least: the switches' peak on-resistance by the hand model is 232 and 172 ohm there against 88 ohm at tt, and the conduction is flatter, above half its peak for 0.34 and 0.32 of the period against 0.29 (``gain-check`` on those runs' levels, run outside ``make``; the hand model gives -0.31 and 0.78 dB there, following the bench's order). The rejection, 49 to 51 dB at every corner, is set by the phase: an IF phase error of a third of a degree alone gives 50.8 dB, and Q's gain over I's, a few hundredths of a dB, adds little. The textbook relation from the same run's gain ratio and phase error lies within 0.7 dB of the two-run rejection at every corner, which is the second calculation that the architecture asks for; the two differ because each run has its own small imbalance, and the relation takes the wanted run's. These are readings without mismatch; the quad bench's 3 sigma bounds of -1.26 to 0.87 degrees at tt (same sign-off) bound what a sample's LO adds (the study below).
 
+The same drawing does not always give the same rejection. In the sign-off runs of commits 951acfe and 3993068 and the four timed clean-clone runs of commits 56e9b6c and 7f4f34c (``doc/budget.rst``), the rejection at tt read either 50.88 to 50.89 dB (three runs) or 53.26 to 53.30 dB (three runs), with the IF phase error at -0.33 or -0.24 degrees and the gain equal to four digits; the clean-clone run of commit 32e2a06 read 53.30, 50.66, 52.71 and 52.91 dB at tt, slow, fast and fast_hot. The mixer bench's decks were the same text in both kinds of run, and the quad row's 3 sigma bounds agreed to the fifth digit, so the extraction of the same cells differs between clones in a way that moves the mixer's I-to-Q phase by about 0.09 degrees. Where in the netlist it differs was not looked for. At about 50 dB the rejection is set by a few tenths of a degree, so it is the row's least robust figure.
+
 The gain at tt against a hand calculation (``python3 -m murqo.cli gain-check``, ``doc/results/mixer_gain_check.csv``): each IF node holds over the LO period, so its IF voltage is the RF tone taken through the switch's conduction window against the load, ``2 |g1| / |g0 + 1/R + j w C|`` for a pair, where g0 is the switch's mean conductance over the period and g1 the amplitude of its fundamental. The conductance comes from the mixer's hand model of the switch (``murqo.mixer``, the characterised device at 50 mV from RF to IF) with each gate a sinusoid between the high and low levels that the same run reached (0.64 to 0.24 V). This gives 2.63 dB at the weakest gate against the bench's 1.78 dB, 1.10 times the bench in amplitude. As a rectangle, conducting for 0.293 of the period (where the conductance is above half its peak) at the peak's 88 ohm, it gives 3.52 dB, 1.22 times. The hand model leaves out that the IF node, with a time constant of about 0.15 ns through the switch, partly follows RF within the LO period instead of holding, that the RF port's voltage dips while the switches conduct, and the gates' coupling into the IF nodes, and each of these lowers the bench's gain against it.
 
 Study
