@@ -17,7 +17,7 @@ Figures at tt
 
 In the sign-off run of commit 3993068 (``make`` in a clone, on 4 cores), the bench at tt, 1.2 V and 27 C, code place 13, read a cycle jitter of 1477 fs at K = 10 over 102 periods of 2.4474 GHz: a white part of -94.95 dBc/Hz and a 1/f part of -110.03 dBc/Hz, so L(1 MHz) = -94.82 dBc/Hz, and with 8.98 mA from 1.2 V (10.8 mW) a figure of merit of 152.27 dB. The phase_noise row asks for -95 dBc/Hz or better, so this run misses it by 0.18 dB; the row is a stretch row, which gates nothing, and the sign-off passed.
 
-That run is one draw of a noisy run whose random sequence does not repeat (Checks, below). Its noisy deck, run again twice outside ``signoff`` with the same netlist and header, read 1296 and 1272 fs (-96.10 and -96.26 dBc/Hz white), the study's six runs of the bench's noisy deck at NT = 20 ps on the netlist of commit 951acfe read 1257 to 1336 fs (and a trial run of the bench before the study 1340 fs), and four more runs of the sign-off's deck outside ``signoff`` read 1264 to 1357 fs. So the 1477 fs of the sign-off lies above every other draw, by about three of their sigmas. ``signoff sim signoff/qrxo.toml pnoise`` in the same clone afterwards read -96.15 dBc/Hz (white -96.33 dBc/Hz, a figure of merit of 153.60 dB), so the sign-off's environment does not shift the figure; what made that one run differ was not found. The white part is the larger: the 1/f part is 15 dB under it at tt, its largest term the mirror's diode.
+That run is one draw of a noisy run whose random sequence does not repeat (Checks, below). Its noisy deck, run again twice outside ``signoff`` with the same netlist and header, read 1296 and 1272 fs (-96.10 and -96.26 dBc/Hz white), the study's six runs of the bench's noisy deck at NT = 20 ps on the netlist of commit 951acfe read 1257 to 1336 fs (and a trial run of the bench before the study 1340 fs), and four more runs of the sign-off's deck outside ``signoff`` read 1264 to 1357 fs. So the 1477 fs of the sign-off lay above every draw before it, by about three of their sigmas. The sign-offs of the clean-clone CI runs since have read L(1 MHz) = -96.68 and -96.26 dBc/Hz (the two timed runs of commit 7f4f34c), -95.23 dBc/Hz (commit 32e2a06) and -94.98 dBc/Hz (commit 36d4c46): over the six sign-offs and ``signoff sim`` runs, a mean of -95.7 dBc/Hz and a sigma of about 0.75 dB, three times the spread of the study's five seeds, and two of the six miss -95 dBc/Hz. ``signoff sim signoff/qrxo.toml pnoise`` in the same clone afterwards read -96.15 dBc/Hz (white -96.33 dBc/Hz, a figure of merit of 153.60 dB), so the sign-off's environment does not shift the figure; what made that one run differ was not found. The white part is the larger: the 1/f part is 15 dB under it at tt, its largest term the mirror's diode.
 
 What sets it (``python3 -m murqo.cli pnoise-split`` of commit 87c3b3a, in ``make study``, ``doc/results/pnoise_split.csv`` on the netlist of the sign-off run of commit 951acfe): at tt, the white part with each class's sources alone, and each class's 1/f part, as shares of the whole L of that run (-96.09 dBc/Hz):
 
@@ -102,7 +102,7 @@ Open
 ----
 
 - The hand estimate of the white part, from the tails' noise on the ramp alone, is 0.457 times the bench in power, just outside the factor of 2 that the check asks for (Checks). It leaves out the switches' and the resistors' noise at the switching point, which the class split finds to be most of the white part.
-- The bench's figure is a draw: the same seed does not repeat, and five seeds spread by a sigma of 0.24 dB. The sign-off run of commit 3993068 read -94.82 dBc/Hz at tt, 0.18 dB short of the row, while every other draw of the same deck, one of them under ``signoff sim``, lay between -95.6 and -96.6 dBc/Hz; what made that run differ was not found.
+- The bench's figure is a draw: the same seed does not repeat. The study's five seeds spread by a sigma of 0.24 dB, but six runs under ``signoff`` read -94.82 to -96.68 dBc/Hz at tt (Figures at tt), a sigma of about 0.75 dB, and two of them miss the stretch row's -95 dBc/Hz; why the runs under ``signoff`` spread wider than the study's was not found. A longer noisy run narrows the draw at its cost; with a mean of about -95.7 dBc/Hz the row is met only by a margin within the draw's spread.
 - At slow the QRXO reads -89.2 to -89.8 dBc/Hz and at fast -96.1 to -96.2 dBc/Hz, and the figure of merit at tt is 152.3 to 153.5 dB over the draws against the paper's 153.5 dB, and 147.9 to 148.6 dB at slow. The split points at the resistors' white noise (the lag resistors and the loads, 58 % at tt) and, at slow and fast, at the mirror's diode's 1/f noise. The sizing step that the next issue asks for was not made in this session: it moves the sizing chain (the lag and band tables, the plan and every view), whose sign-off and 2-core CI time it needs again.
 - The switching classes' sources are stationary at their mean power (Method, step 3); a source that follows each device's conduction was not built, so how much the timing of the noise within the cycle moves L is not known.
 - The 1/f part injects a DC current across one instance while it conducts and while it does not; for the switching classes the slow part of a real fluctuation acts only while they conduct, which the square of the conducting fraction stands in for.
