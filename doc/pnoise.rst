@@ -87,7 +87,7 @@ The method checks, made once by ``pnoise-study`` on the same netlist (``doc/resu
 
 - **trnoise against .noise.** The load rppd's density from ``.noise`` (1.28e-22 A2/Hz, 4kT/R of its 130 ohm), set as a trnoise source of NT = 20 ps across a noiseless 1 kohm resistor in a 2 us run, read back by Welch's method over 10 MHz to 1 GHz as 1.25e-22 A2/Hz: 0.978 times. A one-sided against two-sided slip would read 0.5 or 2.
 - **The fingers of one device.** ``.noise`` of the 80 um core switch in 16 fingers, and sixteen times that of one 5 um finger at the same bias, as the extraction writes the fingers, are equal (3.59e-22 A2/Hz, 1.0000). The bench gives each finger 5/80 of the device's density, and ``tests/test_pnoise.py`` holds that the sixteen sources add up to the device's.
-- **K and the floor.** The cycle jitter of the noisy run at K = 10 was 1266 fs, at K = 20 2786 fs (2.20 times), and without sources 20 fs, 36 dB under the run at K = 10. The jitter at K = 20 is 10 % over twice that at K = 10, more than the spread of the seeds (below), so at K = 20 the sources begin to move the oscillator beyond the small-signal range; K = 10 is the bench's. Two draws at K = 5, run outside the project's commands with the study's prepared classes, read 619 fs, 124 fs for each unit of K against 127 to 134 at K = 10, so the jitter is linear in K up to 10.
+- **K and the floor.** The cycle jitter of the noisy run at K = 10 was 1266 fs, at K = 20 2786 fs (2.20 times), and without sources 20 fs, 36 dB under the run at K = 10. The jitter at K = 20 is 10 % over twice that at K = 10, more than the spread of the seeds (below), so at K = 20 the sources begin to move the oscillator beyond the small-signal range; K = 10 is the bench's. Two draws at K = 5, run outside the project's commands with the study's prepared classes, read 619 and 663 fs, 124 and 133 fs for each unit of K, against 126 to 134 at K = 10, so the jitter is linear in K up to 10.
 - **NT.** Five seeds at NT = 20 ps read a white part of -96.09 dBc/Hz with a sigma of 0.24 dB, and five at NT = 10 ps -96.09 dBc/Hz with a sigma of 0.57 dB. The noisy run at 20 ps took 113 s against 177 s at 10 ps, each with the machine's other cores busy, so the bench uses 20 ps.
 - **Seeds.** The same seed did not give the same figure twice: 1266 and 1309 fs, 0.3 dB apart, as ``signoff`` says of trnoise across runs. The figure is therefore a draw, and the five seeds above give its spread, a sigma of 0.24 dB at the bench's NT.
 - **Hand estimate.** On each ramp the off side's tail charges the timing capacitor C, so its current noise S, integrated over the half period, gives a noise voltage at the switching point of (S/2)(T/2)/C^2 in power, and over the ramp's slope I0/C a timing error of S T / (4 I0^2); two ramps a period give L = f^2 S / (2 I0^2 df^2). With the tail's 2.05e-22 A2/Hz and 2.39 mA this is -99.69 dBc/Hz against the bench's white part of -96.29 dBc/Hz in that run: the hand estimate is 0.457 times the bench in power, just outside the factor of 2 that the check asks for. The estimate holds the tails alone; the noise of the switching devices and of the loads at the switching point, which the paper finds to be most of the white part, is not in it. This check is a miss, listed under Open.
