@@ -187,6 +187,19 @@ def condition(plan, environment):
 
 # the studies that run a bench's decks outside signoff
 
+STUDY_NETLIST = "build/signoff/qrxo/spec/lo/tt_temp_27_vdd_1.2/cells.spice"
+
+
+def study_arguments(parser, out_help="folder of the tables (default doc/results)"):
+    """The options of a study of a bench: the extracted lo_mixer, the words that name its sign-off, the folder of the
+    tables and the ngspice runs at a time."""
+    import os
+
+    parser.add_argument("--netlist", default=STUDY_NETLIST, help=f"extracted lo_mixer (default {STUDY_NETLIST})")
+    parser.add_argument("--source", required=True, help="words that name the sign-off, written into the tables")
+    parser.add_argument("--out", default="doc/results", help=out_help)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
+
 def study_setting(arguments, corner_name="tt"):
     """The specification, build folder, band plan, a corner of the specification and its plan condition, and the
     extracted lo_mixer that a study of a bench runs (arguments.spec, arguments.build, arguments.netlist)."""

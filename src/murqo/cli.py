@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from murqo import band, bench, blocks, conversion, coupling, crossings, crosstalk, drive, lag, lo, mixer, netlist, ngspice, pnoise, qmixer, quadrature, runlength, sense, sizing, spec as specification
+from murqo import band, bench, blocks, conversion, coupling, crossings, crosstalk, drive, lag, mixer, netlist, ngspice, pnoise, qmixer, quadrature, runlength, sense, sizing, spec as specification
 from murqo.devices import um
 from murqo.kits import ihp_sg13g2 as kit
 

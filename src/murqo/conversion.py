@@ -279,7 +279,6 @@ def gain_check(arguments):
 
 # the study: linearity, the gate bias VLO and a quadrature error set on purpose
 
-STUDY_NETLIST = "build/signoff/qrxo/spec/lo/tt_temp_27_vdd_1.2/cells.spice"
 STUDY_VALUES = "build/signoff/qrxo/spec/values.csv"
 VLO_STEPS_MV = (-60, -40, -20, 0, 20, 40, 60)
 # capacitors added across one core's timing nodes in a copy of the netlist, which slow that core against the other:
@@ -459,11 +458,8 @@ def register(commands):
     parser.add_argument("--out", default="doc/results/mixer_gain_check.csv", help="table to write")
     parser = commands.add_parser("mixer-study", help="run the mixer bench on the extracted lo_mixer at tt against the RF "
                                                      "level, the gate bias VLO and a quadrature error set on purpose")
-    parser.add_argument("--netlist", default=STUDY_NETLIST, help=f"extracted lo_mixer (default {STUDY_NETLIST})")
     parser.add_argument("--values", default=STUDY_VALUES, help=f"the sign-off's values (default {STUDY_VALUES})")
-    parser.add_argument("--source", required=True, help="words that name the sign-off, written into the tables")
-    parser.add_argument("--out", default="doc/results", help="folder of the tables and the plot (default doc/results)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
+    bench.study_arguments(parser, "folder of the tables and the plot (default doc/results)")
 
 
 def main(argv=None):

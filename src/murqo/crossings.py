@@ -10,7 +10,7 @@ from pathlib import Path
 from murqo import bench, lo, ngspice, qmixer, spec as specification
 from murqo.spec import Corner
 
-NETLIST = "build/signoff/qrxo/spec/lo/tt_temp_27_vdd_1.2/cells.spice"
+NETLIST = bench.STUDY_NETLIST
 MIXER_NETLIST = "build/signoff/qrxo/spec/qmixer/tt/cells.spice"
 
 # The crossing that missed the switch_ratio row before the mixer's ratio guard went from 1.5 to 2.0, which the

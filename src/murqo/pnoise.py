@@ -582,7 +582,6 @@ def run_bench(arguments, environment, log):
 
 # the method checks, made once (make study)
 
-STUDY_NETLIST = "build/signoff/qrxo/spec/lo/tt_temp_27_vdd_1.2/cells.spice"
 SEEDS = (1, 2, 3, 4, 5)
 
 
@@ -807,16 +806,10 @@ def split_study(arguments):
 def register(commands):
     parser = commands.add_parser("pnoise-study", help="the phase noise bench's method checks on the extracted lo_mixer "
                                                       "at tt")
-    parser.add_argument("--netlist", default=STUDY_NETLIST, help=f"extracted lo_mixer (default {STUDY_NETLIST})")
-    parser.add_argument("--source", required=True, help="words that name the sign-off, written into the tables")
-    parser.add_argument("--out", default="doc/results", help="folder of the tables (default doc/results)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
+    bench.study_arguments(parser)
     parser = commands.add_parser("pnoise-split", help="the phase noise with each class's sources alone at tt, and the "
                                                       "bench at slow and fast")
-    parser.add_argument("--netlist", default=STUDY_NETLIST, help=f"extracted lo_mixer (default {STUDY_NETLIST})")
-    parser.add_argument("--source", required=True, help="words that name the sign-off, written into the tables")
-    parser.add_argument("--out", default="doc/results", help="folder of the tables (default doc/results)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time, one thread each")
+    bench.study_arguments(parser)
 
 
 def run(deck, folder, name):
