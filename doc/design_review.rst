@@ -257,3 +257,7 @@ Cases from the second reading
      - Five code bits can't cover the frequency spread that the architecture's own figures give.
      - Held for the coupled qrxo in one form. The coupled cores run with I leading Q in a mode whose period follows the timing capacitance weakly (``doc/qrxo.rst``), so the 32 codes tune the frequency by a ratio of only about 1.3 at each condition, against a spread of about 1.35 between the fast and slow corners. With every step bounded near the band only, and the plan calibrated against the extracted qrxo at each condition, the plan covers every condition with a margin of 0.51 % above the band and 0.33 % below it.
      - ``murqo size`` checks the range over all 27 conditions before layout and stops where a condition has no code in the guarded band (``tests/test_band.py``); the frequency row of ``signoff run`` judges it after extraction.
+   * - 4
+     - A code chosen at 1.2 V, 27 C and held leaves the band at 1.08 V.
+     - The frequency row asks for a code per condition; the circuit stays.
+     - Documents: choose the code at the supply and temperature of use.

@@ -6,15 +6,15 @@ QRXO with its mixer
 Ports
 -----
 
-==========================  ===================================================================
+==========================  ===================================================================================================
 Port                        Function
-==========================  ===================================================================
+==========================  ===================================================================================================
 VDD, VSS, IBIAS             the qrxo's supply, ground and reference (``doc/qrxo.rst``)
-B0, B1, B2, K0, K1          the bank's code
+B0, B1, B2, K0, K1          the bank's code, chosen at the supply and temperature of use (``doc/qrxo.rst``, Band plan)
 IP, IN, QP, QN              the qrxo's outputs and the mixer's LO phases
 RF, IFIP, IFIN, IFQP, IFQN  the mixer's RF and IF ports
 ILO                         the mixer's replica current and gate level VLO
-==========================  ===================================================================
+==========================  ===================================================================================================
 
 Layout
 ------

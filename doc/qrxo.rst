@@ -46,9 +46,9 @@ The fast corner (ff, bcs, 1.32 V, -40 C) is where random starts first end in the
 Ports
 -----
 
-=====  ============================================================
+=====  ===============================================================================================================
 Port   Function
-=====  ============================================================
+=====  ===============================================================================================================
 VDD    supply, 1.08 to 1.32 V
 VSS    ground and substrate ring
 IBIAS  reference current into the mirror's diode, 300 uA
@@ -56,12 +56,12 @@ IP     I output, drain of the I core's M1
 IN     I output, drain of the I core's M2
 QP     Q output, drain of the Q core's M1
 QN     Q output, drain of the Q core's M2
-B0     fine bit 0 of both banks
+B0     fine bit 0 of both banks; B0 to K1 are the bank's code, chosen at the supply and temperature of use (Band plan)
 B1     fine bit 1
 B2     fine bit 2
 K0     band bit 0
 K1     band bit 1
-=====  ============================================================
+=====  ===============================================================================================================
 
 The timing nodes ISP, ISN, QSP and QSN and the coupling gates IGP, IGN, QGP and QGN are labelled in the top cell, so that the extracted netlist keeps their names for the benches' ``.ic`` and probes.
 
@@ -73,6 +73,8 @@ Band plan
 - ``specs/qrxo.band.csv``, the frequency of the two coupled schematic cores without banks, with their lag resistors, at fifteen timing capacitors (8 um to 44 um plates), with the schematic qmixer on the outputs as lo_mixer joins them, written by ``make band-table``. The plan refuses a table made for another core, lag or mixer (Load of the tables, below).
 - the capacitance of each code by the bank's hand model at the condition's cap_cmim corner;
 - ``specs/qrxo.calibration.csv``, the ratio of the extracted qrxo's period to the table's at each condition, written by ``murqo calibrate`` from the lo runs of a sign-off.
+
+The code that puts the LO in band moves with the supply and the temperature, and nothing on the chip tracks them, so you choose the code at the supply and temperature of use and choose it again when either moves. A code chosen at 1.2 V and 27 C and held fails the frequency row at 1.08 V.
 
 The plan scores a sizing by the least margin by which the slowest condition's fastest code lies above the band and the fastest condition's slowest code below it, and it stops before layout where a condition has no code within the band less a guard of 0.3 % at each edge, or where a step near the band (within 5 % of it) is not narrower than that guarded band. Codes whose capacitance lies where the schematic cores did not settle are not predicted there, and the bench never tries them.
 

@@ -2,7 +2,7 @@
 
 Murqo turns a written specification into sized, drawn and signed-off analog blocks on IHP SG13G2. Each block is a typed Python object over the kit's devices (sg13_lv_nmos, rppd and cap_cmim), and the same object writes the ngspice netlist, the GDS (drawn with the kit's SG13_dev PCells in KLayout) and the LEF, so a resized device reaches every view on the next `make`.
 
-The first product is the shunt-coupled quadrature relaxation oscillator (QRXO) for 2.40 to 2.48 GHz from 1.08 to 1.32 V and -40 to 125 C, with a four-switch passive quadrature mixer as its load. Five cells are sized, drawn and taken through DRC, LVS and RC extraction: the relaxation core `rxo_core`, the capacitor bank `cap_bank`, the whole oscillator `qrxo`, which holds two cores, a bank on each, four lag resistors on the coupling gates that set the sense of rotation, and the bias mirror's diode, and the quadrature mixer `qmixer`, four switches whose AC-coupled gates a replica switch biases (`doc/qmixer.rst`). `lo_mixer` draws the oscillator and the mixer together with their LO routes (`doc/lo_mixer.rst`). Every row of the specification that has a bench (frequency, core_current, quadrature, lock_time, lock_sense, mixer_swing, switch_ratio, iq_coupling, the stretch rows conversion_gain and image_rejection of the mixer bench, `murqo.conversion`, and the stretch row phase_noise with the project's own fom, of the phase noise bench, `murqo.pnoise`, at tt), and the project's own wrong_sense row and crossing rows, are judged on the extracted `lo_mixer`, with the mixer's real load on the oscillator's outputs, the quadrature row over 40 mismatch samples at each of its corners. Two layout rules of the project's own are judged on the drawn GDS (`doc/rules.rst`): every transistor of qrxo, qmixer and lo_mixer lies inside a closed ptap guard ring tied to VSS, and no part of any N+ area of any drawn cell lies farther than 20 um from a substrate tie. Each cell draws the kit's PWell block over the substrate that no transistor's path to a tie within that distance crosses, so that the extraction's ground net stays small (`doc/ground.rst`); `python3 -m murqo.ground NETLIST...` counts the VSS resistors, nodes and device terminals of extracted netlists. Whatever is not built or not met yet is listed in `signoff/pending`.
+The first product is the shunt-coupled quadrature relaxation oscillator (QRXO) for 2.40 to 2.48 GHz from 1.08 to 1.32 V and -40 to 125 C, at a bank code chosen at the supply and temperature of use, with a four-switch passive quadrature mixer as its load. Five cells are sized, drawn and taken through DRC, LVS and RC extraction: the relaxation core `rxo_core`, the capacitor bank `cap_bank`, the whole oscillator `qrxo`, which holds two cores, a bank on each, four lag resistors on the coupling gates that set the sense of rotation, and the bias mirror's diode, and the quadrature mixer `qmixer`, four switches whose AC-coupled gates a replica switch biases (`doc/qmixer.rst`). `lo_mixer` draws the oscillator and the mixer together with their LO routes (`doc/lo_mixer.rst`). Every row of the specification that has a bench (frequency, core_current, quadrature, lock_time, lock_sense, mixer_swing, switch_ratio, iq_coupling, the stretch rows conversion_gain and image_rejection of the mixer bench, `murqo.conversion`, and the stretch row phase_noise with the project's own fom, of the phase noise bench, `murqo.pnoise`, at tt), and the project's own wrong_sense row and crossing rows, are judged on the extracted `lo_mixer`, with the mixer's real load on the oscillator's outputs, the quadrature row over 40 mismatch samples at each of its corners. Two layout rules of the project's own are judged on the drawn GDS (`doc/rules.rst`): every transistor of qrxo, qmixer and lo_mixer lies inside a closed ptap guard ring tied to VSS, and no part of any N+ area of any drawn cell lies farther than 20 um from a substrate tie. Each cell draws the kit's PWell block over the substrate that no transistor's path to a tie within that distance crosses, so that the extraction's ground net stays small (`doc/ground.rst`); `python3 -m murqo.ground NETLIST...` counts the VSS resistors, nodes and device terminals of extracted netlists. Whatever is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
